@@ -1,0 +1,41 @@
+SPEC := specs/gnss_l1.toml
+DESIGN := design/gnss_l1.toml
+BUILD := build
+YELMATCH := target/release/yelmatch
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+SOURCES := $(wildcard src/*.rs src/*/*.rs) Cargo.toml
+
+EMITTED := $(BUILD)/netlist/lna_core.spice $(BUILD)/gds/lna_core_route.gds \
+	$(BUILD)/layout/lna_core_devices.json $(BUILD)/lef/lna_core.lef $(BUILD)/bench.param
+
+.PHONY: all emit gds test unit signoff clean
+
+all: gds
+
+$(YELMATCH): $(SOURCES)
+	cargo build --release --locked
+
+emit: $(EMITTED)
+
+$(EMITTED) &: $(YELMATCH) $(SPEC) $(DESIGN)
+	$(YELMATCH) emit $(SPEC) --design $(DESIGN) --out $(BUILD)
+
+$(BUILD)/gds/lna_core_devices.gds: $(BUILD)/layout/lna_core_devices.json klayout/pcells.py
+	$(KLAYOUT) -r klayout/pcells.py -rd devices=$< -rd out=$@
+
+$(BUILD)/gds/lna_core.gds: $(BUILD)/gds/lna_core_route.gds $(BUILD)/gds/lna_core_devices.gds klayout/merge.py
+	$(KLAYOUT) -r klayout/merge.py -rd route=$(BUILD)/gds/lna_core_route.gds \
+		-rd devices=$(BUILD)/gds/lna_core_devices.gds -rd out=$@
+
+gds: emit $(BUILD)/gds/lna_core.gds
+
+unit:
+	cargo test --release --locked
+
+signoff: gds
+	signoff run signoff/lna.toml
+
+test: unit gds signoff
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,83 @@
+lna_core small signal at f0
+
+* SUPPLY
+Vdd vboard 0 {vdd}
+Cboard vboard 0 {csup}
+Rlead vboard lead {rsup}
+Llead lead vdd {lsup}
+
+* BIAS STAND-IN
+Rcash vdd vcas {rcash}
+Rcasl vcas 0 {rcasl}
+Iref vdd vbias {iref}
+Xqref vbias bref 0 0 npn13G2 Nx={nxref}
+Xrref vbias bref 0 rppd w={rbw} l={rrefl} b=0
+
+* SOURCE
+Vsrc src 0 dc 0 ac 1
+Rsrc src pri {rs}
+
+* BALUN
+* Ideal transformer with a grounded centre tap. Each half of the secondary is a VCVS,
+* and the CCCS pair draws from the primary exactly the power the halves deliver.
+Ebalp balp 0 pri 0 {nbal/2}
+Vbalp balp secp 0
+Ebaln baln 0 pri 0 {-nbal/2}
+Vbaln baln secn 0
+Fbalp pri 0 Vbalp {nbal/2}
+Fbaln pri 0 Vbaln {-nbal/2}
+
+* Open-circuit voltage of the secondary, the gain reference
+Eopen open 0 src 0 {nbal}
+
+* INPUT NETWORK, POSITIVE HALF
+Cdcp secp dcp {cdc}
+Rdcp dcp lbp {rdc}
+Llbp lbp rlbp {lb}
+Rlbp rlbp wip {rlb}
+Lwip wip rwip {lbwi}
+Rwip rwip inp {rbwi}
+Cpp inp rcpp {cp}
+Rcpp rcpp 0 {rcp}
+
+* INPUT NETWORK, NEGATIVE HALF
+Cdcn secn dcn {cdc}
+Rdcn dcn lbn {rdc}
+Llbn lbn rlbn {lb}
+Rlbn rlbn win {rlb}
+Lwin win rwin {lbwi}
+Rwin rwin inn {rbwi}
+Cpn inn rcpn {cp}
+Rcpn rcpn 0 {rcp}
+
+* DEVICE UNDER TEST
+Xdut inp inn ep en outp outn vcas vbias vdd 0 lna_core
+
+* EMITTER BONDWIRES
+Lwep ep wep {lbwe}
+Rwep wep 0 {rbwe}
+Lwen en wen {lbwe}
+Rwen wen 0 {rbwe}
+
+* MIXER LOAD
+Cpinp outp 0 {cpin}
+Cmixp outp mixp {cmix}
+Rmixp mixp 0 {rmix}
+Cpinn outn 0 {cpin}
+Cmixn outn mixn {cmix}
+Rmixn mixn 0 {rmix}
+
+.ac lin 1 {f0} {f0}
+
+.control
+run
+
+let s11 = 2 * v(pri) / v(src) - 1
+let s11_db = db(s11)
+let gain_db = db((v(outp) - v(outn)) / v(open))
+
+echo "s11_db = $&s11_db"
+echo "gain_db = $&gain_db"
+.endc
+
+.end

@@ -1,0 +1,208 @@
+use std::cell::RefCell;
+use std::collections::BTreeSet;
+use std::fmt;
+use std::path::{Path, PathBuf};
+
+use crate::units::{self, Unit};
+
+#[derive(Debug)]
+pub struct InputError {
+    pub file: PathBuf,
+    pub message: String,
+}
+
+impl fmt::Display for InputError {
+    fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
+        write!(f, "{}: {}", self.file.display(), self.message)
+    }
+}
+
+impl std::error::Error for InputError {}
+
+/// A parsed TOML file that remembers which keys were read, so that a key that
+/// nothing reads (a misspelling, say) is refused instead of ignored.
+pub struct Document {
+    file: PathBuf,
+    root: toml::Table,
+    read: RefCell<BTreeSet<String>>,
+}
+
+impl Document {
+    pub fn load(file: &Path) -> Result<Self, InputError> {
+        let text = std::fs::read_to_string(file).map_err(|error| InputError {
+            file: file.to_path_buf(),
+            message: format!("cannot read: {error}"),
+        })?;
+        Self::parse(file, &text)
+    }
+
+    pub fn parse(file: &Path, text: &str) -> Result<Self, InputError> {
+        let root: toml::Table = text.parse().map_err(|error: toml::de::Error| InputError {
+            file: file.to_path_buf(),
+            message: format!("not valid TOML: {}", error.message()),
+        })?;
+        Ok(Self {
+            file: file.to_path_buf(),
+            root,
+            read: RefCell::new(BTreeSet::new()),
+        })
+    }
+
+    pub fn error(&self, key: &str, message: impl fmt::Display) -> InputError {
+        InputError {
+            file: self.file.clone(),
+            message: format!("key {key}: {message}"),
+        }
+    }
+
+    fn value(&self, key: &str) -> Result<&toml::Value, InputError> {
+        let mut parts = key.split('.');
+        let first = parts.next().unwrap_or_default();
+        let mut value = self
+            .root
+            .get(first)
+            .ok_or_else(|| self.error(key, "missing"))?;
+        for part in parts {
+            value = value
+                .as_table()
+                .and_then(|table| table.get(part))
+                .ok_or_else(|| self.error(key, "missing"))?;
+        }
+        self.read.borrow_mut().insert(key.to_string());
+        Ok(value)
+    }
+
+    /// A physical quantity, written as a string with its unit ("300fF") or as a bare number in SI units.
+    pub fn quantity(&self, key: &str, unit: Unit) -> Result<f64, InputError> {
+        let value = match self.value(key)? {
+            toml::Value::String(text) => {
+                units::parse(text, unit).map_err(|error| self.error(key, error))?
+            }
+            toml::Value::Float(number) => *number,
+            toml::Value::Integer(number) => *number as f64,
+            other => {
+                return Err(self.error(
+                    key,
+                    format!("expected a value in {unit}, found {}", other.type_str()),
+                ))
+            }
+        };
+        if !(value.is_finite() && value > 0.0) {
+            return Err(self.error(key, format!("must be a positive value in {unit}")));
+        }
+        Ok(value)
+    }
+
+    pub fn number(&self, key: &str) -> Result<f64, InputError> {
+        let value = match self.value(key)? {
+            toml::Value::Float(number) => *number,
+            toml::Value::Integer(number) => *number as f64,
+            other => {
+                return Err(self.error(key, format!("expected a number, found {}", other.type_str())))
+            }
+        };
+        if !(value.is_finite() && value > 0.0) {
+            return Err(self.error(key, "must be a positive number"));
+        }
+        Ok(value)
+    }
+
+    pub fn count(&self, key: &str, low: u32, high: u32) -> Result<u32, InputError> {
+        match self.value(key)? {
+            toml::Value::Integer(number) if (low as i64..=high as i64).contains(number) => {
+                Ok(*number as u32)
+            }
+            toml::Value::Integer(number) => Err(self.error(
+                key,
+                format!("{number} is outside {low} to {high}"),
+            )),
+            other => Err(self.error(
+                key,
+                format!("expected a whole number, found {}", other.type_str()),
+            )),
+        }
+    }
+
+    /// Every key that nothing read is an error, so a misspelt key is never ignored.
+    pub fn finish(self) -> Result<(), InputError> {
+        let read = self.read.borrow();
+        let mut unread = Vec::new();
+        for (section, value) in &self.root {
+            match value.as_table() {
+                Some(table) => {
+                    for key in table.keys() {
+                        let path = format!("{section}.{key}");
+                        if !read.contains(&path) {
+                            unread.push(path);
+                        }
+                    }
+                }
+                None if !read.contains(section) => unread.push(section.clone()),
+                None => {}
+            }
+        }
+        if unread.is_empty() {
+            Ok(())
+        } else {
+            Err(InputError {
+                file: self.file.clone(),
+                message: format!("unknown key {}", unread.join(", ")),
+            })
+        }
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn document(text: &str) -> Document {
+        Document::parse(Path::new("case.toml"), text).unwrap()
+    }
+
+    #[test]
+    fn reads_quantities() {
+        let doc = document("[pad]\ncapacitance = \"300fF\"\nq = 50\n");
+        assert!((doc.quantity("pad.capacitance", Unit::Farad).unwrap() - 300e-15).abs() < 1e-20);
+        assert_eq!(doc.number("pad.q").unwrap(), 50.0);
+        assert!(doc.finish().is_ok());
+    }
+
+    #[test]
+    fn missing_key_is_named() {
+        let doc = document("[pad]\nq = 50\n");
+        let error = doc.quantity("pad.capacitance", Unit::Farad).unwrap_err();
+        assert_eq!(error.to_string(), "case.toml: key pad.capacitance: missing");
+    }
+
+    #[test]
+    fn garbled_and_negative_values_fail() {
+        let doc = document("[pad]\na = \"3x0f\"\nb = \"-300f\"\nc = true\nd = 0\n");
+        assert!(doc.quantity("pad.a", Unit::Farad).is_err());
+        assert!(doc.quantity("pad.b", Unit::Farad).is_err());
+        assert!(doc.quantity("pad.c", Unit::Farad).is_err());
+        assert!(doc.number("pad.d").is_err());
+    }
+
+    #[test]
+    fn unread_key_fails() {
+        let doc = document("[pad]\ncapacitance = \"300f\"\ncapacitnce = \"1p\"\n");
+        doc.quantity("pad.capacitance", Unit::Farad).unwrap();
+        let error = doc.finish().unwrap_err();
+        assert!(error.to_string().contains("unknown key pad.capacitnce"));
+    }
+
+    #[test]
+    fn counts_keep_their_range() {
+        let doc = document("[q1]\nnx = 10\nmore = 11\nzero = 0\nhalf = 2.5\n");
+        assert_eq!(doc.count("q1.nx", 1, 10).unwrap(), 10);
+        assert!(doc.count("q1.more", 1, 10).is_err());
+        assert!(doc.count("q1.zero", 1, 10).is_err());
+        assert!(doc.count("q1.half", 1, 10).is_err());
+    }
+
+    #[test]
+    fn broken_toml_fails() {
+        assert!(Document::parse(Path::new("case.toml"), "[pad\nq = 1").is_err());
+    }
+}

@@ -1,0 +1,82 @@
+use std::fs;
+use std::path::{Path, PathBuf};
+
+use crate::design::Design;
+use crate::doc::InputError;
+use crate::spec::Spec;
+use crate::{bench, layout, lef, netlist};
+
+#[derive(Debug)]
+pub enum EmitError {
+    Input(InputError),
+    Design(String),
+    Write(PathBuf, String),
+}
+
+impl std::fmt::Display for EmitError {
+    fn fmt(&self, f: &mut std::fmt::Formatter) -> std::fmt::Result {
+        match self {
+            EmitError::Input(error) => write!(f, "{error}"),
+            EmitError::Design(message) => write!(f, "{message}"),
+            EmitError::Write(path, message) => write!(f, "{}: cannot write: {message}", path.display()),
+        }
+    }
+}
+
+impl From<InputError> for EmitError {
+    fn from(error: InputError) -> Self {
+        EmitError::Input(error)
+    }
+}
+
+/// The design file that belongs to a spec file: specs/NAME.toml gives design/NAME.toml.
+pub fn design_path(spec: &Path) -> PathBuf {
+    let name = spec.file_name().unwrap_or_default();
+    let root = spec.parent().and_then(Path::parent).unwrap_or(Path::new(""));
+    root.join("design").join(name)
+}
+
+/// Every file that emit writes, relative to the output folder, with its contents.
+pub fn render(spec: &Spec, design: &Design) -> Result<Vec<(PathBuf, Vec<u8>)>, EmitError> {
+    if design.base_feed_segments % 2 != 0 {
+        return Err(EmitError::Design(
+            "base_feed.segments must be even, so that both ends of the base feed sit at the bottom".into(),
+        ));
+    }
+    let cell = layout::core::build(design);
+    let mut gds = Vec::new();
+    layout::gds::library(&cell)
+        .write(&mut gds)
+        .map_err(|error| EmitError::Design(format!("GDS of {}: {error}", cell.name)))?;
+    let devices = serde_json::to_string_pretty(&layout::gds::device_list(&cell)).expect("device list") + "\n";
+    let lef = lef::text(&cell, &netlist::PORTS)
+        .map_err(|error| EmitError::Design(format!("LEF of {}: {error}", cell.name)))?;
+    Ok(vec![
+        (PathBuf::from("netlist/lna_core.spice"), netlist::write(design).into_bytes()),
+        (PathBuf::from("gds/lna_core_route.gds"), gds),
+        (PathBuf::from("layout/lna_core_devices.json"), devices.into_bytes()),
+        (PathBuf::from("lef/lna_core.lef"), lef.into_bytes()),
+        (PathBuf::from("bench.param"), bench::write(spec, design).into_bytes()),
+    ])
+}
+
+/// Reads both inputs and renders everything before the first file is written,
+/// so that a bad input leaves the output folder as it was.
+pub fn emit(spec_path: &Path, design_file: &Path, out: &Path) -> Result<Vec<PathBuf>, EmitError> {
+    let spec = Spec::load(spec_path)?;
+    let design = Design::load(design_file)?;
+    let files = render(&spec, &design)?;
+    let mut written = Vec::new();
+    for (relative, contents) in files {
+        let path = out.join(&relative);
+        let fail = |error: std::io::Error| EmitError::Write(path.clone(), error.to_string());
+        if let Some(parent) = path.parent() {
+            fs::create_dir_all(parent).map_err(fail)?;
+        }
+        let partial = path.with_extension("partial");
+        fs::write(&partial, contents).map_err(fail)?;
+        fs::rename(&partial, &path).map_err(fail)?;
+        written.push(path);
+    }
+    Ok(written)
+}

@@ -1,0 +1,9 @@
+pub mod bench;
+pub mod design;
+pub mod doc;
+pub mod emit;
+pub mod layout;
+pub mod lef;
+pub mod netlist;
+pub mod spec;
+pub mod units;

@@ -1,0 +1,33 @@
+# Test case: the sizes of the design file with the Cp of a 400 fF package.
+
+[input_device]                   # Q1, each half
+instances = 2
+nx = 10
+
+[cascode]                        # Q2, each half
+nx = 4
+
+[load]                           # RL, rppd, each half
+w = "10u"
+l = "1.4u"
+
+[base_feed]                      # Rb, rppd segments in series, each half
+segments = 4
+w = "0.5u"
+l = "23u"
+
+[decoupling]                     # cap_cmim on VCAS and on VBIAS
+w = "45u"
+l = "45u"
+
+[network]
+pad_capacitance = "400fF"        # the Cp that these sizes were solved for
+base_inductor = "20nH"
+emitter_bondwire_length = "0.9mm"
+balun_ratio = 1.0
+
+[bench_bias]                     # stands in for lna_bias in the benches
+collector_current = "1.55mA"     # Q1, each half
+replica_nx = 2
+vcas_fraction = 0.8
+divider_resistance = "50kohm"

@@ -1,0 +1,254 @@
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+use gds21::{GdsElement, GdsLibrary};
+
+const PORTS: [&str; 10] = ["INP", "INN", "EP", "EN", "OUTP", "OUTN", "VCAS", "VBIAS", "VDD", "VSS"];
+
+fn root() -> PathBuf {
+    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
+}
+
+fn yelmatch(arguments: &[&str]) -> std::process::Output {
+    Command::new(env!("CARGO_BIN_EXE_yelmatch"))
+        .current_dir(root())
+        .args(arguments)
+        .output()
+        .expect("yelmatch runs")
+}
+
+fn emit_into(spec: &str, design: &str) -> (tempfile::TempDir, std::process::Output) {
+    let out = tempfile::tempdir().unwrap();
+    let output = yelmatch(&["emit", spec, "--design", design, "--out", out.path().to_str().unwrap()]);
+    (out, output)
+}
+
+fn emitted() -> tempfile::TempDir {
+    let (out, output) = emit_into("specs/gnss_l1.toml", "design/gnss_l1.toml");
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    out
+}
+
+fn files_in(folder: &Path) -> Vec<PathBuf> {
+    let mut found = Vec::new();
+    for entry in std::fs::read_dir(folder).unwrap() {
+        let path = entry.unwrap().path();
+        if path.is_dir() {
+            found.extend(files_in(&path));
+        } else {
+            found.push(path);
+        }
+    }
+    found
+}
+
+// NETLIST
+
+#[test]
+fn netlist_ports_in_order() {
+    let out = emitted();
+    let netlist = std::fs::read_to_string(out.path().join("netlist/lna_core.spice")).unwrap();
+    let header = netlist.lines().find(|line| line.starts_with(".subckt")).unwrap();
+    assert_eq!(header, format!(".subckt lna_core {}", PORTS.join(" ")));
+    assert!(netlist.trim_end().ends_with(".ends lna_core"));
+}
+
+#[test]
+fn input_device_is_repeated_instances() {
+    let out = emitted();
+    let netlist = std::fs::read_to_string(out.path().join("netlist/lna_core.spice")).unwrap();
+    for half in ["P", "N"] {
+        let inputs: Vec<&str> = netlist
+            .lines()
+            .filter(|line| line.starts_with(&format!("XQ1{half}_")))
+            .collect();
+        assert_eq!(inputs.len(), 2, "{half}: {inputs:?}");
+        for line in inputs {
+            assert!(line.ends_with("npn13G2 Nx=10"), "{line}");
+        }
+    }
+    for line in netlist.lines() {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        assert!(!words.iter().any(|word| word.to_lowercase().starts_with("m=")), "m= in {line}");
+    }
+}
+
+#[test]
+fn base_feed_is_a_chain_from_vbias_to_the_base() {
+    let out = emitted();
+    let netlist = std::fs::read_to_string(out.path().join("netlist/lna_core.spice")).unwrap();
+    let chain: Vec<Vec<&str>> = netlist
+        .lines()
+        .filter(|line| line.starts_with("XRBP_"))
+        .map(|line| line.split_whitespace().collect())
+        .collect();
+    assert_eq!(chain.len(), 4);
+    assert_eq!(chain[0][1], "VBIAS");
+    for pair in chain.windows(2) {
+        assert_eq!(pair[0][2], pair[1][1]);
+    }
+    assert_eq!(chain[3][2], "INP");
+}
+
+// LAYOUT AND LEF
+
+#[test]
+fn every_port_has_a_label_and_pin_shape_on_metal() {
+    let out = emitted();
+    let library = GdsLibrary::open(out.path().join("gds/lna_core_route.gds")).unwrap();
+    assert_eq!(library.structs.len(), 1);
+    let top = &library.structs[0];
+    assert_eq!(top.name, "lna_core");
+    let metals = [8, 10, 30, 50, 67, 126];
+    for port in PORTS {
+        let label = top.elems.iter().find_map(|element| match element {
+            GdsElement::GdsTextElem(text) if text.string == port => Some(text),
+            _ => None,
+        });
+        let label = label.unwrap_or_else(|| panic!("no label {port}"));
+        assert!(metals.contains(&label.layer), "{port} on layer {}", label.layer);
+        assert_eq!(label.texttype, 25);
+        let on_pin = top.elems.iter().any(|element| match element {
+            GdsElement::GdsBoundary(shape) if shape.layer == label.layer && shape.datatype == 2 => {
+                let xs: Vec<i32> = shape.xy.iter().map(|point| point.x).collect();
+                let ys: Vec<i32> = shape.xy.iter().map(|point| point.y).collect();
+                (*xs.iter().min().unwrap()..=*xs.iter().max().unwrap()).contains(&label.xy.x)
+                    && (*ys.iter().min().unwrap()..=*ys.iter().max().unwrap()).contains(&label.xy.y)
+            }
+            _ => false,
+        });
+        assert!(on_pin, "label {port} lies on no pin shape of its layer");
+    }
+}
+
+#[test]
+fn lef_has_every_port_once() {
+    let out = emitted();
+    let lef = lef21::LefLibrary::open(out.path().join("lef/lna_core.lef")).unwrap();
+    let block = &lef.macros[0];
+    assert_eq!(block.name, "lna_core");
+    let mut names: Vec<&str> = block.pins.iter().map(|pin| pin.name.as_str()).collect();
+    names.sort();
+    let mut expected = PORTS.to_vec();
+    expected.sort();
+    assert_eq!(names, expected);
+}
+
+#[test]
+fn committed_lef_is_current() {
+    let out = emitted();
+    let built = std::fs::read_to_string(out.path().join("lef/lna_core.lef")).unwrap();
+    let committed = std::fs::read_to_string(root().join("lef/lna_core.lef")).unwrap();
+    assert_eq!(built, committed, "lef/lna_core.lef differs from what emit writes");
+}
+
+#[test]
+fn device_list_names_every_instance() {
+    let out = emitted();
+    let netlist = std::fs::read_to_string(out.path().join("netlist/lna_core.spice")).unwrap();
+    let list: serde_json::Value =
+        serde_json::from_str(&std::fs::read_to_string(out.path().join("layout/lna_core_devices.json")).unwrap()).unwrap();
+    let mut placed: Vec<String> = list["devices"]
+        .as_array()
+        .unwrap()
+        .iter()
+        .map(|device| device["name"].as_str().unwrap().to_string())
+        .collect();
+    let mut instances: Vec<String> = netlist
+        .lines()
+        .filter(|line| line.starts_with('X'))
+        .map(|line| line.split_whitespace().next().unwrap().to_string())
+        .collect();
+    placed.sort();
+    instances.sort();
+    assert_eq!(placed, instances);
+}
+
+#[test]
+fn emit_is_repeatable() {
+    let first = emitted();
+    let second = emitted();
+    for relative in ["gds/lna_core_route.gds", "layout/lna_core_devices.json", "bench.param"] {
+        let a = std::fs::read(first.path().join(relative)).unwrap();
+        let b = std::fs::read(second.path().join(relative)).unwrap();
+        assert!(a == b, "{relative} differs between two runs");
+    }
+}
+
+// BENCH PARAMETERS
+
+fn param(text: &str, name: &str) -> String {
+    text.lines()
+        .find_map(|line| line.strip_prefix(&format!(".param {name} = ")))
+        .unwrap_or_else(|| panic!("no .param {name}"))
+        .to_string()
+}
+
+#[test]
+fn bench_takes_cp_from_the_design() {
+    let (out, output) = emit_into("specs/gnss_l1.toml", "tests/cases/design_cp400.toml");
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    let text = std::fs::read_to_string(out.path().join("bench.param")).unwrap();
+    assert_eq!(param(&text, "cp"), "400f");
+}
+
+#[test]
+fn bench_losses_follow_q() {
+    let out = emitted();
+    let text = std::fs::read_to_string(out.path().join("bench.param")).unwrap();
+    // 1 nH bondwire at 1.575 GHz with Q = 40: 2 pi 1.575e9 1e-9 / 40 = 0.2474 ohm
+    assert_eq!(param(&text, "rbwi"), "247.400421m");
+    // 300 fF with Q = 50 in parallel: 50 / (2 pi 1.575e9 300e-15) = 16.84 kohm
+    assert_eq!(param(&text, "rcp"), "16.841793k");
+}
+
+// BAD INPUT
+
+fn refused(spec: &str, design: &str, expected: &str) {
+    let (out, output) = emit_into(spec, design);
+    let message = String::from_utf8_lossy(&output.stderr);
+    assert!(!output.status.success(), "emit accepted {spec} with {design}");
+    assert!(message.contains(expected), "message: {message}");
+    assert!(files_in(out.path()).is_empty(), "files written after an error");
+}
+
+#[test]
+fn garbled_value_fails_and_writes_nothing() {
+    refused(
+        "tests/cases/spec_garbled.toml",
+        "design/gnss_l1.toml",
+        "tests/cases/spec_garbled.toml: key pad.capacitance: '30O0fF'",
+    );
+}
+
+#[test]
+fn missing_key_fails_and_writes_nothing() {
+    refused(
+        "tests/cases/spec_missing_key.toml",
+        "design/gnss_l1.toml",
+        "tests/cases/spec_missing_key.toml: key base_inductor.q: missing",
+    );
+}
+
+#[test]
+fn missing_spec_file_fails() {
+    refused("tests/cases/no_such_spec.toml", "design/gnss_l1.toml", "no_such_spec.toml: cannot read");
+}
+
+#[test]
+fn odd_base_feed_fails() {
+    let text = std::fs::read_to_string(root().join("design/gnss_l1.toml"))
+        .unwrap()
+        .replace("segments = 4", "segments = 3");
+    let folder = tempfile::tempdir().unwrap();
+    let design = folder.path().join("design.toml");
+    std::fs::write(&design, text).unwrap();
+    refused("specs/gnss_l1.toml", design.to_str().unwrap(), "base_feed.segments must be even");
+}
+
+#[test]
+fn unknown_command_fails() {
+    let output = yelmatch(&["emitt", "specs/gnss_l1.toml"]);
+    assert!(!output.status.success());
+    assert!(String::from_utf8_lossy(&output.stderr).contains("unknown command 'emitt'"));
+}

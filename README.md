@@ -1,0 +1,42 @@
+# Yelmatch
+
+Yelmatch sizes a packaged, balanced, inductively degenerated common-emitter LNA on IHP SG13G2 and
+builds the block from the solved sizes. The first block is a 1.575 GHz cascode for a GNSS receiver
+that shares its die with a microcontroller.
+
+    yelmatch emit specs/gnss_l1.toml --out build/
+
+writes the netlist of lna_core, its routed top cell (GDS, with gds21), its LEF (with lef21), the list
+of kit PCells that KLayout places, and build/bench.param with every off-die element of the benches.
+The sizes come from design/gnss_l1.toml. `yelmatch size` and `yelmatch check` are not built yet.
+
+## Set-up
+
+The machine must have Rust, KLayout, ngspice, Magic, netgen, the IHP SG13G2 kit under `$PDK_ROOT`
+and the sign-off command `signoff`, which this project needs and does not contain. Then:
+
+    make            # crate, netlist, PCells and the merged GDS in build/gds/lna_core.gds
+    make test       # crate tests, the build and signoff run signoff/lna.toml
+
+`make test` is the test command that CI runs through `.ci/run`.
+
+## Sign-off
+
+`signoff run signoff/lna.toml` runs the kit's DRC and LVS, extracts the layout and runs the benches
+of benches/ on the extracted netlist at every corner of signoff/lna.limits.toml. Only a last line of
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
+signoff/pending, with its measured figure and the reason.
+
+## Layout
+
+| path | contents |
+|---|---|
+| src/ | the crate: spec and design files, netlist, layout, LEF, bench parameters |
+| specs/gnss_l1.toml | sizing input and the off-die elements of the benches |
+| design/gnss_l1.toml | the sizes of the block |
+| benches/ | ngspice testbenches |
+| klayout/ | PCell placement and merge scripts |
+| lef/ | the committed abstract, rebuilt and compared by signoff |
+| signoff/ | sign-off configuration, the locked limits and the pending list |
+| doc/ | design notes and the review table |
+| tests/cases/ | test inputs written for this project |
