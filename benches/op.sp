@@ -7,8 +7,8 @@ Rlead vboard lead {rsup}
 Llead lead vdd {lsup}
 
 * BIAS STAND-IN
-* The replica base resistor is one rppd of the Rb width whose length gives nref times Rb at res_typ,
-* so both track over the resistor corners and Q1 sees the replica's base drop.
+* The replica has nxref of the 20 emitters of a Q1 half, and its base rppd has the width of Rb and
+* 20/nxref times its resistance at res_typ, so Q1 and the replica see the same base drop at every corner.
 Rcash vdd vcas {rcash}
 Rcasl vcas 0 {rcasl}
 Iref vdd vbias {iref}
@@ -16,11 +16,15 @@ Xqref vbias bref 0 0 npn13G2 Nx={nxref}
 Xrref vbias bref 0 rppd w={rbw} l={rrefl} b=0
 
 * DEVICE UNDER TEST
-Xdut inp inn ep en outp outn vcas vbias vdd 0 lna_core
+* Vfeed carries the base current of both Q1 pairs, and Vemitp the emitter current of
+* the positive pair; the instances are merged by extraction and lose their names.
+Vfeed vbias feed 0
+Xdut inp inn ep en outp outn vcas feed vdd 0 lna_core
 
 * EMITTER BONDWIRES
 Lwep ep wep {lbwe}
-Rwep wep 0 {rbwe}
+Rwep wep emitp {rbwe}
+Vemitp emitp 0 0
 Lwen en wen {lbwe}
 Rwen wen 0 {rbwe}
 
@@ -34,7 +38,7 @@ let vce[2] = v(outp) - v(xdut.midp)
 let vce[3] = v(outn) - v(xdut.midn)
 let vce_max_v = vecmax(vce)
 let idd_ma = -1000 * i(Vdd)
-let ic_q1_ma = 1000 * (@q.xdut.xq1p_1.qnpn13g2[ic] + @q.xdut.xq1p_2.qnpn13g2[ic])
+let ic_q1_ma = 1000 * (i(Vemitp) - i(Vfeed) / 2)
 
 echo "vce_max_v = $&vce_max_v"
 echo "idd_ma = $&idd_ma"

@@ -7,6 +7,8 @@ Rlead vboard lead {rsup}
 Llead lead vdd {lsup}
 
 * BIAS STAND-IN
+* The replica has nxref of the 20 emitters of a Q1 half, and its base rppd has the width of Rb and
+* 20/nxref times its resistance at res_typ, so Q1 and the replica see the same base drop at every corner.
 Rcash vdd vcas {rcash}
 Rcasl vcas 0 {rcasl}
 Iref vdd vbias {iref}
@@ -18,8 +20,8 @@ Vsrc src 0 dc 0 ac 1
 Rsrc src pri {rs}
 
 * BALUN
-* Ideal transformer with a grounded centre tap. Each half of the secondary is a VCVS,
-* and the CCCS pair draws from the primary exactly the power the halves deliver.
+* Ideal transformer with a grounded centre tap. Each half of the secondary is a VCVS, and the
+* CCCS pair takes from the primary exactly the power that the halves deliver.
 Ebalp balp 0 pri 0 {nbal/2}
 Vbalp balp secp 0
 Ebaln baln 0 pri 0 {-nbal/2}
@@ -27,8 +29,8 @@ Vbaln baln secn 0
 Fbalp pri 0 Vbalp {nbal/2}
 Fbaln pri 0 Vbaln {-nbal/2}
 
-* Open-circuit voltage of the secondary, the gain reference
-Eopen open 0 src 0 {nbal}
+* GAIN REFERENCE
+Eopen open 0 src 0 {nbal}    $ open-circuit voltage of the secondary
 
 * INPUT NETWORK, POSITIVE HALF
 Cdcp secp dcp {cdc}

@@ -32,7 +32,8 @@ fn params(spec: &Spec, design: &Design) -> Vec<Param> {
     add("lbwi", input_bondwire, "input bondwire".into());
     add("rbwi", series_loss(input_bondwire, spec.bondwire_q), format!("its series loss, Q = {}", spec.bondwire_q));
     add("cp", design.pad_capacitance, "pad and package capacitance that the sizes were solved for".into());
-    add("rcp", spec.pad_capacitance.q / (omega * design.pad_capacitance), format!("its parallel loss, Q = {}", spec.pad_capacitance.q));
+    // in series, because a resistor from the pin to ground would load the base bias through Rb
+    add("rcp", 1.0 / (omega * design.pad_capacitance * spec.pad_capacitance.q), format!("its series loss, Q = {}", spec.pad_capacitance.q));
     add("lbwe", emitter_bondwire, "emitter bondwire, the degeneration Le".into());
     add("rbwe", series_loss(emitter_bondwire, spec.bondwire_q), format!("its series loss, Q = {}", spec.bondwire_q));
 
@@ -60,10 +61,25 @@ fn params(spec: &Spec, design: &Design) -> Vec<Param> {
     add("rbw", design.base_feed.w, "replica base feed, rppd width".into());
     add(
         "rrefl",
-        design.base_feed.l * design.base_feed_segments as f64 * replica_ratio,
-        format!("replica base feed, rppd length, {replica_ratio} times the base feed of one half"),
+        replica_feed_length(design, replica_ratio),
+        format!("replica base feed, rppd length, {replica_ratio} times the resistance of one half's base feed"),
     );
     list
+}
+
+// rppd of the kit's model card at res_typ: sheet resistance, width offset and head resistance times width
+const RPPD_SHEET: f64 = 260.0;
+const RPPD_WIDTH_OFFSET: f64 = 0.006e-6;
+const RPPD_HEAD: f64 = 35e-6;
+
+/// Length of one rppd whose resistance is `ratio` times that of the base-feed chain. The heads
+/// of the chain's segments count, so the length is not simply the ratio times the chain's length.
+fn replica_feed_length(design: &Design, ratio: f64) -> f64 {
+    let width = design.base_feed.w + RPPD_WIDTH_OFFSET;
+    let heads = 2.0 * RPPD_HEAD / design.base_feed.w;
+    let segment = RPPD_SHEET * design.base_feed.l / width + heads;
+    let target = ratio * design.base_feed_segments as f64 * segment;
+    (target - heads) * width / RPPD_SHEET
 }
 
 pub fn write(spec: &Spec, design: &Design) -> String {

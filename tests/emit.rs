@@ -198,8 +198,10 @@ fn bench_losses_follow_q() {
     let text = std::fs::read_to_string(out.path().join("bench.param")).unwrap();
     // 1 nH bondwire at 1.575 GHz with Q = 40: 2 pi 1.575e9 1e-9 / 40 = 0.2474 ohm
     assert_eq!(param(&text, "rbwi"), "247.400421m");
-    // 300 fF with Q = 50 in parallel: 50 / (2 pi 1.575e9 300e-15) = 16.84 kohm
-    assert_eq!(param(&text, "rcp"), "16.841793k");
+    // 300 fF with Q = 50 in series: 1 / (2 pi 1.575e9 300e-15 50) = 6.737 ohm
+    assert_eq!(param(&text, "rcp"), "6.736717");
+    // replica feed of ten times four 23 um segments, 930.7 um once the heads count
+    assert_eq!(param(&text, "rrefl"), "930.626u");
 }
 
 // BAD INPUT

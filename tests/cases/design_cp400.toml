@@ -22,8 +22,8 @@ l = "45u"
 
 [network]
 pad_capacitance = "400fF"        # the Cp that these sizes were solved for
-base_inductor = "20nH"
-emitter_bondwire_length = "0.9mm"
+base_inductor = "22.5nH"
+emitter_bondwire_length = "0.4mm"
 balun_ratio = 1.0
 
 [bench_bias]                     # stands in for lna_bias in the benches
