@@ -22,7 +22,7 @@ l = "45u"
 
 [network]
 pad_capacitance = "400fF"        # the Cp that these sizes were solved for
-base_inductor = "22.5nH"
+base_inductor = "22nH"
 emitter_bondwire_length = "0.4mm"
 balun_ratio = 1.0
 

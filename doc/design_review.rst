@@ -1,0 +1,201 @@
+Design review
+=============
+
+The plan of the block was reviewed before any design work, by reviewers who
+were given only the statement of work and the plan. Each finding below is a
+case that they worked through step by step and showed to fail. The table keeps the
+failing case, its severity, the fix and the test or run that covers it. Where
+that test is not written yet, the row names the part of the plan that adds it.
+A second reading of the plan and the specification added the cases C1 to C4,
+and the first tuning of the core added T1.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R1
+     - A replica without a base resistor leaves Q1 at VBIAS less IB Rb. With
+       IB Rb of 3.5 VT and beta near 950, IC1 settles at 0.55 mA per half
+       instead of 1.7 mA and follows beta over the HBT corners.
+     - high
+     - The replica's base is fed through Rb scaled by the emitter ratio, so
+       beta and temperature cancel. The benches' bias stand-in does this
+       already (a replica of Nx = 2 behind an rppd of ten times Rb).
+     - The op bench prints ic_q1_ma at every corner (1.511 mA to 1.731 mA
+       after extraction, see the core notes). The crate test that compares
+       ic_q1_ma with design/gnss_l1.toml within 5 % is not written yet. The
+       sizing work adds it together with operating points that include Rb.
+   * - R2
+     - Two diodes give VCAS of about 1.55 V, not 2.0 V. Q2 then reaches 1.69 V
+       to 1.9 V of VCE, over the 1.5 V row.
+     - high
+     - VCAS comes from an rppd divider of VDD at about 0.8 of VDD. The benches
+       use a divider of this ratio until the bias block exists.
+     - The op bench prints vce_max_v at the three corners (1.297 V to 1.330 V
+       after extraction). The supply crossings are not run yet (pending row
+       yelmatch:crossings).
+   * - R3
+     - The gain row read from the package pins, which sit inside the resonant
+       input network. From there RL of 40 ohm gives only 7.3 dB to 7.8 dB.
+     - high
+     - gain_db is the voltage gain Gm RL from the open-circuit voltage of the
+       differential source at the balun secondary. The 15 dB limit stands.
+     - The sp bench prints gain_db by this definition (18.31 dB to 20.18 dB
+       after extraction). A calculation at tt agrees with the schematic run
+       to 0.01 dB (core notes). The comparison in `yelmatch check` is not
+       built yet.
+   * - R4
+     - The first-order forms assume a high-Q device branch. Here its Q is 1.5
+       to 2, so the first-order Rin is 15 % to 33 % high and Lb 5 % to 9 %
+       low, and a formula-sized Lb misses S11.
+     - high
+     - The sizing solves the parallel-series transformation exactly, and
+       prints the first-order values beside the exact ones.
+     - Not written yet. The sizing work adds the crate test of the exact forms
+       and the ideal stage of `yelmatch check`. The calculation in the core
+       notes shows the size of the miss at the present design point
+       (first-order Gm of 870 mS against 216 mS).
+   * - R5
+     - A PTAT current rises 1.31 times at fast_hot, so 3.4 mA of core current
+       at tt becomes 5.1 mA there.
+     - medium
+     - IC1 stays at or below 1.55 mA per half at tt, and the sizing checks the
+       supply current at the worst corner.
+     - The op bench prints idd_ma at fast_hot (3.67 mA after extraction, with
+       a fixed reference and no bias block). The PTAT reference and the
+       crossing of res bcs with hbt wcs come with the bias block.
+   * - R6
+     - The losses of Cp and the noise of Rb scale with the source impedance
+       at the base node (about 2.3 kohm), not with k squared times Rs, so
+       the NF at tt came to 2.75 dB to 2.92 dB with a lossy balun.
+     - medium
+     - Every loss term is budgeted at the base-node impedance, Rb stays near
+       50 kohm (47.3 kohm in the core) and the balun of the benches is ideal.
+     - Not written yet. The noise bench comes with the bias block and the top
+       cell (pending row lna:spec:nf*).
+   * - R7
+     - In power-down Q1's VCE rises to about 1.74 V with VCAS at 2.0 V, and
+       no row covered power-down.
+     - high
+     - Rows vce_max_pd and lv_vmax_pd, and a bias block that holds the
+       midpoint of each cascode in power-down.
+     - Not written yet. The op_pd bench comes with the bias block (pending
+       rows lna:spec:vce_max_pd* and lna:spec:lv_vmax_pd*).
+   * - R8
+     - Power-down removes the follower's only load, so VL rises to about
+       1.5 V to 1.7 V across the thin-oxide mirror.
+     - high
+     - VL keeps a standing load, or the follower's base is pulled down in
+       power-down. Rows lv_vmax and lv_vmax_pd.
+     - Not written yet. The op and op_pd benches print lv_vmax_v once the bias
+       block exists (pending rows lna:spec:lv_vmax*).
+   * - R9
+     - The PTAT core has a second solution with no current, and no bench
+       starts it.
+     - medium
+     - A startup bench that ramps VDD and toggles PD from all nodes at 0 V,
+       the row startup and the fault no_startup.
+     - Not written yet. They come with the bias block (pending row
+       lna:spec:startup*).
+   * - R10
+     - Each fault that touches the layout rebuilds it and runs LVS and
+       extraction again, so the run budget was too small.
+     - low
+     - A fault simulates only its own row, and every closing note gives the
+       measured time of a whole run.
+     - The core notes give the measured time of `make test`. The fault
+       half_emitters rebuilds the layout and simulates only spec:s11.
+   * - R11
+     - ngspice gives every resistor the circuit's temperature, so a plain
+       source resistor makes the NF look 1 dB better at -40 °C.
+     - medium
+     - The source resistor of the noise bench carries 16.85 °C, or the bench
+       computes the source's share at 290 K.
+     - Not written yet. It comes with the noise bench.
+
+Cases from the second reading
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - C1
+     - A PTAT core stuck at zero current leaves only the divider and standing
+       loads, which are also the final value, so settle_us is near 0 and the
+       startup row passes. A core that hangs after the supply ramp and is
+       kicked on by the PD pulse passes too.
+     - high
+     - settle_us is measured against the known active supply current and
+       fails when that is never reached. The same current is required after
+       the VDD ramp with PD low, before the PD pulse.
+     - Not written yet. The rule stands in the pending row
+       lna:spec:startup* until the startup bench exists.
+   * - C2
+     - Only inductors lie between the balun secondary and the biased bases.
+       A grounded centre tap shorts the bias, and a floating one ties the two
+       bases together at DC.
+     - high
+     - A 10 pF series capacitor with Q = 100 in each input, in the element
+       table of specs/gnss_l1.toml and in the sp bench. Rb C is 0.47 us,
+       far inside the 10 us startup limit. The balun of the benches has its
+       centre tap grounded, so the case is exercised in every sp run.
+     - sp bench at the three corners (S11 of -14.0 dB or lower). The sizing
+       network, the startup bench and the datasheet do not exist yet and must
+       carry the capacitor.
+   * - C3
+     - With 10 % area sigma per npn13G2 instance, the PTAT pair of 1 and 8
+       instances spreads the reference by about 5 %, so about one part in
+       seven draws more than 5 mA at fast_hot while the nominal idd passes.
+     - medium
+     - Budget the supply current with mismatch at fast_hot, with more
+       instances in the PTAT pair and replica or a lower nominal current, and
+       confirm with a fixed-seed Monte Carlo of op there.
+     - Not written yet. The rule stands in the pending row lna:spec:lv_vmax*,
+       which stays open until the bias block exists.
+   * - C4
+     - `size --cp 400f` stored only the solved sizes, and emit took Cp from
+       the spec file, so the bench ran with 300 fF against a 400 fF design.
+     - medium
+     - design/gnss_l1.toml holds the Cp that the sizes were solved for, and
+       emit writes the bench's Cp from there.
+     - Crate test bench_takes_cp_from_the_design (a design file with
+       400 fF). `yelmatch size` and `check` are not built yet and must read
+       and write the same key.
+
+Found in the first tuning
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - T1
+     - With a fixed reference, IC1 rises 13 % at fast_hot. Q1 sits at 1.30 V
+       of VCE, where weak avalanche takes part of its base current, while the
+       replica sits at 0.78 V, so the drops across Rb no longer match. With a
+       PTAT reference scaled 1.33 times the supply current would reach
+       4.7 mA.
+     - medium
+     - The bias block must give the replica the collector voltage of Q1, or
+       keep Q1 under about 1.2 V.
+     - op bench at fast_hot (ic_q1_ma of 1.731 mA after extraction). The fix
+       comes with the bias block.
