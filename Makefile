@@ -8,7 +8,7 @@ SOURCES := $(wildcard src/*.rs src/*/*.rs) Cargo.toml
 EMITTED := $(BUILD)/netlist/lna_core.spice $(BUILD)/gds/lna_core_route.gds \
 	$(BUILD)/layout/lna_core_devices.json $(BUILD)/lef/lna_core.lef $(BUILD)/bench.param
 
-.PHONY: all emit gds test unit signoff clean
+.PHONY: all emit gds test unit klayout-test signoff clean
 
 all: gds
 
@@ -32,10 +32,13 @@ gds: emit $(BUILD)/gds/lna_core.gds
 unit:
 	cargo test --release --locked
 
+klayout-test: gds
+	bash tests/klayout.sh
+
 signoff: gds
 	signoff run signoff/lna.toml
 
-test: unit gds signoff
+test: unit klayout-test signoff
 
 clean:
 	rm -rf $(BUILD)

@@ -94,7 +94,8 @@ for index, device in enumerate(devices):
     if not isinstance(pins, list):
         fail("%s: pins must be a list" % name)
     for pin in pins:
-        layer, box = pin.get("layer") if isinstance(pin, dict) else None, pin.get("box") if isinstance(pin, dict) else None
+        layer = pin.get("layer") if isinstance(pin, dict) else None
+        box = pin.get("box") if isinstance(pin, dict) else None
         if not (isinstance(layer, list) and len(layer) == 2 and all(isinstance(v, int) for v in layer)
                 and isinstance(box, list) and len(box) == 4 and all(is_number(v) for v in box)):
             fail("%s: pin %r needs layer [number, datatype] and box [x1, y1, x2, y2]" % (name, pin))
@@ -115,7 +116,7 @@ for device in devices:
         if proxy is None:
             fail("%s: KLayout could not make %s with %s" % (name, device["pcell"], json.dumps(params)))
         if proxy.bbox().empty():
-            fail("%s: %s with %s came out empty (the PCell raised an error)" % (name, device["pcell"], json.dumps(params)))
+            fail("%s: %s with %s came out empty (the PCell failed)" % (name, device["pcell"], json.dumps(params)))
         # Static copies keep the output free of library references, so readers need no kit Python.
         static = layout.cell(layout.convert_cell_to_static(proxy.cell_index()))
         static.flatten(True)
@@ -136,13 +137,9 @@ for device in devices:
     for pin in device["pins"]:
         number, datatype = pin["layer"]
         wanted = pya.DBox(*pin["box"]).to_itype(layout.dbu)
-        found = []
         index = layout.find_layer(number, datatype)
-        if index is not None:
-            for polygon in pya.Region(cell.begin_shapes_rec(index)).each():
-                found.append(polygon)
-            for polygon in pya.Region(cell.begin_shapes_rec(index)).merged().each():
-                found.append(polygon)
+        shapes = pya.Region(cell.begin_shapes_rec(index)) if index is not None else pya.Region()
+        found = list(shapes.each()) + list(shapes.merged().each())
         boxes = [p.transformed(transform).bbox() for p in found if p.is_box()]
         match = [b for b in boxes if max(abs(b.left - wanted.left), abs(b.bottom - wanted.bottom),
                                          abs(b.right - wanted.right), abs(b.top - wanted.top)) <= TOLERANCE]

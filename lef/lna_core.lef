@@ -1,3 +1,4 @@
+# lna_core, written by yelmatch emit from design/gnss_l1.toml
 VERSION 5.8 ;
 MACRO lna_core
     CLASS BLOCK  ;

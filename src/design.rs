@@ -32,7 +32,9 @@ pub struct Design {
 // PCell and model limits
 const RPPD_MIN_W: f64 = 0.5e-6;
 const RPPD_MIN_L: f64 = 0.5e-6;
-const CMIM_MIN_SIDE: f64 = 1.14e-6;
+// cap_cmim that the kit's DRC deck accepts as the PCell draws it: below 2.4 um the top plate
+// is narrower than TopMetal1 allows (TM1.a), and 75 um by 75 um is the largest area (MIM.g)
+const CMIM_MIN_SIDE: f64 = 2.4e-6;
 const CMIM_MAX_SIDE: f64 = 75e-6;
 
 impl Design {
@@ -55,7 +57,7 @@ impl Design {
         let cmim_side = |key: &str| -> Result<f64, InputError> {
             let side = doc.quantity(key, Unit::Meter)?;
             if !(CMIM_MIN_SIDE * 0.999..=CMIM_MAX_SIDE * 1.001).contains(&side) {
-                return Err(doc.error(key, "cap_cmim sides lie between 1.14 um and 75 um"));
+                return Err(doc.error(key, "cap_cmim sides lie between 2.4 um and 75 um"));
             }
             Ok(side)
         };
@@ -86,5 +88,57 @@ impl Design {
     /// Emitter count of one half's input device, against which the replica is scaled.
     pub fn input_emitters(&self) -> u32 {
         self.input_instances * self.input_nx
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const DESIGN: &str = include_str!("../design/gnss_l1.toml");
+
+    fn with(from: &str, to: &str) -> Result<Design, InputError> {
+        assert!(DESIGN.contains(from), "design file has no '{from}'");
+        let doc = Document::parse(Path::new("case.toml"), &DESIGN.replace(from, to)).unwrap();
+        let design = Design::read(&doc)?;
+        doc.finish()?;
+        Ok(design)
+    }
+
+    #[test]
+    fn committed_design_reads() {
+        assert!(with("", "").is_ok());
+    }
+
+    #[test]
+    fn cmim_side_limits() {
+        let side = "[decoupling]                     # cap_cmim on VCAS and on VBIAS\nw = \"45u\"";
+        let narrow = |w: &str| side.replace("45u", w);
+        assert!(with(side, &narrow("2.4u")).is_ok());
+        assert!(with(side, &narrow("2.35u")).is_err());
+        assert!(with(side, &narrow("75u")).is_ok());
+        assert!(with(side, &narrow("75.5u")).is_err());
+        assert!(with("l = \"45u\"\n\n[network]", "l = \"75u\"\n\n[network]").is_ok());
+        assert!(with("l = \"45u\"\n\n[network]", "l = \"75.5u\"\n\n[network]").is_err());
+    }
+
+    #[test]
+    fn rppd_width_limit() {
+        assert!(with("w = \"0.5u\"", "w = \"0.5u\"").is_ok());
+        assert!(with("w = \"0.5u\"", "w = \"0.49u\"").is_err());
+    }
+
+    #[test]
+    fn counts_and_fractions() {
+        assert!(with("nx = 10", "nx = 11").is_err());
+        assert!(with("vcas_fraction = 0.8", "vcas_fraction = 1.0").is_err());
+        assert!(with("vcas_fraction = 0.8", "vcas_fraction = 0.99").is_ok());
+        assert!(with("replica_nx = 2", "replica_nx = 0").is_err());
+    }
+
+    #[test]
+    fn misspelt_key_fails() {
+        let error = with("replica_nx = 2", "replica_nx = 2\nreplica_ny = 2").unwrap_err();
+        assert!(error.to_string().contains("unknown key bench_bias.replica_ny"), "{error}");
     }
 }

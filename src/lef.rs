@@ -85,5 +85,5 @@ pub fn text(cell: &Cell, ports: &[&str]) -> Result<String, String> {
             _ => line.trim_end().to_string(),
         })
         .collect();
-    Ok(lines.join("\n") + "\n")
+    Ok(format!("# {}, written by yelmatch emit from design/gnss_l1.toml\n{}\n", cell.name, lines.join("\n")))
 }

@@ -1,0 +1,260 @@
+LNA core
+========
+
+lna_core is the balanced cascode of the LNA without its bias block. Each half
+has the input device Q1, the cascode Q2, the load RL from VDD and the base feed
+Rb from VBIAS. VCAS and VBIAS are ports of the core and are decoupled on the
+die by cap_cmim. Every inductance stays off the die. The cell is written by
+``yelmatch emit`` from design/gnss_l1.toml, which holds the sizes below.
+
+Ports
+-----
+
+=========  =========  ==========================================================
+pin        layer      function
+=========  =========  ==========================================================
+INP, INN   Metal2     bases of Q1, bottom edge, to the bondwires
+EP, EN     Metal3     emitters of Q1, bottom edge, to the degeneration bondwires
+OUTP, OUTN Metal3     collectors of Q2, top edge, to the mixer
+VCAS       Metal4     bases of Q2, left edge
+VBIAS      Metal4     top of the base feeds, left edge
+VDD        Metal5     2.5 V, strap across the cell
+VSS        Metal1     guard ring, substrate ties and the bottom plates of the capacitors
+=========  =========  ==========================================================
+
+The internal nets MIDP and MIDN (collector of Q1) carry labels, so that the op
+bench can probe them on the extracted netlist.
+
+Design point
+------------
+
+================================  ===============================================
+element                           value
+================================  ===============================================
+Q1, each half                     2 x npn13G2, Nx = 10
+Q2, each half                     npn13G2, Nx = 4
+RL, each half                     rppd w = 10 um, l = 1.4 um (43.4 ohm at tt)
+Rb, each half                     4 x rppd w = 0.5 um, l = 23 um (47.3 kohm at tt)
+VCAS and VBIAS decoupling         cap_cmim 45 um x 45 um
+external base inductor            22 nH, Q = 30
+input bondwire                    1 mm, 1 nH, Q = 40
+emitter bondwire                  0.4 mm, 0.4 nH, Q = 40
+pad and package capacitance Cp    300 fF, Q = 50
+DC block                          10 pF, Q = 100, in series with each input
+================================  ===============================================
+
+The sizes follow the first budget of the design (IC1 of 1.55 mA per half, RL
+near 40 ohm). The base inductor and the emitter bondwire were chosen by a sweep
+of the sp bench. On the schematic, a longer emitter wire costs gain and S11 at
+the corners. With the base inductor retuned for each length, a 0.6 mm wire
+leaves 17.6 dB of gain at fast_hot, and 1 mm leaves 16.0 dB with S11 of
+-10.1 dB at slow_cold. The wire is short because the series losses of the base
+inductor, the bondwire, Cp and Rb already supply more than a third of the
+25 ohm of each half. Q2 with Nx = 4 keeps the input reactance closest over the
+corners. The worst S11 on the schematic is -11.4 dB with Nx = 2 and -12.9 dB
+with Nx = 3.
+
+Extraction adds 164 fF of wiring and moves the resonance, so the base inductor
+was then swept on the extracted netlist
+(``signoff sim signoff/lna.toml sp --corner tt,slow_cold,fast_hot``).
+
+==========  ============  ============  ===============  ===============
+Lb          emitter wire  s11 at tt     worst s11        worst gain
+==========  ============  ============  ===============  ===============
+21.5 nH     0.4 mm        -18.8 dB      -10.8 dB         18.13 dB
+22.0 nH     0.3 mm        -36.0 dB      -13.6 dB         18.79 dB
+22.0 nH     0.4 mm        -28.0 dB      -14.0 dB         18.31 dB
+22.0 nH     0.5 mm        -21.0 dB      -13.5 dB         17.84 dB
+22.5 nH     0.4 mm        -20.9 dB      -11.3 dB         18.41 dB
+==========  ============  ============  ===============  ===============
+
+We took 22 nH and 0.4 mm, which gives the best worst case over the corners.
+
+Testbenches
+-----------
+
+The benches are in benches/ and read every off-die element from
+build/bench.param, which ``yelmatch emit`` writes from specs/gnss_l1.toml and
+the design file. Each loss is the resistance that the stated Q gives at
+1.575 GHz. The loss of Cp is a series resistor, because a resistor from the pin
+to ground would load the base bias through Rb.
+
+- op biases the core and prints vce_max_v (VCE of every npn13G2, from the
+  labelled MID nets), idd_ma (the VDD source, bias stand-in included) and
+  ic_q1_ma (emitter current of the positive Q1 pair less half the current into
+  VBIAS). The two Q1 instances of a half are merged by extraction and lose
+  their names, so the bench measures currents in its own sources.
+- sp drives the core from a 50 ohm source through an ideal 1:1 balun built from
+  controlled sources, with its centre tap grounded. Each input has the DC
+  block, the base inductor, the input bondwire and Cp at the pin. Each output
+  has 100 fF at the pin and 4 pF into 1 kohm. s11_db is referred to the
+  50 ohm source, and gain_db is the differential output over the open-circuit
+  voltage of the balun secondary.
+
+The bias block is not built yet. The benches take VCAS from a resistor divider
+at 0.8 of VDD and VBIAS from a diode-connected npn13G2 replica with a tenth of
+the emitters of a Q1 half, fed by an ideal 155 uA source from VDD. The
+replica's base rppd has ten times the resistance of Rb, so Q1 sees the
+replica's base drop.
+
+Results after extraction
+------------------------
+
+These figures come from ``signoff run signoff/lna.toml`` on the extracted
+netlist (capacitance only), with the design point above.
+
+=========  ==========  ===========  ==========  ===========
+corner     s11_db      gain_db      vce_max_v   idd_ma
+=========  ==========  ===========  ==========  ===========
+tt         -27.98      18.92        1.297       3.258
+slow_cold  -14.20      20.18        1.330       3.224
+fast_hot   -14.03      18.31        1.296       3.669
+=========  ==========  ===========  ==========  ===========
+
+ic_q1_ma reads 1.527 mA at tt, 1.511 mA at slow_cold and 1.731 mA at fast_hot
+(``signoff sim signoff/lna.toml op --corner tt,slow_cold,fast_hot``). The
+layout is clean in the kit's DRC deck, matches its schematic with 18 devices
+and 10 ports, and its LEF passes the abstract check. With the input device
+halved (the fault half_emitters), S11 rises to -5.7 dB to -3.5 dB and the row
+fails, as it must.
+
+Note that ic_q1_ma rises by 13 % at fast_hot although the reference is fixed.
+Q1 sits at a VCE of 1.30 V there, where weak avalanche takes part of its base
+current, so its beta reads 1277 against 1056 for the replica at 0.78 V, and the
+drop across Rb no longer matches. The bias block must give the replica the
+collector voltage of Q1, or keep Q1 under about 1.2 V. With the reference
+scaled by T/R as the PTAT core will scale it (1.33 at fast_hot), the supply
+current on the schematic reaches 4.72 mA.
+
+Not run yet: noise, supply ripple, power-down, startup, mismatch and the supply
+crossings. These rows stand in signoff/pending.
+
+Calculation at tt
+-----------------
+
+We check the sp bench on the schematic at tt against a calculation of one half
+circuit, evaluated in complex arithmetic at 1.575 GHz from the operating point
+that ngspice prints with ``show`` in the sp bench. The 1:1 balun has its centre
+tap grounded, so each half is driven by half of the open-circuit source
+voltage behind 25 ohm. The differential input impedance is twice that of one
+half, and the gain of one half equals the differential gain.
+
+Device data per instance are below. Note that ``show`` does not print the
+overlap capacitances, and that cbep of the VBIC model lies between the
+extrinsic base and the collector, so it is counted in Cmu. An AC probe of one
+Nx = 10 device at 1.15 V gives 17.9 fF from base to collector, which is the sum
+of cbc, cbep and cbco.
+
+==============  ==============  ============  ==========
+quantity        Q1 (Nx = 10)    Q2 (Nx = 4)   source
+==============  ==============  ============  ==========
+IC              0.764 mA        1.525 mA      show
+gm              27.93 mS        50.03 mS      show
+gpi             34.5 uS         73.1 uS       show
+gx              129.4 mS        60.8 mS       show
+cbe             31.48 fF        21.22 fF      show
+cbc             3.61 fF         1.43 fF       show
+cbep            8.40 fF         3.32 fF       show
+cbcp            7.14 fF         3.00 fF       show
+cbeo            1.96 fF                       model card
+cbco            5.90 fF         2.36 fF       model card
+re              2.85 ohm        7.13 ohm      model card
+rcx + rci       10.36 ohm                     model card
+==============  ==============  ============  ==========
+
+For the pair of Q1 instances this gives gm = 55.86 mS, rbb = 1/(2 gx) =
+3.87 ohm, re = 1.43 ohm, Cpi = 2 (cbe + cbeo) = 66.9 fF and
+Cmu = 2 (cbc + cbep + cbco) = 35.8 fF. RL is 43.36 ohm, from the drop across it
+and the collector current of Q2, and Rb is 47.28 kohm. The bench elements are
+those of the design point, with the losses of build/bench.param.
+
+The steps are as follows.
+
+#. Zpi = 1/(gpi + jw Cpi) and Ze = re + rbwe + jw Le.
+#. The degenerated input branch at the internal base is
+   Zb = Zpi + Ze (1 + gm Zpi).
+#. The cascode seen from the internal collector of Q1 is
+   Zc = (rcx + rci)/2 + ZQ2 || 1/(jw 2 cbcp), with
+   ZQ2 = re2 + 1/(gm2 + gpi2 + jw cbe2).
+#. The gain from the internal base to that collector is A = -gm Zpi Zc / Zb,
+   and the device seen from the pin is
+   Zdev = rbb + 1/(1/Zb + jw Cmu (1 - A)).
+#. At the pin, Zpin = Zdev || (rcp + 1/(jw Cp)) || Rb.
+#. The series branch is
+   Zser = rdc + 1/(jw Cdc) + rlb + jw Lb + rbwi + jw Lbwi, and
+   Zin = 2 (Zser + Zpin) / nbal^2, S11 = (Zin - 50)/(Zin + 50).
+#. For the gain, v(INP) = (voc/2) Zpin / (25 + Zser + Zpin). The collector
+   current of Q1 follows from the internal base voltage through gm Zpi / Zb,
+   and the fraction that reaches the output is Zmid/ZQ2 times
+   gm2/(gm2 + gpi2 + jw cbe2). The output sees RL in parallel with the mixer
+   load and the output capacitance of Q2, ZL = 41.47 - j1.92 ohm.
+
+The bench column comes from the same sp run on the schematic at tt
+(``signoff sim signoff/lna.toml sp --corner tt --schematic``), with Zin taken
+from the printed S11 and v(INP) read from the node.
+
+=========================  ==================  ==================
+quantity                   calculation         sp bench
+=========================  ==================  ==================
+Miller factor 1 - A        2.60 - j0.34
+Zdev                       133.6 - j643.2 ohm
+Zpin                       19.5 - j222.6 ohm
+Zser                       7.61 + j217.50 ohm
+Zin, differential          54.2 - j10.2 ohm    54.6 - j12.2 ohm
+s11_db                     -19.5 dB            -18.1 dB
+abs(v(INP)) / (voc/2)      4.27                4.26
+Gm                         215.2 mS
+gain_db                    19.02 dB            19.01 dB
+=========================  ==================  ==================
+
+The calculation and the bench agree to 2 ohm in Zin and 0.01 dB in gain. Near
+a match, 2 ohm of reactance moves S11 by more than 1 dB, so the impedance is
+the better figure to compare. The comparison catches the errors it is meant
+for. With gm doubled the calculation gives Zin = 76 + j22 ohm and 21.6 dB,
+with gm halved 43 - j34 ohm and 14.4 dB. Without the Miller term S11 is
+-2.3 dB, and with the sign of Le reversed Zin falls to 7.4 ohm.
+
+Of the 27 ohm in the real part of each half, 7.6 ohm comes from the series
+losses of Lb, the bondwire and the DC block, 2.9 ohm from the loss of Cp and
+0.9 ohm from Rb. The first-order forms describe this point poorly. With
+k = 1 + (Cp + Cmu Re(1 - A))/Cpi = 6.9, wT Le / k^2 is 7.1 ohm, and
+k/(2 w0 Le) gives 870 mS against the 215 mS of the calculation, because the
+first-order Gm assumes that the whole Rin comes from wT Le.
+
+Layout
+------
+
+The two halves are mirror images about the vertical centre line, with the
+inputs at the bottom edge, the outputs at the top and the bias pins on the
+left. The Q1 instances of a half sit side by side, with Q2 and RL above the gap
+between them, and the base feed as a serpentine of rppd segments beside them.
+The two capacitors fill the upper part of the cell, with their bottom plates
+on Metal5 tied to the guard ring. A closed p+ ring on Metal1 surrounds the
+cell, and a substrate tie runs between the Q1 and Q2 rows. The cell is
+142 um by 93 um.
+
+The device cells are the kit's SG13_dev PCells, placed by klayout/pcells.py
+from the list that emit writes. pcells.py compares every terminal shape of a
+placed PCell with the one that the crate routed to, and stops the build where
+they differ. Every PCell variant of the core passes the kit's DRC deck as
+drawn. We also ran the deck on each device alone, with and without a guard ring,
+over npn13G2 with Nx of 1 to 10, a grid of rppd widths and lengths, and cmim
+from 2.4 um to 75 um. Only cmim fails, at sizes the core does not use.
+
+- A cmim side under 2.4 um fails TM1.a, because the PCell then draws a top plate
+  of one Vmim, 1.26 um wide, under the 1.64 um width of TopMetal1.
+- A cmim of 1.14 um, the PCell's smallest, also fails MIM.f (1.30 um2 at least).
+- A cmim over 5625 um2 fails MIM.g, so 75 um by 75 um (about 8.4 pF) is the
+  largest.
+
+The design file is refused where a cap_cmim side lies outside 2.4 um to 75 um.
+The deck does not check that a guard ring is closed or contacted. A ring with a
+1 um gap and a ring without contacts both pass, so the project's own ring check
+must catch them (pending row yelmatch:guard_ring).
+
+Run time
+--------
+
+A whole ``.ci/run`` on a clean clone, with an empty HOME, took 43 s on the
+8 cores of this machine. It is ``make test`` after the tool checks, and the
+crate's build from an empty cargo cache takes most of it. The same run held to two cores with taskset took 88 s.
