@@ -37,6 +37,31 @@ const RPPD_MIN_L: f64 = 0.5e-6;
 const CMIM_MIN_SIDE: f64 = 2.4e-6;
 const CMIM_MAX_SIDE: f64 = 75e-6;
 
+pub fn rppd_width(doc: &Document, key: &str) -> Result<f64, InputError> {
+    let w = doc.quantity(key, Unit::Meter)?;
+    if w < RPPD_MIN_W * 0.999 {
+        return Err(doc.error(key, "rppd needs w of at least 0.5 um"));
+    }
+    Ok(w)
+}
+
+pub fn rppd(doc: &Document, section: &str) -> Result<Rppd, InputError> {
+    let w = rppd_width(doc, &format!("{section}.w"))?;
+    let l = doc.quantity(&format!("{section}.l"), Unit::Meter)?;
+    if l < RPPD_MIN_L * 0.999 {
+        return Err(doc.error(section, "rppd needs l of at least 0.5 um"));
+    }
+    Ok(Rppd { w, l })
+}
+
+pub fn cmim_side(doc: &Document, key: &str) -> Result<f64, InputError> {
+    let side = doc.quantity(key, Unit::Meter)?;
+    if !(CMIM_MIN_SIDE * 0.999..=CMIM_MAX_SIDE * 1.001).contains(&side) {
+        return Err(doc.error(key, "cap_cmim sides lie between 2.4 um and 75 um"));
+    }
+    Ok(side)
+}
+
 impl Design {
     pub fn load(file: &Path) -> Result<Self, InputError> {
         let doc = Document::load(file)?;
@@ -46,25 +71,8 @@ impl Design {
     }
 
     fn read(doc: &Document) -> Result<Self, InputError> {
-        let rppd = |section: &str| -> Result<Rppd, InputError> {
-            let w = doc.quantity(&format!("{section}.w"), Unit::Meter)?;
-            let l = doc.quantity(&format!("{section}.l"), Unit::Meter)?;
-            if w < RPPD_MIN_W * 0.999 || l < RPPD_MIN_L * 0.999 {
-                return Err(doc.error(section, "rppd needs w and l of at least 0.5 um"));
-            }
-            Ok(Rppd { w, l })
-        };
-        let cmim_side = |key: &str| -> Result<f64, InputError> {
-            let side = doc.quantity(key, Unit::Meter)?;
-            if !(CMIM_MIN_SIDE * 0.999..=CMIM_MAX_SIDE * 1.001).contains(&side) {
-                return Err(doc.error(key, "cap_cmim sides lie between 2.4 um and 75 um"));
-            }
-            Ok(side)
-        };
-        let vcas_fraction = doc.number("bench_bias.vcas_fraction")?;
-        if vcas_fraction >= 1.0 {
-            return Err(doc.error("bench_bias.vcas_fraction", "must lie between 0 and 1"));
-        }
+        let cmim_side = |key: &str| cmim_side(doc, key);
+        let rppd = |section: &str| rppd(doc, section);
         Ok(Self {
             input_instances: doc.count("input_device.instances", 1, 8)?,
             input_nx: doc.count("input_device.nx", 2, 10)?,
@@ -80,7 +88,7 @@ impl Design {
             balun_ratio: doc.number("network.balun_ratio")?,
             collector_current: doc.quantity("bench_bias.collector_current", Unit::Ampere)?,
             replica_nx: doc.count("bench_bias.replica_nx", 1, 10)?,
-            vcas_fraction,
+            vcas_fraction: doc.fraction("bench_bias.vcas_fraction")?,
             divider_resistance: doc.quantity("bench_bias.divider_resistance", Unit::Ohm)?,
         })
     }
@@ -140,5 +148,84 @@ mod tests {
     fn misspelt_key_fails() {
         let error = with("replica_nx = 2", "replica_nx = 2\nreplica_ny = 2").unwrap_err();
         assert!(error.to_string().contains("unknown key bench_bias.replica_ny"), "{error}");
+    }
+}
+
+fn trimmed(value: f64, decimals: usize) -> String {
+    let text = format!("{value:.decimals$}");
+    if text.contains('.') {
+        text.trim_end_matches('0').trim_end_matches('.').to_string()
+    } else {
+        text
+    }
+}
+
+fn with_unit(value: f64, scale: f64, unit: &str, decimals: usize) -> String {
+    format!("\"{}{unit}\"", trimmed(value / scale, decimals))
+}
+
+impl Design {
+    /// The design file as `yelmatch size` writes it, below the given first line.
+    pub fn to_toml(&self, first_line: &str) -> String {
+        let um = |value: f64| with_unit(value, 1e-6, "u", 3);
+        let mut text = String::new();
+        let mut line = |entry: String| {
+            text.push_str(&entry);
+            text.push('\n');
+        };
+        line(format!("# {first_line}"));
+        line(String::new());
+        line("[input_device]                   # Q1, each half".into());
+        line(format!("instances = {}", self.input_instances));
+        line(format!("nx = {}", self.input_nx));
+        line(String::new());
+        line("[cascode]                        # Q2, each half".into());
+        line(format!("nx = {}", self.cascode_nx));
+        line(String::new());
+        line("[load]                           # RL, rppd, each half".into());
+        line(format!("w = {}", um(self.load.w)));
+        line(format!("l = {}", um(self.load.l)));
+        line(String::new());
+        line("[base_feed]                      # Rb, rppd segments in series, each half".into());
+        line(format!("segments = {}", self.base_feed_segments));
+        line(format!("w = {}", um(self.base_feed.w)));
+        line(format!("l = {}", um(self.base_feed.l)));
+        line(String::new());
+        line("[decoupling]                     # cap_cmim on VCAS and on VBIAS".into());
+        line(format!("w = {}", um(self.decoupling_w)));
+        line(format!("l = {}", um(self.decoupling_l)));
+        line(String::new());
+        line("[network]".into());
+        line(format!(
+            "pad_capacitance = {}        # the Cp that these sizes were solved for",
+            with_unit(self.pad_capacitance, 1e-15, "fF", 1)
+        ));
+        line(format!("base_inductor = {}", with_unit(self.base_inductor, 1e-9, "nH", 2)));
+        line(format!("emitter_bondwire_length = {}", with_unit(self.emitter_bondwire_length, 1e-3, "mm", 3)));
+        line(format!("balun_ratio = {}", trimmed(self.balun_ratio, 4)));
+        line(String::new());
+        line("[bench_bias]                     # stands in for lna_bias in the benches".into());
+        line(format!("collector_current = {}     # Q1, each half", with_unit(self.collector_current, 1e-3, "mA", 3)));
+        line(format!("replica_nx = {}", self.replica_nx));
+        line(format!("vcas_fraction = {}", trimmed(self.vcas_fraction, 4)));
+        line(format!("divider_resistance = {}", with_unit(self.divider_resistance, 1e3, "kohm", 3)));
+        text
+    }
+}
+
+#[cfg(test)]
+mod writer_tests {
+    use super::*;
+
+    #[test]
+    fn written_file_reads_back() {
+        let doc = Document::parse(Path::new("case.toml"), include_str!("../design/gnss_l1.toml")).unwrap();
+        let design = Design::read(&doc).unwrap();
+        let text = design.to_toml("test");
+        let again = Document::parse(Path::new("again.toml"), &text).unwrap();
+        let read = Design::read(&again).unwrap();
+        again.finish().unwrap();
+        assert_eq!(read, design);
+        assert!(text.starts_with("# test\n"));
     }
 }

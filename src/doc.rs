@@ -123,6 +123,52 @@ impl Document {
         }
     }
 
+    fn list(&self, key: &str) -> Result<&Vec<toml::Value>, InputError> {
+        match self.value(key)? {
+            toml::Value::Array(items) if !items.is_empty() => Ok(items),
+            toml::Value::Array(_) => Err(self.error(key, "the list is empty")),
+            other => Err(self.error(key, format!("expected a list, found {}", other.type_str()))),
+        }
+    }
+
+    pub fn counts(&self, key: &str, low: u32, high: u32) -> Result<Vec<u32>, InputError> {
+        self.list(key)?
+            .iter()
+            .map(|item| match item {
+                toml::Value::Integer(number) if (low as i64..=high as i64).contains(number) => Ok(*number as u32),
+                other => Err(self.error(key, format!("{other} is not a whole number from {low} to {high}"))),
+            })
+            .collect()
+    }
+
+    pub fn quantities(&self, key: &str, unit: Unit) -> Result<Vec<f64>, InputError> {
+        self.list(key)?
+            .iter()
+            .map(|item| {
+                let value = match item {
+                    toml::Value::String(text) => units::parse(text, unit).map_err(|error| self.error(key, error))?,
+                    toml::Value::Float(number) => *number,
+                    toml::Value::Integer(number) => *number as f64,
+                    other => return Err(self.error(key, format!("expected values in {unit}, found {}", other.type_str()))),
+                };
+                if value.is_finite() && value > 0.0 {
+                    Ok(value)
+                } else {
+                    Err(self.error(key, format!("{value} is not a positive value in {unit}")))
+                }
+            })
+            .collect()
+    }
+
+    /// A number from 0 to 1, both ends excluded.
+    pub fn fraction(&self, key: &str) -> Result<f64, InputError> {
+        let value = self.number(key)?;
+        if value >= 1.0 {
+            return Err(self.error(key, "must lie between 0 and 1"));
+        }
+        Ok(value)
+    }
+
     /// Every key that nothing read is an error, so a misspelt key is never ignored.
     pub fn finish(self) -> Result<(), InputError> {
         let read = self.read.borrow();
@@ -199,6 +245,18 @@ mod tests {
         assert!(doc.count("q1.more", 1, 10).is_err());
         assert!(doc.count("q1.zero", 1, 10).is_err());
         assert!(doc.count("q1.half", 1, 10).is_err());
+    }
+
+    #[test]
+    fn lists() {
+        let doc = document("[grid]\nnx = [4, 10]\nbad = [4, 11]\nempty = []\ni = [\"1mA\", 2e-3]\nj = [\"1mA\", \"-1mA\"]\nf = 0.99\ng = 1.0\n");
+        assert_eq!(doc.counts("grid.nx", 1, 10).unwrap(), vec![4, 10]);
+        assert!(doc.counts("grid.bad", 1, 10).is_err());
+        assert!(doc.counts("grid.empty", 1, 10).is_err());
+        assert_eq!(doc.quantities("grid.i", Unit::Ampere).unwrap(), vec![1e-3, 2e-3]);
+        assert!(doc.quantities("grid.j", Unit::Ampere).is_err());
+        assert_eq!(doc.fraction("grid.f").unwrap(), 0.99);
+        assert!(doc.fraction("grid.g").is_err());
     }
 
     #[test]

@@ -1,9 +1,16 @@
 pub mod bench;
+pub mod check;
 pub mod design;
+pub mod device;
 pub mod doc;
 pub mod emit;
+pub mod kit;
 pub mod layout;
 pub mod lef;
 pub mod netlist;
+pub mod network;
+pub mod ngspice;
+pub mod size;
+pub mod sizing;
 pub mod spec;
 pub mod units;

@@ -1,7 +1,15 @@
-use std::path::PathBuf;
+use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
-const USAGE: &str = "usage: yelmatch emit SPEC --out DIR [--design FILE]";
+use yelmatch::units::{self, Unit};
+
+const USAGE: &str = "usage: yelmatch size SPEC [--cp VALUE] [--out FILE]
+       yelmatch check SPEC [--design FILE]
+       yelmatch emit SPEC --out DIR [--design FILE]";
+
+const LIMITS: &str = "signoff/lna.limits.toml";
+const CACHE: &str = "build/devices";
+const WORK: &str = "build/runs";
 
 fn main() -> ExitCode {
     let arguments: Vec<String> = std::env::args().skip(1).collect();
@@ -14,37 +22,111 @@ fn main() -> ExitCode {
     }
 }
 
+struct Arguments {
+    spec: PathBuf,
+    options: Vec<(String, String)>,
+}
+
+impl Arguments {
+    fn parse(words: &[String], known: &[&str]) -> Result<Self, String> {
+        let mut spec = None;
+        let mut options = Vec::new();
+        let mut words = words.iter();
+        while let Some(word) = words.next() {
+            if let Some(name) = word.strip_prefix("--") {
+                if !known.contains(&name) {
+                    return Err(format!("unknown option '{word}'\n{USAGE}"));
+                }
+                let value = words.next().ok_or_else(|| format!("{word} needs a value"))?;
+                options.push((name.to_string(), value.clone()));
+            } else if spec.is_none() {
+                spec = Some(PathBuf::from(word));
+            } else {
+                return Err(format!("unexpected argument '{word}'\n{USAGE}"));
+            }
+        }
+        Ok(Self { spec: spec.ok_or(USAGE)?, options })
+    }
+
+    fn get(&self, name: &str) -> Option<&str> {
+        self.options.iter().rev().find(|(key, _)| key == name).map(|(_, value)| value.as_str())
+    }
+
+    fn path(&self, name: &str, default: PathBuf) -> PathBuf {
+        self.get(name).map(PathBuf::from).unwrap_or(default)
+    }
+}
+
 fn run(arguments: &[String]) -> Result<(), String> {
     let (command, rest) = arguments.split_first().ok_or(USAGE)?;
     match command.as_str() {
+        "size" => size(rest),
+        "check" => check(rest),
         "emit" => emit(rest),
-        "size" | "check" => Err(format!("'{command}' is not built yet; {USAGE}")),
         "-h" | "--help" | "help" => {
             println!("{USAGE}");
             Ok(())
         }
-        other => Err(format!("unknown command '{other}'; {USAGE}")),
+        other => Err(format!("unknown command '{other}'\n{USAGE}")),
     }
 }
 
-fn emit(arguments: &[String]) -> Result<(), String> {
-    let mut spec = None;
-    let mut out = None;
-    let mut design = None;
-    let mut words = arguments.iter();
-    while let Some(word) = words.next() {
-        match word.as_str() {
-            "--out" => out = Some(PathBuf::from(words.next().ok_or("--out needs a folder")?)),
-            "--design" => design = Some(PathBuf::from(words.next().ok_or("--design needs a file")?)),
-            flag if flag.starts_with("--") => return Err(format!("unknown option '{flag}'; {USAGE}")),
-            path if spec.is_none() => spec = Some(PathBuf::from(path)),
-            extra => return Err(format!("unexpected argument '{extra}'; {USAGE}")),
-        }
+fn size(words: &[String]) -> Result<(), String> {
+    let arguments = Arguments::parse(words, &["cp", "out", "cache"])?;
+    let pad = arguments
+        .get("cp")
+        .map(|text| units::parse(text, Unit::Farad).map_err(|error| format!("--cp {error}")))
+        .transpose()?;
+    let out = arguments.path("out", yelmatch::emit::design_path(&arguments.spec));
+    let options = yelmatch::size::Options {
+        spec: arguments.spec.clone(),
+        limits: PathBuf::from(LIMITS),
+        pad,
+        out: out.clone(),
+        cache: arguments.path("cache", PathBuf::from(CACHE)),
+        work: PathBuf::from(WORK).join("size"),
+    };
+    let solved = yelmatch::size::size(&options, &mut |line| println!("{line}"))?;
+    yelmatch::size::write(&solved.design, &out, &arguments.spec, solved.design.pad_capacitance)?;
+    println!("wrote {}", out.display());
+    Ok(())
+}
+
+fn check(words: &[String]) -> Result<(), String> {
+    let arguments = Arguments::parse(words, &["design", "cache", "report"])?;
+    let options = yelmatch::check::Options {
+        spec: arguments.spec.clone(),
+        design: arguments.path("design", yelmatch::emit::design_path(&arguments.spec)),
+        limits: PathBuf::from(LIMITS),
+        cache: arguments.path("cache", PathBuf::from(CACHE)),
+        work: PathBuf::from(WORK).join("check"),
+    };
+    let rows = yelmatch::check::ideal(&options, &mut |line| println!("{line}"))?;
+    let table = yelmatch::check::table(&rows);
+    println!("{table}");
+    let report = arguments.path("report", PathBuf::from("build/check/ideal.md"));
+    write_report(&report, &table)?;
+    let misses: Vec<&str> = rows.iter().filter(|row| !row.passes()).map(|row| row.name).collect();
+    if misses.is_empty() {
+        println!("ideal circuit: every quantity within 5 % of ngspice");
+        Ok(())
+    } else {
+        Err(format!("ideal circuit: {} off ngspice by more than 5 %", misses.join(", ")))
     }
-    let spec = spec.ok_or(USAGE)?;
-    let out = out.ok_or(USAGE)?;
-    let design = design.unwrap_or_else(|| yelmatch::emit::design_path(&spec));
-    let written = yelmatch::emit::emit(&spec, &design, &out).map_err(|error| error.to_string())?;
+}
+
+fn write_report(path: &Path, text: &str) -> Result<(), String> {
+    if let Some(parent) = path.parent() {
+        std::fs::create_dir_all(parent).map_err(|error| format!("{}: {error}", parent.display()))?;
+    }
+    std::fs::write(path, text).map_err(|error| format!("{}: cannot write: {error}", path.display()))
+}
+
+fn emit(words: &[String]) -> Result<(), String> {
+    let arguments = Arguments::parse(words, &["out", "design"])?;
+    let out = arguments.get("out").map(PathBuf::from).ok_or(USAGE)?;
+    let design = arguments.path("design", yelmatch::emit::design_path(&arguments.spec));
+    let written = yelmatch::emit::emit(&arguments.spec, &design, &out).map_err(|error| error.to_string())?;
     for path in written {
         println!("wrote {}", path.display());
     }

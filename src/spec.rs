@@ -1,5 +1,6 @@
 use std::path::Path;
 
+use crate::design::{self, Rppd};
 use crate::doc::{Document, InputError};
 use crate::units::Unit;
 
@@ -8,6 +9,36 @@ use crate::units::Unit;
 pub struct Lossy {
     pub value: f64,
     pub q: f64,
+}
+
+/// Operating points of the input device that the sizing searches, at tt.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Search {
+    pub emitter_counts: Vec<u32>,
+    pub instance_counts: Vec<u32>,
+    pub currents: Vec<f64>,
+    pub collector_voltage: f64,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Budget {
+    pub bias_current: f64,
+    pub current_margin: f64,
+    pub gain_margin_db: f64,
+}
+
+/// Sizes that the sizing does not solve and carries into the design file.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Carried {
+    pub cascode_nx: u32,
+    pub load_w: f64,
+    pub base_feed: Rppd,
+    pub base_feed_segments: u32,
+    pub decoupling_w: f64,
+    pub decoupling_l: f64,
+    pub replica_nx: u32,
+    pub vcas_fraction: f64,
+    pub divider_resistance: f64,
 }
 
 #[derive(Clone, Debug, PartialEq)]
@@ -32,6 +63,9 @@ pub struct Spec {
     pub substrate_capacitance: f64,
     pub ground_inductance: f64,
     pub ground_resistance: f64,
+    pub search: Search,
+    pub budget: Budget,
+    pub carried: Carried,
 }
 
 impl Spec {
@@ -70,6 +104,28 @@ impl Spec {
             substrate_capacitance: doc.quantity("substrate.capacitance", Unit::Farad)?,
             ground_inductance: doc.quantity("substrate.ground_inductance", Unit::Henry)?,
             ground_resistance: doc.quantity("substrate.ground_resistance", Unit::Ohm)?,
+            search: Search {
+                emitter_counts: doc.counts("search.emitter_counts", 2, 10)?,
+                instance_counts: doc.counts("search.instance_counts", 1, 8)?,
+                currents: doc.quantities("search.currents", Unit::Ampere)?,
+                collector_voltage: doc.quantity("search.collector_voltage", Unit::Volt)?,
+            },
+            budget: Budget {
+                bias_current: doc.quantity("budget.bias_current", Unit::Ampere)?,
+                current_margin: doc.fraction("budget.current_margin")?,
+                gain_margin_db: doc.number("budget.gain_margin_db")?,
+            },
+            carried: Carried {
+                cascode_nx: doc.count("cascode.nx", 2, 10)?,
+                load_w: design::rppd_width(doc, "load.w")?,
+                base_feed: design::rppd(doc, "base_feed")?,
+                base_feed_segments: doc.count("base_feed.segments", 1, 16)?,
+                decoupling_w: design::cmim_side(doc, "decoupling.w")?,
+                decoupling_l: design::cmim_side(doc, "decoupling.l")?,
+                replica_nx: doc.count("bench_bias.replica_nx", 1, 10)?,
+                vcas_fraction: doc.fraction("bench_bias.vcas_fraction")?,
+                divider_resistance: doc.quantity("bench_bias.divider_resistance", Unit::Ohm)?,
+            },
         })
     }
 

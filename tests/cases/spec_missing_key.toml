@@ -41,3 +41,34 @@ resistance = "1kohm"             # the tone drives VSS through this, with the ca
 capacitance = "20fF"
 ground_inductance = "1nH"        # VSS bondwire to board ground
 ground_resistance = "0.2ohm"
+
+[search]                         # operating points of the input device at tt
+emitter_counts = [4, 6, 8, 10]
+instance_counts = [1, 2, 3]
+currents = ["0.9mA", "1.1mA", "1.3mA", "1.45mA", "1.55mA"]   # one half
+collector_voltage = "1.2V"       # VCE of Q1
+
+[budget]
+bias_current = "0.5mA"           # the bias block, at the worst corner
+current_margin = 0.06            # share of the supply limit kept free for mismatch
+gain_margin_db = 3               # over the gain limit, at tt
+
+[cascode]                        # Q2, each half
+nx = 4
+
+[load]                           # RL, rppd, each half
+w = "10u"
+
+[base_feed]                      # Rb, rppd segments in series, each half
+segments = 4
+w = "0.5u"
+l = "23u"
+
+[decoupling]                     # cap_cmim on VCAS and on VBIAS
+w = "45u"
+l = "45u"
+
+[bench_bias]                     # stands in for lna_bias in the benches
+replica_nx = 2
+vcas_fraction = 0.8
+divider_resistance = "50kohm"

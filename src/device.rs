@@ -1,0 +1,628 @@
+use std::collections::BTreeMap;
+use std::fmt;
+use std::path::{Path, PathBuf};
+
+use serde::{Deserialize, Serialize};
+
+use crate::kit::{Corner, Fnv, Kit, KitError};
+use crate::ngspice::{self, NgspiceError, Outcome, Run};
+
+/// The rppd chain from VBIAS to the bases of one half, in metres.
+#[derive(Clone, Copy, Debug, PartialEq, Serialize, Deserialize)]
+pub struct BaseFeed {
+    pub segments: u32,
+    pub w: f64,
+    pub l: f64,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Grid {
+    pub nx: Vec<u32>,
+    pub instances: Vec<u32>,
+    pub currents: Vec<f64>, // collector current of one half, all instances, A
+    pub collector_voltage: f64,
+    pub base_feed: BaseFeed,
+    pub replica_nx: u32,
+    pub frequency: f64, // of the small-signal Y parameters
+}
+
+/// One grid point at tt. ic and vbe are measured, ic for the whole half. The small-signal
+/// values are those of one instance, as ngspice prints them.
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct OpPoint {
+    pub nx: u32,
+    pub instances: u32,
+    pub current: f64,
+    pub ic: f64,
+    pub vbe: f64,
+    pub gm: f64,
+    pub gpi: f64,
+    pub gx: f64,
+    pub cbe: f64,
+    pub cbc: f64,
+    pub cbep: f64,
+    pub cbcp: f64,
+    pub beta: f64,
+    /// Common-emitter Y parameters of the whole half at the grid's frequency, with every
+    /// parasitic of the model: y11, y12, y21, y22, each as [real, imaginary], in siemens.
+    pub y: [[f64; 2]; 4],
+}
+
+#[derive(Debug)]
+pub enum DeviceError {
+    Kit(KitError),
+    Ngspice(NgspiceError),
+    Grid(String),
+    Cache {
+        file: PathBuf,
+        message: String,
+    },
+    Figure {
+        run: String,
+        log: PathBuf,
+        name: String,
+    },
+}
+
+impl fmt::Display for DeviceError {
+    fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
+        match self {
+            DeviceError::Kit(error) => write!(f, "{error}"),
+            DeviceError::Ngspice(error) => write!(f, "{error}"),
+            DeviceError::Grid(message) => write!(f, "device grid: {message}"),
+            DeviceError::Cache { file, message } => {
+                write!(f, "device cache {}: {message}", file.display())
+            }
+            DeviceError::Figure { run, log, name } => {
+                write!(
+                    f,
+                    "ngspice run {run} did not print {name} (log {})",
+                    log.display()
+                )
+            }
+        }
+    }
+}
+
+impl std::error::Error for DeviceError {}
+
+impl From<KitError> for DeviceError {
+    fn from(error: KitError) -> Self {
+        DeviceError::Kit(error)
+    }
+}
+
+impl From<NgspiceError> for DeviceError {
+    fn from(error: NgspiceError) -> Self {
+        DeviceError::Ngspice(error)
+    }
+}
+
+const FIGURES: [&str; 10] = [
+    "ic", "vbe", "gm", "gpi", "gx", "cbe", "cbc", "cbep", "cbcp", "beta",
+];
+const TABLE_FORMAT: &str = "npn13G2 operating points 2";
+const Y_NAMES: [&str; 4] = ["y11", "y12", "y21", "y22"];
+
+fn figure(outcome: &Outcome, name: &str) -> Result<f64, DeviceError> {
+    outcome
+        .figures
+        .get(name)
+        .copied()
+        .ok_or_else(|| DeviceError::Figure {
+            run: outcome.name.clone(),
+            log: outcome.log.clone(),
+            name: name.to_string(),
+        })
+}
+
+// GRID
+
+impl Grid {
+    fn check(&self) -> Result<(), DeviceError> {
+        let fail = |message: &str| Err(DeviceError::Grid(message.to_string()));
+        if self.nx.is_empty() || self.instances.is_empty() || self.currents.is_empty() {
+            return fail("nx, instances and currents each need at least one value");
+        }
+        if self.nx.contains(&0)
+            || self.instances.contains(&0)
+            || self.replica_nx == 0
+            || self.base_feed.segments == 0
+        {
+            return fail("emitter, instance and segment counts start at 1");
+        }
+        let positive = |value: f64| value.is_finite() && value > 0.0;
+        if !self.currents.iter().all(|&current| positive(current)) {
+            return fail("every current must be a positive number");
+        }
+        if !positive(self.base_feed.w)
+            || !positive(self.base_feed.l)
+            || !positive(self.collector_voltage)
+            || !positive(self.frequency)
+        {
+            return fail("the base feed size and the collector voltage must be positive numbers");
+        }
+        Ok(())
+    }
+
+    /// Points in table order: nx outermost, then instances, then current.
+    fn points(&self) -> Vec<(u32, u32, f64)> {
+        let mut points = Vec::new();
+        for &nx in &self.nx {
+            for &instances in &self.instances {
+                for &current in &self.currents {
+                    points.push((nx, instances, current));
+                }
+            }
+        }
+        points
+    }
+
+    /// Emitters of one half over emitters of the replica.
+    fn ratio(&self, nx: u32, instances: u32) -> f64 {
+        f64::from(instances * nx) / f64::from(self.replica_nx)
+    }
+
+    fn describe(&self) -> String {
+        format!(
+            "{TABLE_FORMAT}\nnx {:?}\ninstances {:?}\ncurrents {:?}\ncollector {:?}\nfeed {} {:?} {:?}\nreplica {}\nfrequency {:?}\n",
+            self.nx,
+            self.instances,
+            self.currents,
+            self.collector_voltage,
+            self.base_feed.segments,
+            self.base_feed.w,
+            self.base_feed.l,
+            self.replica_nx,
+            self.frequency
+        )
+    }
+}
+
+pub fn cache_file(grid: &Grid, kit: &Kit, cache: &Path) -> PathBuf {
+    let mut hash = Fnv::new();
+    hash.write(kit.model_key().as_bytes());
+    hash.write(kit.header(&Corner::typical()).as_bytes());
+    hash.write(grid.describe().as_bytes());
+    cache.join(format!("npn13g2_{:016x}.json", hash.finish()))
+}
+
+// CACHE
+
+#[derive(Serialize, Deserialize)]
+struct CacheFile {
+    grid: String,
+    points: Vec<OpPoint>,
+}
+
+fn read_cache(file: &Path, grid: &Grid) -> Result<Vec<OpPoint>, DeviceError> {
+    let fail = |message: String| DeviceError::Cache {
+        file: file.to_path_buf(),
+        message,
+    };
+    let text =
+        std::fs::read_to_string(file).map_err(|cause| fail(format!("cannot read: {cause}")))?;
+    let stored: CacheFile = serde_json::from_str(&text)
+        .map_err(|cause| fail(format!("not a device table: {cause}")))?;
+    let matches = stored.grid == grid.describe()
+        && stored.points.len() == grid.points().len()
+        && stored
+            .points
+            .iter()
+            .zip(grid.points())
+            .all(|(point, (nx, instances, current))| {
+                point.nx == nx && point.instances == instances && point.current == current
+            });
+    if !matches {
+        return Err(fail("holds the table of another grid".into()));
+    }
+    Ok(stored.points)
+}
+
+fn write_cache(file: &Path, grid: &Grid, points: &[OpPoint]) -> Result<(), DeviceError> {
+    let fail = |message: String| DeviceError::Cache {
+        file: file.to_path_buf(),
+        message,
+    };
+    let folder = file.parent().unwrap_or(Path::new("."));
+    std::fs::create_dir_all(folder)
+        .map_err(|cause| fail(format!("cannot create its folder: {cause}")))?;
+    let stored = CacheFile {
+        grid: grid.describe(),
+        points: points.to_vec(),
+    };
+    let text = serde_json::to_string_pretty(&stored).map_err(|cause| fail(cause.to_string()))?;
+
+    // Written aside and renamed, so that a reader never sees half a table.
+    let name = file.file_name().unwrap_or_default().to_string_lossy();
+    let partial = folder.join(format!(".{name}.{}.tmp", std::process::id()));
+    std::fs::write(&partial, text + "\n")
+        .map_err(|cause| fail(format!("cannot write {}: {cause}", partial.display())))?;
+    std::fs::rename(&partial, file)
+        .map_err(|cause| fail(format!("cannot rename {}: {cause}", partial.display())))
+}
+
+// DECKS
+
+fn number(value: f64) -> String {
+    format!("{value:e}")
+}
+
+fn point_deck(
+    kit: &Kit,
+    grid: &Grid,
+    (nx, instances, current): (u32, u32, f64),
+    replica_length: f64,
+) -> String {
+    let feed = grid.base_feed;
+    let rppd = |length: f64| format!("rppd w={} l={}", number(feed.w), number(length));
+    let mut deck = format!(
+        "npn13G2 operating point, Nx = {nx}, {instances} instances, {} A\n",
+        number(current)
+    );
+    deck += &kit.header(&Corner::typical());
+
+    // Two AC sources in series with the terminals excite the device in turn, so that the
+    // terminal voltages and currents of both runs give its Y parameters whatever feeds it.
+    deck += "\n* DEVICE UNDER TEST\n";
+    deck += &format!(
+        "Vcollector collector 0 {}\n",
+        number(grid.collector_voltage)
+    );
+    deck += "Vdrive_c device_c collector dc 0 ac 0\n";
+    deck += "Vdrive_b device_b base dc 0 ac 1\n";
+    for instance in 1..=instances {
+        deck += &format!("Xq{instance} device_c device_b 0 0 npn13G2 Nx={nx}\n");
+    }
+
+    deck += "\n* BASE FEED\n";
+    for segment in 1..=feed.segments {
+        let from = if segment == 1 {
+            "vbias".to_string()
+        } else {
+            format!("feed{}", segment - 1)
+        };
+        let to = if segment == feed.segments {
+            "base".to_string()
+        } else {
+            format!("feed{segment}")
+        };
+        deck += &format!("Xfeed{segment} {from} {to} 0 {}\n", rppd(feed.l));
+    }
+
+    deck += "\n* REPLICA\n";
+    let reference = current * f64::from(grid.replica_nx) / f64::from(instances * nx);
+    deck += &format!("Ireference 0 vbias {}\n", number(reference));
+    deck += &format!(
+        "Xreplica vbias replica_base 0 0 npn13G2 Nx={}\n",
+        grid.replica_nx
+    );
+    deck += &format!(
+        "Xreplica_feed vbias replica_base 0 {}\n",
+        rppd(replica_length)
+    );
+
+    deck += "\n.control\nop\n";
+    deck += "let ic = -i(Vcollector)\n";
+    for name in &FIGURES[1..] {
+        deck += &format!("let {name} = @q.xq1.qnpn13g2[{name}]\n");
+    }
+    deck += &format!("print {}\n", FIGURES.join(" "));
+    deck += &small_signal(grid.frequency);
+    deck += ".endc\n.end\n";
+    deck
+}
+
+/// ngspice control lines that measure the Y parameters of the device between device_b,
+/// device_c and ground from two AC runs.
+fn small_signal(frequency: f64) -> String {
+    let mut lines = String::new();
+    let f = number(frequency);
+    for (base, collector) in [(1, 0), (0, 1)] {
+        lines += &format!("alter Vdrive_b acmag = {base}\nalter Vdrive_c acmag = {collector}\n");
+        lines += &format!("ac lin 1 {f} {f}\n");
+    }
+    // the two AC runs are the plots ac1 and ac2, after the operating point
+    lines += "setplot ac2\n";
+    for run in [1, 2] {
+        lines += &format!("let vb{run} = ac{run}.v(device_b)\nlet vc{run} = ac{run}.v(device_c)\n");
+        lines += &format!("let ib{run} = -ac{run}.i(vdrive_b)\nlet ic{run} = -ac{run}.i(vdrive_c)\n");
+    }
+    lines += "let det = vb1 * vc2 - vb2 * vc1\n";
+    lines += "let y11 = (ib1 * vc2 - ib2 * vc1) / det\n";
+    lines += "let y12 = (ib2 * vb1 - ib1 * vb2) / det\n";
+    lines += "let y21 = (ic1 * vc2 - ic2 * vc1) / det\n";
+    lines += "let y22 = (ic2 * vb1 - ic1 * vb2) / det\n";
+    for name in Y_NAMES {
+        lines += &format!("let {name}_re = real({name})\nlet {name}_im = imag({name})\n");
+        lines += &format!("print {name}_re {name}_im\n");
+    }
+    lines
+}
+
+fn rppd_deck(kit: &Kit, corner: &Corner, w: f64, lengths: &[f64]) -> String {
+    let mut deck = format!("rppd resistance at {}, w = {}\n", corner.name, number(w));
+    deck += &kit.header(corner);
+    deck += "\n";
+    for (index, length) in lengths.iter().enumerate() {
+        deck += &format!("Vlength{index} end{index} 0 1\n");
+        deck += &format!(
+            "Xlength{index} end{index} 0 0 rppd w={} l={}\n",
+            number(w),
+            number(*length)
+        );
+    }
+    deck += "\n.control\nop\n";
+    for index in 0..lengths.len() {
+        deck += &format!("let r{index} = -1 / i(Vlength{index})\nprint r{index}\n");
+    }
+    deck += ".endc\n.end\n";
+    deck
+}
+
+// RESISTANCE
+
+pub fn rppd(
+    kit: &Kit,
+    corners: &[Corner],
+    w: f64,
+    lengths: &[f64],
+    work: &Path,
+) -> Result<Vec<(String, f64, f64)>, DeviceError> {
+    if !(w.is_finite() && w > 0.0)
+        || lengths.is_empty()
+        || !lengths.iter().all(|l| l.is_finite() && *l > 0.0)
+    {
+        return Err(DeviceError::Grid(
+            "rppd needs a positive width and at least one positive length".into(),
+        ));
+    }
+    let runs = corners
+        .iter()
+        .map(|corner| Run {
+            name: format!("rppd_{}", corner.name),
+            deck: rppd_deck(kit, corner, w, lengths),
+        })
+        .collect();
+    let outcomes = ngspice::run_all(runs, work, &kit.spiceinit(), &mut |_, _| {})?;
+    let mut found = Vec::new();
+    for (corner, outcome) in corners.iter().zip(&outcomes) {
+        for (index, &length) in lengths.iter().enumerate() {
+            let resistance = figure(outcome, &format!("r{index}"))?;
+            found.push((corner.name.clone(), length, resistance));
+        }
+    }
+    Ok(found)
+}
+
+/// The length of one rppd whose resistance is `multiple` times that of one of length `length`.
+/// rppd is affine in its length (the heads add a fixed part), so two measured points solve it.
+fn replica_length(length: f64, multiple: f64, short: f64, long: f64) -> f64 {
+    let long_length = multiple * length;
+    if (long_length - length).abs() <= f64::EPSILON * length {
+        return length;
+    }
+    let slope = (long - short) / (long_length - length);
+    long_length + (multiple * short - long) / slope
+}
+
+/// Replica base resistor lengths by (nx, instances), from one rppd run at tt.
+fn replica_lengths(
+    kit: &Kit,
+    grid: &Grid,
+    work: &Path,
+) -> Result<BTreeMap<(u32, u32), f64>, DeviceError> {
+    let feed = grid.base_feed;
+    let multiple =
+        |(nx, instances): (u32, u32)| grid.ratio(nx, instances) * f64::from(feed.segments);
+    let mut pairs: Vec<(u32, u32)> = grid
+        .points()
+        .iter()
+        .map(|&(nx, instances, _)| (nx, instances))
+        .collect();
+    pairs.sort();
+    pairs.dedup();
+    let mut multiples: Vec<f64> = pairs.iter().map(|&pair| multiple(pair)).collect();
+    multiples.sort_by(f64::total_cmp);
+    multiples.dedup();
+
+    let mut lengths = vec![feed.l];
+    lengths.extend(multiples.iter().map(|multiple| multiple * feed.l));
+    let measured = rppd(kit, &[Corner::typical()], feed.w, &lengths, work)?;
+    let short = measured[0].2;
+    let solved: Vec<f64> = multiples
+        .iter()
+        .zip(&measured[1..])
+        .map(|(&multiple, &(_, _, long))| replica_length(feed.l, multiple, short, long))
+        .collect();
+    Ok(pairs
+        .into_iter()
+        .map(|pair| {
+            let index = multiples
+                .iter()
+                .position(|&found| found == multiple(pair))
+                .unwrap_or_default();
+            (pair, solved[index])
+        })
+        .collect())
+}
+
+// TABLE
+
+/// Progress lines at each tenth of the runs.
+struct Tenths {
+    reported: usize,
+}
+
+impl Tenths {
+    fn passed(&mut self, done: usize, total: usize) -> bool {
+        let tenth = done * 10 / total.max(1);
+        let passed = tenth > self.reported;
+        if passed {
+            self.reported = tenth;
+        }
+        passed
+    }
+}
+
+pub fn table(
+    grid: &Grid,
+    kit: &Kit,
+    cache: &Path,
+    work: &Path,
+    log: &mut dyn FnMut(&str),
+) -> Result<Vec<OpPoint>, DeviceError> {
+    grid.check()?;
+    let file = cache_file(grid, kit, cache);
+    let points = grid.points();
+    if file.exists() {
+        let table = read_cache(&file, grid)?;
+        log(&format!(
+            "device table: {} operating points from {}",
+            table.len(),
+            file.display()
+        ));
+        return Ok(table);
+    }
+
+    let total = points.len();
+    let at_once = std::thread::available_parallelism()
+        .map_or(1, usize::from)
+        .min(total);
+    log(&format!(
+        "device table: {total} operating points at tt, {at_once} at once"
+    ));
+
+    let replica = replica_lengths(kit, grid, &work.join("replica_feed"))?;
+    let runs = points
+        .iter()
+        .enumerate()
+        .map(|(index, &point)| {
+            let (nx, instances, _) = point;
+            Run {
+                name: format!(
+                    "nx{nx}_instances{instances}_current{}",
+                    index % grid.currents.len()
+                ),
+                deck: point_deck(kit, grid, point, replica[&(nx, instances)]),
+            }
+        })
+        .collect();
+    let mut tenths = Tenths { reported: 0 };
+    let outcomes = ngspice::run_all(runs, work, &kit.spiceinit(), &mut |done, total| {
+        if tenths.passed(done, total) {
+            log(&format!("device table: {done} of {total}"));
+        }
+    })?;
+
+    let mut table = Vec::with_capacity(total);
+    for (&(nx, instances, current), outcome) in points.iter().zip(&outcomes) {
+        let value = |name: &str| figure(outcome, name);
+        table.push(OpPoint {
+            nx,
+            instances,
+            current,
+            ic: value("ic")?,
+            vbe: value("vbe")?,
+            gm: value("gm")?,
+            gpi: value("gpi")?,
+            gx: value("gx")?,
+            cbe: value("cbe")?,
+            cbc: value("cbc")?,
+            cbep: value("cbep")?,
+            cbcp: value("cbcp")?,
+            beta: value("beta")?,
+            y: [
+                [value("y11_re")?, value("y11_im")?],
+                [value("y12_re")?, value("y12_im")?],
+                [value("y21_re")?, value("y21_im")?],
+                [value("y22_re")?, value("y22_im")?],
+            ],
+        });
+    }
+
+    // The table is returned as read back from its file, because serde_json can round the last
+    // digit of a float, and a later call that reads the cache must give the same numbers.
+    write_cache(&file, grid, &table)?;
+    read_cache(&file, grid)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn grid() -> Grid {
+        Grid {
+            nx: vec![10],
+            instances: vec![2],
+            currents: vec![1.0e-3, 1.55e-3],
+            collector_voltage: 1.15,
+            base_feed: BaseFeed {
+                segments: 4,
+                w: 0.5e-6,
+                l: 23e-6,
+            },
+            replica_nx: 2,
+        }
+    }
+
+    #[test]
+    fn deck_repeats_instances_and_segments() {
+        let kit = Kit::locate().unwrap();
+        let deck = point_deck(&kit, &grid(), (10, 2, 1.55e-3), 930e-6);
+        assert_eq!(deck.matches("npn13G2 Nx=10\n").count(), 2);
+        assert_eq!(deck.matches("rppd w=5e-7 l=2.3e-5\n").count(), 4);
+        assert!(deck.contains("Xfeed1 vbias feed1 0 "));
+        assert!(deck.contains("Xfeed4 feed3 base 0 "));
+        assert!(deck.contains("Ireference 0 vbias 1.55e-4\n"));
+        assert!(deck.contains("Xreplica_feed vbias replica_base 0 rppd w=5e-7 l=9.3e-4\n"));
+        assert!(!deck.contains(" m="));
+    }
+
+    #[test]
+    fn replica_length_counts_the_heads() {
+        let resistance = |length: f64| 140.0 + 520e6 * length;
+        let length = 23e-6;
+        let solved = replica_length(length, 40.0, resistance(length), resistance(40.0 * length));
+        assert!((resistance(solved) / (40.0 * resistance(length)) - 1.0).abs() < 1e-12);
+        assert!(solved > 40.0 * length);
+        assert_eq!(replica_length(length, 1.0, 1.0, 1.0), length);
+    }
+
+    #[test]
+    fn cache_name_follows_every_grid_value() {
+        let kit = Kit::locate().unwrap();
+        let base = cache_file(&grid(), &kit, Path::new("cache"));
+        assert_eq!(base, cache_file(&grid(), &kit, Path::new("cache")));
+        let mut changed = grid();
+        changed.currents[1] = 1.56e-3;
+        assert_ne!(base, cache_file(&changed, &kit, Path::new("cache")));
+        let mut changed = grid();
+        changed.base_feed.l = 24e-6;
+        assert_ne!(base, cache_file(&changed, &kit, Path::new("cache")));
+        let mut changed = grid();
+        changed.collector_voltage = 1.2;
+        assert_ne!(base, cache_file(&changed, &kit, Path::new("cache")));
+    }
+
+    #[test]
+    fn progress_is_reported_by_tenths() {
+        let mut tenths = Tenths { reported: 0 };
+        let lines: Vec<usize> = (1..=80).filter(|&done| tenths.passed(done, 80)).collect();
+        assert_eq!(lines, vec![8, 16, 24, 32, 40, 48, 56, 64, 72, 80]);
+    }
+
+    #[test]
+    fn empty_or_zero_grids_are_refused() {
+        let mut bad = grid();
+        bad.nx.clear();
+        assert!(bad.check().is_err());
+        let mut bad = grid();
+        bad.currents[0] = -1e-3;
+        assert!(bad.check().is_err());
+        let mut bad = grid();
+        bad.replica_nx = 0;
+        assert!(bad.check().is_err());
+        assert!(grid().check().is_ok());
+    }
+}

@@ -1,0 +1,421 @@
+use std::f64::consts::PI;
+use std::fmt;
+
+use num_complex::Complex64 as C;
+
+use crate::network::{Network, Node, T0};
+
+/// The input pair of one half at its operating point, all instances together.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Device {
+    pub gm: f64,
+    pub gpi: f64,
+    pub rbb: f64,
+    pub cpi: f64,
+    pub cmu: f64,
+    pub ccs: f64,
+    pub ic: f64,
+    pub ib: f64,
+    /// Common-emitter Y parameters of the pair with every parasitic of the model, where an
+    /// operating-point run has measured them; they replace the hybrid-pi in the exact network.
+    pub measured: Option<[[C; 2]; 2]>,
+}
+
+/// What the collector of the input pair sees: an AC short, or the emitter of the cascode.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub enum Collector {
+    Short,
+    Cascode { gm: f64, gpi: f64, cpi: f64 },
+    /// Common-base input admittance of the cascode and the collector current per volt at its emitter.
+    Measured { input: C, forward: C },
+}
+
+/// Elements around the device of one half. A Q of None is a lossless element.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Surround {
+    pub frequency: f64,
+    pub source: f64,
+    pub dc_block: Option<(f64, f64)>,
+    pub base_inductor_q: Option<f64>,
+    pub bondwire: Option<(f64, Option<f64>)>,
+    pub emitter_q: Option<f64>,
+    pub pad: f64,
+    pub pad_q: Option<f64>,
+    pub base_feed: f64,
+    pub kelvin: f64,
+}
+
+impl Surround {
+    pub fn omega(&self) -> f64 {
+        2.0 * PI * self.frequency
+    }
+}
+
+/// Base inductance outside the package and the emitter inductance.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Match {
+    pub base: f64,
+    pub emitter: f64,
+}
+
+#[derive(Debug, PartialEq)]
+pub struct SizingError(pub String);
+
+impl fmt::Display for SizingError {
+    fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
+        f.write_str(&self.0)
+    }
+}
+
+fn series(value: f64, omega: f64, q: Option<f64>) -> C {
+    let reactance = omega * value;
+    C::new(q.map_or(0.0, |q| reactance / q), reactance)
+}
+
+struct Half {
+    network: Network,
+    port: Node,
+    collector: Node,
+    output: C,
+}
+
+/// The lumped network of one half: port, DC block, base inductor, bondwire, pin with Cp and Rb,
+/// the hybrid-pi input pair, its emitter inductance and what its collector sees.
+fn half(device: &Device, collector: &Collector, surround: &Surround, matched: &Match) -> Half {
+    let omega = surround.omega();
+    let kelvin = Some(surround.kelvin);
+    let mut network = Network::new();
+    let port = network.node();
+    let mut last = port;
+
+    // SERIES INPUT
+    if let Some((capacitance, q)) = surround.dc_block {
+        let next = network.node();
+        let reactance = -1.0 / (omega * capacitance);
+        network.branch(last, next, C::new(-reactance / q, reactance), kelvin, "dc_block");
+        last = next;
+    }
+    if matched.base > 0.0 {
+        let next = network.node();
+        network.branch(last, next, series(matched.base, omega, surround.base_inductor_q), kelvin, "base_inductor");
+        last = next;
+    }
+    if let Some((inductance, q)) = surround.bondwire {
+        let next = network.node();
+        network.branch(last, next, series(inductance, omega, q), kelvin, "bondwire");
+        last = next;
+    }
+    let pin = last;
+
+    // PIN
+    let pad_reactance = -1.0 / (omega * surround.pad);
+    let pad_loss = surround.pad_q.map_or(0.0, |q| -pad_reactance / q);
+    network.branch(pin, 0, C::new(pad_loss, pad_reactance), kelvin, "pad");
+    network.branch(pin, 0, C::new(surround.base_feed, 0.0), kelvin, "base_feed");
+
+    // INPUT PAIR
+    let base = network.node();
+    let emitter = network.node();
+    let output = network.node();
+    network.branch(pin, base, C::new(device.rbb, 0.0), kelvin, "base_resistance");
+    match device.measured {
+        Some(y) => network.block(base, output, emitter, without_base_resistance(y, device.rbb)),
+        None => {
+            network.admittance(base, emitter, C::new(device.gpi, omega * device.cpi));
+            network.admittance(base, output, C::new(0.0, omega * device.cmu));
+            network.admittance(output, 0, C::new(0.0, omega * device.ccs));
+            network.transconductance(output, emitter, base, emitter, device.gm);
+        }
+    }
+    network.shot(base, emitter, device.ib, "base_shot");
+    network.shot(output, emitter, device.ic, "collector_shot");
+    if matched.emitter > 0.0 {
+        network.branch(emitter, 0, series(matched.emitter, omega, surround.emitter_q), kelvin, "emitter_inductor");
+    } else {
+        network.admittance(emitter, 0, C::new(1e6, 0.0));
+    }
+
+    // COLLECTOR LOAD
+    let (termination, output_gain) = match *collector {
+        Collector::Short => (C::new(1e6, 0.0), C::new(1e6, 0.0)),
+        Collector::Cascode { gm, gpi, cpi } => (C::new(gm + gpi, omega * cpi), C::new(gm, 0.0)),
+        Collector::Measured { input, forward } => (input, forward),
+    };
+    network.admittance(output, 0, termination);
+    Half { network, port, collector: output, output: output_gain }
+}
+
+/// Y parameters with the base resistance taken out of the input, so that the resistance can
+/// stand as its own noisy branch in front of them.
+pub fn without_base_resistance(y: [[C; 2]; 2], rbb: f64) -> [[C; 2]; 2] {
+    let invert = |m: [[C; 2]; 2]| {
+        let det = m[0][0] * m[1][1] - m[0][1] * m[1][0];
+        [[m[1][1] / det, -m[0][1] / det], [-m[1][0] / det, m[0][0] / det]]
+    };
+    let mut z = invert(y);
+    z[0][0] -= rbb;
+    invert(z)
+}
+
+/// Input impedance at the port, looking into the amplifier.
+pub fn input_impedance(device: &Device, collector: &Collector, surround: &Surround, matched: &Match) -> C {
+    let half = half(device, collector, surround, matched);
+    half.network.solve(half.port, 0)[half.port]
+}
+
+pub struct Performance {
+    pub input: C,
+    /// Output current over the open-circuit voltage of the half's source.
+    pub transconductance: C,
+    /// Noise factor with the source at T0, and the share of each generator.
+    pub noise_factor: f64,
+    pub noise: Vec<(&'static str, f64)>,
+}
+
+pub fn performance(device: &Device, collector: &Collector, surround: &Surround, matched: &Match) -> Performance {
+    let input = input_impedance(device, collector, surround, matched);
+    let mut half = half(device, collector, surround, matched);
+    half.network.branch(half.port, 0, C::new(surround.source, 0.0), Some(T0), "source");
+    let output_node = half.collector;
+    let gain = half.output;
+    let output = move |voltages: &[C]| voltages[output_node] * gain;
+    // a unit current into the port is an open-circuit source voltage of Rs
+    let transconductance = output(&half.network.solve(half.port, 0)) / surround.source;
+    let noise = half.network.noise_at(&output);
+    let total: f64 = noise.iter().map(|(_, power)| power).sum();
+    let source = noise
+        .iter()
+        .find(|(label, _)| *label == "source")
+        .map(|(_, power)| *power)
+        .expect("source noise");
+    let shares = noise.into_iter().map(|(label, power)| (label, power / source)).collect();
+    Performance { input, transconductance, noise_factor: total / source, noise: shares }
+}
+
+/// Emitter and base inductance that make the input impedance `target` + j0 at the centre frequency.
+/// The base inductor's loss grows with its value at a fixed Q, so its value comes out in closed form
+/// for each emitter inductance, and the emitter inductance is found by bisection on the real part.
+pub fn solve_match(
+    device: &Device,
+    collector: &Collector,
+    surround: &Surround,
+    target: f64,
+) -> Result<Match, SizingError> {
+    let omega = surround.omega();
+    let loss_per_henry = surround.base_inductor_q.map_or(0.0, |q| omega / q);
+    let at = |emitter: f64| -> (f64, f64) {
+        let rest = input_impedance(device, collector, surround, &Match { base: 0.0, emitter });
+        let base = -rest.im / omega;
+        (base, rest.re + loss_per_henry * base)
+    };
+    // The real part rises with Le to a maximum and falls again, so the first crossing is
+    // bracketed by a scan before the bisection.
+    const MAX_EMITTER: f64 = 5e-9;
+    const STEPS: usize = 200;
+    let (base_low, real_low) = at(0.0);
+    if real_low > target {
+        return Err(SizingError(format!(
+            "no emitter inductance gives {target:.1} ohm: with Le = 0 the losses alone give {real_low:.1} ohm"
+        )));
+    }
+    let mut bracket = None;
+    let mut best = (0.0, real_low);
+    let mut previous = 0.0;
+    for step in 1..=STEPS {
+        let emitter = MAX_EMITTER * step as f64 / STEPS as f64;
+        let real = at(emitter).1;
+        if real > best.1 {
+            best = (emitter, real);
+        }
+        if real >= target {
+            bracket = Some((previous, emitter));
+            break;
+        }
+        previous = emitter;
+    }
+    let (mut low, mut high) = bracket.ok_or_else(|| {
+        SizingError(format!(
+            "no emitter inductance up to 5 nH gives {target:.1} ohm (at most {:.1} ohm, at Le = {:.2} nH)",
+            best.1,
+            best.0 * 1e9
+        ))
+    })?;
+    for _ in 0..60 {
+        let middle = 0.5 * (low + high);
+        if at(middle).1 < target {
+            low = middle;
+        } else {
+            high = middle;
+        }
+    }
+    let emitter = 0.5 * (low + high);
+    let (base, _) = at(emitter);
+    if base < 0.0 {
+        return Err(SizingError(format!(
+            "the input is already inductive at Le = {:.3} nH, so no base inductor tunes it (base inductance {:.2} nH at Le = 0)",
+            emitter * 1e9,
+            base_low * 1e9
+        )));
+    }
+    Ok(Match { base, emitter })
+}
+
+/// The first-order forms of the packaged amplifier, for printing beside the exact values.
+pub struct FirstOrder {
+    pub pad_with_miller: f64,
+    pub k: f64,
+    pub omega_t: f64,
+    pub emitter: f64,
+    pub base_total: f64,
+    pub input_resistance: f64,
+    pub transconductance: f64,
+    pub noise_factor: f64,
+    pub balun_ratio: f64,
+}
+
+pub fn first_order(
+    device: &Device,
+    collector: &Collector,
+    surround: &Surround,
+    target: f64,
+    matched: &Match,
+    reference: f64,
+) -> FirstOrder {
+    let omega = surround.omega();
+    let miller = match collector {
+        Collector::Short => 1.0,
+        Collector::Cascode { gm, .. } => 1.0 + device.gm / gm,
+        Collector::Measured { forward, .. } => 1.0 + device.gm / forward.norm(),
+    };
+    let pad_with_miller = surround.pad + device.cmu * miller;
+    let k = 1.0 + pad_with_miller / device.cpi;
+    let omega_t = device.gm / device.cpi;
+    let emitter = target * k * k / omega_t;
+    let base_total = 1.0 / (omega * omega * (device.cpi + pad_with_miller)) - emitter;
+    let input_resistance = omega_t * matched.emitter / (k * k);
+    let transconductance = k / (2.0 * omega * matched.emitter);
+
+    // unpackaged noise factor with the generator seen from the base node, series losses
+    // untransformed, and the shunt losses at the base-node source impedance
+    let mut series_loss = 0.0;
+    let mut series_reactance = 0.0;
+    if let Some((capacitance, q)) = surround.dc_block {
+        series_loss += 1.0 / (omega * capacitance * q);
+        series_reactance -= 1.0 / (omega * capacitance);
+    }
+    series_reactance += omega * matched.base;
+    if let Some(q) = surround.base_inductor_q {
+        series_loss += omega * matched.base / q;
+    }
+    if let Some((inductance, q)) = surround.bondwire {
+        series_reactance += omega * inductance;
+        if let Some(q) = q {
+            series_loss += omega * inductance / q;
+        }
+    }
+    let generator = C::new(surround.source + series_loss, series_reactance);
+    let node = 1.0 / (C::new(0.0, omega * surround.pad) + 1.0 / generator);
+    let rs = node.re;
+    let ratio = surround.kelvin / T0;
+    let shunt = 1.0 / surround.base_feed
+        + surround.pad_q.map_or(0.0, |q| omega * surround.pad / q);
+    let spread = (1.0 / (device.gm / device.gpi) + (omega / omega_t).powi(2)) * device.gm / 2.0;
+    let noise_factor = 1.0
+        + ratio * series_loss / surround.source
+        + ratio * device.rbb / rs
+        + 1.0 / (2.0 * device.gm * rs) * ratio
+        + spread * (rs + device.rbb).powi(2) / rs * ratio
+        + ratio * shunt * node.norm_sqr() / rs;
+    FirstOrder {
+        pad_with_miller,
+        k,
+        omega_t,
+        emitter,
+        base_total,
+        input_resistance,
+        transconductance,
+        noise_factor,
+        balun_ratio: (2.0 * target / reference).sqrt(),
+    }
+}
+
+pub fn decibels(factor: f64) -> f64 {
+    10.0 * factor.log10()
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn device() -> Device {
+        Device { gm: 0.06, gpi: 0.06 / 1000.0, rbb: 4.0, cpi: 67e-15, cmu: 0.0, ccs: 0.0, ic: 1.55e-3, ib: 1.55e-6, measured: None }
+    }
+
+    fn surround(pad: f64) -> Surround {
+        Surround {
+            frequency: 1.575e9,
+            source: 25.0,
+            dc_block: Some((10e-12, 100.0)),
+            base_inductor_q: Some(30.0),
+            bondwire: Some((1e-9, Some(40.0))),
+            emitter_q: Some(40.0),
+            pad,
+            pad_q: Some(50.0),
+            base_feed: 50e3,
+            kelvin: 300.15,
+        }
+    }
+
+    #[test]
+    fn solved_match_is_real_and_on_target() {
+        let matched = solve_match(&device(), &Collector::Short, &surround(300e-15), 25.0).unwrap();
+        let z = input_impedance(&device(), &Collector::Short, &surround(300e-15), &matched);
+        assert!((z.re - 25.0).abs() < 1e-6 && z.im.abs() < 1e-6, "{z}");
+        assert!(matched.base > 10e-9 && matched.base < 40e-9, "{}", matched.base);
+    }
+
+    // the pair of the first layout at tt, with its cascode
+    fn pair() -> (Device, Collector) {
+        let device = Device {
+            gm: 55.86e-3,
+            gpi: 69.0e-6,
+            rbb: 3.87,
+            cpi: 66.9e-15,
+            cmu: 35.8e-15,
+            ccs: 14.3e-15,
+            ic: 1.527e-3,
+            ib: 1.527e-3 / 810.0,
+            measured: None,
+        };
+        (device, Collector::Cascode { gm: 50.03e-3, gpi: 73.1e-6, cpi: 21.2e-15 })
+    }
+
+    #[test]
+    fn more_pad_capacitance_needs_less_base_inductance() {
+        let (device, collector) = pair();
+        let small = solve_match(&device, &collector, &surround(200e-15), 25.0).unwrap();
+        let large = solve_match(&device, &collector, &surround(400e-15), 25.0).unwrap();
+        assert!(large.base < small.base);
+        assert!(large.emitter > small.emitter, "a larger k needs a larger Le for the same Rin");
+    }
+
+    #[test]
+    fn unreachable_target_fails() {
+        let error = solve_match(&device(), &Collector::Short, &surround(300e-15), 1.0).unwrap_err();
+        assert!(error.0.contains("losses alone give"), "{}", error.0);
+    }
+
+    #[test]
+    fn noise_factor_of_a_lossless_match_exceeds_one() {
+        let mut ideal = surround(300e-15);
+        ideal.dc_block = None;
+        ideal.base_inductor_q = None;
+        ideal.bondwire = None;
+        ideal.emitter_q = None;
+        ideal.pad_q = None;
+        ideal.base_feed = 1e12;
+        let matched = solve_match(&device(), &Collector::Short, &ideal, 25.0).unwrap();
+        let result = performance(&device(), &Collector::Short, &ideal, &matched);
+        assert!(result.noise_factor > 1.0 && result.noise_factor < 2.0, "{}", result.noise_factor);
+    }
+}
