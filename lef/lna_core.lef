@@ -3,7 +3,7 @@ VERSION 5.8 ;
 MACRO lna_core
     CLASS BLOCK  ;
     ORIGIN 0.000 0.000 ;
-    SIZE 142.000 BY 93.000 ;
+    SIZE 194.000 BY 93.000 ;
     PIN INP
         DIRECTION INPUT ;
         USE SIGNAL ;
@@ -17,7 +17,7 @@ MACRO lna_core
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 100.175 0.000 101.175 1.000 ;
+                RECT 152.175 0.000 153.175 1.000 ;
         END
     END INN
     PIN EP
@@ -33,7 +33,7 @@ MACRO lna_core
         USE SIGNAL ;
         PORT
             LAYER Metal3 ;
-                RECT 112.675 0.000 114.675 1.000 ;
+                RECT 164.675 0.000 166.675 1.000 ;
         END
     END EN
     PIN OUTP
@@ -49,7 +49,7 @@ MACRO lna_core
         USE SIGNAL ;
         PORT
             LAYER Metal3 ;
-                RECT 137.000 92.000 138.000 93.000 ;
+                RECT 189.000 92.000 190.000 93.000 ;
         END
     END OUTN
     PIN VCAS
@@ -86,17 +86,17 @@ MACRO lna_core
     END VSS
     OBS
         LAYER Metal1 ;
-            RECT 0.000 0.000 142.000 93.000 ;
+            RECT 0.000 0.000 194.000 93.000 ;
         LAYER Metal2 ;
-            RECT 0.000 0.000 142.000 93.000 ;
+            RECT 0.000 0.000 194.000 93.000 ;
         LAYER Metal3 ;
-            RECT 0.000 0.000 142.000 93.000 ;
+            RECT 0.000 0.000 194.000 93.000 ;
         LAYER Metal4 ;
-            RECT 0.000 0.000 142.000 93.000 ;
+            RECT 0.000 0.000 194.000 93.000 ;
         LAYER Metal5 ;
-            RECT 0.000 0.000 142.000 93.000 ;
+            RECT 0.000 0.000 194.000 93.000 ;
         LAYER TopMetal1 ;
-            RECT 0.000 0.000 142.000 93.000 ;
+            RECT 0.000 0.000 194.000 93.000 ;
     END
 END lna_core
 END LIBRARY

@@ -8,11 +8,13 @@ use crate::kit::{self, Kit};
 use crate::ngspice::{self, Run};
 use crate::network::T0;
 use crate::size::base_feed;
-use crate::sizing::{self, decibels, Collector, Device, Surround};
+use crate::sizing::{self, decibels, Collector, Device, Match, Surround};
 use crate::spec::Spec;
 use crate::units::spice;
 
 pub const TOLERANCE: f64 = 0.05;
+/// Where the resonance is sought, as multiples of the centre frequency.
+const RESONANCE_RANGE: (f64, f64) = (0.5, 2.0);
 const THERMAL_VOLTAGE_PER_KELVIN: f64 = 8.617_333_262e-5;
 
 pub struct Options {
@@ -41,6 +43,7 @@ impl Row {
         self.first_order / self.simulated - 1.0
     }
 
+    /// A value that is not a number (a resonance not found, say) never passes.
     pub fn passes(&self) -> bool {
         self.error().abs() <= TOLERANCE
     }
@@ -110,7 +113,7 @@ pub fn ideal_deck(ideal: &Ideal, spec: &Spec, design: &Design, surround: &Surrou
     for name in ["rin", "xin", "gm_stage"] {
         let _ = writeln!(deck, "echo \"{name} = $&{name}\"");
     }
-    let _ = writeln!(deck, "ac lin 4001 {:e} {:e}", 0.8 * f0, 1.2 * f0);
+    let _ = writeln!(deck, "ac lin 6001 {:e} {:e}", RESONANCE_RANGE.0 * f0, RESONANCE_RANGE.1 * f0);
     let _ = writeln!(deck, "let x = imag(v(port) * {} / (v(emf) - v(port)))", surround.source);
     let _ = writeln!(deck, "meas ac fres when x=0 cross=1");
     let _ = writeln!(deck, "echo \"fres = $&fres\"");
@@ -151,6 +154,7 @@ pub fn ideal(options: &Options, print: &mut dyn FnMut(&str)) -> Result<Vec<Row>,
         base_feed: feed.clone(),
         replica_nx: design.replica_nx,
         frequency: spec.frequency,
+        corner: tt.clone(),
     };
     let mut log = |line: &str| print(&format!("  {line}"));
     let points = device::table(&grid, &kit, &options.cache, &options.work.join("device"), &mut log)
@@ -188,6 +192,7 @@ pub fn ideal(options: &Options, print: &mut dyn FnMut(&str)) -> Result<Vec<Row>,
         pad_q: None,
         base_feed: base_feed_ohms,
         kelvin: T0,
+        wiring: (0.0, 0.0),
     };
 
     // OPERATING POINT OF THE IDEAL CIRCUIT, THEN THE SIZING ON IT
@@ -210,17 +215,45 @@ pub fn ideal(options: &Options, print: &mut dyn FnMut(&str)) -> Result<Vec<Row>,
         measured: None,
     };
     let collector = Collector::Short;
-    let matched = sizing::solve_match(&device, &collector, &lossless, spec.input_resistance).map_err(|error| error.0)?;
+    let solved = sizing::solve_match(&device, &collector, &lossless, spec.input_resistance);
+    let matched = match &solved {
+        Ok(matched) => {
+            print(&format!(
+                "sized on the ideal circuit: Le = {:.3} nH, Lb = {:.3} nH, IC = {:.3} mA",
+                matched.emitter * 1e9,
+                matched.base * 1e9,
+                device.ic * 1e3
+            ));
+            *matched
+        }
+        Err(error) => {
+            // compare the equations at the design's inductances, so that the check still
+            // says how far they are from ngspice
+            let fallback = Match {
+                base: design.base_inductor,
+                emitter: design.emitter_bondwire_length * spec.bondwire_per_meter,
+            };
+            print(&format!(
+                "the sizing found no match on the ideal circuit ({error}); comparing at the design's Lb = {:.3} nH and Le = {:.3} nH",
+                fallback.base * 1e9,
+                fallback.emitter * 1e9
+            ));
+            fallback
+        }
+    };
     let result = sizing::performance(&device, &collector, &lossless, &matched);
     let first = sizing::first_order(&device, &collector, &lossless, spec.input_resistance, &matched, spec.source_resistance);
-    print(&format!(
-        "sized on the ideal circuit: Le = {:.3} nH, Lb = {:.3} nH, IC = {:.3} mA",
-        matched.emitter * 1e9,
-        matched.base * 1e9,
-        device.ic * 1e3
-    ));
+    let predicted_resonance = sizing::resonance(
+        &device,
+        &collector,
+        &lossless,
+        &matched,
+        RESONANCE_RANGE.0 * spec.frequency,
+        RESONANCE_RANGE.1 * spec.frequency,
+    )
+    .unwrap_or(f64::NAN);
 
-    // AC AND NOISE OF THE SIZED IDEAL CIRCUIT
+    // AC AND NOISE OF THE SAME IDEAL CIRCUIT
     let deck = ideal_deck(&ideal, &spec, &design, &lossless, Some((matched.base, matched.emitter)));
     let runs = ngspice::run_all(vec![Run { name: "sized".into(), deck }], &work, spiceinit, &mut progress)
         .map_err(|error| error.to_string())?;
@@ -229,10 +262,9 @@ pub fn ideal(options: &Options, print: &mut dyn FnMut(&str)) -> Result<Vec<Row>,
     let rin = figure(simulated, "rin")?;
     let noise_factor = figure(simulated, "noise_factor")?;
     let fres = figure(simulated, "fres")?;
-    // first-order resonance: the frequency at which the first-order base inductance would be right
     let first_fres = spec.frequency * ((matched.base + bondwire) / first.base_total.max(1e-15)).sqrt();
     let rows = vec![
-        Row { name: "resonance", unit: "GHz", predicted: spec.frequency / 1e9, simulated: fres / 1e9, first_order: first_fres / 1e9 },
+        Row { name: "resonance", unit: "GHz", predicted: predicted_resonance / 1e9, simulated: fres / 1e9, first_order: first_fres / 1e9 },
         Row { name: "Rin", unit: "ohm", predicted: result.input.re, simulated: rin, first_order: first.input_resistance },
         Row {
             name: "Gm",
@@ -256,6 +288,10 @@ pub fn ideal(options: &Options, print: &mut dyn FnMut(&str)) -> Result<Vec<Row>,
             first_order: first.balun_ratio,
         },
     ];
+    if let Err(error) = solved {
+        print(&table(&rows));
+        return Err(format!("ideal circuit: the sizing found no match ({error}), and the rows above are off ngspice by more than 5 % where marked NO"));
+    }
     Ok(rows)
 }
 

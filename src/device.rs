@@ -24,6 +24,7 @@ pub struct Grid {
     pub base_feed: BaseFeed,
     pub replica_nx: u32,
     pub frequency: f64, // of the small-signal Y parameters
+    pub corner: Corner,
 }
 
 /// One grid point at tt. ic and vbe are measured, ic for the whole half. The small-signal
@@ -182,7 +183,7 @@ impl Grid {
 pub fn cache_file(grid: &Grid, kit: &Kit, cache: &Path) -> PathBuf {
     let mut hash = Fnv::new();
     hash.write(kit.model_key().as_bytes());
-    hash.write(kit.header(&Corner::typical()).as_bytes());
+    hash.write(kit.header(&grid.corner).as_bytes());
     hash.write(grid.describe().as_bytes());
     cache.join(format!("npn13g2_{:016x}.json", hash.finish()))
 }
@@ -260,7 +261,7 @@ fn point_deck(
         "npn13G2 operating point, Nx = {nx}, {instances} instances, {} A\n",
         number(current)
     );
-    deck += &kit.header(&Corner::typical());
+    deck += &kit.header(&grid.corner);
 
     // Two AC sources in series with the terminals excite the device in turn, so that the
     // terminal voltages and currents of both runs give its Y parameters whatever feeds it.
@@ -490,7 +491,8 @@ pub fn table(
         .map_or(1, usize::from)
         .min(total);
     log(&format!(
-        "device table: {total} operating points at tt, {at_once} at once"
+        "device table: {total} operating points at {}, {at_once} at once",
+        grid.corner.name
     ));
 
     let replica = replica_lengths(kit, grid, &work.join("replica_feed"))?;
@@ -563,6 +565,8 @@ mod tests {
                 l: 23e-6,
             },
             replica_nx: 2,
+            frequency: 1.575e9,
+            corner: Corner::typical(),
         }
     }
 

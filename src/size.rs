@@ -62,6 +62,7 @@ pub fn surround(spec: &Spec, pad: f64, base_feed: f64, kelvin: f64) -> Surround 
         pad_q: Some(spec.pad_capacitance.q),
         base_feed,
         kelvin,
+        wiring: (spec.input_wiring, spec.emitter_wiring),
     }
 }
 
@@ -173,16 +174,16 @@ pub fn size(options: &Options, print: &mut dyn FnMut(&str)) -> Result<Solved, St
         base_feed: feed.clone(),
         replica_nx: spec.carried.replica_nx,
         frequency: spec.frequency,
+        corner: tt.clone(),
     };
-    let mut log = |line: &str| print(&format!("  {line}"));
-    let table = device::table(&grid, &kit, &options.cache, &options.work.join("input"), &mut log)
+    let table = device::table(&grid, &kit, &options.cache, &options.work.join("input"), &mut |line: &str| print(&format!("  {line}")))
         .map_err(|error| error.to_string())?;
     let cascode_grid = Grid {
         nx: vec![spec.carried.cascode_nx],
         instances: vec![1],
         ..grid.clone()
     };
-    let cascodes = device::table(&cascode_grid, &kit, &options.cache, &options.work.join("cascode"), &mut log)
+    let cascodes = device::table(&cascode_grid, &kit, &options.cache, &options.work.join("cascode"), &mut |line: &str| print(&format!("  {line}")))
         .map_err(|error| error.to_string())?;
 
     // MATCH AND NOISE FOR EVERY POINT IN THE BUDGET
@@ -229,13 +230,74 @@ pub fn size(options: &Options, print: &mut dyn FnMut(&str)) -> Result<Solved, St
             current_max * 1e3
         )
     })?;
+    // CENTRING OVER THE CORNERS
+    print(&format!(
+        "step 4: Lb and Le centred for the smallest worst |S11| over {} corners, with the reference held",
+        corners.len()
+    ));
+    let mut cornered = Vec::new();
+    for corner in &corners {
+        let at = |nx: u32, instances: u32| Grid {
+            nx: vec![nx],
+            instances: vec![instances],
+            currents: vec![point.current],
+            corner: corner.clone(),
+            ..grid.clone()
+        };
+        let folder = options.work.join(format!("corner_{}", corner.name));
+        let input = device::table(&at(point.nx, point.instances), &kit, &options.cache, &folder.join("input"), &mut |line: &str| print(&format!("  {line}")))
+            .map_err(|error| error.to_string())?;
+        let upper = device::table(&at(spec.carried.cascode_nx, 1), &kit, &options.cache, &folder.join("cascode"), &mut |line: &str| print(&format!("  {line}")))
+            .map_err(|error| error.to_string())?;
+        let rb = resistance(&corner.name)? * feed.segments as f64;
+        cornered.push((corner.name.clone(), pair(&input[0]), cascode(&upper[0]), surround(&spec, pad, rb, kelvin(corner))));
+    }
+    let reflection = |candidate: &Match| -> Vec<f64> {
+        cornered
+            .iter()
+            .map(|(_, device, collector, around)| {
+                let z = sizing::input_impedance(device, collector, around, candidate);
+                ((z - spec.input_resistance) / (z + spec.input_resistance)).norm()
+            })
+            .collect()
+    };
+    let worst = |candidate: &Match| reflection(candidate).into_iter().fold(0.0, f64::max);
+    let mut centred = matched;
+    for base_step in 0..=120 {
+        for emitter_step in 0..=55 {
+            let candidate = Match {
+                base: matched.base * (0.85 + 0.0025 * base_step as f64),
+                emitter: matched.emitter * (0.5 + 0.02 * emitter_step as f64),
+            };
+            if worst(&candidate) < worst(&centred) {
+                centred = candidate;
+            }
+        }
+    }
+    let decibel = |magnitude: f64| 20.0 * magnitude.log10();
+    for (index, (name, ..)) in cornered.iter().enumerate() {
+        print(&format!(
+            "  {name:<10} S11 {:7.2} dB at the match of tt, {:7.2} dB centred",
+            decibel(reflection(&matched)[index]),
+            decibel(reflection(&centred)[index])
+        ));
+    }
+    print(&format!(
+        "  Lb {:.2} nH to {:.2} nH, Le {:.3} nH to {:.3} nH",
+        matched.base * 1e9,
+        centred.base * 1e9,
+        matched.emitter * 1e9,
+        centred.emitter * 1e9
+    ));
+    let matched = centred;
+
     let device = pair(&point);
     let collector = cascode(&upper);
     let result = sizing::performance(&device, &collector, &around, &matched);
     let first = sizing::first_order(&device, &collector, &around, spec.input_resistance, &matched, spec.source_resistance);
     let bondwire = spec.bondwire_per_meter * spec.input_bondwire_length;
     print(&format!(
-        "step 4: chosen Nx = {} x {} at IC1 = {:.3} mA (lowest NF), exact against first order",
+        "step 5: chosen Nx = {} x {} at IC1 = {:.3} mA (lowest NF), exact against first order at tt",
         point.nx,
         point.instances,
         point.ic * 1e3
@@ -272,7 +334,7 @@ pub fn size(options: &Options, print: &mut dyn FnMut(&str)) -> Result<Solved, St
     print(&row("Rin", "wT Le / k^2", result.input.re, first.input_resistance, "ohm"));
     print(&row("Gm", "k / (2 w0 Le)", result.transconductance.norm() * 1e3, first.transconductance * 1e3, "mS"));
     print(&row("NF", "unpackaged at the base-node Rs", noise_db, decibels(first.noise_factor), "dB"));
-    let balun = (2.0 * result.input.re / spec.source_resistance).sqrt();
+    let balun = (2.0 * spec.input_resistance / spec.source_resistance).sqrt();
     print(&row("balun ratio n", "sqrt(2 Rin / R0)", balun, first.balun_ratio, ""));
     for (label, share) in &result.noise {
         print(&format!("  noise of {label:<18} {:.4} of the source's", share));
@@ -291,7 +353,7 @@ pub fn size(options: &Options, print: &mut dyn FnMut(&str)) -> Result<Solved, St
     let load = rising_root(gain, 1.0, 10e3, target_db)
         .ok_or_else(|| format!("no load resistor gives {target_db:.1} dB with Gm = {:.1} mS", gm * 1e3))?;
     print(&format!(
-        "step 5: RL for {target_db:.1} dB (limit {gain_min:.1} dB plus {:.1} dB): |Gm (RL || mixer || {:.0} fF)| gives RL = {:.2} ohm",
+        "step 6: RL for {target_db:.1} dB (limit {gain_min:.1} dB plus {:.1} dB): |Gm (RL || mixer || {:.0} fF)| gives RL = {:.2} ohm",
         spec.budget.gain_margin_db,
         output_capacitance * 1e15,
         load
@@ -314,7 +376,7 @@ pub fn size(options: &Options, print: &mut dyn FnMut(&str)) -> Result<Solved, St
     let emitter_length = round_to(matched.emitter / spec.bondwire_per_meter, 1e-6);
     let base_inductor = round_to(matched.base, 10e-12);
     print(&format!(
-        "step 6: external base inductor {:.2} nH, emitter bondwire {:.3} mm ({:.3} nH at {:.2} nH/mm)",
+        "step 7: external base inductor {:.2} nH, emitter bondwire {:.3} mm ({:.3} nH at {:.2} nH/mm)",
         base_inductor * 1e9,
         emitter_length * 1e3,
         matched.emitter * 1e9,

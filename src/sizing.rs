@@ -43,6 +43,8 @@ pub struct Surround {
     pub pad_q: Option<f64>,
     pub base_feed: f64,
     pub kelvin: f64,
+    /// Wiring capacitance of the layout at the input pin and at the emitter pin.
+    pub wiring: (f64, f64),
 }
 
 impl Surround {
@@ -112,6 +114,9 @@ fn half(device: &Device, collector: &Collector, surround: &Surround, matched: &M
     let pad_loss = surround.pad_q.map_or(0.0, |q| -pad_reactance / q);
     network.branch(pin, 0, C::new(pad_loss, pad_reactance), kelvin, "pad");
     network.branch(pin, 0, C::new(surround.base_feed, 0.0), kelvin, "base_feed");
+    if surround.wiring.0 > 0.0 {
+        network.admittance(pin, 0, C::new(0.0, omega * surround.wiring.0));
+    }
 
     // INPUT PAIR
     let base = network.node();
@@ -129,6 +134,9 @@ fn half(device: &Device, collector: &Collector, surround: &Surround, matched: &M
     }
     network.shot(base, emitter, device.ib, "base_shot");
     network.shot(output, emitter, device.ic, "collector_shot");
+    if surround.wiring.1 > 0.0 {
+        network.admittance(emitter, 0, C::new(0.0, omega * surround.wiring.1));
+    }
     if matched.emitter > 0.0 {
         network.branch(emitter, 0, series(matched.emitter, omega, surround.emitter_q), kelvin, "emitter_inductor");
     } else {
@@ -260,6 +268,34 @@ pub fn solve_match(
     Ok(Match { base, emitter })
 }
 
+/// The frequency between `low` and `high` at which the input reactance first crosses zero.
+pub fn resonance(device: &Device, collector: &Collector, surround: &Surround, matched: &Match, low: f64, high: f64) -> Option<f64> {
+    let reactance = |frequency: f64| {
+        let at = Surround { frequency, ..*surround };
+        input_impedance(device, collector, &at, matched).im
+    };
+    const STEPS: usize = 400;
+    let mut previous = (low, reactance(low));
+    for step in 1..=STEPS {
+        let frequency = low + (high - low) * step as f64 / STEPS as f64;
+        let value = reactance(frequency);
+        if previous.1.signum() != value.signum() {
+            let (mut a, mut b) = (previous.0, frequency);
+            for _ in 0..60 {
+                let middle = 0.5 * (a + b);
+                if reactance(middle).signum() == previous.1.signum() {
+                    a = middle;
+                } else {
+                    b = middle;
+                }
+            }
+            return Some(0.5 * (a + b));
+        }
+        previous = (frequency, value);
+    }
+    None
+}
+
 /// The first-order forms of the packaged amplifier, for printing beside the exact values.
 pub struct FirstOrder {
     pub pad_with_miller: f64,
@@ -363,6 +399,7 @@ mod tests {
             pad_q: Some(50.0),
             base_feed: 50e3,
             kelvin: 300.15,
+            wiring: (0.0, 0.0),
         }
     }
 
@@ -397,6 +434,16 @@ mod tests {
         let large = solve_match(&device, &collector, &surround(400e-15), 25.0).unwrap();
         assert!(large.base < small.base);
         assert!(large.emitter > small.emitter, "a larger k needs a larger Le for the same Rin");
+    }
+
+    #[test]
+    fn resonance_of_the_solved_match_is_the_centre_frequency() {
+        let (device, collector) = pair();
+        let around = surround(300e-15);
+        let matched = solve_match(&device, &collector, &around, 25.0).unwrap();
+        let found = resonance(&device, &collector, &around, &matched, 1.2e9, 2.0e9).unwrap();
+        assert!((found / 1.575e9 - 1.0).abs() < 1e-6, "{found}");
+        assert!(resonance(&device, &collector, &around, &matched, 1.6e9, 2.0e9).is_none());
     }
 
     #[test]

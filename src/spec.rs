@@ -63,6 +63,8 @@ pub struct Spec {
     pub substrate_capacitance: f64,
     pub ground_inductance: f64,
     pub ground_resistance: f64,
+    pub input_wiring: f64,
+    pub emitter_wiring: f64,
     pub search: Search,
     pub budget: Budget,
     pub carried: Carried,
@@ -104,6 +106,8 @@ impl Spec {
             substrate_capacitance: doc.quantity("substrate.capacitance", Unit::Farad)?,
             ground_inductance: doc.quantity("substrate.ground_inductance", Unit::Henry)?,
             ground_resistance: doc.quantity("substrate.ground_resistance", Unit::Ohm)?,
+            input_wiring: doc.quantity("layout.input_wiring", Unit::Farad)?,
+            emitter_wiring: doc.quantity("layout.emitter_wiring", Unit::Farad)?,
             search: Search {
                 emitter_counts: doc.counts("search.emitter_counts", 2, 10)?,
                 instance_counts: doc.counts("search.instance_counts", 1, 8)?,

@@ -110,6 +110,10 @@ fn scale_of(suffix: &str, unit: Unit) -> Option<f64> {
     if suffix.is_empty() {
         return Some(1.0);
     }
+    // "2m" of a length could be metres or milli, so it is refused
+    if unit == Unit::Meter && suffix == "m" {
+        return None;
+    }
     for symbol in unit.symbols() {
         if suffix == *symbol {
             return Some(1.0);
@@ -196,6 +200,8 @@ mod tests {
         assert!(parse("3.0.0p", Unit::Farad).is_err());
         assert!(parse("1e", Unit::Farad).is_err());
         assert!(parse("--1p", Unit::Farad).is_err());
+        assert!(parse("2m", Unit::Meter).is_err());
+        assert!(close(parse("2mm", Unit::Meter).unwrap(), 2e-3));
     }
 
     #[test]

@@ -2,7 +2,7 @@ use std::path::PathBuf;
 use std::sync::{Mutex, MutexGuard};
 
 use yelmatch::device::{self, BaseFeed, Grid};
-use yelmatch::kit::{self, Kit};
+use yelmatch::kit::{self, Corner, Kit};
 
 // PATH is process-wide, so every test that runs ngspice or changes PATH takes this lock.
 static PATH_LOCK: Mutex<()> = Mutex::new(());
@@ -34,6 +34,7 @@ fn tiny_grid() -> Grid {
         },
         replica_nx: 2,
         frequency: 1.575e9,
+        corner: Corner::typical(),
     }
 }
 

@@ -53,18 +53,24 @@ fn netlist_ports_in_order() {
     assert!(netlist.trim_end().ends_with(".ends lna_core"));
 }
 
+fn design_count(key: &str) -> usize {
+    let design: toml::Table = std::fs::read_to_string(root().join("design/gnss_l1.toml")).unwrap().parse().unwrap();
+    design["input_device"][key].as_integer().unwrap() as usize
+}
+
 #[test]
 fn input_device_is_repeated_instances() {
     let out = emitted();
+    let (instances, nx) = (design_count("instances"), design_count("nx"));
     let netlist = std::fs::read_to_string(out.path().join("netlist/lna_core.spice")).unwrap();
     for half in ["P", "N"] {
         let inputs: Vec<&str> = netlist
             .lines()
             .filter(|line| line.starts_with(&format!("XQ1{half}_")))
             .collect();
-        assert_eq!(inputs.len(), 2, "{half}: {inputs:?}");
+        assert_eq!(inputs.len(), instances, "{half}: {inputs:?}");
         for line in inputs {
-            assert!(line.ends_with("npn13G2 Nx=10"), "{line}");
+            assert!(line.ends_with(&format!("npn13G2 Nx={nx}")), "{line}");
         }
     }
     for line in netlist.lines() {
@@ -200,8 +206,6 @@ fn bench_losses_follow_q() {
     assert_eq!(param(&text, "rbwi"), "247.400421m");
     // 300 fF with Q = 50 in series: 1 / (2 pi 1.575e9 300e-15 50) = 6.737 ohm
     assert_eq!(param(&text, "rcp"), "6.736717");
-    // replica feed of ten times four 23 um segments, 930.7 um once the heads count
-    assert_eq!(param(&text, "rrefl"), "930.626u");
 }
 
 // BAD INPUT
@@ -253,4 +257,17 @@ fn unknown_command_fails() {
     let output = yelmatch(&["emitt", "specs/gnss_l1.toml"]);
     assert!(!output.status.success());
     assert!(String::from_utf8_lossy(&output.stderr).contains("unknown command 'emitt'"));
+}
+
+#[test]
+fn replica_feed_scales_with_the_emitter_ratio() {
+    let out = emitted();
+    let text = std::fs::read_to_string(out.path().join("bench.param")).unwrap();
+    // bench.param is SPICE, where a bare m is milli
+    let value = |name: &str| yelmatch::units::parse(&param(&text, name), yelmatch::units::Unit::Volt).unwrap();
+    let ratio = (design_count("instances") * design_count("nx")) as f64 / value("nxref");
+    // rppd of the kit at res_typ: 260 ohm per square on w + 6 nm, and 35e-6 ohm m / w at each head
+    let segment = |length: f64| 260.0 * length / (0.5e-6 + 6e-9) + 2.0 * 35e-6 / 0.5e-6;
+    let wanted = ratio * 4.0 * segment(23e-6);
+    assert!((segment(value("rrefl")) / wanted - 1.0).abs() < 1e-6, "{} against {wanted}", segment(value("rrefl")));
 }

@@ -43,6 +43,10 @@ capacitance = "20fF"
 ground_inductance = "1nH"        # VSS bondwire to board ground
 ground_resistance = "0.2ohm"
 
+[layout]                         # wiring of the core at its pins, from the extracted netlist of its layout
+input_wiring = "14fF"
+emitter_wiring = "18fF"
+
 [search]                         # operating points of the input device at tt
 emitter_counts = [4, 6, 8, 10]
 instance_counts = [1, 2, 3]
