@@ -8,7 +8,7 @@ SOURCES := $(wildcard src/*.rs src/*/*.rs) Cargo.toml
 EMITTED := $(BUILD)/netlist/lna_core.spice $(BUILD)/gds/lna_core_route.gds \
 	$(BUILD)/layout/lna_core_devices.json $(BUILD)/lef/lna_core.lef $(BUILD)/bench.param
 
-.PHONY: all emit gds test unit klayout-test signoff clean
+.PHONY: all emit gds test unit klayout-test ideal-check signoff clean
 
 all: gds
 
@@ -32,13 +32,21 @@ gds: emit $(BUILD)/gds/lna_core.gds
 unit:
 	cargo test --release --locked
 
+# the ideal-circuit proof of the sizing equations, a gate of its own
+ideal-check: $(YELMATCH)
+	$(YELMATCH) check $(SPEC)
+
+# a fresh solve, which signoff compares with the committed design file
+$(BUILD)/size/gnss_l1.toml: $(YELMATCH) $(SPEC) signoff/lna.limits.toml
+	$(YELMATCH) size $(SPEC) --cp 300f --out $@
+
 klayout-test: gds
 	bash tests/klayout.sh
 
-signoff: gds
+signoff: gds $(BUILD)/size/gnss_l1.toml
 	signoff run signoff/lna.toml
 
-test: unit klayout-test signoff
+test: unit klayout-test ideal-check signoff
 
 clean:
 	rm -rf $(BUILD)

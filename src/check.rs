@@ -318,3 +318,34 @@ pub fn table(rows: &[Row]) -> String {
     }
     text
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn row(predicted: f64, simulated: f64) -> Row {
+        Row { name: "x", unit: "", predicted, simulated, first_order: simulated }
+    }
+
+    #[test]
+    fn five_percent_either_way() {
+        assert!(row(1.049, 1.0).passes());
+        assert!(!row(1.051, 1.0).passes());
+        assert!(row(0.951, 1.0).passes());
+        assert!(!row(0.949, 1.0).passes());
+    }
+
+    #[test]
+    fn a_missing_value_never_passes() {
+        assert!(!row(f64::NAN, 1.0).passes());
+        assert!(!row(1.0, f64::NAN).passes());
+        assert!(!row(1.0, 0.0).passes());
+    }
+
+    #[test]
+    fn table_marks_each_miss() {
+        let text = table(&[row(1.0, 1.0), row(2.0, 1.0)]);
+        assert_eq!(text.matches("| yes |").count(), 1);
+        assert_eq!(text.matches("| NO |").count(), 1);
+    }
+}

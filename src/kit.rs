@@ -366,6 +366,20 @@ pub fn corners(limits: &Path) -> Result<Vec<Corner>, KitError> {
     Ok(found)
 }
 
+/// The unit that a spec row of the limits file gives its bounds in.
+pub fn limit_unit(limits: &Path, spec: &str) -> Result<String, KitError> {
+    let root = read_toml(limits)?;
+    let entry = entries(limits, &root, "spec")?
+        .into_iter()
+        .find(|entry| entry.get("name").and_then(toml::Value::as_str) == Some(spec))
+        .ok_or_else(|| error(limits, format!("has no spec named {spec}")))?;
+    entry
+        .get("unit")
+        .and_then(toml::Value::as_str)
+        .map(str::to_string)
+        .ok_or_else(|| error(limits, format!("spec {spec} has no unit")))
+}
+
 pub fn limit(limits: &Path, spec: &str, bound: &str) -> Result<f64, KitError> {
     let root = read_toml(limits)?;
     let entry = entries(limits, &root, "spec")?

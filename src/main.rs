@@ -3,8 +3,8 @@ use std::process::ExitCode;
 
 use yelmatch::units::{self, Unit};
 
-const USAGE: &str = "usage: yelmatch size SPEC [--cp VALUE] [--out FILE]
-       yelmatch check SPEC [--design FILE]
+const USAGE: &str = "usage: yelmatch size SPEC [--cp VALUE] [--out FILE] [--cache DIR] [--work DIR]
+       yelmatch check SPEC [--design FILE] [--report FILE] [--cache DIR] [--work DIR]
        yelmatch emit SPEC --out DIR [--design FILE]";
 
 const LIMITS: &str = "signoff/lna.limits.toml";
@@ -72,7 +72,7 @@ fn run(arguments: &[String]) -> Result<(), String> {
 }
 
 fn size(words: &[String]) -> Result<(), String> {
-    let arguments = Arguments::parse(words, &["cp", "out", "cache"])?;
+    let arguments = Arguments::parse(words, &["cp", "out", "cache", "work"])?;
     let pad = arguments
         .get("cp")
         .map(|text| units::parse(text, Unit::Farad).map_err(|error| format!("--cp {error}")))
@@ -84,7 +84,7 @@ fn size(words: &[String]) -> Result<(), String> {
         pad,
         out: out.clone(),
         cache: arguments.path("cache", PathBuf::from(CACHE)),
-        work: PathBuf::from(WORK).join("size"),
+        work: arguments.path("work", PathBuf::from(WORK).join("size")),
     };
     let solved = yelmatch::size::size(&options, &mut |line| println!("{line}"))?;
     yelmatch::size::write(&solved.design, &out, &arguments.spec, solved.design.pad_capacitance)?;
@@ -93,13 +93,13 @@ fn size(words: &[String]) -> Result<(), String> {
 }
 
 fn check(words: &[String]) -> Result<(), String> {
-    let arguments = Arguments::parse(words, &["design", "cache", "report"])?;
+    let arguments = Arguments::parse(words, &["design", "cache", "report", "work"])?;
     let options = yelmatch::check::Options {
         spec: arguments.spec.clone(),
         design: arguments.path("design", yelmatch::emit::design_path(&arguments.spec)),
         limits: PathBuf::from(LIMITS),
         cache: arguments.path("cache", PathBuf::from(CACHE)),
-        work: PathBuf::from(WORK).join("check"),
+        work: arguments.path("work", PathBuf::from(WORK).join("check")),
     };
     let rows = yelmatch::check::ideal(&options, &mut |line| println!("{line}"))?;
     let table = yelmatch::check::table(&rows);

@@ -7,6 +7,7 @@ use crate::device::{self, BaseFeed, Grid, OpPoint};
 use crate::kit::{self, Corner, Kit};
 use crate::sizing::{self, decibels, Collector, Device, Match, Surround};
 use crate::spec::Spec;
+use crate::units::{self, Unit};
 
 pub struct Options {
     pub spec: PathBuf,
@@ -109,7 +110,11 @@ pub fn size(options: &Options, print: &mut dyn FnMut(&str)) -> Result<Solved, St
     let spec = Spec::load(&options.spec).map_err(|error| error.to_string())?;
     let pad = options.pad.unwrap_or(spec.pad_capacitance.value);
     let limits = &options.limits;
-    let idd_max = kit::limit(limits, "idd", "max").map_err(|error| error.to_string())?;
+    // the limits file gives the supply current in its own unit (mA), the sizing works in amperes
+    let idd_unit = kit::limit_unit(limits, "idd").map_err(|error| error.to_string())?;
+    let idd_scale = units::parse(&format!("1{idd_unit}"), Unit::Ampere)
+        .map_err(|error| format!("{}: the unit of idd, {error}", limits.display()))?;
+    let idd_max = kit::limit(limits, "idd", "max").map_err(|error| error.to_string())? * idd_scale;
     let gain_min = kit::limit(limits, "gain", "min").map_err(|error| error.to_string())?;
     let corners = kit::corners(limits).map_err(|error| error.to_string())?;
     let tt = typical(&corners)?.clone();
@@ -148,7 +153,7 @@ pub fn size(options: &Options, print: &mut dyn FnMut(&str)) -> Result<Solved, St
     let current_max = available / (2.0 * worst.1);
     print(&format!(
         "  IC1 <= (IDD_max (1 - margin) - I_bias) / (2 scale) = ({:.2} mA x {:.2} - {:.2} mA) / (2 x {:.3}) = {:.3} mA at tt, from {}",
-        idd_max,
+        idd_max * 1e3,
         1.0 - spec.budget.current_margin,
         spec.budget.bias_current * 1e3,
         worst.1,
@@ -165,7 +170,7 @@ pub fn size(options: &Options, print: &mut dyn FnMut(&str)) -> Result<Solved, St
     }
 
     // OPERATING POINTS
-    print("step 2: operating points of npn13G2 at tt, base fed through Rb from the replica");
+    print("step 2: operating points of npn13G2 at every corner, base fed through Rb from the replica");
     let grid = Grid {
         nx: spec.search.emitter_counts.clone(),
         instances: spec.search.instance_counts.clone(),
@@ -176,120 +181,117 @@ pub fn size(options: &Options, print: &mut dyn FnMut(&str)) -> Result<Solved, St
         frequency: spec.frequency,
         corner: tt.clone(),
     };
-    let table = device::table(&grid, &kit, &options.cache, &options.work.join("input"), &mut |line: &str| print(&format!("  {line}")))
-        .map_err(|error| error.to_string())?;
-    let cascode_grid = Grid {
-        nx: vec![spec.carried.cascode_nx],
-        instances: vec![1],
-        ..grid.clone()
-    };
-    let cascodes = device::table(&cascode_grid, &kit, &options.cache, &options.work.join("cascode"), &mut |line: &str| print(&format!("  {line}")))
-        .map_err(|error| error.to_string())?;
+    // Each corner keeps the reference current of tt, as the benches' bias stand-in does.
+    let mut cornered = Vec::new();
+    for corner in &corners {
+        let at = Grid { corner: corner.clone(), ..grid.clone() };
+        let cascode_grid = Grid { nx: vec![spec.carried.cascode_nx], instances: vec![1], ..at.clone() };
+        let folder = options.work.join(&corner.name);
+        let mut log = |line: &str| print(&format!("  {line}"));
+        let inputs = device::table(&at, &kit, &options.cache, &folder.join("input"), &mut log).map_err(|error| error.to_string())?;
+        let cascodes = device::table(&cascode_grid, &kit, &options.cache, &folder.join("cascode"), &mut log)
+            .map_err(|error| error.to_string())?;
+        let rb = resistance(&corner.name)? * feed.segments as f64;
+        cornered.push(Cornered {
+            name: corner.name.clone(),
+            inputs,
+            cascodes,
+            surround: surround(&spec, pad, rb, kelvin(corner)),
+        });
+    }
+    let typical_index = corners.iter().position(|corner| corner.name == "tt").expect("tt");
+    let s11_limit = kit::limit(limits, "s11", "max").map_err(|error| error.to_string())?;
+    let s11_goal = s11_limit - spec.budget.s11_margin_db;
 
-    // MATCH AND NOISE FOR EVERY POINT IN THE BUDGET
-    let rb = feed_tt * feed.segments as f64;
-    let around = surround(&spec, pad, rb, kelvin(&tt));
+    // MATCH, CENTRING AND NOISE FOR EVERY POINT IN THE BUDGET
     print(&format!(
-        "step 3: Le and Lb for Zin = {:.1} + j0 ohm per half at {:.4} GHz, exact on the lumped network, then NF",
+        "step 3: for every point, Le and Lb for Zin = {:.1} + j0 ohm per half at {:.4} GHz at tt (exact on the lumped network), \
+         then both centred for the smallest worst |S11| over the corners, then NF at tt; a point counts where the worst S11 \
+         is {:.1} dB or lower (limit {:.1} dB less {:.1} dB) with an emitter bondwire of {:.2} mm or more, and the lowest NF is taken",
         spec.input_resistance,
-        spec.frequency / 1e9
+        spec.frequency / 1e9,
+        s11_goal,
+        s11_limit,
+        spec.budget.s11_margin_db,
+        spec.emitter_min_length * 1e3
     ));
-    let mut best: Option<(f64, OpPoint, OpPoint, Match)> = None;
-    for point in &table {
+    let around = cornered[typical_index].surround;
+    let shortest_emitter = spec.emitter_min_length * spec.bondwire_per_meter;
+    let mut best: Option<(f64, usize, Match)> = None;
+    let mut closest: Option<(f64, usize, Match, f64)> = None;
+    for (index, point) in cornered[typical_index].inputs.iter().enumerate() {
         let label = format!("Nx = {:2} x {}, IC1 = {:.3} mA", point.nx, point.instances, point.ic * 1e3);
         if point.ic > current_max {
             print(&format!("  {label}: over the budget"));
             continue;
         }
-        let Some(upper) = cascodes.iter().find(|q2| q2.current == point.current) else {
-            return Err(format!("no cascode operating point at {:.3} mA", point.current * 1e3));
-        };
-        let device = pair(point);
-        let collector = cascode(upper);
-        match sizing::solve_match(&device, &collector, &around, spec.input_resistance) {
-            Ok(matched) => {
-                let result = sizing::performance(&device, &collector, &around, &matched);
-                let noise = decibels(result.noise_factor);
-                print(&format!(
-                    "  {label}: Le = {:.3} nH, Lb = {:.2} nH, NF = {:.3} dB",
-                    matched.emitter * 1e9,
-                    matched.base * 1e9,
-                    noise
-                ));
-                if best.as_ref().map_or(true, |(figure, ..)| noise < *figure) {
-                    best = Some((noise, point.clone(), upper.clone(), matched));
-                }
+        let devices = cornered.iter().map(|corner| corner.at(index, point.current)).collect::<Result<Vec<_>, _>>()?;
+        let (device, collector) = devices[typical_index];
+        let matched = match sizing::solve_match(&device, &collector, &around, spec.input_resistance) {
+            Ok(matched) => matched,
+            Err(error) => {
+                print(&format!("  {label}: {error}"));
+                continue;
             }
-            Err(error) => print(&format!("  {label}: {error}")),
-        }
-    }
-    let (noise_db, point, upper, matched) = best.ok_or_else(|| {
-        format!(
-            "no operating point of the search matches {:.1} ohm within the supply budget of {:.3} mA per half",
-            spec.input_resistance,
-            current_max * 1e3
-        )
-    })?;
-    // CENTRING OVER THE CORNERS
-    print(&format!(
-        "step 4: Lb and Le centred for the smallest worst |S11| over {} corners, with the reference held",
-        corners.len()
-    ));
-    let mut cornered = Vec::new();
-    for corner in &corners {
-        let at = |nx: u32, instances: u32| Grid {
-            nx: vec![nx],
-            instances: vec![instances],
-            currents: vec![point.current],
-            corner: corner.clone(),
-            ..grid.clone()
         };
-        let folder = options.work.join(format!("corner_{}", corner.name));
-        let input = device::table(&at(point.nx, point.instances), &kit, &options.cache, &folder.join("input"), &mut |line: &str| print(&format!("  {line}")))
-            .map_err(|error| error.to_string())?;
-        let upper = device::table(&at(spec.carried.cascode_nx, 1), &kit, &options.cache, &folder.join("cascode"), &mut |line: &str| print(&format!("  {line}")))
-            .map_err(|error| error.to_string())?;
-        let rb = resistance(&corner.name)? * feed.segments as f64;
-        cornered.push((corner.name.clone(), pair(&input[0]), cascode(&upper[0]), surround(&spec, pad, rb, kelvin(corner))));
-    }
-    let reflection = |candidate: &Match| -> Vec<f64> {
-        cornered
-            .iter()
-            .map(|(_, device, collector, around)| {
-                let z = sizing::input_impedance(device, collector, around, candidate);
-                ((z - spec.input_resistance) / (z + spec.input_resistance)).norm()
-            })
-            .collect()
-    };
-    let worst = |candidate: &Match| reflection(candidate).into_iter().fold(0.0, f64::max);
-    let mut centred = matched;
-    for base_step in 0..=120 {
-        for emitter_step in 0..=55 {
-            let candidate = Match {
-                base: matched.base * (0.85 + 0.0025 * base_step as f64),
-                emitter: matched.emitter * (0.5 + 0.02 * emitter_step as f64),
-            };
-            if worst(&candidate) < worst(&centred) {
-                centred = candidate;
-            }
-        }
-    }
-    let decibel = |magnitude: f64| 20.0 * magnitude.log10();
-    for (index, (name, ..)) in cornered.iter().enumerate() {
+        let (centred, worst) = centre(&cornered, &devices, &matched, spec.input_resistance, shortest_emitter);
+        let noise = decibels(sizing::performance(&device, &collector, &around, &centred).noise_factor);
         print(&format!(
-            "  {name:<10} S11 {:7.2} dB at the match of tt, {:7.2} dB centred",
-            decibel(reflection(&matched)[index]),
-            decibel(reflection(&centred)[index])
+            "  {label}: Le = {:.3} nH, Lb = {:.2} nH, worst S11 {:6.2} dB, NF = {:.3} dB",
+            centred.emitter * 1e9,
+            centred.base * 1e9,
+            worst,
+            noise
+        ));
+        if closest.map_or(true, |(figure, ..)| worst < figure) {
+            closest = Some((worst, index, centred, noise));
+        }
+        if worst <= s11_goal && best.as_ref().map_or(true, |(figure, ..)| noise < *figure) {
+            best = Some((noise, index, centred));
+        }
+    }
+    let (noise_db, index, matched) = match best {
+        Some(chosen) => chosen,
+        None => {
+            let (worst, index, centred, noise) = closest.ok_or_else(|| {
+                format!(
+                    "no operating point of the search matches {:.1} ohm within the supply budget of {:.3} mA per half",
+                    spec.input_resistance,
+                    current_max * 1e3
+                )
+            })?;
+            if worst > s11_limit {
+                return Err(format!(
+                    "no operating point of the search keeps S11 under the limit of {s11_limit:.1} dB at every corner; the best reaches {worst:.2} dB"
+                ));
+            }
+            print(&format!(
+                "  no point keeps S11 at {s11_goal:.1} dB or lower at every corner, so the margin is not met: \
+                 the point with the smallest worst S11 ({worst:.2} dB) is taken"
+            ));
+            (noise, index, centred)
+        }
+    };
+    let point = cornered[typical_index].inputs[index].clone();
+    let upper = cornered[typical_index].cascode(point.current)?.clone();
+    print(&format!(
+        "step 4: S11 of the chosen point, Nx = {} x {} at IC1 = {:.3} mA",
+        point.nx,
+        point.instances,
+        point.ic * 1e3
+    ));
+    for corner in &cornered {
+        let (device, collector) = corner.at(index, point.current)?;
+        let z = sizing::input_impedance(&device, &collector, &corner.surround, &matched);
+        let reflection = (z - spec.input_resistance) / (z + spec.input_resistance);
+        print(&format!(
+            "  {:<10} Zin = {:6.2} {:+7.2}j ohm per half, S11 = {:6.2} dB",
+            corner.name,
+            z.re,
+            z.im,
+            20.0 * reflection.norm().log10()
         ));
     }
-    print(&format!(
-        "  Lb {:.2} nH to {:.2} nH, Le {:.3} nH to {:.3} nH",
-        matched.base * 1e9,
-        centred.base * 1e9,
-        matched.emitter * 1e9,
-        centred.emitter * 1e9
-    ));
-    let matched = centred;
 
     let device = pair(&point);
     let collector = cascode(&upper);
@@ -297,7 +299,7 @@ pub fn size(options: &Options, print: &mut dyn FnMut(&str)) -> Result<Solved, St
     let first = sizing::first_order(&device, &collector, &around, spec.input_resistance, &matched, spec.source_resistance);
     let bondwire = spec.bondwire_per_meter * spec.input_bondwire_length;
     print(&format!(
-        "step 5: chosen Nx = {} x {} at IC1 = {:.3} mA (lowest NF), exact against first order at tt",
+        "step 5: Nx = {} x {} at IC1 = {:.3} mA, exact against first order at tt",
         point.nx,
         point.instances,
         point.ic * 1e3
@@ -402,6 +404,72 @@ pub fn size(options: &Options, print: &mut dyn FnMut(&str)) -> Result<Solved, St
         divider_resistance: carried.divider_resistance,
     };
     Ok(Solved { design, noise_figure_db: noise_db, gain_db: target_db })
+}
+
+/// The operating points of one corner, with its elements.
+struct Cornered {
+    name: String,
+    inputs: Vec<OpPoint>,
+    cascodes: Vec<OpPoint>,
+    surround: Surround,
+}
+
+impl Cornered {
+    fn cascode(&self, current: f64) -> Result<&OpPoint, String> {
+        self.cascodes
+            .iter()
+            .find(|point| point.current == current)
+            .ok_or_else(|| format!("no cascode operating point at {:.3} mA at {}", current * 1e3, self.name))
+    }
+
+    fn at(&self, index: usize, current: f64) -> Result<(Device, Collector), String> {
+        Ok((pair(&self.inputs[index]), cascode(self.cascode(current)?)))
+    }
+}
+
+/// Base and emitter inductance near the match of tt with the smallest worst reflection over
+/// the corners, by a coarse grid and a finer one around its best; returns the worst S11 in dB.
+fn centre(
+    cornered: &[Cornered],
+    devices: &[(Device, Collector)],
+    matched: &Match,
+    resistance: f64,
+    shortest: f64,
+) -> (Match, f64) {
+    let worst = |candidate: &Match| -> f64 {
+        cornered
+            .iter()
+            .zip(devices)
+            .map(|(corner, (device, collector))| {
+                let z = sizing::input_impedance(device, collector, &corner.surround, candidate);
+                ((z - resistance) / (z + resistance)).norm()
+            })
+            .fold(0.0, f64::max)
+    };
+    let search = |around: Match, base_span: f64, emitter_span: f64, steps: usize| -> Match {
+        let around = Match { emitter: around.emitter.max(shortest), ..around };
+        let mut best = (worst(&around), around);
+        for base_step in 0..=steps {
+            for emitter_step in 0..=steps {
+                let candidate = Match {
+                    base: around.base * (1.0 + base_span * (2.0 * base_step as f64 / steps as f64 - 1.0)),
+                    emitter: around.emitter * (1.0 + emitter_span * (2.0 * emitter_step as f64 / steps as f64 - 1.0)),
+                };
+                if candidate.emitter < shortest {
+                    continue;
+                }
+                let value = worst(&candidate);
+                if value < best.0 {
+                    best = (value, candidate);
+                }
+            }
+        }
+        best.1
+    };
+    let coarse = search(*matched, 0.15, 0.5, 30);
+    let fine = search(coarse, 0.01, 0.034, 10);
+    let value = worst(&fine);
+    (fine, 20.0 * value.log10())
 }
 
 /// Writes the design file only once the solve has finished, through a temporary file,

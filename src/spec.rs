@@ -25,6 +25,7 @@ pub struct Budget {
     pub bias_current: f64,
     pub current_margin: f64,
     pub gain_margin_db: f64,
+    pub s11_margin_db: f64,
 }
 
 /// Sizes that the sizing does not solve and carries into the design file.
@@ -52,6 +53,7 @@ pub struct Spec {
     pub bondwire_per_meter: f64,
     pub bondwire_q: f64,
     pub input_bondwire_length: f64,
+    pub emitter_min_length: f64,
     pub mixer_coupling: f64,
     pub mixer_resistance: f64,
     pub mixer_shunt: f64,
@@ -95,6 +97,7 @@ impl Spec {
             bondwire_per_meter: doc.quantity("bondwire.inductance_per_mm", Unit::Henry)? * 1e3,
             bondwire_q: doc.number("bondwire.q")?,
             input_bondwire_length: doc.quantity("bondwire.input_length", Unit::Meter)?,
+            emitter_min_length: doc.quantity("bondwire.emitter_min_length", Unit::Meter)?,
             mixer_coupling: doc.quantity("mixer_load.coupling", Unit::Farad)?,
             mixer_resistance: doc.quantity("mixer_load.resistance", Unit::Ohm)?,
             mixer_shunt: doc.quantity("mixer_load.shunt", Unit::Farad)?,
@@ -118,6 +121,7 @@ impl Spec {
                 bias_current: doc.quantity("budget.bias_current", Unit::Ampere)?,
                 current_margin: doc.fraction("budget.current_margin")?,
                 gain_margin_db: doc.number("budget.gain_margin_db")?,
+                s11_margin_db: doc.number("budget.s11_margin_db")?,
             },
             carried: Carried {
                 cascode_nx: doc.count("cascode.nx", 2, 10)?,

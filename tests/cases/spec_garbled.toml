@@ -25,6 +25,7 @@ q = 30
 inductance_per_mm = "1nH"
 q = 40
 input_length = "1mm"
+emitter_min_length = "0.3mm"      # the shortest down-bond the package allows
 
 [mixer_load]
 coupling = "4pF"
@@ -57,6 +58,7 @@ collector_voltage = "1.2V"       # VCE of Q1
 bias_current = "0.5mA"           # the bias block, at the worst corner
 current_margin = 0.06            # share of the supply limit kept free for mismatch
 gain_margin_db = 3               # over the gain limit, at tt
+s11_margin_db = 3                # under the S11 limit, at every corner of the lumped network
 
 [cascode]                        # Q2, each half
 nx = 4

@@ -1,0 +1,186 @@
+use std::path::{Path, PathBuf};
+use std::process::{Command, Output};
+
+fn root() -> PathBuf {
+    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
+}
+
+fn yelmatch(arguments: &[&str], path: Option<&str>) -> Output {
+    let mut command = Command::new(env!("CARGO_BIN_EXE_yelmatch"));
+    command.current_dir(root()).args(arguments);
+    if let Some(path) = path {
+        command.env("PATH", path);
+    }
+    command.output().expect("yelmatch runs")
+}
+
+fn text(output: &Output) -> String {
+    format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr))
+}
+
+/// A folder with a copy of the committed design file, whose bytes a failed run must keep.
+struct Scratch {
+    folder: tempfile::TempDir,
+}
+
+impl Scratch {
+    fn new() -> Self {
+        let folder = tempfile::tempdir().unwrap();
+        std::fs::copy(root().join("design/gnss_l1.toml"), folder.path().join("design.toml")).unwrap();
+        Self { folder }
+    }
+
+    fn path(&self, name: &str) -> String {
+        self.folder.path().join(name).to_str().unwrap().to_string()
+    }
+
+    fn size(&self, spec: &str, extra: &[&str], path: Option<&str>) -> Output {
+        let design = self.path("design.toml");
+        let cache = self.path("cache");
+        let work = self.path("work");
+        let mut arguments = vec!["size", spec, "--out", &design, "--cache", &cache, "--work", &work];
+        arguments.extend_from_slice(extra);
+        yelmatch(&arguments, path)
+    }
+
+    fn design_is_untouched(&self) -> bool {
+        std::fs::read(self.path("design.toml")).unwrap() == std::fs::read(root().join("design/gnss_l1.toml")).unwrap()
+    }
+}
+
+fn refused(scratch: &Scratch, output: &Output, expected: &str) {
+    assert!(!output.status.success(), "size succeeded:\n{}", text(output));
+    assert!(text(output).contains(expected), "message lacks '{expected}':\n{}", text(output));
+    assert!(scratch.design_is_untouched(), "a failed size changed the design file");
+}
+
+fn path_without_ngspice() -> tempfile::TempDir {
+    let folder = tempfile::tempdir().unwrap();
+    for tool in ["sh", "bash", "env"] {
+        if let Ok(found) = which(tool) {
+            std::os::unix::fs::symlink(found, folder.path().join(tool)).unwrap();
+        }
+    }
+    folder
+}
+
+fn which(tool: &str) -> Result<PathBuf, ()> {
+    std::env::var("PATH")
+        .unwrap_or_default()
+        .split(':')
+        .map(|dir| Path::new(dir).join(tool))
+        .find(|candidate| candidate.is_file())
+        .ok_or(())
+}
+
+// BAD INPUT
+
+#[test]
+fn garbled_number_fails() {
+    let scratch = Scratch::new();
+    let output = scratch.size("tests/cases/spec_garbled.toml", &[], None);
+    refused(&scratch, &output, "key pad.capacitance: '30O0fF'");
+}
+
+#[test]
+fn missing_key_fails() {
+    let scratch = Scratch::new();
+    let output = scratch.size("tests/cases/spec_missing_key.toml", &[], None);
+    refused(&scratch, &output, "key base_inductor.q: missing");
+}
+
+#[test]
+fn garbled_cp_fails() {
+    let scratch = Scratch::new();
+    let output = scratch.size("specs/gnss_l1.toml", &["--cp", "300q"], None);
+    refused(&scratch, &output, "--cp '300q'");
+}
+
+#[test]
+fn budget_below_every_current_fails() {
+    let scratch = Scratch::new();
+    let output = scratch.size("tests/cases/spec_no_budget.toml", &[], None);
+    refused(&scratch, &output, "below every current of the search");
+}
+
+#[test]
+fn ngspice_missing_from_path_fails() {
+    let scratch = Scratch::new();
+    let bare = path_without_ngspice();
+    let output = scratch.size("specs/gnss_l1.toml", &[], Some(bare.path().to_str().unwrap()));
+    refused(&scratch, &output, "ngspice was not found on PATH");
+}
+
+#[test]
+fn failing_ngspice_run_fails() {
+    let scratch = Scratch::new();
+    let stub = tempfile::tempdir().unwrap();
+    let script = stub.path().join("ngspice");
+    std::fs::write(&script, "#!/bin/sh\necho 'Error: no such model npn13G2'\nexit 1\n").unwrap();
+    use std::os::unix::fs::PermissionsExt;
+    std::fs::set_permissions(&script, std::fs::Permissions::from_mode(0o755)).unwrap();
+    let path = format!("{}:{}", stub.path().display(), std::env::var("PATH").unwrap());
+    let output = scratch.size("specs/gnss_l1.toml", &[], Some(&path));
+    refused(&scratch, &output, "Error: no such model npn13G2");
+}
+
+// SOLVES
+
+fn value(design: &str, key: &str) -> String {
+    let table: toml::Table = std::fs::read_to_string(design).unwrap().parse().unwrap();
+    table["network"][key].as_str().unwrap().to_string()
+}
+
+#[test]
+fn second_cp_gives_a_different_consistent_design() {
+    let scratch = Scratch::new();
+    let output = scratch.size("specs/gnss_l1.toml", &["--cp", "200f"], None);
+    assert!(output.status.success(), "{}", text(&output));
+    let design = scratch.path("design.toml");
+    let written = std::fs::read_to_string(&design).unwrap();
+    assert!(written.starts_with("# Written by yelmatch size from specs/gnss_l1.toml with --cp 200f"), "{written}");
+    assert_eq!(value(&design, "pad_capacitance"), "200fF");
+    let inductance = |text: &str| yelmatch::units::parse(text, yelmatch::units::Unit::Henry).unwrap();
+    let committed = root().join("design/gnss_l1.toml");
+    assert!(
+        inductance(&value(&design, "base_inductor")) > inductance(&value(committed.to_str().unwrap(), "base_inductor")),
+        "less Cp must need more base inductance"
+    );
+    let report = scratch.path("ideal.md");
+    let work = scratch.path("check");
+    let cache = scratch.path("cache");
+    let check = yelmatch(
+        &["check", "specs/gnss_l1.toml", "--design", &design, "--report", &report, "--cache", &cache, "--work", &work],
+        None,
+    );
+    assert!(check.status.success(), "the 200 fF design fails its own ideal check:\n{}", text(&check));
+}
+
+#[test]
+fn every_step_is_printed() {
+    let scratch = Scratch::new();
+    let output = scratch.size("specs/gnss_l1.toml", &[], None);
+    assert!(output.status.success(), "{}", text(&output));
+    let printed = text(&output);
+    for step in 1..=7 {
+        assert!(printed.contains(&format!("step {step}:")), "no step {step}");
+    }
+    for form in ["Rin k^2 / wT", "1/(w0^2 (Cbe + Cp)) - Le", "wT Le / k^2", "k / (2 w0 Le)", "sqrt(2 Rin / R0)"] {
+        assert!(printed.contains(form), "first-order form {form} is not printed");
+    }
+    assert!(printed.contains("device table: "), "no progress of the sweep");
+}
+
+#[test]
+fn points_just_over_the_budget_are_left_out() {
+    // 0.77 mA for the bias leaves (4.70 - 0.77) / (2 x 1.311) = 1.499 mA per half, between
+    // the grid's 1.45 mA and 1.55 mA
+    let scratch = Scratch::new();
+    let output = scratch.size("tests/cases/spec_tight_budget.toml", &[], None);
+    assert!(output.status.success(), "{}", text(&output));
+    let printed = text(&output);
+    assert!(printed.contains("= 1.499 mA at tt"), "{printed}");
+    let over: Vec<&str> = printed.lines().filter(|line| line.contains("over the budget")).collect();
+    assert!(!over.is_empty() && over.iter().all(|line| line.contains("IC1 = 1.5")), "{over:?}");
+    assert!(printed.lines().any(|line| line.contains("IC1 = 1.46") && line.contains("NF =")));
+}
