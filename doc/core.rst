@@ -28,35 +28,37 @@ bench can probe them on the extracted netlist.
 Design point
 ------------
 
+``yelmatch size specs/gnss_l1.toml --cp 300f`` wrote the sizes below (see the
+sizing notes for the solve).
+
 ================================  ===============================================
 element                           value
 ================================  ===============================================
-Q1, each half                     2 x npn13G2, Nx = 10
+Q1, each half                     3 x npn13G2, Nx = 10, 1.3 mA reference
 Q2, each half                     npn13G2, Nx = 4
-RL, each half                     rppd w = 10 um, l = 1.4 um (43.4 ohm at tt)
+RL, each half                     rppd w = 10 um, l = 1.65 um (49.9 ohm at tt)
 Rb, each half                     4 x rppd w = 0.5 um, l = 23 um (47.3 kohm at tt)
 VCAS and VBIAS decoupling         cap_cmim 45 um x 45 um
-external base inductor            22 nH, Q = 30
+external base inductor            19.36 nH, Q = 30
 input bondwire                    1 mm, 1 nH, Q = 40
-emitter bondwire                  0.4 mm, 0.4 nH, Q = 40
+emitter bondwire                  0.523 mm, 0.523 nH, Q = 40
 pad and package capacitance Cp    300 fF, Q = 50
 DC block                          10 pF, Q = 100, in series with each input
 ================================  ===============================================
 
-The sizes follow the first budget of the design (IC1 of 1.55 mA per half, RL
-near 40 ohm). The base inductor and the emitter bondwire were chosen by a sweep
-of the sp bench. On the schematic, a longer emitter wire costs gain and S11 at
-the corners. With the base inductor retuned for each length, a 0.6 mm wire
-leaves 17.6 dB of gain at fast_hot, and 1 mm leaves 16.0 dB with S11 of
--10.1 dB at slow_cold. The wire is short because the series losses of the base
-inductor, the bondwire, Cp and Rb already supply more than a third of the
-25 ohm of each half. Q2 with Nx = 4 keeps the input reactance closest over the
-corners. The worst S11 on the schematic is -11.4 dB with Nx = 2 and -12.9 dB
-with Nx = 3.
+First layout
+------------
 
-Extraction adds 164 fF of wiring and moves the resonance, so the base inductor
-was then swept on the extracted netlist
-(``signoff sim signoff/lna.toml sp --corner tt,slow_cold,fast_hot``).
+Before the sizing was built, the core was laid out from the first budget of the
+design (2 x npn13G2 with Nx = 10 at 1.55 mA per half, RL near 40 ohm), with the
+base inductor and the emitter bondwire chosen by a sweep of the sp bench. On
+the schematic, a longer emitter wire cost gain and S11 at the corners. With the
+base inductor retuned for each length, a 0.6 mm wire left 17.6 dB of gain at
+fast_hot, and 1 mm left 16.0 dB with S11 of -10.1 dB at slow_cold. Q2 with
+Nx = 4 kept the input reactance closest over the corners (the worst S11 on the
+schematic was -11.4 dB with Nx = 2 and -12.9 dB with Nx = 3). The sweep on the
+extracted netlist of that layout
+(``signoff sim signoff/lna.toml sp --corner tt,slow_cold,fast_hot``) gave:
 
 ==========  ============  ============  ===============  ===============
 Lb          emitter wire  s11 at tt     worst s11        worst gain
@@ -68,7 +70,11 @@ Lb          emitter wire  s11 at tt     worst s11        worst gain
 22.5 nH     0.4 mm        -20.9 dB      -11.3 dB         18.41 dB
 ==========  ============  ============  ===============  ===============
 
-We took 22 nH and 0.4 mm, which gives the best worst case over the corners.
+The sizing solved the same device point to Lb = 22.74 nH and Le = 0.404 nH
+without the wiring of the layout, 0.7 nH above the best of this sweep. That
+difference is the wiring capacitance at the pins, which the sizing now takes
+from specs/gnss_l1.toml. The calculation at tt below belongs to this first
+design point, with Lb = 22 nH and Le = 0.4 nH.
 
 Testbenches
 -----------
@@ -103,28 +109,29 @@ Results after extraction
 These figures come from ``signoff run signoff/lna.toml`` on the extracted
 netlist (capacitance only), with the design point above.
 
-=========  ==========  ===========  ==========  ===========
-corner     s11_db      gain_db      vce_max_v   idd_ma
-=========  ==========  ===========  ==========  ===========
-tt         -27.98      18.92        1.297       3.258
-slow_cold  -14.20      20.18        1.330       3.224
-fast_hot   -14.03      18.31        1.296       3.669
-=========  ==========  ===========  ==========  ===========
+=========  ==========  ===========  ==========  ===========  ==========
+corner     s11_db      gain_db      vce_max_v   idd_ma       ic_q1_ma
+=========  ==========  ===========  ==========  ===========  ==========
+tt         -26.58      17.65        1.288       2.677        1.271
+slow_cold  -12.12      18.75        1.322       2.639        1.253
+fast_hot   -14.83      17.30        1.307       3.127        1.494
+=========  ==========  ===========  ==========  ===========  ==========
 
-ic_q1_ma reads 1.527 mA at tt, 1.511 mA at slow_cold and 1.731 mA at fast_hot
-(``signoff sim signoff/lna.toml op --corner tt,slow_cold,fast_hot``). The
-layout is clean in the kit's DRC deck, matches its schematic with 18 devices
-and 10 ports, and its LEF passes the abstract check. With the input device
-halved (the fault half_emitters), S11 rises to -5.7 dB to -3.5 dB and the row
-fails, as it must.
+ic_q1_ma comes from ``signoff sim signoff/lna.toml op --corner
+tt,slow_cold,fast_hot`` on the same netlist. The layout is clean in the kit's
+DRC deck, matches its schematic with 20 devices and 10 ports, and its LEF
+passes the abstract check. With the input device halved (the fault
+half_emitters), S11 rises to -4.6 dB to -2.6 dB and the row fails, as it must.
 
-Note that ic_q1_ma rises by 13 % at fast_hot although the reference is fixed.
-Q1 sits at a VCE of 1.30 V there, where weak avalanche takes part of its base
-current, so its beta reads 1277 against 1056 for the replica at 0.78 V, and the
-drop across Rb no longer matches. The bias block must give the replica the
-collector voltage of Q1, or keep Q1 under about 1.2 V. With the reference
-scaled by T/R as the PTAT core will scale it (1.33 at fast_hot), the supply
-current on the schematic reaches 4.72 mA.
+Note that ic_q1_ma rises by 18 % from tt to fast_hot although the reference is
+fixed. In the first layout we traced this to Q1, which sits at a VCE of 1.30 V
+there, where weak avalanche takes part of its base current. Its beta read 1277
+against 1056 for the replica at 0.78 V, so the drop across Rb no longer
+matched. The bias block must give the replica the collector voltage of Q1, or
+keep Q1 under about 1.2 V. Scaling the 1.494 mA of fast_hot by the 1.311 of a
+PTAT reference gives about 3.9 mA for both halves, which with the 0.5 mA of
+the bias block stays under the 4.7 mA of the budget. That is an estimate, not
+a run.
 
 Not run yet: noise, supply ripple, power-down, startup, mismatch and the supply
 crossings. These rows stand in signoff/pending.
@@ -132,8 +139,8 @@ crossings. These rows stand in signoff/pending.
 Calculation at tt
 -----------------
 
-We check the sp bench on the schematic at tt against a calculation of one half
-circuit, evaluated in complex arithmetic at 1.575 GHz from the operating point
+We check the sp bench of the first design point on the schematic at tt against
+a calculation of one half circuit, evaluated in complex arithmetic at 1.575 GHz from the operating point
 that ngspice prints with ``show`` in the sp bench. The 1:1 balun has its centre
 tap grounded, so each half is driven by half of the open-circuit source
 voltage behind 25 ohm. The differential input impedance is twice that of one
@@ -230,8 +237,8 @@ left. The Q1 instances of a half sit side by side, with Q2 and RL above the gap
 between them, and the base feed as a serpentine of rppd segments beside them.
 The two capacitors fill the upper part of the cell, with their bottom plates
 on Metal5 tied to the guard ring. A closed p+ ring on Metal1 surrounds the
-cell, and a substrate tie runs between the Q1 and Q2 rows. The cell is
-142 um by 93 um.
+cell, and a substrate tie runs between the Q1 and Q2 rows. With three Q1
+instances a half, the cell is 194 um by 93 um.
 
 The device cells are the kit's SG13_dev PCells, placed by klayout/pcells.py
 from the list that emit writes. pcells.py compares every terminal shape of a

@@ -29,10 +29,14 @@ Findings of the first review
      - The replica's base is fed through Rb scaled by the emitter ratio, so
        beta and temperature cancel. The benches' bias stand-in does this
        already (a replica of Nx = 2 behind an rppd of ten times Rb).
-     - The op bench prints ic_q1_ma at every corner (1.511 mA to 1.731 mA
-       after extraction, see the core notes). The crate test that compares
-       ic_q1_ma with design/gnss_l1.toml within 5 % is not written yet. The
-       sizing work adds it together with operating points that include Rb.
+     - The sizing takes every operating point from ngspice decks with the
+       base feed and the scaled replica in place, and the crate test
+       tiny_table_is_physical holds their collector current within 5 % of
+       the reference. The op bench prints ic_q1_ma at every corner (1.253 mA
+       to 1.494 mA after extraction, against 1.3 mA in the design file; see
+       T1 for fast_hot). No crate test compares the op bench's ic_q1_ma with
+       the design file yet; that comparison belongs to the corner stage of
+       `yelmatch check`, which is not built (pending row yelmatch:check).
    * - R2
      - Two diodes give VCAS of about 1.55 V, not 2.0 V. Q2 then reaches 1.69 V
        to 1.9 V of VCE, over the 1.5 V row.
@@ -48,10 +52,11 @@ Findings of the first review
      - high
      - gain_db is the voltage gain Gm RL from the open-circuit voltage of the
        differential source at the balun secondary. The 15 dB limit stands.
-     - The sp bench prints gain_db by this definition (18.31 dB to 20.18 dB
-       after extraction). A calculation at tt agrees with the schematic run
-       to 0.01 dB (core notes). The comparison in `yelmatch check` is not
-       built yet.
+     - The sp bench prints gain_db by this definition (17.30 dB to 18.75 dB
+       after extraction). A calculation at tt agreed with the schematic run
+       of the first layout to 0.01 dB (core notes). The sizing solves RL for
+       |Gm ZL| of 18 dB at tt, and the extracted tt gives 17.65 dB. The
+       corner comparison in `yelmatch check` is not built yet.
    * - R4
      - The first-order forms assume a high-Q device branch. Here its Q is 1.5
        to 2, so the first-order Rin is 15 % to 33 % high and Lb 5 % to 9 %
@@ -59,19 +64,25 @@ Findings of the first review
      - high
      - The sizing solves the parallel-series transformation exactly, and
        prints the first-order values beside the exact ones.
-     - Not written yet. The sizing work adds the crate test of the exact forms
-       and the ideal stage of `yelmatch check`. The calculation in the core
-       notes shows the size of the miss at the present design point
-       (first-order Gm of 870 mS against 216 mS).
+     - Crate tests solved_match_is_real_and_on_target and
+       resonance_of_the_solved_match_is_the_centre_frequency on the complex
+       network, and the ideal stage of `yelmatch check`, a CI gate, where
+       every exact quantity agrees with ngspice to 0.01 % and the first-order
+       Rin, Gm and NF miss by 19 % to 34 % (sizing notes). The sp bench gives
+       -26.6 dB at tt after extraction.
    * - R5
      - A PTAT current rises 1.31 times at fast_hot, so 3.4 mA of core current
        at tt becomes 5.1 mA there.
      - medium
      - IC1 stays at or below 1.55 mA per half at tt, and the sizing checks the
        supply current at the worst corner.
-     - The op bench prints idd_ma at fast_hot (3.67 mA after extraction, with
-       a fixed reference and no bias block). The PTAT reference and the
-       crossing of res bcs with hbt wcs come with the bias block.
+     - `yelmatch size` holds IC1 to 1.602 mA at tt from the PTAT scale of
+       1.311 at fast_hot (step 1), with the tests
+       points_just_over_the_budget_are_left_out and
+       budget_below_every_current_fails. The op bench prints idd_ma at
+       fast_hot (3.13 mA after extraction, with a fixed reference and no bias
+       block). The PTAT reference and the crossing of res bcs with hbt wcs
+       come with the bias block.
    * - R6
      - The losses of Cp and the noise of Rb scale with the source impedance
        at the base node (about 2.3 kohm), not with k squared times Rs, so
@@ -79,8 +90,12 @@ Findings of the first review
      - medium
      - Every loss term is budgeted at the base-node impedance, Rb stays near
        50 kohm (47.3 kohm in the core) and the balun of the benches is ideal.
-     - Not written yet. The noise bench comes with the bias block and the top
-       cell (pending row lna:spec:nf*).
+     - The sizing's noise counts every loss at its place in the network, the
+       first-order form puts the Cp loss and Rb at the base-node impedance,
+       and the ideal check holds the NF to ngspice within 5 % (0.00 % at the
+       committed design). The predicted NF at tt is 1.75 dB. The noise bench,
+       which measures it, comes with the bias block (pending row
+       lna:spec:nf*).
    * - R7
      - In power-down Q1's VCE rises to about 1.74 V with VCAS at 2.0 V, and
        no row covered power-down.
@@ -111,8 +126,9 @@ Findings of the first review
      - low
      - A fault simulates only its own row, and every closing note gives the
        measured time of a whole run.
-     - The core notes give the measured time of `make test`. The fault
-       half_emitters rebuilds the layout and simulates only spec:s11.
+     - The core notes give the measured time of `.ci/run`. The fault
+       half_emitters rebuilds the layout and simulates only spec:s11, and
+       no_pad_cap runs only the ideal check.
    * - R11
      - ngspice gives every resistor the circuit's temperature, so a plain
        source resistor makes the NF look 1 dB better at -40 °C.
@@ -153,9 +169,9 @@ Cases from the second reading
        table of specs/gnss_l1.toml and in the sp bench. Rb C is 0.47 us,
        far inside the 10 us startup limit. The balun of the benches has its
        centre tap grounded, so the case is exercised in every sp run.
-     - sp bench at the three corners (S11 of -14.0 dB or lower). The sizing
-       network, the startup bench and the datasheet do not exist yet and must
-       carry the capacitor.
+     - sp bench at the three corners (S11 of -12.1 dB or lower), and the
+       network of the sizing, which holds the capacitor with its loss. The
+       startup bench and the datasheet do not exist yet and must carry it.
    * - C3
      - With 10 % area sigma per npn13G2 instance, the PTAT pair of 1 and 8
        instances spreads the reference by about 5 %, so about one part in
@@ -173,8 +189,9 @@ Cases from the second reading
      - design/gnss_l1.toml holds the Cp that the sizes were solved for, and
        emit writes the bench's Cp from there.
      - Crate test bench_takes_cp_from_the_design (a design file with
-       400 fF). `yelmatch size` and `check` are not built yet and must read
-       and write the same key.
+       400 fF), and second_cp_gives_a_different_consistent_design, in which
+       `yelmatch size --cp 200f` writes 200 fF into the design file and
+       `yelmatch check` reads it back.
 
 Found in the first tuning
 -------------------------
@@ -197,5 +214,5 @@ Found in the first tuning
      - medium
      - The bias block must give the replica the collector voltage of Q1, or
        keep Q1 under about 1.2 V.
-     - op bench at fast_hot (ic_q1_ma of 1.731 mA after extraction). The fix
-       comes with the bias block.
+     - op bench at fast_hot (ic_q1_ma of 1.494 mA after extraction, 15 %
+       over the 1.3 mA reference). The fix comes with the bias block.

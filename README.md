@@ -4,11 +4,17 @@ Yelmatch sizes a packaged, balanced, inductively degenerated common-emitter LNA 
 builds the block from the solved sizes. The first block is a 1.575 GHz cascode for a GNSS receiver
 that shares its die with a microcontroller.
 
+    yelmatch size specs/gnss_l1.toml --cp 300f
+    yelmatch check specs/gnss_l1.toml
     yelmatch emit specs/gnss_l1.toml --out build/
 
-writes the netlist of lna_core, its routed top cell (GDS, with gds21), its LEF (with lef21), the list
-of kit PCells that KLayout places, and build/bench.param with every off-die element of the benches.
-The sizes come from design/gnss_l1.toml. `yelmatch size` and `yelmatch check` are not built yet.
+`size` runs ngspice over a grid of npn13G2 operating points at every corner, solves the emitter
+count, the bias current, Le, Lb and RL on the lumped network of one half, prints every step and
+writes design/gnss_l1.toml. `check` proves the sizing equations against ngspice on an ideal
+lumped circuit, each within 5 %; its comparison with the real decks over the corners is not built
+yet. `emit` writes the netlist of lna_core, its routed top cell (GDS, with gds21), its LEF (with
+lef21), the list of kit PCells that KLayout places, and build/bench.param with every off-die
+element of the benches, all from design/gnss_l1.toml.
 
 ## Set-up
 
@@ -16,7 +22,7 @@ The machine must have Rust, KLayout, ngspice, Magic, netgen, the IHP SG13G2 kit 
 and the sign-off command `signoff`, which this project needs and does not contain. Then:
 
     make            # crate, netlist, PCells and the merged GDS in build/gds/lna_core.gds
-    make test       # crate tests, the build and signoff run signoff/lna.toml
+    make test       # crate tests, the KLayout script tests, the ideal-circuit check and signoff run signoff/lna.toml
 
 `make test` is the test command that CI runs through `.ci/run`.
 
@@ -31,12 +37,13 @@ signoff/pending, with its measured figure and the reason.
 
 | path | contents |
 |---|---|
-| src/ | the crate: spec and design files, netlist, layout, LEF, bench parameters |
+| src/ | the crate: spec and design files, device table, sizing, check, netlist, layout, LEF, bench parameters |
 | specs/gnss_l1.toml | sizing input and the off-die elements of the benches |
 | design/gnss_l1.toml | the sizes of the block |
 | benches/ | ngspice testbenches |
 | klayout/ | PCell placement and merge scripts |
 | lef/ | the committed abstract, rebuilt and compared by signoff |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design notes and the review table |
+| doc/ | core and sizing notes, and the review table |
 | tests/cases/ | test inputs written for this project |
+| tests/faults/ | the planted faults that signoff runs |
