@@ -61,25 +61,10 @@ fn params(spec: &Spec, design: &Design) -> Vec<Param> {
     add("rbw", design.base_feed.w, "replica base feed, rppd width".into());
     add(
         "rrefl",
-        replica_feed_length(design, replica_ratio),
+        design.replica_feed_length,
         format!("replica base feed, rppd length, {replica_ratio} times the resistance of one half's base feed"),
     );
     list
-}
-
-// rppd of the kit's model card at res_typ: sheet resistance, width offset and head resistance times width
-const RPPD_SHEET: f64 = 260.0;
-const RPPD_WIDTH_OFFSET: f64 = 0.006e-6;
-const RPPD_HEAD: f64 = 35e-6;
-
-/// Length of one rppd whose resistance is `ratio` times that of the base-feed chain. The heads
-/// of the chain's segments count, so the length is not simply the ratio times the chain's length.
-fn replica_feed_length(design: &Design, ratio: f64) -> f64 {
-    let width = design.base_feed.w + RPPD_WIDTH_OFFSET;
-    let heads = 2.0 * RPPD_HEAD / design.base_feed.w;
-    let segment = RPPD_SHEET * design.base_feed.l / width + heads;
-    let target = ratio * design.base_feed_segments as f64 * segment;
-    (target - heads) * width / RPPD_SHEET
 }
 
 pub fn write(spec: &Spec, design: &Design) -> String {

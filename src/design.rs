@@ -25,6 +25,7 @@ pub struct Design {
     pub balun_ratio: f64,
     pub collector_current: f64,
     pub replica_nx: u32,
+    pub replica_feed_length: f64,
     pub vcas_fraction: f64,
     pub divider_resistance: f64,
 }
@@ -88,6 +89,7 @@ impl Design {
             balun_ratio: doc.number("network.balun_ratio")?,
             collector_current: doc.quantity("bench_bias.collector_current", Unit::Ampere)?,
             replica_nx: doc.count("bench_bias.replica_nx", 1, 10)?,
+            replica_feed_length: doc.quantity("bench_bias.replica_feed_length", Unit::Meter)?,
             vcas_fraction: doc.fraction("bench_bias.vcas_fraction")?,
             divider_resistance: doc.quantity("bench_bias.divider_resistance", Unit::Ohm)?,
         })
@@ -207,6 +209,10 @@ impl Design {
         line("[bench_bias]                     # stands in for lna_bias in the benches".into());
         line(format!("collector_current = {}     # Q1, each half", with_unit(self.collector_current, 1e-3, "mA", 3)));
         line(format!("replica_nx = {}", self.replica_nx));
+        line(format!(
+            "replica_feed_length = {}   # rppd of the base feed's width, the feed's resistance times the emitter ratio",
+            um(self.replica_feed_length)
+        ));
         line(format!("vcas_fraction = {}", trimmed(self.vcas_fraction, 4)));
         line(format!("divider_resistance = {}", with_unit(self.divider_resistance, 1e3, "kohm", 3)));
         text

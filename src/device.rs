@@ -407,6 +407,13 @@ fn replica_length(length: f64, multiple: f64, short: f64, long: f64) -> f64 {
     long_length + (multiple * short - long) / slope
 }
 
+/// Length of one rppd of the base feed's width whose resistance at tt is `multiple` times that
+/// of one segment of the feed, from an rppd run, so that the heads of both count.
+pub fn replica_feed_length(kit: &Kit, feed: &BaseFeed, multiple: f64, work: &Path) -> Result<f64, DeviceError> {
+    let measured = rppd(kit, &[Corner::typical()], feed.w, &[feed.l, multiple * feed.l], work)?;
+    Ok(replica_length(feed.l, multiple, measured[0].2, measured[1].2))
+}
+
 /// Replica base resistor lengths by (nx, instances), from one rppd run at tt.
 fn replica_lengths(
     kit: &Kit,

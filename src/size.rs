@@ -385,6 +385,10 @@ pub fn size(options: &Options, print: &mut dyn FnMut(&str)) -> Result<Solved, St
         spec.bondwire_per_meter * 1e6
     ));
     let carried = &spec.carried;
+    let ratio = (point.nx * point.instances) as f64 / carried.replica_nx as f64;
+    let replica_feed_length = device::replica_feed_length(&kit, &feed, ratio * feed.segments as f64, &options.work.join("replica"))
+        .map_err(|error| error.to_string())?;
+    let replica_feed_length = round_to(replica_feed_length, 5e-9);
     let design = Design {
         input_instances: point.instances,
         input_nx: point.nx,
@@ -400,6 +404,7 @@ pub fn size(options: &Options, print: &mut dyn FnMut(&str)) -> Result<Solved, St
         balun_ratio: round_to(balun, 1e-4),
         collector_current: point.current,
         replica_nx: carried.replica_nx,
+        replica_feed_length,
         vcas_fraction: carried.vcas_fraction,
         divider_resistance: carried.divider_resistance,
     };

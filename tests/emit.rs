@@ -266,8 +266,9 @@ fn replica_feed_scales_with_the_emitter_ratio() {
     // bench.param is SPICE, where a bare m is milli
     let value = |name: &str| yelmatch::units::parse(&param(&text, name), yelmatch::units::Unit::Volt).unwrap();
     let ratio = (design_count("instances") * design_count("nx")) as f64 / value("nxref");
-    // rppd of the kit at res_typ: 260 ohm per square on w + 6 nm, and 35e-6 ohm m / w at each head
+    // hand calculation with the kit's rppd card at res_typ: 260 ohm per square on w + 6 nm,
+    // and 35e-6 ohm m / w at each head, against the length that size measured with ngspice
     let segment = |length: f64| 260.0 * length / (0.5e-6 + 6e-9) + 2.0 * 35e-6 / 0.5e-6;
     let wanted = ratio * 4.0 * segment(23e-6);
-    assert!((segment(value("rrefl")) / wanted - 1.0).abs() < 1e-6, "{} against {wanted}", segment(value("rrefl")));
+    assert!((segment(value("rrefl")) / wanted - 1.0).abs() < 0.005, "{} against {wanted}", segment(value("rrefl")));
 }

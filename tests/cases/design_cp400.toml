@@ -1,7 +1,7 @@
 # Test case: the sizes of the design file with the Cp of a 400 fF package.
 
 [input_device]                   # Q1, each half
-instances = 2
+instances = 3
 nx = 10
 
 [cascode]                        # Q2, each half
@@ -9,7 +9,7 @@ nx = 4
 
 [load]                           # RL, rppd, each half
 w = "10u"
-l = "1.4u"
+l = "1.65u"
 
 [base_feed]                      # Rb, rppd segments in series, each half
 segments = 4
@@ -22,12 +22,13 @@ l = "45u"
 
 [network]
 pad_capacitance = "400fF"        # the Cp that these sizes were solved for
-base_inductor = "22nH"
-emitter_bondwire_length = "0.4mm"
-balun_ratio = 1.0
+base_inductor = "19.36nH"
+emitter_bondwire_length = "0.523mm"
+balun_ratio = 1
 
 [bench_bias]                     # stands in for lna_bias in the benches
-collector_current = "1.55mA"     # Q1, each half
+collector_current = "1.3mA"     # Q1, each half
 replica_nx = 2
+replica_feed_length = "1396.27u"   # rppd of the base feed's width, the feed's resistance times the emitter ratio
 vcas_fraction = 0.8
 divider_resistance = "50kohm"
