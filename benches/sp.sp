@@ -7,11 +7,15 @@ Rlead vboard lead {rsup}
 Llead lead vdd {lsup}
 
 * BIAS STAND-IN
-* The replica has nxref of the 20 emitters of a Q1 half, and its base rppd has the width of Rb and
-* 20/nxref times its resistance at res_typ, so Q1 and the replica see the same base drop at every corner.
+* The replica has nxref of the emitters of a Q1 half, and its base rppd has the width of Rb and the
+* emitter ratio times its resistance, so Q1 and the replica see the same base drop at every corner.
+* The reference is PTAT, as the bias block will make it: iref at 27 C, scaled by T/T_tt and by
+* R_tt/R of a sense rppd like the replica's feed, whose resistance at tt is rrefr.
 Rcash vdd vcas {rcash}
 Rcasl vcas 0 {rcasl}
-Iref vdd vbias {iref}
+Vsense sense 0 1
+Xsense sense 0 0 rppd w={rbw} l={rrefl} b=0
+Bref vdd vbias I = {iref} * (temper + 273.15) / 300.15 * (-i(Vsense)) * {rrefr}
 Xqref vbias bref 0 0 npn13G2 Nx={nxref}
 Xrref vbias bref 0 rppd w={rbw} l={rrefl} b=0
 

@@ -64,6 +64,7 @@ fn params(spec: &Spec, design: &Design) -> Vec<Param> {
         design.replica_feed_length,
         format!("replica base feed, rppd length, {replica_ratio} times the resistance of one half's base feed"),
     );
+    add("rrefr", design.replica_feed_resistance, "that feed's resistance at tt, for the PTAT scale of iref".into());
     list
 }
 

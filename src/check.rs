@@ -65,7 +65,8 @@ pub fn ideal_deck(ideal: &Ideal, spec: &Spec, design: &Design, surround: &Surrou
     let (base, emitter) = matched.unwrap_or((20e-9, 0.5e-9));
     let vt = THERMAL_VOLTAGE_PER_KELVIN * T0;
     let ib = ideal.ic / ideal.bf;
-    let vbias = vt * (ideal.ic / ideal.is).ln() + ib * (surround.base_feed + ideal.rb);
+    let feed_ohms = 1.0 / surround.base_feed.re;
+    let vbias = vt * (ideal.ic / ideal.is).ln() + ib * (feed_ohms + ideal.rb);
     let bondwire = spec.bondwire_per_meter * spec.input_bondwire_length;
     let f0 = spec.frequency;
     let mut deck = String::new();
@@ -87,7 +88,7 @@ pub fn ideal_deck(ideal: &Ideal, spec: &Spec, design: &Design, surround: &Surrou
     let _ = writeln!(deck, "Lb block wire {}", spice(base));
     let _ = writeln!(deck, "Lw wire pin {}", spice(bondwire));
     let _ = writeln!(deck, "Cp pin 0 {}", spice(design.pad_capacitance));
-    let _ = writeln!(deck, "Rb pin vbias {}", spice(surround.base_feed));
+    let _ = writeln!(deck, "Rb pin vbias {}", spice(feed_ohms));
     let _ = writeln!(deck, "Vbias vbias 0 {vbias:.9}");
     let _ = writeln!(deck, "Q1 collector pin emitter qideal");
     let _ = writeln!(deck, "Le emitter 0 {}", spice(emitter));
@@ -190,7 +191,7 @@ pub fn ideal(options: &Options, print: &mut dyn FnMut(&str)) -> Result<Vec<Row>,
         emitter_q: None,
         pad: design.pad_capacitance,
         pad_q: None,
-        base_feed: base_feed_ohms,
+        base_feed: num_complex::Complex64::new(1.0 / base_feed_ohms, 0.0),
         kelvin: T0,
         wiring: (0.0, 0.0),
     };

@@ -47,6 +47,9 @@ pub struct OpPoint {
     /// Common-emitter Y parameters of the whole half at the grid's frequency, with every
     /// parasitic of the model: y11, y12, y21, y22, each as [real, imaginary], in siemens.
     pub y: [[f64; 2]; 4],
+    /// Admittance of the base feed seen from the bases at that frequency, with the rppd's own
+    /// capacitance, as [real, imaginary] in siemens.
+    pub feed: [f64; 2],
 }
 
 #[derive(Debug)]
@@ -102,7 +105,7 @@ impl From<NgspiceError> for DeviceError {
 const FIGURES: [&str; 10] = [
     "ic", "vbe", "gm", "gpi", "gx", "cbe", "cbc", "cbep", "cbcp", "beta",
 ];
-const TABLE_FORMAT: &str = "npn13G2 operating points 2";
+const TABLE_FORMAT: &str = "npn13G2 operating points 3";
 const Y_NAMES: [&str; 4] = ["y11", "y12", "y21", "y22"];
 
 fn figure(outcome: &Outcome, name: &str) -> Result<f64, DeviceError> {
@@ -338,6 +341,9 @@ fn small_signal(frequency: f64) -> String {
         lines += &format!("let {name}_re = real({name})\nlet {name}_im = imag({name})\n");
         lines += &format!("print {name}_re {name}_im\n");
     }
+    // the base drive's current leaves the node base into the feed, whose far end is VBIAS
+    lines += "let feed = ac1.i(vdrive_b) / ac1.v(base)\n";
+    lines += "let feed_re = real(feed)\nlet feed_im = imag(feed)\nprint feed_re feed_im\n";
     lines
 }
 
@@ -547,6 +553,7 @@ pub fn table(
                 [value("y21_re")?, value("y21_im")?],
                 [value("y22_re")?, value("y22_im")?],
             ],
+            feed: [value("feed_re")?, value("feed_im")?],
         });
     }
 

@@ -169,11 +169,61 @@ impl Document {
         Ok(value)
     }
 
+    /// The entries of an array of tables such as [[crossing]], each as its own small document
+    /// whose keys are checked like the rest.
+    pub fn entries(&self, key: &str) -> Result<Vec<Document>, InputError> {
+        let items = match self.root.get(key) {
+            Some(toml::Value::Array(items)) => items,
+            Some(other) => return Err(self.error(key, format!("expected [[{key}]] entries, found {}", other.type_str()))),
+            None => return Err(self.error(key, "missing")),
+        };
+        self.read.borrow_mut().insert(key.to_string());
+        items
+            .iter()
+            .enumerate()
+            .map(|(index, item)| match item {
+                toml::Value::Table(table) => Ok(Document {
+                    file: self.file.clone(),
+                    root: toml::Table::from_iter([(format!("{key}[{index}]"), toml::Value::Table(table.clone()))]),
+                    read: RefCell::new(BTreeSet::new()),
+                }),
+                _ => Err(self.error(key, format!("entry {index} is not a table"))),
+            })
+            .collect()
+    }
+
+    pub fn has(&self, key: &str) -> bool {
+        let mut parts = key.split('.');
+        let first = parts.next().unwrap_or_default();
+        let mut value = match self.root.get(first) {
+            Some(value) => value,
+            None => return false,
+        };
+        for part in parts {
+            match value.as_table().and_then(|table| table.get(part)) {
+                Some(next) => value = next,
+                None => return false,
+            }
+        }
+        true
+    }
+
+    pub fn text(&self, key: &str, allowed: &[&str]) -> Result<String, InputError> {
+        match self.value(key)? {
+            toml::Value::String(text) if allowed.is_empty() || allowed.contains(&text.as_str()) => Ok(text.clone()),
+            toml::Value::String(text) => Err(self.error(key, format!("'{text}' is not one of {}", allowed.join(", ")))),
+            other => Err(self.error(key, format!("expected text, found {}", other.type_str()))),
+        }
+    }
+
     /// Every key that nothing read is an error, so a misspelt key is never ignored.
     pub fn finish(self) -> Result<(), InputError> {
         let read = self.read.borrow();
         let mut unread = Vec::new();
         for (section, value) in &self.root {
+            if value.is_array() && read.contains(section) {
+                continue;
+            }
             match value.as_table() {
                 Some(table) => {
                     for key in table.keys() {
@@ -257,6 +307,22 @@ mod tests {
         assert!(doc.quantities("grid.j", Unit::Ampere).is_err());
         assert_eq!(doc.fraction("grid.f").unwrap(), 0.99);
         assert!(doc.fraction("grid.g").is_err());
+    }
+
+    #[test]
+    fn entries_are_checked_one_by_one() {
+        let doc = document("[[crossing]]\nname = \"a\"\nhbt = \"wcs\"\n[[crossing]]\nname = \"b\"\nhbt = \"worst\"\n");
+        let entries = doc.entries("crossing").unwrap();
+        assert_eq!(entries.len(), 2);
+        assert_eq!(entries[0].text("crossing[0].hbt", &["wcs", "bcs"]).unwrap(), "wcs");
+        let error = entries[1].text("crossing[1].hbt", &["wcs", "bcs"]).unwrap_err();
+        assert!(error.to_string().contains("'worst' is not one of wcs, bcs"), "{error}");
+        entries[0].text("crossing[0].name", &[]).unwrap();
+        assert!(entries.into_iter().next().unwrap().finish().is_ok());
+        let second = doc.entries("crossing").unwrap().into_iter().nth(1).unwrap();
+        second.text("crossing[1].name", &[]).unwrap();
+        assert!(second.finish().is_err(), "the unread hbt must fail");
+        assert!(doc.finish().is_ok());
     }
 
     #[test]

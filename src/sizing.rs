@@ -41,7 +41,8 @@ pub struct Surround {
     pub emitter_q: Option<f64>,
     pub pad: f64,
     pub pad_q: Option<f64>,
-    pub base_feed: f64,
+    /// Admittance of the base feed from the pin to the decoupled VBIAS.
+    pub base_feed: C,
     pub kelvin: f64,
     /// Wiring capacitance of the layout at the input pin and at the emitter pin.
     pub wiring: (f64, f64),
@@ -113,7 +114,7 @@ fn half(device: &Device, collector: &Collector, surround: &Surround, matched: &M
     let pad_reactance = -1.0 / (omega * surround.pad);
     let pad_loss = surround.pad_q.map_or(0.0, |q| -pad_reactance / q);
     network.branch(pin, 0, C::new(pad_loss, pad_reactance), kelvin, "pad");
-    network.branch(pin, 0, C::new(surround.base_feed, 0.0), kelvin, "base_feed");
+    network.branch(pin, 0, 1.0 / surround.base_feed, kelvin, "base_feed");
     if surround.wiring.0 > 0.0 {
         network.admittance(pin, 0, C::new(0.0, omega * surround.wiring.0));
     }
@@ -353,8 +354,7 @@ pub fn first_order(
     let node = 1.0 / (C::new(0.0, omega * surround.pad) + 1.0 / generator);
     let rs = node.re;
     let ratio = surround.kelvin / T0;
-    let shunt = 1.0 / surround.base_feed
-        + surround.pad_q.map_or(0.0, |q| omega * surround.pad / q);
+    let shunt = surround.base_feed.re + surround.pad_q.map_or(0.0, |q| omega * surround.pad / q);
     let spread = (1.0 / (device.gm / device.gpi) + (omega / omega_t).powi(2)) * device.gm / 2.0;
     let noise_factor = 1.0
         + ratio * series_loss / surround.source
@@ -397,7 +397,7 @@ mod tests {
             emitter_q: Some(40.0),
             pad,
             pad_q: Some(50.0),
-            base_feed: 50e3,
+            base_feed: C::new(1.0 / 50e3, 0.0),
             kelvin: 300.15,
             wiring: (0.0, 0.0),
         }
@@ -460,7 +460,7 @@ mod tests {
         ideal.bondwire = None;
         ideal.emitter_q = None;
         ideal.pad_q = None;
-        ideal.base_feed = 1e12;
+        ideal.base_feed = C::new(1e-12, 0.0);
         let matched = solve_match(&device(), &Collector::Short, &ideal, 25.0).unwrap();
         let result = performance(&device(), &Collector::Short, &ideal, &matched);
         assert!(result.noise_factor > 1.0 && result.noise_factor < 2.0, "{}", result.noise_factor);

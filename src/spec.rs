@@ -28,6 +28,17 @@ pub struct Budget {
     pub s11_margin_db: f64,
 }
 
+/// A corner of the limits file with some of its libraries or its supply changed, which the
+/// sizing must hold as well as the corners themselves.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Crossing {
+    pub name: String,
+    pub base: String,
+    pub res: Option<String>,
+    pub hbt: Option<String>,
+    pub vdd: Option<f64>,
+}
+
 /// Sizes that the sizing does not solve and carries into the design file.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Carried {
@@ -69,6 +80,7 @@ pub struct Spec {
     pub emitter_wiring: f64,
     pub search: Search,
     pub budget: Budget,
+    pub crossings: Vec<Crossing>,
     pub carried: Carried,
 }
 
@@ -123,6 +135,7 @@ impl Spec {
                 gain_margin_db: doc.number("budget.gain_margin_db")?,
                 s11_margin_db: doc.number("budget.s11_margin_db")?,
             },
+            crossings: crossings(doc)?,
             carried: Carried {
                 cascode_nx: doc.count("cascode.nx", 2, 10)?,
                 load_w: design::rppd_width(doc, "load.w")?,
@@ -140,4 +153,24 @@ impl Spec {
     pub fn omega(&self) -> f64 {
         2.0 * std::f64::consts::PI * self.frequency
     }
+}
+
+const LIBRARIES: [&str; 3] = ["typ", "wcs", "bcs"];
+
+fn crossings(doc: &Document) -> Result<Vec<Crossing>, InputError> {
+    let mut list = Vec::new();
+    for (index, entry) in doc.entries("crossing")?.into_iter().enumerate() {
+        let key = |name: &str| format!("crossing[{index}].{name}");
+        let optional = |name: &str| entry.has(&key(name));
+        let crossing = Crossing {
+            name: entry.text(&key("name"), &[])?,
+            base: entry.text(&key("base"), &[])?,
+            res: if optional("res") { Some(entry.text(&key("res"), &LIBRARIES)?) } else { None },
+            hbt: if optional("hbt") { Some(entry.text(&key("hbt"), &LIBRARIES)?) } else { None },
+            vdd: if optional("vdd") { Some(entry.quantity(&key("vdd"), Unit::Volt)?) } else { None },
+        };
+        entry.finish()?;
+        list.push(crossing);
+    }
+    Ok(list)
 }

@@ -203,3 +203,16 @@ fn rppd_follows_the_resistor_corners() {
     assert!(long < 2.0 * short && long > 1.5 * short, "{short} {long}");
     assert!(work.path().join("rppd_tt/run.log").is_file());
 }
+
+#[test]
+fn an_odd_current_reads_back_from_the_cache() {
+    // 0.9269 mA does not survive a float round trip through JSON without float_roundtrip
+    let _lock = lock();
+    let kit = Kit::locate().unwrap();
+    let folder = tempfile::tempdir().unwrap();
+    let grid = Grid { currents: vec![0.9269e-3], ..tiny_grid() };
+    let cache = folder.path().join("devices");
+    let first = device::table(&grid, &kit, &cache, &folder.path().join("work"), &mut |_| {}).unwrap();
+    let second = device::table(&grid, &kit, &cache, &folder.path().join("again"), &mut |_| {}).unwrap();
+    assert_eq!(first, second);
+}

@@ -162,7 +162,7 @@ fn every_step_is_printed() {
     let output = scratch.size("specs/gnss_l1.toml", &[], None);
     assert!(output.status.success(), "{}", text(&output));
     let printed = text(&output);
-    for step in 1..=7 {
+    for step in 1..=8 {
         assert!(printed.contains(&format!("step {step}:")), "no step {step}");
     }
     for form in ["Rin k^2 / wT", "1/(w0^2 (Cbe + Cp)) - Le", "wT Le / k^2", "k / (2 w0 Le)", "sqrt(2 Rin / R0)"] {
@@ -171,16 +171,28 @@ fn every_step_is_printed() {
     assert!(printed.contains("device table: "), "no progress of the sweep");
 }
 
+fn figures_after(text: &str, marker: &str) -> Vec<f64> {
+    text.lines()
+        .filter_map(|line| line.split(marker).nth(1))
+        .map(|rest| rest.trim().split_whitespace().next().unwrap().parse::<f64>().unwrap())
+        .collect()
+}
+
 #[test]
-fn points_just_over_the_budget_are_left_out() {
-    // 0.77 mA for the bias leaves (4.70 - 0.77) / (2 x 1.311) = 1.499 mA per half, between
-    // the grid's 1.45 mA and 1.55 mA
+fn candidates_over_the_budget_are_left_out() {
+    // 0.77 mA for the bias leaves 4.70 - 0.77 = 3.93 mA for both halves at the worst corner
     let scratch = Scratch::new();
     let output = scratch.size("tests/cases/spec_tight_budget.toml", &[], None);
     assert!(output.status.success(), "{}", text(&output));
     let printed = text(&output);
-    assert!(printed.contains("= 1.499 mA at tt"), "{printed}");
-    let over: Vec<&str> = printed.lines().filter(|line| line.contains("over the budget")).collect();
-    assert!(!over.is_empty() && over.iter().all(|line| line.contains("IC1 = 1.5")), "{over:?}");
-    assert!(printed.lines().any(|line| line.contains("IC1 = 1.46") && line.contains("NF =")));
+    let over = figures_after(&printed, "over the budget, ");
+    assert!(!over.is_empty(), "no candidate was over the budget:\n{printed}");
+    assert!(over.iter().all(|&supply| supply > 4.700), "{over:?}");
+    let chosen: Vec<f64> = printed
+        .lines()
+        .filter(|line| line.contains("mA with the bias"))
+        .map(|line| line.split("IDD ").nth(1).unwrap().split_whitespace().next().unwrap().parse().unwrap())
+        .collect();
+    assert_eq!(chosen.len(), 5, "one line for each corner and crossing");
+    assert!(chosen.iter().all(|&supply| supply <= 4.700), "{chosen:?}");
 }

@@ -1,3 +1,4 @@
+# Written by tests/cases/derive.sh from specs/gnss_l1.toml: the Q of the base inductor left out
 # Values carry their unit ("300fF", "1nH"); a bare number is in SI units.
 # Prefixes are SI: M is mega, m is milli.
 
@@ -48,7 +49,7 @@ input_wiring = "14fF"
 emitter_wiring = "18fF"
 
 [search]                         # operating points of the input device at tt
-emitter_counts = [4, 6, 8, 10]
+emitter_counts = [6, 8, 10]
 instance_counts = [1, 2, 3]
 currents = ["0.9mA", "1.1mA", "1.3mA", "1.45mA", "1.55mA"]   # one half
 collector_voltage = "1.2V"       # VCE of Q1
@@ -56,8 +57,21 @@ collector_voltage = "1.2V"       # VCE of Q1
 [budget]
 bias_current = "0.5mA"           # the bias block, at the worst corner
 current_margin = 0.06            # share of the supply limit kept free for mismatch
-gain_margin_db = 3               # over the gain limit, at tt
+gain_margin_db = 1.5             # over the gain limit, at the worst corner or crossing
 s11_margin_db = 3                # under the S11 limit, at every corner of the lumped network
+
+# the passives against the transistors, at the supply that hurts each most
+[[crossing]]
+name = "fast_hot_hbt_wcs"
+base = "fast_hot"
+hbt = "wcs"
+vdd = "2.375V"
+
+[[crossing]]
+name = "slow_cold_hbt_bcs"
+base = "slow_cold"
+hbt = "bcs"
+vdd = "2.625V"
 
 [cascode]                        # Q2, each half
 nx = 4
