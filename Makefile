@@ -8,7 +8,7 @@ SOURCES := $(wildcard src/*.rs src/*/*.rs) Cargo.toml
 EMITTED := $(BUILD)/netlist/lna_core.spice $(BUILD)/gds/lna_core_route.gds \
 	$(BUILD)/layout/lna_core_devices.json $(BUILD)/lef/lna_core.lef $(BUILD)/bench.param
 
-.PHONY: all emit gds test unit klayout-test ideal-check signoff clean
+.PHONY: all emit gds test unit klayout-test ideal-check signoff wiring-check clean
 
 all: gds
 
@@ -46,7 +46,11 @@ klayout-test: gds
 signoff: gds $(BUILD)/size/gnss_l1.toml
 	signoff run signoff/lna.toml
 
-test: unit klayout-test ideal-check signoff
+# the wiring at the pins that the sizing assumes, against the extraction that signoff just made
+wiring-check: signoff
+	$(YELMATCH) wiring $(SPEC) --netlist $(BUILD)/signoff/lna/netlists/lna_core.spice
+
+test: unit klayout-test ideal-check signoff wiring-check
 
 clean:
 	rm -rf $(BUILD)

@@ -14,3 +14,4 @@ pub mod size;
 pub mod sizing;
 pub mod spec;
 pub mod units;
+pub mod wiring;

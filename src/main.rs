@@ -5,7 +5,8 @@ use yelmatch::units::{self, Unit};
 
 const USAGE: &str = "usage: yelmatch size SPEC [--cp VALUE] [--out FILE] [--cache DIR] [--work DIR]
        yelmatch check SPEC [--design FILE] [--report FILE] [--cache DIR] [--work DIR]
-       yelmatch emit SPEC --out DIR [--design FILE]";
+       yelmatch emit SPEC --out DIR [--design FILE]
+       yelmatch wiring SPEC --netlist FILE";
 
 const LIMITS: &str = "signoff/lna.limits.toml";
 const CACHE: &str = "build/devices";
@@ -63,6 +64,7 @@ fn run(arguments: &[String]) -> Result<(), String> {
         "size" => size(rest),
         "check" => check(rest),
         "emit" => emit(rest),
+        "wiring" => wiring(rest),
         "-h" | "--help" | "help" => {
             println!("{USAGE}");
             Ok(())
@@ -131,4 +133,30 @@ fn emit(words: &[String]) -> Result<(), String> {
         println!("wrote {}", path.display());
     }
     Ok(())
+}
+
+/// The wiring at the pins that the sizing assumes, against an extracted netlist of the core.
+fn wiring(words: &[String]) -> Result<(), String> {
+    let arguments = Arguments::parse(words, &["netlist"])?;
+    let netlist = arguments.get("netlist").map(PathBuf::from).ok_or(USAGE)?;
+    let spec = yelmatch::spec::Spec::load(&arguments.spec).map_err(|error| error.to_string())?;
+    let text = std::fs::read_to_string(&netlist).map_err(|error| format!("{}: cannot read: {error}", netlist.display()))?;
+    let pins = [("INP", spec.input_wiring), ("INN", spec.input_wiring), ("EP", spec.emitter_wiring), ("EN", spec.emitter_wiring)];
+    let nets: Vec<&str> = pins.iter().map(|(net, _)| *net).collect();
+    let extracted = yelmatch::wiring::capacitance(&text, &nets).map_err(|error| format!("{}: {error}", netlist.display()))?;
+    let mut failed = Vec::new();
+    for ((net, estimate), value) in pins.iter().zip(extracted) {
+        match yelmatch::wiring::compare(net, *estimate, value) {
+            Ok(line) => println!("{line}"),
+            Err(line) => {
+                println!("{line}");
+                failed.push(*net);
+            }
+        }
+    }
+    if failed.is_empty() {
+        Ok(())
+    } else {
+        Err(format!("the wiring estimate of the spec is off the extraction at {}", failed.join(", ")))
+    }
 }
