@@ -34,14 +34,14 @@ sizing notes for the solve).
 ================================  ===============================================
 element                           value
 ================================  ===============================================
-Q1, each half                     3 x npn13G2, Nx = 10, 1.3 mA reference
+Q1, each half                     3 x npn13G2, Nx = 10, 1.1 mA reference at tt
 Q2, each half                     npn13G2, Nx = 4
-RL, each half                     rppd w = 10 um, l = 1.65 um (49.9 ohm at tt)
+RL, each half                     rppd w = 10 um, l = 2.125 um (62.2 ohm at tt)
 Rb, each half                     4 x rppd w = 0.5 um, l = 23 um (47.3 kohm at tt)
 VCAS and VBIAS decoupling         cap_cmim 45 um x 45 um
-external base inductor            19.36 nH, Q = 30
+external base inductor            19.59 nH, Q = 30
 input bondwire                    1 mm, 1 nH, Q = 40
-emitter bondwire                  0.523 mm, 0.523 nH, Q = 40
+emitter bondwire                  0.695 mm, 0.695 nH, Q = 40
 pad and package capacitance Cp    300 fF, Q = 50
 DC block                          10 pF, Q = 100, in series with each input
 ================================  ===============================================
@@ -98,43 +98,52 @@ to ground would load the base bias through Rb.
   voltage of the balun secondary.
 
 The bias block is not built yet. The benches take VCAS from a resistor divider
-at 0.8 of VDD and VBIAS from a diode-connected npn13G2 replica with a tenth of
-the emitters of a Q1 half, fed by an ideal 155 uA source from VDD. The
-replica's base rppd has ten times the resistance of Rb, so Q1 sees the
-replica's base drop.
+at 0.8 of VDD and VBIAS from a diode-connected npn13G2 replica with 2 of the
+30 emitters of a Q1 half, fed from VDD by a PTAT reference (73.3 uA at 27 °C,
+scaled by T/T_tt and by R_tt/R of a sense rppd, as the bias block will scale
+it). The replica's base rppd has 15 times the resistance of Rb, so Q1 sees the
+replica's base drop. The replica carries the base current of both halves,
+while the sizing's operating points carry one half's, so the benches' IC1 lies
+about 2.6 % under the sizing's at tt.
 
 Results after extraction
 ------------------------
 
 These figures come from ``signoff run signoff/lna.toml`` on the extracted
-netlist (capacitance only), with the design point above.
+netlist (capacitance only), with the design point above, at the three corners
+of the limits file and the two crossings that the sign-off configuration adds
+(fast_hot with hbt wcs at 2.375 V, slow_cold with hbt bcs at 2.625 V).
 
-=========  ==========  ===========  ==========  ===========  ==========
-corner     s11_db      gain_db      vce_max_v   idd_ma       ic_q1_ma
-=========  ==========  ===========  ==========  ===========  ==========
-tt         -26.58      17.65        1.288       2.677        1.271
-slow_cold  -12.12      18.75        1.322       2.639        1.253
-fast_hot   -14.83      17.30        1.307       3.127        1.494
-=========  ==========  ===========  ==========  ===========  ==========
+=================  ========  ========  =========  ======  ========
+corner             s11_db    gain_db   vce_max_v  idd_ma  ic_q1_ma
+=================  ========  ========  =========  ======  ========
+tt                 -22.73    17.89     1.274      2.277   1.077
+slow_cold          -13.66    17.38     1.314      1.612   0.756
+fast_hot           -14.60    18.86     1.300      3.427   1.639
+fast_hot_hbt_wcs   -12.44    16.06     1.256      2.774   1.316
+slow_cold_hbt_bcs  -14.49    19.19     1.337      1.738   0.817
+=================  ========  ========  =========  ======  ========
 
-ic_q1_ma comes from ``signoff sim signoff/lna.toml op --corner
-tt,slow_cold,fast_hot`` on the same netlist. The layout is clean in the kit's
-DRC deck, matches its schematic with 20 devices and 10 ports, and its LEF
-passes the abstract check. With the input device halved (the fault
-half_emitters), S11 rises to -4.6 dB to -2.6 dB and the row fails, as it must.
+ic_q1_ma comes from ``signoff sim signoff/lna.toml op`` at the same corners on
+the same netlist. The layout is clean in the kit's DRC deck, matches its
+schematic with 20 devices and 10 ports, and its LEF passes the abstract check.
+With the input device halved (the fault half_emitters), S11 rises to -5.6 dB
+to -2.9 dB and the row fails, as it must.
 
-Note that ic_q1_ma rises by 18 % from tt to fast_hot although the reference is
-fixed. In the first layout we traced this to Q1, which sits at a VCE of 1.30 V
-there, where weak avalanche takes part of its base current. Its beta read 1277
-against 1056 for the replica at 0.78 V, so the drop across Rb no longer
-matched. The bias block must give the replica the collector voltage of Q1, or
-keep Q1 under about 1.2 V. Scaling the 1.494 mA of fast_hot by the 1.311 of a
-PTAT reference gives about 3.9 mA for both halves, which with the 0.5 mA of
-the bias block stays under the 4.7 mA of the budget. That is an estimate, not
-a run.
+The gain at the first crossing was 14.4 dB to 14.6 dB with the sizes of the
+previous solve, which sized RL at tt alone and held the reference over the
+corners (review table, S1). The solve now sizes RL for the worst corner and
+crossing, and both crossings are corners of the sign-off.
 
-Not run yet: noise, supply ripple, power-down, startup, mismatch and the supply
-crossings. These rows stand in signoff/pending.
+The collector current at fast_hot is 1.639 mA against 1.4 mA that a PTAT
+scale of 1.311 alone would give. In the first layout we traced the excess to
+Q1, which sits at about 1.3 V of VCE there, where weak avalanche takes part of
+its base current while the replica sits at VBE (finding T1). The sizing's
+operating points hold Q1 at the VCE of each corner, so its supply budget
+counts this rise.
+
+Not run yet: noise, supply ripple, power-down, startup and mismatch. These
+rows stand in signoff/pending.
 
 Calculation at tt
 -----------------

@@ -7,7 +7,8 @@ case that they worked through step by step and showed to fail. The table keeps t
 failing case, its severity, the fix and the test or run that covers it. Where
 that test is not written yet, the row names the part of the plan that adds it.
 A second reading of the plan and the specification added the cases C1 to C4,
-and the first tuning of the core added T1.
+the first tuning of the core added T1, and a review of the sizing as built,
+given the statement of work, the plan and the sizing notes, added S1 to S8.
 
 Findings of the first review
 ----------------------------
@@ -32,9 +33,9 @@ Findings of the first review
      - The sizing takes every operating point from ngspice decks with the
        base feed and the scaled replica in place, and the crate test
        tiny_table_is_physical holds their collector current within 5 % of
-       the reference. The op bench prints ic_q1_ma at every corner (1.253 mA
-       to 1.494 mA after extraction, against 1.3 mA in the design file; see
-       T1 for fast_hot). No crate test compares the op bench's ic_q1_ma with
+       the reference. The op bench prints ic_q1_ma at every corner (0.756 mA
+       to 1.639 mA after extraction with the PTAT stand-in, against 1.1 mA at
+       tt in the design file; see T1 for fast_hot). No crate test compares the op bench's ic_q1_ma with
        the design file yet; that comparison belongs to the corner stage of
        `yelmatch check`, which is not built (pending row yelmatch:check).
    * - R2
@@ -52,10 +53,11 @@ Findings of the first review
      - high
      - gain_db is the voltage gain Gm RL from the open-circuit voltage of the
        differential source at the balun secondary. The 15 dB limit stands.
-     - The sp bench prints gain_db by this definition (17.30 dB to 18.75 dB
-       after extraction). A calculation at tt agreed with the schematic run
-       of the first layout to 0.01 dB (core notes). The sizing solves RL for
-       |Gm ZL| of 18 dB at tt, and the extracted tt gives 17.65 dB. The
+     - The sp bench prints gain_db by this definition (16.06 dB to 19.19 dB
+       after extraction, crossings included). A calculation at tt agreed with
+       the schematic run of the first layout to 0.01 dB (core notes). The
+       sizing solves RL for |Gm ZL| at the worst corner, and predicts each
+       corner within 0.5 dB of the extraction (sizing notes). The
        corner comparison in `yelmatch check` is not built yet.
    * - R4
      - The first-order forms assume a high-Q device branch. Here its Q is 1.5
@@ -69,20 +71,19 @@ Findings of the first review
        network, and the ideal stage of `yelmatch check`, a CI gate, where
        every exact quantity agrees with ngspice to 0.01 % and the first-order
        Rin, Gm and NF miss by 19 % to 34 % (sizing notes). The sp bench gives
-       -26.6 dB at tt after extraction.
+       -22.7 dB at tt after extraction.
    * - R5
      - A PTAT current rises 1.31 times at fast_hot, so 3.4 mA of core current
        at tt becomes 5.1 mA there.
      - medium
      - IC1 stays at or below 1.55 mA per half at tt, and the sizing checks the
        supply current at the worst corner.
-     - `yelmatch size` holds IC1 to 1.602 mA at tt from the PTAT scale of
-       1.311 at fast_hot (step 1), with the tests
-       points_just_over_the_budget_are_left_out and
+     - `yelmatch size` measures IC1 of every candidate at every corner with
+       the PTAT reference and holds 2 IC1 + 0.5 mA under 4.7 mA, with the
+       tests candidates_over_the_budget_are_left_out and
        budget_below_every_current_fails. The op bench prints idd_ma at
-       fast_hot (3.13 mA after extraction, with a fixed reference and no bias
-       block). The PTAT reference and the crossing of res bcs with hbt wcs
-       come with the bias block.
+       fast_hot (3.43 mA after extraction, with the PTAT stand-in and no bias
+       block) and at the crossing of res bcs with hbt wcs (2.77 mA).
    * - R6
      - The losses of Cp and the noise of Rb scale with the source impedance
        at the base node (about 2.3 kohm), not with k squared times Rs, so
@@ -93,7 +94,7 @@ Findings of the first review
      - The sizing's noise counts every loss at its place in the network, the
        first-order form puts the Cp loss and Rb at the base-node impedance,
        and the ideal check holds the NF to ngspice within 5 % (0.00 % at the
-       committed design). The predicted NF at tt is 1.75 dB. The noise bench,
+       committed design). The predicted NF at tt is 1.79 dB. The noise bench,
        which measures it, comes with the bias block (pending row
        lna:spec:nf*).
    * - R7
@@ -169,7 +170,8 @@ Cases from the second reading
        table of specs/gnss_l1.toml and in the sp bench. Rb C is 0.47 us,
        far inside the 10 us startup limit. The balun of the benches has its
        centre tap grounded, so the case is exercised in every sp run.
-     - sp bench at the three corners (S11 of -12.1 dB or lower), and the
+     - sp bench at the three corners and two crossings (S11 of -12.4 dB or
+       lower), and the
        network of the sizing, which holds the capacitor with its loss. The
        startup bench and the datasheet do not exist yet and must carry it.
    * - C3
@@ -214,5 +216,87 @@ Found in the first tuning
      - medium
      - The bias block must give the replica the collector voltage of Q1, or
        keep Q1 under about 1.2 V.
-     - op bench at fast_hot (ic_q1_ma of 1.494 mA after extraction, 15 %
-       over the 1.3 mA reference). The fix comes with the bias block.
+     - op bench at fast_hot (ic_q1_ma of 1.639 mA after extraction, 16 %
+       over the 1.41 mA of the PTAT scale alone). The sizing counts the rise
+       in its budget, because it holds Q1 at the VCE of each corner. The fix
+       of the replica comes with the bias block.
+
+Review of the sizing as built
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - S1
+     - RL was sized at tt alone. At fast_hot with hbt wcs the extracted gain
+       was 14.6 dB at 2.625 V and 14.4 dB at 2.375 V, under the 15 dB row.
+     - high
+     - The solve predicts the gain at every corner and at two crossings of
+       the spec file, and sizes RL for the worst one plus 1.5 dB. Both
+       crossings are corners of the sign-off configuration.
+     - signoff run at fast_hot_hbt_wcs (gain 16.06 dB, S11 -12.44 dB);
+       step 7 of `yelmatch size` prints the gain of every corner.
+   * - S2
+     - The supply budget scaled IC1 by the PTAT factor alone and missed the
+       rise of Q1 at fast_hot (T1). A candidate at the bound drew 5.09 mA
+       with the bias block's budget.
+     - medium
+     - Every candidate's IC1 is measured at every corner, at that corner's
+       VCE and PTAT reference, and 2 IC1 + 0.5 mA must stay under 4.7 mA.
+     - Test candidates_over_the_budget_are_left_out; step 5 prints IC1 and
+       IDD of the chosen candidate at every corner.
+   * - S3
+     - The sizing held Q1 at 1.2 V at every corner, and a VCAS of 0.6 VDD gave
+       the same design with Q2 at 1.75 V of VCE.
+     - medium
+     - The collector voltages follow VCAS - VBE2 at each corner, and a VCAS
+       that takes either device over the 1.5 V row stops the solve.
+     - Step 2 of `yelmatch size`, and the test
+       vcas_that_overdrives_the_cascode_fails (VCAS at 0.6 VDD).
+   * - S4
+     - The network modelled the rppd base feed as an ideal resistor, which
+       moved the reactance by about 1 ohm per half, and the sizing notes
+       blamed the wiring for the difference.
+     - medium
+     - The operating-point deck measures the feed's admittance at 1.575 GHz
+       and the network uses it. The notes were corrected.
+     - The sizing against the extraction at five corners, within 1.5 dB in
+       S11 (sizing notes).
+   * - S5
+     - The wiring estimate (14 fF and 18 fF) is lumped to ground and belongs
+       to one layout. The 200 fF design extracts 7.8 fF and 9.0 fF, and with
+       those the prediction at fast_hot fails.
+     - medium
+     - `make test` compares the estimate with the extraction of the built
+       layout and fails beyond 25 % (`yelmatch wiring`). The coupling of INP
+       to EP is still lumped to ground.
+     - wiring-check in `make test` (INP 13.85 fF, EP 18.43 fF against 14 fF
+       and 18 fF); tests of the wiring parser. The topology of the couplings
+       is not modelled.
+   * - S6
+     - A search current of 0.9269 mA did not read back from the JSON cache,
+       and the stale cache stopped every later run.
+     - low
+     - serde_json reads floats back exactly (float_roundtrip).
+     - Test an_odd_current_reads_back_from_the_cache.
+   * - S7
+     - The benches' replica carries both halves' base current and the
+       sizing's one half's, and the bench comments named a replica ratio of
+       the first layout.
+     - low
+     - The comments and notes now follow the design file. The difference of
+       about 2.6 % in IC1 stays until the bias block replaces the stand-in.
+     - op bench at tt (1.077 mA against 1.106 mA).
+   * - S8
+     - The first-order table compared the first-order Le with the centred
+       Le, not with the Le for 25 ohm.
+     - low
+     - Step 6 prints the match of 25 ohm beside the first-order forms, and
+       the centred values apart.
+     - Test every_step_is_printed; sizing notes.

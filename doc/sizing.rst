@@ -20,24 +20,32 @@ n = 1). From the source, the network of one half is:
 
 - the series DC block (10 pF, Q = 100), the external base inductor Lb (Q = 30)
   and the input bondwire (1 nH/mm, Q = 40), each with its series loss;
-- at the pin, Cp (pad and package, Q = 50, as a series loss), the base feed Rb
-  to the decoupled VBIAS, and the wiring capacitance of the layout;
+- at the pin, Cp (pad and package, Q = 50, as a series loss), the base feed to
+  the decoupled VBIAS, and the wiring capacitance of the layout;
 - the input pair, as its base resistance rbb in front of the common-emitter
   Y parameters of the whole pair;
 - the emitter bondwire Le (Q = 40) with the wiring capacitance at the emitter
   pin;
 - the cascode, as its common-base input admittance at the collector of Q1.
 
-The Y parameters come from ngspice. The operating-point deck of every
-candidate biases the repeated npn13G2 instances through the rppd base feed
-from a replica fed by an ideal reference, holds the collector at 1.2 V, and
-then runs two AC analyses at 1.575 GHz with a source in series with the base
-and with the collector in turn. The four terminal voltages and currents give
-Y, which carries every capacitance and resistance of the model, overlap
-capacitances and emitter resistance included. The same deck prints gm, gpi,
-gx, cbe, cbc, cbep, cbcp and beta for the first-order forms. No device value
-is typed into the code. The table is cached in build/devices, keyed by the
-kit's model files and every grid value.
+The Y parameters and the base feed come from ngspice. The operating-point deck
+of every candidate biases the repeated npn13G2 instances through the rppd base
+feed from a replica fed by an ideal reference, holds the collector at the VCE
+of its corner, and then runs two AC analyses at 1.575 GHz with a source in
+series with the base and with the collector in turn. The four terminal voltages
+and currents give Y, which carries every capacitance and resistance of the
+model, overlap capacitances and emitter resistance included. The current of the
+base drive into the feed gives the feed's admittance, with the capacitance of
+its rppd segments. The same deck prints gm, gpi, gx, cbe, cbc, cbep, cbcp and
+beta for the first-order forms. No device value is typed into the code. The
+table is cached in build/devices, keyed by the kit's model files, the corner
+and every grid value.
+
+The wiring capacitance at the pins (14 fF at each input pin, 18 fF at each
+emitter pin) is an estimate in specs/gnss_l1.toml from the extraction of the
+committed layout, lumped to ground. ``make test`` compares it with the
+extraction that signoff has just made (``yelmatch wiring``) and fails where a
+pin is more than 25 % off, so a stale estimate cannot pass.
 
 The exact values come from nodal analysis of this network in complex
 arithmetic. Noise is computed from the same network: every resistor carries
@@ -98,26 +106,38 @@ Balun ratio. Each half presents Rin, so the differential input is 2 Rin and
 The steps of the solve
 ----------------------
 
-#. Supply budget. A PTAT reference scales IC1 by (T/T_tt)(R_tt/R) at each
-   corner of the limits file. With rppd from ngspice this is 1.311 at
-   fast_hot, so IC1 at tt may be at most
-   (5 mA x 0.94 - 0.5 mA) / (2 x 1.311) = 1.602 mA per half. The 6 % keeps
-   room for mismatch, and 0.5 mA is the budget of the bias block.
-#. Operating points of every candidate (emitter counts 4, 6, 8 and 10, one to
-   three instances, five currents from 0.9 mA to 1.55 mA) at every corner,
-   with the reference of tt held, as the benches hold it.
-#. For each candidate in the budget, Le and Lb for 25 + j0 ohm at tt. For a
-   given Le, Lb follows in closed form from the reactance, because its loss at
-   a fixed Q is proportional to it. The real part rises with Le to a maximum
-   and falls again, so the first crossing of 25 ohm is bracketed by a scan and
-   then bisected. Both are then centred for the smallest worst |S11| over the
-   corners, with the emitter bondwire no shorter than 0.3 mm. A candidate
-   counts where its worst S11 is 3 dB under the limit, and the one with the
-   lowest NF at tt is taken. Where none has the margin, the one with the
-   smallest worst S11 is taken and the output says so.
-#. RL for the gain row plus 3 dB at tt, from |Gm ZL| with RL in parallel with
-   the mixer load and the output capacitance, and the rppd length for it from
-   two rppd runs at tt.
+The solve holds every corner of the limits file and the two crossings of the
+spec file, the passives against the transistors at the supply that hurts each
+most (fast_hot with hbt wcs at 2.375 V, slow_cold with hbt bcs at 2.625 V).
+
+#. PTAT scale. The reference of the bias block scales IC1 by (T/T_tt)(R_tt/R)
+   of rppd, 0.713 at slow_cold and 1.311 at fast_hot, with the rppd resistance
+   from ngspice at each corner.
+#. Collector voltages. VCAS is 0.8 VDD, the VCE of Q1 is VCAS - VBE2 and that
+   of Q2 at most VDD - VCAS + VBE2, with VBE2 from an operating point of the
+   cascode at each corner. A VCAS that would take either over the 1.5 V row
+   stops the solve.
+#. Operating points of every candidate (emitter counts 6, 8 and 10, one to
+   three instances, five references from 0.9 mA to 1.55 mA) at every corner,
+   with the PTAT reference and the VCE of that corner.
+#. For each candidate, the supply current 2 IC1 + 0.5 mA, with IC1 as measured
+   at each corner, must stay under 94 % of the 5 mA row; the 6 % keeps room
+   for mismatch, and 0.5 mA is the budget of the bias block. Le and Lb then
+   give 25 + j0 ohm at tt. For a given Le, Lb follows in closed form from the
+   reactance, because its loss at a fixed Q is proportional to it. The real
+   part rises with Le to a maximum and falls again, so the first crossing of
+   25 ohm is bracketed by a scan and then bisected. Both are then centred for
+   the smallest worst |S11| over the corners and crossings, with the emitter
+   bondwire no shorter than 0.3 mm. A candidate counts where its worst S11 is
+   3 dB under the limit, and the one with the lowest NF at tt is taken. Where
+   none has the margin, the one with the smallest worst S11 is taken and the
+   output says so.
+#. RL for the gain row plus 1.5 dB at the worst corner or crossing, from
+   |Gm ZL| with RL at that corner's rppd in parallel with the mixer load and
+   the output capacitance. The rppd length comes from two rppd runs at every
+   corner.
+#. The replica's base feed, one rppd of the feed's width whose resistance
+   from an rppd run is the emitter ratio times the feed's.
 
 The design file is written through a temporary file once the solve has
 finished, so a failed run leaves it untouched.
@@ -129,61 +149,76 @@ The figures below are printed by
 ``yelmatch size specs/gnss_l1.toml --cp 300f``, which wrote
 design/gnss_l1.toml.
 
-==========================  =====================================
+==========================  ===============================================
 quantity                    value
-==========================  =====================================
-input device                3 x npn13G2, Nx = 10, 1.312 mA per half
-gm, rbb of the pair         48.63 mS, 2.62 ohm
-Cbe, Cbc of the pair        86.4 fF, 35.6 fF
-beta, fT                    819, 89.6 GHz
-Le                          0.523 nH (0.523 mm of bondwire)
-Lb                          19.36 nH external, with 1 nH of bondwire
-RL                          49.85 ohm, rppd 10 um by 1.65 um
-predicted S11               -29.1 dB at tt, -13.4 dB at slow_cold and fast_hot
-predicted NF                1.75 dB at tt
-==========================  =====================================
+==========================  ===============================================
+input device                3 x npn13G2, Nx = 10, 1.1 mA reference (1.106 mA)
+gm, rbb of the pair         41.10 mS, 2.63 ohm
+Cbe, Cbc of the pair        84.6 fF, 35.7 fF
+beta, fT                    812, 77.3 GHz
+Le                          0.695 nH (0.695 mm of bondwire)
+Lb                          19.59 nH external, with 1 nH of bondwire
+RL                          rppd 10 um by 2.125 um, 62.2 ohm at tt
+predicted NF                1.79 dB at tt
+==========================  ===============================================
 
-Of the noise, the loss of the base inductor adds 0.26 of the source's
-contribution, the loss of Cp 0.09, the base shot noise 0.05, Rb 0.03, the
-collector shot noise 0.02 and rbb 0.02. The sign-off run on the extracted
-netlist gives S11 of -26.6 dB, -12.1 dB and -14.8 dB at tt, slow_cold and
-fast_hot, and a gain of 17.3 dB to 18.7 dB (``signoff run
-signoff/lna.toml``). The 1.3 dB between the predicted and the extracted S11
-at slow_cold is the wiring that the estimate of 14 fF at the pin and 18 fF at
-the emitter does not cover.
+=================  ============  ==========  ===========  ==========  ===========
+corner             IC1, IDD      S11 sizing  S11 signoff  gain sizing gain signoff
+=================  ============  ==========  ===========  ==========  ===========
+tt                 1.106, 2.71   -24.1 dB    -22.7 dB     18.2 dB     17.9 dB
+slow_cold          0.772, 2.04   -14.7 dB    -13.7 dB     17.7 dB     17.4 dB
+fast_hot           1.761, 4.02   -15.7 dB    -14.6 dB     19.2 dB     18.9 dB
+fast_hot_hbt_wcs   1.382, 3.26   -13.1 dB    -12.4 dB     16.5 dB     16.1 dB
+slow_cold_hbt_bcs  0.827, 2.15   -13.0 dB    -14.5 dB     19.4 dB     19.2 dB
+=================  ============  ==========  ===========  ==========  ===========
 
-With ``--cp 200f`` the solve chooses 2 x npn13G2 with Nx = 6 at 0.914 mA,
-Le = 0.300 nH (the shortest bondwire) and Lb = 33.96 nH. No candidate reaches
--13 dB at every corner with the smaller Cp, so the solve takes the point with
-the smallest worst S11 (-12.3 dB predicted) and says so. This design passes the
-ideal-circuit check of its own.
+IC1 and IDD are in mA, as the sizing predicts them with the 0.5 mA of the bias
+block. The signoff columns come from ``signoff run signoff/lna.toml`` on the
+extracted netlist, with the benches' stand-in for the bias block. The signoff
+run measures IDD of 1.61 mA to 3.43 mA, because the stand-in draws less than
+the 0.5 mA budgeted for the bias block. The sizing and the extraction agree
+within 1.5 dB in S11 and 0.5 dB in gain. Of the noise, the loss of the base
+inductor adds 0.27 of the source's contribution, the loss of Cp 0.09, the base
+feed 0.05, the base shot noise 0.04, the collector shot noise 0.02 and rbb
+0.02.
+
+With ``--cp 200f`` the solve chooses 2 x npn13G2 with Nx = 6 at 0.91 mA,
+Le = 0.306 nH and Lb = 33.62 nH. No candidate reaches -13 dB at every corner
+and crossing with the smaller Cp, so the solve takes the candidate with the
+smallest worst S11 (-10.7 dB predicted, at the crossings) and says so. This
+design passes the ideal-circuit check of its own. It was not laid out or
+signed off, and its wiring differs from the estimate (see the review table,
+S5).
 
 The first-order forms at this point
 -----------------------------------
 
+Step 6 of the solve prints the match of 25 ohm at tt before the centring,
+against the first-order forms.
+
 =====================  ==========  ===========  ===========
 quantity               exact       first order  difference
 =====================  ==========  ===========  ===========
-Le for 25 ohm          0.523 nH    1.337 nH     +156 %
-Lb with the bondwire   20.36 nH    20.21 nH     -0.7 %
-Rin at the exact Le    26.80 ohm   9.78 ohm     -64 %
-Gm                     167.5 mS    530.2 mS     +217 %
-NF                     1.749 dB    1.662 dB     -5.0 %
+Le for 25 ohm          0.540 nH    1.580 nH     +193 %
+Lb with the bondwire   20.43 nH    20.20 nH     -1.1 %
+Rin at the exact Le    25.00 ohm   8.54 ohm     -66 %
+Gm                     149.1 mS    518.5 mS     +248 %
+NF                     1.774 dB    1.724 dB     -2.8 %
 =====================  ==========  ===========  ===========
 
 The first-order Rin misses because most of the real part here does not come
 from wT Le. At the design point of the first layout, the calculation in the
 core notes puts 11.4 ohm of the 27 ohm of each half in the losses of the
 series elements, of Cp and of Rb, and the device branch has a Q of about 2,
-far from the high-Q limit of the transformation. Le is then much smaller than the first-order form asks
-for, and Gm, which the first-order form ties to Le alone, comes out three
-times too high.
+far from the high-Q limit of the transformation. Le is then much smaller than
+the first-order form asks for, and Gm, which the first-order form ties to Le
+alone, comes out three times too high.
 
 We check the printed device figures at this point by hand, from the printed
-gm and Cbe. fT = 48.63 mS / (2 pi x 86.4 fF) = 89.6 GHz, as printed.
-k = 1 + 387.6 fF / 86.4 fF = 5.49, wT = 48.63 mS / 86.4 fF = 5.63e11 rad/s,
-and wT Le / k^2 = 5.63e11 x 0.523 nH / 30.1 = 9.78 ohm, the printed
-first-order Rin.
+gm and Cbe. fT = 41.10 mS / (2 pi x 84.6 fF) = 77.3 GHz, as printed.
+k = 1 + 384.2 fF / 84.6 fF = 5.54, wT = 41.10 mS / 84.6 fF = 4.86e11 rad/s,
+and wT Le / k^2 = 4.86e11 x 0.540 nH / 30.7 = 8.55 ohm, against the printed
+first-order Rin of 8.54 ohm.
 
 The proof on an ideal circuit
 -----------------------------
@@ -205,10 +240,10 @@ writes build/check/ideal.md):
 ===========  ==========  ==========  ===========  ===========  ===========
 quantity     sizing      ngspice     difference   first order  difference
 ===========  ==========  ==========  ===========  ===========  ===========
-resonance    1.5750 GHz  1.5750 GHz  0.00 %       1.6461 GHz   +4.5 %
-Rin          25.000 ohm  25.000 ohm  0.00 %       20.34 ohm    -18.7 %
-Gm           263.27 mS   263.27 mS   0.00 %       331.67 mS    +26.0 %
-NF           0.644 dB    0.644 dB    0.00 %       0.429 dB     -33.5 %
+resonance    1.5750 GHz  1.5750 GHz  0.00 %       1.6517 GHz   +4.9 %
+Rin          25.000 ohm  25.000 ohm  0.00 %       21.07 ohm    -15.7 %
+Gm           223.46 mS   223.46 mS   0.00 %       272.54 mS    +22.0 %
+NF           0.602 dB    0.602 dB    0.00 %       0.438 dB     -27.3 %
 balun ratio  1.000       1.000       0.00 %       1.000        0.0 %
 ===========  ==========  ==========  ===========  ===========  ===========
 
@@ -222,7 +257,7 @@ could use on its own.
 
 The fault no_pad_cap removes Cp from the network that the sizing solves. The
 ideal check then finds no match, and at the design's inductances Rin, Gm and
-NF are off ngspice by 62 % to 1700 %, so the check fails, as it must
+NF are off ngspice by 63 % to 1800 %, so the check fails, as it must
 (``signoff run signoff/lna.toml``, fault no_pad_cap).
 
 Not covered yet
@@ -232,6 +267,9 @@ Not covered yet
   report the predictions against them. The pending row yelmatch:check stands
   for it.
 - The NF of the real circuit is not simulated until the noise bench exists.
-- The wiring capacitance at the pins is an estimate from the extraction of
-  the layout, given in specs/gnss_l1.toml, and must follow the layout when it
-  changes.
+- The wiring at the pins is lumped to ground, while the extraction puts part
+  of it between INP and EP and between EP and the collector of Q1 (S5 of the
+  review table).
+- The operating-point deck feeds the replica with one half's base current,
+  while the benches' stand-in feeds both halves from one reference, so the
+  benches' IC1 is about 2.6 % under the sizing's at tt.

@@ -196,3 +196,10 @@ fn candidates_over_the_budget_are_left_out() {
     assert_eq!(chosen.len(), 5, "one line for each corner and crossing");
     assert!(chosen.iter().all(|&supply| supply <= 4.700), "{chosen:?}");
 }
+
+#[test]
+fn vcas_that_overdrives_the_cascode_fails() {
+    let scratch = Scratch::new();
+    let output = scratch.size("tests/cases/spec_low_vcas.toml", &[], None);
+    refused(&scratch, &output, "change vcas_fraction");
+}
