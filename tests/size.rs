@@ -34,11 +34,24 @@ impl Scratch {
         self.folder.path().join(name).to_str().unwrap().to_string()
     }
 
+    /// A size run with a device cache of its own, for the cases that must meet ngspice afresh.
     fn size(&self, spec: &str, extra: &[&str], path: Option<&str>) -> Output {
-        let design = self.path("design.toml");
         let cache = self.path("cache");
+        self.size_with(spec, extra, path, &cache)
+    }
+
+    /// A size run on the cache that the solving cases share, one at a time, so that the
+    /// operating points are simulated once for all of them.
+    fn size_shared(&self, spec: &str, extra: &[&str]) -> Output {
+        let _turn = SHARED_TURN.lock().unwrap_or_else(|poisoned| poisoned.into_inner());
+        let cache = shared_cache();
+        self.size_with(spec, extra, None, &cache)
+    }
+
+    fn size_with(&self, spec: &str, extra: &[&str], path: Option<&str>, cache: &str) -> Output {
+        let design = self.path("design.toml");
         let work = self.path("work");
-        let mut arguments = vec!["size", spec, "--out", &design, "--cache", &cache, "--work", &work];
+        let mut arguments = vec!["size", spec, "--out", &design, "--cache", cache, "--work", &work];
         arguments.extend_from_slice(extra);
         yelmatch(&arguments, path)
     }
@@ -46,6 +59,13 @@ impl Scratch {
     fn design_is_untouched(&self) -> bool {
         std::fs::read(self.path("design.toml")).unwrap() == std::fs::read(root().join("design/gnss_l1.toml")).unwrap()
     }
+}
+
+static SHARED_TURN: std::sync::Mutex<()> = std::sync::Mutex::new(());
+static SHARED_CACHE: std::sync::OnceLock<tempfile::TempDir> = std::sync::OnceLock::new();
+
+fn shared_cache() -> String {
+    SHARED_CACHE.get_or_init(|| tempfile::tempdir().unwrap()).path().to_str().unwrap().to_string()
 }
 
 fn refused(scratch: &Scratch, output: &Output, expected: &str) {
@@ -99,7 +119,7 @@ fn garbled_cp_fails() {
 #[test]
 fn budget_below_every_current_fails() {
     let scratch = Scratch::new();
-    let output = scratch.size("tests/cases/spec_no_budget.toml", &[], None);
+    let output = scratch.size_shared("tests/cases/spec_no_budget.toml", &[]);
     refused(&scratch, &output, "below every current of the search");
 }
 
@@ -134,7 +154,7 @@ fn value(design: &str, key: &str) -> String {
 #[test]
 fn second_cp_gives_a_different_consistent_design() {
     let scratch = Scratch::new();
-    let output = scratch.size("specs/gnss_l1.toml", &["--cp", "200f"], None);
+    let output = scratch.size_shared("specs/gnss_l1.toml", &["--cp", "200f"]);
     assert!(output.status.success(), "{}", text(&output));
     let design = scratch.path("design.toml");
     let written = std::fs::read_to_string(&design).unwrap();
@@ -159,7 +179,7 @@ fn second_cp_gives_a_different_consistent_design() {
 #[test]
 fn every_step_is_printed() {
     let scratch = Scratch::new();
-    let output = scratch.size("specs/gnss_l1.toml", &[], None);
+    let output = scratch.size_shared("specs/gnss_l1.toml", &[]);
     assert!(output.status.success(), "{}", text(&output));
     let printed = text(&output);
     for step in 1..=8 {
@@ -182,7 +202,7 @@ fn figures_after(text: &str, marker: &str) -> Vec<f64> {
 fn candidates_over_the_budget_are_left_out() {
     // 0.77 mA for the bias leaves 4.70 - 0.77 = 3.93 mA for both halves at the worst corner
     let scratch = Scratch::new();
-    let output = scratch.size("tests/cases/spec_tight_budget.toml", &[], None);
+    let output = scratch.size_shared("tests/cases/spec_tight_budget.toml", &[]);
     assert!(output.status.success(), "{}", text(&output));
     let printed = text(&output);
     let over = figures_after(&printed, "over the budget, ");
@@ -200,6 +220,6 @@ fn candidates_over_the_budget_are_left_out() {
 #[test]
 fn vcas_that_overdrives_the_cascode_fails() {
     let scratch = Scratch::new();
-    let output = scratch.size("tests/cases/spec_low_vcas.toml", &[], None);
+    let output = scratch.size_shared("tests/cases/spec_low_vcas.toml", &[]);
     refused(&scratch, &output, "change vcas_fraction");
 }
