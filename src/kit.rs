@@ -366,14 +366,18 @@ pub fn corners(limits: &Path) -> Result<Vec<Corner>, KitError> {
     Ok(found)
 }
 
-/// The unit that a spec row of the limits file gives its bounds in.
-pub fn limit_unit(limits: &Path, spec: &str) -> Result<String, KitError> {
+fn spec_row(limits: &Path, spec: &str) -> Result<toml::Table, KitError> {
     let root = read_toml(limits)?;
-    let entry = entries(limits, &root, "spec")?
+    entries(limits, &root, "spec")?
         .into_iter()
         .find(|entry| entry.get("name").and_then(toml::Value::as_str) == Some(spec))
-        .ok_or_else(|| error(limits, format!("has no spec named {spec}")))?;
-    entry
+        .cloned()
+        .ok_or_else(|| error(limits, format!("has no spec named {spec}")))
+}
+
+/// The unit that a spec row of the limits file gives its bounds in.
+pub fn limit_unit(limits: &Path, spec: &str) -> Result<String, KitError> {
+    spec_row(limits, spec)?
         .get("unit")
         .and_then(toml::Value::as_str)
         .map(str::to_string)
@@ -381,12 +385,7 @@ pub fn limit_unit(limits: &Path, spec: &str) -> Result<String, KitError> {
 }
 
 pub fn limit(limits: &Path, spec: &str, bound: &str) -> Result<f64, KitError> {
-    let root = read_toml(limits)?;
-    let entry = entries(limits, &root, "spec")?
-        .into_iter()
-        .find(|entry| entry.get("name").and_then(toml::Value::as_str) == Some(spec))
-        .ok_or_else(|| error(limits, format!("has no spec named {spec}")))?;
-    entry
+    spec_row(limits, spec)?
         .get(bound)
         .and_then(number)
         .ok_or_else(|| error(limits, format!("spec {spec} has no numeric {bound}")))
