@@ -14,7 +14,8 @@ writes design/gnss_l1.toml. `check` proves the sizing equations against ngspice 
 lumped circuit, each within 5 %; its comparison with the real decks over the corners is not built
 yet. `emit` writes the netlist of lna_core, its routed top cell (GDS, with gds21), its LEF (with
 lef21), the list of kit PCells that KLayout places, and build/bench.param with every off-die
-element of the benches, all from design/gnss_l1.toml.
+element of the benches, all from design/gnss_l1.toml. `yelmatch wiring SPEC --netlist FILE`
+compares the wiring capacitance at the pins that the sizing assumes with an extracted netlist.
 
 ## Set-up
 
@@ -22,7 +23,8 @@ The machine must have Rust, KLayout, ngspice, Magic, netgen, the IHP SG13G2 kit 
 and the sign-off command `signoff`, which this project needs and does not contain. Then:
 
     make            # crate, netlist, PCells and the merged GDS in build/gds/lna_core.gds
-    make test       # crate tests, the KLayout script tests, the ideal-circuit check and signoff run signoff/lna.toml
+    make test       # crate tests, the KLayout script tests, the ideal-circuit check, signoff run
+                    # signoff/lna.toml and the wiring check
 
 `make test` is the test command that CI runs through `.ci/run`.
 
