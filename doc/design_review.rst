@@ -1,14 +1,15 @@
 Design review
 =============
 
-The plan of the block was reviewed before any design work, by reviewers who
-were given only the statement of work and the plan. Each finding below is a
-case that they worked through step by step and showed to fail. The table keeps the
-failing case, its severity, the fix and the test or run that covers it. Where
-that test is not written yet, the row names the part of the plan that adds it.
-A second reading of the plan and the specification added the cases C1 to C4,
-the first tuning of the core added T1, and a review of the sizing as built,
-given the statement of work, the plan and the sizing notes, added S1 to S8.
+The architecture of the block was reviewed before any design work, by
+reviewers who were given only the statement of work and the architecture. Each
+finding below is a case that they worked through step by step and showed to
+fail. The table keeps the failing case, its severity, the fix and the test or
+run that covers it. Where that test is not written yet, the row names the part
+of the design that adds it. A second reading of the architecture and the
+specification added the cases C1 to C4, the first tuning of the core added T1,
+and a review of the sizing as built, given the statement of work, the
+architecture and the sizing notes, added S1 to S8.
 
 Findings of the first review
 ----------------------------

@@ -214,8 +214,8 @@ far from the high-Q limit of the transformation. Le is then much smaller than
 the first-order form asks for, and Gm, which the first-order form ties to Le
 alone, comes out three times too high.
 
-We check the printed device figures at this point by hand, from the printed
-gm and Cbe. fT = 41.10 mS / (2 pi x 84.6 fF) = 77.3 GHz, as printed.
+We check the printed device figures at this point with a calculation from the
+printed gm and Cbe. fT = 41.10 mS / (2 pi x 84.6 fF) = 77.3 GHz, as printed.
 k = 1 + 384.2 fF / 84.6 fF = 5.54, wT = 41.10 mS / 84.6 fF = 4.86e11 rad/s,
 and wT Le / k^2 = 4.86e11 x 0.540 nH / 30.7 = 8.55 ohm, against the printed
 first-order Rin of 8.54 ohm.
