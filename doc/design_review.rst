@@ -104,24 +104,29 @@ Findings of the first review
      - high
      - Rows vce_max_pd and lv_vmax_pd, and a bias block that holds the
        midpoint of each cascode in power-down.
-     - Not written yet. The op_pd bench comes with the bias block (pending
-       rows lna:spec:vce_max_pd* and lna:spec:lv_vmax_pd*).
+     - The op_pd bench of the schematic bias design gives 1.21 V to 1.38 V
+       of VCE in power-down over the corners and crossings (bias notes). Not
+       laid out or signed off yet (pending rows lna:spec:vce_max_pd* and
+       lna:spec:lv_vmax_pd*).
    * - R8
      - Power-down removes the follower's only load, so VL rises to about
        1.5 V to 1.7 V across the thin-oxide mirror.
      - high
      - VL keeps a standing load, or the follower's base is pulled down in
        power-down. Rows lv_vmax and lv_vmax_pd.
-     - Not written yet. The op and op_pd benches print lv_vmax_v once the bias
-       block exists (pending rows lna:spec:lv_vmax*).
+     - The schematic bias design holds VL at 0.97 V to 1.20 V, and at most
+       1.22 V in power-down (bias notes). Not laid out or signed off yet
+       (pending rows lna:spec:lv_vmax*).
    * - R9
      - The PTAT core has a second solution with no current, and no bench
        starts it.
      - medium
      - A startup bench that ramps VDD and toggles PD from all nodes at 0 V,
        the row startup and the fault no_startup.
-     - Not written yet. They come with the bias block (pending row
-       lna:spec:startup*).
+     - The startup bench of the schematic bias design settles in 1.6 us to
+       3.2 us, and with the start-up device removed it never settles (bias
+       notes). Not laid out or signed off yet, and the fault no_startup is
+       not a [[fault]] entry yet (pending row lna:spec:startup*).
    * - R10
      - Each fault that touches the layout rebuilds it and runs LVS and
        extraction again, so the run budget was too small.
@@ -160,8 +165,10 @@ Cases from the second reading
      - settle_us is measured against the known active supply current and
        fails when that is never reached. The same current is required after
        the VDD ramp with PD low, before the PD pulse.
-     - Not written yet. The rule stands in the pending row
-       lna:spec:startup* until the startup bench exists.
+     - The schematic startup bench measures against the active supply
+       current of an operating point and fails a core that never starts
+       (bias notes). The rule stands in the pending row lna:spec:startup*
+       until the bench is signed off.
    * - C2
      - Only inductors lie between the balun secondary and the biased bases.
        A grounded centre tap shorts the bias, and a floating one ties the two
@@ -183,8 +190,10 @@ Cases from the second reading
      - Budget the supply current with mismatch at fast_hot, with more
        instances in the PTAT pair and replica or a lower nominal current, and
        confirm with a fixed-seed Monte Carlo of op there.
-     - Not written yet. The rule stands in the pending row lna:spec:lv_vmax*,
-       which stays open until the bias block exists.
+     - The schematic bias design uses a PTAT pair of 3 and 24 instances; a
+       fixed-seed Monte Carlo of 40 samples at fast_hot gives 3.54 mA to
+       4.03 mA (bias notes). The rule stands in the pending row
+       lna:spec:lv_vmax* until the bias block is signed off.
    * - C4
      - `size --cp 400f` stored only the solved sizes, and emit took Cp from
        the spec file, so the bench ran with 300 fF against a 400 fF design.
