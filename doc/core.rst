@@ -271,6 +271,11 @@ must catch them (pending row yelmatch:guard_ring).
 Run time
 --------
 
-A whole ``.ci/run`` on a clean clone, with an empty HOME, took 43 s on the
-8 cores of this machine. It is ``make test`` after the tool checks, and the
-crate's build from an empty cargo cache takes most of it. The same run held to two cores with taskset took 88 s.
+A whole ``.ci/run`` on a clean clone, with an empty HOME and a copy of the
+shared lock beside it, took 2 min 36 s held to two cores with taskset, and
+1 min 23 s (without the lock beside it) on the 8 cores of this machine. It is
+``make test`` after the tool checks: the crate's build from an empty cargo
+cache, the crate's tests (the sizing cases simulate about 300 operating points
+once and share them), the KLayout script tests, the ideal-circuit check, a
+fresh solve of the design for the rebuilt check, and the sign-off with its two
+faults at five corners.
