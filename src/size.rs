@@ -20,7 +20,6 @@ pub struct Options {
 
 pub struct Solved {
     pub design: Design,
-    pub noise_figure_db: f64,
 }
 
 /// The input pair of one half from the operating point of one instance.
@@ -537,7 +536,7 @@ pub fn size(options: &Options, print: &mut dyn FnMut(&str)) -> Result<Solved, St
         vcas_fraction: carried.vcas_fraction,
         divider_resistance: carried.divider_resistance,
     };
-    Ok(Solved { design, noise_figure_db: noise_db })
+    Ok(Solved { design })
 }
 
 /// Writes the design file only once the solve has finished, through a temporary file,

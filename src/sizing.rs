@@ -25,7 +25,6 @@ pub struct Device {
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub enum Collector {
     Short,
-    Cascode { gm: f64, gpi: f64, cpi: f64 },
     /// Common-base input admittance of the cascode and the collector current per volt at its emitter.
     Measured { input: C, forward: C },
 }
@@ -147,7 +146,6 @@ fn half(device: &Device, collector: &Collector, surround: &Surround, matched: &M
     // COLLECTOR LOAD
     let (termination, output_gain) = match *collector {
         Collector::Short => (C::new(1e6, 0.0), C::new(1e6, 0.0)),
-        Collector::Cascode { gm, gpi, cpi } => (C::new(gm + gpi, omega * cpi), C::new(gm, 0.0)),
         Collector::Measured { input, forward } => (input, forward),
     };
     network.admittance(output, 0, termination);
@@ -321,7 +319,6 @@ pub fn first_order(
     let omega = surround.omega();
     let miller = match collector {
         Collector::Short => 1.0,
-        Collector::Cascode { gm, .. } => 1.0 + device.gm / gm,
         Collector::Measured { forward, .. } => 1.0 + device.gm / forward.norm(),
     };
     let pad_with_miller = surround.pad + device.cmu * miller;
@@ -424,7 +421,13 @@ mod tests {
             ib: 1.527e-3 / 810.0,
             measured: None,
         };
-        (device, Collector::Cascode { gm: 50.03e-3, gpi: 73.1e-6, cpi: 21.2e-15 })
+        // the cascode in common base: gm + gpi + jw Cbe at its emitter, gm to its collector
+        let omega = 2.0 * std::f64::consts::PI * 1.575e9;
+        let collector = Collector::Measured {
+            input: C::new(50.03e-3 + 73.1e-6, omega * 21.2e-15),
+            forward: C::new(50.03e-3, 0.0),
+        };
+        (device, collector)
     }
 
     #[test]

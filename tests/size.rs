@@ -208,11 +208,8 @@ fn candidates_over_the_budget_are_left_out() {
     let over = figures_after(&printed, "over the budget, ");
     assert!(!over.is_empty(), "no candidate was over the budget:\n{printed}");
     assert!(over.iter().all(|&supply| supply > 4.700), "{over:?}");
-    let chosen: Vec<f64> = printed
-        .lines()
-        .filter(|line| line.contains("mA with the bias"))
-        .map(|line| line.split("IDD ").nth(1).unwrap().split_whitespace().next().unwrap().parse().unwrap())
-        .collect();
+    let corner_lines: Vec<&str> = printed.lines().filter(|line| line.contains("mA with the bias")).collect();
+    let chosen = figures_after(&corner_lines.join("\n"), "IDD ");
     assert_eq!(chosen.len(), 5, "one line for each corner and crossing");
     assert!(chosen.iter().all(|&supply| supply <= 4.700), "{chosen:?}");
 }
