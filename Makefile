@@ -4,9 +4,10 @@ BUILD := build
 YELMATCH := target/release/yelmatch
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 SOURCES := $(wildcard src/*.rs src/*/*.rs) Cargo.toml
+CELLS := lna_core lna_bias
 
-EMITTED := $(BUILD)/netlist/lna_core.spice $(BUILD)/gds/lna_core_route.gds \
-	$(BUILD)/layout/lna_core_devices.json $(BUILD)/lef/lna_core.lef $(BUILD)/bench.param
+EMITTED := $(BUILD)/netlist/lna.spice $(BUILD)/bench.param $(BUILD)/lef/lna_core.lef \
+	$(foreach cell,$(CELLS),$(BUILD)/gds/$(cell)_route.gds $(BUILD)/layout/$(cell)_devices.json)
 
 .PHONY: all emit gds test unit klayout-test ideal-check signoff wiring-check clean
 
@@ -20,14 +21,14 @@ emit: $(EMITTED)
 $(EMITTED) &: $(YELMATCH) $(SPEC) $(DESIGN)
 	$(YELMATCH) emit $(SPEC) --design $(DESIGN) --out $(BUILD)
 
-$(BUILD)/gds/lna_core_devices.gds: $(BUILD)/layout/lna_core_devices.json klayout/pcells.py
+$(BUILD)/gds/%_devices.gds: $(BUILD)/layout/%_devices.json klayout/pcells.py
 	$(KLAYOUT) -r klayout/pcells.py -rd devices=$< -rd out=$@
 
-$(BUILD)/gds/lna_core.gds: $(BUILD)/gds/lna_core_route.gds $(BUILD)/gds/lna_core_devices.gds klayout/merge.py
-	$(KLAYOUT) -r klayout/merge.py -rd route=$(BUILD)/gds/lna_core_route.gds \
-		-rd devices=$(BUILD)/gds/lna_core_devices.gds -rd out=$@
+$(BUILD)/gds/%.gds: $(BUILD)/gds/%_route.gds $(BUILD)/gds/%_devices.gds klayout/merge.py
+	$(KLAYOUT) -r klayout/merge.py -rd route=$(BUILD)/gds/$*_route.gds \
+		-rd devices=$(BUILD)/gds/$*_devices.gds -rd out=$@
 
-gds: emit $(BUILD)/gds/lna_core.gds
+gds: emit $(foreach cell,$(CELLS),$(BUILD)/gds/$(cell).gds)
 
 unit:
 	cargo test --release --locked

@@ -1,5 +1,6 @@
 use std::path::Path;
 
+use crate::bias::Bias;
 use crate::doc::{Document, InputError};
 use crate::units::Unit;
 
@@ -29,6 +30,7 @@ pub struct Design {
     pub replica_feed_resistance: f64,
     pub vcas_fraction: f64,
     pub divider_resistance: f64,
+    pub bias: Bias,
 }
 
 // PCell and model limits
@@ -94,6 +96,7 @@ impl Design {
             replica_feed_resistance: doc.quantity("bench_bias.replica_feed_resistance", Unit::Ohm)?,
             vcas_fraction: doc.fraction("bench_bias.vcas_fraction")?,
             divider_resistance: doc.quantity("bench_bias.divider_resistance", Unit::Ohm)?,
+            bias: Bias::read(doc, None)?,
         })
     }
 
@@ -164,7 +167,7 @@ fn trimmed(value: f64, decimals: usize) -> String {
     }
 }
 
-fn with_unit(value: f64, scale: f64, unit: &str, decimals: usize) -> String {
+pub fn with_unit(value: f64, scale: f64, unit: &str, decimals: usize) -> String {
     format!("\"{}{unit}\"", trimmed(value / scale, decimals))
 }
 
@@ -208,7 +211,7 @@ impl Design {
         line(format!("emitter_bondwire_length = {}", with_unit(self.emitter_bondwire_length, 1e-3, "mm", 3)));
         line(format!("balun_ratio = {}", trimmed(self.balun_ratio, 4)));
         line(String::new());
-        line("[bench_bias]                     # stands in for lna_bias in the benches".into());
+        line("[bench_bias]                     # stands in for lna_bias in the sizing's operating points".into());
         line(format!("collector_current = {}     # Q1, each half", with_unit(self.collector_current, 1e-3, "mA", 3)));
         line(format!("replica_nx = {}", self.replica_nx));
         line(format!(
@@ -221,6 +224,8 @@ impl Design {
         ));
         line(format!("vcas_fraction = {}", trimmed(self.vcas_fraction, 4)));
         line(format!("divider_resistance = {}", with_unit(self.divider_resistance, 1e3, "kohm", 3)));
+        line(String::new());
+        text.push_str(&self.bias.to_toml());
         text
     }
 }

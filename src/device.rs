@@ -420,6 +420,23 @@ pub fn replica_feed_length(kit: &Kit, feed: &BaseFeed, multiple: f64, work: &Pat
     Ok(replica_length(feed.l, multiple, measured[0].2, measured[1].2))
 }
 
+/// Length of one rppd of width `w` whose resistance at tt is `resistance`, from two lengths
+/// measured in one run, since rppd is affine in its length.
+pub fn rppd_length_for(kit: &Kit, w: f64, resistance: f64, work: &Path) -> Result<f64, DeviceError> {
+    const SHORT: f64 = 10e-6;
+    const LONG: f64 = 40e-6;
+    let measured = rppd(kit, &[Corner::typical()], w, &[SHORT, LONG], work)?;
+    let slope = (measured[1].2 - measured[0].2) / (LONG - SHORT);
+    let length = SHORT + (resistance - measured[0].2) / slope;
+    if !(length.is_finite() && length > 0.0) {
+        return Err(DeviceError::Grid(format!(
+            "no rppd {:.2} um wide gives {resistance:.1} ohm at tt",
+            w * 1e6
+        )));
+    }
+    Ok(length)
+}
+
 /// Replica base resistor lengths by (nx, instances), from one rppd run at tt.
 fn replica_lengths(
     kit: &Kit,

@@ -217,25 +217,32 @@ impl Document {
     }
 
     /// Every key that nothing read is an error, so a misspelt key is never ignored.
+    /// Tables are walked down to their leaves, inline tables among them.
     pub fn finish(self) -> Result<(), InputError> {
+        fn walk(path: &str, value: &toml::Value, read: &BTreeSet<String>, unread: &mut Vec<String>) {
+            if read.contains(path) && !value.is_table() {
+                return;
+            }
+            match value.as_table() {
+                Some(table) => {
+                    for (key, inner) in table {
+                        walk(&format!("{path}.{key}"), inner, read, unread);
+                    }
+                }
+                None => unread.push(path.to_string()),
+            }
+        }
         let read = self.read.borrow();
         let mut unread = Vec::new();
         for (section, value) in &self.root {
             if value.is_array() && read.contains(section) {
                 continue;
             }
-            match value.as_table() {
-                Some(table) => {
-                    for key in table.keys() {
-                        let path = format!("{section}.{key}");
-                        if !read.contains(&path) {
-                            unread.push(path);
-                        }
-                    }
-                }
-                None if !read.contains(section) => unread.push(section.clone()),
-                None => {}
+            if value.is_array() {
+                unread.push(section.clone());
+                continue;
             }
+            walk(section, value, &read, &mut unread);
         }
         if unread.is_empty() {
             Ok(())

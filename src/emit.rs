@@ -43,20 +43,29 @@ pub fn render(spec: &Spec, design: &Design) -> Result<Vec<(PathBuf, Vec<u8>)>, E
             "base_feed.segments must be even, so that both ends of the base feed sit at the bottom".into(),
         ));
     }
-    let cell = layout::core::build(design);
+    let mut files = vec![(PathBuf::from("netlist/lna.spice"), netlist::write(design).map_err(EmitError::Design)?.into_bytes())];
+    let core = layout::core::build(design);
+    let bias = layout::bias::build(design).map_err(EmitError::Design)?;
+    for cell in [&core, &bias] {
+        files.extend(views(cell)?);
+    }
+    let lef = lef::text(&core, &netlist::PORTS)
+        .map_err(|error| EmitError::Design(format!("LEF of {}: {error}", core.name)))?;
+    files.push((PathBuf::from("lef/lna_core.lef"), lef.into_bytes()));
+    files.push((PathBuf::from("bench.param"), bench::write(spec, design).into_bytes()));
+    Ok(files)
+}
+
+/// The routing GDS of a cell and the list of PCells that klayout/pcells.py adds to it.
+fn views(cell: &layout::Cell) -> Result<Vec<(PathBuf, Vec<u8>)>, EmitError> {
     let mut gds = Vec::new();
-    layout::gds::library(&cell)
+    layout::gds::library(cell)
         .write(&mut gds)
         .map_err(|error| EmitError::Design(format!("GDS of {}: {error}", cell.name)))?;
-    let devices = serde_json::to_string_pretty(&layout::gds::device_list(&cell)).expect("device list") + "\n";
-    let lef = lef::text(&cell, &netlist::PORTS)
-        .map_err(|error| EmitError::Design(format!("LEF of {}: {error}", cell.name)))?;
+    let devices = serde_json::to_string_pretty(&layout::gds::device_list(cell)).expect("device list") + "\n";
     Ok(vec![
-        (PathBuf::from("netlist/lna_core.spice"), netlist::write(design).into_bytes()),
-        (PathBuf::from("gds/lna_core_route.gds"), gds),
-        (PathBuf::from("layout/lna_core_devices.json"), devices.into_bytes()),
-        (PathBuf::from("lef/lna_core.lef"), lef.into_bytes()),
-        (PathBuf::from("bench.param"), bench::write(spec, design).into_bytes()),
+        (PathBuf::from(format!("gds/{}_route.gds", cell.name)), gds),
+        (PathBuf::from(format!("layout/{}_devices.json", cell.name)), devices.into_bytes()),
     ])
 }
 

@@ -1,4 +1,5 @@
 pub mod bench;
+pub mod bias;
 pub mod check;
 pub mod design;
 pub mod device;

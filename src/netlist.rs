@@ -1,17 +1,32 @@
 use std::fmt::Write;
 
+use crate::bias::Finger;
 use crate::design::{Design, Rppd};
 
 pub const CELL: &str = "lna_core";
 pub const PORTS: [&str; 10] = [
     "INP", "INN", "EP", "EN", "OUTP", "OUTN", "VCAS", "VBIAS", "VDD", "VSS",
 ];
+pub const BIAS_CELL: &str = "lna_bias";
+pub const BIAS_PORTS: [&str; 5] = ["VCAS", "VBIAS", "PD", "VDD", "VSS"];
+pub const TOP_CELL: &str = "lna";
+pub const TOP_PORTS: [&str; 9] = ["INP", "INN", "EP", "EN", "OUTP", "OUTN", "VDD", "VSS", "PD"];
+pub const CORE_INSTANCE: &str = "Xcore";
+pub const BIAS_INSTANCE: &str = "Xbias";
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Channel {
+    N,
+    P,
+}
 
 #[derive(Clone, Debug, PartialEq)]
 pub enum Kind {
     Npn { nx: u32 },
     Rppd(Rppd),
     Cmim { w: f64, l: f64 },
+    /// sg13_lv transistor; w is the total width of its fingers
+    Mos { channel: Channel, w: f64, l: f64, fingers: u32 },
 }
 
 #[derive(Clone, Debug, PartialEq)]
@@ -142,18 +157,127 @@ pub fn spice_line(instance: &Instance) -> String {
             microns(*w),
             microns(*l)
         ),
+        Kind::Mos { channel, w, l, fingers } => format!(
+            "{} {nets} {} w={} l={} ng={fingers}",
+            instance.name,
+            match channel {
+                Channel::N => "sg13_lv_nmos",
+                Channel::P => "sg13_lv_pmos",
+            },
+            microns(*w),
+            microns(*l)
+        ),
     }
 }
 
-pub fn write(design: &Design) -> String {
-    let mut text = String::new();
-    let _ = writeln!(text, "* {CELL}, written by yelmatch emit from design/gnss_l1.toml");
-    let _ = writeln!(text, ".subckt {CELL} {}", PORTS.join(" "));
-    for instance in core(design) {
-        let _ = writeln!(text, "{}", spice_line(&instance));
+/// A chain of rppd segments from `from` to `to`, named NAME_1 to NAME_count.
+fn chain(instances: &mut Vec<Instance>, name: &str, count: u32, rppd: Rppd, from: &str, to: &str) {
+    let stem = name.trim_start_matches('X');
+    for index in 1..=count {
+        let a = if index == 1 { from.to_string() } else { format!("{stem}_{}", index - 1) };
+        let b = if index == count { to.to_string() } else { format!("{stem}_{index}") };
+        instances.push(Instance { name: format!("{name}_{index}"), kind: Kind::Rppd(rppd), nets: vec![a, b, "VSS".into()] });
     }
-    let _ = writeln!(text, ".ends {CELL}");
-    text
+}
+
+/// Every device of lna_bias, in the order of its groups.
+pub fn bias(design: &Design) -> Result<Vec<Instance>, String> {
+    let sizes = &design.bias;
+    let emitters = design.input_emitters();
+    if emitters % design.replica_nx != 0 {
+        return Err(format!(
+            "the replica's {} emitters do not divide the {emitters} of a Q1 half, so its base feed is no whole number of segments",
+            design.replica_nx
+        ));
+    }
+    let replica_segments = emitters / design.replica_nx * design.base_feed_segments;
+    let mut instances = Vec::new();
+    let add = |instances: &mut Vec<Instance>, name: &str, kind: Kind, nets: &[&str]| {
+        instances.push(Instance { name: name.into(), kind, nets: nets.iter().map(|net| net.to_string()).collect() });
+    };
+    let npn = Kind::Npn { nx: 1 };
+    let mos = |channel, finger: Finger, fingers: u32| Kind::Mos { channel, w: finger.w * f64::from(fingers), l: finger.l, fingers };
+    let pmos = |finger: Finger| mos(Channel::P, finger, 1);
+    let nmos = |finger: Finger| mos(Channel::N, finger, 1);
+
+    // CASCODE BASE
+    add(&mut instances, "XRCASH", Kind::Rppd(sizes.cascode_upper), &["VDD", "VCAS", "VSS"]);
+    add(&mut instances, "XRCASL", Kind::Rppd(sizes.cascode_lower), &["VCAS", "STACK2", "VSS"]);
+    add(&mut instances, "XQSTACK2", npn.clone(), &["STACK2", "STACK2", "STACK1", "VSS"]);
+    add(&mut instances, "XQSTACK1", npn.clone(), &["STACK1", "STACK1", "VSS", "VSS"]);
+
+    // LOCAL RAIL
+    add(&mut instances, "XRFEED", Kind::Rppd(sizes.rail_feed), &["VDD", "RAIL_BASE", "VSS"]);
+    chain(&mut instances, "XRTOP", sizes.rail_upper, sizes.rail_segment, "RAIL_BASE", "TAP");
+    chain(&mut instances, "XRBOT", sizes.rail_lower, sizes.rail_segment, "TAP", "TRIM");
+    chain(&mut instances, "XRTRIM", sizes.rail_trim, sizes.rail_segment, "TRIM", "FOOT");
+    add(&mut instances, "XQMULT", npn.clone(), &["RAIL_BASE", "TAP", "FOOT", "VSS"]);
+    add(&mut instances, "XQFOOT", npn.clone(), &["FOOT", "FOOT", "VSS", "VSS"]);
+    for index in 1..=sizes.trim_sinks {
+        add(&mut instances, &format!("XQSINK_{index}"), npn.clone(), &["TRIM", "PAIR", "VSS", "VSS"]);
+    }
+    add(&mut instances, "XRCOLL", Kind::Rppd(sizes.rail_collector), &["VDD", "COLLECTOR", "VSS"]);
+    add(&mut instances, "XQFOLLOW", npn.clone(), &["COLLECTOR", "RAIL_BASE", "VL", "VSS"]);
+    add(&mut instances, "XRLOAD", Kind::Rppd(sizes.rail_load), &["VL", "VSS", "VSS"]);
+    add(&mut instances, "XCVL", Kind::Cmim { w: sizes.rail_cap, l: sizes.rail_cap }, &["VL", "VSS"]);
+
+    // PTAT CORE
+    for index in 1..=sizes.pair_small {
+        add(&mut instances, &format!("XQA_{index}"), npn.clone(), &["PAIR", "PAIR", "VSS", "VSS"]);
+    }
+    for index in 1..=sizes.pair_large {
+        add(&mut instances, &format!("XQB_{index}"), npn.clone(), &["MIRROR", "PAIR", "EMITTER", "VSS"]);
+    }
+    let ptat = Rppd { w: sizes.ptat_width, l: sizes.ptat_length };
+    add(&mut instances, "XRPTAT", Kind::Rppd(ptat), &["EMITTER", "VSS", "VSS"]);
+    let branch = mos(Channel::P, sizes.mirror, sizes.mirror_reference);
+    add(&mut instances, "XMP1", branch.clone(), &["MIRROR", "MIRROR", "VL", "VL"]);
+    add(&mut instances, "XMP2", branch, &["PAIR", "MIRROR", "VL", "VL"]);
+
+    // START-UP
+    add(&mut instances, "XMSENSE", mos(Channel::P, sizes.mirror, 1), &["START", "MIRROR", "VL", "VL"]);
+    add(&mut instances, "XMSINK", nmos(sizes.start_sink), &["START", "VL", "VSS", "VSS"]);
+    add(&mut instances, "XMSTART", pmos(sizes.start), &["PAIR", "START", "VL", "VL"]);
+
+    // POWER-DOWN
+    add(&mut instances, "XMINVN", nmos(sizes.inverter_n), &["PDB", "PD", "VSS", "VSS"]);
+    add(&mut instances, "XMINVP", pmos(sizes.inverter_p), &["PDB", "PD", "VL", "VL"]);
+    add(&mut instances, "XMOFF", pmos(sizes.mirror_off), &["MIRROR", "PDB", "VL", "VL"]);
+    add(&mut instances, "XMHOLD", pmos(sizes.start_hold), &["START", "PDB", "VL", "VL"]);
+    add(&mut instances, "XMCLAMP", nmos(sizes.pair_clamp), &["PAIR", "PD", "VSS", "VSS"]);
+    add(&mut instances, "XMKEEP", pmos(sizes.keep_alive), &["VBIAS", "PDB", "VL", "VL"]);
+
+    // REPLICA
+    add(&mut instances, "XMP3", mos(Channel::P, sizes.mirror, sizes.mirror_replica), &["VBIAS", "MIRROR", "VL", "VL"]);
+    for index in 1..=design.replica_nx {
+        add(&mut instances, &format!("XQREP_{index}"), npn.clone(), &["VBIAS", "REPLICA_BASE", "VSS", "VSS"]);
+    }
+    chain(&mut instances, "XRREP", replica_segments, design.base_feed, "VBIAS", "REPLICA_BASE");
+    add(&mut instances, "XCREP", Kind::Cmim { w: sizes.replica_bypass, l: sizes.replica_bypass }, &["REPLICA_BASE", "VBIAS"]);
+    Ok(instances)
+}
+
+fn subcircuit(text: &mut String, name: &str, ports: &[&str], instances: &[Instance]) {
+    let _ = writeln!(text, ".subckt {name} {}", ports.join(" "));
+    for instance in instances {
+        let _ = writeln!(text, "{}", spice_line(instance));
+    }
+    let _ = writeln!(text, ".ends {name}");
+}
+
+/// lna_core, lna_bias and the top cell lna that joins them.
+pub fn write(design: &Design) -> Result<String, String> {
+    let mut text = String::new();
+    let _ = writeln!(text, "* {TOP_CELL}, written by yelmatch emit from design/gnss_l1.toml");
+    subcircuit(&mut text, CELL, &PORTS, &core(design));
+    text.push('\n');
+    subcircuit(&mut text, BIAS_CELL, &BIAS_PORTS, &bias(design)?);
+    text.push('\n');
+    let _ = writeln!(text, ".subckt {TOP_CELL} {}", TOP_PORTS.join(" "));
+    let _ = writeln!(text, "{CORE_INSTANCE} {} {CELL}", PORTS.join(" "));
+    let _ = writeln!(text, "{BIAS_INSTANCE} {} {BIAS_CELL}", BIAS_PORTS.join(" "));
+    let _ = writeln!(text, ".ends {TOP_CELL}");
+    Ok(text)
 }
 
 #[cfg(test)]

@@ -2,9 +2,11 @@ use std::path::{Path, PathBuf};
 
 use num_complex::Complex64 as C;
 
+use crate::bias::Bias;
 use crate::design::{Design, Rppd};
 use crate::device::{self, BaseFeed, Grid, OpPoint};
 use crate::kit::{self, Corner, Kit};
+use crate::network::{BOLTZMANN, CHARGE};
 use crate::sizing::{self, decibels, Collector, Device, Match, Surround};
 use crate::spec::Spec;
 use crate::units::{self, Unit};
@@ -516,6 +518,28 @@ pub fn size(options: &Options, print: &mut dyn FnMut(&str)) -> Result<Solved, St
         spec.bondwire_per_meter * 1e6,
         replica_feed_length * 1e6
     ));
+    // PTAT RESISTOR
+    // The replica carries iref, the stand-in's reference, so IC1 follows the same PTAT scale.
+    let reference = point.current / ratio;
+    let branch = reference / spec.bias.mirror_ratio();
+    let thermal_voltage = BOLTZMANN * kelvin(&tt) / CHARGE;
+    let ptat_resistance = thermal_voltage * spec.bias.pair_ratio().ln() / branch;
+    let ptat_length = device::rppd_length_for(&kit, spec.bias.ptat_width, ptat_resistance, &options.work.join("ptat"))
+        .map_err(text)?;
+    print(&format!(
+        "step 9: PTAT resistor for {:.2} uA a branch ({:.2} uA into the replica over {} to {}): \
+         VT ln({}) / I = {:.1} ohm, rppd {:.2} um wide and {:.2} um long",
+        branch * 1e6,
+        reference * 1e6,
+        spec.bias.mirror_replica,
+        spec.bias.mirror_reference,
+        spec.bias.pair_ratio(),
+        ptat_resistance,
+        spec.bias.ptat_width * 1e6,
+        ptat_length * 1e6
+    ));
+    let bias = Bias { ptat_length: round_to(ptat_length, 5e-9), ..spec.bias.clone() };
+
     let design = Design {
         input_instances: point.instances,
         input_nx: point.nx,
@@ -535,6 +559,7 @@ pub fn size(options: &Options, print: &mut dyn FnMut(&str)) -> Result<Solved, St
         replica_feed_resistance: round_to(ratio * feed.segments as f64 * feed_tt, 1.0),
         vcas_fraction: carried.vcas_fraction,
         divider_resistance: carried.divider_resistance,
+        bias,
     };
     Ok(Solved { design })
 }

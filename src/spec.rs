@@ -1,5 +1,6 @@
 use std::path::Path;
 
+use crate::bias::Bias;
 use crate::design::{self, Rppd};
 use crate::doc::{Document, InputError};
 use crate::units::Unit;
@@ -82,6 +83,8 @@ pub struct Spec {
     pub budget: Budget,
     pub crossings: Vec<Crossing>,
     pub carried: Carried,
+    /// lna_bias as chosen; its ptat_length stays 0 until `yelmatch size` solves it
+    pub bias: Bias,
 }
 
 impl Spec {
@@ -147,6 +150,7 @@ impl Spec {
                 vcas_fraction: doc.fraction("bench_bias.vcas_fraction")?,
                 divider_resistance: doc.quantity("bench_bias.divider_resistance", Unit::Ohm)?,
             },
+            bias: Bias::read(doc, Some(0.0))?,
         })
     }
 

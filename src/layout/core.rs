@@ -250,7 +250,7 @@ fn merge_half(cell: &mut Cell, half_cell: Cell, half: Half, centre: Nm) {
 }
 
 /// Closed p+ ring on Activ with a row of contacts and Metal1 over it, tied to VSS.
-fn guard_ring(cell: &mut Cell) {
+pub fn guard_ring(cell: &mut Cell) {
     let outer = cell.boundary.grow(-nm(RING_OUTER));
     let inner = outer.grow(-nm(RING_WIDTH));
     let sides = [
@@ -282,7 +282,7 @@ fn tie_strip(cell: &mut Cell, x0: Nm, x1: Nm) {
 }
 
 /// One row of contacts along a bar of Activ, inset by `end` at both ends.
-fn contact_row(cell: &mut Cell, bar: Rect, end: Nm, horizontal: bool) {
+pub fn contact_row(cell: &mut Cell, bar: Rect, end: Nm, horizontal: bool) {
     let pitch = CONT_SIZE + CONT_SPACE;
     let (length, across) = if horizontal { (bar.width(), bar.height()) } else { (bar.height(), bar.width()) };
     let count = (length - 2 * end + CONT_SPACE) / pitch;

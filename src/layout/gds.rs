@@ -83,6 +83,7 @@ pub fn device_list(cell: &Cell) -> Value {
                 Kind::Npn { nx } => json!({ "Nx": nx }),
                 Kind::Rppd(rppd) => json!({ "w": length(rppd.w), "l": length(rppd.l), "b": "0" }),
                 Kind::Cmim { w, l } => json!({ "w": length(*w), "l": length(*l) }),
+                Kind::Mos { w, l, fingers, .. } => json!({ "w": length(*w), "l": length(*l), "ng": fingers.to_string() }),
             };
             let pins: Vec<Value> = device
                 .footprint

@@ -1,3 +1,4 @@
+pub mod bias;
 pub mod core;
 pub mod geom;
 pub mod gds;

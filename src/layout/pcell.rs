@@ -1,6 +1,6 @@
 use super::geom::{nm, Nm, Rect};
 use super::tech::Layer;
-use crate::netlist::Kind;
+use crate::netlist::{Channel, Kind};
 
 /// Terminal shapes of one SG13_dev PCell in its own coordinates, as KLayout draws it.
 /// pcells.py compares these with the placed cell and stops the build where they differ.
@@ -26,6 +26,8 @@ pub fn pcell_name(kind: &Kind) -> &'static str {
         Kind::Npn { .. } => "npn13G2",
         Kind::Rppd(_) => "rppd",
         Kind::Cmim { .. } => "cmim",
+        Kind::Mos { channel: Channel::N, .. } => "nmos",
+        Kind::Mos { channel: Channel::P, .. } => "pmos",
     }
 }
 
@@ -34,6 +36,7 @@ pub fn footprint(kind: &Kind) -> Footprint {
         Kind::Npn { nx } => npn(*nx),
         Kind::Rppd(rppd) => rppd_footprint(rppd.w * 1e6, rppd.l * 1e6),
         Kind::Cmim { w, l } => cmim(*w * 1e6, *l * 1e6),
+        Kind::Mos { .. } => unimplemented!("MOS footprints are drawn in the bias layout work"),
     }
 }
 
