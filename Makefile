@@ -4,9 +4,9 @@ BUILD := build
 YELMATCH := target/release/yelmatch
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 SOURCES := $(wildcard src/*.rs src/*/*.rs) Cargo.toml
-CELLS := lna_core lna_bias
+CELLS := lna lna_core lna_bias
 
-EMITTED := $(BUILD)/netlist/lna.spice $(BUILD)/bench.param $(BUILD)/lef/lna_core.lef \
+EMITTED := $(BUILD)/netlist/lna.spice $(BUILD)/bench.param $(BUILD)/probes.inc $(BUILD)/lef/lna.lef \
 	$(foreach cell,$(CELLS),$(BUILD)/gds/$(cell)_route.gds $(BUILD)/layout/$(cell)_devices.json)
 
 .PHONY: all emit gds test unit klayout-test ideal-check signoff wiring-check clean
@@ -28,7 +28,7 @@ $(BUILD)/gds/%.gds: $(BUILD)/gds/%_route.gds $(BUILD)/gds/%_devices.gds klayout/
 	$(KLAYOUT) -r klayout/merge.py -rd route=$(BUILD)/gds/$*_route.gds \
 		-rd devices=$(BUILD)/gds/$*_devices.gds -rd out=$@
 
-gds: emit $(foreach cell,$(CELLS),$(BUILD)/gds/$(cell).gds)
+gds: emit $(BUILD)/gds/lna.gds
 
 unit:
 	cargo test --release --locked
@@ -49,7 +49,7 @@ signoff: gds $(BUILD)/size/gnss_l1.toml
 
 # the wiring at the pins that the sizing assumes, against the extraction that signoff just made
 wiring-check: signoff
-	$(YELMATCH) wiring $(SPEC) --netlist $(BUILD)/signoff/lna/netlists/lna_core.spice
+	$(YELMATCH) wiring $(SPEC) --netlist $(BUILD)/signoff/lna/netlists/lna.spice
 
 test: unit klayout-test ideal-check signoff wiring-check
 

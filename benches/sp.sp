@@ -1,4 +1,4 @@
-lna_core small signal at f0
+lna small signal at f0
 
 * SUPPLY
 Vdd vboard 0 {vdd}
@@ -6,18 +6,8 @@ Cboard vboard 0 {csup}
 Rlead vboard lead {rsup}
 Llead lead vdd {lsup}
 
-* BIAS STAND-IN
-* The replica has nxref of the emitters of a Q1 half, and its base rppd has the width of Rb and the
-* emitter ratio times its resistance, so Q1 and the replica see the same base drop at every corner.
-* The reference is PTAT, as the bias block will make it: iref at 27 C, scaled by T/T_tt and by
-* R_tt/R of a sense rppd like the replica's feed, whose resistance at tt is rrefr.
-Rcash vdd vcas {rcash}
-Rcasl vcas 0 {rcasl}
-Vsense sense 0 1
-Xsense sense 0 0 rppd w={rbw} l={rrefl} b=0
-Bref vdd vbias I = {iref} * (temper + 273.15) / 300.15 * (-i(Vsense)) * {rrefr}
-Xqref vbias bref 0 0 npn13G2 Nx={nxref}
-Xrref vbias bref 0 rppd w={rbw} l={rrefl} b=0
+* POWER-DOWN LOW
+Vpd pd 0 0
 
 * SOURCE
 Vsrc src 0 dc 0 ac 1
@@ -57,7 +47,7 @@ Cpn inn rcpn {cp}
 Rcpn rcpn 0 {rcp}
 
 * DEVICE UNDER TEST
-Xdut inp inn ep en outp outn vcas vbias vdd 0 lna_core
+Xdut inp inn ep en outp outn vdd 0 pd lna
 
 * EMITTER BONDWIRES
 Lwep ep wep {lbwe}

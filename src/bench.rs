@@ -1,6 +1,7 @@
 use std::fmt::Write;
 
 use crate::design::Design;
+use crate::netlist::{self, Kind};
 use crate::spec::Spec;
 use crate::units::spice;
 
@@ -15,7 +16,6 @@ fn params(spec: &Spec, design: &Design) -> Vec<Param> {
     let series_loss = |inductance: f64, q: f64| omega * inductance / q;
     let input_bondwire = spec.bondwire_per_meter * spec.input_bondwire_length;
     let emitter_bondwire = spec.bondwire_per_meter * design.emitter_bondwire_length;
-    let replica_ratio = design.input_emitters() as f64 / design.replica_nx as f64;
     let mut list = Vec::new();
     let mut add = |name, value, about: String| list.push(Param { name, value, about });
 
@@ -53,18 +53,17 @@ fn params(spec: &Spec, design: &Design) -> Vec<Param> {
     add("lgnd", spec.ground_inductance, "VSS bondwire to board ground".into());
     add("rgnd", spec.ground_resistance, "VSS bondwire to board ground".into());
 
-    // BIAS STAND-IN
-    add("rcash", design.divider_resistance * (1.0 - design.vcas_fraction), "VCAS divider, upper resistor".into());
-    add("rcasl", design.divider_resistance * design.vcas_fraction, "VCAS divider, lower resistor".into());
-    add("iref", design.collector_current / replica_ratio, "replica collector current".into());
-    add("nxref", design.replica_nx as f64, "replica emitter count".into());
-    add("rbw", design.base_feed.w, "replica base feed, rppd width".into());
+    // GAUGES OF THE OP BENCH
+    add("rbw", design.base_feed.w, "base feed segment, rppd width".into());
+    add("rbl", design.base_feed.l, "base feed segment, rppd length".into());
+    add("rbseg", design.base_feed_segments as f64, "base feed segments in series, each half".into());
+    add("ptatw", design.bias.ptat_width, "PTAT resistor, rppd width".into());
+    add("ptatl", design.bias.ptat_length, "PTAT resistor, rppd length".into());
     add(
-        "rrefl",
-        design.replica_feed_length,
-        format!("replica base feed, rppd length, {replica_ratio} times the resistance of one half's base feed"),
+        "nmirror",
+        design.input_emitters() as f64 / design.replica_nx as f64 * design.bias.mirror_ratio(),
+        "IC1 over the current of one PTAT branch: emitter ratio of Q1 to the replica times the PMOS mirror ratio".into(),
     );
-    add("rrefr", design.replica_feed_resistance, "that feed's resistance at tt, for the PTAT scale of iref".into());
     list
 }
 
@@ -72,9 +71,140 @@ pub fn write(spec: &Spec, design: &Design) -> String {
     let mut text = String::new();
     let _ = writeln!(text, "* bench parameters, written by yelmatch emit from specs/gnss_l1.toml and design/gnss_l1.toml");
     for param in params(spec, design) {
-        let value = if param.name == "nxref" { format!("{}", param.value) } else { spice(param.value) };
+        let value = if ["rbseg", "nmirror"].contains(&param.name) { format!("{}", param.value) } else { spice(param.value) };
         let _ = writeln!(text, "* {}", param.about);
         let _ = writeln!(text, ".param {} = {}", param.name, value);
     }
     text
+}
+
+/// The lna ports as the benches connect them: Xdut inp inn ep en outp outn vdd 0 pd lna.
+fn bench_node(port: &str) -> Option<&'static str> {
+    Some(match port {
+        "INP" => "v(inp)",
+        "INN" => "v(inn)",
+        "EP" => "v(ep)",
+        "EN" => "v(en)",
+        "OUTP" => "v(outp)",
+        "OUTN" => "v(outn)",
+        "VDD" => "v(vdd)",
+        "VSS" => "0",
+        "PD" => "v(pd)",
+        _ => return None,
+    })
+}
+
+/// The bench's name of a net of lna_core or lna_bias inside Xdut.
+fn probe(instance: &str, ports: &[&str], top_nets: &[&str], net: &str) -> String {
+    match ports.iter().position(|port| *port == net) {
+        Some(index) => {
+            let top = top_nets[index];
+            bench_node(top).map(str::to_string).unwrap_or_else(|| format!("v(xdut.{})", top.to_lowercase()))
+        }
+        None => format!("v(xdut.{}.{})", instance.to_lowercase(), net.to_lowercase()),
+    }
+}
+
+fn difference(a: &str, b: &str) -> String {
+    match (a, b) {
+        (_, "0") => a.to_string(),
+        ("0", _) => format!("-{b}"),
+        _ => format!("{a} - {b}"),
+    }
+}
+
+/// Control lines that the op and op_pd benches include: vce_max_v over every npn13G2 of lna
+/// and lv_vmax_v over every pair of terminals of every sg13_lv device, bulk included.
+pub fn probes(design: &Design) -> Result<String, String> {
+    let cells = [
+        (netlist::CORE_INSTANCE, &netlist::PORTS[..], netlist::core(design)),
+        (netlist::BIAS_INSTANCE, &netlist::BIAS_PORTS[..], netlist::bias(design)?),
+    ];
+    let mut collector_emitter: Vec<(String, String)> = Vec::new();
+    let mut terminals: Vec<(String, String)> = Vec::new();
+    for (instance, ports, devices) in &cells {
+        // both subcircuits are instantiated with their ports in order, on nets of the same names
+        let top_nets: Vec<&str> = ports.to_vec();
+        let node = |net: &str| probe(instance, ports, &top_nets, net);
+        for device in devices {
+            match &device.kind {
+                Kind::Npn { .. } => {
+                    let pair = (node(&device.nets[0]), node(&device.nets[2]));
+                    if !collector_emitter.contains(&pair) {
+                        collector_emitter.push(pair);
+                    }
+                }
+                Kind::Mos { .. } => {
+                    let mut nodes: Vec<String> = Vec::new();
+                    for net in &device.nets {
+                        let named = node(net);
+                        if !nodes.contains(&named) {
+                            nodes.push(named);
+                        }
+                    }
+                    for first in 0..nodes.len() {
+                        for second in first + 1..nodes.len() {
+                            let mut pair = [nodes[first].clone(), nodes[second].clone()];
+                            pair.sort();
+                            let pair = (pair[0].clone(), pair[1].clone());
+                            if !terminals.contains(&pair) {
+                                terminals.push(pair);
+                            }
+                        }
+                    }
+                }
+                _ => {}
+            }
+        }
+    }
+    if collector_emitter.is_empty() || terminals.is_empty() {
+        return Err("lna has no npn13G2 or no sg13_lv device to probe".into());
+    }
+    let mut text = String::new();
+    let _ = writeln!(text, "* probes of the op benches, written by yelmatch emit from design/gnss_l1.toml");
+    let _ = writeln!(text, "let vce = vector({})", collector_emitter.len());
+    for (index, (collector, emitter)) in collector_emitter.iter().enumerate() {
+        let _ = writeln!(text, "let vce[{index}] = {}", difference(collector, emitter));
+    }
+    let _ = writeln!(text, "let vce_max_v = vecmax(vce)");
+    let _ = writeln!(text, "let lv = vector({})", terminals.len());
+    for (index, (a, b)) in terminals.iter().enumerate() {
+        let _ = writeln!(text, "let lv[{index}] = abs({})", difference(a, b));
+    }
+    let _ = writeln!(text, "let lv_vmax_v = vecmax(lv)");
+    Ok(text)
+}
+
+#[cfg(test)]
+mod tests {
+    use std::path::Path;
+
+    use super::probes;
+    use crate::design::Design;
+    use crate::doc::Document;
+
+    fn design(from: &str, to: &str) -> Design {
+        let text = include_str!("../design/gnss_l1.toml").replace(from, to);
+        Design::read_document(&Document::parse(Path::new("case.toml"), &text).unwrap()).unwrap()
+    }
+
+    #[test]
+    fn every_npn_and_every_mos_pair_is_probed() {
+        let text = probes(&design("", "")).unwrap();
+        // core: Q1 and Q2 of each half; bias: the stack, multiplier, foot, sinks, follower, pair and replica
+        assert!(text.contains("let vce = vector(13)\n"), "{text}");
+        assert!(text.contains("= v(xdut.xcore.midp) - v(ep)\n"));
+        assert!(text.contains("= v(outn) - v(xdut.xcore.midn)\n"));
+        assert!(text.contains("= v(xdut.xbias.trim)\n"));
+        assert!(text.contains("= v(xdut.vbias)\n"));
+        assert!(text.contains("= abs(-v(pd))\n"));
+        assert!(text.contains("= abs(v(xdut.vbias) - v(xdut.xbias.vl))\n"));
+        assert!(text.contains("let lv_vmax_v = vecmax(lv)\n"));
+    }
+
+    #[test]
+    fn one_more_sink_adds_no_pair_and_no_collector() {
+        let more = probes(&design("trim_sinks = 2", "trim_sinks = 3")).unwrap();
+        assert_eq!(more, probes(&design("", "")).unwrap());
+    }
 }

@@ -9,8 +9,8 @@ pub struct Finger {
     pub l: f64,
 }
 
-/// Sizes of lna_bias. The spec holds every size but the PTAT resistor's length, which
-/// `yelmatch size` solves and writes into the design file.
+/// Sizes of lna_bias. The spec holds every size but the PTAT resistor's length and the
+/// replica's feed segments, which `yelmatch size` solves and writes into the design file.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Bias {
     pub cascode_upper: Rppd,
@@ -40,6 +40,7 @@ pub struct Bias {
     pub pair_clamp: Finger,
     pub keep_alive: Finger,
     pub replica_bypass: f64,
+    pub replica_segments: u32,
 }
 
 // sg13_lv limits of the kit's PCells
@@ -59,19 +60,19 @@ fn finger(doc: &Document, key: &str) -> Result<Finger, InputError> {
 }
 
 impl Bias {
-    /// Reads the section [bias]. The spec has no ptat_length; the design file must have it.
-    pub fn read(doc: &Document, ptat_length: Option<f64>) -> Result<Self, InputError> {
+    /// Reads the section [bias]. The spec has neither ptat_length nor replica_segments, and
+    /// both stay 0 until they are solved; the design file must have them.
+    pub fn read(doc: &Document, solved: bool) -> Result<Self, InputError> {
         let key = |name: &str| format!("bias.{name}");
         let ptat_width = crate::design::rppd_width(doc, &key("ptat_width"))?;
-        let ptat_length = match ptat_length {
-            Some(length) => length,
-            None => {
-                let length = doc.quantity(&key("ptat_length"), Unit::Meter)?;
-                if length < 0.5e-6 * 0.999 {
-                    return Err(doc.error(&key("ptat_length"), "rppd needs l of at least 0.5 um"));
-                }
-                length
+        let (ptat_length, replica_segments) = if solved {
+            let length = doc.quantity(&key("ptat_length"), Unit::Meter)?;
+            if length < 0.5e-6 * 0.999 {
+                return Err(doc.error(&key("ptat_length"), "rppd needs l of at least 0.5 um"));
             }
+            (length, doc.count(&key("replica_segments"), 1, 400)?)
+        } else {
+            (0.0, 0)
         };
         let bias = Self {
             cascode_upper: rppd(doc, &key("cascode_upper"))?,
@@ -101,6 +102,7 @@ impl Bias {
             pair_clamp: finger(doc, &key("pair_clamp"))?,
             keep_alive: finger(doc, &key("keep_alive"))?,
             replica_bypass: cmim_side(doc, &key("replica_bypass"))?,
+            replica_segments,
         };
         if bias.pair_large % bias.pair_small != 0 {
             return Err(doc.error(&key("pair_large"), "must be a whole multiple of pair_small"));
@@ -153,7 +155,61 @@ impl Bias {
             format!("pair_clamp = {}", mos(&self.pair_clamp)),
             format!("keep_alive = {}", mos(&self.keep_alive)),
             format!("replica_bypass = {}            # cap_cmim side, across the replica's base feed", um(self.replica_bypass)),
+            format!(
+                "replica_segments = {}            # base feed segments of the replica, the emitter ratio times a half's",
+                self.replica_segments
+            ),
         ];
         lines.join("\n") + "\n"
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use std::path::Path;
+
+    use crate::design::Design;
+    use crate::doc::Document;
+
+    const DESIGN: &str = include_str!("../design/gnss_l1.toml");
+
+    fn with(from: &str, to: &str) -> Result<Design, String> {
+        assert!(DESIGN.contains(from), "design file has no '{from}'");
+        let doc = Document::parse(Path::new("case.toml"), &DESIGN.replace(from, to)).map_err(|error| error.to_string())?;
+        let design = Design::read_document(&doc).map_err(|error| error.to_string())?;
+        doc.finish().map_err(|error| error.to_string())?;
+        Ok(design)
+    }
+
+    #[test]
+    fn committed_bias_reads() {
+        let design = with("", "").unwrap();
+        assert_eq!(design.bias.pair_ratio(), 8.0);
+        assert_eq!(design.bias.mirror_ratio(), 8.0);
+    }
+
+    #[test]
+    fn transistor_limits() {
+        let keep = "keep_alive = { w = \"0.15u\", l = \"6u\" }";
+        assert!(with(keep, "keep_alive = { w = \"0.15u\", l = \"0.13u\" }").is_ok());
+        assert!(with(keep, "keep_alive = { w = \"0.149u\", l = \"6u\" }").unwrap_err().contains("w of at least 0.15 um"));
+        assert!(with(keep, "keep_alive = { w = \"0.15u\", l = \"0.129u\" }").unwrap_err().contains("l of at least 0.13 um"));
+    }
+
+    #[test]
+    fn pair_must_be_a_multiple() {
+        assert!(with("pair_large = 24", "pair_large = 25").unwrap_err().contains("whole multiple of pair_small"));
+        assert!(with("pair_large = 24", "pair_large = 27").is_ok());
+    }
+
+    #[test]
+    fn misspelt_or_missing_key_fails() {
+        let start = "start = { w = \"0.5u\", l = \"1u\" }";
+        let error = with(start, "start = { w = \"0.5u\", l = \"1u\", ng = 2 }").unwrap_err();
+        assert!(error.contains("unknown key bias.start.ng"), "{error}");
+        let error = with(start, "").unwrap_err();
+        assert!(error.contains("key bias.start.w: missing"), "{error}");
+        let error = with("ptat_length = ", "ptat_lenght = ").unwrap_err();
+        assert!(error.contains("bias.ptat_length: missing"), "{error}");
     }
 }

@@ -69,12 +69,12 @@ pub fn cmim_side(doc: &Document, key: &str) -> Result<f64, InputError> {
 impl Design {
     pub fn load(file: &Path) -> Result<Self, InputError> {
         let doc = Document::load(file)?;
-        let design = Self::read(&doc)?;
+        let design = Self::read_document(&doc)?;
         doc.finish()?;
         Ok(design)
     }
 
-    fn read(doc: &Document) -> Result<Self, InputError> {
+    pub fn read_document(doc: &Document) -> Result<Self, InputError> {
         let cmim_side = |key: &str| cmim_side(doc, key);
         let rppd = |section: &str| rppd(doc, section);
         Ok(Self {
@@ -96,7 +96,7 @@ impl Design {
             replica_feed_resistance: doc.quantity("bench_bias.replica_feed_resistance", Unit::Ohm)?,
             vcas_fraction: doc.fraction("bench_bias.vcas_fraction")?,
             divider_resistance: doc.quantity("bench_bias.divider_resistance", Unit::Ohm)?,
-            bias: Bias::read(doc, None)?,
+            bias: Bias::read(doc, true)?,
         })
     }
 
@@ -115,7 +115,7 @@ mod tests {
     fn with(from: &str, to: &str) -> Result<Design, InputError> {
         assert!(DESIGN.contains(from), "design file has no '{from}'");
         let doc = Document::parse(Path::new("case.toml"), &DESIGN.replace(from, to)).unwrap();
-        let design = Design::read(&doc)?;
+        let design = Design::read_document(&doc)?;
         doc.finish()?;
         Ok(design)
     }
@@ -237,10 +237,10 @@ mod writer_tests {
     #[test]
     fn written_file_reads_back() {
         let doc = Document::parse(Path::new("case.toml"), include_str!("../design/gnss_l1.toml")).unwrap();
-        let design = Design::read(&doc).unwrap();
+        let design = Design::read_document(&doc).unwrap();
         let text = design.to_toml("test");
         let again = Document::parse(Path::new("again.toml"), &text).unwrap();
-        let read = Design::read(&again).unwrap();
+        let read = Design::read_document(&again).unwrap();
         again.finish().unwrap();
         assert_eq!(read, design);
         assert!(text.starts_with("# test\n"));

@@ -336,4 +336,13 @@ mod tests {
     fn broken_toml_fails() {
         assert!(Document::parse(Path::new("case.toml"), "[pad\nq = 1").is_err());
     }
+
+    #[test]
+    fn unread_keys_inside_inline_tables_and_lists_fail() {
+        let doc = document("[bias]\nmirror = { w = \"1u\", l = \"2u\", x = 3 }\ncurrents = [1, 2]\n");
+        doc.quantity("bias.mirror.w", Unit::Meter).unwrap();
+        doc.quantity("bias.mirror.l", Unit::Meter).unwrap();
+        let error = doc.finish().unwrap_err().to_string();
+        assert!(error.contains("unknown key bias.currents, bias.mirror.x"), "{error}");
+    }
 }

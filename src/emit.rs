@@ -44,15 +44,18 @@ pub fn render(spec: &Spec, design: &Design) -> Result<Vec<(PathBuf, Vec<u8>)>, E
         ));
     }
     let mut files = vec![(PathBuf::from("netlist/lna.spice"), netlist::write(design).map_err(EmitError::Design)?.into_bytes())];
+    // the cells apart too, to check either alone while drawing it
+    let top = layout::top::build(design).map_err(EmitError::Design)?;
     let core = layout::core::build(design);
     let bias = layout::bias::build(design).map_err(EmitError::Design)?;
-    for cell in [&core, &bias] {
+    for cell in [&top, &core, &bias] {
         files.extend(views(cell)?);
     }
-    let lef = lef::text(&core, &netlist::PORTS)
-        .map_err(|error| EmitError::Design(format!("LEF of {}: {error}", core.name)))?;
-    files.push((PathBuf::from("lef/lna_core.lef"), lef.into_bytes()));
+    let lef = lef::text(&top, &netlist::TOP_PORTS)
+        .map_err(|error| EmitError::Design(format!("LEF of {}: {error}", top.name)))?;
+    files.push((PathBuf::from("lef/lna.lef"), lef.into_bytes()));
     files.push((PathBuf::from("bench.param"), bench::write(spec, design).into_bytes()));
+    files.push((PathBuf::from("probes.inc"), bench::probes(design).map_err(EmitError::Design)?.into_bytes()));
     Ok(files)
 }
 

@@ -183,14 +183,6 @@ fn chain(instances: &mut Vec<Instance>, name: &str, count: u32, rppd: Rppd, from
 /// Every device of lna_bias, in the order of its groups.
 pub fn bias(design: &Design) -> Result<Vec<Instance>, String> {
     let sizes = &design.bias;
-    let emitters = design.input_emitters();
-    if emitters % design.replica_nx != 0 {
-        return Err(format!(
-            "the replica's {} emitters do not divide the {emitters} of a Q1 half, so its base feed is no whole number of segments",
-            design.replica_nx
-        ));
-    }
-    let replica_segments = emitters / design.replica_nx * design.base_feed_segments;
     let mut instances = Vec::new();
     let add = |instances: &mut Vec<Instance>, name: &str, kind: Kind, nets: &[&str]| {
         instances.push(Instance { name: name.into(), kind, nets: nets.iter().map(|net| net.to_string()).collect() });
@@ -252,7 +244,7 @@ pub fn bias(design: &Design) -> Result<Vec<Instance>, String> {
     for index in 1..=design.replica_nx {
         add(&mut instances, &format!("XQREP_{index}"), npn.clone(), &["VBIAS", "REPLICA_BASE", "VSS", "VSS"]);
     }
-    chain(&mut instances, "XRREP", replica_segments, design.base_feed, "VBIAS", "REPLICA_BASE");
+    chain(&mut instances, "XRREP", sizes.replica_segments, design.base_feed, "VBIAS", "REPLICA_BASE");
     add(&mut instances, "XCREP", Kind::Cmim { w: sizes.replica_bypass, l: sizes.replica_bypass }, &["REPLICA_BASE", "VBIAS"]);
     Ok(instances)
 }

@@ -538,7 +538,8 @@ pub fn size(options: &Options, print: &mut dyn FnMut(&str)) -> Result<Solved, St
         spec.bias.ptat_width * 1e6,
         ptat_length * 1e6
     ));
-    let bias = Bias { ptat_length: round_to(ptat_length, 5e-9), ..spec.bias.clone() };
+    let replica_segments = replica_segments(point.nx * point.instances, carried.replica_nx, carried.base_feed_segments)?;
+    let bias = Bias { ptat_length: round_to(ptat_length, 5e-9), replica_segments, ..spec.bias.clone() };
 
     let design = Design {
         input_instances: point.instances,
@@ -564,6 +565,17 @@ pub fn size(options: &Options, print: &mut dyn FnMut(&str)) -> Result<Solved, St
     Ok(Solved { design })
 }
 
+/// Segments of the replica's base feed, each the geometry of one segment of a half's feed,
+/// so that the replica's base drop follows Q1's at every corner.
+pub fn replica_segments(emitters: u32, replica_nx: u32, feed_segments: u32) -> Result<u32, String> {
+    if replica_nx == 0 || emitters % replica_nx != 0 {
+        return Err(format!(
+            "the replica's {replica_nx} emitters do not divide the {emitters} of a Q1 half, so its base feed is no whole number of segments"
+        ));
+    }
+    Ok(emitters / replica_nx * feed_segments)
+}
+
 /// Writes the design file only once the solve has finished, through a temporary file,
 /// so that a failed run leaves the file as it was.
 pub fn write(design: &Design, path: &Path, spec: &Path, pad: f64) -> Result<(), String> {
@@ -579,4 +591,17 @@ pub fn write(design: &Design, path: &Path, spec: &Path, pad: f64) -> Result<(), 
     }
     std::fs::write(&partial, text).map_err(|error| format!("{}: cannot write: {error}", partial.display()))?;
     std::fs::rename(&partial, path).map_err(|error| format!("{}: cannot write: {error}", path.display()))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::replica_segments;
+
+    #[test]
+    fn replica_feed_is_whole_segments() {
+        assert_eq!(replica_segments(30, 2, 4), Ok(60));
+        assert_eq!(replica_segments(30, 3, 4), Ok(40));
+        assert!(replica_segments(15, 2, 4).unwrap_err().contains("do not divide the 15"));
+        assert!(replica_segments(30, 0, 4).is_err());
+    }
 }

@@ -83,7 +83,7 @@ pub struct Spec {
     pub budget: Budget,
     pub crossings: Vec<Crossing>,
     pub carried: Carried,
-    /// lna_bias as chosen; its ptat_length stays 0 until `yelmatch size` solves it
+    /// lna_bias as chosen; its PTAT length and replica segments stay 0 until `yelmatch size` solves them
     pub bias: Bias,
 }
 
@@ -150,7 +150,7 @@ impl Spec {
                 vcas_fraction: doc.fraction("bench_bias.vcas_fraction")?,
                 divider_resistance: doc.quantity("bench_bias.divider_resistance", Unit::Ohm)?,
             },
-            bias: Bias::read(doc, Some(0.0))?,
+            bias: Bias::read(doc, false)?,
         })
     }
 

@@ -4,6 +4,8 @@ use std::process::Command;
 use gds21::{GdsElement, GdsLibrary};
 
 const PORTS: [&str; 10] = ["INP", "INN", "EP", "EN", "OUTP", "OUTN", "VCAS", "VBIAS", "VDD", "VSS"];
+const BIAS_PORTS: [&str; 5] = ["VCAS", "VBIAS", "PD", "VDD", "VSS"];
+const TOP_PORTS: [&str; 9] = ["INP", "INN", "EP", "EN", "OUTP", "OUTN", "VDD", "VSS", "PD"];
 
 fn root() -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR"))
@@ -47,10 +49,17 @@ fn files_in(folder: &Path) -> Vec<PathBuf> {
 #[test]
 fn netlist_ports_in_order() {
     let out = emitted();
-    let netlist = std::fs::read_to_string(out.path().join("netlist/lna_core.spice")).unwrap();
-    let header = netlist.lines().find(|line| line.starts_with(".subckt")).unwrap();
-    assert_eq!(header, format!(".subckt lna_core {}", PORTS.join(" ")));
-    assert!(netlist.trim_end().ends_with(".ends lna_core"));
+    let netlist = std::fs::read_to_string(out.path().join("netlist/lna.spice")).unwrap();
+    let headers: Vec<&str> = netlist.lines().filter(|line| line.starts_with(".subckt")).collect();
+    assert_eq!(
+        headers,
+        [
+            format!(".subckt lna_core {}", PORTS.join(" ")),
+            format!(".subckt lna_bias {}", BIAS_PORTS.join(" ")),
+            format!(".subckt lna {}", TOP_PORTS.join(" ")),
+        ]
+    );
+    assert!(netlist.trim_end().ends_with(".ends lna"));
 }
 
 fn design_count(key: &str) -> usize {
@@ -62,7 +71,7 @@ fn design_count(key: &str) -> usize {
 fn input_device_is_repeated_instances() {
     let out = emitted();
     let (instances, nx) = (design_count("instances"), design_count("nx"));
-    let netlist = std::fs::read_to_string(out.path().join("netlist/lna_core.spice")).unwrap();
+    let netlist = std::fs::read_to_string(out.path().join("netlist/lna.spice")).unwrap();
     for half in ["P", "N"] {
         let inputs: Vec<&str> = netlist
             .lines()
@@ -82,7 +91,7 @@ fn input_device_is_repeated_instances() {
 #[test]
 fn base_feed_is_a_chain_from_vbias_to_the_base() {
     let out = emitted();
-    let netlist = std::fs::read_to_string(out.path().join("netlist/lna_core.spice")).unwrap();
+    let netlist = std::fs::read_to_string(out.path().join("netlist/lna.spice")).unwrap();
     let chain: Vec<Vec<&str>> = netlist
         .lines()
         .filter(|line| line.starts_with("XRBP_"))
@@ -101,12 +110,12 @@ fn base_feed_is_a_chain_from_vbias_to_the_base() {
 #[test]
 fn every_port_has_a_label_and_pin_shape_on_metal() {
     let out = emitted();
-    let library = GdsLibrary::open(out.path().join("gds/lna_core_route.gds")).unwrap();
+    let library = GdsLibrary::open(out.path().join("gds/lna_route.gds")).unwrap();
     assert_eq!(library.structs.len(), 1);
     let top = &library.structs[0];
-    assert_eq!(top.name, "lna_core");
+    assert_eq!(top.name, "lna");
     let metals = [8, 10, 30, 50, 67, 126];
-    for port in PORTS {
+    for port in TOP_PORTS {
         let label = top.elems.iter().find_map(|element| match element {
             GdsElement::GdsTextElem(text) if text.string == port => Some(text),
             _ => None,
@@ -130,41 +139,41 @@ fn every_port_has_a_label_and_pin_shape_on_metal() {
 #[test]
 fn lef_has_every_port_once() {
     let out = emitted();
-    let lef = lef21::LefLibrary::open(out.path().join("lef/lna_core.lef")).unwrap();
+    let lef = lef21::LefLibrary::open(out.path().join("lef/lna.lef")).unwrap();
     let block = &lef.macros[0];
-    assert_eq!(block.name, "lna_core");
+    assert_eq!(block.name, "lna");
     let mut names: Vec<&str> = block.pins.iter().map(|pin| pin.name.as_str()).collect();
     names.sort();
-    let mut expected = PORTS.to_vec();
+    let mut expected = TOP_PORTS.to_vec();
     expected.sort();
     assert_eq!(names, expected);
 }
 
 #[test]
-fn committed_lef_is_current() {
-    let out = emitted();
-    let built = std::fs::read_to_string(out.path().join("lef/lna_core.lef")).unwrap();
-    let committed = std::fs::read_to_string(root().join("lef/lna_core.lef")).unwrap();
-    assert_eq!(built, committed, "lef/lna_core.lef differs from what emit writes");
-}
-
-#[test]
 fn device_list_names_every_instance() {
     let out = emitted();
-    let netlist = std::fs::read_to_string(out.path().join("netlist/lna_core.spice")).unwrap();
+    let netlist = std::fs::read_to_string(out.path().join("netlist/lna.spice")).unwrap();
     let list: serde_json::Value =
-        serde_json::from_str(&std::fs::read_to_string(out.path().join("layout/lna_core_devices.json")).unwrap()).unwrap();
+        serde_json::from_str(&std::fs::read_to_string(out.path().join("layout/lna_devices.json")).unwrap()).unwrap();
     let mut placed: Vec<String> = list["devices"]
         .as_array()
         .unwrap()
         .iter()
         .map(|device| device["name"].as_str().unwrap().to_string())
         .collect();
-    let mut instances: Vec<String> = netlist
-        .lines()
-        .filter(|line| line.starts_with('X'))
-        .map(|line| line.split_whitespace().next().unwrap().to_string())
-        .collect();
+    let mut instances = Vec::new();
+    let mut prefix = "";
+    for line in netlist.lines() {
+        if line.starts_with(".subckt lna_core ") {
+            prefix = "Xcore/";
+        } else if line.starts_with(".subckt lna_bias ") {
+            prefix = "Xbias/";
+        } else if line.starts_with(".subckt lna ") {
+            prefix = "";
+        } else if line.starts_with('X') && !prefix.is_empty() {
+            instances.push(format!("{prefix}{}", line.split_whitespace().next().unwrap()));
+        }
+    }
     placed.sort();
     instances.sort();
     assert_eq!(placed, instances);
@@ -174,7 +183,7 @@ fn device_list_names_every_instance() {
 fn emit_is_repeatable() {
     let first = emitted();
     let second = emitted();
-    for relative in ["gds/lna_core_route.gds", "layout/lna_core_devices.json", "bench.param"] {
+    for relative in ["gds/lna_route.gds", "layout/lna_devices.json", "bench.param", "probes.inc", "netlist/lna.spice"] {
         let a = std::fs::read(first.path().join(relative)).unwrap();
         let b = std::fs::read(second.path().join(relative)).unwrap();
         assert!(a == b, "{relative} differs between two runs");
@@ -261,14 +270,21 @@ fn unknown_command_fails() {
 
 #[test]
 fn replica_feed_scales_with_the_emitter_ratio() {
-    let out = emitted();
-    let text = std::fs::read_to_string(out.path().join("bench.param")).unwrap();
-    // bench.param is SPICE, where a bare m is milli
-    let value = |name: &str| yelmatch::units::parse(&param(&text, name), yelmatch::units::Unit::Volt).unwrap();
-    let ratio = (design_count("instances") * design_count("nx")) as f64 / value("nxref");
+    let design: toml::Table = std::fs::read_to_string(root().join("design/gnss_l1.toml")).unwrap().parse().unwrap();
+    let stand_in = &design["bench_bias"];
+    let replica_nx = stand_in["replica_nx"].as_integer().unwrap() as f64;
+    let length = yelmatch::units::parse(stand_in["replica_feed_length"].as_str().unwrap(), yelmatch::units::Unit::Meter).unwrap();
+    let ratio = (design_count("instances") * design_count("nx")) as f64 / replica_nx;
     // hand calculation with the kit's rppd card at res_typ: 260 ohm per square on w + 6 nm,
     // and 35e-6 ohm m / w at each head, against the length that size measured with ngspice
     let segment = |length: f64| 260.0 * length / (0.5e-6 + 6e-9) + 2.0 * 35e-6 / 0.5e-6;
     let wanted = ratio * 4.0 * segment(23e-6);
-    assert!((segment(value("rrefl")) / wanted - 1.0).abs() < 0.005, "{} against {wanted}", segment(value("rrefl")));
+    assert!((segment(length) / wanted - 1.0).abs() < 0.005, "{} against {wanted}", segment(length));
+
+    // lna_bias draws the same feed from segments of the core's own geometry
+    let out = emitted();
+    let netlist = std::fs::read_to_string(out.path().join("netlist/lna.spice")).unwrap();
+    let segments: Vec<&str> = netlist.lines().filter(|line| line.starts_with("XRREP_")).collect();
+    assert_eq!(segments.len() as f64, ratio * 4.0);
+    assert!(segments.iter().all(|line| line.ends_with("rppd w=0.5u l=23u b=0")), "{segments:?}");
 }

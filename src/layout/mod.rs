@@ -1,5 +1,6 @@
 pub mod bias;
 pub mod core;
+pub mod top;
 pub mod geom;
 pub mod gds;
 pub mod pcell;
@@ -132,6 +133,30 @@ impl Cell {
         let footprint = pcell::footprint(&instance.kind);
         self.devices.push(Device { instance, placement, footprint });
         self.devices.len() - 1
+    }
+}
+
+impl Cell {
+    /// Copies another cell into this one, shifted by (dx, dy), as part of a flat top cell.
+    /// Its pins become plain shapes, and its devices take the instance's name as a prefix.
+    pub fn place(&mut self, other: Cell, instance: &str, dx: Nm, dy: Nm) {
+        let pins: Vec<(String, Layer)> = other.pins.iter().map(|pin| (pin.name.clone(), pin.layer)).collect();
+        for shape in other.shapes {
+            if shape.purpose == Purpose::Drawing {
+                self.shapes.push(Shape { rect: shape.rect.shift(dx, dy), ..shape });
+            }
+        }
+        for label in other.labels {
+            if !pins.iter().any(|(name, layer)| *name == label.text && *layer == label.layer) {
+                self.labels.push(Label { x: label.x + dx, y: label.y + dy, ..label });
+            }
+        }
+        for device in other.devices {
+            let mut instance_copy = device.instance.clone();
+            instance_copy.name = format!("{instance}/{}", device.instance.name);
+            let placement = Placement { x: device.placement.x + dx, y: device.placement.y + dy, ..device.placement };
+            self.devices.push(Device { instance: instance_copy, placement, footprint: device.footprint });
+        }
     }
 }
 

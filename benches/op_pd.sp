@@ -1,0 +1,34 @@
+lna operating point in power-down
+
+* SUPPLY
+Vdd vboard 0 {vdd}
+Cboard vboard 0 {csup}
+Rlead vboard lead {rsup}
+Llead lead vdd {lsup}
+
+* POWER-DOWN ASSERTED
+Vpd pd 0 1.2
+
+* DEVICE UNDER TEST
+* The node names of this line are those of build/probes.inc.
+Xdut inp inn ep en outp outn vdd 0 pd lna
+
+* EMITTER BONDWIRES
+Lwep ep wep {lbwe}
+Rwep wep 0 {rbwe}
+Lwen en wen {lbwe}
+Rwen wen 0 {rbwe}
+
+.control
+op
+
+.include ../build/probes.inc
+
+let idd_ua = -1e6 * i(Vdd)
+
+echo "vce_max_v = $&vce_max_v"
+echo "lv_vmax_v = $&lv_vmax_v"
+echo "idd_ua = $&idd_ua"
+.endc
+
+.end
