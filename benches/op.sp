@@ -44,12 +44,40 @@ let idd_ma = -1000 * i(Vdd)
 let ic_q1_ma = 1000 * (i(Vemitp) - ib_q1)
 let iptat = v(xdut.xbias.emitter) * (-i(Vptat))
 let mirror_error_pct = 100 * (ic_q1_ma / (1000 * nmirror * iptat) - 1)
+let beta_q1 = ic_q1_ma / (1000 * ib_q1)
+let iptat_ua = 1e6 * iptat
+
+* NODES OF THE BIAS BLOCK
+let vcas_v = v(xdut.vcas)
+let vbias_v = v(xdut.vbias)
+let vl_v = v(xdut.xbias.vl)
+let mid_v = v(xdut.xcore.midp)
+let stack_v = v(xdut.xbias.stack2)
+let rail_base_v = v(xdut.xbias.rail_base)
+let collector_v = v(xdut.xbias.collector)
+let foot_v = v(xdut.xbias.foot)
+let tap_v = v(xdut.xbias.tap)
+let trim_v = v(xdut.xbias.trim)
+let delta_vbe_mv = 1000 * v(xdut.xbias.emitter)
 
 echo "vce_max_v = $&vce_max_v"
 echo "idd_ma = $&idd_ma"
 echo "lv_vmax_v = $&lv_vmax_v"
 echo "ic_q1_ma = $&ic_q1_ma"
 echo "mirror_error_pct = $&mirror_error_pct"
+echo "beta_q1 = $&beta_q1"
+echo "iptat_ua = $&iptat_ua"
+echo "vcas_v = $&vcas_v"
+echo "vbias_v = $&vbias_v"
+echo "vl_v = $&vl_v"
+echo "mid_v = $&mid_v"
+echo "stack_v = $&stack_v"
+echo "rail_base_v = $&rail_base_v"
+echo "collector_v = $&collector_v"
+echo "foot_v = $&foot_v"
+echo "tap_v = $&tap_v"
+echo "trim_v = $&trim_v"
+echo "delta_vbe_mv = $&delta_vbe_mv"
 .endc
 
 .end

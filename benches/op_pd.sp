@@ -25,10 +25,22 @@ op
 .include ../build/probes.inc
 
 let idd_ua = -1e6 * i(Vdd)
+let vcas_v = v(xdut.vcas)
+let vbias_v = v(xdut.vbias)
+let vl_v = v(xdut.xbias.vl)
+let mid_v = v(xdut.xcore.midp)
+let rail_base_v = v(xdut.xbias.rail_base)
+let collector_v = v(xdut.xbias.collector)
 
 echo "vce_max_v = $&vce_max_v"
 echo "lv_vmax_v = $&lv_vmax_v"
 echo "idd_ua = $&idd_ua"
+echo "vcas_v = $&vcas_v"
+echo "vbias_v = $&vbias_v"
+echo "vl_v = $&vl_v"
+echo "mid_v = $&mid_v"
+echo "rail_base_v = $&rail_base_v"
+echo "collector_v = $&collector_v"
 .endc
 
 .end

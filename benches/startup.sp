@@ -97,38 +97,27 @@ let t_release = tpd + tpd_len + 10n
 let t_assert = tpd
 
 * LAST EXIT FROM THE 5 % BAND
-let n = length(time)
-let last_ramp = t_ramp
-let last_release = t_release
-let end_ramp = 1
-let end_release = 1
-let k = 0
-while k < n
-  let tk = time[k]
-  let ok = out[k] le 0
-  if tk >= t_ramp
-    if tk < t_assert
-      if ok = 0
-        let last_ramp = tk
-      end
-      let end_ramp = ok
-    end
-  end
-  if tk >= t_release
-    if ok = 0
-      let last_release = tk
-    end
-    let end_release = ok
-  end
-  let k = k + 1
+* Each window's last point outside the band, or 0 where it has none. A window whose last
+* point is still outside never settled.
+let ramp_window = (time ge t_ramp) * (time lt t_assert)
+let release_window = time ge t_release
+let outside = out gt 0
+let last_ramp = vecmax(time * outside * ramp_window)
+let last_release = vecmax(time * outside * release_window)
+let end_ramp = vecmax(time * ramp_window)
+let end_release = vecmax(time)
+let settle_ramp_us = 0
+let settle_release_us = 0
+if last_ramp > t_ramp
+  let settle_ramp_us = 1e6 * (last_ramp - t_ramp)
 end
-
-let settle_ramp_us = 1e6 * (last_ramp - t_ramp)
-let settle_release_us = 1e6 * (last_release - t_release)
-if end_ramp = 0
+if last_release > t_release
+  let settle_release_us = 1e6 * (last_release - t_release)
+end
+if last_ramp >= end_ramp
   let settle_ramp_us = 1000
 end
-if end_release = 0
+if last_release >= end_release
   let settle_release_us = 1000
 end
 if ic_active < ic_floor
@@ -139,7 +128,7 @@ let settle_us = settle_release_us
 if settle_ramp_us > settle_us
   let settle_us = settle_ramp_us
 end
-let idd_ma = 1000 * idd[n - 1]
+let idd_ma = 1000 * idd[length(idd) - 1]
 let idd_op_ma = 1000 * idd_active
 
 echo "settle_ramp_us = $&settle_ramp_us"
