@@ -41,6 +41,11 @@ impl Device {
         self.placement.apply(&self.footprint.pin(name, layer))
     }
 
+    /// Every shape of a terminal on a layer, in the order of the footprint.
+    pub fn pins(&self, name: &str, layer: Layer) -> Vec<Rect> {
+        self.footprint.pins(name, layer).iter().map(|rect| self.placement.apply(rect)).collect()
+    }
+
     pub fn bbox(&self) -> Rect {
         self.placement.apply(&self.footprint.bbox)
     }

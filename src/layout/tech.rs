@@ -2,8 +2,10 @@ use super::geom::Nm;
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord, Hash)]
 pub enum Layer {
+    NWell,
     Activ,
     PSd,
+    GatPoly,
     Cont,
     Metal1,
     Via1,
@@ -38,8 +40,10 @@ impl Layer {
     /// GDS layer number of the kit's layer map.
     pub fn number(self) -> i16 {
         match self {
+            Layer::NWell => 31,
             Layer::Activ => 1,
             Layer::PSd => 14,
+            Layer::GatPoly => 5,
             Layer::Cont => 6,
             Layer::Metal1 => 8,
             Layer::Via1 => 19,
@@ -77,8 +81,10 @@ impl Layer {
             Layer::Via3 => "Via3",
             Layer::Via4 => "Via4",
             Layer::TopVia1 => "TopVia1",
+            Layer::NWell => "NWell",
             Layer::Activ => "Activ",
             Layer::PSd => "pSD",
+            Layer::GatPoly => "GatPoly",
             Layer::Cont => "Cont",
         }
     }
