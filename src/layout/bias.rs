@@ -349,9 +349,13 @@ pub fn build(design: &Design) -> Result<Cell, String> {
         sources_to(&mut cell, *device, top_bus.y0 + 100);
         for strip in cell.devices[*device].pins("D", Layer::Metal1) {
             let line = if index == 1 { top + MIRROR_RUN } else { mirror_drains[index] };
-            drain_riser(&mut cell, strip, line);
             if index == 1 {
-                cell.cuts(Layer::Metal2, Rect::new(strip.x0 + 80 - STRIP / 2, nm(mirror_line) - 250, strip.x0 + 80 + STRIP / 2, nm(mirror_line) + 250));
+                // the diode's drains run on to the Metal2 run under the array and only pass the MIRROR line
+                let metal = drain_vias(&mut cell, strip);
+                cell.draw(Layer::Metal2, Rect::new(metal.x0, metal.y0, metal.x1, nm(line) + 250));
+                cell.cuts(Layer::Metal2, Rect::new(metal.x0, nm(mirror_line) - 250, metal.x1, nm(mirror_line) + 250));
+            } else {
+                drain_riser(&mut cell, strip, line);
             }
             mirror_drain_x.push((index, um(strip.x0) + 0.08));
         }
@@ -558,9 +562,8 @@ pub fn build(design: &Design) -> Result<Cell, String> {
     // small devices' emitters up the middle column to the top ring
     let (middle_x, _) = cell.devices[small_devices[0]].pin("E", Layer::Metal2).centre();
     let middle_x = um(middle_x);
-    for device in &small_devices {
-        let (_, y) = cell.devices[*device].pin("E", Layer::Metal2).centre();
-        via_pad(&mut cell, Layer::Metal2, Layer::Metal3, middle_x, um(y));
+    for row in 0..small_devices.len() {
+        via_pad(&mut cell, Layer::Metal2, Layer::Metal3, middle_x, row_y(row));
     }
     vertical(&mut cell, Layer::Metal3, middle_x, row_y(0), ring_top + 0.5);
     via_pad(&mut cell, Layer::Metal1, Layer::Metal3, middle_x, ring_top + 0.5);
@@ -774,7 +777,7 @@ fn diode_jumper(cell: &mut Cell, device: usize) {
     let collector = cell.devices[device].pin("C", Layer::Metal1);
     let base = cell.devices[device].pin("B", Layer::Metal1);
     let (x, _) = collector.centre();
-    cell.draw(Layer::Metal1, Rect::new(x + 550, base.y0, x + 850, collector.y1));
+    cell.draw(Layer::Metal1, Rect::new(x + 600, base.y0, x + 900, collector.y1));
 }
 
 /// Collector, base and emitter bars of two npn side by side, joined; returned in that order.
@@ -840,17 +843,24 @@ fn gate_riser(cell: &mut Cell, pad: Rect, line: f64) {
     cell.cuts(Layer::Metal2, Rect::new(x - STRIP / 2, line - 250, x + STRIP / 2, line + 250));
 }
 
-/// A drain strip widened for vias, then Metal2 up to its Metal3 line.
-fn drain_riser(cell: &mut Cell, strip: Rect, line: f64) {
+/// A drain strip widened for a column of Via1; returns the widened Metal1.
+fn drain_vias(cell: &mut Cell, strip: Rect) -> Rect {
     let x = strip.x0 + 80;
+    // a short strip gets a pad a little taller than wide, for the Metal1 area
     let metal = if strip.height() < STRIP {
         let y = snap_down((strip.y0 + strip.y1) / 2);
-        Rect::new(x - STRIP / 2, y - STRIP / 2, x + STRIP / 2, y + STRIP / 2)
+        Rect::new(x - STRIP / 2, y - 160, x + STRIP / 2, y + 160)
     } else {
         Rect::new(x - STRIP / 2, strip.y0, x + STRIP / 2, strip.y1)
     };
     cell.draw(Layer::Metal1, metal);
     cell.cuts(Layer::Metal1, metal);
+    metal
+}
+
+/// A drain strip widened for vias, then Metal2 up to its Metal3 line.
+fn drain_riser(cell: &mut Cell, strip: Rect, line: f64) {
+    let metal = drain_vias(cell, strip);
     let line = nm(line);
     cell.draw(Layer::Metal2, Rect::new(metal.x0, metal.y0, metal.x1, line + 250));
     cell.cuts(Layer::Metal2, Rect::new(metal.x0, line - 250, metal.x1, line + 250));
