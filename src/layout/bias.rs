@@ -136,7 +136,6 @@ pub fn build(design: &Design) -> Result<Cell, String> {
         small_slots.push((name, cursor));
         cursor += geometry.width() + SMALL_GAP;
     }
-    let start_slot = cursor;
     if let Ok(start) = devices.take(START_DEVICE) {
         cursor += mos_geometry(&start)?.width() + SMALL_GAP;
     }
@@ -290,7 +289,7 @@ pub fn build(design: &Design) -> Result<Cell, String> {
     let [vbias_line, start_line, pdb_line, mirror_line, pair_line] =
         [drain_line(0), drain_line(1), drain_line(2), drain_line(3), drain_line(4)];
     let gate_line = |index: usize| BAND_Y + GATE_LINES[index];
-    let [start_gate_line, pdb_gate_line, pd_line] = [gate_line(0), gate_line(1), gate_line(2)];
+    let (pdb_gate_line, pd_line) = (gate_line(1), gate_line(2));
     let vl_y = BAND_Y + (VL_LINE.0 + VL_LINE.1) / 2.0;
     let pair_x = column_x(0) - SIDE_X;
 
@@ -435,13 +434,15 @@ pub fn build(design: &Design) -> Result<Cell, String> {
 
     // START-UP DEVICE
     if let Ok(instance) = devices.take(START_DEVICE) {
-        let device = cell.add_device(instance, at(start_slot, BAND_Y));
+        let x = small_right - mos_geometry(&instance)?.width();
+        let device = cell.add_device(instance, at(x, BAND_Y));
         sources_to(&mut cell, device, local_bus.y0 + 100);
         let gate_poly = cell.devices[device].pin("G", Layer::GatPoly);
         let pad = gate_head(&mut cell, gate_poly);
-        gate_riser(&mut cell, pad, start_gate_line);
-        horizontal(&mut cell, Layer::Metal3, start_gate_line, JOIN_X[0], um(pad.centre().0));
-        join(&mut cell, JOIN_X[0], start_gate_line, start_line);
+        let gate = gate_line(0);
+        gate_riser(&mut cell, pad, gate);
+        horizontal(&mut cell, Layer::Metal3, gate, JOIN_X[0], um(pad.centre().0));
+        join(&mut cell, JOIN_X[0], gate, start_line);
         let drain = cell.devices[device].pin("D", Layer::Metal1);
         drain_riser(&mut cell, drain, pair_line);
     }
