@@ -40,6 +40,10 @@ refuses devices_garbled tests/cases/devices_garbled.json "cannot read tests/case
 refuses devices_unknown tests/cases/devices_unknown_pcell.json "unknown pcell 'rppdx'"
 refuses devices_missing tests/cases/no_such_list.json "not found"
 
+# MOS: w is the total width of the fingers, so a finger's width read as w moves every strip
+accepts devices_mos
+refuses devices_mos_finger_width tests/cases/devices_mos_finger_width.json "XMP1: no pmos shape on 8/0 at (10.070, 10.000; 10.230, 30.000)"
+
 # MERGE
 merge() {
   rm -f "$out/merged_$1.gds"
