@@ -333,7 +333,7 @@ pub fn build(design: &Design) -> Result<Cell, String> {
     let gate_metal = Rect::new(first_gate.x0 + 100, nm(BAND_Y + GATE_BAR_METAL.0), last_gate.x1 - 100, nm(BAND_Y + GATE_BAR_METAL.1));
     cell.draw(Layer::Metal1, gate_metal);
     contact_row(&mut cell, Rect::new(gate_metal.x0, gate_metal.y0 + 50, gate_metal.x1, gate_metal.y1 - 50), 50, true);
-    let top_bus = Rect::um(mirror_slots[0].1 - 0.2, top + TOP_BUS.0, mirror_right + 0.8, top + TOP_BUS.1);
+    let top_bus = Rect::um(mirror_slots[0].1 - 1.2, top + TOP_BUS.0, mirror_right + 0.8, top + TOP_BUS.1);
     cell.draw(Layer::Metal1, top_bus);
     let activ_left = nm(mirror_slots[0].1);
     let activ_right = nm(mirror_right);
@@ -359,9 +359,12 @@ pub fn build(design: &Design) -> Result<Cell, String> {
             mirror_drain_x.push((index, um(strip.x0) + 0.08));
         }
     }
-    for strip in [cell.devices[mirror[0]].pins("S", Layer::Metal1)[0], *cell.devices[mirror[3]].pins("S", Layer::Metal1).last().unwrap()] {
-        cell.draw(Layer::Metal1, Rect::new(strip.x0, nm(BAND_Y + VL_LINE.0), strip.x1, strip.y0 + 10));
-    }
+    // the VL line feeds the top bus through both end sources, each widened outside the diffusion
+    let first_source = cell.devices[mirror[0]].pins("S", Layer::Metal1)[0];
+    let last_source = *cell.devices[mirror[3]].pins("S", Layer::Metal1).last().unwrap();
+    let bus_bottom = top_bus.y0 + 100;
+    cell.draw(Layer::Metal1, Rect::new(top_bus.x0, nm(BAND_Y + VL_LINE.0), first_source.x1, bus_bottom));
+    cell.draw(Layer::Metal1, Rect::new(last_source.x0, nm(BAND_Y + VL_LINE.0), top_bus.x1, bus_bottom));
     let diode_x = (um(cell.devices[mirror[1]].bbox().x1) + um(cell.devices[mirror[2]].bbox().x0)) / 2.0;
     let diode_x = snap(diode_x);
     let diode_pad = Rect::new(nm(diode_x) - 145, gate_metal.y0, nm(diode_x) + 145, gate_metal.y1);
@@ -467,15 +470,18 @@ pub fn build(design: &Design) -> Result<Cell, String> {
         xs.extend(extra);
         (min(&xs), max(&xs))
     };
-    for (line, extra) in [
-        (vbias_line, vec![replica_x[0] + COLLECTOR_TAP, vbias_x]),
-        (start_line, vec![JOIN_X[0]]),
-        (pdb_line, vec![JOIN_X[1]]),
-        (mirror_line, vec![diode_x]),
-        (pair_line, vec![pair_x]),
+    for (line, extra, net) in [
+        (vbias_line, vec![replica_x[0] + COLLECTOR_TAP, vbias_x], "VBIAS"),
+        (start_line, vec![JOIN_X[0]], "START"),
+        (pdb_line, vec![JOIN_X[1]], "PDB"),
+        (mirror_line, vec![diode_x], "MIRROR"),
+        (pair_line, vec![pair_x], "PAIR"),
     ] {
         let (x0, x1) = spans(line, &extra);
         horizontal(&mut cell, Layer::Metal3, line, x0, x1);
+        if net != "VBIAS" {
+            cell.label(net, Layer::Metal3, &Rect::um(x0, line - 0.25, x0 + 0.5, line + 0.25));
+        }
     }
 
     // VL: Metal1 line under the band from the load resistor to the sink's gate
@@ -631,10 +637,11 @@ pub fn build(design: &Design) -> Result<Cell, String> {
     // follower's emitter down to the VL line in Metal4
     let follower_emitter = cell.devices[follower].pin("E", Layer::Metal2);
     let vl_x = follower_x + SIDE_X;
-    cell.draw(Layer::Metal2, follower_emitter.union(&Rect::um(vl_x - 0.25, rail_y - 0.25, vl_x + 0.25, rail_y + 0.25)));
-    via_pad(&mut cell, Layer::Metal2, Layer::Metal4, vl_x, rail_y);
-    vertical(&mut cell, Layer::Metal4, vl_x, vl_y, rail_y);
-    via_pad(&mut cell, Layer::Metal1, Layer::Metal4, vl_x, vl_y);
+    let emitter_stack = Rect::um(vl_x - 0.5, rail_y - 0.5, vl_x + 0.5, rail_y + 0.5);
+    cell.draw(Layer::Metal2, follower_emitter.union(&emitter_stack));
+    cell.stack(Layer::Metal2, Layer::Metal4, emitter_stack);
+    cell.draw(Layer::Metal4, Rect::um(vl_x - 0.5, vl_y - 0.3, vl_x + 0.5, rail_y));
+    cell.stack(Layer::Metal1, Layer::Metal4, Rect::um(vl_x - 0.7, BAND_Y + VL_LINE.0, vl_x + 0.7, BAND_Y + VL_LINE.1));
 
     // resistor columns' tops to the tracks
     for (end, line) in [(feed_ends.1, rail_base), (collector_ends.1, collector)] {
