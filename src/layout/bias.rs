@@ -120,11 +120,15 @@ pub fn build(design: &Design) -> Result<Cell, String> {
     let ptat_x = array_right + 1.2;
     let rail_chain: Vec<Instance> =
         ["XRTOP_", "XRBOT_", "XRTRIM_"].iter().flat_map(|stem| devices.group(stem)).collect();
+    let replica_feed = devices.group("XRREP_");
+    if rail_chain.is_empty() || replica_feed.is_empty() {
+        return Err("lna_bias needs segments in both the rail divider and the replica feed".into());
+    }
     let (segment_w, segment_l) = rppd_size(&rail_chain[0])?;
     let chain_x = ptat_x + ptat_w + 2.0;
     let chain_right = chain_x + (rail_chain.len() - 1) as f64 * FEED_PITCH + segment_w;
 
-    // the MOS band from left to right: small PMOS, mirror row, replica, NMOS
+    // MOS band, left to right: small PMOS, mirror row, replica, NMOS
     let small_names = ["XMINVP", "XMOFF", "XMHOLD", "XMKEEP"];
     let mirror_names = ["XMSENSE", "XMP1", "XMP2", "XMP3"];
     let nmos_names = ["XMSINK", "XMINVN", "XMCLAMP"];
@@ -161,7 +165,6 @@ pub fn build(design: &Design) -> Result<Cell, String> {
     let nmos_right = cursor - SMALL_GAP;
 
     // replica feed and its bypass
-    let replica_feed = devices.group("XRREP_");
     let feed_end_x = MAIN_X + (replica_feed.len() - 1) as f64 * FEED_PITCH;
     let bypass = devices.take("XCREP")?;
     let bypass_side = match bypass.kind {
@@ -183,15 +186,17 @@ pub fn build(design: &Design) -> Result<Cell, String> {
     guard_ring(&mut cell);
     cell.pin("VSS", Layer::Metal1, Rect::um(1.0, 40.0, 2.0, 42.0));
 
-    // SINGLE RESISTORS, as columns left of the band; ends are chosen by where their nets go
+    // SINGLE RESISTORS
+    // Each column stands so that its ends meet their nets; an rppd has no polarity in LVS.
     let column = |index: usize| RESISTOR_X + index as f64 * RESISTOR_PITCH;
     let feed = devices.take("XRFEED")?;
-    let (_, feed_l) = rppd_size(&feed)?;
+    let rail_collector = devices.take("XRCOLL")?;
+    let collector_y = RESISTOR_Y + rppd_size(&feed)?.1 - rppd_size(&rail_collector)?.1;
     let single = [
         (feed, RESISTOR_Y),
         (devices.take("XRCASH")?, RESISTOR_Y),
         (devices.take("XRCASL")?, RESISTOR_Y),
-        (devices.take("XRCOLL")?, RESISTOR_Y + feed_l - rppd_size(&devices.take("XRCOLL")?)?.1),
+        (rail_collector, collector_y),
         (devices.take("XRLOAD")?, RESISTOR_Y),
     ];
     let mut ends = Vec::new();
@@ -201,7 +206,7 @@ pub fn build(design: &Design) -> Result<Cell, String> {
     }
     let [feed_ends, upper_ends, lower_ends, collector_ends, load_ends] = [ends[0], ends[1], ends[2], ends[3], ends[4]];
 
-    // VDD: strap across the cell and a spine over the resistor columns
+    // VDD strap and spine
     let strap = Rect::um(0.0, VDD_PIN.0, width, VDD_PIN.1);
     cell.draw(Layer::Metal5, strap);
     cell.pin("VDD", Layer::Metal5, Rect::um(width - 1.0, VDD_PIN.0, width, VDD_PIN.1));
@@ -211,7 +216,7 @@ pub fn build(design: &Design) -> Result<Cell, String> {
         stack_at(&mut cell, Layer::Metal1, Layer::Metal5, end);
     }
 
-    // VCAS: tops of both divider resistors, down to the pin row and across to the right edge
+    // VCAS to the right edge
     let vcas_x = column(1) + RESISTOR_PITCH / 2.0 + 0.5;
     let (upper_y, lower_y) = (centre_y(upper_ends.1), centre_y(lower_ends.1));
     for (end, y) in [(upper_ends.1, upper_y), (lower_ends.1, lower_y)] {
@@ -227,7 +232,7 @@ pub fn build(design: &Design) -> Result<Cell, String> {
     cell.draw(Layer::Metal4, Rect::um(vbias_x + 0.65, VCAS_PIN.0, width, VCAS_PIN.1));
     cell.pin("VCAS", Layer::Metal4, Rect::um(width - 1.0, VCAS_PIN.0, width, VCAS_PIN.1));
 
-    // load resistor to the top ring
+    // load resistor to ground
     let load_top = load_ends.1;
     cell.draw(Layer::Metal1, Rect::new(load_top.x0, load_top.y0, load_top.x1, nm(ring_top) + 500));
 
@@ -256,7 +261,7 @@ pub fn build(design: &Design) -> Result<Cell, String> {
     cell.draw(Layer::Metal2, ground);
     cell.cuts(Layer::Metal1, Rect::new(ground.x0, nm(1.25), ground.x1, nm(1.75)));
 
-    // REPLICA FEED, a serpentine whose both ends sit at the bottom
+    // REPLICA FEED
     let mut feed_devices = Vec::new();
     for (index, instance) in replica_feed.into_iter().enumerate() {
         feed_devices.push(cell.add_device(instance, at(MAIN_X + index as f64 * FEED_PITCH, FEED_Y)));
@@ -273,7 +278,7 @@ pub fn build(design: &Design) -> Result<Cell, String> {
     let end_pad = pad_on(feed_end);
     cell.stack(Layer::Metal1, Layer::Metal4, end_pad);
 
-    // replica bypass over the feed: bottom plate on the VBIAS bus, top plate tapped at the feed's end
+    // replica bypass over the feed
     let bypass_device = cell.add_device(bypass, at(bypass_x, bypass_y));
     let plate = cell.devices[bypass_device].pin("PLUS", Layer::TopMetal1);
     let bottom_plate = cell.devices[bypass_device].pin("MINUS", Layer::Metal5);
@@ -293,7 +298,7 @@ pub fn build(design: &Design) -> Result<Cell, String> {
     let vl_y = BAND_Y + (VL_LINE.0 + VL_LINE.1) / 2.0;
     let pair_x = column_x(0) - SIDE_X;
 
-    // small PMOS: sources up to a tapped VL bus, gates down, drains up
+    // small PMOS
     let mut small = Vec::new();
     for (name, x) in &small_slots {
         small.push((*name, cell.add_device(devices.take(name)?, at(*x, BAND_Y))));
@@ -322,7 +327,7 @@ pub fn build(design: &Design) -> Result<Cell, String> {
         small_drains.push((drain, um(strip.x0) + 0.08));
     }
 
-    // mirror row: one poly gate bar below, sources up to the top bus, drains up
+    // mirror row
     let mut mirror = Vec::new();
     for (name, x) in &mirror_slots {
         mirror.push(cell.add_device(devices.take(name)?, at(*x, BAND_Y)));
@@ -359,7 +364,8 @@ pub fn build(design: &Design) -> Result<Cell, String> {
             mirror_drain_x.push((index, um(strip.x0) + 0.08));
         }
     }
-    // the VL line feeds the top bus through both end sources, each widened outside the diffusion
+    // The VL line feeds the top bus only through the two end sources, so both are widened
+    // outside the diffusion to carry the whole rail current.
     let first_source = cell.devices[mirror[0]].pins("S", Layer::Metal1)[0];
     let last_source = *cell.devices[mirror[3]].pins("S", Layer::Metal1).last().unwrap();
     let bus_bottom = top_bus.y0 + 100;
@@ -401,7 +407,7 @@ pub fn build(design: &Design) -> Result<Cell, String> {
     cell.draw(Layer::Metal2, Rect::um(ground_x - 0.25, BAND_Y + LOCAL_BUS.0, ground_x + 0.25, um(replica_emitter.y1)));
     cell.cuts(Layer::Metal1, Rect::um(ground_x - 0.25, BAND_Y + LOCAL_BUS.0 + 0.15, ground_x + 0.25, BAND_Y + LOCAL_BUS.1 - 0.15));
 
-    // NMOS: sources up to a tied VSS bus, gates down, drains up
+    // NMOS
     let vss_bus = Rect::um(replica_x[0] - 0.5, BAND_Y + LOCAL_BUS.0, ring_right + 0.5, BAND_Y + LOCAL_BUS.1);
     cell.draw(Layer::Metal1, vss_bus);
     let tie = Rect::um(replica_x[0] - 0.3, BAND_Y + LOCAL_TAP.0, ring_right - 0.5, BAND_Y + LOCAL_TAP.1);
@@ -431,7 +437,7 @@ pub fn build(design: &Design) -> Result<Cell, String> {
         nmos_drains.push((drain, um(strip.x0) + 0.08));
     }
 
-    // VBIAS down the right side to the bus
+    // VBIAS down to its bus
     vertical(&mut cell, Layer::Metal4, vbias_x, VBIAS_PIN.0 + 0.25, vbias_line);
     via_pad(&mut cell, Layer::Metal3, Layer::Metal4, vbias_x, vbias_line);
 
@@ -450,7 +456,7 @@ pub fn build(design: &Design) -> Result<Cell, String> {
         drain_riser(&mut cell, drain, pair_line);
     }
 
-    // gate lines, PDB joined up to its drain line, PD down to its pin
+    // gate lines and PD pin
     let pdb_gates: Vec<f64> = small_gates.iter().filter(|(line, _)| *line == pdb_gate_line).map(|(_, x)| *x).collect();
     horizontal(&mut cell, Layer::Metal3, pdb_gate_line, JOIN_X[1], max(&pdb_gates));
     join(&mut cell, JOIN_X[1], pdb_gate_line, pdb_line);
@@ -484,7 +490,7 @@ pub fn build(design: &Design) -> Result<Cell, String> {
         }
     }
 
-    // VL: Metal1 line under the band from the load resistor to the sink's gate
+    // VL line
     let load_end = load_ends.0;
     let load_x = um(load_end.x1) + 1.0;
     let vl_line = Rect::um(load_x - 0.25, BAND_Y + VL_LINE.0, vl_right, BAND_Y + VL_LINE.1);
@@ -500,7 +506,7 @@ pub fn build(design: &Design) -> Result<Cell, String> {
     substrate_tie(&mut cell, Rect::um(MAIN_X, top + ARRAY_TIE.0 + 0.05, ring_right - 0.5, top + ARRAY_TIE.1 - 0.05));
     cell.draw(Layer::Metal1, array_tie);
 
-    // PTAT rows: the small device in the middle column, the large ones on both sides
+    // PTAT rows, small device in the middle
     let mut large = pair_large.into_iter();
     let mut small_devices = Vec::new();
     for (row, small_instance) in pair_small.into_iter().enumerate() {
@@ -518,14 +524,14 @@ pub fn build(design: &Design) -> Result<Cell, String> {
         small_devices.push(small_device);
         diode_jumper(&mut cell, small_device);
 
-        // base bar across the row to the PAIR line
+        // bases to the PAIR line
         let first = &cell.devices[row_devices[0]];
         let last = &cell.devices[*row_devices.last().unwrap()];
         let base = first.pin("B", Layer::Metal1).union(&last.pin("B", Layer::Metal1));
         cell.draw(Layer::Metal1, Rect::new(nm(pair_x - 0.25), base.y0, base.x1, base.y1));
         via_pad(&mut cell, Layer::Metal1, Layer::Metal3, pair_x, centre_y(base));
 
-        // collectors and emitters of each half to its two lines beside the middle column
+        // halves to the middle lines
         for (from, to, line_x, emitter_x) in [
             (0, centre - 1, column_x(centre - 1) + LEFT_LINE, column_x(centre - 1) + RIGHT_LINE),
             (centre + 1, columns - 1, column_x(centre + 1) - LEFT_LINE, column_x(centre + 1) - RIGHT_LINE),
@@ -551,7 +557,7 @@ pub fn build(design: &Design) -> Result<Cell, String> {
         }
     }
 
-    // runs under the array: collectors to the mirror diode, emitters to the PTAT resistor
+    // runs under the array
     let left_line = column_x(centre - 1) + LEFT_LINE;
     let right_line = column_x(centre + 1) - LEFT_LINE;
     let mirror_diode = mirror_drain_x.iter().filter(|(index, _)| *index == 1).map(|(_, x)| *x).collect::<Vec<_>>();
@@ -563,10 +569,10 @@ pub fn build(design: &Design) -> Result<Cell, String> {
     horizontal(&mut cell, Layer::Metal2, top + EMITTER_RUN, column_x(centre - 1) + RIGHT_LINE, ptat_centre);
     via_pad(&mut cell, Layer::Metal1, Layer::Metal2, ptat_centre, centre_y(ptat_bottom));
 
-    // PAIR line from its drain line up to the rail row
+    // PAIR line
     vertical(&mut cell, Layer::Metal3, pair_x, pair_line, rail_y - 1.14);
 
-    // small devices' emitters up the middle column to the top ring
+    // middle column to ground
     let (middle_x, _) = cell.devices[small_devices[0]].pin("E", Layer::Metal2).centre();
     let middle_x = um(middle_x);
     for row in 0..small_devices.len() {
@@ -575,12 +581,12 @@ pub fn build(design: &Design) -> Result<Cell, String> {
     vertical(&mut cell, Layer::Metal3, middle_x, row_y(0), ring_top + 0.5);
     via_pad(&mut cell, Layer::Metal1, Layer::Metal3, middle_x, ring_top + 0.5);
 
-    // PTAT resistor's ground end to the top ring
+    // PTAT resistor to ground
     via_pad(&mut cell, Layer::Metal1, Layer::Metal3, ptat_centre, centre_y(ptat_top));
     vertical(&mut cell, Layer::Metal3, ptat_centre, centre_y(ptat_top), ring_top + 0.5);
     via_pad(&mut cell, Layer::Metal1, Layer::Metal3, ptat_centre, ring_top + 0.5);
 
-    // RAIL ROW, with Metal2 tracks above it to the rail chain and the resistor columns
+    // RAIL ROW
     let track = |index: usize| rail_y + TRACK_Y + index as f64;
     let [rail_base, collector, tap, foot, trim] = [track(0), track(1), track(2), track(3), track(4)];
     let mut tracks: Vec<(f64, Vec<f64>)> = vec![(rail_base, vec![]), (collector, vec![]), (tap, vec![]), (foot, vec![]), (trim, vec![])];
@@ -634,7 +640,7 @@ pub fn build(design: &Design) -> Result<Cell, String> {
     let base_y = side_base(&mut cell, follower, follower_x - SIDE_X);
     to_track(&mut cell, follower_x - SIDE_X, base_y, rail_base);
 
-    // follower's emitter down to the VL line in Metal4
+    // follower's emitter to VL
     let follower_emitter = cell.devices[follower].pin("E", Layer::Metal2);
     let vl_x = follower_x + SIDE_X;
     let emitter_stack = Rect::um(vl_x - 0.5, rail_y - 0.5, vl_x + 0.5, rail_y + 0.5);
@@ -643,14 +649,14 @@ pub fn build(design: &Design) -> Result<Cell, String> {
     cell.draw(Layer::Metal4, Rect::um(vl_x - 0.5, vl_y - 0.3, vl_x + 0.5, rail_y));
     cell.stack(Layer::Metal1, Layer::Metal4, Rect::um(vl_x - 0.7, BAND_Y + VL_LINE.0, vl_x + 0.7, BAND_Y + VL_LINE.1));
 
-    // resistor columns' tops to the tracks
+    // resistor tops to the tracks
     for (end, line) in [(feed_ends.1, rail_base), (collector_ends.1, collector)] {
         let x = um(end.centre().0);
         stack_at(&mut cell, Layer::Metal1, Layer::Metal3, end);
         to_track(&mut cell, x, centre_y(end), line);
     }
 
-    // RAIL CHAIN, from the follower's base at the top of its first segment to the foot
+    // RAIL CHAIN
     let mut chain_devices = Vec::new();
     let chain_y = rail_y + 0.5 - segment_l;
     let counts = [devices.group("XRTOP_").len(), devices.group("XRBOT_").len()];
@@ -680,7 +686,7 @@ pub fn build(design: &Design) -> Result<Cell, String> {
         horizontal(&mut cell, Layer::Metal2, *line, min(xs), max(xs));
     }
 
-    // VL BYPASS over the rail chain, bottom plate to the top ring, top plate to the follower's emitter line
+    // VL BYPASS over the rail chain
     let rail_cap = devices.take("XCVL")?;
     let rail_cap_side = match rail_cap.kind {
         Kind::Cmim { w, .. } => w * 1e6,
@@ -698,6 +704,11 @@ pub fn build(design: &Design) -> Result<Cell, String> {
     cell.draw(Layer::Metal5, Rect::new(ring_strip.x0, rail_bottom.y1 - 1000, ring_strip.x1, ring_strip.y1));
     cell.stack(Layer::Metal1, Layer::Metal5, ring_strip);
 
+    // every device inside the guard ring
+    let inside = cell.boundary.grow(-nm(RING));
+    if let Some(device) = cell.devices.iter().find(|device| !inside.contains(&device.bbox())) {
+        return Err(format!("{} does not fit inside the guard ring of lna_bias", device.instance.name));
+    }
     Ok(cell)
 }
 
@@ -854,7 +865,7 @@ fn gate_riser(cell: &mut Cell, pad: Rect, line: f64) {
 /// A drain strip widened for a column of Via1; returns the widened Metal1.
 fn drain_vias(cell: &mut Cell, strip: Rect) -> Rect {
     let x = strip.x0 + 80;
-    // a short strip gets a pad a little taller than wide, for the Metal1 area
+    // a short strip gets a pad taller than wide for the Metal1 area rule
     let metal = if strip.height() < STRIP {
         let y = snap_down((strip.y0 + strip.y1) / 2);
         Rect::new(x - STRIP / 2, y - 160, x + STRIP / 2, y + 160)
