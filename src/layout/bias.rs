@@ -896,3 +896,42 @@ fn cap_tap(cell: &mut Cell, plate: Rect, tap: Rect) {
     cell.cuts(Layer::Metal5, tap);
     cell.stack(Layer::Metal4, Layer::Metal5, tap);
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use std::collections::HashSet;
+
+    fn design() -> Design {
+        Design::load(&std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("design/gnss_l1.toml")).expect("design file")
+    }
+
+    fn cell() -> Cell {
+        build(&design()).expect("lna_bias layout")
+    }
+
+    #[test]
+    fn every_instance_placed_once() {
+        let cell = cell();
+        let wanted: HashSet<String> = netlist::bias(&design()).unwrap().into_iter().map(|instance| instance.name).collect();
+        let placed: Vec<&str> = cell.devices.iter().map(|device| device.instance.name.as_str()).collect();
+        assert_eq!(placed.len(), wanted.len());
+        assert_eq!(placed.iter().map(|name| name.to_string()).collect::<HashSet<_>>(), wanted);
+    }
+
+    #[test]
+    fn pins_meet_the_core_and_the_edges() {
+        let cell = cell();
+        let pin = |name: &str| cell.pins.iter().find(|pin| pin.name == name).unwrap_or_else(|| panic!("no pin {name}"));
+        let right = cell.boundary.x1;
+        for (name, layer, y) in [("VBIAS", Layer::Metal4, VBIAS_PIN), ("VCAS", Layer::Metal4, VCAS_PIN), ("VDD", Layer::Metal5, VDD_PIN)] {
+            let found = pin(name);
+            assert_eq!((found.layer, found.rect.x1, found.rect.y0, found.rect.y1), (layer, right, nm(y.0), nm(y.1)), "{name}");
+        }
+        let pd = pin("PD");
+        assert_eq!((pd.layer, pd.rect.y0), (Layer::Metal3, 0));
+        assert_eq!(pin("VSS").layer, Layer::Metal1);
+        assert_eq!((cell.boundary.x0, cell.boundary.y0), (0, 0));
+        assert!(cell.boundary.width() <= nm(150.0) && cell.boundary.height() <= nm(150.0));
+    }
+}
