@@ -29,8 +29,8 @@ const VL_LINE: (f64, f64) = (-1.4, -0.8); // Metal1, also the bottom NWell tap
 const BOTTOM_TAP: (f64, f64) = (-1.35, -0.85);
 const GATE_BAR: (f64, f64) = (-0.62, -0.10); // poly joining the mirror gates
 const GATE_BAR_METAL: (f64, f64) = (-0.53, -0.27);
-const LOCAL_BUS: (f64, f64) = (2.6, 3.4); // Metal1 over the tap of the small devices
-const LOCAL_TAP: (f64, f64) = (2.75, 3.25);
+const LOCAL_BUS: (f64, f64) = (0.6, 1.4); // Metal1 over the tap of the small devices, above the tallest
+const LOCAL_TAP: (f64, f64) = (0.75, 1.25);
 const SMALL_GAP: f64 = 1.4;
 const MIRROR_GAP: f64 = 1.0;
 const WELL_MARGIN: f64 = 1.0;
@@ -163,6 +163,17 @@ pub fn build(design: &Design) -> Result<Cell, String> {
         cursor += geometry.width() + SMALL_GAP;
     }
     let nmos_right = cursor - SMALL_GAP;
+    let mut small_top = 0.0_f64;
+    for name in small_names.iter().chain(&nmos_names).chain(&[START_DEVICE]) {
+        if let Ok(instance) = devices.take(name) {
+            let geometry = mos_geometry(&instance)?;
+            small_top = small_top.max(geometry.strip_top).max(geometry.finger + geometry.offset);
+        }
+    }
+    let bus_y = |offset: f64| snap(BAND_Y + small_top + offset);
+    if bus_y(LOCAL_BUS.1) > replica_y - 4.0 {
+        return Err(format!("small MOS of {small_top} um reach the replica devices"));
+    }
 
     // replica feed and its bypass
     let feed_end_x = MAIN_X + (replica_feed.len() - 1) as f64 * FEED_PITCH;
@@ -179,7 +190,11 @@ pub fn build(design: &Design) -> Result<Cell, String> {
     }
     let vbias_x = (nmos_right + 0.85).max(bypass_tap_x + 1.7 + 1.0);
     let width = snap_up((vbias_x + 1.5).max(chain_right + 0.2 + 1.0).max(feed_end_x + segment_w + 1.0) + RING);
-    let height = snap_up(rail_y + TOP_MARGIN);
+    let mut tallest = 0.0_f64;
+    for name in ["XRFEED", "XRCASH", "XRCASL", "XRCOLL", "XRLOAD"] {
+        tallest = tallest.max(rppd_size(&devices.take(name)?)?.1);
+    }
+    let height = snap_up((rail_y + TOP_MARGIN).max(RESISTOR_Y + tallest + 0.61 + 1.0 + RING));
     let ring_right = width - RING;
     let ring_top = height - RING;
     let mut cell = Cell::new(BIAS_CELL, Rect::um(0.0, 0.0, width, height));
@@ -303,9 +318,9 @@ pub fn build(design: &Design) -> Result<Cell, String> {
     for (name, x) in &small_slots {
         small.push((*name, cell.add_device(devices.take(name)?, at(*x, BAND_Y))));
     }
-    let local_bus = Rect::um(small_x - 0.3, BAND_Y + LOCAL_BUS.0, mirror_slots[0].1 + 0.23, BAND_Y + LOCAL_BUS.1);
+    let local_bus = Rect::um(small_x - 0.3, bus_y(LOCAL_BUS.0), mirror_slots[0].1 + 0.23, bus_y(LOCAL_BUS.1));
     cell.draw(Layer::Metal1, local_bus);
-    let local_tap = Rect::um(small_x - 0.2, BAND_Y + LOCAL_TAP.0, small_right + 0.6, BAND_Y + LOCAL_TAP.1);
+    let local_tap = Rect::um(small_x - 0.2, bus_y(LOCAL_TAP.0), small_right + 0.6, bus_y(LOCAL_TAP.1));
     cell.draw(Layer::Activ, local_tap);
     contact_row(&mut cell, local_tap, ACTIV_OVER_CONT, true);
     let mut small_gates = Vec::new();
@@ -404,13 +419,13 @@ pub fn build(design: &Design) -> Result<Cell, String> {
     vertical(&mut cell, Layer::Metal4, replica_base_x, centre_y(end_pad), base_y);
     let replica_emitter = replica_bars.2;
     let ground_x = replica_x[0];
-    cell.draw(Layer::Metal2, Rect::um(ground_x - 0.25, BAND_Y + LOCAL_BUS.0, ground_x + 0.25, um(replica_emitter.y1)));
-    cell.cuts(Layer::Metal1, Rect::um(ground_x - 0.25, BAND_Y + LOCAL_BUS.0 + 0.15, ground_x + 0.25, BAND_Y + LOCAL_BUS.1 - 0.15));
+    cell.draw(Layer::Metal2, Rect::um(ground_x - 0.25, bus_y(LOCAL_BUS.0), ground_x + 0.25, um(replica_emitter.y1)));
+    cell.cuts(Layer::Metal1, Rect::um(ground_x - 0.25, bus_y(LOCAL_BUS.0) + 0.15, ground_x + 0.25, bus_y(LOCAL_BUS.1) - 0.15));
 
     // NMOS
-    let vss_bus = Rect::um(replica_x[0] - 0.5, BAND_Y + LOCAL_BUS.0, ring_right + 0.5, BAND_Y + LOCAL_BUS.1);
+    let vss_bus = Rect::um(replica_x[0] - 0.5, bus_y(LOCAL_BUS.0), ring_right + 0.5, bus_y(LOCAL_BUS.1));
     cell.draw(Layer::Metal1, vss_bus);
-    let tie = Rect::um(replica_x[0] - 0.3, BAND_Y + LOCAL_TAP.0, ring_right - 0.5, BAND_Y + LOCAL_TAP.1);
+    let tie = Rect::um(replica_x[0] - 0.3, bus_y(LOCAL_TAP.0), ring_right - 0.5, bus_y(LOCAL_TAP.1));
     substrate_tie(&mut cell, tie);
     let mut nmos_gates = Vec::new();
     let mut nmos_drains = Vec::new();
@@ -650,6 +665,9 @@ pub fn build(design: &Design) -> Result<Cell, String> {
     cell.stack(Layer::Metal1, Layer::Metal4, Rect::um(vl_x - 0.7, BAND_Y + VL_LINE.0, vl_x + 0.7, BAND_Y + VL_LINE.1));
 
     // resistor tops to the tracks
+    if um(feed_ends.1.y1.max(collector_ends.1.y1)) + 0.5 > track(0) - 0.25 {
+        return Err("XRFEED reaches up into the Metal2 tracks over the rail row".into());
+    }
     for (end, line) in [(feed_ends.1, rail_base), (collector_ends.1, collector)] {
         let x = um(end.centre().0);
         stack_at(&mut cell, Layer::Metal1, Layer::Metal3, end);
@@ -866,7 +884,7 @@ fn gate_riser(cell: &mut Cell, pad: Rect, line: f64) {
 fn drain_vias(cell: &mut Cell, strip: Rect) -> Rect {
     let x = strip.x0 + 80;
     // a short strip gets a pad taller than wide for the Metal1 area rule
-    let metal = if strip.height() < STRIP {
+    let metal = if strip.height() < 320 {
         let y = snap_down((strip.y0 + strip.y1) / 2);
         Rect::new(x - STRIP / 2, y - 160, x + STRIP / 2, y + 160)
     } else {
