@@ -9,6 +9,9 @@ CELLS := lna lna_core lna_bias
 EMITTED := $(BUILD)/netlist/lna.spice $(BUILD)/bench.param $(BUILD)/probes.inc $(BUILD)/lef/lna.lef \
 	$(foreach cell,$(CELLS),$(BUILD)/gds/$(cell)_route.gds $(BUILD)/layout/$(cell)_devices.json)
 
+# the placed PCells stay, so that tests/klayout.sh can merge them again
+.SECONDARY:
+
 .PHONY: all emit gds test unit klayout-test ideal-check signoff wiring-check clean
 
 all: gds

@@ -212,6 +212,10 @@ pub fn bias(design: &Design) -> Result<Vec<Instance>, String> {
     add(&mut instances, "XQFOLLOW", npn.clone(), &["COLLECTOR", "RAIL_BASE", "VL", "VSS"]);
     add(&mut instances, "XRLOAD", Kind::Rppd(sizes.rail_load), &["VL", "VSS", "VSS"]);
     add(&mut instances, "XCVL", Kind::Cmim { w: sizes.rail_cap, l: sizes.rail_cap }, &["VL", "VSS"]);
+    // Both follower nodes are held at high frequency. Without them the follower and the
+    // multiplier oscillated near 380 MHz on the extracted netlist.
+    add(&mut instances, "XCRAIL", Kind::Cmim { w: sizes.rail_base_cap, l: sizes.rail_base_cap }, &["RAIL_BASE", "VSS"]);
+    add(&mut instances, "XCCOLL", Kind::Cmim { w: sizes.collector_cap, l: sizes.collector_cap }, &["COLLECTOR", "VSS"]);
 
     // PTAT CORE
     for index in 1..=sizes.pair_small {

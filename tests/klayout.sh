@@ -49,13 +49,13 @@ merge() {
   rm -f "$out/merged_$1.gds"
   klayout -zz -r klayout/merge.py -rd route="$2" -rd devices="$3" -rd out="$out/merged_$1.gds" >"$out/merged_$1.log" 2>&1
 }
-if [ -s build/gds/lna_core_route.gds ] && [ -s build/gds/lna_core_devices.gds ] \
-    && merge core build/gds/lna_core_route.gds build/gds/lna_core_devices.gds && [ -s "$out/merged_core.gds" ]; then
+if [ -s build/gds/lna_route.gds ] && [ -s build/gds/lna_devices.gds ] \
+    && merge core build/gds/lna_route.gds build/gds/lna_devices.gds && [ -s "$out/merged_core.gds" ]; then
   passed=$((passed + 1))
 else
-  echo "FAIL: merge.py did not merge the built core"; cat "$out/merged_core.log" 2>/dev/null; failed=$((failed + 1))
+  echo "FAIL: merge.py did not merge the built top cell"; cat "$out/merged_core.log" 2>/dev/null; failed=$((failed + 1))
 fi
-if merge missing "$out/no_such_route.gds" build/gds/lna_core_devices.gds || [ -e "$out/merged_missing.gds" ]; then
+if merge missing "$out/no_such_route.gds" build/gds/lna_devices.gds || [ -e "$out/merged_missing.gds" ]; then
   echo "FAIL: merge.py accepted a missing route file"; failed=$((failed + 1))
 else
   passed=$((passed + 1))
