@@ -3,7 +3,7 @@ VERSION 5.8 ;
 MACRO lna
     CLASS BLOCK  ;
     ORIGIN 0.000 0.000 ;
-    SIZE 306.100 BY 104.500 ;
+    SIZE 306.100 BY 129.200 ;
     PIN INP
         DIRECTION INPUT ;
         USE SIGNAL ;
@@ -78,17 +78,17 @@ MACRO lna
     END PD
     OBS
         LAYER Metal1 ;
-            RECT 0.000 0.000 306.100 104.500 ;
+            RECT 0.000 0.000 306.100 129.200 ;
         LAYER Metal2 ;
-            RECT 0.000 0.000 306.100 104.500 ;
+            RECT 0.000 0.000 306.100 129.200 ;
         LAYER Metal3 ;
-            RECT 0.000 0.000 306.100 104.500 ;
+            RECT 0.000 0.000 306.100 129.200 ;
         LAYER Metal4 ;
-            RECT 0.000 0.000 306.100 104.500 ;
+            RECT 0.000 0.000 306.100 129.200 ;
         LAYER Metal5 ;
-            RECT 0.000 0.000 306.100 104.500 ;
+            RECT 0.000 0.000 306.100 129.200 ;
         LAYER TopMetal1 ;
-            RECT 0.000 0.000 306.100 104.500 ;
+            RECT 0.000 0.000 306.100 129.200 ;
     END
 END lna
 END LIBRARY

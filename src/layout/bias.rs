@@ -52,6 +52,9 @@ const LEFT_LINE: f64 = 1.9; // collector line right of the left half of a PTAT r
 const RIGHT_LINE: f64 = 3.1; // emitter line
 const TRACK_Y: f64 = 2.5; // first Metal2 track above the rail row
 const TOP_MARGIN: f64 = 9.3;
+const CAP_TAP: f64 = 1.7; // Metal4 to TopMetal1 landing of a top plate
+const CAP_TAP_GAP: f64 = 1.0; // last track to the landings
+const CAP_GAP: f64 = 3.0; // between the follower's caps
 
 const START_DEVICE: &str = "XMSTART";
 
@@ -194,7 +197,23 @@ pub fn build(design: &Design) -> Result<Cell, String> {
     for name in ["XRFEED", "XRCASH", "XRCASL", "XRCOLL", "XRLOAD"] {
         tallest = tallest.max(rppd_size(&devices.take(name)?)?.1);
     }
-    let height = snap_up((rail_y + TOP_MARGIN).max(RESISTOR_Y + tallest + 0.61 + 1.0 + RING));
+    // the follower's two caps stand side by side above the Metal2 tracks of the rail row
+    let follower_caps = [devices.take("XCRAIL")?, devices.take("XCCOLL")?];
+    let mut follower_sides = Vec::new();
+    for cap in &follower_caps {
+        match cap.kind {
+            Kind::Cmim { w, l } => follower_sides.push((w * 1e6, l * 1e6)),
+            _ => return Err(format!("{} is no cap_cmim", cap.name)),
+        }
+    }
+    let cap_tap_y = rail_y + TRACK_Y + 4.0 + CAP_TAP_GAP;
+    let cap_y = cap_tap_y + CAP_TAP + 1.2;
+    let cap_top = cap_y + follower_sides.iter().map(|side| side.1).fold(0.0, f64::max) + 0.6;
+    let cap_right = MAIN_X + CAP_GAP + follower_sides.iter().map(|side| side.0 + 1.2 + CAP_GAP).sum::<f64>();
+    if cap_right > width - RING - 1.0 {
+        return Err(format!("the follower's caps reach {cap_right:.1} um, past the right side of lna_bias"));
+    }
+    let height = snap_up((rail_y + TOP_MARGIN).max(RESISTOR_Y + tallest + 0.61 + 1.0 + RING).max(cap_top + 1.0 + RING));
     let ring_right = width - RING;
     let ring_top = height - RING;
     let mut cell = Cell::new(BIAS_CELL, Rect::um(0.0, 0.0, width, height));
@@ -700,6 +719,33 @@ pub fn build(design: &Design) -> Result<Cell, String> {
         to_track(&mut cell, x, centre_y(region), line);
     }
 
+    // FOLLOWER CAPS
+    // Each top plate drops through a tongue of TopMetal1 and a stack to its Metal2 track, at an
+    // x where no Metal3 or Metal4 crosses the tracks.
+    let band = Rect::um(0.0, rail_base - 1.0, width, cap_tap_y + CAP_TAP);
+    let mut cap_x = MAIN_X + CAP_GAP + 0.6;
+    for (cap, (side_w, _), line) in follower_caps.into_iter().zip(follower_sides).zip([rail_base, collector]).map(|((a, b), c)| (a, b, c)) {
+        let device = cell.add_device(cap, at(cap_x, cap_y));
+        let plate = cell.devices[device].pin("PLUS", Layer::TopMetal1);
+        let bottom = cell.devices[device].pin("MINUS", Layer::Metal5);
+        let x = free_x(&cell, band, cap_x + 1.5, cap_x + side_w - 1.5)
+            .ok_or_else(|| format!("no free column under {} to reach its track", cell.devices[device].instance.name))?;
+        to_track(&mut cell, x, line, line);
+        cell.stack(Layer::Metal3, Layer::Metal4, Rect::um(x - WIRE / 2.0, line - WIRE / 2.0, x + WIRE / 2.0, line + WIRE / 2.0));
+        let tap = Rect::um(x - CAP_TAP / 2.0, cap_tap_y, x + CAP_TAP / 2.0, cap_tap_y + CAP_TAP);
+        cell.draw(Layer::Metal4, Rect::um(x - WIRE / 2.0, line - WIRE / 2.0, x + WIRE / 2.0, cap_tap_y + CAP_TAP));
+        cell.stack(Layer::Metal4, Layer::Metal5, tap);
+        cell.cuts(Layer::Metal5, tap);
+        cell.draw(Layer::TopMetal1, Rect::new(tap.x0, tap.y0, tap.x1, plate.y0 + 1000));
+        let ring_band = Rect::um(0.0, ring_top - 1.0, width, ring_top + 1.5);
+        let ring_x = free_x(&cell, ring_band, cap_x + 1.5, cap_x + side_w - 1.5)
+            .ok_or_else(|| format!("no free column over {} to reach the ring", cell.devices[device].instance.name))?;
+        let ring_strip = Rect::um(ring_x - 0.6, ring_top, ring_x + 0.6, ring_top + 1.0);
+        cell.draw(Layer::Metal5, Rect::new(bottom.x0 + 500, bottom.y1 - 1000, bottom.x1 - 500, ring_strip.y1));
+        cell.stack(Layer::Metal1, Layer::Metal5, ring_strip);
+        cap_x += side_w + 1.2 + CAP_GAP;
+    }
+
     for (line, xs) in &tracks {
         horizontal(&mut cell, Layer::Metal2, *line, min(xs), max(xs));
     }
@@ -722,7 +768,12 @@ pub fn build(design: &Design) -> Result<Cell, String> {
     cell.draw(Layer::Metal5, Rect::new(ring_strip.x0, rail_bottom.y1 - 1000, ring_strip.x1, ring_strip.y1));
     cell.stack(Layer::Metal1, Layer::Metal5, ring_strip);
 
-    // every device inside the guard ring
+    // every device of the netlist placed, and inside the guard ring
+    for instance in &devices.0 {
+        if !cell.devices.iter().any(|device| device.instance.name == instance.name) {
+            return Err(format!("{} of lna_bias has no place in its layout", instance.name));
+        }
+    }
     let inside = cell.boundary.grow(-nm(RING));
     if let Some(device) = cell.devices.iter().find(|device| !inside.contains(&device.bbox())) {
         return Err(format!("{} does not fit inside the guard ring of lna_bias", device.instance.name));
@@ -904,6 +955,24 @@ fn drain_riser(cell: &mut Cell, strip: Rect, line: f64) {
 }
 
 /// TopMetal1 tongue from a capacitor's top plate to a tap outside it, down to Metal4.
+/// The first x from `from` to `to`, on a 0.1 um step, whose column of 2.2 um has no Metal3
+/// or Metal4 inside `band`.
+fn free_x(cell: &Cell, band: Rect, from: f64, to: f64) -> Option<f64> {
+    let mut x = from;
+    while x <= to {
+        let column = Rect::new(nm(x - 1.1), band.y0, nm(x + 1.1), band.y1);
+        let taken = cell
+            .shapes
+            .iter()
+            .any(|shape| matches!(shape.layer, Layer::Metal3 | Layer::Metal4) && shape.rect.overlaps(&column));
+        if !taken {
+            return Some(snap(x));
+        }
+        x += 0.1;
+    }
+    None
+}
+
 fn cap_tap(cell: &mut Cell, plate: Rect, tap: Rect) {
     let tongue = if tap.x1 <= plate.x0 {
         Rect::new(tap.x0, tap.y0, plate.x0 + 1000, tap.y1)
