@@ -143,9 +143,7 @@ pub fn build(design: &Design) -> Result<Cell, String> {
         small_slots.push((name, cursor));
         cursor += geometry.width() + SMALL_GAP;
     }
-    if let Ok(start) = devices.take(START_DEVICE) {
-        cursor += mos_geometry(&start)?.width() + SMALL_GAP;
-    }
+    cursor += mos_geometry(&devices.take(START_DEVICE)?)?.width() + SMALL_GAP;
     let small_right = cursor - SMALL_GAP;
     let mut mirror_slots = Vec::new();
     cursor += 2.0 - SMALL_GAP;
@@ -168,10 +166,8 @@ pub fn build(design: &Design) -> Result<Cell, String> {
     let nmos_right = cursor - SMALL_GAP;
     let mut small_top = 0.0_f64;
     for name in small_names.iter().chain(&nmos_names).chain(&[START_DEVICE]) {
-        if let Ok(instance) = devices.take(name) {
-            let geometry = mos_geometry(&instance)?;
-            small_top = small_top.max(geometry.strip_top).max(geometry.finger + geometry.offset);
-        }
+        let geometry = mos_geometry(&devices.take(name)?)?;
+        small_top = small_top.max(geometry.strip_top).max(geometry.finger + geometry.offset);
     }
     let bus_y = |offset: f64| snap(BAND_Y + small_top + offset);
     if bus_y(LOCAL_BUS.1) > replica_y - 4.0 {
@@ -476,7 +472,8 @@ pub fn build(design: &Design) -> Result<Cell, String> {
     via_pad(&mut cell, Layer::Metal3, Layer::Metal4, vbias_x, vbias_line);
 
     // START-UP DEVICE
-    if let Ok(instance) = devices.take(START_DEVICE) {
+    {
+        let instance = devices.take(START_DEVICE)?;
         let x = small_right - mos_geometry(&instance)?.width();
         let device = cell.add_device(instance, at(x, BAND_Y));
         sources_to(&mut cell, device, local_bus.y0 + 100);

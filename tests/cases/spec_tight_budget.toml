@@ -93,3 +93,33 @@ l = "45u"
 replica_nx = 2
 vcas_fraction = 0.8
 divider_resistance = "50kohm"
+
+[bias]                           # lna_bias, every size but the PTAT resistor's length
+cascode_upper = { w = "1u", l = "55u" }      # rppd, VDD to VCAS
+cascode_lower = { w = "1u", l = "40u" }      # rppd, VCAS to the two diodes
+rail_feed = { w = "1u", l = "70u" }          # rppd, VDD to the VBE multiplier
+rail_segment = { w = "0.5u", l = "23u" }     # rppd segment of the multiplier's divider
+rail_upper = 6                   # segments from the follower's base to the multiplier's base
+rail_lower = 9                   # segments from the multiplier's base to the trim tap
+rail_trim = 3                    # segments from the trim tap to the foot
+trim_sinks = 2                   # npn13G2 from the trim tap, each a copy of a small-pair device
+rail_collector = { w = "1u", l = "14u" }     # rppd in the follower's collector
+rail_load = { w = "1u", l = "75u" }          # standing load of VL
+rail_cap = "20u"                 # cap_cmim side, VL to VSS
+rail_base_cap = "20u"            # cap_cmim side, the follower's base to VSS
+collector_cap = "20u"            # cap_cmim side, the follower's collector to VSS
+pair_small = 3                   # npn13G2 Nx = 1, diode side of the PTAT pair
+pair_large = 24                  # npn13G2 Nx = 1, over the PTAT resistor
+ptat_width = "1u"
+mirror = { w = "20u", l = "1u" }             # sg13_lv_pmos finger of the PTAT mirror
+mirror_reference = 2             # fingers of each branch of the PTAT core
+mirror_replica = 16              # fingers of the mirror into the replica
+start_sink = { w = "0.15u", l = "10u" }
+start = { w = "0.5u", l = "1u" }
+inverter_n = { w = "1u", l = "0.13u" }
+inverter_p = { w = "2u", l = "0.13u" }
+mirror_off = { w = "2u", l = "0.13u" }
+start_hold = { w = "1u", l = "0.13u" }
+pair_clamp = { w = "1u", l = "0.13u" }
+keep_alive = { w = "0.15u", l = "6u" }
+replica_bypass = "25u"           # cap_cmim side, across the replica's base feed
