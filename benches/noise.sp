@@ -74,8 +74,10 @@ run
 let source_share = 4 * 1.380649e-23 * 290 * rs_ohm
 let f = 1 + inoise_spectrum * inoise_spectrum / source_share
 let nf_db = 10 * log10(f)
+let onoise_nv = 1e9 * onoise_spectrum
 
 echo "nf_db = $&nf_db"
+echo "onoise_nv = $&onoise_nv"
 .endc
 
 .end

@@ -85,11 +85,9 @@ the design file. Each loss is the resistance that the stated Q gives at
 1.575 GHz. The loss of Cp is a series resistor, because a resistor from the pin
 to ground would load the base bias through Rb.
 
-- op biases the core and prints vce_max_v (VCE of every npn13G2, from the
-  labelled MID nets), idd_ma (the VDD source, bias stand-in included) and
-  ic_q1_ma (emitter current of the positive Q1 pair less half the current into
-  VBIAS). The two Q1 instances of a half are merged by extraction and lose
-  their names, so the bench measures currents in its own sources.
+- op prints the VCE of every npn13G2, idd_ma and ic_q1_ma. It now runs on
+  the top cell lna and is described with the other benches of lna in the bias
+  notes.
 - sp drives the core from a 50 ohm source through an ideal 1:1 balun built from
   controlled sources, with its centre tap grounded. Each input has the DC
   block, the base inductor, the input bondwire and Cp at the pin. Each output
@@ -97,20 +95,20 @@ to ground would load the base bias through Rb.
   50 ohm source, and gain_db is the differential output over the open-circuit
   voltage of the balun secondary.
 
-The bias block is not built yet. The benches take VCAS from a resistor divider
-at 0.8 of VDD and VBIAS from a diode-connected npn13G2 replica with 2 of the
-30 emitters of a Q1 half, fed from VDD by a PTAT reference (73.3 uA at 27 °C,
-scaled by T/T_tt and by R_tt/R of a sense rppd, as the bias block will scale
-it). The replica's base rppd has 15 times the resistance of Rb, so Q1 sees the
-replica's base drop. The replica carries the base current of both halves,
-while the sizing's operating points carry one half's, so the benches' IC1 lies
-about 2.6 % under the sizing's at tt.
+Until lna_bias was built, the benches took VCAS from a resistor divider at
+0.8 of VDD and VBIAS from a diode-connected npn13G2 replica with 2 of the 30
+emitters of a Q1 half, fed from VDD by a PTAT reference (73.3 uA at 27 °C,
+scaled by T/T_tt and by R_tt/R of a sense rppd). The replica's base rppd had
+15 times the resistance of Rb, so Q1 saw the replica's base drop. The sizing's
+operating points still use this stand-in. The benches now instantiate the top
+cell lna with lna_bias (bias notes).
 
 Results after extraction
 ------------------------
 
-These figures come from ``signoff run signoff/lna.toml`` on the extracted
-netlist (capacitance only), with the design point above, at the three corners
+These figures come from ``signoff run signoff/lna.toml`` at commit d5b25d4,
+with the benches' PTAT stand-in for the bias block, on the extracted netlist
+of lna_core (capacitance only), with the design point above, at the three corners
 of the limits file and the two crossings that the sign-off configuration adds
 (fast_hot with hbt wcs at 2.375 V, slow_cold with hbt bcs at 2.625 V).
 
@@ -142,8 +140,9 @@ its base current while the replica sits at VBE (finding T1). The sizing's
 operating points hold Q1 at the VCE of each corner, so its supply budget
 counts this rise.
 
-Not run yet: noise, supply ripple, power-down, startup and mismatch. These
-rows stand in signoff/pending.
+The sign-off figures of lna with its bias block, power-down, startup, noise
+and mismatch among them, are in the bias notes. Supply ripple is not run yet
+(pending row lna:spec:ripple_yield*).
 
 Calculation at tt
 -----------------

@@ -8,8 +8,9 @@ fail. The table keeps the failing case, its severity, the fix and the test or
 run that covers it. Where that test is not written yet, the row names the part
 of the design that adds it. A second reading of the architecture and the
 specification added the cases C1 to C4, the first tuning of the core added T1,
-and a review of the sizing as built, given the statement of work, the
-architecture and the sizing notes, added S1 to S8.
+a review of the sizing as built, given the statement of work, the
+architecture and the sizing notes, added S1 to S8, and a review of the bias
+design and its first sign-off run added B1 to B3.
 
 Findings of the first review
 ----------------------------
@@ -34,20 +35,23 @@ Findings of the first review
      - The sizing takes every operating point from ngspice decks with the
        base feed and the scaled replica in place, and the crate test
        tiny_table_is_physical holds their collector current within 5 % of
-       the reference. The op bench prints ic_q1_ma at every corner (0.756 mA
-       to 1.639 mA after extraction with the PTAT stand-in, against 1.1 mA at
-       tt in the design file; see T1 for fast_hot). No crate test compares the op bench's ic_q1_ma with
-       the design file yet; that comparison belongs to the corner stage of
-       `yelmatch check`, which is not built (pending row yelmatch:check).
+       the reference. lna_bias feeds the replica's base through 60 segments
+       of the core's Rb geometry. The op bench on lna prints ic_q1_ma at every
+       corner (0.752 mA to 1.498 mA after extraction, 1.085 mA at tt against
+       1.1 mA in the design file) and mirror_error_pct, and the bias notes
+       compare IC1 at tt with a calculation to 0.1 %. No crate test compares
+       the op bench's ic_q1_ma with the design file yet; that comparison
+       belongs to the corner stage of `yelmatch check`, which is not built
+       (pending row yelmatch:check).
    * - R2
      - Two diodes give VCAS of about 1.55 V, not 2.0 V. Q2 then reaches 1.69 V
        to 1.9 V of VCE, over the 1.5 V row.
      - high
-     - VCAS comes from an rppd divider of VDD at about 0.8 of VDD. The benches
-       use a divider of this ratio until the bias block exists.
-     - The op bench prints vce_max_v at the three corners (1.297 V to 1.330 V
-       after extraction). The supply crossings are not run yet (pending row
-       yelmatch:crossings).
+     - VCAS comes from an rppd divider of VDD with two diodes under its lower
+       resistor (0.77 VDD at tt), so that MID follows VBE2 (bias notes).
+     - The op bench on lna prints vce_max_v at the five sign-off corners
+       (1.291 V to 1.402 V after extraction), and the crossing runs give
+       1.270 V to 1.386 V (crossings notes).
    * - R3
      - The gain row read from the package pins, which sit inside the resonant
        input network. From there RL of 40 ohm gives only 7.3 dB to 7.8 dB.
@@ -82,9 +86,10 @@ Findings of the first review
      - `yelmatch size` measures IC1 of every candidate at every corner with
        the PTAT reference and holds 2 IC1 + 0.5 mA under 4.7 mA, with the
        tests candidates_over_the_budget_are_left_out and
-       budget_below_every_current_fails. The op bench prints idd_ma at
-       fast_hot (3.43 mA after extraction, with the PTAT stand-in and no bias
-       block) and at the crossing of res bcs with hbt wcs (2.77 mA).
+       budget_below_every_current_fails. The op bench on lna gives idd_ma of
+       3.29 mA at fast_hot after extraction, 2.55 mA at the crossing of res
+       bcs with hbt wcs, and 3.07 mA to 3.66 mA over 40 mismatch samples at
+       fast_hot (row idd_mismatch).
    * - R6
      - The losses of Cp and the noise of Rb scale with the source impedance
        at the base node (about 2.3 kohm), not with k squared times Rs, so
@@ -104,29 +109,28 @@ Findings of the first review
      - high
      - Rows vce_max_pd and lv_vmax_pd, and a bias block that holds the
        midpoint of each cascode in power-down.
-     - The op_pd bench of the schematic bias design gives 1.21 V to 1.38 V
-       of VCE in power-down over the corners and crossings (bias notes). Not
-       laid out or signed off yet (pending rows lna:spec:vce_max_pd* and
-       lna:spec:lv_vmax_pd*).
+     - The op_pd bench on lna gives 1.21 V to 1.37 V of VCE in power-down
+       after extraction at the sign-off corners and 1.21 V to 1.34 V at the
+       crossings (bias and crossings notes).
    * - R8
      - Power-down removes the follower's only load, so VL rises to about
        1.5 V to 1.7 V across the thin-oxide mirror.
      - high
      - VL keeps a standing load, or the follower's base is pulled down in
        power-down. Rows lv_vmax and lv_vmax_pd.
-     - The schematic bias design holds VL at 0.97 V to 1.20 V, and at most
-       1.22 V in power-down (bias notes). Not laid out or signed off yet
-       (pending rows lna:spec:lv_vmax*).
+     - lna_bias holds VL at 1.09 V to 1.28 V in active mode and at most
+       1.23 V in power-down after extraction, over the sign-off corners and
+       the crossings (rows lv_vmax and lv_vmax_pd, crossings notes).
    * - R9
      - The PTAT core has a second solution with no current, and no bench
        starts it.
      - medium
      - A startup bench that ramps VDD and toggles PD from all nodes at 0 V,
        the row startup and the fault no_startup.
-     - The startup bench of the schematic bias design settles in 1.6 us to
-       3.2 us, and with the start-up device removed it never settles (bias
-       notes). Not laid out or signed off yet, and the fault no_startup is
-       not a [[fault]] entry yet (pending row lna:spec:startup*).
+     - The startup bench on lna settles in 1.49 us to 4.32 us after
+       extraction at the sign-off corners and in 1.66 us to 3.44 us at the
+       crossings. The fault no_startup removes XMSTART from the netlist and
+       the layout, and the startup row then reads 1000 at every corner.
    * - R10
      - Each fault that touches the layout rebuilds it and runs LVS and
        extraction again, so the run budget was too small.
@@ -142,7 +146,10 @@ Findings of the first review
      - medium
      - The source resistor of the noise bench carries 16.85 °C, or the bench
        computes the source's share at 290 K.
-     - Not written yet. It comes with the noise bench.
+     - The noise bench gives the source resistor no noise and adds its share
+       at 290 K. The bias notes compare nf_db at tt with the output noise
+       over the sp bench's gain (2.001 dB against 2.003 dB). The noise bench
+       at slow_cold and fast_hot is part of every sign-off run.
 
 Cases from the second reading
 -----------------------------
@@ -165,10 +172,11 @@ Cases from the second reading
      - settle_us is measured against the known active supply current and
        fails when that is never reached. The same current is required after
        the VDD ramp with PD low, before the PD pulse.
-     - The schematic startup bench measures against the active supply
-       current of an operating point and fails a core that never starts
-       (bias notes). The rule stands in the pending row lna:spec:startup*
-       until the bench is signed off.
+     - The startup bench measures against the active supply current of an
+       operating point, and the crate test tests/startup_bench.rs runs its
+       measurement on a stand-in that never starts, that hangs until PD is
+       toggled, and whose collector current lies under the floor. Each gives
+       1000.
    * - C2
      - Only inductors lie between the balun secondary and the biased bases.
        A grounded centre tap shorts the bias, and a floating one ties the two
@@ -181,7 +189,8 @@ Cases from the second reading
      - sp bench at the three corners and two crossings (S11 of -12.4 dB or
        lower), and the
        network of the sizing, which holds the capacitor with its loss. The
-       startup bench and the datasheet do not exist yet and must carry it.
+       startup bench carries it too. The datasheet does not exist yet and
+       must carry it (pending row yelmatch:datasheet).
    * - C3
      - With 10 % area sigma per npn13G2 instance, the PTAT pair of 1 and 8
        instances spreads the reference by about 5 %, so about one part in
@@ -190,10 +199,9 @@ Cases from the second reading
      - Budget the supply current with mismatch at fast_hot, with more
        instances in the PTAT pair and replica or a lower nominal current, and
        confirm with a fixed-seed Monte Carlo of op there.
-     - The schematic bias design uses a PTAT pair of 3 and 24 instances; a
-       fixed-seed Monte Carlo of 40 samples at fast_hot gives 3.54 mA to
-       4.03 mA (bias notes). The rule stands in the pending row
-       lna:spec:lv_vmax* until the bias block is signed off.
+     - lna_bias uses a PTAT pair of 3 and 24 instances. The row
+       idd_mismatch of the sign-off configuration runs op at fast_hot with 40
+       fixed-seed samples, 3.07 mA to 3.66 mA after extraction.
    * - C4
      - `size --cp 400f` stored only the solved sizes, and emit took Cp from
        the spec file, so the bench ran with 300 fF against a 400 fF design.
@@ -226,10 +234,10 @@ Found in the first tuning
      - medium
      - The bias block must give the replica the collector voltage of Q1, or
        keep Q1 under about 1.2 V.
-     - op bench at fast_hot (ic_q1_ma of 1.639 mA after extraction, 16 %
-       over the 1.41 mA of the PTAT scale alone). The sizing counts the rise
-       in its budget, because it holds Q1 at the VCE of each corner. The fix
-       of the replica comes with the bias block.
+     - lna_bias keeps Q1 at 1.14 V at fast_hot, and the op bench there gives
+       ic_q1_ma of 1.498 mA after extraction, against 1.639 mA with the PTAT
+       stand-in. The replica still sits at VBIAS, below Q1 (bias notes, open
+       points).
 
 Review of the sizing as built
 -----------------------------
@@ -300,9 +308,10 @@ Review of the sizing as built
        sizing's one half's, and the bench comments named a replica ratio of
        the first layout.
      - low
-     - The comments and notes now follow the design file. The difference of
-       about 2.6 % in IC1 stays until the bias block replaces the stand-in.
-     - op bench at tt (1.077 mA against 1.106 mA).
+     - The comments and notes now follow the design file. The benches now
+       bias the core from lna_bias, whose replica also carries both halves'
+       base current.
+     - op bench on lna at tt (1.085 mA against 1.1 mA).
    * - S8
      - The first-order table compared the first-order Le with the centred
        Le, not with the Le for 25 ohm.
@@ -310,3 +319,60 @@ Review of the sizing as built
      - Step 6 prints the match of 25 ohm beside the first-order forms, and
        the centred values apart.
      - Test every_step_is_printed; sizing notes.
+
+Review of the bias design
+-------------------------
+
+A fresh review of the schematic bias design, given the statement of work, the
+architecture and the bias notes of that time, added B1 and B2. B3 was found
+in the first sign-off run of the laid-out block.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - B1
+     - At fast_hot_hbt_wcs VL fell to about 1.5 VBE of a hot device while
+       VBIAS rose by IB R_rep at low beta, so XMP3 had 0.12 V of
+       source-drain voltage and sat in triode. IC1 was 1.184 mA where the
+       PTAT stand-in gave 1.316 mA.
+     - medium
+     - Fixed. Two npn13G2 copy the small side of the PTAT pair and sink a
+       PTAT current from a tap of the multiplier's divider, which flattens
+       VL over temperature (1.10 V at fast_hot_hbt_wcs, 1.28 V at most in
+       active mode), and the mirror fingers are 20 um by 1 um. The op bench
+       prints mirror_error_pct.
+     - Sign-off run at fast_hot_hbt_wcs: IC1 1.325 mA, gain 16.07 dB and VL
+       less VBIAS 0.21 V. mirror_error_pct is -11.3 %, of which the
+       base-current term 31/beta takes -8.9 % (beta 318), so the mirror
+       itself loses 2.4 % there, where the review found 15 % (bias notes).
+       Every bias bench runs at both crossing corners of the sign-off, and
+       the four other crossings are in the crossings notes.
+   * - B2
+     - With the bias block, 40 fixed seeds at tt gave ripple_db of 63.8 dB
+       to 94.0 dB on the schematic, and one RL 20 % longer still gave
+       40.5 dB, so unbalanced_load does not fail the ripple row.
+     - low
+     - None to the design. The fault is to be run and listed with its
+       figures.
+     - Still open: the ripple bench and the fault unbalanced_load are not
+       built (pending row lna:spec:ripple_yield*).
+   * - B3
+     - On the extracted netlist the rail follower and the VBE multiplier
+       oscillated, though the schematic was stable. The startup bench read
+       1000 at tt (2.07 mA at the end of the run against 2.394 mA), and at
+       fast_hot and slow_cold_hbt_bcs the transient stopped on a time step
+       too small. A transient from the operating point, whose deck is not
+       committed, showed the follower's collector swinging between 1.3 V and
+       2.5 V with a period of about 2.6 ns.
+     - high
+     - Fixed. XCRAIL and XCCOLL (cap_cmim, 20 um by 20 um) hold the
+       follower's base and collector at high frequency. In the same
+       transient, 0.2 pF on either node alone stopped the oscillation.
+     - startup bench in every sign-off run (settle_us of 1.49 us to 4.32 us)
+       and at the four crossings.

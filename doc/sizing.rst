@@ -137,7 +137,13 @@ most (fast_hot with hbt wcs at 2.375 V, slow_cold with hbt bcs at 2.625 V).
    the output capacitance. The rppd length comes from two rppd runs at every
    corner.
 #. The replica's base feed, one rppd of the feed's width whose resistance
-   from an rppd run is the emitter ratio times the feed's.
+   from an rppd run is the emitter ratio times the feed's, for the stand-in
+   of the operating points, and the same feed as whole segments of the
+   core's geometry for lna_bias (60 at the committed design).
+#. The PTAT resistor of lna_bias, for the stand-in's reference iref: one
+   branch of the PTAT core carries iref over the mirror ratio, and
+   R = VT ln(8) over that current at tt, with the rppd length from two rppd
+   runs. Every other size of lna_bias is copied from the spec file.
 
 The design file is written through a temporary file once the solve has
 finished, so a failed run leaves it untouched.
@@ -165,19 +171,21 @@ predicted NF                1.79 dB at tt
 =================  ============  ==========  ===========  ==========  ===========
 corner             IC1, IDD      S11 sizing  S11 signoff  gain sizing gain signoff
 =================  ============  ==========  ===========  ==========  ===========
-tt                 1.106, 2.71   -24.1 dB    -22.7 dB     18.2 dB     17.9 dB
-slow_cold          0.772, 2.04   -14.7 dB    -13.7 dB     17.7 dB     17.4 dB
-fast_hot           1.761, 4.02   -15.7 dB    -14.6 dB     19.2 dB     18.9 dB
-fast_hot_hbt_wcs   1.382, 3.26   -13.1 dB    -12.4 dB     16.5 dB     16.1 dB
-slow_cold_hbt_bcs  0.827, 2.15   -13.0 dB    -14.5 dB     19.4 dB     19.2 dB
+tt                 1.106, 2.71   -24.1 dB    -22.3 dB     18.2 dB     17.9 dB
+slow_cold          0.772, 2.04   -14.7 dB    -13.9 dB     17.7 dB     17.4 dB
+fast_hot           1.761, 4.02   -15.7 dB    -15.4 dB     19.2 dB     18.4 dB
+fast_hot_hbt_wcs   1.382, 3.26   -13.1 dB    -12.2 dB     16.5 dB     16.1 dB
+slow_cold_hbt_bcs  0.827, 2.15   -13.0 dB    -14.6 dB     19.4 dB     19.1 dB
 =================  ============  ==========  ===========  ==========  ===========
 
 IC1 and IDD are in mA, as the sizing predicts them with the 0.5 mA of the bias
 block. The signoff columns come from ``signoff run signoff/lna.toml`` on the
-extracted netlist, with the benches' stand-in for the bias block. The signoff
-run measures IDD of 1.61 mA to 3.43 mA, because the stand-in draws less than
-the 0.5 mA budgeted for the bias block. The sizing and the extraction agree
-within 1.5 dB in S11 and 0.5 dB in gain. Of the noise, the loss of the base
+extracted netlist of lna with its bias block. That run measures IDD of
+1.67 mA to 3.29 mA, because the bias block draws 0.2 mA to 0.3 mA of the
+0.5 mA budgeted, and IC1 of 1.498 mA at fast_hot, because lna_bias holds Q1 at
+1.14 V of VCE there, where the stand-in of the operating points put it at
+about 1.3 V (finding T1). The sizing and the extraction agree within 1.8 dB in
+S11 and 0.8 dB in gain. Of the noise, the loss of the base
 inductor adds 0.27 of the source's contribution, the loss of Cp 0.09, the base
 feed 0.05, the base shot noise 0.04, the collector shot noise 0.02 and rbb
 0.02.
@@ -266,10 +274,12 @@ Not covered yet
 - ``yelmatch check`` does not yet run the real decks over the corners and
   report the predictions against them. The pending row yelmatch:check stands
   for it.
-- The NF of the real circuit is not simulated until the noise bench exists.
+- The NF of the real circuit is simulated by the noise bench on lna (bias
+  notes), but `yelmatch check` does not compare it with the prediction yet.
 - The wiring at the pins is lumped to ground, while the extraction puts part
   of it between INP and EP and between EP and the collector of Q1 (S5 of the
   review table).
-- The operating-point deck feeds the replica with one half's base current,
-  while the benches' stand-in feeds both halves from one reference, so the
-  benches' IC1 is about 2.6 % under the sizing's at tt.
+- The operating-point deck feeds the replica with one half's base current and
+  holds VCAS at 0.8 VDD, while lna_bias feeds both halves' base current from
+  the replica's collector and puts VCAS at 0.77 VDD at tt. The op bench on lna
+  gives IC1 of 1.085 mA at tt against the design file's 1.1 mA.

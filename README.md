@@ -9,12 +9,13 @@ that shares its die with a microcontroller.
     yelmatch emit specs/gnss_l1.toml --out build/
 
 `size` runs ngspice over a grid of npn13G2 operating points at every corner, solves the emitter
-count, the bias current, Le, Lb and RL on the lumped network of one half, prints every step and
-writes design/gnss_l1.toml. `check` proves the sizing equations against ngspice on an ideal
+count, the bias current, Le, Lb and RL on the lumped network of one half, and the PTAT resistor
+and replica feed of the bias block, prints every step and writes design/gnss_l1.toml. `check` proves the sizing equations against ngspice on an ideal
 lumped circuit, each within 5 %; its comparison with the real decks over the corners is not built
-yet. `emit` writes the netlist of lna_core, its routed top cell (GDS, with gds21), its LEF (with
-lef21), the list of kit PCells that KLayout places, and build/bench.param with every off-die
-element of the benches, all from design/gnss_l1.toml. `yelmatch wiring SPEC --netlist FILE`
+yet. `emit` writes the netlist of the block lna (the cascode lna_core and its bias block lna_bias), its
+routed layout (GDS, with gds21), its LEF (with lef21), the list of kit PCells that KLayout places,
+build/bench.param with every off-die element of the benches and build/probes.inc with the voltage
+probes of the operating-point benches, all from design/gnss_l1.toml. `yelmatch wiring SPEC --netlist FILE`
 compares the wiring capacitance at the pins that the sizing assumes with an extracted netlist.
 
 ## Set-up
@@ -22,7 +23,7 @@ compares the wiring capacitance at the pins that the sizing assumes with an extr
 The machine must have Rust, KLayout, ngspice, Magic, netgen, the IHP SG13G2 kit under `$PDK_ROOT`
 and the sign-off command `signoff`, which this project needs and does not contain. Then:
 
-    make            # crate, netlist, PCells and the merged GDS in build/gds/lna_core.gds
+    make            # crate, netlist, PCells and the merged GDS in build/gds/lna.gds
     make test       # crate tests, the KLayout script tests, the ideal-circuit check, signoff run
                     # signoff/lna.toml and the wiring check
 
@@ -30,8 +31,10 @@ and the sign-off command `signoff`, which this project needs and does not contai
 
 ## Sign-off
 
-`signoff run signoff/lna.toml` runs the kit's DRC and LVS, extracts the layout and runs the benches
-of benches/ on the extracted netlist at every corner of signoff/lna.limits.toml. Only a last line of
+`signoff run signoff/lna.toml` runs the kit's DRC and LVS on lna, extracts the layout and runs the
+benches of benches/ (op, op_pd, startup, sp and noise) on the extracted netlist at every corner of
+signoff/lna.limits.toml and at two crossings, with the planted faults of tests/faults/. The other
+crossings of the specification's ranges were run once outside CI with signoff/crossings.toml. Only a last line of
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
 signoff/pending, with its measured figure and the reason.
 
@@ -45,7 +48,7 @@ signoff/pending, with its measured figure and the reason.
 | benches/ | ngspice testbenches |
 | klayout/ | PCell placement and merge scripts |
 | lef/ | the committed abstract, rebuilt and compared by signoff |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | core and sizing notes, and the review table |
+| signoff/ | sign-off configuration, the crossing runs, the locked limits and the pending list |
+| doc/ | core, bias, sizing and crossing notes, and the review table |
 | tests/cases/ | test inputs written for this project |
 | tests/faults/ | the planted faults that signoff runs |
