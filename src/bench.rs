@@ -118,7 +118,7 @@ fn difference(a: &str, b: &str) -> String {
 pub fn probes(design: &Design) -> Result<String, String> {
     let cells = [
         (netlist::CORE_INSTANCE, &netlist::PORTS[..], netlist::core(design)),
-        (netlist::BIAS_INSTANCE, &netlist::BIAS_PORTS[..], netlist::bias(design)?),
+        (netlist::BIAS_INSTANCE, &netlist::BIAS_PORTS[..], netlist::bias(design)),
     ];
     let mut collector_emitter: Vec<(String, String)> = Vec::new();
     let mut terminals: Vec<(String, String)> = Vec::new();

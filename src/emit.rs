@@ -43,7 +43,7 @@ pub fn render(spec: &Spec, design: &Design) -> Result<Vec<(PathBuf, Vec<u8>)>, E
             "base_feed.segments must be even, so that both ends of the base feed sit at the bottom".into(),
         ));
     }
-    let mut files = vec![(PathBuf::from("netlist/lna.spice"), netlist::write(design).map_err(EmitError::Design)?.into_bytes())];
+    let mut files = vec![(PathBuf::from("netlist/lna.spice"), netlist::write(design).into_bytes())];
     // the cells apart too, to check either alone while drawing it
     let top = layout::top::build(design).map_err(EmitError::Design)?;
     let core = layout::core::build(design);

@@ -181,7 +181,7 @@ fn chain(instances: &mut Vec<Instance>, name: &str, count: u32, rppd: Rppd, from
 }
 
 /// Every device of lna_bias, in the order of its groups.
-pub fn bias(design: &Design) -> Result<Vec<Instance>, String> {
+pub fn bias(design: &Design) -> Vec<Instance> {
     let sizes = &design.bias;
     let mut instances = Vec::new();
     let add = |instances: &mut Vec<Instance>, name: &str, kind: Kind, nets: &[&str]| {
@@ -250,7 +250,7 @@ pub fn bias(design: &Design) -> Result<Vec<Instance>, String> {
     }
     chain(&mut instances, "XRREP", sizes.replica_segments, design.base_feed, "VBIAS", "REPLICA_BASE");
     add(&mut instances, "XCREP", Kind::Cmim { w: sizes.replica_bypass, l: sizes.replica_bypass }, &["REPLICA_BASE", "VBIAS"]);
-    Ok(instances)
+    instances
 }
 
 fn subcircuit(text: &mut String, name: &str, ports: &[&str], instances: &[Instance]) {
@@ -262,18 +262,18 @@ fn subcircuit(text: &mut String, name: &str, ports: &[&str], instances: &[Instan
 }
 
 /// lna_core, lna_bias and the top cell lna that joins them.
-pub fn write(design: &Design) -> Result<String, String> {
+pub fn write(design: &Design) -> String {
     let mut text = String::new();
     let _ = writeln!(text, "* {TOP_CELL}, written by yelmatch emit from design/gnss_l1.toml");
     subcircuit(&mut text, CELL, &PORTS, &core(design));
     text.push('\n');
-    subcircuit(&mut text, BIAS_CELL, &BIAS_PORTS, &bias(design)?);
+    subcircuit(&mut text, BIAS_CELL, &BIAS_PORTS, &bias(design));
     text.push('\n');
     let _ = writeln!(text, ".subckt {TOP_CELL} {}", TOP_PORTS.join(" "));
     let _ = writeln!(text, "{CORE_INSTANCE} {} {CELL}", PORTS.join(" "));
     let _ = writeln!(text, "{BIAS_INSTANCE} {} {BIAS_CELL}", BIAS_PORTS.join(" "));
     let _ = writeln!(text, ".ends {TOP_CELL}");
-    Ok(text)
+    text
 }
 
 #[cfg(test)]

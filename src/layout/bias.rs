@@ -89,7 +89,7 @@ fn um(value: Nm) -> f64 {
 }
 
 pub fn build(design: &Design) -> Result<Cell, String> {
-    let devices = Devices(netlist::bias(design)?);
+    let devices = Devices(netlist::bias(design));
     let npn = footprint(&Kind::Npn { nx: 1 }).bbox;
     let npn_left = -um(npn.x0);
     let (pitch_x, pitch_y) = (um(npn.width()), um(npn.height()));
@@ -997,7 +997,7 @@ mod tests {
     #[test]
     fn every_instance_placed_once() {
         let cell = cell();
-        let wanted: HashSet<String> = netlist::bias(&design()).unwrap().into_iter().map(|instance| instance.name).collect();
+        let wanted: HashSet<String> = netlist::bias(&design()).into_iter().map(|instance| instance.name).collect();
         let placed: Vec<&str> = cell.devices.iter().map(|device| device.instance.name.as_str()).collect();
         assert_eq!(placed.len(), wanted.len());
         assert_eq!(placed.iter().map(|name| name.to_string()).collect::<HashSet<_>>(), wanted);
