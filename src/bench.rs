@@ -94,15 +94,13 @@ fn bench_node(port: &str) -> Option<&'static str> {
     })
 }
 
-/// The bench's name of a net of lna_core or lna_bias inside Xdut.
-fn probe(instance: &str, ports: &[&str], top_nets: &[&str], net: &str) -> String {
-    match ports.iter().position(|port| *port == net) {
-        Some(index) => {
-            let top = top_nets[index];
-            bench_node(top).map(str::to_string).unwrap_or_else(|| format!("v(xdut.{})", top.to_lowercase()))
-        }
-        None => format!("v(xdut.{}.{})", instance.to_lowercase(), net.to_lowercase()),
+/// The bench's name of a net of lna_core or lna_bias inside Xdut. Both are instantiated with
+/// their ports on top-level nets of the same names.
+fn probe(instance: &str, ports: &[&str], net: &str) -> String {
+    if !ports.contains(&net) {
+        return format!("v(xdut.{}.{})", instance.to_lowercase(), net.to_lowercase());
     }
+    bench_node(net).map(str::to_string).unwrap_or_else(|| format!("v(xdut.{})", net.to_lowercase()))
 }
 
 fn difference(a: &str, b: &str) -> String {
@@ -123,9 +121,7 @@ pub fn probes(design: &Design) -> Result<String, String> {
     let mut collector_emitter: Vec<(String, String)> = Vec::new();
     let mut terminals: Vec<(String, String)> = Vec::new();
     for (instance, ports, devices) in &cells {
-        // both subcircuits are instantiated with their ports in order, on nets of the same names
-        let top_nets: Vec<&str> = ports.to_vec();
-        let node = |net: &str| probe(instance, ports, &top_nets, net);
+        let node = |net: &str| probe(instance, ports, net);
         for device in devices {
             match &device.kind {
                 Kind::Npn { .. } => {

@@ -27,7 +27,6 @@ pub struct Design {
     pub collector_current: f64,
     pub replica_nx: u32,
     pub replica_feed_length: f64,
-    pub replica_feed_resistance: f64,
     pub vcas_fraction: f64,
     pub divider_resistance: f64,
     pub bias: Bias,
@@ -93,7 +92,6 @@ impl Design {
             collector_current: doc.quantity("bench_bias.collector_current", Unit::Ampere)?,
             replica_nx: doc.count("bench_bias.replica_nx", 1, 10)?,
             replica_feed_length: doc.quantity("bench_bias.replica_feed_length", Unit::Meter)?,
-            replica_feed_resistance: doc.quantity("bench_bias.replica_feed_resistance", Unit::Ohm)?,
             vcas_fraction: doc.fraction("bench_bias.vcas_fraction")?,
             divider_resistance: doc.quantity("bench_bias.divider_resistance", Unit::Ohm)?,
             bias: Bias::read(doc, true)?,
@@ -217,10 +215,6 @@ impl Design {
         line(format!(
             "replica_feed_length = {}   # rppd of the base feed's width, the feed's resistance times the emitter ratio",
             um(self.replica_feed_length)
-        ));
-        line(format!(
-            "replica_feed_resistance = {}   # its resistance at tt, from ngspice",
-            with_unit(self.replica_feed_resistance, 1e3, "kohm", 3)
         ));
         line(format!("vcas_fraction = {}", trimmed(self.vcas_fraction, 4)));
         line(format!("divider_resistance = {}", with_unit(self.divider_resistance, 1e3, "kohm", 3)));

@@ -557,7 +557,6 @@ pub fn size(options: &Options, print: &mut dyn FnMut(&str)) -> Result<Solved, St
         collector_current: point.current,
         replica_nx: carried.replica_nx,
         replica_feed_length: round_to(replica_feed_length, 5e-9),
-        replica_feed_resistance: round_to(ratio * feed.segments as f64 * feed_tt, 1.0),
         vcas_fraction: carried.vcas_fraction,
         divider_resistance: carried.divider_resistance,
         bias,

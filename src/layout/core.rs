@@ -6,8 +6,8 @@ use crate::design::Design;
 use crate::netlist::{self, Half, Instance, CELL};
 
 // FLOORPLAN, in um from the lower left corner of the left half
-const RING_OUTER: f64 = 1.0; // Activ and Metal1 of the guard ring
-const RING_WIDTH: f64 = 1.0;
+pub const RING_OUTER: f64 = 1.0; // Activ and Metal1 of the guard ring
+pub const RING_WIDTH: f64 = 1.0;
 const VBIAS_BUS: (f64, f64) = (4.0, 5.5); // Metal4, across the cell
 const BASE_FEED_X: f64 = 6.0;
 const BASE_FEED_PITCH: f64 = 2.0;

@@ -139,9 +139,7 @@ impl Cell {
         self.devices.push(Device { instance, placement, footprint });
         self.devices.len() - 1
     }
-}
 
-impl Cell {
     /// Copies another cell into this one, shifted by (dx, dy), as part of a flat top cell.
     /// Its pins become plain shapes, and its devices take the instance's name as a prefix.
     pub fn place(&mut self, other: Cell, instance: &str, dx: Nm, dy: Nm) {

@@ -1,11 +1,9 @@
 use super::geom::{nm, Rect};
 use super::tech::Layer;
+use super::core::{RING_OUTER, RING_WIDTH};
 use super::Cell;
 use crate::design::Design;
 use crate::netlist::{BIAS_INSTANCE, CORE_INSTANCE, TOP_CELL};
-
-const RING_OUTER: f64 = 1.0; // both cells draw their guard ring this far inside their edge
-const RING_WIDTH: f64 = 1.0;
 
 /// lna: the bias cell on the left, abutting the core, whose VBIAS, VCAS and VDD pins meet the
 /// bias cell's at the same heights on its right edge.
@@ -31,7 +29,8 @@ pub fn build(design: &Design) -> Result<Cell, String> {
     cell.place(bias, BIAS_INSTANCE, 0, 0);
     cell.place(core, CORE_INSTANCE, core_x, 0);
 
-    // the two guard rings meet in bars of Metal1 across the shared edge
+    // the two guard rings meet in bars of Metal1 across the shared edge; both lie as far inside
+    // their cell's edge as the core's
     let ring_inset = nm(RING_OUTER);
     let ring = nm(RING_WIDTH);
     for y in [core_box.y0 + ring_inset, core_box.y1 - ring_inset - ring] {

@@ -30,7 +30,6 @@ balun_ratio = 1
 collector_current = "1.1mA"     # Q1, each half
 replica_nx = 2
 replica_feed_length = "1396.27u"   # rppd of the base feed's width, the feed's resistance times the emitter ratio
-replica_feed_resistance = "709.184kohm"   # its resistance at tt, from ngspice
 vcas_fraction = 0.8
 divider_resistance = "50kohm"
 
