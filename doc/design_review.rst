@@ -30,8 +30,9 @@ Findings of the first review
        instead of 1.7 mA and follows beta over the HBT corners.
      - high
      - The replica's base is fed through Rb scaled by the emitter ratio, so
-       beta and temperature cancel. The benches' bias stand-in does this
-       already (a replica of Nx = 2 behind an rppd of ten times Rb).
+       beta and temperature cancel. In lna_bias the replica has one emitter
+       for 15 of a Q1 half and 15 times Rb (60 segments of the core's
+       feed geometry).
      - The sizing takes every operating point from ngspice decks with the
        base feed and the scaled replica in place, and the crate test
        tiny_table_is_physical holds their collector current within 5 % of
@@ -356,7 +357,9 @@ in the first sign-off run of the laid-out block.
    * - B2
      - With the bias block, 40 fixed seeds at tt gave ripple_db of 63.8 dB
        to 94.0 dB on the schematic, and one RL 20 % longer still gave
-       40.5 dB, so unbalanced_load does not fail the ripple row.
+       40.5 dB, so unbalanced_load does not fail the ripple row. These
+       figures came from a ripple deck and a configuration that were never
+       committed, so they cannot be reproduced; the ripple bench redoes them.
      - low
      - None to the design. The fault is to be run and listed with its
        figures.
