@@ -2,15 +2,15 @@ use crate::design::{cmim_side, rppd, with_unit, Rppd};
 use crate::doc::{Document, InputError};
 use crate::units::Unit;
 
-/// One finger of an sg13_lv transistor: its width and length.
+/// Width and length of one sg13_lv finger.
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct Finger {
     pub w: f64,
     pub l: f64,
 }
 
-/// Sizes of lna_bias. The spec holds every size but the PTAT resistor's length and the
-/// replica's feed segments, which `yelmatch size` solves and writes into the design file.
+/// Sizes of lna_bias. The spec holds all but ptat_length and replica_segments, which
+/// `yelmatch size` solves and writes into the design file.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Bias {
     pub cascode_upper: Rppd,
@@ -62,11 +62,12 @@ fn finger(doc: &Document, key: &str) -> Result<Finger, InputError> {
 }
 
 impl Bias {
-    /// Reads the section [bias]. The spec has neither ptat_length nor replica_segments, and
-    /// both stay 0 until they are solved; the design file must have them.
+    /// Reads [bias]. Unless `solved`, ptat_length and replica_segments are left at 0.
     pub fn read(doc: &Document, solved: bool) -> Result<Self, InputError> {
         let key = |name: &str| format!("bias.{name}");
         let ptat_width = crate::design::rppd_width(doc, &key("ptat_width"))?;
+
+        // solved sizes
         let (ptat_length, replica_segments) = if solved {
             let length = doc.quantity(&key("ptat_length"), Unit::Meter)?;
             if length < 0.5e-6 * 0.999 {

@@ -19,8 +19,7 @@ impl fmt::Display for InputError {
 
 impl std::error::Error for InputError {}
 
-/// A parsed TOML file that remembers which keys were read, so that a key that
-/// nothing reads (a misspelling, say) is refused instead of ignored.
+/// A parsed TOML file that remembers the keys read, so that `finish` can refuse a misspelt key.
 pub struct Document {
     file: PathBuf,
     root: toml::Table,
@@ -169,8 +168,7 @@ impl Document {
         Ok(value)
     }
 
-    /// The entries of an array of tables such as [[crossing]], each as its own small document
-    /// whose keys are checked like the rest.
+    /// Entries of an array of tables such as [[crossing]], each a document whose keys are checked like the rest.
     pub fn entries(&self, key: &str) -> Result<Vec<Document>, InputError> {
         let items = match self.root.get(key) {
             Some(toml::Value::Array(items)) => items,
@@ -216,8 +214,7 @@ impl Document {
         }
     }
 
-    /// Every key that nothing read is an error, so a misspelt key is never ignored.
-    /// Tables are walked down to their leaves, inline tables among them.
+    /// Refuses every key that nothing read, down to the leaves of inline tables.
     pub fn finish(self) -> Result<(), InputError> {
         fn walk(path: &str, value: &toml::Value, read: &BTreeSet<String>, unread: &mut Vec<String>) {
             if read.contains(path) && !value.is_table() {

@@ -122,8 +122,8 @@ impl Kit {
 
     // KIT START-UP FILE
 
-    /// The command lines of the kit's own .spiceinit with the kit's path written out, so that
-    /// they do not depend on PDK_ROOT and PDK in the environment of ngspice.
+    /// The kit's .spiceinit lines with $PDK_ROOT and $PDK written out, so that ngspice does not
+    /// need them in its environment.
     fn read_init(&self) -> Result<Vec<String>, KitError> {
         let file = self.root.join("libs.tech/ngspice/.spiceinit");
         let text = std::fs::read_to_string(&file)
@@ -213,7 +213,8 @@ impl Kit {
     }
 }
 
-/// FNV-1a, 64 bit. std's own hasher is not stable between releases, and the key names cache files.
+/// FNV-1a, 64 bit, with a 0xff byte closing every write. std's own hasher is not stable
+/// between releases, and the key names cache files.
 pub(crate) struct Fnv(u64);
 
 impl Fnv {
@@ -365,6 +366,8 @@ pub fn corners(limits: &Path) -> Result<Vec<Corner>, KitError> {
     }
     Ok(found)
 }
+
+// SPEC LIMITS
 
 fn spec_row(limits: &Path, spec: &str) -> Result<toml::Table, KitError> {
     let root = read_toml(limits)?;

@@ -28,7 +28,6 @@ impl Network {
         self.nodes - 1
     }
 
-    /// Admittance between two nodes.
     pub fn admittance(&mut self, a: Node, b: Node, y: C) {
         self.matrix[a][a] += y;
         self.matrix[b][b] += y;
@@ -36,8 +35,7 @@ impl Network {
         self.matrix[b][a] -= y;
     }
 
-    /// A branch of impedance z whose real part is a resistor at temperature `kelvin`
-    /// (None for a noiseless branch).
+    /// Impedance z whose real part is a resistor at `kelvin`, or noiseless for None.
     pub fn branch(&mut self, a: Node, b: Node, z: C, kelvin: Option<f64>, label: &'static str) {
         let y = 1.0 / z;
         self.admittance(a, b, y);
@@ -86,6 +84,8 @@ impl Network {
         if out_of > 0 {
             rhs[out_of - 1] -= 1.0;
         }
+
+        // elimination with partial pivoting
         for column in 0..size {
             let pivot = (column..size)
                 .max_by(|&a, &b| matrix[a][column].norm().total_cmp(&matrix[b][column].norm()))
@@ -107,6 +107,8 @@ impl Network {
                 rhs[row] -= factor * value;
             }
         }
+
+        // back substitution
         let mut voltages = vec![C::new(0.0, 0.0); size];
         for row in (0..size).rev() {
             let mut sum = rhs[row];
@@ -120,8 +122,7 @@ impl Network {
         all
     }
 
-    /// Output noise power density of every generator through the output functional,
-    /// which maps node voltages to the output current.
+    /// Output noise power density of every generator, where `output` maps node voltages to the output.
     pub fn noise_at(&self, output: &dyn Fn(&[C]) -> C) -> Vec<(&'static str, f64)> {
         self.noise
             .iter()
@@ -173,7 +174,7 @@ mod tests {
 
     #[test]
     fn resistor_noise_is_4ktr() {
-        // open-circuit noise voltage of a resistor is 4 k T R; as a current into 1 ohm across it, 4kT/R
+        // noise current 4kT/R through R itself gives 4kTR
         let mut network = Network::new();
         let top = network.node();
         network.branch(top, 0, C::new(50.0, 0.0), Some(T0), "r");
@@ -183,7 +184,7 @@ mod tests {
 
     #[test]
     fn block_of_a_hybrid_pi_equals_its_parts() {
-        // the same device as a Y block and as gpi plus gm, driven through 1 kohm, loaded by 100 ohm
+        // Y block against gpi and gm
         let (gpi, gm) = (1e-3, 0.04);
         let build = |as_block: bool| {
             let mut network = Network::new();
@@ -208,7 +209,7 @@ mod tests {
 
     #[test]
     fn transconductance_direction() {
-        // a controlled source into a load: v(out) = -g R v(in)
+        // v(out) = -g R v(in)
         let mut network = Network::new();
         let input = network.node();
         let output = network.node();

@@ -173,6 +173,8 @@ fn run_one(
         log: log.clone(),
         message,
     };
+
+    // deck and start-up file
     std::fs::create_dir_all(&folder)
         .map_err(|cause| io(format!("cannot create {}: {cause}", folder.display())))?;
     std::fs::write(folder.join("deck.sp"), &run.deck)
@@ -202,6 +204,7 @@ fn run_one(
     }
     std::fs::write(&log, &text).map_err(|cause| io(format!("cannot write the log: {cause}")))?;
 
+    // outcome
     let line = error_line(&stdout).or_else(|| error_line(&stderr));
     if line.is_some() || !output.status.success() {
         return Err(NgspiceError::Failed {
@@ -229,7 +232,7 @@ fn run_one(
     }
 }
 
-/// Runs every deck in its own folder of `work`, as many at once as the process may use cores.
+/// Runs every deck in its own folder of `work`, as many at a time as there are available cores.
 /// After the first failure no new run is started, and the failure of the earliest run is returned.
 pub fn run_all(
     runs: Vec<Run>,
@@ -248,6 +251,7 @@ pub fn run_all(
         .map_or(1, usize::from)
         .min(total);
 
+    // workers
     let next = AtomicUsize::new(0);
     let stop = AtomicBool::new(false);
     let mut results: Vec<Option<Result<Outcome, NgspiceError>>> =
@@ -281,6 +285,7 @@ pub fn run_all(
         }
     });
 
+    // results in run order
     let mut outcomes = Vec::with_capacity(total);
     for result in results {
         match result {

@@ -58,14 +58,15 @@ const PREFIXES: &[(&str, f64)] = &[
     ("a", 1e-18),
 ];
 
-/// Reads a number with an optional SI prefix and an optional unit symbol, such as
-/// "300f", "300fF", "22.6nH", "50k" or "1.575GHz". The prefix M is mega, as in SI,
-/// not milli as in SPICE.
+/// Reads a number with an optional SI prefix and unit symbol ("300fF", "50k", "1.575GHz").
+/// M is mega as in SI, not milli as in SPICE.
 pub fn parse(text: &str, unit: Unit) -> Result<f64, UnitError> {
     let fail = |reason: String| UnitError {
         text: text.to_string(),
         reason,
     };
+
+    // number and suffix
     let trimmed = text.trim();
     let split = trimmed
         .char_indices()
@@ -129,8 +130,8 @@ fn scale_of(suffix: &str, unit: Unit) -> Option<f64> {
     None
 }
 
-/// Writes a value in SPICE form with an engineering prefix, such as 300f or 22.6n.
-/// The prefix for 1e6 is written "meg", as SPICE reads M as milli.
+/// Writes a value in SPICE form with an engineering prefix (300f, 22.6n).
+/// 1e6 is written "meg" because SPICE reads M as milli.
 pub fn spice(value: f64) -> String {
     if value == 0.0 {
         return "0".into();
