@@ -22,7 +22,7 @@ const VBIAS_PIN: (f64, f64) = (4.0, 5.5); // Metal4 bus along the bottom
 const VCAS_PIN: (f64, f64) = (24.46, 25.26);
 const VDD_PIN: (f64, f64) = (32.48, 35.5); // Metal5 strap across the cell
 
-// MOS BAND, in um above BAND_Y
+// MOS BAND, in um relative to BAND_Y
 const JOIN_X: [f64; 3] = [20.3, 21.0, 21.7]; // Metal2 risers of START, PDB and the PD drop
 const GATE_LINES: [f64; 3] = [-2.2, -3.3, -4.4]; // Metal3: START, PDB, PD
 const VL_LINE: (f64, f64) = (-1.4, -0.8); // Metal1, also the bottom NWell tap
@@ -35,7 +35,7 @@ const SMALL_GAP: f64 = 1.4;
 const MIRROR_GAP: f64 = 1.0;
 const WELL_MARGIN: f64 = 1.0;
 
-// MOS BAND, in um above the top of the mirror fingers
+// ABOVE THE MOS BAND, in um over the top of the mirror fingers
 const TOP_BUS: (f64, f64) = (0.3, 1.3);
 const TOP_TAP: (f64, f64) = (0.55, 1.05);
 const DRAIN_LINE: f64 = 2.05; // first of the Metal3 lines VBIAS, START, PDB, MIRROR, PAIR
@@ -217,7 +217,8 @@ pub fn build(design: &Design) -> Result<Cell, String> {
     cell.pin("VSS", Layer::Metal1, Rect::um(1.0, 40.0, 2.0, 42.0));
 
     // SINGLE RESISTORS
-    // Each column stands so that its ends meet their nets; an rppd has no polarity in LVS.
+    // Each resistor stands with its ends toward their nets. An rppd has no polarity in LVS,
+    // so either end may take either net.
     let column = |index: usize| RESISTOR_X + index as f64 * RESISTOR_PITCH;
     let feed = devices.take("XRFEED")?;
     let rail_collector = devices.take("XRCOLL")?;
@@ -384,7 +385,7 @@ pub fn build(design: &Design) -> Result<Cell, String> {
         for strip in cell.devices[*device].pins("D", Layer::Metal1) {
             let line = if index == 1 { top + MIRROR_RUN } else { mirror_drains[index] };
             if index == 1 {
-                // the diode's drains run on to the Metal2 run under the array and only pass the MIRROR line
+                // The diode's drains join the MIRROR line by Via2 and carry on to the Metal2 run under the array.
                 let metal = drain_vias(&mut cell, strip);
                 cell.draw(Layer::Metal2, Rect::new(metal.x0, metal.y0, metal.x1, nm(line) + 250));
                 cell.cuts(Layer::Metal2, Rect::new(metal.x0, nm(mirror_line) - 250, metal.x1, nm(mirror_line) + 250));
@@ -900,7 +901,6 @@ fn ground_to_ring(cell: &mut Cell, x: f64, y: f64, ring_top: f64) {
     via_pad(cell, Layer::Metal1, Layer::Metal3, x, ring_top + 0.5);
 }
 
-/// Extends every source strip of a MOS to a bus at `y`.
 fn sources_to(cell: &mut Cell, device: usize, y: Nm) {
     for strip in cell.devices[device].pins("S", Layer::Metal1) {
         cell.draw(Layer::Metal1, Rect::new(strip.x0, strip.y0, strip.x1, y));
@@ -951,7 +951,6 @@ fn drain_riser(cell: &mut Cell, strip: Rect, line: f64) {
     cell.cuts(Layer::Metal2, Rect::new(metal.x0, line - 250, metal.x1, line + 250));
 }
 
-/// TopMetal1 tongue from a capacitor's top plate to a tap outside it, down to Metal4.
 /// The first x from `from` to `to`, on a 0.1 um step, whose column of 2.2 um has no Metal3
 /// or Metal4 inside `band`.
 fn free_x(cell: &Cell, band: Rect, from: f64, to: f64) -> Option<f64> {
@@ -970,6 +969,7 @@ fn free_x(cell: &Cell, band: Rect, from: f64, to: f64) -> Option<f64> {
     None
 }
 
+/// TopMetal1 tongue from a capacitor's top plate to a tap outside it, down to Metal4.
 fn cap_tap(cell: &mut Cell, plate: Rect, tap: Rect) {
     let tongue = if tap.x1 <= plate.x0 {
         Rect::new(tap.x0, tap.y0, plate.x0 + 1000, tap.y1)

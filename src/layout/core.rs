@@ -6,7 +6,7 @@ use crate::design::Design;
 use crate::netlist::{self, Half, Instance, CELL};
 
 // FLOORPLAN, in um from the lower left corner of the left half
-pub const RING_OUTER: f64 = 1.0; // Activ and Metal1 of the guard ring
+pub const RING_OUTER: f64 = 1.0; // cell edge to the outer edge of the guard ring
 pub const RING_WIDTH: f64 = 1.0;
 const VBIAS_BUS: (f64, f64) = (4.0, 5.5); // Metal4, across the cell
 const BASE_FEED_X: f64 = 6.0;
@@ -87,7 +87,7 @@ pub fn build(design: &Design) -> Cell {
         );
         half_cell.pin(&half.net("E"), Layer::Metal3, Rect::new(emitter_riser.x0, 0, emitter_riser.x1, nm(RING_OUTER)));
 
-        // base: a tab below the base bar, then Metal2 down to the pad
+        // base tab, then Metal2 down to the pad
         let tab = Rect::new(column(0.0, 0.0).x0, nm(11.0), column(0.0, 0.0).x1, base.y1);
         half_cell.draw(Layer::Metal1, tab);
         let base_cut = column(11.1, 11.7);
@@ -96,7 +96,9 @@ pub fn build(design: &Design) -> Cell {
         half_cell.draw(Layer::Metal2, base_drop);
         half_cell.pin(&half.net("IN"), Layer::Metal2, column(0.0, RING_OUTER));
 
-        // BASE FEED, a serpentine of rppd segments whose both ends sit at the bottom
+        // BASE FEED
+        // Both ends of the serpentine sit at the bottom only for an even number of segments,
+        // which this layout takes for granted.
         let segments = design.base_feed_segments;
         let mut feeds = Vec::new();
         for index in 1..=segments {

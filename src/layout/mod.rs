@@ -78,7 +78,7 @@ impl Cell {
         self.shapes.push(Shape { layer, purpose: Purpose::Drawing, rect });
     }
 
-    /// A label on a net that is not a port, so that benches can probe it after extraction.
+    /// A text label at the centre of `rect`, also put on inner nets that benches probe after extraction.
     pub fn label(&mut self, text: &str, layer: Layer, rect: &Rect) {
         let (x, y) = rect.centre();
         self.labels.push(Label { text: text.into(), layer, x, y });

@@ -40,14 +40,16 @@ pub fn footprint(kind: &Kind) -> Footprint {
     }
 }
 
+// MOS
+
 /// Grid snap of the kit's PCell code: down to 5 nm, with its small epsilon.
 fn grid_fix(value: f64) -> f64 {
     (value * 200.0 + 0.001).floor() / 200.0
 }
 
 /// Where the SG13_dev "nmos" and "pmos" PCells put their diffusion, contact strips and gates.
-/// A finger under 0.3 um gets contact squares of 0.3 um at its ends and is shifted up to
-/// centre on them; the PCells draw no gate contact, so the layout adds its own.
+/// A finger under 0.3 um gets contact squares of 0.3 um at its ends and is lifted to centre
+/// on them. The PCells draw no gate contact, so the layout adds its own.
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct MosGeometry {
     pub finger: f64, // width of one finger
@@ -88,7 +90,7 @@ impl MosGeometry {
         0.3 + f64::from(self.fingers) * self.pitch()
     }
 
-    /// Metal1 strip over contact row `index`, 0 to fingers; even rows are sources.
+    /// Metal1 over contact strip `index` (0 to fingers). Even strips are sources.
     pub fn strip(&self, index: u32) -> Rect {
         let x = 0.07 + f64::from(index) * self.pitch();
         Rect::um(x, self.strip_bottom, x + 0.16, self.strip_top)
@@ -133,6 +135,8 @@ fn mos(channel: Channel, w: f64, l: f64, fingers: u32) -> Footprint {
     }
     Footprint { bbox, pins }
 }
+
+// NPN, RPPD AND CMIM
 
 // Nx = 1 draws a thinner collector bar than Nx of 2 or more
 fn npn(nx: u32) -> Footprint {
@@ -200,7 +204,7 @@ fn cmim(w: f64, l: f64) -> Footprint {
 }
 
 impl Footprint {
-    /// Every shape of a terminal on a layer, left to right.
+    /// Every shape of a terminal on a layer, in footprint order (left to right for a MOS).
     pub fn pins(&self, name: &str, layer: Layer) -> Vec<Rect> {
         self.pins.iter().filter(|pin| pin.name == name && pin.layer == layer).map(|pin| pin.rect).collect()
     }
@@ -213,6 +217,8 @@ impl Footprint {
             .unwrap_or_else(|| panic!("footprint has no pin {name} on {layer:?}"))
     }
 }
+
+// PLACEMENT
 
 /// Placement of a PCell: its origin and whether it is mirrored about the vertical axis.
 #[derive(Clone, Copy, Debug, PartialEq)]

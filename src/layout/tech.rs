@@ -1,5 +1,7 @@
 use super::geom::Nm;
 
+// LAYERS
+
 #[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord, Hash)]
 pub enum Layer {
     NWell,
@@ -94,8 +96,9 @@ impl Layer {
     }
 }
 
-/// Cut between metal `index` and the one above it, with its size, space and the
-/// enclosure that the metal below and above must give it.
+// CUTS, GRID AND WIDTHS
+
+/// Cut above a metal, with its size, space and the enclosure that the metals below and above must give it.
 pub struct Cut {
     pub layer: Layer,
     pub size: Nm,
@@ -115,7 +118,7 @@ pub fn cut_above(metal: Layer) -> Cut {
     }
 }
 
-/// Manufacturing grid: every edge lies on a multiple of it.
+/// Manufacturing grid, on which every edge lies.
 pub const GRID: Nm = 5;
 
 pub fn snap_down(value: Nm) -> Nm {

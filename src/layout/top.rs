@@ -5,8 +5,7 @@ use super::Cell;
 use crate::design::Design;
 use crate::netlist::{BIAS_INSTANCE, CORE_INSTANCE, TOP_CELL};
 
-/// lna: the bias cell on the left, abutting the core, whose VBIAS, VCAS and VDD pins meet the
-/// bias cell's at the same heights on its right edge.
+/// lna: lna_bias on the left, abutting lna_core, whose VBIAS, VCAS and VDD pins meet those of lna_bias at the shared edge.
 pub fn build(design: &Design) -> Result<Cell, String> {
     let core = super::core::build(design);
     let bias = super::bias::build(design)?;
@@ -29,8 +28,9 @@ pub fn build(design: &Design) -> Result<Cell, String> {
     cell.place(bias, BIAS_INSTANCE, 0, 0);
     cell.place(core, CORE_INSTANCE, core_x, 0);
 
-    // the two guard rings meet in bars of Metal1 across the shared edge; both lie as far inside
-    // their cell's edge as the core's
+    // GUARD RINGS
+    // Metal1 bars join the two rings across the shared edge. Both cells draw their ring with
+    // guard_ring, so it lies RING_OUTER inside either cell edge.
     let ring_inset = nm(RING_OUTER);
     let ring = nm(RING_WIDTH);
     for y in [core_box.y0 + ring_inset, core_box.y1 - ring_inset - ring] {
