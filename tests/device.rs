@@ -104,7 +104,7 @@ fn tiny_table_is_physical() {
     );
     assert_eq!(lines.last().unwrap(), "device table: 2 of 2");
 
-    // Thermal voltage at 27 °C from the Boltzmann constant over the electron charge.
+    // thermal voltage at 27 °C
     let thermal_voltage = 8.617333262e-5 * (27.0 + 273.15);
     assert_eq!(table.len(), 2);
     for point in &table {
@@ -198,7 +198,7 @@ fn rppd_follows_the_resistor_corners() {
     };
     assert!(at("slow_cold", 23e-6) > at("tt", 23e-6) && at("tt", 23e-6) > at("fast_hot", 23e-6));
 
-    // The heads add a fixed part, so twice the length is a little less than twice the resistance.
+    // The heads add a fixed part, so twice the length gives a little less than twice the resistance.
     let (short, long) = (at("tt", 23e-6), at("tt", 46e-6));
     assert!(long < 2.0 * short && long > 1.5 * short, "{short} {long}");
     assert!(work.path().join("rppd_tt/run.log").is_file());

@@ -1,7 +1,3 @@
-// The settling measurement of benches/startup.sp, run in ngspice on a stand-in for lna whose
-// supply current follows a given profile. The bench's timing: ramp to 1 us, PD asserted from
-// 21 us to 31 us, released at 31.01 us, end at 51 us, 2.5 ns a step.
-
 use std::path::PathBuf;
 use std::process::Command;
 
@@ -9,8 +5,8 @@ fn root() -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR"))
 }
 
-const RELEASE: f64 = 31.01;
-const STEP: f64 = 51.0 / 20400.0;
+const RELEASE: f64 = 31.01; // PD released, us
+const STEP: f64 = 51.0 / 20400.0; // bench time step of 2.5 ns, in us
 
 // BENCH ELEMENTS
 const PARAMS: &str = ".param vdd = 2.5 csup = 1n rsup = 0.2 lsup = 1n rs = 50 nbal = 1
@@ -18,8 +14,8 @@ const PARAMS: &str = ".param vdd = 2.5 csup = 1n rsup = 0.2 lsup = 1n rs = 50 nb
 .param lbwe = 0.7n rbwe = 0.17 cpin = 100f cmix = 4p rmix = 1k
 ";
 
-/// lna with the supply current `active` times a profile of (us, share) points, and an emitter
-/// current `emitter` out of EP. The internal nodes that the bench's .nodeset names are present.
+/// Stand-in for lna drawing `active` times a profile of (us, share) points from VDD and `emitter`
+/// out of EP. It has the inner nodes that the bench's .nodeset names.
 fn stand_in(active: f64, emitter: f64, profile: &[(f64, f64)]) -> String {
     let mut points = String::new();
     let mut last = 1.0;
@@ -29,7 +25,7 @@ fn stand_in(active: f64, emitter: f64, profile: &[(f64, f64)]) -> String {
     }
     format!(
         ".subckt lna inp inn ep en outp outn vdd vss pd
-* the current follows the supply above 2 V, so that the ramp itself draws little
+* the current scales with the supply below 2 V, so that the ramp itself draws little
 Bsupply vdd vss I = {active} * pwl(time, 0, 1{points}, 1, {last}) * (v(vdd) > 2 ? 1 : v(vdd) / 2)
 Bemitter vss ep I = {emitter}
 Rbase inp vss 1k
