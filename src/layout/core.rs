@@ -97,8 +97,8 @@ pub fn build(design: &Design) -> Cell {
         half_cell.pin(&half.net("IN"), Layer::Metal2, column(0.0, RING_OUTER));
 
         // BASE FEED
-        // Both ends of the serpentine sit at the bottom only for an even number of segments,
-        // which this layout takes for granted.
+        // The design file refuses an odd number of segments, so both ends of the serpentine
+        // sit at the bottom.
         let segments = design.base_feed_segments;
         let mut feeds = Vec::new();
         for index in 1..=segments {
