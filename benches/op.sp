@@ -2,9 +2,9 @@ lna operating point
 
 * SUPPLY
 Vdd vboard 0 {vdd}
-Cboard vboard 0 {csup}
-Rlead vboard lead {rsup}
-Llead lead vdd {lsup}
+Cboard vboard 0 {board_decoupling}
+Rlead vboard lead {lead_resistance}
+Llead lead vdd {lead_inductance}
 
 * POWER-DOWN LOW
 Vpd pd 0 0
@@ -15,22 +15,22 @@ Xdut inp inn ep en outp outn vdd 0 pd lna
 
 * EMITTER BONDWIRES
 * Vemitp carries the emitter current of the positive Q1 half.
-Lwep ep wep {lbwe}
-Rwep wep emitp {rbwe}
+Lwep ep wep {emitter_bondwire}
+Rwep wep emitp {emitter_bondwire_loss}
 Vemitp emitp 0 0
-Lwen en wen {lbwe}
-Rwen wen 0 {rbwe}
+Lwen en wen {emitter_bondwire}
+Rwen wen 0 {emitter_bondwire_loss}
 
 * GAUGES
 * One segment of the base feed and a copy of the PTAT resistor, at the corner's sheet
 * resistance, so that the base current of Q1 and the PTAT current follow from node voltages.
 Vfeed feed 0 1
-Xfeed feed 0 0 rppd w={rbw} l={rbl} b=0
+Xfeed feed 0 0 rppd w={base_feed_width} l={base_feed_length} b=0
 Vptat ptat 0 1
-Xptat ptat 0 0 rppd w={ptatw} l={ptatl} b=0
+Xptat ptat 0 0 rppd w={ptat_width} l={ptat_length} b=0
 
-.csparam rbseg = {rbseg}
-.csparam nmirror = {nmirror}
+.csparam base_feed_segments = {base_feed_segments}
+.csparam mirror_ratio = {mirror_ratio}
 
 .control
 op
@@ -38,12 +38,12 @@ op
 .include ../build/probes.inc
 
 * CURRENTS
-let rb = -rbseg / i(Vfeed)
+let rb = -base_feed_segments / i(Vfeed)
 let ib_q1 = (v(xdut.vbias) - v(inp)) / rb
 let idd_ma = -1000 * i(Vdd)
 let ic_q1_ma = 1000 * (i(Vemitp) - ib_q1)
 let iptat = v(xdut.xbias.emitter) * (-i(Vptat))
-let mirror_error_pct = 100 * (ic_q1_ma / (1000 * nmirror * iptat) - 1)
+let mirror_error_pct = 100 * (ic_q1_ma / (1000 * mirror_ratio * iptat) - 1)
 let beta_q1 = ic_q1_ma / (1000 * ib_q1)
 let iptat_ua = 1e6 * iptat
 

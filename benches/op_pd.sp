@@ -2,9 +2,9 @@ lna operating point in power-down
 
 * SUPPLY
 Vdd vboard 0 {vdd}
-Cboard vboard 0 {csup}
-Rlead vboard lead {rsup}
-Llead lead vdd {lsup}
+Cboard vboard 0 {board_decoupling}
+Rlead vboard lead {lead_resistance}
+Llead lead vdd {lead_inductance}
 
 * POWER-DOWN ASSERTED
 Vpd pd 0 1.2
@@ -14,10 +14,10 @@ Vpd pd 0 1.2
 Xdut inp inn ep en outp outn vdd 0 pd lna
 
 * EMITTER BONDWIRES
-Lwep ep wep {lbwe}
-Rwep wep 0 {rbwe}
-Lwen en wen {lbwe}
-Rwen wen 0 {rbwe}
+Lwep ep wep {emitter_bondwire}
+Rwep wep 0 {emitter_bondwire_loss}
+Lwen en wen {emitter_bondwire}
+Rwen wen 0 {emitter_bondwire_loss}
 
 .control
 op

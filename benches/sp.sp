@@ -2,66 +2,66 @@ lna small signal at f0
 
 * SUPPLY
 Vdd vboard 0 {vdd}
-Cboard vboard 0 {csup}
-Rlead vboard lead {rsup}
-Llead lead vdd {lsup}
+Cboard vboard 0 {board_decoupling}
+Rlead vboard lead {lead_resistance}
+Llead lead vdd {lead_inductance}
 
 * POWER-DOWN LOW
 Vpd pd 0 0
 
 * SOURCE
 Vsrc src 0 dc 0 ac 1
-Rsrc src pri {rs}
+Rsrc src pri {source_resistance}
 
 * BALUN
 * Ideal transformer with a grounded centre tap. Each half of the secondary is a VCVS, and the
 * CCCS pair takes from the primary exactly the power that the halves deliver.
-Ebalp balp 0 pri 0 {nbal/2}
+Ebalp balp 0 pri 0 {balun_ratio/2}
 Vbalp balp secp 0
-Ebaln baln 0 pri 0 {-nbal/2}
+Ebaln baln 0 pri 0 {-balun_ratio/2}
 Vbaln baln secn 0
-Fbalp pri 0 Vbalp {nbal/2}
-Fbaln pri 0 Vbaln {-nbal/2}
+Fbalp pri 0 Vbalp {balun_ratio/2}
+Fbaln pri 0 Vbaln {-balun_ratio/2}
 
 * GAIN REFERENCE
-Eopen open 0 src 0 {nbal}    $ open-circuit voltage of the secondary
+Eopen open 0 src 0 {balun_ratio}    $ open-circuit voltage of the secondary
 
 * INPUT NETWORK, POSITIVE HALF
-Cdcp secp dcp {cdc}
-Rdcp dcp lbp {rdc}
-Llbp lbp rlbp {lb}
-Rlbp rlbp wip {rlb}
-Lwip wip rwip {lbwi}
-Rwip rwip inp {rbwi}
-Cpp inp rcpp {cp}
-Rcpp rcpp 0 {rcp}
+Cdcp secp dcp {dc_block}
+Rdcp dcp lbp {dc_block_loss}
+Llbp lbp rlbp {base_inductor}
+Rlbp rlbp wip {base_inductor_loss}
+Lwip wip rwip {input_bondwire}
+Rwip rwip inp {input_bondwire_loss}
+Cpp inp rcpp {pad_capacitance}
+Rcpp rcpp 0 {pad_capacitance_loss}
 
 * INPUT NETWORK, NEGATIVE HALF
-Cdcn secn dcn {cdc}
-Rdcn dcn lbn {rdc}
-Llbn lbn rlbn {lb}
-Rlbn rlbn win {rlb}
-Lwin win rwin {lbwi}
-Rwin rwin inn {rbwi}
-Cpn inn rcpn {cp}
-Rcpn rcpn 0 {rcp}
+Cdcn secn dcn {dc_block}
+Rdcn dcn lbn {dc_block_loss}
+Llbn lbn rlbn {base_inductor}
+Rlbn rlbn win {base_inductor_loss}
+Lwin win rwin {input_bondwire}
+Rwin rwin inn {input_bondwire_loss}
+Cpn inn rcpn {pad_capacitance}
+Rcpn rcpn 0 {pad_capacitance_loss}
 
 * DEVICE UNDER TEST
 Xdut inp inn ep en outp outn vdd 0 pd lna
 
 * EMITTER BONDWIRES
-Lwep ep wep {lbwe}
-Rwep wep 0 {rbwe}
-Lwen en wen {lbwe}
-Rwen wen 0 {rbwe}
+Lwep ep wep {emitter_bondwire}
+Rwep wep 0 {emitter_bondwire_loss}
+Lwen en wen {emitter_bondwire}
+Rwen wen 0 {emitter_bondwire_loss}
 
 * MIXER LOAD
-Cpinp outp 0 {cpin}
-Cmixp outp mixp {cmix}
-Rmixp mixp 0 {rmix}
-Cpinn outn 0 {cpin}
-Cmixn outn mixn {cmix}
-Rmixn mixn 0 {rmix}
+Cpinp outp 0 {mixer_shunt}
+Cmixp outp mixp {mixer_coupling}
+Rmixp mixp 0 {mixer_resistance}
+Cpinn outn 0 {mixer_shunt}
+Cmixn outn mixn {mixer_coupling}
+Rmixn mixn 0 {mixer_resistance}
 
 .ac lin 1 {f0} {f0}
 

@@ -1,78 +1,80 @@
 lna start-up
 
 * TIMING
-* The supply ramps over tramp, PD is asserted at tpd for tpd_len, and each settling window
-* is twice the 10 us limit. The step is a count of the whole interval.
-.param tramp = 1u
-.param tpd = 21u
-.param tpd_len = 10u
-.param tstop = 51u
-.param nstep = 20400
-.param ic_floor = 0.3m
-.csparam tramp = {tramp}
-.csparam tpd = {tpd}
-.csparam tpd_len = {tpd_len}
-.csparam tstep = {tstop/nstep}
-.csparam tstop = {tstop}
-.csparam ic_floor = {ic_floor}
+* The supply ramps up over ramp_time, and PD is asserted at power_down_start for
+* power_down_length. Each settling window is twice the 10 us limit, and the time step is a
+* fixed count of the whole interval.
+.param ramp_time = 1u
+.param power_down_start = 21u
+.param power_down_length = 10u
+.param stop_time = 51u
+.param step_count = 20400
+.param active_current_floor = 0.3m
+.csparam ramp_time = {ramp_time}
+.csparam power_down_start = {power_down_start}
+.csparam power_down_length = {power_down_length}
+.csparam time_step = {stop_time/step_count}
+.csparam stop_time = {stop_time}
+.csparam active_current_floor = {active_current_floor}
 
 * SUPPLY
-Vdd vboard 0 dc {vdd} pwl(0 0 {tramp} {vdd})
-Cboard vboard 0 {csup}
-Rlead vboard lead {rsup}
-Llead lead vdd {lsup}
+Vdd vboard 0 dc {vdd} pwl(0 0 {ramp_time} {vdd})
+Cboard vboard 0 {board_decoupling}
+Rlead vboard lead {lead_resistance}
+Llead lead vdd {lead_inductance}
 
 * POWER-DOWN PULSE
-Vpd pd 0 dc 0 pwl(0 0 {tpd} 0 {tpd + 10n} 1.2 {tpd + tpd_len} 1.2 {tpd + tpd_len + 10n} 0)
+Vpd pd 0 dc 0 pwl(0 0 {power_down_start} 0 {power_down_start + 10n} 1.2
++ {power_down_start + power_down_length} 1.2 {power_down_start + power_down_length + 10n} 0)
 
 * SOURCE AND BALUN
 Vsrc src 0 0
-Rsrc src pri {rs}
-Ebalp balp 0 pri 0 {nbal/2}
+Rsrc src pri {source_resistance}
+Ebalp balp 0 pri 0 {balun_ratio/2}
 Vbalp balp secp 0
-Ebaln baln 0 pri 0 {-nbal/2}
+Ebaln baln 0 pri 0 {-balun_ratio/2}
 Vbaln baln secn 0
-Fbalp pri 0 Vbalp {nbal/2}
-Fbaln pri 0 Vbaln {-nbal/2}
+Fbalp pri 0 Vbalp {balun_ratio/2}
+Fbaln pri 0 Vbaln {-balun_ratio/2}
 
 * INPUT NETWORK, POSITIVE HALF
 * The DC blocks charge through Rb, so they set the start-up of the base bias.
-Cdcp secp dcp {cdc}
-Rdcp dcp lbp {rdc}
-Llbp lbp rlbp {lb}
-Rlbp rlbp wip {rlb}
-Lwip wip rwip {lbwi}
-Rwip rwip inp {rbwi}
-Cpp inp rcpp {cp}
-Rcpp rcpp 0 {rcp}
+Cdcp secp dcp {dc_block}
+Rdcp dcp lbp {dc_block_loss}
+Llbp lbp rlbp {base_inductor}
+Rlbp rlbp wip {base_inductor_loss}
+Lwip wip rwip {input_bondwire}
+Rwip rwip inp {input_bondwire_loss}
+Cpp inp rcpp {pad_capacitance}
+Rcpp rcpp 0 {pad_capacitance_loss}
 
 * INPUT NETWORK, NEGATIVE HALF
-Cdcn secn dcn {cdc}
-Rdcn dcn lbn {rdc}
-Llbn lbn rlbn {lb}
-Rlbn rlbn win {rlb}
-Lwin win rwin {lbwi}
-Rwin rwin inn {rbwi}
-Cpn inn rcpn {cp}
-Rcpn rcpn 0 {rcp}
+Cdcn secn dcn {dc_block}
+Rdcn dcn lbn {dc_block_loss}
+Llbn lbn rlbn {base_inductor}
+Rlbn rlbn win {base_inductor_loss}
+Lwin win rwin {input_bondwire}
+Rwin rwin inn {input_bondwire_loss}
+Cpn inn rcpn {pad_capacitance}
+Rcpn rcpn 0 {pad_capacitance_loss}
 
 * DEVICE UNDER TEST
 Xdut inp inn ep en outp outn vdd 0 pd lna
 
 * EMITTER BONDWIRES
-Lwep ep wep {lbwe}
-Rwep wep emitp {rbwe}
+Lwep ep wep {emitter_bondwire}
+Rwep wep emitp {emitter_bondwire_loss}
 Vemitp emitp 0 0
-Lwen en wen {lbwe}
-Rwen wen 0 {rbwe}
+Lwen en wen {emitter_bondwire}
+Rwen wen 0 {emitter_bondwire_loss}
 
 * MIXER LOAD
-Cpinp outp 0 {cpin}
-Cmixp outp mixp {cmix}
-Rmixp mixp 0 {rmix}
-Cpinn outn 0 {cpin}
-Cmixn outn mixn {cmix}
-Rmixn mixn 0 {rmix}
+Cpinp outp 0 {mixer_shunt}
+Cmixp outp mixp {mixer_coupling}
+Rmixp mixp 0 {mixer_resistance}
+Cpinn outn 0 {mixer_shunt}
+Cmixn outn mixn {mixer_coupling}
+Rmixn mixn 0 {mixer_resistance}
 
 * ACTIVE OPERATING POINT
 * The operating point is found from the running state of the PTAT core, so that a core
@@ -86,15 +88,15 @@ let ic_active = i(Vemitp)
 set idd_active = "$&idd_active"
 set ic_active = "$&ic_active"
 
-tran $&tstep $&tstop 0 $&tstep uic
+tran $&time_step $&stop_time 0 $&time_step uic
 
 let idd = -i(Vdd)
 let idd_active = $idd_active
 let ic_active = $ic_active
 let out = abs(idd - idd_active) - 0.05 * idd_active
-let t_ramp = tramp
-let t_release = tpd + tpd_len + 10n
-let t_assert = tpd
+let t_ramp = ramp_time
+let t_release = power_down_start + power_down_length + 10n
+let t_assert = power_down_start
 
 * LAST EXIT FROM THE 5 % BAND
 * Each window's last point outside the band, or 0 where it has none. A window whose last
@@ -120,7 +122,7 @@ end
 if last_release >= end_release
   let settle_release_us = 1000
 end
-if ic_active < ic_floor
+if ic_active < active_current_floor
   let settle_ramp_us = 1000
   let settle_release_us = 1000
 end

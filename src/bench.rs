@@ -21,46 +21,46 @@ fn params(spec: &Spec, design: &Design) -> Vec<Param> {
 
     // BAND AND SOURCE
     add("f0", spec.frequency, "centre frequency".into());
-    add("rs", spec.source_resistance, "source, single ended".into());
-    add("nbal", design.balun_ratio, "ideal balun, whole secondary to primary".into());
+    add("source_resistance", spec.source_resistance, "source, single ended".into());
+    add("balun_ratio", design.balun_ratio, "ideal balun, whole secondary to primary".into());
 
     // INPUT NETWORK, EACH HALF
-    add("cdc", spec.dc_block.value, "series DC block".into());
-    add("rdc", 1.0 / (omega * spec.dc_block.value * spec.dc_block.q), format!("its series loss, Q = {}", spec.dc_block.q));
-    add("lb", design.base_inductor, "external base inductor".into());
-    add("rlb", series_loss(design.base_inductor, spec.base_inductor_q), format!("its series loss, Q = {}", spec.base_inductor_q));
-    add("lbwi", input_bondwire, "input bondwire".into());
-    add("rbwi", series_loss(input_bondwire, spec.bondwire_q), format!("its series loss, Q = {}", spec.bondwire_q));
-    add("cp", design.pad_capacitance, "pad and package capacitance that the sizes were solved for".into());
+    add("dc_block", spec.dc_block.value, "series DC block".into());
+    add("dc_block_loss", 1.0 / (omega * spec.dc_block.value * spec.dc_block.q), format!("its series loss, Q = {}", spec.dc_block.q));
+    add("base_inductor", design.base_inductor, "external base inductor".into());
+    add("base_inductor_loss", series_loss(design.base_inductor, spec.base_inductor_q), format!("its series loss, Q = {}", spec.base_inductor_q));
+    add("input_bondwire", input_bondwire, "input bondwire".into());
+    add("input_bondwire_loss", series_loss(input_bondwire, spec.bondwire_q), format!("its series loss, Q = {}", spec.bondwire_q));
+    add("pad_capacitance", design.pad_capacitance, "pad and package capacitance that the sizes were solved for".into());
     // in series, because a resistor from the pin to ground would load the base bias through Rb
-    add("rcp", 1.0 / (omega * design.pad_capacitance * spec.pad_capacitance.q), format!("its series loss, Q = {}", spec.pad_capacitance.q));
-    add("lbwe", emitter_bondwire, "emitter bondwire, the degeneration Le".into());
-    add("rbwe", series_loss(emitter_bondwire, spec.bondwire_q), format!("its series loss, Q = {}", spec.bondwire_q));
+    add("pad_capacitance_loss", 1.0 / (omega * design.pad_capacitance * spec.pad_capacitance.q), format!("its series loss, Q = {}", spec.pad_capacitance.q));
+    add("emitter_bondwire", emitter_bondwire, "emitter bondwire, the degeneration Le".into());
+    add("emitter_bondwire_loss", series_loss(emitter_bondwire, spec.bondwire_q), format!("its series loss, Q = {}", spec.bondwire_q));
 
     // MIXER LOAD, EACH OUTPUT
-    add("cpin", spec.mixer_shunt, "at the output pin".into());
-    add("cmix", spec.mixer_coupling, "coupling into the mixer".into());
-    add("rmix", spec.mixer_resistance, "mixer input".into());
+    add("mixer_shunt", spec.mixer_shunt, "at the output pin".into());
+    add("mixer_coupling", spec.mixer_coupling, "coupling into the mixer".into());
+    add("mixer_resistance", spec.mixer_resistance, "mixer input".into());
 
     // SUPPLY
-    add("csup", spec.board_capacitance, "board decoupling".into());
-    add("rsup", spec.lead_resistance, "package lead".into());
-    add("lsup", spec.lead_inductance, "package lead".into());
+    add("board_decoupling", spec.board_capacitance, "board decoupling".into());
+    add("lead_resistance", spec.lead_resistance, "package lead".into());
+    add("lead_inductance", spec.lead_inductance, "package lead".into());
 
     // SUBSTRATE AND GROUND NETWORK
-    add("rsub", spec.substrate_resistance, "tone into VSS".into());
-    add("csub", spec.substrate_capacitance, "tone into VSS".into());
-    add("lgnd", spec.ground_inductance, "VSS bondwire to board ground".into());
-    add("rgnd", spec.ground_resistance, "VSS bondwire to board ground".into());
+    add("substrate_resistance", spec.substrate_resistance, "tone into VSS".into());
+    add("substrate_capacitance", spec.substrate_capacitance, "tone into VSS".into());
+    add("ground_inductance", spec.ground_inductance, "VSS bondwire to board ground".into());
+    add("ground_resistance", spec.ground_resistance, "VSS bondwire to board ground".into());
 
     // GAUGES OF THE OP BENCH
-    add("rbw", design.base_feed.w, "base feed segment, rppd width".into());
-    add("rbl", design.base_feed.l, "base feed segment, rppd length".into());
-    add("rbseg", design.base_feed_segments as f64, "base feed segments in series, each half".into());
-    add("ptatw", design.bias.ptat_width, "PTAT resistor, rppd width".into());
-    add("ptatl", design.bias.ptat_length, "PTAT resistor, rppd length".into());
+    add("base_feed_width", design.base_feed.w, "base feed segment, rppd width".into());
+    add("base_feed_length", design.base_feed.l, "base feed segment, rppd length".into());
+    add("base_feed_segments", design.base_feed_segments as f64, "base feed segments in series, each half".into());
+    add("ptat_width", design.bias.ptat_width, "PTAT resistor, rppd width".into());
+    add("ptat_length", design.bias.ptat_length, "PTAT resistor, rppd length".into());
     add(
-        "nmirror",
+        "mirror_ratio",
         design.input_emitters() as f64 / design.replica_nx as f64 * design.bias.mirror_ratio(),
         "IC1 over the current of one PTAT branch: emitter ratio of Q1 to the replica times the PMOS mirror ratio".into(),
     );
@@ -71,7 +71,7 @@ pub fn write(spec: &Spec, design: &Design) -> String {
     let mut text = String::new();
     let _ = writeln!(text, "* bench parameters, written by yelmatch emit from specs/gnss_l1.toml and design/gnss_l1.toml");
     for param in params(spec, design) {
-        let value = if ["rbseg", "nmirror"].contains(&param.name) { format!("{}", param.value) } else { spice(param.value) };
+        let value = if ["base_feed_segments", "mirror_ratio"].contains(&param.name) { format!("{}", param.value) } else { spice(param.value) };
         let _ = writeln!(text, "* {}", param.about);
         let _ = writeln!(text, ".param {} = {}", param.name, value);
     }

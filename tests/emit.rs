@@ -204,7 +204,7 @@ fn bench_takes_cp_from_the_design() {
     let (out, output) = emit_into("specs/gnss_l1.toml", "tests/cases/design_cp400.toml");
     assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
     let text = std::fs::read_to_string(out.path().join("bench.param")).unwrap();
-    assert_eq!(param(&text, "cp"), "400f");
+    assert_eq!(param(&text, "pad_capacitance"), "400f");
 }
 
 #[test]
@@ -212,9 +212,81 @@ fn bench_losses_follow_q() {
     let out = emitted();
     let text = std::fs::read_to_string(out.path().join("bench.param")).unwrap();
     // 1 nH bondwire at 1.575 GHz with Q = 40: 2 pi 1.575e9 1e-9 / 40 = 0.2474 ohm
-    assert_eq!(param(&text, "rbwi"), "247.400421m");
+    assert_eq!(param(&text, "input_bondwire_loss"), "247.400421m");
     // 300 fF with Q = 50 in series: 1 / (2 pi 1.575e9 300e-15 50) = 6.737 ohm
-    assert_eq!(param(&text, "rcp"), "6.736717");
+    assert_eq!(param(&text, "pad_capacitance_loss"), "6.736717");
+}
+
+fn bench_decks() -> Vec<(String, String)> {
+    let mut decks: Vec<(String, String)> = std::fs::read_dir(root().join("benches"))
+        .unwrap()
+        .map(|entry| entry.unwrap().path())
+        .filter(|path| path.extension().is_some_and(|extension| extension == "sp"))
+        .map(|path| (path.file_name().unwrap().to_string_lossy().to_string(), std::fs::read_to_string(&path).unwrap()))
+        .collect();
+    decks.sort();
+    assert_eq!(decks.len(), 5, "{:?}", decks.iter().map(|(name, _)| name).collect::<Vec<_>>());
+    decks
+}
+
+fn identifiers(text: &str) -> Vec<String> {
+    text.split(|c: char| !(c.is_ascii_alphanumeric() || c == '_'))
+        .filter(|word| word.starts_with(|c: char| c.is_ascii_alphabetic()))
+        .map(str::to_lowercase)
+        .collect()
+}
+
+// lower case, because ngspice compares parameter names without case
+fn param_names(text: &str) -> Vec<String> {
+    text.lines()
+        .filter_map(|line| line.strip_prefix(".param "))
+        .map(|line| line.split(" = ").next().unwrap().to_lowercase())
+        .collect()
+}
+
+#[test]
+fn every_bench_parameter_is_written_or_set_in_its_deck() {
+    let out = emitted();
+    let written = param_names(&std::fs::read_to_string(out.path().join("bench.param")).unwrap());
+    for (name, deck) in bench_decks() {
+        let own = param_names(&deck);
+        for expression in deck.split('{').skip(1).map(|rest| rest.split('}').next().unwrap()) {
+            for word in identifiers(expression) {
+                // vdd comes from the corner
+                let known = written.contains(&word) || own.contains(&word) || word == "vdd";
+                assert!(known, "{name}: {{{expression}}} reads '{word}', which no .param sets");
+            }
+        }
+    }
+}
+
+#[test]
+fn bench_parameters_differ_from_nodes_and_devices() {
+    let out = emitted();
+    let names = param_names(&std::fs::read_to_string(out.path().join("bench.param")).unwrap());
+    assert_eq!(names.len(), 29);
+    for (index, name) in names.iter().enumerate() {
+        assert!(!names[index + 1..].contains(name), "{name} written twice");
+    }
+
+    // the bare words of an element line are its name and its nodes
+    for (deck_name, deck) in bench_decks() {
+        let mut in_control = false;
+        for line in deck.lines().skip(1) {
+            match line.trim().to_lowercase().as_str() {
+                ".control" => in_control = true,
+                ".endc" => in_control = false,
+                _ => {}
+            }
+            if in_control || !line.starts_with(|c: char| c.is_ascii_alphabetic()) {
+                continue;
+            }
+            let element = line.split('$').next().unwrap();
+            for word in element.split_whitespace().filter(|word| !word.contains(['{', '}', '=', '(', ')'])) {
+                assert!(!names.contains(&word.to_lowercase()), "{deck_name}: '{word}' of '{line}' is also a bench parameter");
+            }
+        }
+    }
 }
 
 // BAD INPUT

@@ -13,9 +13,11 @@ const RELEASE: f64 = 31.01;
 const STEP: f64 = 51.0 / 20400.0;
 
 // BENCH ELEMENTS
-const PARAMS: &str = ".param vdd = 2.5 csup = 1n rsup = 0.2 lsup = 1n rs = 50 nbal = 1
-.param cdc = 10p rdc = 0.1 lb = 20n rlb = 6 lbwi = 1n rbwi = 0.25 cp = 300f rcp = 7
-.param lbwe = 0.7n rbwe = 0.17 cpin = 100f cmix = 4p rmix = 1k
+const PARAMS: &str = ".param vdd = 2.5 board_decoupling = 1n lead_resistance = 0.2 lead_inductance = 1n
+.param source_resistance = 50 balun_ratio = 1 dc_block = 10p dc_block_loss = 0.1
+.param base_inductor = 20n base_inductor_loss = 6 input_bondwire = 1n input_bondwire_loss = 0.25
+.param pad_capacitance = 300f pad_capacitance_loss = 7 emitter_bondwire = 0.7n emitter_bondwire_loss = 0.17
+.param mixer_shunt = 100f mixer_coupling = 4p mixer_resistance = 1k
 ";
 
 /// lna with the supply current `active` times a profile of (us, share) points, and an emitter
