@@ -67,9 +67,10 @@ fn params(spec: &Spec, design: &Design) -> Vec<Param> {
     list
 }
 
-pub fn write(spec: &Spec, design: &Design) -> String {
+/// The parameters that every bench reads. `source` names the spec and design files they come from.
+pub fn write(spec: &Spec, design: &Design, source: &str) -> String {
     let mut text = String::new();
-    let _ = writeln!(text, "* bench parameters, written by yelmatch emit from specs/gnss_l1.toml and design/gnss_l1.toml");
+    let _ = writeln!(text, "* bench parameters, written by yelmatch emit from {source}");
     for param in params(spec, design) {
         let value = if ["base_feed_segments", "mirror_ratio"].contains(&param.name) { format!("{}", param.value) } else { spice(param.value) };
         let _ = writeln!(text, "* {}", param.about);
@@ -113,7 +114,7 @@ fn difference(a: &str, b: &str) -> String {
 
 /// Control lines that the op and op_pd benches include: vce_max_v over every npn13G2 of lna
 /// and lv_vmax_v over every pair of terminals of every sg13_lv device, bulk included.
-pub fn probes(design: &Design) -> Result<String, String> {
+pub fn probes(design: &Design, source: &str) -> Result<String, String> {
     let cells = [
         (netlist::CORE_INSTANCE, &netlist::PORTS[..], netlist::core(design)),
         (netlist::BIAS_INSTANCE, &netlist::BIAS_PORTS[..], netlist::bias(design)),
@@ -157,7 +158,7 @@ pub fn probes(design: &Design) -> Result<String, String> {
         return Err("lna has no npn13G2 or no sg13_lv device to probe".into());
     }
     let mut text = String::new();
-    let _ = writeln!(text, "* probes of the op benches, written by yelmatch emit from design/gnss_l1.toml");
+    let _ = writeln!(text, "* probes of the op benches, written by yelmatch emit from {source}");
     let _ = writeln!(text, "let vce = vector({})", collector_emitter.len());
     for (index, (collector, emitter)) in collector_emitter.iter().enumerate() {
         let _ = writeln!(text, "let vce[{index}] = {}", difference(collector, emitter));
@@ -186,7 +187,7 @@ mod tests {
 
     #[test]
     fn every_npn_and_every_mos_pair_is_probed() {
-        let text = probes(&design("", "")).unwrap();
+        let text = probes(&design("", ""), "case.toml").unwrap();
         // core: Q1 and Q2 of each half; bias: the stack, multiplier, foot, sinks, follower, pair and replica
         assert!(text.contains("let vce = vector(13)\n"), "{text}");
         assert!(text.contains("= v(xdut.xcore.midp) - v(ep)\n"));
@@ -200,7 +201,7 @@ mod tests {
 
     #[test]
     fn one_more_sink_adds_no_pair_and_no_collector() {
-        let more = probes(&design("trim_sinks = 2", "trim_sinks = 3")).unwrap();
-        assert_eq!(more, probes(&design("", "")).unwrap());
+        let more = probes(&design("trim_sinks = 2", "trim_sinks = 3"), "case.toml").unwrap();
+        assert_eq!(more, probes(&design("", ""), "case.toml").unwrap());
     }
 }

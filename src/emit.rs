@@ -36,14 +36,17 @@ pub fn design_path(spec: &Path) -> PathBuf {
     root.join("design").join(name)
 }
 
-/// Every file that emit writes, relative to the output folder, with its contents.
-pub fn render(spec: &Spec, design: &Design) -> Result<Vec<(PathBuf, Vec<u8>)>, EmitError> {
+/// Every file that emit writes, relative to the output folder, with its contents. The first
+/// line of each names the files that it was written from, as given.
+pub fn render(spec: &Spec, design: &Design, spec_file: &Path, design_file: &Path) -> Result<Vec<(PathBuf, Vec<u8>)>, EmitError> {
     if design.base_feed_segments % 2 != 0 {
         return Err(EmitError::Design(
             "base_feed.segments must be even, so that both ends of the base feed sit at the bottom".into(),
         ));
     }
-    let mut files = vec![(PathBuf::from("netlist/lna.spice"), netlist::write(design).into_bytes())];
+    let from_design = design_file.display().to_string();
+    let from_both = format!("{} and {from_design}", spec_file.display());
+    let mut files = vec![(PathBuf::from("netlist/lna.spice"), netlist::write(design, &from_design).into_bytes())];
     // the cells apart too, to check either alone while drawing it
     let top = layout::top::build(design).map_err(EmitError::Design)?;
     let core = layout::core::build(design);
@@ -51,11 +54,12 @@ pub fn render(spec: &Spec, design: &Design) -> Result<Vec<(PathBuf, Vec<u8>)>, E
     for cell in [&top, &core, &bias] {
         files.extend(views(cell)?);
     }
-    let lef = lef::text(&top, &netlist::TOP_PORTS)
+    let lef = lef::text(&top, &netlist::TOP_PORTS, &from_design)
         .map_err(|error| EmitError::Design(format!("LEF of {}: {error}", top.name)))?;
     files.push((PathBuf::from("lef/lna.lef"), lef.into_bytes()));
-    files.push((PathBuf::from("bench.param"), bench::write(spec, design).into_bytes()));
-    files.push((PathBuf::from("probes.inc"), bench::probes(design).map_err(EmitError::Design)?.into_bytes()));
+    files.push((PathBuf::from("bench.param"), bench::write(spec, design, &from_both).into_bytes()));
+    let probes = bench::probes(design, &from_design).map_err(EmitError::Design)?;
+    files.push((PathBuf::from("probes.inc"), probes.into_bytes()));
     Ok(files)
 }
 
@@ -77,7 +81,7 @@ fn views(cell: &layout::Cell) -> Result<Vec<(PathBuf, Vec<u8>)>, EmitError> {
 pub fn emit(spec_path: &Path, design_file: &Path, out: &Path) -> Result<Vec<PathBuf>, EmitError> {
     let spec = Spec::load(spec_path)?;
     let design = Design::load(design_file)?;
-    let files = render(&spec, &design)?;
+    let files = render(&spec, &design, spec_path, design_file)?;
     let mut written = Vec::new();
     for (relative, contents) in files {
         let path = out.join(&relative);

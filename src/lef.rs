@@ -74,9 +74,10 @@ pub fn library(cell: &Cell, ports: &[&str]) -> LefLibrary {
     library
 }
 
-/// The LEF text of the block. lef21 writes "MACRO name ;", which LEF readers (its own
-/// among them) refuse, so the semicolon is taken off that line.
-pub fn text(cell: &Cell, ports: &[&str]) -> Result<String, String> {
+/// The LEF text of the block, with a first line that names `source`. lef21 writes
+/// "MACRO name ;", which LEF readers (its own among them) refuse, so the semicolon is taken
+/// off that line.
+pub fn text(cell: &Cell, ports: &[&str], source: &str) -> Result<String, String> {
     let written = library(cell, ports).to_string().map_err(|error| error.to_string())?;
     let lines: Vec<String> = written
         .lines()
@@ -85,5 +86,5 @@ pub fn text(cell: &Cell, ports: &[&str]) -> Result<String, String> {
             _ => line.trim_end().to_string(),
         })
         .collect();
-    Ok(format!("# {}, written by yelmatch emit from design/gnss_l1.toml\n{}\n", cell.name, lines.join("\n")))
+    Ok(format!("# {}, written by yelmatch emit from {source}\n{}\n", cell.name, lines.join("\n")))
 }

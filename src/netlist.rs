@@ -261,10 +261,10 @@ fn subcircuit(text: &mut String, name: &str, ports: &[&str], instances: &[Instan
     let _ = writeln!(text, ".ends {name}");
 }
 
-/// lna_core, lna_bias and the top cell lna that joins them.
-pub fn write(design: &Design) -> String {
+/// lna_core, lna_bias and the top cell lna that joins them. `source` names the design file.
+pub fn write(design: &Design, source: &str) -> String {
     let mut text = String::new();
-    let _ = writeln!(text, "* {TOP_CELL}, written by yelmatch emit from design/gnss_l1.toml");
+    let _ = writeln!(text, "* {TOP_CELL}, written by yelmatch emit from {source}");
     subcircuit(&mut text, CELL, &PORTS, &core(design));
     text.push('\n');
     subcircuit(&mut text, BIAS_CELL, &BIAS_PORTS, &bias(design));

@@ -190,6 +190,62 @@ fn emit_is_repeatable() {
     }
 }
 
+// HEADERS
+
+fn first_line(folder: &Path, relative: &str) -> String {
+    std::fs::read_to_string(folder.join(relative)).unwrap().lines().next().unwrap().to_string()
+}
+
+#[test]
+fn headers_name_the_spec_and_design_given() {
+    let inputs = tempfile::tempdir().unwrap();
+    let spec = inputs.path().join("band_spec.toml");
+    let design = inputs.path().join("trial").join("sizes.toml");
+    std::fs::create_dir(inputs.path().join("trial")).unwrap();
+    std::fs::copy(root().join("specs/gnss_l1.toml"), &spec).unwrap();
+    std::fs::copy(root().join("design/gnss_l1.toml"), &design).unwrap();
+    let (spec, design) = (spec.to_str().unwrap(), design.to_str().unwrap());
+
+    let (out, output) = emit_into(spec, design);
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    let folder = out.path();
+    assert_eq!(first_line(folder, "netlist/lna.spice"), format!("* lna, written by yelmatch emit from {design}"));
+    assert_eq!(first_line(folder, "lef/lna.lef"), format!("# lna, written by yelmatch emit from {design}"));
+    assert_eq!(first_line(folder, "bench.param"), format!("* bench parameters, written by yelmatch emit from {spec} and {design}"));
+    assert_eq!(first_line(folder, "probes.inc"), format!("* probes of the op benches, written by yelmatch emit from {design}"));
+    for path in files_in(folder) {
+        let text = String::from_utf8_lossy(&std::fs::read(&path).unwrap()).to_string();
+        assert!(!text.contains("gnss_l1"), "{} names gnss_l1", path.display());
+    }
+}
+
+#[test]
+fn headers_name_the_design_found_next_to_the_spec() {
+    let inputs = tempfile::tempdir().unwrap();
+    for folder in ["specs", "design"] {
+        std::fs::create_dir(inputs.path().join(folder)).unwrap();
+        std::fs::copy(root().join(folder).join("gnss_l1.toml"), inputs.path().join(folder).join("band.toml")).unwrap();
+    }
+    let spec = inputs.path().join("specs/band.toml");
+    let out = tempfile::tempdir().unwrap();
+    let output = yelmatch(&["emit", spec.to_str().unwrap(), "--out", out.path().to_str().unwrap()]);
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    let design = inputs.path().join("design/band.toml");
+    assert_eq!(
+        first_line(out.path(), "bench.param"),
+        format!("* bench parameters, written by yelmatch emit from {} and {}", spec.display(), design.display())
+    );
+    assert_eq!(first_line(out.path(), "netlist/lna.spice"), format!("* lna, written by yelmatch emit from {}", design.display()));
+}
+
+#[test]
+fn committed_lef_is_the_one_that_make_emit_writes() {
+    let (out, output) = emit_into("specs/gnss_l1.toml", "design/gnss_l1.toml");
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    let built = std::fs::read(out.path().join("lef/lna.lef")).unwrap();
+    assert!(built == std::fs::read(root().join("lef/lna.lef")).unwrap(), "lef/lna.lef differs from a fresh emit");
+}
+
 // BENCH PARAMETERS
 
 fn param(text: &str, name: &str) -> String {
