@@ -416,3 +416,47 @@ fn replica_feed_scales_with_the_emitter_ratio() {
     assert_eq!(segments.len() as f64, ratio * 4.0);
     assert!(segments.iter().all(|line| line.ends_with("rppd w=0.5u l=23u b=0")), "{segments:?}");
 }
+
+// WIRING
+
+fn wiring(netlist: &Path) -> std::process::Output {
+    yelmatch(&["wiring", "specs/gnss_l1.toml", "--netlist", netlist.to_str().unwrap()])
+}
+
+// the estimates of specs/gnss_l1.toml: 14 fF at each input and 18 fF at each emitter
+const EXTRACTED: &str = "* extracted\n.subckt lna INP INN EP EN OUTP OUTN VDD VSS PD\n\
+                         cw0 inp VSS 14e-15\nCw1 INN\n+ VSS 14e-15\nCw2 EP VSS 18e-15\nCw3 EN VSS 18e-15\n.ends lna\n";
+
+#[test]
+fn wiring_reads_lower_case_and_continued_capacitors() {
+    let folder = tempfile::tempdir().unwrap();
+    let netlist = folder.path().join("lna.spice");
+    std::fs::write(&netlist, EXTRACTED).unwrap();
+    let output = wiring(&netlist);
+    let printed = String::from_utf8_lossy(&output.stdout);
+    assert!(output.status.success(), "{printed}{}", String::from_utf8_lossy(&output.stderr));
+    assert!(printed.contains("INP: estimate 14.00 fF, extracted 14.00 fF (+0.0 %)"), "{printed}");
+    assert!(printed.contains("INN: estimate 14.00 fF, extracted 14.00 fF (+0.0 %)"), "{printed}");
+    assert!(printed.contains("EN: estimate 18.00 fF, extracted 18.00 fF (+0.0 %)"), "{printed}");
+}
+
+#[test]
+fn wiring_refuses_a_garbled_capacitor_by_file_and_line() {
+    let folder = tempfile::tempdir().unwrap();
+    let netlist = folder.path().join("lna.spice");
+    std::fs::write(&netlist, EXTRACTED.replace("+ VSS 14e-15", "+ VSS 14x-15")).unwrap();
+    let output = wiring(&netlist);
+    let message = String::from_utf8_lossy(&output.stderr);
+    assert!(!output.status.success());
+    assert!(message.contains(&format!("{}: lines 4 to 5: ", netlist.display())), "{message}");
+}
+
+#[test]
+fn wiring_refuses_a_missing_netlist_by_name() {
+    let folder = tempfile::tempdir().unwrap();
+    let netlist = folder.path().join("no_such.spice");
+    let output = wiring(&netlist);
+    let message = String::from_utf8_lossy(&output.stderr);
+    assert!(!output.status.success());
+    assert!(message.contains(&format!("{}: cannot read", netlist.display())), "{message}");
+}
