@@ -93,6 +93,8 @@ for index, device in enumerate(devices):
     pins = device.get("pins")
     if not isinstance(pins, list):
         fail("%s: pins must be a list" % name)
+    if not pins:
+        fail("%s: no pins, so its placement cannot be checked" % name)
     for pin in pins:
         layer = pin.get("layer") if isinstance(pin, dict) else None
         box = pin.get("box") if isinstance(pin, dict) else None

@@ -39,6 +39,7 @@ refuses devices_bad_pin tests/cases/devices_bad_pin.json "XQ1: no npn13G2 shape 
 refuses devices_garbled tests/cases/devices_garbled.json "cannot read tests/cases/devices_garbled.json"
 refuses devices_unknown tests/cases/devices_unknown_pcell.json "unknown pcell 'rppdx'"
 refuses devices_missing tests/cases/no_such_list.json "not found"
+refuses devices_no_pins tests/cases/devices_no_pins.json "XRL: no pins"
 
 # MOS: w is the total width of the fingers, so a finger's width read as w moves every strip
 accepts devices_mos
