@@ -190,6 +190,62 @@ fn emit_is_repeatable() {
     }
 }
 
+// HEADERS
+
+fn first_line(folder: &Path, relative: &str) -> String {
+    std::fs::read_to_string(folder.join(relative)).unwrap().lines().next().unwrap().to_string()
+}
+
+#[test]
+fn headers_name_the_spec_and_design_given() {
+    let inputs = tempfile::tempdir().unwrap();
+    let spec = inputs.path().join("band_spec.toml");
+    let design = inputs.path().join("trial").join("sizes.toml");
+    std::fs::create_dir(inputs.path().join("trial")).unwrap();
+    std::fs::copy(root().join("specs/gnss_l1.toml"), &spec).unwrap();
+    std::fs::copy(root().join("design/gnss_l1.toml"), &design).unwrap();
+    let (spec, design) = (spec.to_str().unwrap(), design.to_str().unwrap());
+
+    let (out, output) = emit_into(spec, design);
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    let folder = out.path();
+    assert_eq!(first_line(folder, "netlist/lna.spice"), format!("* lna, written by yelmatch emit from {design}"));
+    assert_eq!(first_line(folder, "lef/lna.lef"), format!("# lna, written by yelmatch emit from {design}"));
+    assert_eq!(first_line(folder, "bench.param"), format!("* bench parameters, written by yelmatch emit from {spec} and {design}"));
+    assert_eq!(first_line(folder, "probes.inc"), format!("* probes of the op benches, written by yelmatch emit from {design}"));
+    for path in files_in(folder) {
+        let text = String::from_utf8_lossy(&std::fs::read(&path).unwrap()).to_string();
+        assert!(!text.contains("gnss_l1"), "{} names gnss_l1", path.display());
+    }
+}
+
+#[test]
+fn headers_name_the_design_found_next_to_the_spec() {
+    let inputs = tempfile::tempdir().unwrap();
+    for folder in ["specs", "design"] {
+        std::fs::create_dir(inputs.path().join(folder)).unwrap();
+        std::fs::copy(root().join(folder).join("gnss_l1.toml"), inputs.path().join(folder).join("band.toml")).unwrap();
+    }
+    let spec = inputs.path().join("specs/band.toml");
+    let out = tempfile::tempdir().unwrap();
+    let output = yelmatch(&["emit", spec.to_str().unwrap(), "--out", out.path().to_str().unwrap()]);
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    let design = inputs.path().join("design/band.toml");
+    assert_eq!(
+        first_line(out.path(), "bench.param"),
+        format!("* bench parameters, written by yelmatch emit from {} and {}", spec.display(), design.display())
+    );
+    assert_eq!(first_line(out.path(), "netlist/lna.spice"), format!("* lna, written by yelmatch emit from {}", design.display()));
+}
+
+#[test]
+fn committed_lef_is_the_one_that_make_emit_writes() {
+    let (out, output) = emit_into("specs/gnss_l1.toml", "design/gnss_l1.toml");
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    let built = std::fs::read(out.path().join("lef/lna.lef")).unwrap();
+    assert!(built == std::fs::read(root().join("lef/lna.lef")).unwrap(), "lef/lna.lef differs from a fresh emit");
+}
+
 // BENCH PARAMETERS
 
 fn param(text: &str, name: &str) -> String {
@@ -204,7 +260,7 @@ fn bench_takes_cp_from_the_design() {
     let (out, output) = emit_into("specs/gnss_l1.toml", "tests/cases/design_cp400.toml");
     assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
     let text = std::fs::read_to_string(out.path().join("bench.param")).unwrap();
-    assert_eq!(param(&text, "cp"), "400f");
+    assert_eq!(param(&text, "pad_capacitance"), "400f");
 }
 
 #[test]
@@ -212,9 +268,81 @@ fn bench_losses_follow_q() {
     let out = emitted();
     let text = std::fs::read_to_string(out.path().join("bench.param")).unwrap();
     // 1 nH bondwire at 1.575 GHz with Q = 40: 2 pi 1.575e9 1e-9 / 40 = 0.2474 ohm
-    assert_eq!(param(&text, "rbwi"), "247.400421m");
+    assert_eq!(param(&text, "input_bondwire_loss"), "247.400421m");
     // 300 fF with Q = 50 in series: 1 / (2 pi 1.575e9 300e-15 50) = 6.737 ohm
-    assert_eq!(param(&text, "rcp"), "6.736717");
+    assert_eq!(param(&text, "pad_capacitance_loss"), "6.736717");
+}
+
+fn bench_decks() -> Vec<(String, String)> {
+    let mut decks: Vec<(String, String)> = std::fs::read_dir(root().join("benches"))
+        .unwrap()
+        .map(|entry| entry.unwrap().path())
+        .filter(|path| path.extension().is_some_and(|extension| extension == "sp"))
+        .map(|path| (path.file_name().unwrap().to_string_lossy().to_string(), std::fs::read_to_string(&path).unwrap()))
+        .collect();
+    decks.sort();
+    assert_eq!(decks.len(), 5, "{:?}", decks.iter().map(|(name, _)| name).collect::<Vec<_>>());
+    decks
+}
+
+fn identifiers(text: &str) -> Vec<String> {
+    text.split(|c: char| !(c.is_ascii_alphanumeric() || c == '_'))
+        .filter(|word| word.starts_with(|c: char| c.is_ascii_alphabetic()))
+        .map(str::to_lowercase)
+        .collect()
+}
+
+// lower case, because ngspice compares parameter names without case
+fn param_names(text: &str) -> Vec<String> {
+    text.lines()
+        .filter_map(|line| line.strip_prefix(".param "))
+        .map(|line| line.split(" = ").next().unwrap().to_lowercase())
+        .collect()
+}
+
+#[test]
+fn every_bench_parameter_is_written_or_set_in_its_deck() {
+    let out = emitted();
+    let written = param_names(&std::fs::read_to_string(out.path().join("bench.param")).unwrap());
+    for (name, deck) in bench_decks() {
+        let own = param_names(&deck);
+        for expression in deck.split('{').skip(1).map(|rest| rest.split('}').next().unwrap()) {
+            for word in identifiers(expression) {
+                // vdd comes from the corner
+                let known = written.contains(&word) || own.contains(&word) || word == "vdd";
+                assert!(known, "{name}: {{{expression}}} reads '{word}', which no .param sets");
+            }
+        }
+    }
+}
+
+#[test]
+fn bench_parameters_differ_from_nodes_and_devices() {
+    let out = emitted();
+    let names = param_names(&std::fs::read_to_string(out.path().join("bench.param")).unwrap());
+    assert_eq!(names.len(), 29);
+    for (index, name) in names.iter().enumerate() {
+        assert!(!names[index + 1..].contains(name), "{name} written twice");
+    }
+
+    // the bare words of an element line are its name and its nodes
+    for (deck_name, deck) in bench_decks() {
+        let mut in_control = false;
+        for line in deck.lines().skip(1) {
+            match line.trim().to_lowercase().as_str() {
+                ".control" => in_control = true,
+                ".endc" => in_control = false,
+                _ => {}
+            }
+            if in_control || !line.starts_with(|c: char| c.is_ascii_alphabetic()) {
+                continue;
+            }
+            let element = line.split('$').next().unwrap();
+            for word in element.split_whitespace().filter(|word| !word.contains(['{', '}', '=', '(', ')'])) {
+                assert!(!names.contains(&word.to_lowercase()), "{deck_name}: '{word}' of '{line}' is also a bench parameter");
+            }
+        }
+    }
 }
 
 // BAD INPUT
@@ -287,4 +415,48 @@ fn replica_feed_scales_with_the_emitter_ratio() {
     let segments: Vec<&str> = netlist.lines().filter(|line| line.starts_with("XRREP_")).collect();
     assert_eq!(segments.len() as f64, ratio * 4.0);
     assert!(segments.iter().all(|line| line.ends_with("rppd w=0.5u l=23u b=0")), "{segments:?}");
+}
+
+// WIRING
+
+fn wiring(netlist: &Path) -> std::process::Output {
+    yelmatch(&["wiring", "specs/gnss_l1.toml", "--netlist", netlist.to_str().unwrap()])
+}
+
+// the estimates of specs/gnss_l1.toml: 14 fF at each input and 18 fF at each emitter
+const EXTRACTED: &str = "* extracted\n.subckt lna INP INN EP EN OUTP OUTN VDD VSS PD\n\
+                         cw0 inp VSS 14e-15\nCw1 INN\n+ VSS 14e-15\nCw2 EP VSS 18e-15\nCw3 EN VSS 18e-15\n.ends lna\n";
+
+#[test]
+fn wiring_reads_lower_case_and_continued_capacitors() {
+    let folder = tempfile::tempdir().unwrap();
+    let netlist = folder.path().join("lna.spice");
+    std::fs::write(&netlist, EXTRACTED).unwrap();
+    let output = wiring(&netlist);
+    let printed = String::from_utf8_lossy(&output.stdout);
+    assert!(output.status.success(), "{printed}{}", String::from_utf8_lossy(&output.stderr));
+    assert!(printed.contains("INP: estimate 14.00 fF, extracted 14.00 fF (+0.0 %)"), "{printed}");
+    assert!(printed.contains("INN: estimate 14.00 fF, extracted 14.00 fF (+0.0 %)"), "{printed}");
+    assert!(printed.contains("EN: estimate 18.00 fF, extracted 18.00 fF (+0.0 %)"), "{printed}");
+}
+
+#[test]
+fn wiring_refuses_a_garbled_capacitor_by_file_and_line() {
+    let folder = tempfile::tempdir().unwrap();
+    let netlist = folder.path().join("lna.spice");
+    std::fs::write(&netlist, EXTRACTED.replace("+ VSS 14e-15", "+ VSS 14x-15")).unwrap();
+    let output = wiring(&netlist);
+    let message = String::from_utf8_lossy(&output.stderr);
+    assert!(!output.status.success());
+    assert!(message.contains(&format!("{}: lines 4 to 5: ", netlist.display())), "{message}");
+}
+
+#[test]
+fn wiring_refuses_a_missing_netlist_by_name() {
+    let folder = tempfile::tempdir().unwrap();
+    let netlist = folder.path().join("no_such.spice");
+    let output = wiring(&netlist);
+    let message = String::from_utf8_lossy(&output.stderr);
+    assert!(!output.status.success());
+    assert!(message.contains(&format!("{}: cannot read", netlist.display())), "{message}");
 }
