@@ -181,11 +181,13 @@ For the pair of Q1 instances this gives gm = 55.86 mS, rbb = 1/(2 gx) =
 3.87 ohm, re = 1.43 ohm, Cpi = 2 (cbe + cbeo) = 66.9 fF and
 Cmu = 2 (cbc + cbep + cbco) = 35.8 fF. RL is 43.36 ohm, from the drop across it
 and the collector current of Q2, and Rb is 47.28 kohm. The bench elements are
-those of the design point, with the losses of build/bench.param.
+those of the design point, with the losses of build/bench.param: Rwe
+(emitter_bondwire_loss), Rcp (pad_capacitance_loss), Rdc (dc_block_loss), Rlb
+(base_inductor_loss) and Rwi (input_bondwire_loss), and n is balun_ratio.
 
 The steps are as follows.
 
-#. Zpi = 1/(gpi + jw Cpi) and Ze = re + rbwe + jw Le.
+#. Zpi = 1/(gpi + jw Cpi) and Ze = re + Rwe + jw Le.
 #. The degenerated input branch at the internal base is
    Zb = Zpi + Ze (1 + gm Zpi).
 #. The cascode seen from the internal collector of Q1 is
@@ -194,10 +196,10 @@ The steps are as follows.
 #. The gain from the internal base to that collector is A = -gm Zpi Zc / Zb,
    and the device seen from the pin is
    Zdev = rbb + 1/(1/Zb + jw Cmu (1 - A)).
-#. At the pin, Zpin = Zdev || (rcp + 1/(jw Cp)) || Rb.
+#. At the pin, Zpin = Zdev || (Rcp + 1/(jw Cp)) || Rb.
 #. The series branch is
-   Zser = rdc + 1/(jw Cdc) + rlb + jw Lb + rbwi + jw Lbwi, and
-   Zin = 2 (Zser + Zpin) / nbal^2, S11 = (Zin - 50)/(Zin + 50).
+   Zser = Rdc + 1/(jw Cdc) + Rlb + jw Lb + Rwi + jw Lbwi, and
+   Zin = 2 (Zser + Zpin) / n^2, S11 = (Zin - 50)/(Zin + 50).
 #. For the gain, v(INP) = (voc/2) Zpin / (25 + Zser + Zpin). The collector
    current of Q1 follows from the internal base voltage through gm Zpi / Zb,
    and the fraction that reaches the output is Zmid/ZQ2 times
