@@ -319,7 +319,7 @@ fn point_deck(
 
 /// ngspice control lines that measure the Y parameters of the device between device_b,
 /// device_c and ground from two AC runs.
-fn small_signal(frequency: f64) -> String {
+pub fn small_signal(frequency: f64) -> String {
     let mut lines = String::new();
     let f = number(frequency);
     for (base, collector) in [(1, 0), (0, 1)] {
