@@ -36,7 +36,7 @@ gds: emit $(BUILD)/gds/lna.gds
 unit:
 	cargo test --release --locked
 
-# the ideal-circuit proof of the sizing equations, a gate of its own
+# the ideal-circuit proof of the sizing equations, hybrid-pi and measured branch, a gate of its own
 ideal-check: $(YELMATCH)
 	$(YELMATCH) check $(SPEC)
 

@@ -1,13 +1,13 @@
 use std::collections::BTreeMap;
 use std::fmt::Write;
-use std::path::PathBuf;
+use std::path::{Path, PathBuf};
 
 use crate::design::Design;
-use crate::device::{self, Grid};
-use crate::kit::{self, Kit};
-use crate::ngspice::{self, Run};
+use crate::device::{self, Grid, OpPoint};
+use crate::kit::{self, Corner, Kit};
+use crate::ngspice::{self, Outcome, Run};
 use crate::network::T0;
-use crate::size::base_feed;
+use crate::size::{self, base_feed};
 use crate::sizing::{self, decibels, Collector, Device, Match, Surround};
 use crate::spec::Spec;
 use crate::units::spice;
@@ -16,6 +16,13 @@ pub const TOLERANCE: f64 = 0.05;
 /// Where the resonance is sought, as multiples of the centre frequency.
 const RESONANCE_RANGE: (f64, f64) = (0.5, 2.0);
 const THERMAL_VOLTAGE_PER_KELVIN: f64 = 8.617_333_262e-5;
+const SPICEINIT: &str = "set num_threads=1\n";
+/// How closely a measurement deck must hold the operating point of the ideal circuit.
+const SAME_CURRENT: f64 = 1e-4; // relative, IC
+const SAME_VOLTAGE: f64 = 10e-6; // V, VBE
+
+pub const HYBRID_PI: &str = "hybrid-pi branch (measured: None, Collector::Short)";
+pub const MEASURED: &str = "measured branch (Y parameters from ngspice, Collector::Measured common-base cascode)";
 
 pub struct Options {
     pub spec: PathBuf,
@@ -49,19 +56,77 @@ impl Row {
     }
 }
 
-/// The plain bipolar of the ideal circuit: only IS, BF, RB and TF, so that Cbe = TF gm
-/// and its noise is shot noise and the thermal noise of RB.
+/// The rows of one stage, and what kept it from comparing where something did.
+pub struct Stage {
+    pub title: &'static str,
+    pub rows: Vec<Row>,
+    pub problems: Vec<String>,
+}
+
+impl Stage {
+    fn failed(title: &'static str, problem: String) -> Stage {
+        Stage { title, rows: Vec::new(), problems: vec![problem] }
+    }
+
+    pub fn passes(&self) -> bool {
+        !self.rows.is_empty() && self.problems.is_empty() && self.rows.iter().all(Row::passes)
+    }
+}
+
+/// The plain bipolar of the ideal circuit: only IS, BF, RB, TF and a constant CJC, so that
+/// Cbe = TF gm and its noise is shot noise and the thermal noise of RB.
 #[derive(Clone, Copy, Debug)]
 pub struct Ideal {
     pub is: f64,
     pub bf: f64,
     pub rb: f64,
     pub tf: f64,
+    pub cjc: f64,
     pub ic: f64,
 }
 
+/// What the collector of Q1 sees in the ideal circuit.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub enum Load {
+    /// The supply, through the sense source.
+    Supply,
+    /// Q2, a second qideal with its base on a source of `base` volts and its collector
+    /// through the sense source to a supply of `supply` volts.
+    Cascode { supply: f64, base: f64 },
+}
+
+/// Terminal values of one transistor in the operating point of the ideal circuit.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Terminals {
+    pub vbe: f64,
+    pub vce: f64,
+    pub ib: f64,
+    pub ic: f64,
+}
+
+fn model(ideal: &Ideal) -> String {
+    // tnom at the circuit's temperature, so that IS means what it says at T0
+    format!(
+        ".model qideal npn is={:e} bf={:e} rb={:e} tf={:e} cjc={:e} mjc=0 tnom={:.2}\n.temp {:.2}\n",
+        ideal.is,
+        ideal.bf,
+        ideal.rb,
+        ideal.tf,
+        ideal.cjc,
+        T0 - 273.15,
+        T0 - 273.15
+    )
+}
+
 /// The ideal circuit of one half. Without `matched` it runs the operating point alone.
-pub fn ideal_deck(ideal: &Ideal, spec: &Spec, design: &Design, surround: &Surround, matched: Option<(f64, f64)>) -> String {
+pub fn ideal_deck(
+    ideal: &Ideal,
+    spec: &Spec,
+    design: &Design,
+    surround: &Surround,
+    load: &Load,
+    matched: Option<(f64, f64)>,
+) -> String {
     let (base, emitter) = matched.unwrap_or((20e-9, 0.5e-9));
     let vt = THERMAL_VOLTAGE_PER_KELVIN * T0;
     let ib = ideal.ic / ideal.bf;
@@ -71,17 +136,7 @@ pub fn ideal_deck(ideal: &Ideal, spec: &Spec, design: &Design, surround: &Surrou
     let f0 = spec.frequency;
     let mut deck = String::new();
     let _ = writeln!(deck, "ideal input stage of one half");
-    // tnom at the circuit's temperature, so that IS means what it says at T0
-    let _ = writeln!(
-        deck,
-        ".model qideal npn is={:e} bf={:e} rb={:e} tf={:e} tnom={:.2}",
-        ideal.is,
-        ideal.bf,
-        ideal.rb,
-        ideal.tf,
-        T0 - 273.15
-    );
-    let _ = writeln!(deck, ".temp {:.2}", T0 - 273.15);
+    deck += &model(ideal);
     let _ = writeln!(deck, "Vemf emf 0 dc 0 ac 1");
     let _ = writeln!(deck, "Rsrc emf port {}", spice(surround.source));
     let _ = writeln!(deck, "Cdc port block {}", spice(spec.dc_block.value));
@@ -90,16 +145,33 @@ pub fn ideal_deck(ideal: &Ideal, spec: &Spec, design: &Design, surround: &Surrou
     let _ = writeln!(deck, "Cp pin 0 {}", spice(design.pad_capacitance));
     let _ = writeln!(deck, "Rb pin vbias {}", spice(feed_ohms));
     let _ = writeln!(deck, "Vbias vbias 0 {vbias:.9}");
-    let _ = writeln!(deck, "Q1 collector pin emitter qideal");
-    let _ = writeln!(deck, "Le emitter 0 {}", spice(emitter));
-    let _ = writeln!(deck, "Vsense supply collector 0");
-    let _ = writeln!(deck, "Vcc supply 0 1.5");
+    match load {
+        Load::Supply => {
+            let _ = writeln!(deck, "Q1 collector pin emitter qideal");
+            let _ = writeln!(deck, "Le emitter 0 {}", spice(emitter));
+            let _ = writeln!(deck, "Vsense supply collector 0");
+            let _ = writeln!(deck, "Vcc supply 0 1.5");
+        }
+        Load::Cascode { supply, base } => {
+            let _ = writeln!(deck, "Q1 middle pin emitter qideal");
+            let _ = writeln!(deck, "Le emitter 0 {}", spice(emitter));
+            let _ = writeln!(deck, "Q2 collector cascode middle qideal");
+            let _ = writeln!(deck, "Vcascode cascode 0 {base:.9}");
+            let _ = writeln!(deck, "Vsense supply collector 0");
+            let _ = writeln!(deck, "Vcc supply 0 {supply:.9}");
+        }
+    }
     let _ = writeln!(deck, "Hout out 0 Vsense 1");
     let _ = writeln!(deck, ".control");
     let _ = writeln!(deck, "op");
     for (name, parameter) in [("ic", "ic"), ("ib", "ib"), ("gm", "gm"), ("gpi", "gpi"), ("cpi", "cpi")] {
         let _ = writeln!(deck, "let {name} = @q1[{parameter}]");
         let _ = writeln!(deck, "echo \"{name} = $&{name}\"");
+    }
+    if let Load::Cascode { .. } = load {
+        let _ = writeln!(deck, "let vpin = v(pin)\nlet vmiddle = v(middle)");
+        let _ = writeln!(deck, "let ic1 = @q1[ic]\nlet ib1 = @q1[ib]\nlet ic2 = @q2[ic]\nlet ib2 = @q2[ib]");
+        let _ = writeln!(deck, "print vpin vmiddle ic1 ib1 ic2 ib2");
     }
     if matched.is_none() {
         let _ = writeln!(deck, ".endc");
@@ -126,6 +198,77 @@ pub fn ideal_deck(ideal: &Ideal, spec: &Spec, design: &Design, surround: &Surrou
     deck
 }
 
+/// One qideal in common emitter with the measurement lines of the device table, its collector
+/// held at `at.vce` and its base fed through `feed` ohms from a source that puts it at `at.vbe`.
+pub fn measurement_deck(ideal: &Ideal, name: &str, at: &Terminals, feed: f64, frequency: f64) -> String {
+    let mut deck = format!("ideal bipolar {name} at VBE = {:.6} V, VCE = {:.6} V\n", at.vbe, at.vce);
+    deck += &model(ideal);
+    let _ = writeln!(deck, "Vcollector collector 0 {:.9}", at.vce);
+    let _ = writeln!(deck, "Vdrive_c device_c collector dc 0 ac 0");
+    let _ = writeln!(deck, "Vdrive_b device_b base dc 0 ac 1");
+    let _ = writeln!(deck, "Qdevice device_c device_b 0 qideal");
+    let _ = writeln!(deck, "Rfeed vbias base {}", spice(feed));
+    let _ = writeln!(deck, "Vbias vbias 0 {:.9}", at.vbe + at.ib * feed);
+    deck += ".control\nop\nlet ic = -i(Vcollector)\nlet vbe = v(device_b)\n";
+    let names = ["gm", "gpi", "gx", "cpi", "cmu", "cbx", "csub", "ib"];
+    for parameter in names {
+        let _ = writeln!(deck, "let {parameter} = @qdevice[{parameter}]");
+    }
+    let _ = writeln!(deck, "print ic vbe {}", names.join(" "));
+    deck += &device::small_signal(frequency);
+    deck += ".endc\n.end\n";
+    deck
+}
+
+/// The figures of a measurement run as a point of the device table: one instance, with
+/// the names of the plain bipolar in place of those of npn13G2.
+pub fn measured_point(figures: &BTreeMap<String, f64>, nx: u32) -> Result<OpPoint, String> {
+    let value = |name: &str| match figures.get(name) {
+        Some(value) if value.is_finite() => Ok(*value),
+        Some(value) => Err(format!("the measurement run printed {name} = {value}")),
+        None => Err(format!("the measurement run printed no {name}")),
+    };
+    let ic = value("ic")?;
+    let beta = ic / value("ib")?;
+    if !(beta.is_finite() && beta > 0.0) {
+        return Err(format!("the measurement run gives a current gain of {beta}"));
+    }
+    let pair = |name: &str| -> Result<[f64; 2], String> { Ok([value(&format!("{name}_re"))?, value(&format!("{name}_im"))?]) };
+    Ok(OpPoint {
+        nx,
+        instances: 1,
+        current: ic,
+        ic,
+        vbe: value("vbe")?,
+        gm: value("gm")?,
+        gpi: value("gpi")?,
+        gx: value("gx")?,
+        cbe: value("cpi")?,
+        cbc: value("cmu")?,
+        cbep: value("cbx")?,
+        cbcp: value("csub")?,
+        beta,
+        y: [pair("y11")?, pair("y12")?, pair("y21")?, pair("y22")?],
+        feed: pair("feed")?,
+    })
+}
+
+/// The measurement deck of `name` must hold the point that the ideal circuit has.
+pub fn same_point(name: &str, wanted: &Terminals, measured: &OpPoint) -> Result<(), String> {
+    let current = (measured.ic / wanted.ic - 1.0).abs();
+    let voltage = (measured.vbe - wanted.vbe).abs();
+    if current <= SAME_CURRENT && voltage <= SAME_VOLTAGE {
+        return Ok(());
+    }
+    Err(format!(
+        "the measurement deck of {name} holds IC = {:.6} mA at VBE = {:.7} V, not the {:.6} mA at {:.7} V of the ideal circuit",
+        measured.ic * 1e3,
+        measured.vbe,
+        wanted.ic * 1e3,
+        wanted.vbe
+    ))
+}
+
 fn figure(figures: &BTreeMap<String, f64>, name: &str) -> Result<f64, String> {
     figures
         .get(name)
@@ -133,8 +276,33 @@ fn figure(figures: &BTreeMap<String, f64>, name: &str) -> Result<f64, String> {
         .ok_or_else(|| format!("the ideal-circuit run printed no {name}"))
 }
 
-/// The ideal stage: equations of the sizing against ngspice on the ideal lumped circuit.
-pub fn ideal(options: &Options, print: &mut dyn FnMut(&str)) -> Result<Vec<Row>, String> {
+/// A figure of the sized run, or NaN with the reason, so that its row fails.
+fn read(outcome: &Outcome, name: &str, problems: &mut Vec<String>) -> f64 {
+    outcome.figures.get(name).copied().unwrap_or_else(|| {
+        problems.push(format!("the ideal-circuit run printed no {name} (log {})", outcome.log.display()));
+        f64::NAN
+    })
+}
+
+fn run(name: &str, deck: String, work: &Path) -> Result<Outcome, String> {
+    let mut outcomes = ngspice::run_all(vec![Run { name: name.into(), deck }], work, SPICEINIT, &mut |_, _| {})
+        .map_err(|error| error.to_string())?;
+    outcomes.pop().ok_or_else(|| format!("the ideal-circuit run {name} gave no outcome"))
+}
+
+struct Setup {
+    spec: Spec,
+    design: Design,
+    tt: Corner,
+    ideal: Ideal,
+    lossless: Surround,
+    feed_ohms: f64,
+    work: PathBuf,
+}
+
+/// The equations of the sizing against ngspice on the ideal lumped circuit, through both
+/// branches of the device: the hybrid-pi and the measured Y parameters.
+pub fn ideal(options: &Options, print: &mut dyn FnMut(&str)) -> Result<Vec<Stage>, String> {
     let spec = Spec::load(&options.spec).map_err(|error| error.to_string())?;
     let design = Design::load(&options.design).map_err(|error| error.to_string())?;
     let corners = kit::corners(&options.limits).map_err(|error| error.to_string())?;
@@ -152,7 +320,7 @@ pub fn ideal(options: &Options, print: &mut dyn FnMut(&str)) -> Result<Vec<Row>,
         instances: vec![design.input_instances],
         currents: vec![design.collector_current],
         collector_voltage: spec.search.collector_voltage,
-        base_feed: feed.clone(),
+        base_feed: feed,
         replica_nx: design.replica_nx,
         frequency: spec.frequency,
         corner: tt.clone(),
@@ -173,6 +341,7 @@ pub fn ideal(options: &Options, print: &mut dyn FnMut(&str)) -> Result<Vec<Row>,
         bf: point.beta,
         rb: 1.0 / (point.gx * instances),
         tf: point.cbe / point.gm,
+        cjc: 0.0,
         ic: point.ic,
     };
     print(&format!(
@@ -195,19 +364,26 @@ pub fn ideal(options: &Options, print: &mut dyn FnMut(&str)) -> Result<Vec<Row>,
         kelvin: T0,
         wiring: (0.0, 0.0),
     };
+    let cjc = (point.cbc + point.cbep) * instances;
+    let setup = Setup { spec, design, tt, ideal, lossless, feed_ohms: base_feed_ohms, work: options.work.clone() };
 
-    // OPERATING POINT OF THE IDEAL CIRCUIT, THEN THE SIZING ON IT
-    let work = options.work.join("ideal");
-    let spiceinit = "set num_threads=1\n";
-    let first_guess = ideal_deck(&ideal, &spec, &design, &lossless, None);
-    let mut progress = |_: usize, _: usize| {};
-    let probe = ngspice::run_all(vec![Run { name: "op".into(), deck: first_guess }], &work, spiceinit, &mut progress)
-        .map_err(|error| error.to_string())?;
-    let op = &probe[0].figures;
+    print(&format!("stage 1, {HYBRID_PI}"));
+    let hybrid = hybrid_pi(&setup, print).unwrap_or_else(|problem| Stage::failed(HYBRID_PI, problem));
+    print(&format!("stage 2, {MEASURED}"));
+    let measured = measured(&setup, cjc, print).unwrap_or_else(|problem| Stage::failed(MEASURED, problem));
+    Ok(vec![hybrid, measured])
+}
+
+/// Q1 alone with its collector on the supply, as the hybrid-pi of its operating point.
+fn hybrid_pi(setup: &Setup, print: &mut dyn FnMut(&str)) -> Result<Stage, String> {
+    let work = setup.work.join("ideal");
+    let deck = ideal_deck(&setup.ideal, &setup.spec, &setup.design, &setup.lossless, &Load::Supply, None);
+    let probe = run("op", deck, &work)?;
+    let op = &probe.figures;
     let device = Device {
         gm: figure(op, "gm")?,
         gpi: figure(op, "gpi")?,
-        rbb: ideal.rb,
+        rbb: setup.ideal.rb,
         cpi: figure(op, "cpi")?,
         cmu: 0.0,
         ccs: 0.0,
@@ -215,39 +391,129 @@ pub fn ideal(options: &Options, print: &mut dyn FnMut(&str)) -> Result<Vec<Row>,
         ib: figure(op, "ib")?,
         measured: None,
     };
-    let collector = Collector::Short;
-    let solved = sizing::solve_match(&device, &collector, &lossless, spec.input_resistance);
-    let matched = match &solved {
+    compare(setup, HYBRID_PI, &setup.ideal, &device, &Collector::Short, &Load::Supply, &work, print)
+}
+
+/// Q1 under the cascode Q2, each measured in ngspice as the device table measures npn13G2, at
+/// the operating point of the ideal circuit, and converted as the sizing converts the table.
+fn measured(setup: &Setup, cjc: f64, print: &mut dyn FnMut(&str)) -> Result<Stage, String> {
+    let work = setup.work.join("ideal_measured");
+    // A constant Cbc (MJC = 0) gives both transistors a y12 and Q1 a Miller path through
+    // Q2, which the hybrid-pi stage, with its collector on the supply, never exercises.
+    let ideal = Ideal { cjc, ..setup.ideal };
+    let supply = setup.tt.vdd;
+    let cascode_base = setup.design.vcas_fraction * supply;
+    let load = Load::Cascode { supply, base: cascode_base };
+
+    // OPERATING POINT OF THE IDEAL CASCODE CIRCUIT
+    let deck = ideal_deck(&ideal, &setup.spec, &setup.design, &setup.lossless, &load, None);
+    let probe = run("op", deck, &work)?;
+    let op = &probe.figures;
+    let middle = figure(op, "vmiddle")?;
+    let input_at = Terminals { vbe: figure(op, "vpin")?, vce: middle, ib: figure(op, "ib1")?, ic: figure(op, "ic1")? };
+    let cascode_at = Terminals {
+        vbe: cascode_base - middle,
+        vce: supply - middle,
+        ib: figure(op, "ib2")?,
+        ic: figure(op, "ic2")?,
+    };
+    print(&format!(
+        "  ideal cascode circuit at VDD = {supply:.3} V, VCAS = {cascode_base:.3} V, CJC = {:.2} fF: \
+         Q1 VBE = {:.4} V, VCE = {:.4} V, IC = {:.4} mA; Q2 VBE = {:.4} V, VCE = {:.4} V, IC = {:.4} mA",
+        cjc * 1e15,
+        input_at.vbe,
+        input_at.vce,
+        input_at.ic * 1e3,
+        cascode_at.vbe,
+        cascode_at.vce,
+        cascode_at.ic * 1e3
+    ));
+
+    // Y PARAMETERS AS THE DEVICE TABLE TAKES THEM
+    let frequency = setup.spec.frequency;
+    let runs = vec![
+        Run { name: "input_y".into(), deck: measurement_deck(&ideal, "Q1", &input_at, setup.feed_ohms, frequency) },
+        Run { name: "cascode_y".into(), deck: measurement_deck(&ideal, "Q2", &cascode_at, setup.feed_ohms, frequency) },
+    ];
+    let outcomes = ngspice::run_all(runs, &work, SPICEINIT, &mut |_, _| {}).map_err(|error| error.to_string())?;
+    let [input_run, cascode_run] = &outcomes[..] else {
+        return Err("the measurement runs of the ideal circuit gave no outcome".into());
+    };
+    let point_of = |outcome: &Outcome, nx: u32| {
+        measured_point(&outcome.figures, nx).map_err(|error| format!("{error} (log {})", outcome.log.display()))
+    };
+    let input = point_of(input_run, setup.design.input_nx)?;
+    let upper = point_of(cascode_run, setup.design.cascode_nx)?;
+    same_point("Q1", &input_at, &input)?;
+    same_point("Q2", &cascode_at, &upper)?;
+
+    // CONVERSION OF THE SIZING
+    let device = size::pair(&input);
+    let collector = size::cascode(&upper);
+    if let Collector::Measured { input: admittance, forward } = collector {
+        print(&format!(
+            "  Q1 gm = {:.2} mS, rbb = {:.2} ohm, Cbe = {:.2} fF, Cbc = {:.2} fF; Q2 in common base: \
+             input {:.2} {:+.2}j mS, forward {:.2} mS",
+            device.gm * 1e3,
+            device.rbb,
+            device.cpi * 1e15,
+            device.cmu * 1e15,
+            admittance.re * 1e3,
+            admittance.im * 1e3,
+            forward.norm() * 1e3
+        ));
+    }
+    compare(setup, MEASURED, &ideal, &device, &collector, &load, &work, print)
+}
+
+/// Sizes the ideal circuit with `device` and `collector`, runs AC and noise on it at the
+/// solved inductances, and gives the rows of the comparison.
+#[allow(clippy::too_many_arguments)]
+fn compare(
+    setup: &Setup,
+    title: &'static str,
+    ideal: &Ideal,
+    device: &Device,
+    collector: &Collector,
+    load: &Load,
+    work: &Path,
+    print: &mut dyn FnMut(&str),
+) -> Result<Stage, String> {
+    let spec = &setup.spec;
+    let surround = &setup.lossless;
+    let mut problems = Vec::new();
+    let matched = match sizing::solve_match(device, collector, surround, spec.input_resistance) {
         Ok(matched) => {
             print(&format!(
-                "sized on the ideal circuit: Le = {:.3} nH, Lb = {:.3} nH, IC = {:.3} mA",
+                "  sized on the ideal circuit: Le = {:.3} nH, Lb = {:.3} nH, IC = {:.3} mA",
                 matched.emitter * 1e9,
                 matched.base * 1e9,
                 device.ic * 1e3
             ));
-            *matched
+            matched
         }
         Err(error) => {
             // compare the equations at the design's inductances, so that the check still
             // says how far they are from ngspice
             let fallback = Match {
-                base: design.base_inductor,
-                emitter: design.emitter_bondwire_length * spec.bondwire_per_meter,
+                base: setup.design.base_inductor,
+                emitter: setup.design.emitter_bondwire_length * spec.bondwire_per_meter,
             };
             print(&format!(
-                "the sizing found no match on the ideal circuit ({error}); comparing at the design's Lb = {:.3} nH and Le = {:.3} nH",
+                "  the sizing found no match on the ideal circuit ({error}); comparing at the design's Lb = {:.3} nH and Le = {:.3} nH",
                 fallback.base * 1e9,
                 fallback.emitter * 1e9
             ));
+            problems.push(format!("the sizing found no match ({error}), so the rows are taken at the design's inductances"));
             fallback
         }
     };
-    let result = sizing::performance(&device, &collector, &lossless, &matched);
-    let first = sizing::first_order(&device, &collector, &lossless, spec.input_resistance, &matched, spec.source_resistance);
+    let result = sizing::performance(device, collector, surround, &matched);
+    let first = sizing::first_order(device, collector, surround, spec.input_resistance, &matched, spec.source_resistance);
     let predicted_resonance = sizing::resonance(
-        &device,
-        &collector,
-        &lossless,
+        device,
+        collector,
+        surround,
         &matched,
         RESONANCE_RANGE.0 * spec.frequency,
         RESONANCE_RANGE.1 * spec.frequency,
@@ -255,14 +521,13 @@ pub fn ideal(options: &Options, print: &mut dyn FnMut(&str)) -> Result<Vec<Row>,
     .unwrap_or(f64::NAN);
 
     // AC AND NOISE OF THE SAME IDEAL CIRCUIT
-    let deck = ideal_deck(&ideal, &spec, &design, &lossless, Some((matched.base, matched.emitter)));
-    let runs = ngspice::run_all(vec![Run { name: "sized".into(), deck }], &work, spiceinit, &mut progress)
-        .map_err(|error| error.to_string())?;
-    let simulated = &runs[0].figures;
+    let deck = ideal_deck(ideal, spec, &setup.design, surround, load, Some((matched.base, matched.emitter)));
+    let sized = run("sized", deck, work)?;
     let bondwire = spec.bondwire_per_meter * spec.input_bondwire_length;
-    let rin = figure(simulated, "rin")?;
-    let noise_factor = figure(simulated, "noise_factor")?;
-    let fres = figure(simulated, "fres")?;
+    let rin = read(&sized, "rin", &mut problems);
+    let gm_stage = read(&sized, "gm_stage", &mut problems);
+    let noise_factor = read(&sized, "noise_factor", &mut problems);
+    let fres = read(&sized, "fres", &mut problems);
     let first_fres = spec.frequency * ((matched.base + bondwire) / first.base_total.max(1e-15)).sqrt();
     let rows = vec![
         Row { name: "resonance", unit: "GHz", predicted: predicted_resonance / 1e9, simulated: fres / 1e9, first_order: first_fres / 1e9 },
@@ -271,7 +536,7 @@ pub fn ideal(options: &Options, print: &mut dyn FnMut(&str)) -> Result<Vec<Row>,
             name: "Gm",
             unit: "mS",
             predicted: result.transconductance.norm() * 1e3,
-            simulated: figure(simulated, "gm_stage")? * 1e3,
+            simulated: gm_stage * 1e3,
             first_order: first.transconductance * 1e3,
         },
         Row {
@@ -289,11 +554,47 @@ pub fn ideal(options: &Options, print: &mut dyn FnMut(&str)) -> Result<Vec<Row>,
             first_order: first.balun_ratio,
         },
     ];
-    if let Err(error) = solved {
-        print(&table(&rows));
-        return Err(format!("ideal circuit: the sizing found no match ({error}), and the rows above are off ngspice by more than 5 % where marked NO"));
+    Ok(Stage { title, rows, problems })
+}
+
+/// The title and table of one stage, with what kept it from comparing.
+pub fn report(stage: &Stage) -> String {
+    let mut text = format!("ideal circuit, {}\n\n", stage.title);
+    if stage.rows.is_empty() {
+        text += "no rows\n";
+    } else {
+        text += &table(&stage.rows);
     }
-    Ok(rows)
+    for problem in &stage.problems {
+        let _ = writeln!(text, "\n{problem}");
+    }
+    text
+}
+
+/// Passes where every stage has rows, each within 5 %, and nothing kept a stage from
+/// comparing. Every failure line carries the words that the fault no_pad_cap of signoff seeks.
+pub fn verdict(stages: &[Stage]) -> Result<String, String> {
+    let mut failures = Vec::new();
+    if stages.is_empty() {
+        failures.push("ideal circuit: no stage ran, which counts as off ngspice by more than 5 %".to_string());
+    }
+    for stage in stages {
+        for problem in &stage.problems {
+            failures.push(format!("ideal circuit, {}: {problem}; the stage counts as off ngspice by more than 5 %", stage.title));
+        }
+        if stage.rows.is_empty() && stage.problems.is_empty() {
+            failures.push(format!("ideal circuit, {}: no rows, which counts as off ngspice by more than 5 %", stage.title));
+        }
+        let misses: Vec<&str> = stage.rows.iter().filter(|row| !row.passes()).map(|row| row.name).collect();
+        if !misses.is_empty() {
+            failures.push(format!("ideal circuit, {}: {} off ngspice by more than 5 %", stage.title, misses.join(", ")));
+        }
+    }
+    if failures.is_empty() {
+        Ok(format!("ideal circuit: every quantity of the {} stages within 5 % of ngspice", stages.len()))
+    } else {
+        Err(failures.join("\n"))
+    }
 }
 
 pub fn table(rows: &[Row]) -> String {
@@ -323,9 +624,257 @@ pub fn table(rows: &[Row]) -> String {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use num_complex::Complex64 as C;
 
     fn row(predicted: f64, simulated: f64) -> Row {
         Row { name: "x", unit: "", predicted, simulated, first_order: simulated }
+    }
+
+    // HYBRID-PI AS A MEASUREMENT RUN WOULD PRINT IT
+
+    const OMEGA: f64 = 2.0 * std::f64::consts::PI * 1.575e9;
+
+    struct HybridPi {
+        gm: f64,
+        gpi: f64,
+        cpi: f64,
+        cmu: f64,
+        rbb: f64,
+        ic: f64,
+    }
+
+    fn q1() -> HybridPi {
+        HybridPi { gm: 44.45e-3, gpi: 54.36e-6, cpi: 91.14e-15, cmu: 35.63e-15, rbb: 2.63, ic: 1.111e-3 }
+    }
+
+    fn invert(m: [[C; 2]; 2]) -> [[C; 2]; 2] {
+        let det = m[0][0] * m[1][1] - m[0][1] * m[1][0];
+        [[m[1][1] / det, -m[0][1] / det], [-m[1][0] / det, m[0][0] / det]]
+    }
+
+    /// Common-emitter Y parameters of the hybrid-pi with rbb in front of its base.
+    fn y_of(device: &HybridPi) -> [[C; 2]; 2] {
+        let inner = [
+            [C::new(device.gpi, OMEGA * (device.cpi + device.cmu)), C::new(0.0, -OMEGA * device.cmu)],
+            [C::new(device.gm, -OMEGA * device.cmu), C::new(0.0, OMEGA * device.cmu)],
+        ];
+        let mut z = invert(inner);
+        z[0][0] += device.rbb;
+        invert(z)
+    }
+
+    fn figures_of(device: &HybridPi) -> BTreeMap<String, f64> {
+        let y = y_of(device);
+        let mut figures: BTreeMap<String, f64> = [
+            ("ic", device.ic),
+            ("ib", device.ic * device.gpi / device.gm),
+            ("vbe", 0.76),
+            ("gm", device.gm),
+            ("gpi", device.gpi),
+            ("gx", 1.0 / device.rbb),
+            ("cpi", device.cpi),
+            ("cmu", device.cmu),
+            ("cbx", 0.0),
+            ("csub", 0.0),
+            ("feed_re", 1.0 / 47e3),
+            ("feed_im", 0.0),
+        ]
+        .into_iter()
+        .map(|(name, value)| (name.to_string(), value))
+        .collect();
+        for (index, name) in ["y11", "y12", "y21", "y22"].iter().enumerate() {
+            let value = y[index / 2][index % 2];
+            figures.insert(format!("{name}_re"), value.re);
+            figures.insert(format!("{name}_im"), value.im);
+        }
+        figures
+    }
+
+    fn close(found: f64, wanted: f64) -> bool {
+        (found / wanted - 1.0).abs() < 1e-6
+    }
+
+    #[test]
+    fn measured_hybrid_pi_gives_back_its_elements() {
+        let known = q1();
+        let point = measured_point(&figures_of(&known), 10).unwrap();
+        let device = size::pair(&point);
+        assert!(close(device.rbb, known.rbb) && close(device.ib * known.gm, known.ic * known.gpi), "{device:?}");
+        let inner = sizing::without_base_resistance(device.measured.unwrap(), device.rbb);
+        assert!(close((inner[1][0] - inner[0][1]).re, known.gm), "gm {:?}", inner);
+        assert!(close((inner[0][0] + inner[0][1]).re, known.gpi), "gpi {:?}", inner);
+        assert!(close((inner[0][0] + inner[0][1]).im / OMEGA, known.cpi), "cpi {:?}", inner);
+        assert!(close(-inner[0][1].im / OMEGA, known.cmu), "cmu {:?}", inner);
+    }
+
+    #[test]
+    fn cascode_of_a_measured_point_is_its_common_base_form() {
+        let known = HybridPi { rbb: 1e-6, ..q1() };
+        let point = measured_point(&figures_of(&known), 4).unwrap();
+        let Collector::Measured { input, forward } = size::cascode(&point) else {
+            panic!("the cascode is not measured");
+        };
+        assert!(close(input.re, known.gm + known.gpi), "{input}");
+        assert!(close(input.im / OMEGA, known.cpi), "{input}");
+        assert!(close(forward.norm(), known.gm), "{forward}");
+    }
+
+    #[test]
+    fn a_missing_or_garbled_measurement_is_refused() {
+        let mut figures = figures_of(&q1());
+        figures.remove("y21_im");
+        assert!(measured_point(&figures, 10).unwrap_err().contains("no y21_im"));
+        let mut figures = figures_of(&q1());
+        figures.insert("gm".into(), f64::NAN);
+        assert!(measured_point(&figures, 10).unwrap_err().contains("gm = NaN"));
+        for ib in [0.0, -1e-6] {
+            let mut figures = figures_of(&q1());
+            figures.insert("ib".into(), ib);
+            assert!(measured_point(&figures, 10).is_err(), "ib = {ib}");
+        }
+    }
+
+    #[test]
+    fn the_measurement_holds_the_circuits_point() {
+        let wanted = Terminals { vbe: 0.76, vce: 1.24, ib: 1.36e-6, ic: 1.1e-3 };
+        let at = |ic: f64, vbe: f64| OpPoint { ic, vbe, ..measured_point(&figures_of(&q1()), 10).unwrap() };
+        assert!(same_point("Q1", &wanted, &at(1.1e-3, 0.76)).is_ok());
+        for factor in [1.0 + 0.9e-4, 1.0 - 0.9e-4] {
+            assert!(same_point("Q1", &wanted, &at(1.1e-3 * factor, 0.76)).is_ok(), "{factor}");
+        }
+        for factor in [1.0 + 1.1e-4, 1.0 - 1.1e-4] {
+            assert!(same_point("Q1", &wanted, &at(1.1e-3 * factor, 0.76)).is_err(), "{factor}");
+        }
+        for offset in [9e-6, -9e-6] {
+            assert!(same_point("Q1", &wanted, &at(1.1e-3, 0.76 + offset)).is_ok(), "{offset}");
+        }
+        for offset in [11e-6, -11e-6] {
+            assert!(same_point("Q1", &wanted, &at(1.1e-3, 0.76 + offset)).is_err(), "{offset}");
+        }
+        assert!(same_point("Q1", &wanted, &at(f64::NAN, 0.76)).is_err());
+        assert!(same_point("Q1", &wanted, &at(1.1e-3, f64::NAN)).is_err());
+    }
+
+    // STAGES
+
+    fn stage(title: &'static str, rows: Vec<Row>) -> Stage {
+        Stage { title, rows, problems: Vec::new() }
+    }
+
+    fn good() -> Vec<Row> {
+        vec![row(1.0, 1.0), row(1.049, 1.0), row(0.951, 1.0)]
+    }
+
+    #[test]
+    fn both_stages_within_five_percent_pass() {
+        let line = verdict(&[stage(HYBRID_PI, good()), stage(MEASURED, good())]).unwrap();
+        assert!(line.contains("within 5 %"), "{line}");
+    }
+
+    #[test]
+    fn a_row_just_past_five_percent_fails_either_stage() {
+        let mut past = good();
+        past.push(row(1.051, 1.0));
+        let message = verdict(&[stage(HYBRID_PI, good()), stage(MEASURED, past)]).unwrap_err();
+        assert!(message.contains(&format!("{MEASURED}: x off ngspice by more than 5 %")), "{message}");
+        assert!(!message.contains(HYBRID_PI), "{message}");
+        let mut past = good();
+        past.push(row(0.949, 1.0));
+        let message = verdict(&[stage(HYBRID_PI, past), stage(MEASURED, good())]).unwrap_err();
+        assert!(message.contains(&format!("{HYBRID_PI}: x off ngspice by more than 5 %")), "{message}");
+        assert!(!message.contains(MEASURED), "{message}");
+    }
+
+    #[test]
+    fn a_figure_that_cannot_be_read_fails() {
+        let mut unread = good();
+        unread.push(row(1.0, f64::NAN));
+        let message = verdict(&[stage(HYBRID_PI, good()), stage(MEASURED, unread)]).unwrap_err();
+        assert!(message.contains("off ngspice by more than 5 %"), "{message}");
+        let mut with_problem = stage(MEASURED, good());
+        with_problem.problems.push("the ideal-circuit run printed no rin".into());
+        assert!(!with_problem.passes());
+        let message = verdict(&[stage(HYBRID_PI, good()), with_problem]).unwrap_err();
+        assert!(message.contains("printed no rin; the stage counts as off ngspice by more than 5 %"), "{message}");
+    }
+
+    #[test]
+    fn a_stage_without_rows_fails() {
+        let failed = Stage::failed(MEASURED, "ngspice run op failed".into());
+        let message = verdict(&[stage(HYBRID_PI, good()), failed]).unwrap_err();
+        assert!(message.contains("ngspice run op failed") && message.contains("off ngspice by more than 5 %"), "{message}");
+        let message = verdict(&[stage(HYBRID_PI, Vec::new()), stage(MEASURED, good())]).unwrap_err();
+        assert!(message.contains(&format!("{HYBRID_PI}: no rows")), "{message}");
+        assert!(verdict(&[]).unwrap_err().contains("off ngspice by more than 5 %"));
+    }
+
+    #[test]
+    fn report_names_the_branch() {
+        let text = report(&stage(MEASURED, good()));
+        assert!(text.starts_with(&format!("ideal circuit, {MEASURED}\n")), "{text}");
+        assert_eq!(text.matches("| yes |").count(), 3);
+        assert!(report(&Stage::failed(HYBRID_PI, "no op".into())).contains("no rows\n\nno op"));
+    }
+
+    // DECKS
+
+    fn ideal_bipolar() -> Ideal {
+        Ideal { is: 6.7e-17, bf: 818.0, rb: 2.63, tf: 2.05e-12, cjc: 35e-15, ic: 1.11e-3 }
+    }
+
+    fn files() -> (Spec, Design) {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        (Spec::load(&root.join("specs/gnss_l1.toml")).unwrap(), Design::load(&root.join("design/gnss_l1.toml")).unwrap())
+    }
+
+    fn lossless(spec: &Spec, design: &Design) -> Surround {
+        Surround {
+            frequency: spec.frequency,
+            source: spec.input_resistance,
+            dc_block: Some((spec.dc_block.value, f64::INFINITY)),
+            base_inductor_q: None,
+            bondwire: Some((1e-9, None)),
+            emitter_q: None,
+            pad: design.pad_capacitance,
+            pad_q: None,
+            base_feed: C::new(1.0 / 47e3, 0.0),
+            kelvin: T0,
+            wiring: (0.0, 0.0),
+        }
+    }
+
+    #[test]
+    fn cascode_deck_puts_q2_over_q1() {
+        let (spec, design) = files();
+        let around = lossless(&spec, &design);
+        let load = Load::Cascode { supply: 2.5, base: 2.0 };
+        let deck = ideal_deck(&ideal_bipolar(), &spec, &design, &around, &load, Some((20e-9, 0.8e-9)));
+        for line in [
+            "Q1 middle pin emitter qideal\n",
+            "Q2 collector cascode middle qideal\n",
+            "Vcascode cascode 0 2.000000000\n",
+            "Vsense supply collector 0\n",
+            "Vcc supply 0 2.500000000\n",
+            " cjc=3.5e-14 mjc=0 ",
+            "print vpin vmiddle ic1 ib1 ic2 ib2\n",
+            "let gm_stage = mag(i(Vsense) / v(emf))\n",
+        ] {
+            assert!(deck.contains(line), "{line}");
+        }
+        let alone = ideal_deck(&ideal_bipolar(), &spec, &design, &around, &Load::Supply, Some((20e-9, 0.8e-9)));
+        assert!(alone.contains("Q1 collector pin emitter qideal\n") && !alone.contains("Q2 "));
+    }
+
+    #[test]
+    fn measurement_deck_takes_the_device_tables_lines() {
+        let at = Terminals { vbe: 0.76, vce: 1.24, ib: 1.36e-6, ic: 1.11e-3 };
+        let deck = measurement_deck(&ideal_bipolar(), "Q2", &at, 47e3, 1.575e9);
+        assert!(deck.contains(&device::small_signal(1.575e9)));
+        assert!(deck.contains("Vcollector collector 0 1.240000000\n"));
+        assert!(deck.contains(&format!("Vbias vbias 0 {:.9}\n", 0.76 + 1.36e-6 * 47e3)));
+        assert!(deck.contains("Qdevice device_c device_b 0 qideal\n"));
+        assert!(deck.contains("Vdrive_b device_b base dc 0 ac 1\n") && deck.contains("Vdrive_c device_c collector dc 0 ac 0\n"));
+        assert!(!deck.contains(" m="));
     }
 
     #[test]

@@ -103,18 +103,19 @@ fn check(words: &[String]) -> Result<(), String> {
         cache: arguments.path("cache", PathBuf::from(CACHE)),
         work: arguments.path("work", PathBuf::from(WORK).join("check")),
     };
-    let rows = yelmatch::check::ideal(&options, &mut |line| println!("{line}"))?;
-    let table = yelmatch::check::table(&rows);
-    println!("{table}");
-    let report = arguments.path("report", PathBuf::from("build/check/ideal.md"));
-    write_report(&report, &table)?;
-    let misses: Vec<&str> = rows.iter().filter(|row| !row.passes()).map(|row| row.name).collect();
-    if misses.is_empty() {
-        println!("ideal circuit: every quantity within 5 % of ngspice");
-        Ok(())
-    } else {
-        Err(format!("ideal circuit: {} off ngspice by more than 5 %", misses.join(", ")))
+    let stages = yelmatch::check::ideal(&options, &mut |line| println!("{line}"))?;
+    let mut text = format!("Written by yelmatch check from {}; a new check replaces it.\n\n", arguments.spec.display());
+    for stage in &stages {
+        let part = yelmatch::check::report(stage);
+        println!("{part}");
+        text += &part;
+        text += "\n";
     }
+    let report = arguments.path("report", PathBuf::from("build/check/ideal.md"));
+    write_report(&report, &text)?;
+    let line = yelmatch::check::verdict(&stages)?;
+    println!("{line}");
+    Ok(())
 }
 
 fn write_report(path: &Path, text: &str) -> Result<(), String> {
