@@ -228,45 +228,134 @@ k = 1 + 384.2 fF / 84.6 fF = 5.54, wT = 41.10 mS / 84.6 fF = 4.86e11 rad/s,
 and wT Le / k^2 = 4.86e11 x 0.540 nH / 30.7 = 8.55 ohm, against the printed
 first-order Rin of 8.54 ohm.
 
-The proof on an ideal circuit
------------------------------
+Ideal-circuit check
+-------------------
 
-``yelmatch check specs/gnss_l1.toml`` builds the ideal lumped circuit of one
-half at the design's operating point: a plain SPICE bipolar with only IS, BF,
-RB and TF (BF, RB and TF = Cbe/gm from the operating point of the design,
-IS from its VBE), the DC block, the bondwire and Lb as ideal elements, Cp
-without loss, Rb as an ideal resistor, and the 25 ohm source. The whole
-circuit runs at 290 K. The sizing solves Le and Lb on this circuit with the
-same code as ``size``, then ngspice runs AC and noise analyses on the sized
-circuit. Each quantity must agree within 5 %, and the check fails CI where one
-does not. A sizing that cannot solve the circuit fails too, and is compared at
-the design's inductances instead, so that the size of the miss is printed.
+``yelmatch check specs/gnss_l1.toml`` (``make ideal-check``) proves the
+sizing equations against ngspice on an ideal lumped circuit of one half. The
+circuit holds a plain SPICE bipolar, qideal, at the design's operating point
+(BF, RB and TF = Cbe/gm from the device table's point of the design, IS from
+its VBE), the DC block, the bondwire and Lb as ideal elements, Cp without loss,
+Rb as an ideal resistor, and the 25 ohm source, all at 290 K. The sizing
+solves Le and Lb on this circuit with the code of ``size``, and ngspice then
+runs AC and noise analyses on the circuit at the solved inductances. Every row
+(resonance, Rin, Gm, NF, balun ratio) must agree within 5 %, in both stages.
+A row that is off, a figure that ngspice did not print, a sizing that finds no
+match and a stage that cannot run each fail the check with a line that says
+"off ngspice by more than 5 %". Where the sizing finds no match, the rows are
+still printed at the design's inductances, so that the size of the miss shows.
+Both tables are also written to build/check/ideal.md.
 
-For the committed design (``yelmatch check specs/gnss_l1.toml``, which also
-writes build/check/ideal.md):
+The sizing has two branches for the input pair, and each stage proves one.
+
+=========  ===========================  =========================  ==========================
+stage      device in the sizing         collector of Q1            ideal circuit
+=========  ===========================  =========================  ==========================
+hybrid-pi  hybrid-pi from the           ``Collector::Short``       Q1 alone, its collector on
+           operating point of qideal,                              the supply, CJC = 0
+           ``measured: None``, Cbc = 0
+measured   Y parameters measured in     ``Collector::Measured``    Q1 under the cascode Q2,
+           ngspice, converted by        from ``size::cascode``     both with CJC = 35.63 fF
+           ``size::pair``,
+           ``measured: Some``
+=========  ===========================  =========================  ==========================
+
+The measured branch is the one that sized the committed design. We keep the
+hybrid-pi stage because the first-order forms and the unit tests of the sizing
+use that branch.
+
+In the measured stage, qideal carries a constant CJC (MJC = 0) equal to the
+Cbc of the design's pair, so that the device has a y12 and Q1 has a Miller
+path through the cascode. Q2 is a second qideal with its base on VCAS = 0.8 VDD
+(2.0 V at tt) and its collector on the 2.5 V supply through the 0 V sense
+source, whose current is the output. The stage runs in this order:
+
+- An operating point of the full circuit gives VBE and VCE of each transistor
+  (Q1 at 0.7606 V and 1.2394 V, Q2 at 0.7606 V and 1.2606 V) and their
+  collector currents (1.1108 mA and 1.1094 mA).
+- Each transistor runs alone in the measurement deck of the device table, its
+  collector held at that VCE and its base fed through Rb from a source that
+  puts it at that VBE, with the same two AC runs and the same lines that turn
+  them into Y. The deck must hold IC within 0.01 % and VBE within 10 uV of the
+  full circuit, or the stage fails.
+- The printed figures become a point of the device table (one instance), and
+  ``size::pair`` and ``size::cascode`` convert them as they convert the
+  npn13G2 table. rbb = 1/gx is taken out of the measured Y again inside the
+  sizing, and Q2 enters in its common-base form.
+- ``solve_match``, ``performance`` and ``resonance`` run with
+  ``Collector::Measured``, and ngspice runs the full circuit with the cascode
+  in place at the solved inductances.
+
+Results
+~~~~~~~
+
+The tables below were printed by ``yelmatch check specs/gnss_l1.toml`` at
+commit eb6348d, for the committed design.
+
+Hybrid-pi stage, sized at Le = 0.796 nH and Lb = 26.671 nH:
 
 ===========  ==========  ==========  ===========  ===========  ===========
 quantity     sizing      ngspice     difference   first order  difference
 ===========  ==========  ==========  ===========  ===========  ===========
-resonance    1.5750 GHz  1.5750 GHz  0.00 %       1.6517 GHz   +4.9 %
-Rin          25.000 ohm  25.000 ohm  0.00 %       21.07 ohm    -15.7 %
-Gm           223.46 mS   223.46 mS   0.00 %       272.54 mS    +22.0 %
-NF           0.602 dB    0.602 dB    0.00 %       0.438 dB     -27.3 %
-balun ratio  1.000       1.000       0.00 %       1.000        0.0 %
+resonance    1.5750 GHz  1.5750 GHz  0.00 %       1.6517 GHz   +4.87 %
+Rin          25.000 ohm  25.000 ohm  0.00 %       21.067 ohm   -15.73 %
+Gm           223.46 mS   223.46 mS   0.00 %       272.54 mS    +21.96 %
+NF           0.6022 dB   0.6022 dB   0.00 %       0.4377 dB    -27.32 %
+balun ratio  1.0000      1.0000      0.00 %       1.0000       0.00 %
 ===========  ==========  ==========  ===========  ===========  ===========
 
-The first-order forms that miss 5 % on the ideal circuit are Rin, Gm and NF.
-Rin and Gm miss for the reason above, because Rb and the gpi of the device
-supply part of the real part even without losses. We expect the first-order NF
-to miss because it leaves out the correlation of the base and collector noise
-through the degenerated input, but the miss was not split term by term. The
-resonance lies within 5 %, and is the only first-order form that the sizing
-could use on its own.
+Measured stage, sized at Le = 0.824 nH and Lb = 22.644 nH:
 
-The fault no_pad_cap removes Cp from the network that the sizing solves. The
-ideal check then finds no match, and at the design's inductances Rin, Gm and
-NF are off ngspice by 63 % to 1800 %, so the check fails, as it must
-(``signoff run signoff/lna.toml``, fault no_pad_cap).
+===========  ==========  ==========  ===========  ===========  ===========
+quantity     sizing      ngspice     difference   first order  difference
+===========  ==========  ==========  ===========  ===========  ===========
+resonance    1.5750 GHz  1.5750 GHz  0.00 %       1.6808 GHz   +6.72 %
+Rin          25.000 ohm  25.000 ohm  0.00 %       15.606 ohm   -37.58 %
+Gm           189.48 mS   189.49 mS   0.00 %       311.18 mS    +64.22 %
+NF           0.4914 dB   0.5069 dB   -3.05 %      0.4778 dB    -5.74 %
+balun ratio  1.0000      1.0000      0.00 %       1.0000       0.00 %
+===========  ==========  ==========  ===========  ===========  ===========
+
+The NF of the measured stage is the one row that is not exact. The whole
+difference is the noise of Q2, which the sizing leaves out, as the packaging
+analysis does. The sized deck, run again with its noise printed term by term,
+attributes 0.0040 of the source's noise power to Q2 (0.0033 from its collector
+shot noise, 0.0007 from its RB), and 1.1198 + 0.0040 gives the noise factor of
+1.1238 that ngspice reports. Two more AC runs of the sized circuit show why the
+collector shot noise of Q2 is not suppressed by the usual factor of beta. With
+Q2 replaced by a voltage source, the collector of Q1 presents 0.3 + j16.7 mS,
+no small load next to the 44.4 mS of Q2, and a test current from the
+collector to the emitter of Q2 reaches the output with a gain of 0.366.
+
+The first-order forms are printed beside the exact values and are not held to
+5 %. Rin and Gm miss in both stages, for the reason given with the first-order
+forms above, and because Rb and the gpi of the device supply part of the real
+part even without losses. The first-order resonance misses in the measured
+stage (+6.72 %), where the Miller term of Cbc enters it, and this miss was not
+analysed further. We expect the first-order NF to miss because it
+leaves out the correlation of the base and collector noise through the
+degenerated input, but the miss was not split term by term.
+
+The fault no_pad_cap
+~~~~~~~~~~~~~~~~~~~~
+
+The fault no_pad_cap removes Cp from the network that the sizing solves. We
+applied it to a copy of commit eb6348d and ran
+``yelmatch check specs/gnss_l1.toml`` there. Neither stage finds a match (with
+Le = 0 the losses alone give 94.8 ohm in the hybrid-pi stage and 36.4 ohm in
+the measured stage), so both compare at the design's Lb = 19.59 nH and
+Le = 0.695 nH, every row of both stages is off, and the check exits with an
+error.
+
+===========  ==============================  ==============================
+quantity     hybrid-pi: sizing, ngspice      measured: sizing, ngspice
+===========  ==============================  ==============================
+resonance    none found, 1.8260 GHz          none found, 1.6842 GHz
+Rin          427.37, 22.76 ohm (+1777 %)     184.57, 22.11 ohm (+735 %)
+Gm           49.95, 134.30 mS (-62.8 %)      58.22, 173.09 mS (-66.4 %)
+NF           1.721, 0.525 dB (+228 %)        1.574, 0.488 dB (+222 %)
+balun ratio  4.135, 0.954 (+333 %)           2.717, 0.940 (+189 %)
+===========  ==============================  ==============================
 
 Not covered yet
 ---------------
