@@ -10,17 +10,17 @@ die by cap_cmim. Every inductance stays off the die. The cell is written by
 Ports
 -----
 
-=========  =========  ==========================================================
-pin        layer      function
-=========  =========  ==========================================================
-INP, INN   Metal2     bases of Q1, bottom edge, to the bondwires
-EP, EN     Metal3     emitters of Q1, bottom edge, to the degeneration bondwires
-OUTP, OUTN Metal3     collectors of Q2, top edge, to the mixer
-VCAS       Metal4     bases of Q2, left edge
-VBIAS      Metal4     top of the base feeds, left edge
-VDD        Metal5     2.5 V, strap across the cell
-VSS        Metal1     guard ring, substrate ties and the bottom plates of the capacitors
-=========  =========  ==========================================================
+==========  =========  ==========================================================
+pin         layer      function
+==========  =========  ==========================================================
+INP, INN    Metal2     bases of Q1, bottom edge, to the bondwires
+EP, EN      Metal3     emitters of Q1, bottom edge, to the degeneration bondwires
+OUTP, OUTN  Metal3     collectors of Q2, top edge, to the mixer
+VCAS        Metal4     bases of Q2, left edge
+VBIAS       Metal4     top of the base feeds, left edge
+VDD         Metal5     2.5 V, strap across the cell
+VSS         Metal1     guard ring, substrate ties and the bottom plates of the capacitors
+==========  =========  ==========================================================
 
 The internal nets MIDP and MIDN (collector of Q1) carry labels, so that the op
 bench can probe them on the extracted netlist.

@@ -62,7 +62,7 @@ Findings of the first review
      - The sp bench prints gain_db by this definition (16.06 dB to 19.19 dB
        after extraction, crossings included). A calculation at tt agreed with
        the schematic run of the first layout to 0.01 dB (core notes). The
-       sizing solves RL for |Gm ZL| at the worst corner, and predicts each
+       sizing solves RL for the magnitude of Gm ZL at the worst corner, and predicts each
        corner within 0.5 dB of the extraction (sizing notes). The
        corner comparison in `yelmatch check` is not built yet.
    * - R4
