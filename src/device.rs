@@ -105,7 +105,7 @@ impl From<NgspiceError> for DeviceError {
 const FIGURES: [&str; 10] = [
     "ic", "vbe", "gm", "gpi", "gx", "cbe", "cbc", "cbep", "cbcp", "beta",
 ];
-const TABLE_FORMAT: &str = "npn13G2 operating points 3";
+const TABLE_FORMAT: &str = "npn13G2 operating points 4";
 const Y_NAMES: [&str; 4] = ["y11", "y12", "y21", "y22"];
 
 fn figure(outcome: &Outcome, name: &str) -> Result<f64, DeviceError> {
@@ -252,6 +252,17 @@ fn number(value: f64) -> String {
     format!("{value:e}")
 }
 
+/// rppd segments in series from vbias to `end`, with the nets between them named `stem` and a number.
+fn feed_chain(name: &str, stem: &str, end: &str, segments: u32, device: &str) -> String {
+    let mut lines = String::new();
+    for segment in 1..=segments {
+        let from = if segment == 1 { "vbias".to_string() } else { format!("{stem}{}", segment - 1) };
+        let to = if segment == segments { end.to_string() } else { format!("{stem}{segment}") };
+        lines += &format!("{name}{segment} {from} {to} 0 {device}\n");
+    }
+    lines
+}
+
 fn point_deck(
     kit: &Kit,
     grid: &Grid,
@@ -280,19 +291,17 @@ fn point_deck(
     }
 
     deck += "\n* BASE FEED\n";
-    for segment in 1..=feed.segments {
-        let from = if segment == 1 {
-            "vbias".to_string()
-        } else {
-            format!("feed{}", segment - 1)
-        };
-        let to = if segment == feed.segments {
-            "base".to_string()
-        } else {
-            format!("feed{segment}")
-        };
-        deck += &format!("Xfeed{segment} {from} {to} 0 {}\n", rppd(feed.l));
+    deck += &feed_chain("Xfeed", "feed", "base", feed.segments, &rppd(feed.l));
+
+    // VBIAS feeds both halves in lna_bias, so the other half draws its base current from the
+    // replica here too. It has no AC drive, and its collector has a source of its own so that
+    // ic stays the current of one half.
+    deck += "\n* OTHER HALF\n";
+    deck += &format!("Vother other_collector 0 {}\n", number(grid.collector_voltage));
+    for instance in 1..=instances {
+        deck += &format!("Xother{instance} other_collector other_base 0 0 npn13G2 Nx={nx}\n");
     }
+    deck += &feed_chain("Xother_feed", "other_feed", "other_base", feed.segments, &rppd(feed.l));
 
     deck += "\n* REPLICA\n";
     let reference = current * f64::from(grid.replica_nx) / f64::from(instances * nx);
@@ -605,10 +614,19 @@ mod tests {
     fn deck_repeats_instances_and_segments() {
         let kit = Kit::locate().unwrap();
         let deck = point_deck(&kit, &grid(), (10, 2, 1.55e-3), 930e-6);
-        assert_eq!(deck.matches("npn13G2 Nx=10\n").count(), 2);
-        assert_eq!(deck.matches("rppd w=5e-7 l=2.3e-5\n").count(), 4);
+        assert_eq!(deck.matches("npn13G2 Nx=10\n").count(), 4);
+        assert_eq!(deck.matches("rppd w=5e-7 l=2.3e-5\n").count(), 8);
         assert!(deck.contains("Xfeed1 vbias feed1 0 "));
         assert!(deck.contains("Xfeed4 feed3 base 0 "));
+        assert!(deck.contains("Xq2 device_c device_b 0 0 npn13G2 Nx=10\n"));
+
+        // the other half, from the same VBIAS and at the same VCE, without a drive
+        assert!(deck.contains("Vother other_collector 0 1.15e0\n"));
+        assert!(deck.contains("Xother2 other_collector other_base 0 0 npn13G2 Nx=10\n"));
+        assert!(deck.contains("Xother_feed1 vbias other_feed1 0 "));
+        assert!(deck.contains("Xother_feed4 other_feed3 other_base 0 "));
+        assert!(!deck.contains("other_collector dc 0 ac"));
+        assert!(deck.contains("let ic = -i(Vcollector)\n"));
         assert!(deck.contains("Ireference 0 vbias 1.55e-4\n"));
         assert!(deck.contains("Xreplica_feed vbias replica_base 0 rppd w=5e-7 l=9.3e-4\n"));
         assert!(!deck.contains(" m="));
