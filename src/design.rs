@@ -27,7 +27,6 @@ pub struct Design {
     pub collector_current: f64,
     pub replica_nx: u32,
     pub replica_feed_length: f64,
-    pub vcas_fraction: f64,
     pub divider_resistance: f64,
     pub bias: Bias,
 }
@@ -48,12 +47,17 @@ pub fn rppd_width(doc: &Document, key: &str) -> Result<f64, InputError> {
     Ok(w)
 }
 
+pub fn rppd_length(doc: &Document, key: &str) -> Result<f64, InputError> {
+    let l = doc.quantity(key, Unit::Meter)?;
+    if l < RPPD_MIN_L * 0.999 {
+        return Err(doc.error(key, "rppd needs l of at least 0.5 um"));
+    }
+    Ok(l)
+}
+
 pub fn rppd(doc: &Document, section: &str) -> Result<Rppd, InputError> {
     let w = rppd_width(doc, &format!("{section}.w"))?;
-    let l = doc.quantity(&format!("{section}.l"), Unit::Meter)?;
-    if l < RPPD_MIN_L * 0.999 {
-        return Err(doc.error(section, "rppd needs l of at least 0.5 um"));
-    }
+    let l = rppd_length(doc, &format!("{section}.l"))?;
     Ok(Rppd { w, l })
 }
 
@@ -92,7 +96,6 @@ impl Design {
             collector_current: doc.quantity("bench_bias.collector_current", Unit::Ampere)?,
             replica_nx: doc.count("bench_bias.replica_nx", 1, 10)?,
             replica_feed_length: doc.quantity("bench_bias.replica_feed_length", Unit::Meter)?,
-            vcas_fraction: doc.fraction("bench_bias.vcas_fraction")?,
             divider_resistance: doc.quantity("bench_bias.divider_resistance", Unit::Ohm)?,
             bias: Bias::read(doc, true)?,
         })
@@ -142,11 +145,15 @@ mod tests {
     }
 
     #[test]
-    fn counts_and_fractions() {
+    fn counts() {
         assert!(with("nx = 10", "nx = 11").is_err());
-        assert!(with("vcas_fraction = 0.8", "vcas_fraction = 1.0").is_err());
-        assert!(with("vcas_fraction = 0.8", "vcas_fraction = 0.99").is_ok());
         assert!(with("replica_nx = 2", "replica_nx = 0").is_err());
+    }
+
+    #[test]
+    fn vcas_fraction_is_gone() {
+        let error = with("replica_nx = 2", "replica_nx = 2\nvcas_fraction = 0.8").unwrap_err();
+        assert!(error.to_string().contains("unknown key bench_bias.vcas_fraction"), "{error}");
     }
 
     #[test]
@@ -216,7 +223,6 @@ impl Design {
             "replica_feed_length = {}   # rppd of the base feed's width, the feed's resistance times the emitter ratio",
             um(self.replica_feed_length)
         ));
-        line(format!("vcas_fraction = {}", trimmed(self.vcas_fraction, 4)));
         line(format!("divider_resistance = {}", with_unit(self.divider_resistance, 1e3, "kohm", 3)));
         line(String::new());
         text.push_str(&self.bias.to_toml());

@@ -4,6 +4,7 @@ use std::path::{Path, PathBuf};
 
 use serde::{Deserialize, Serialize};
 
+use crate::design::Rppd;
 use crate::kit::{Corner, Fnv, Kit, KitError};
 use crate::ngspice::{self, NgspiceError, Outcome, Run};
 
@@ -376,6 +377,73 @@ fn rppd_deck(kit: &Kit, corner: &Corner, w: f64, lengths: &[f64]) -> String {
     deck
 }
 
+/// The cascode base of lna_bias at one corner: the rppd divider XRCASH over XRCASL on two
+/// diode-connected npn13G2, and the Q2 of both halves with their emitters sinking `current`.
+fn cascode_deck(kit: &Kit, corner: &Corner, divider: (Rppd, Rppd), cascode_nx: u32, current: f64) -> String {
+    let rppd = |size: Rppd| format!("rppd w={} l={}", number(size.w), number(size.l));
+    let mut deck = format!(
+        "cascode base at {}, Q2 Nx = {cascode_nx}, {} A each\n",
+        corner.name,
+        number(current)
+    );
+    deck += &kit.header(corner);
+
+    deck += "\n* DIVIDER\n";
+    deck += &format!("Vsupply vdd 0 {}\n", number(corner.vdd));
+    deck += &format!("XRCASH vdd vcas 0 {}\n", rppd(divider.0));
+    deck += &format!("XRCASL vcas stack2 0 {}\n", rppd(divider.1));
+    deck += "XQSTACK2 stack2 stack2 stack1 0 npn13G2 Nx=1\n";
+    deck += "XQSTACK1 stack1 stack1 0 0 npn13G2 Nx=1\n";
+
+    deck += "\n* CASCODES\n";
+    for half in ["p", "n"] {
+        deck += &format!("XQ2{half} vdd vcas mid{half} 0 npn13G2 Nx={cascode_nx}\n");
+        deck += &format!("Imid{half} mid{half} 0 {}\n", number(current));
+    }
+
+    deck += "\n.control\nop\n";
+    deck += "let vcas_v = v(vcas)\nlet mid_v = v(midp)\nprint vcas_v mid_v\n";
+    deck += ".endc\n.end\n";
+    deck
+}
+
+// CASCODE BASE
+
+/// VCAS and the emitter node MID of Q2 at one corner, in volts.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct CascodeBase {
+    pub vcas: f64,
+    pub mid: f64,
+}
+
+/// One operating point a corner of the divider and stack that make VCAS, as lna_bias builds
+/// them, loaded by the Q2 of both halves at that corner's collector current.
+pub fn cascode_base(
+    kit: &Kit,
+    corners: &[Corner],
+    currents: &[f64],
+    divider: (Rppd, Rppd),
+    cascode_nx: u32,
+    work: &Path,
+) -> Result<Vec<CascodeBase>, DeviceError> {
+    if corners.len() != currents.len() || !currents.iter().all(|current| current.is_finite() && *current > 0.0) {
+        return Err(DeviceError::Grid("the cascode base needs one positive current a corner".into()));
+    }
+    let runs = corners
+        .iter()
+        .zip(currents)
+        .map(|(corner, &current)| Run {
+            name: format!("cascode_{}", corner.name),
+            deck: cascode_deck(kit, corner, divider, cascode_nx, current),
+        })
+        .collect();
+    let outcomes = ngspice::run_all(runs, work, &kit.spiceinit(), &mut |_, _| {})?;
+    outcomes
+        .iter()
+        .map(|outcome| Ok(CascodeBase { vcas: figure(outcome, "vcas_v")?, mid: figure(outcome, "mid_v")? }))
+        .collect()
+}
+
 // RESISTANCE
 
 pub fn rppd(
@@ -630,6 +698,36 @@ mod tests {
         assert!(deck.contains("Ireference 0 vbias 1.55e-4\n"));
         assert!(deck.contains("Xreplica_feed vbias replica_base 0 rppd w=5e-7 l=9.3e-4\n"));
         assert!(!deck.contains(" m="));
+    }
+
+    #[test]
+    fn cascode_deck_is_the_divider_as_built() {
+        let kit = Kit::locate().unwrap();
+        let corner = Corner { vdd: 2.5, ..Corner::typical() };
+        let divider = (Rppd { w: 1e-6, l: 55e-6 }, Rppd { w: 1e-6, l: 40e-6 });
+        let deck = cascode_deck(&kit, &corner, divider, 4, 1.1e-3);
+        assert!(deck.contains("Vsupply vdd 0 2.5e0\n"));
+        assert!(deck.contains("XRCASH vdd vcas 0 rppd w=1e-6 l=5.5e-5\n"));
+        assert!(deck.contains("XRCASL vcas stack2 0 rppd w=1e-6 l=4e-5\n"));
+        assert!(deck.contains("XQSTACK2 stack2 stack2 stack1 0 npn13G2 Nx=1\n"));
+        assert!(deck.contains("XQSTACK1 stack1 stack1 0 0 npn13G2 Nx=1\n"));
+        for half in ["p", "n"] {
+            assert!(deck.contains(&format!("XQ2{half} vdd vcas mid{half} 0 npn13G2 Nx=4\n")));
+            assert!(deck.contains(&format!("Imid{half} mid{half} 0 1.1e-3\n")));
+        }
+        assert!(deck.contains(".temp 27\n"));
+        assert!(!deck.contains(" m="));
+    }
+
+    #[test]
+    fn cascode_base_needs_a_current_a_corner() {
+        let kit = Kit::locate().unwrap();
+        let divider = (Rppd { w: 1e-6, l: 55e-6 }, Rppd { w: 1e-6, l: 40e-6 });
+        let work = Path::new("unused");
+        let corners = [Corner::typical()];
+        assert!(cascode_base(&kit, &corners, &[], divider, 4, work).is_err());
+        assert!(cascode_base(&kit, &corners, &[f64::NAN], divider, 4, work).is_err());
+        assert!(cascode_base(&kit, &corners, &[-1e-3], divider, 4, work).is_err());
     }
 
     #[test]

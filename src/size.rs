@@ -4,7 +4,7 @@ use num_complex::Complex64 as C;
 
 use crate::bias::Bias;
 use crate::design::{Design, Rppd};
-use crate::device::{self, BaseFeed, Grid, OpPoint};
+use crate::device::{self, BaseFeed, CascodeBase, Grid, OpPoint};
 use crate::kit::{self, Corner, Kit};
 use crate::network::{BOLTZMANN, CHARGE};
 use crate::sizing::{self, decibels, Collector, Device, Match, Surround};
@@ -100,20 +100,217 @@ pub fn all_corners(spec: &Spec, corners: &[Corner]) -> Result<Vec<Corner>, Strin
     Ok(all)
 }
 
+// PICKS
+
+/// The corner and the candidate of a figure, for the error of a pick.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Place {
+    pub corner: String,
+    pub candidate: String,
+}
+
+fn pick_by<T>(
+    entries: impl IntoIterator<Item = (f64, T)>,
+    what: &str,
+    place: impl Fn(&T) -> Place,
+    better: fn(f64, f64) -> bool,
+) -> Result<(f64, T), String> {
+    let mut kept: Option<(f64, T)> = None;
+    for (value, item) in entries {
+        if !value.is_finite() {
+            let Place { corner, candidate } = place(&item);
+            return Err(format!("{what} of {candidate} at {corner} is {value}, which no pick accepts"));
+        }
+        if kept.as_ref().map_or(true, |(figure, _)| better(value, *figure)) {
+            kept = Some((value, item));
+        }
+    }
+    kept.ok_or_else(|| format!("no {what} to pick from"))
+}
+
+/// The entry with the greatest figure, the first of equal ones. A figure that is not a finite
+/// number stops the pick with the corner and the candidate that `place` gives for it.
+pub fn greatest_by<T>(
+    entries: impl IntoIterator<Item = (f64, T)>,
+    what: &str,
+    place: impl Fn(&T) -> Place,
+) -> Result<(f64, T), String> {
+    pick_by(entries, what, place, |value, figure| value > figure)
+}
+
+/// The entry with the least figure, as `greatest_by` otherwise.
+pub fn least_by<T>(
+    entries: impl IntoIterator<Item = (f64, T)>,
+    what: &str,
+    place: impl Fn(&T) -> Place,
+) -> Result<(f64, T), String> {
+    pick_by(entries, what, place, |value, figure| value < figure)
+}
+
+fn at_corner(candidate: &str) -> impl Fn(&&str) -> Place + '_ {
+    move |corner| Place { corner: corner.to_string(), candidate: candidate.to_string() }
+}
+
+fn by_corner<'a>(figures: impl IntoIterator<Item = (&'a str, f64)>) -> impl Iterator<Item = (f64, &'a str)> {
+    figures.into_iter().map(|(corner, value)| (value, corner))
+}
+
+/// The largest |S11| of one candidate over the corners, and its corner.
+pub fn worst_reflection<'a>(candidate: &str, figures: impl IntoIterator<Item = (&'a str, f64)>) -> Result<(f64, &'a str), String> {
+    greatest_by(by_corner(figures), "|S11|", at_corner(candidate))
+}
+
+/// The largest IC1 of one candidate over the corners, and its corner.
+pub fn worst_current<'a>(candidate: &str, figures: impl IntoIterator<Item = (&'a str, f64)>) -> Result<(f64, &'a str), String> {
+    greatest_by(by_corner(figures), "IC1", at_corner(candidate))
+}
+
+/// The lowest gain of one candidate over the corners, and its corner.
+pub fn worst_gain<'a>(candidate: &str, figures: impl IntoIterator<Item = (&'a str, f64)>) -> Result<(f64, &'a str), String> {
+    least_by(by_corner(figures), "the gain", at_corner(candidate))
+}
+
+/// A candidate within the supply budget, matched at tt and centred over the corners.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Centred {
+    pub index: usize,
+    pub label: String,
+    pub matched: Match,
+    pub worst: f64, // S11 in dB, at worst_corner
+    pub worst_corner: String,
+    pub noise: f64, // NF in dB at tt
+}
+
+/// The candidate with the lowest NF at tt.
+pub fn lowest_noise(candidates: &[Centred]) -> Result<&Centred, String> {
+    let place = |candidate: &&Centred| Place { corner: "tt".into(), candidate: candidate.label.clone() };
+    least_by(candidates.iter().map(|candidate| (candidate.noise, candidate)), "the NF", place).map(|(_, candidate)| candidate)
+}
+
+/// The candidate with the smallest worst S11.
+pub fn closest(candidates: &[Centred]) -> Result<&Centred, String> {
+    let place = |candidate: &&Centred| Place { corner: candidate.worst_corner.clone(), candidate: candidate.label.clone() };
+    least_by(candidates.iter().map(|candidate| (candidate.worst, candidate)), "the worst S11", place)
+        .map(|(_, candidate)| candidate)
+}
+
+// LIMITS
+
+pub struct Limits {
+    pub idd_max: f64, // A
+    pub gain_min: f64,
+    pub s11_max: f64,
+    pub vce_max: f64,
+}
+
+impl Limits {
+    pub fn read(limits: &Path) -> Result<Limits, String> {
+        // the limits file gives the supply current in its own unit (mA), the sizing works in amperes
+        let idd_unit = kit::limit_unit(limits, "idd").map_err(text)?;
+        let idd_scale = units::parse(&format!("1{idd_unit}"), Unit::Ampere)
+            .map_err(|error| format!("{}: the unit of idd, {error}", limits.display()))?;
+        Ok(Limits {
+            idd_max: kit::limit(limits, "idd", "max").map_err(text)? * idd_scale,
+            gain_min: kit::limit(limits, "gain", "min").map_err(text)?,
+            s11_max: kit::limit(limits, "s11", "max").map_err(text)?,
+            vce_max: kit::limit(limits, "vce_max", "max").map_err(text)?,
+        })
+    }
+}
+
+/// The supply current that a candidate may draw with the bias block, both halves together.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct SupplyBudget {
+    pub idd_max: f64,
+    pub margin: f64, // share of idd_max kept free
+    pub bias: f64,
+}
+
+impl SupplyBudget {
+    pub fn limit(&self) -> f64 {
+        self.idd_max * (1.0 - self.margin)
+    }
+
+    /// 2 IC1 + I_bias.
+    pub fn supply(&self, current: f64) -> f64 {
+        2.0 * current + self.bias
+    }
+
+    pub fn holds(&self, current: f64) -> bool {
+        self.supply(current) <= self.limit()
+    }
+}
+
+/// A candidate counts where its worst S11 reaches the goal, the limit less the margin.
+pub fn counts(worst_db: f64, goal_db: f64) -> bool {
+    worst_db <= goal_db
+}
+
+/// Collector voltages of one corner from the cascode base. RL drops nothing here, so the VCE
+/// of Q2 is an upper bound.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Voltages {
+    pub vcas: f64,
+    pub vbe: f64,    // of Q2
+    pub first: f64,  // VCE of Q1, MID
+    pub second: f64, // VCE of Q2, VDD - MID
+}
+
+impl Voltages {
+    pub fn new(vdd: f64, base: CascodeBase) -> Voltages {
+        Voltages { vcas: base.vcas, vbe: base.vcas - base.mid, first: base.mid, second: vdd - base.mid }
+    }
+}
+
+/// Refuses a VCE of Q1 or Q2 over the limit, or one that is not a number.
+pub fn check_collectors(corner: &str, voltages: &Voltages, limit: f64) -> Result<(), String> {
+    for (device, vce) in [("Q1", voltages.first), ("Q2", voltages.second)] {
+        if !(vce <= limit) {
+            return Err(format!(
+                "at {corner} {device} would see {vce:.3} V of VCE, over the limit of {limit} V: \
+                 change cascode_upper or cascode_lower of [bias]"
+            ));
+        }
+    }
+    Ok(())
+}
+
 /// Bisection of a function that rises with its argument, for the argument that reaches `target`.
-pub fn rising_root(function: impl Fn(f64) -> f64, mut low: f64, mut high: f64, target: f64) -> Option<f64> {
-    if function(low) > target || function(high) < target {
-        return None;
+pub fn rising_root(
+    function: impl Fn(f64) -> Result<f64, String>,
+    mut low: f64,
+    mut high: f64,
+    target: f64,
+) -> Result<Option<f64>, String> {
+    if !(function(low)? <= target && function(high)? >= target) {
+        return Ok(None);
     }
     for _ in 0..100 {
         let middle = 0.5 * (low + high);
-        if function(middle) < target {
+        if function(middle)? < target {
             low = middle;
         } else {
             high = middle;
         }
     }
-    Some(0.5 * (low + high))
+    Ok(Some(high))
+}
+
+const LOAD_SHORTEST: f64 = 0.5e-6;
+const LOAD_LONGEST: f64 = 50e-6;
+const LOAD_STEP: f64 = 5e-9;
+
+/// Length of RL whose worst gain over the corners reaches `target`. The gain rises with the
+/// length, so the length is rounded up to the step and the rounding cannot lose gain.
+pub fn load_length(worst_gain: impl Fn(f64) -> Result<f64, String>, target: f64) -> Result<f64, String> {
+    let length = rising_root(worst_gain, LOAD_SHORTEST, LOAD_LONGEST, target)?.ok_or_else(|| {
+        format!(
+            "no rppd load from {} um to {} um long gives {target:.1} dB at every corner",
+            LOAD_SHORTEST * 1e6,
+            LOAD_LONGEST * 1e6
+        )
+    })?;
+    Ok((length / LOAD_STEP).ceil() * LOAD_STEP)
 }
 
 fn round_to(value: f64, step: f64) -> f64 {
@@ -124,7 +321,137 @@ fn text<E: ToString>(error: E) -> String {
     error.to_string()
 }
 
-/// One corner: its PTAT scale, its collector voltages, and the operating points of the search.
+// RPPD AT ANY LENGTH
+
+/// rppd runs of one width at two lengths for every corner. rppd is affine in its length (the
+/// heads add a fixed part), so the two give its resistance at any length.
+pub struct RppdRuns {
+    pub runs: Vec<(String, f64, f64)>, // corner, length, ohms
+}
+
+impl RppdRuns {
+    pub fn at(&self, corner: &str, length: f64) -> Result<f64, String> {
+        let runs: Vec<&(String, f64, f64)> = self.runs.iter().filter(|(name, _, _)| name == corner).collect();
+        let [short, long] = runs[..] else {
+            return Err(format!("no two rppd runs at {corner}"));
+        };
+        let ohms = short.2 + (length - short.1) * (long.2 - short.2) / (long.1 - short.1);
+        if !(ohms.is_finite() && ohms > 0.0) {
+            return Err(format!("the rppd runs at {corner} give {ohms} ohm at {:.3} um", length * 1e6));
+        }
+        Ok(ohms)
+    }
+}
+
+// STEP 1, PTAT SCALE
+
+/// IC1 at a corner over IC1 at tt: the reference is VT ln(pair ratio) / R of the PTAT resistor.
+pub fn ptat_scale(kelvin: f64, typical_kelvin: f64, typical_ohms: f64, ohms: f64) -> f64 {
+    kelvin / typical_kelvin * typical_ohms / ohms
+}
+
+pub struct PtatScale {
+    pub length: f64, // of the PTAT resistor, at which `scales` is taken
+    pub resistor: RppdRuns,
+    pub scales: Vec<f64>, // in the order of the corners
+}
+
+impl PtatScale {
+    pub fn at(&self, corners: &[Corner], typical: usize, length: f64) -> Result<Vec<f64>, String> {
+        let typical_ohms = self.resistor.at(&corners[typical].name, length)?;
+        corners
+            .iter()
+            .map(|corner| {
+                let ohms = self.resistor.at(&corner.name, length)?;
+                Ok(ptat_scale(kelvin(corner), kelvin(&corners[typical]), typical_ohms, ohms))
+            })
+            .collect()
+    }
+}
+
+const PTAT_SHORT: f64 = 10e-6;
+const PTAT_LONG: f64 = 40e-6;
+
+fn step_ptat_scale(
+    kit: &Kit,
+    spec: &Spec,
+    corners: &[Corner],
+    typical: usize,
+    work: &Path,
+    print: &mut dyn FnMut(&str),
+) -> Result<PtatScale, String> {
+    let width = spec.bias.ptat_width;
+    let length = spec.search.ptat_length;
+    let runs = device::rppd(kit, corners, width, &[PTAT_SHORT, PTAT_LONG], work).map_err(text)?;
+    let resistor = RppdRuns { runs };
+    let mut found = PtatScale { length, resistor, scales: Vec::new() };
+    found.scales = found.at(corners, typical, length)?;
+    print(&format!(
+        "step 1: PTAT reference at every corner and crossing: IC1 scales with (T/T_tt) (R_tt/R) of the PTAT \
+         resistor, rppd {:.2} um wide, taken {:.2} um long",
+        width * 1e6,
+        length * 1e6
+    ));
+    for (corner, scale) in corners.iter().zip(&found.scales) {
+        print(&format!(
+            "  {:<18} {:>5.3} V, T = {:6.2} K, rppd {:8.1} ohm, IC1 scale {:.4}",
+            corner.name,
+            corner.vdd,
+            kelvin(corner),
+            found.resistor.at(&corner.name, length)?,
+            scale
+        ));
+    }
+    Ok(found)
+}
+
+// STEP 2, COLLECTOR VOLTAGES
+
+fn step_collector_voltages(
+    kit: &Kit,
+    spec: &Spec,
+    corners: &[Corner],
+    scales: &[f64],
+    vce_max: f64,
+    work: &Path,
+    print: &mut dyn FnMut(&str),
+) -> Result<Vec<Voltages>, String> {
+    let middle = spec.search.currents[spec.search.currents.len() / 2];
+    let currents: Vec<f64> = scales.iter().map(|scale| middle * scale).collect();
+    let (upper, lower) = (spec.bias.cascode_upper, spec.bias.cascode_lower);
+    print(&format!(
+        "step 2: VCAS from XRCASH (rppd {:.2} x {:.2} um) over XRCASL (rppd {:.2} x {:.2} um) and two npn13G2 diodes, \
+         loaded by both Q2 (Nx = {}) at {:.3} mA times the PTAT scale; VCE of Q1 = MID, VCE of Q2 at most VDD - MID \
+         (no drop across RL)",
+        upper.w * 1e6,
+        upper.l * 1e6,
+        lower.w * 1e6,
+        lower.l * 1e6,
+        spec.carried.cascode_nx,
+        middle * 1e3
+    ));
+    let bases = device::cascode_base(kit, corners, &currents, (upper, lower), spec.carried.cascode_nx, work).map_err(text)?;
+    let mut voltages = Vec::new();
+    for ((corner, current), base) in corners.iter().zip(&currents).zip(bases) {
+        let at = Voltages::new(corner.vdd, base);
+        print(&format!(
+            "  {:<18} IC1 {:.3} mA, VCAS {:.3} V, VBE2 {:.3} V, VCE1 {:.3} V, VCE2 up to {:.3} V",
+            corner.name,
+            current * 1e3,
+            at.vcas,
+            at.vbe,
+            at.first,
+            at.second
+        ));
+        check_collectors(&corner.name, &at, vce_max)?;
+        voltages.push(at);
+    }
+    Ok(voltages)
+}
+
+// STEP 3, OPERATING POINTS
+
+/// One corner: its PTAT scale and the operating points of the search.
 struct Cornered {
     corner: Corner,
     scale: f64,
@@ -132,16 +459,28 @@ struct Cornered {
     cascodes: Vec<OpPoint>,
 }
 
+/// One half of a candidate at one corner, as the lumped network takes it.
+#[derive(Clone, Copy)]
+struct Half<'a> {
+    corner: &'a str,
+    device: Device,
+    collector: Collector,
+    around: Surround,
+}
+
 impl Cornered {
-    /// Device, cascode and surroundings of the candidate at `index` of the search.
-    fn at(&self, spec: &Spec, pad: f64, index: usize) -> Result<(Device, Collector, Surround), String> {
+    /// The half of the candidate at `index` of the search.
+    fn at(&self, spec: &Spec, pad: f64, index: usize) -> Result<Half<'_>, String> {
         let point = &self.inputs[index];
         let upper = self
-            .cascodes
-            .iter()
-            .find(|upper| upper.current == point.current)
+            .cascode_at(point.current)
             .ok_or_else(|| format!("no cascode operating point at {:.3} mA at {}", point.current * 1e3, self.corner.name))?;
-        Ok((pair(point), cascode(upper), surround(spec, pad, point, kelvin(&self.corner))))
+        Ok(Half {
+            corner: &self.corner.name,
+            device: pair(point),
+            collector: cascode(upper),
+            around: surround(spec, pad, point, kelvin(&self.corner)),
+        })
     }
 
     fn cascode_at(&self, current: f64) -> Option<&OpPoint> {
@@ -149,267 +488,255 @@ impl Cornered {
     }
 }
 
+struct Folders<'a> {
+    cache: &'a Path,
+    work: &'a Path,
+}
+
+fn step_operating_points(
+    kit: &Kit,
+    spec: &Spec,
+    corners: &[Corner],
+    scales: &[f64],
+    voltages: &[Voltages],
+    folders: &Folders,
+    print: &mut dyn FnMut(&str),
+) -> Result<Vec<Cornered>, String> {
+    print("step 3: operating points of every candidate at every corner and crossing, PTAT reference, base fed through Rb from the replica");
+    let carried = &spec.carried;
+    let mut cornered = Vec::new();
+    for ((corner, scale), voltages) in corners.iter().zip(scales).zip(voltages) {
+        let at = Grid {
+            nx: spec.search.emitter_counts.clone(),
+            instances: spec.search.instance_counts.clone(),
+            currents: spec.search.currents.iter().map(|current| current * scale).collect(),
+            collector_voltage: voltages.first,
+            base_feed: base_feed(spec),
+            replica_nx: carried.replica_nx,
+            frequency: spec.frequency,
+            corner: corner.clone(),
+        };
+        let upper = Grid { nx: vec![carried.cascode_nx], instances: vec![1], collector_voltage: voltages.second, ..at.clone() };
+        let folder = folders.work.join(&corner.name);
+        let mut log = |line: &str| print(&format!("  {line}"));
+        let inputs = device::table(&at, kit, folders.cache, &folder.join("input"), &mut log).map_err(text)?;
+        let cascodes = device::table(&upper, kit, folders.cache, &folder.join("cascode"), &mut log).map_err(text)?;
+        cornered.push(Cornered { corner: corner.clone(), scale: *scale, inputs, cascodes });
+    }
+    Ok(cornered)
+}
+
+// STEP 4, CANDIDATES
+
 fn reflection(z: C, resistance: f64) -> f64 {
     ((z - resistance) / (z + resistance)).norm()
 }
 
+fn describe(candidate: &str, trial: &Match) -> String {
+    format!("{candidate} with Le = {:.3} nH, Lb = {:.2} nH", trial.emitter * 1e9, trial.base * 1e9)
+}
+
 /// Base and emitter inductance near the match of tt with the smallest worst reflection over
-/// the corners, by a coarse grid and a finer one around its best; returns the worst S11 in dB.
-fn centre(halves: &[(Device, Collector, Surround)], matched: &Match, resistance: f64, shortest: f64) -> (Match, f64) {
-    let worst = |candidate: &Match| -> f64 {
-        halves
-            .iter()
-            .map(|(device, collector, around)| reflection(sizing::input_impedance(device, collector, around, candidate), resistance))
-            .fold(0.0, f64::max)
+/// the corners, by a coarse grid and a finer one around its best; returns the worst S11 in dB
+/// and its corner.
+fn centre(
+    halves: &[Half],
+    matched: &Match,
+    resistance: f64,
+    shortest: f64,
+    candidate: &str,
+) -> Result<(Match, f64, String), String> {
+    let worst = |trial: &Match| {
+        let reflections = halves.iter().map(|half| {
+            let z = sizing::input_impedance(&half.device, &half.collector, &half.around, trial);
+            (half.corner, reflection(z, resistance))
+        });
+        worst_reflection(&describe(candidate, trial), reflections)
     };
-    let search = |around: Match, base_span: f64, emitter_span: f64, steps: usize| -> Match {
+    let search = |around: Match, base_span: f64, emitter_span: f64, steps: usize| -> Result<Match, String> {
         let around = Match { emitter: around.emitter.max(shortest), ..around };
-        let mut best = (worst(&around), around);
+        let mut trials = vec![around];
         for base_step in 0..=steps {
             for emitter_step in 0..=steps {
-                let candidate = Match {
+                let trial = Match {
                     base: around.base * (1.0 + base_span * (2.0 * base_step as f64 / steps as f64 - 1.0)),
                     emitter: around.emitter * (1.0 + emitter_span * (2.0 * emitter_step as f64 / steps as f64 - 1.0)),
                 };
-                if candidate.emitter < shortest {
-                    continue;
-                }
-                let value = worst(&candidate);
-                if value < best.0 {
-                    best = (value, candidate);
+                if trial.emitter >= shortest {
+                    trials.push(trial);
                 }
             }
         }
-        best.1
+        let mut scored = Vec::with_capacity(trials.len());
+        for trial in trials {
+            let (value, corner) = worst(&trial)?;
+            scored.push((value, (trial, corner)));
+        }
+        let place = |(trial, corner): &(Match, &str)| Place { corner: corner.to_string(), candidate: describe(candidate, trial) };
+        let (_, (best, _)) = least_by(scored, "the worst |S11|", place)?;
+        Ok(best)
     };
-    let coarse = search(*matched, 0.15, 0.5, 30);
-    let fine = search(coarse, 0.01, 0.034, 10);
-    let value = worst(&fine);
-    (fine, 20.0 * value.log10())
+    let coarse = search(*matched, 0.15, 0.5, 30)?;
+    let fine = search(coarse, 0.01, 0.034, 10)?;
+    let (value, corner) = worst(&fine)?;
+    Ok((fine, 20.0 * value.log10(), corner.to_string()))
 }
 
-pub fn size(options: &Options, print: &mut dyn FnMut(&str)) -> Result<Solved, String> {
-    let spec = Spec::load(&options.spec).map_err(text)?;
-    let pad = options.pad.unwrap_or(spec.pad_capacitance.value);
-    let limits = &options.limits;
-    // the limits file gives the supply current in its own unit (mA), the sizing works in amperes
-    let idd_unit = kit::limit_unit(limits, "idd").map_err(text)?;
-    let idd_scale = units::parse(&format!("1{idd_unit}"), Unit::Ampere)
-        .map_err(|error| format!("{}: the unit of idd, {error}", limits.display()))?;
-    let idd_max = kit::limit(limits, "idd", "max").map_err(text)? * idd_scale;
-    let gain_min = kit::limit(limits, "gain", "min").map_err(text)?;
-    let s11_limit = kit::limit(limits, "s11", "max").map_err(text)?;
-    let vce_limit = kit::limit(limits, "vce_max", "max").map_err(text)?;
-    let corners = all_corners(&spec, &kit::corners(limits).map_err(text)?)?;
-    let typical_index = corners.iter().position(|corner| corner.name == "tt").ok_or("the limits file has no corner tt")?;
-    let tt = corners[typical_index].clone();
-    let kit = Kit::locate().map_err(text)?;
-    let omega = spec.omega();
-    let feed = base_feed(&spec);
-    let carried = &spec.carried;
-    print(&format!("sizing for {:.4} GHz, Cp = {:.1} fF", spec.frequency / 1e9, pad * 1e15));
+/// The candidate taken: its index in the search, its centred match and its NF at tt in dB.
+pub struct Choice {
+    pub index: usize,
+    pub matched: Match,
+    pub noise_db: f64,
+}
 
-    // PTAT SCALE
-    let resistances = device::rppd(&kit, &corners, feed.w, &[feed.l], &options.work.join("rppd")).map_err(text)?;
-    let resistance = |name: &str| {
-        resistances
-            .iter()
-            .find(|(corner, _, _)| corner == name)
-            .map(|(_, _, ohms)| *ohms)
-            .ok_or_else(|| format!("no rppd run at corner {name}"))
-    };
-    let feed_tt = resistance("tt")?;
-    print("step 1: PTAT reference at every corner and crossing: IC1 scales with (T/T_tt) (R_tt/R) of rppd");
-    let mut scales = Vec::new();
-    for corner in &corners {
-        let scale = kelvin(corner) / kelvin(&tt) * feed_tt / resistance(&corner.name)?;
-        print(&format!(
-            "  {:<18} {:>5.3} V, T = {:6.2} K, rppd {:8.1} ohm, IC1 scale {:.3}",
-            corner.name,
-            corner.vdd,
-            kelvin(corner),
-            resistance(&corner.name)?,
-            scale
-        ));
-        scales.push(scale);
-    }
-
-    // COLLECTOR VOLTAGES
-    print(&format!(
-        "step 2: VCAS = {:.2} VDD; VCE of Q1 = VCAS - VBE2, VCE of Q2 at most VDD - VCAS + VBE2 (no drop across RL)",
-        carried.vcas_fraction
-    ));
-    let grid = Grid {
-        nx: spec.search.emitter_counts.clone(),
-        instances: spec.search.instance_counts.clone(),
-        currents: spec.search.currents.clone(),
-        collector_voltage: spec.search.collector_voltage,
-        base_feed: feed,
-        replica_nx: carried.replica_nx,
-        frequency: spec.frequency,
-        corner: tt.clone(),
-    };
-    let middle = spec.search.currents[spec.search.currents.len() / 2];
-    let mut voltages = Vec::new();
-    for (corner, scale) in corners.iter().zip(&scales) {
-        let probe = Grid {
-            nx: vec![carried.cascode_nx],
-            instances: vec![1],
-            currents: vec![middle * scale],
-            corner: corner.clone(),
-            ..grid.clone()
-        };
-        let folder = options.work.join(&corner.name).join("vbe");
-        let upper = device::table(&probe, &kit, &options.cache, &folder, &mut |_| {}).map_err(text)?;
-        let vcas = carried.vcas_fraction * corner.vdd;
-        let vbe = upper[0].vbe;
-        let (first, second) = (vcas - vbe, corner.vdd - vcas + vbe);
-        print(&format!(
-            "  {:<18} VCAS {:.3} V, VBE2 {:.3} V, VCE1 {:.3} V, VCE2 up to {:.3} V",
-            corner.name, vcas, vbe, first, second
-        ));
-        if first > vce_limit || second > vce_limit {
-            return Err(format!(
-                "at {} an npn13G2 would see {:.3} V of VCE, over the limit of {vce_limit} V: change vcas_fraction",
-                corner.name,
-                first.max(second)
-            ));
-        }
-        voltages.push((first, second));
-    }
-
-    // OPERATING POINTS
-    print("step 3: operating points of every candidate at every corner and crossing, PTAT reference, base fed through Rb from the replica");
-    let mut cornered = Vec::new();
-    for ((corner, scale), (first, second)) in corners.iter().zip(&scales).zip(&voltages) {
-        let at = Grid {
-            currents: spec.search.currents.iter().map(|current| current * scale).collect(),
-            collector_voltage: *first,
-            corner: corner.clone(),
-            ..grid.clone()
-        };
-        let upper = Grid { nx: vec![carried.cascode_nx], instances: vec![1], collector_voltage: *second, ..at.clone() };
-        let folder = options.work.join(&corner.name);
-        let mut log = |line: &str| print(&format!("  {line}"));
-        let inputs = device::table(&at, &kit, &options.cache, &folder.join("input"), &mut log).map_err(text)?;
-        let cascodes = device::table(&upper, &kit, &options.cache, &folder.join("cascode"), &mut log).map_err(text)?;
-        cornered.push(Cornered { corner: corner.clone(), scale: *scale, inputs, cascodes });
-    }
-
-    // CANDIDATES
-    let available = idd_max * (1.0 - spec.budget.current_margin) - spec.budget.bias_current;
-    let s11_goal = s11_limit - spec.budget.s11_margin_db;
+fn step_candidates(
+    spec: &Spec,
+    pad: f64,
+    budget: SupplyBudget,
+    s11_max: f64,
+    cornered: &[Cornered],
+    typical: usize,
+    print: &mut dyn FnMut(&str),
+) -> Result<Choice, String> {
+    let s11_goal = s11_max - spec.budget.s11_margin_db;
     let shortest = spec.emitter_min_length * spec.bondwire_per_meter;
     print(&format!(
         "step 4: for every candidate, the supply 2 IC1 + I_bias at every corner must stay under {:.2} mA x {:.2} = {:.3} mA; \
          Le and Lb for Zin = {:.1} + j0 ohm per half at tt (exact on the lumped network), then both centred for the \
          smallest worst |S11| over the corners with an emitter bondwire of {:.2} mm or more; a candidate counts where \
          the worst S11 is {:.1} dB or lower (limit {:.1} dB less {:.1} dB), and the lowest NF at tt is taken",
-        idd_max * 1e3,
-        1.0 - spec.budget.current_margin,
-        (available + spec.budget.bias_current) * 1e3,
+        budget.idd_max * 1e3,
+        1.0 - budget.margin,
+        budget.limit() * 1e3,
         spec.input_resistance,
         shortest * 1e9,
         s11_goal,
-        s11_limit,
+        s11_max,
         spec.budget.s11_margin_db
     ));
-    let mut best: Option<(f64, usize, Match)> = None;
-    let mut closest: Option<(f64, usize, Match, f64)> = None;
+    let mut supplies = Vec::new();
     let mut in_budget = 0;
-    for index in 0..cornered[typical_index].inputs.len() {
-        let point = &cornered[typical_index].inputs[index];
+    let mut centred = Vec::new();
+    for index in 0..cornered[typical].inputs.len() {
+        let point = &cornered[typical].inputs[index];
         let label = format!("Nx = {:2} x {}, IC1 = {:.3} mA", point.nx, point.instances, point.ic * 1e3);
-        let (worst_current, worst_name) = cornered
-            .iter()
-            .map(|corner| (corner.inputs[index].ic, corner.corner.name.as_str()))
-            .fold((0.0, ""), |worst, next| if next.0 > worst.0 { next } else { worst });
-        if 2.0 * worst_current > available {
-            print(&format!(
-                "  {label}: over the budget, {:.3} mA at {worst_name}",
-                (2.0 * worst_current + spec.budget.bias_current) * 1e3
-            ));
+        let currents = cornered.iter().map(|corner| (corner.corner.name.as_str(), corner.inputs[index].ic));
+        let (current, corner) = worst_current(&label, currents)?;
+        supplies.push((budget.supply(current), (label.clone(), corner)));
+        if !budget.holds(current) {
+            print(&format!("  {label}: over the budget, {:.3} mA at {corner}", budget.supply(current) * 1e3));
             continue;
         }
         in_budget += 1;
-        let halves = cornered.iter().map(|corner| corner.at(&spec, pad, index)).collect::<Result<Vec<_>, _>>()?;
-        let (device, collector, around) = halves[typical_index];
-        let matched = match sizing::solve_match(&device, &collector, &around, spec.input_resistance) {
+        let halves = cornered.iter().map(|corner| corner.at(spec, pad, index)).collect::<Result<Vec<_>, _>>()?;
+        let half = &halves[typical];
+        let matched = match sizing::solve_match(&half.device, &half.collector, &half.around, spec.input_resistance) {
             Ok(matched) => matched,
             Err(error) => {
                 print(&format!("  {label}: {}", error.0));
                 continue;
             }
         };
-        let (centred, worst) = centre(&halves, &matched, spec.input_resistance, shortest);
-        let noise = decibels(sizing::performance(&device, &collector, &around, &centred).noise_factor);
+        let (matched, worst, worst_corner) = centre(&halves, &matched, spec.input_resistance, shortest, &label)?;
+        let noise = decibels(sizing::performance(&half.device, &half.collector, &half.around, &matched).noise_factor);
         print(&format!(
             "  {label}: Le = {:.3} nH, Lb = {:.2} nH, worst S11 {:6.2} dB, NF = {:.3} dB",
-            centred.emitter * 1e9,
-            centred.base * 1e9,
+            matched.emitter * 1e9,
+            matched.base * 1e9,
             worst,
             noise
         ));
-        if closest.map_or(true, |(figure, ..)| worst < figure) {
-            closest = Some((worst, index, centred, noise));
-        }
-        if worst <= s11_goal && best.as_ref().map_or(true, |(figure, ..)| noise < *figure) {
-            best = Some((noise, index, centred));
-        }
+        centred.push(Centred { index, label, matched, worst, worst_corner, noise });
     }
     if in_budget == 0 {
-        let lowest = cornered.iter().map(|corner| corner.inputs.iter().map(|point| point.ic).fold(f64::INFINITY, f64::min)).fold(0.0, f64::max);
+        let place = |(label, corner): &(String, &str)| Place { corner: corner.to_string(), candidate: label.clone() };
+        let (lowest, _) = least_by(supplies, "the supply current", place)?;
         return Err(format!(
             "the supply budget leaves {:.3} mA for both halves at the worst corner, below every current of the search \
-             (the lowest candidate draws {:.3} mA there)",
-            available * 1e3,
-            2.0 * lowest * 1e3
+             (the lowest candidate draws {:.3} mA with the bias there)",
+            (budget.limit() - budget.bias) * 1e3,
+            lowest * 1e3
         ));
     }
-    let (noise_db, index, matched) = match best {
-        Some(chosen) => chosen,
-        None => {
-            let (worst, index, centred, noise) = closest.ok_or_else(|| {
-                format!("no candidate of the search matches {:.1} ohm within the supply budget", spec.input_resistance)
-            })?;
-            if worst > s11_limit {
-                return Err(format!(
-                    "no candidate of the search keeps S11 under the limit of {s11_limit:.1} dB at every corner; the best reaches {worst:.2} dB"
-                ));
-            }
-            print(&format!(
-                "  no candidate keeps S11 at {s11_goal:.1} dB or lower at every corner, so the margin is not met: \
-                 the candidate with the smallest worst S11 ({worst:.2} dB) is taken"
-            ));
-            (noise, index, centred)
+    let counted: Vec<Centred> = centred.iter().filter(|candidate| counts(candidate.worst, s11_goal)).cloned().collect();
+    let chosen = if counted.is_empty() {
+        if centred.is_empty() {
+            return Err(format!("no candidate of the search matches {:.1} ohm within the supply budget", spec.input_resistance));
         }
+        let nearest = closest(&centred)?;
+        if nearest.worst > s11_max {
+            return Err(format!(
+                "no candidate of the search keeps S11 under the limit of {s11_max:.1} dB at every corner; the best reaches {:.2} dB at {}",
+                nearest.worst, nearest.worst_corner
+            ));
+        }
+        print(&format!(
+            "  no candidate keeps S11 at {s11_goal:.1} dB or lower at every corner, so the margin is not met: \
+             the candidate with the smallest worst S11 ({:.2} dB) is taken",
+            nearest.worst
+        ));
+        nearest
+    } else {
+        lowest_noise(&counted)?
     };
-    let point = cornered[typical_index].inputs[index].clone();
-    let halves = cornered.iter().map(|corner| corner.at(&spec, pad, index)).collect::<Result<Vec<_>, _>>()?;
+    Ok(Choice { index: chosen.index, matched: chosen.matched, noise_db: chosen.noise })
+}
 
-    // THE CHOSEN CANDIDATE
+// STEP 5, THE CHOSEN CANDIDATE
+
+struct Chosen<'a> {
+    point: OpPoint,
+    halves: Vec<Half<'a>>,
+}
+
+fn step_chosen<'a>(
+    spec: &Spec,
+    pad: f64,
+    cornered: &'a [Cornered],
+    typical: usize,
+    choice: &Choice,
+    print: &mut dyn FnMut(&str),
+) -> Result<Chosen<'a>, String> {
+    let point = cornered[typical].inputs[choice.index].clone();
+    let halves = cornered.iter().map(|corner| corner.at(spec, pad, choice.index)).collect::<Result<Vec<_>, _>>()?;
     print(&format!(
         "step 5: Nx = {} x {} at IC1 = {:.3} mA at tt, at every corner",
         point.nx,
         point.instances,
         point.ic * 1e3
     ));
-    for (corner, (device, collector, around)) in cornered.iter().zip(&halves) {
-        let z = sizing::input_impedance(device, collector, around, &matched);
+    for (corner, half) in cornered.iter().zip(&halves) {
+        let z = sizing::input_impedance(&half.device, &half.collector, &half.around, &choice.matched);
         print(&format!(
             "  {:<18} IC1 {:.3} mA (x {:.3}), IDD {:.3} mA with the bias, Zin = {:6.2} {:+7.2}j ohm, S11 = {:6.2} dB",
             corner.corner.name,
-            device.ic * 1e3,
+            half.device.ic * 1e3,
             corner.scale,
-            (2.0 * device.ic + spec.budget.bias_current) * 1e3,
+            (2.0 * half.device.ic + spec.budget.bias_current) * 1e3,
             z.re,
             z.im,
             20.0 * reflection(z, spec.input_resistance).log10()
         ));
     }
+    Ok(Chosen { point, halves })
+}
 
-    // EXACT AGAINST FIRST ORDER, AT THE MATCH OF 25 OHM
-    let (device, collector, around) = halves[typical_index];
+// STEP 6, EXACT AGAINST FIRST ORDER AT THE MATCH
+
+pub struct Exact {
+    pub matched: Match,
+    pub input_resistance: f64,
+    pub balun_ratio: f64,
+}
+
+fn step_first_order(
+    spec: &Spec,
+    chosen: &Chosen,
+    typical: usize,
+    choice: &Choice,
+    print: &mut dyn FnMut(&str),
+) -> Result<Exact, String> {
+    let Half { device, collector, around, .. } = chosen.halves[typical];
     let exact = sizing::solve_match(&device, &collector, &around, spec.input_resistance).map_err(|error| error.0)?;
     let result = sizing::performance(&device, &collector, &around, &exact);
     let first = sizing::first_order(&device, &collector, &around, spec.input_resistance, &exact, spec.source_resistance);
@@ -424,7 +751,7 @@ pub fn size(options: &Options, print: &mut dyn FnMut(&str)) -> Result<Solved, St
         device.rbb,
         device.cpi * 1e15,
         device.cmu * 1e15,
-        point.beta,
+        chosen.point.beta,
         device.gm / device.cpi / (2.0 * std::f64::consts::PI) / 1e9
     ));
     print(&format!(
@@ -446,69 +773,103 @@ pub fn size(options: &Options, print: &mut dyn FnMut(&str)) -> Result<Solved, St
     print(&row("NF", "unpackaged at the base-node Rs", decibels(result.noise_factor), decibels(first.noise_factor), "dB"));
     let balun = (2.0 * spec.input_resistance / spec.source_resistance).sqrt();
     print(&row("balun ratio n", "sqrt(2 Rin / R0)", balun, first.balun_ratio, ""));
-    let centred_result = sizing::performance(&device, &collector, &around, &matched);
+    let centred = sizing::performance(&device, &collector, &around, &choice.matched);
     print(&format!(
-        "  centred: Le = {:.3} nH, Lb = {:.2} nH, Zin = {:.2} {:+.2}j ohm, NF = {noise_db:.3} dB; noise of each part against the source's:",
-        matched.emitter * 1e9,
-        matched.base * 1e9,
-        centred_result.input.re,
-        centred_result.input.im
+        "  centred: Le = {:.3} nH, Lb = {:.2} nH, Zin = {:.2} {:+.2}j ohm, NF = {:.3} dB; noise of each part against the source's:",
+        choice.matched.emitter * 1e9,
+        choice.matched.base * 1e9,
+        centred.input.re,
+        centred.input.im,
+        choice.noise_db
     ));
-    for (label, share) in &centred_result.noise {
+    for (label, share) in &centred.noise {
         print(&format!("    {label:<18} {share:.4}"));
     }
+    Ok(Exact { matched: exact, input_resistance: result.input.re, balun_ratio: balun })
+}
 
-    // LOAD FOR THE GAIN ROW AT THE WORST CORNER
-    let target_db = gain_min + spec.budget.gain_margin_db;
-    let lengths = [1e-6, 3e-6];
-    let load_runs = device::rppd(&kit, &corners, carried.load_w, &lengths, &options.work.join("load")).map_err(text)?;
-    let load_at = |name: &str, length: f64| -> Result<f64, String> {
-        let runs: Vec<&(String, f64, f64)> = load_runs.iter().filter(|(corner, _, _)| corner == name).collect();
-        let [short, long] = runs[..] else {
-            return Err(format!("no rppd runs of the load at {name}"));
-        };
-        Ok(short.2 + (length - short.1) * (long.2 - short.2) / (long.1 - short.1))
-    };
-    let gain_at = |corner: &Cornered, half: &(Device, Collector, Surround), length: f64| -> Result<f64, String> {
-        let (device, collector, around) = half;
-        let gm = sizing::performance(device, collector, around, &matched).transconductance.norm();
-        let upper = corner.cascode_at(corner.inputs[index].current).ok_or("no cascode point")?;
+// STEP 7, LOAD FOR THE GAIN ROW AT THE WORST CORNER
+
+pub struct Load {
+    pub length: f64,
+    pub worst_gain: f64,
+}
+
+fn step_load(
+    kit: &Kit,
+    spec: &Spec,
+    gain_min: f64,
+    corners: &[Corner],
+    cornered: &[Cornered],
+    chosen: &Chosen,
+    choice: &Choice,
+    work: &Path,
+    print: &mut dyn FnMut(&str),
+) -> Result<Load, String> {
+    let target = gain_min + spec.budget.gain_margin_db;
+    let width = spec.carried.load_w;
+    let omega = spec.omega();
+    let load = RppdRuns { runs: device::rppd(kit, corners, width, &[1e-6, 3e-6], work).map_err(text)? };
+    let gain_at = |corner: &Cornered, half: &Half, length: f64| -> Result<f64, String> {
+        let gm = sizing::performance(&half.device, &half.collector, &half.around, &choice.matched).transconductance.norm();
+        let current = corner.inputs[choice.index].current;
+        let upper = corner
+            .cascode_at(current)
+            .ok_or_else(|| format!("no cascode operating point at {:.3} mA at {}", current * 1e3, corner.corner.name))?;
         let shunt = C::new(0.0, omega * (spec.mixer_shunt + upper.cbc + upper.cbep + upper.cbcp));
         let mixer = C::new(spec.mixer_resistance, -1.0 / (omega * spec.mixer_coupling));
-        let z = 1.0 / (1.0 / load_at(&corner.corner.name, length)? + 1.0 / mixer + shunt);
+        let z = 1.0 / (1.0 / load.at(&corner.corner.name, length)? + 1.0 / mixer + shunt);
         Ok(20.0 * (gm * z.norm()).log10())
     };
-    let worst_gain = |length: f64| -> f64 {
+    let gains = |length: f64| -> Result<Vec<(&str, f64)>, String> {
         cornered
             .iter()
-            .zip(&halves)
-            .map(|(corner, half)| gain_at(corner, half, length).unwrap_or(f64::NEG_INFINITY))
-            .fold(f64::INFINITY, f64::min)
+            .zip(&chosen.halves)
+            .map(|(corner, half)| Ok((half.corner, gain_at(corner, half, length)?)))
+            .collect()
     };
-    let length = rising_root(worst_gain, 0.5e-6, 50e-6, target_db)
-        .ok_or_else(|| format!("no rppd load from 0.5 um to 50 um long gives {target_db:.1} dB at every corner"))?;
-    let length = round_to(length, 5e-9);
+    let candidate = format!("RL of rppd {:.1} um wide", width * 1e6);
+    let worst = |length: f64| -> Result<f64, String> {
+        let label = format!("{candidate} and {:.3} um long", length * 1e6);
+        Ok(worst_gain(&label, gains(length)?)?.0)
+    };
+    let length = load_length(worst, target)?;
     print(&format!(
-        "step 7: RL, rppd {:.1} um wide, for {target_db:.1} dB (limit {gain_min:.1} dB plus {:.1} dB) at the worst corner, \
+        "step 7: RL, rppd {:.1} um wide, for {target:.1} dB (limit {gain_min:.1} dB plus {:.1} dB) at the worst corner, \
          |Gm (RL || mixer || output capacitance)|: l = {:.3} um",
-        carried.load_w * 1e6,
+        width * 1e6,
         spec.budget.gain_margin_db,
         length * 1e6
     ));
-    for (corner, half) in cornered.iter().zip(&halves) {
-        print(&format!(
-            "  {:<18} RL {:6.2} ohm, gain {:6.2} dB",
-            corner.corner.name,
-            load_at(&corner.corner.name, length)?,
-            gain_at(corner, half, length)?
-        ));
+    for (corner, gain) in gains(length)? {
+        print(&format!("  {:<18} RL {:6.2} ohm, gain {:6.2} dB", corner, load.at(corner, length)?, gain));
     }
+    Ok(Load { length, worst_gain: worst(length)? })
+}
 
+// STEP 8, PACKAGE AND REPLICA FEED
+
+pub struct Package {
+    pub base_inductor: f64,
+    pub emitter_length: f64,
+    pub ratio: f64, // emitters of a half over the replica's
+    pub replica_feed_length: f64,
+}
+
+fn step_package(
+    kit: &Kit,
+    spec: &Spec,
+    point: &OpPoint,
+    matched: &Match,
+    work: &Path,
+    print: &mut dyn FnMut(&str),
+) -> Result<Package, String> {
+    let feed = base_feed(spec);
     let emitter_length = round_to(matched.emitter / spec.bondwire_per_meter, 1e-6);
     let base_inductor = round_to(matched.base, 10e-12);
-    let ratio = (point.nx * point.instances) as f64 / carried.replica_nx as f64;
+    let ratio = (point.nx * point.instances) as f64 / spec.carried.replica_nx as f64;
     let replica_feed_length =
-        device::replica_feed_length(&kit, &feed, ratio * feed.segments as f64, &options.work.join("replica")).map_err(text)?;
+        device::replica_feed_length(kit, &feed, ratio * feed.segments as f64, work).map_err(text)?;
     print(&format!(
         "step 8: external base inductor {:.2} nH, emitter bondwire {:.3} mm ({:.3} nH at {:.2} nH/mm), \
          replica base feed {:.2} um of rppd ({ratio} times the feed of one half)",
@@ -518,46 +879,114 @@ pub fn size(options: &Options, print: &mut dyn FnMut(&str)) -> Result<Solved, St
         spec.bondwire_per_meter * 1e6,
         replica_feed_length * 1e6
     ));
-    // PTAT RESISTOR
+    Ok(Package { base_inductor, emitter_length, ratio, replica_feed_length })
+}
+
+// STEP 9, PTAT RESISTOR
+
+pub struct PtatResistor {
+    pub resistance: f64,
+    pub length: f64,
+}
+
+fn step_ptat_resistor(
+    kit: &Kit,
+    spec: &Spec,
+    point: &OpPoint,
+    ratio: f64,
+    corners: &[Corner],
+    typical: usize,
+    scale: &PtatScale,
+    work: &Path,
+    print: &mut dyn FnMut(&str),
+) -> Result<PtatResistor, String> {
     // The replica carries iref, the stand-in's reference, so IC1 follows the same PTAT scale.
     let reference = point.current / ratio;
     let branch = reference / spec.bias.mirror_ratio();
-    let thermal_voltage = BOLTZMANN * kelvin(&tt) / CHARGE;
-    let ptat_resistance = thermal_voltage * spec.bias.pair_ratio().ln() / branch;
-    let ptat_length = device::rppd_length_for(&kit, spec.bias.ptat_width, ptat_resistance, &options.work.join("ptat"))
-        .map_err(text)?;
+    let thermal_voltage = BOLTZMANN * kelvin(&corners[typical]) / CHARGE;
+    let resistance = thermal_voltage * spec.bias.pair_ratio().ln() / branch;
+    let length = device::rppd_length_for(kit, spec.bias.ptat_width, resistance, work).map_err(text)?;
+    let length = round_to(length, 5e-9);
     print(&format!(
         "step 9: PTAT resistor for {:.2} uA a branch ({:.2} uA into the replica over {} to {}): \
-         VT ln({}) / I = {:.1} ohm, rppd {:.2} um wide and {:.2} um long",
+         VT ln({}) / I = {:.1} ohm, rppd {:.2} um wide and {:.3} um long; the PTAT scale at that length \
+         against the {:.3} um of step 1:",
         branch * 1e6,
         reference * 1e6,
         spec.bias.mirror_replica,
         spec.bias.mirror_reference,
         spec.bias.pair_ratio(),
-        ptat_resistance,
+        resistance,
         spec.bias.ptat_width * 1e6,
-        ptat_length * 1e6
+        length * 1e6,
+        scale.length * 1e6
     ));
-    let replica_segments = replica_segments(point.nx * point.instances, carried.replica_nx, carried.base_feed_segments)?;
-    let bias = Bias { ptat_length: round_to(ptat_length, 5e-9), replica_segments, ..spec.bias.clone() };
+    let solved = scale.at(corners, typical, length)?;
+    for ((corner, used), at) in corners.iter().zip(&scale.scales).zip(&solved) {
+        print(&format!(
+            "  {:<18} IC1 scale {:.4} at {:.3} um, {:.4} used ({:+.2} %)",
+            corner.name,
+            at,
+            length * 1e6,
+            used,
+            (at / used - 1.0) * 100.0
+        ));
+    }
+    Ok(PtatResistor { resistance, length })
+}
 
+pub fn size(options: &Options, print: &mut dyn FnMut(&str)) -> Result<Solved, String> {
+    let spec = Spec::load(&options.spec).map_err(text)?;
+    let pad = options.pad.unwrap_or(spec.pad_capacitance.value);
+    let limits = Limits::read(&options.limits)?;
+    let corners = all_corners(&spec, &kit::corners(&options.limits).map_err(text)?)?;
+    let typical = corners.iter().position(|corner| corner.name == "tt").ok_or("the limits file has no corner tt")?;
+    let kit = Kit::locate().map_err(text)?;
+    let work = &options.work;
+    let carried = &spec.carried;
+    print(&format!("sizing for {:.4} GHz, Cp = {:.1} fF", spec.frequency / 1e9, pad * 1e15));
+
+    let scale = step_ptat_scale(&kit, &spec, &corners, typical, &work.join("ptat_scale"), print)?;
+    let voltages = step_collector_voltages(&kit, &spec, &corners, &scale.scales, limits.vce_max, &work.join("cascode_base"), print)?;
+    let folders = Folders { cache: &options.cache, work };
+    let cornered = step_operating_points(&kit, &spec, &corners, &scale.scales, &voltages, &folders, print)?;
+    let budget = SupplyBudget { idd_max: limits.idd_max, margin: spec.budget.current_margin, bias: spec.budget.bias_current };
+    let choice = step_candidates(&spec, pad, budget, limits.s11_max, &cornered, typical, print)?;
+    let chosen = step_chosen(&spec, pad, &cornered, typical, &choice, print)?;
+    let exact = step_first_order(&spec, &chosen, typical, &choice, print)?;
+    let load = step_load(&kit, &spec, limits.gain_min, &corners, &cornered, &chosen, &choice, &work.join("load"), print)?;
+    let package = step_package(&kit, &spec, &chosen.point, &choice.matched, &work.join("replica"), print)?;
+    let ptat = step_ptat_resistor(
+        &kit,
+        &spec,
+        &chosen.point,
+        package.ratio,
+        &corners,
+        typical,
+        &scale,
+        &work.join("ptat"),
+        print,
+    )?;
+
+    let point = &chosen.point;
+    let replica_segments = replica_segments(point.nx * point.instances, carried.replica_nx, carried.base_feed_segments)?;
+    let bias = Bias { ptat_length: ptat.length, replica_segments, ..spec.bias.clone() };
     let design = Design {
         input_instances: point.instances,
         input_nx: point.nx,
         cascode_nx: carried.cascode_nx,
-        load: Rppd { w: carried.load_w, l: length },
+        load: Rppd { w: carried.load_w, l: load.length },
         base_feed_segments: carried.base_feed_segments,
         base_feed: carried.base_feed,
         decoupling_w: carried.decoupling_w,
         decoupling_l: carried.decoupling_l,
         pad_capacitance: pad,
-        base_inductor,
-        emitter_bondwire_length: emitter_length,
-        balun_ratio: round_to(balun, 1e-4),
+        base_inductor: package.base_inductor,
+        emitter_bondwire_length: package.emitter_length,
+        balun_ratio: round_to(exact.balun_ratio, 1e-4),
         collector_current: point.current,
         replica_nx: carried.replica_nx,
-        replica_feed_length: round_to(replica_feed_length, 5e-9),
-        vcas_fraction: carried.vcas_fraction,
+        replica_feed_length: round_to(package.replica_feed_length, 5e-9),
         divider_resistance: carried.divider_resistance,
         bias,
     };
@@ -594,7 +1023,7 @@ pub fn write(design: &Design, path: &Path, spec: &Path, pad: f64) -> Result<(), 
 
 #[cfg(test)]
 mod tests {
-    use super::replica_segments;
+    use super::*;
 
     #[test]
     fn replica_feed_is_whole_segments() {
@@ -602,5 +1031,189 @@ mod tests {
         assert_eq!(replica_segments(30, 3, 4), Ok(40));
         assert!(replica_segments(15, 2, 4).unwrap_err().contains("do not divide the 15"));
         assert!(replica_segments(30, 0, 4).is_err());
+    }
+
+    // PICKS
+
+    const CANDIDATE: &str = "Nx = 10 x 3, IC1 = 0.875 mA";
+
+    fn refused_at(result: Result<(f64, &str), String>, corner: &str) {
+        let error = result.unwrap_err();
+        assert!(error.contains(corner) && error.contains(CANDIDATE), "{error}");
+    }
+
+    #[test]
+    fn generic_picks_keep_the_first_of_equals_and_refuse_an_empty_list() {
+        let place = |name: &&str| Place { corner: name.to_string(), candidate: CANDIDATE.into() };
+        assert_eq!(greatest_by([(1.0, "a"), (1.0, "b")], "x", place), Ok((1.0, "a")));
+        assert_eq!(least_by([(1.0, "a"), (1.0, "b")], "x", place), Ok((1.0, "a")));
+        assert!(greatest_by(Vec::<(f64, &str)>::new(), "x", place).unwrap_err().contains("no x to pick from"));
+        assert!(least_by([(1.0, "a"), (f64::INFINITY, "b")], "x", place).unwrap_err().contains("inf"));
+        assert!(greatest_by([(f64::NEG_INFINITY, "a")], "x", place).is_err());
+    }
+
+    #[test]
+    fn worst_reflection_is_the_largest() {
+        let figures = [("tt", 0.05), ("fast_hot", 0.22)];
+        assert_eq!(worst_reflection(CANDIDATE, figures), Ok((0.22, "fast_hot")));
+        let reversed = [("fast_hot", 0.22), ("tt", 0.05)];
+        assert_eq!(worst_reflection(CANDIDATE, reversed), Ok((0.22, "fast_hot")));
+        refused_at(worst_reflection(CANDIDATE, [("tt", 0.05), ("slow_cold", f64::NAN), ("fast_hot", 0.22)]), "slow_cold");
+    }
+
+    #[test]
+    fn worst_current_is_the_largest() {
+        let figures = [("slow_cold", 0.62e-3), ("fast_hot", 1.18e-3)];
+        assert_eq!(worst_current(CANDIDATE, figures), Ok((1.18e-3, "fast_hot")));
+        let reversed = [("fast_hot", 1.18e-3), ("slow_cold", 0.62e-3)];
+        assert_eq!(worst_current(CANDIDATE, reversed), Ok((1.18e-3, "fast_hot")));
+        refused_at(worst_current(CANDIDATE, [("slow_cold", 0.62e-3), ("fast_hot", f64::NAN)]), "fast_hot");
+    }
+
+    #[test]
+    fn worst_gain_is_the_lowest() {
+        let figures = [("tt", 18.2), ("fast_hot_hbt_wcs", 16.5)];
+        assert_eq!(worst_gain(CANDIDATE, figures), Ok((16.5, "fast_hot_hbt_wcs")));
+        let reversed = [("fast_hot_hbt_wcs", 16.5), ("tt", 18.2)];
+        assert_eq!(worst_gain(CANDIDATE, reversed), Ok((16.5, "fast_hot_hbt_wcs")));
+        // a corner whose gain failed must stop the pick, not read as the lowest gain
+        refused_at(worst_gain(CANDIDATE, [("tt", 18.2), ("slow_cold", f64::NAN)]), "slow_cold");
+    }
+
+    fn centred(index: usize, worst: f64, noise: f64) -> Centred {
+        Centred {
+            index,
+            label: format!("candidate {index}"),
+            matched: Match { base: 20e-9, emitter: 0.8e-9 },
+            worst,
+            worst_corner: format!("corner {index}"),
+            noise,
+        }
+    }
+
+    #[test]
+    fn lowest_noise_is_the_least() {
+        let list = [centred(0, -13.5, 1.93), centred(1, -13.1, 1.80)];
+        assert_eq!(lowest_noise(&list).unwrap().index, 1);
+        let reversed = [centred(1, -13.1, 1.80), centred(0, -13.5, 1.93)];
+        assert_eq!(lowest_noise(&reversed).unwrap().index, 1);
+        let error = lowest_noise(&[centred(0, -13.5, 1.93), centred(2, -13.2, f64::NAN)]).unwrap_err();
+        assert!(error.contains("candidate 2") && error.contains("at tt"), "{error}");
+    }
+
+    #[test]
+    fn closest_is_the_smallest_worst_s11() {
+        let list = [centred(0, -12.4, 1.80), centred(1, -12.9, 1.93)];
+        assert_eq!(closest(&list).unwrap().index, 1);
+        let reversed = [centred(1, -12.9, 1.93), centred(0, -12.4, 1.80)];
+        assert_eq!(closest(&reversed).unwrap().index, 1);
+        let error = closest(&[centred(0, -12.4, 1.80), centred(3, f64::NAN, 1.9)]).unwrap_err();
+        assert!(error.contains("candidate 3") && error.contains("corner 3"), "{error}");
+    }
+
+    // LIMITS
+
+    fn budget() -> SupplyBudget {
+        SupplyBudget { idd_max: 5e-3, margin: 0.06, bias: 0.5e-3 }
+    }
+
+    #[test]
+    fn supply_budget_is_4_70_ma() {
+        let budget = budget();
+        assert!((budget.limit() - 4.70e-3).abs() < 1e-12);
+        // 2 x 2.1001 mA + 0.5 mA = 4.7002 mA, 2 x 2.0999 mA + 0.5 mA = 4.6998 mA
+        assert!(!budget.holds(2.1001e-3));
+        assert!(budget.holds(2.0999e-3));
+        assert!((budget.supply(2.1001e-3) - 4.7002e-3).abs() < 1e-12);
+        assert!(!budget.holds(f64::NAN));
+    }
+
+    fn voltages(vdd: f64, vcas: f64, mid: f64) -> Voltages {
+        Voltages::new(vdd, CascodeBase { vcas, mid })
+    }
+
+    #[test]
+    fn collector_voltages_from_the_cascode_base() {
+        let at = voltages(2.5, 1.918, 1.092);
+        assert_eq!(at.first, 1.092);
+        assert!((at.second - 1.408).abs() < 1e-12);
+        assert!((at.vbe - 0.826).abs() < 1e-12);
+    }
+
+    #[test]
+    fn vce_just_over_the_limit_is_refused() {
+        assert!(check_collectors("tt", &voltages(2.9, 2.3, 1.499), 1.5).is_ok());
+        let error = check_collectors("slow_cold", &voltages(2.9, 2.3, 1.501), 1.5).unwrap_err();
+        assert!(error.contains("at slow_cold Q1 would see 1.501 V"), "{error}");
+        assert!(check_collectors("tt", &voltages(2.5, 1.8, 1.001), 1.5).is_ok());
+        let error = check_collectors("fast_hot", &voltages(2.5, 1.8, 0.999), 1.5).unwrap_err();
+        assert!(error.contains("at fast_hot Q2 would see 1.501 V"), "{error}");
+        assert!(check_collectors("tt", &voltages(2.5, 1.8, f64::NAN), 1.5).is_err());
+    }
+
+    #[test]
+    fn s11_margin_counts_from_minus_13_db() {
+        let goal = -10.0 - 3.0;
+        assert!(!counts(-12.99, goal));
+        assert!(counts(-13.01, goal));
+        assert!(!counts(f64::NAN, goal));
+    }
+
+    fn two_corners(length: f64) -> Result<f64, String> {
+        let microns = length * 1e6;
+        let figures = [("tt", 15.0 + microns), ("fast_hot_hbt_wcs", 13.0 + microns)];
+        Ok(worst_gain("RL", figures)?.0)
+    }
+
+    #[test]
+    fn load_reaches_the_gain_target_at_the_worst_corner() {
+        // the worse corner needs 3.5012 um for 16.5012 dB
+        let target = 16.5012;
+        let length = load_length(two_corners, target).unwrap();
+        assert!((length - 3.505e-6).abs() < 1e-12, "{length}");
+        assert!(two_corners(length).unwrap() >= target);
+        assert!(two_corners(length - LOAD_STEP).unwrap() < target);
+    }
+
+    #[test]
+    fn load_past_the_longest_rppd_fails() {
+        let longest = two_corners(LOAD_LONGEST).unwrap();
+        assert!(load_length(two_corners, longest - 0.01).is_ok());
+        let error = load_length(two_corners, longest + 0.01).unwrap_err();
+        assert!(error.contains("no rppd load from 0.5 um to 50 um"), "{error}");
+        let failed = |_: f64| worst_gain("RL", [("tt", 18.0), ("slow_cold", f64::NAN)]).map(|(gain, _)| gain);
+        assert!(load_length(failed, 16.5).unwrap_err().contains("slow_cold"));
+    }
+
+    // RPPD AND PTAT SCALE
+
+    fn runs() -> RppdRuns {
+        let line = |corner: &str, length: f64, ohms: f64| (corner.to_string(), length, ohms);
+        RppdRuns {
+            runs: vec![
+                line("tt", 10e-6, 2700.0),
+                line("tt", 40e-6, 10400.0),
+                line("fast_hot", 10e-6, 2450.0),
+                line("fast_hot", 40e-6, 9460.0),
+                line("slow_cold", 10e-6, 2950.0),
+            ],
+        }
+    }
+
+    #[test]
+    fn rppd_is_affine_between_two_lengths() {
+        let runs = runs();
+        assert_eq!(runs.at("tt", 10e-6), Ok(2700.0));
+        assert!((runs.at("tt", 25e-6).unwrap() - 6550.0).abs() < 1e-9);
+        assert!(runs.at("slow_cold", 25e-6).unwrap_err().contains("no two rppd runs at slow_cold"));
+        assert!(runs.at("ff", 25e-6).is_err());
+    }
+
+    #[test]
+    fn ptat_scale_follows_temperature_and_resistance() {
+        assert_eq!(ptat_scale(300.15, 300.15, 5850.7, 5850.7), 1.0);
+        let hot = ptat_scale(358.15, 300.15, 5850.7, 5327.0);
+        assert!((hot - 1.3105).abs() < 1e-4, "{hot}");
+        assert!(ptat_scale(358.15, 300.15, 5850.7, 5000.0) > hot);
     }
 }

@@ -19,6 +19,7 @@ pub struct Search {
     pub instance_counts: Vec<u32>,
     pub currents: Vec<f64>,
     pub collector_voltage: f64,
+    pub ptat_length: f64, // of the PTAT resistor, at which the reference's scale is taken
 }
 
 #[derive(Clone, Debug, PartialEq)]
@@ -50,7 +51,6 @@ pub struct Carried {
     pub decoupling_w: f64,
     pub decoupling_l: f64,
     pub replica_nx: u32,
-    pub vcas_fraction: f64,
     pub divider_resistance: f64,
 }
 
@@ -131,6 +131,7 @@ impl Spec {
                 instance_counts: doc.counts("search.instance_counts", 1, 8)?,
                 currents: doc.quantities("search.currents", Unit::Ampere)?,
                 collector_voltage: doc.quantity("search.collector_voltage", Unit::Volt)?,
+                ptat_length: design::rppd_length(doc, "search.ptat_length")?,
             },
             budget: Budget {
                 bias_current: doc.quantity("budget.bias_current", Unit::Ampere)?,
@@ -147,7 +148,6 @@ impl Spec {
                 decoupling_w: design::cmim_side(doc, "decoupling.w")?,
                 decoupling_l: design::cmim_side(doc, "decoupling.l")?,
                 replica_nx: doc.count("bench_bias.replica_nx", 1, 10)?,
-                vcas_fraction: doc.fraction("bench_bias.vcas_fraction")?,
                 divider_resistance: doc.quantity("bench_bias.divider_resistance", Unit::Ohm)?,
             },
             bias: Bias::read(doc, false)?,

@@ -182,13 +182,37 @@ fn every_step_is_printed() {
     let output = scratch.size_shared("specs/gnss_l1.toml", &[]);
     assert!(output.status.success(), "{}", text(&output));
     let printed = text(&output);
-    for step in 1..=8 {
-        assert!(printed.contains(&format!("step {step}:")), "no step {step}");
+    for step in 1..=9 {
+        assert!(printed.contains(&format!("\nstep {step}:")), "no step {step}");
     }
     for form in ["Rin k^2 / wT", "1/(w0^2 (Cbe + Cp)) - Le", "wT Le / k^2", "k / (2 w0 Le)", "sqrt(2 Rin / R0)"] {
         assert!(printed.contains(form), "first-order form {form} is not printed");
     }
     assert!(printed.contains("device table: "), "no progress of the sweep");
+
+    // The match is solved for 25 ohm a half, the source of 50 ohm split by the balun, and not
+    // for the spec's own value whatever it is.
+    let rin = step_lines(&printed, 6)
+        .into_iter()
+        .find(|line| line.trim_start().starts_with("Rin "))
+        .unwrap_or_else(|| panic!("step 6 prints no Rin:\n{printed}"));
+    let exact: Vec<&str> = rin.split(" exact ").nth(1).unwrap_or_default().split_whitespace().take(2).collect();
+    assert_eq!(exact, ["25.000", "ohm"], "{rin}");
+
+    let divider = step_lines(&printed, 2);
+    assert!(divider[0].contains("VCAS from XRCASH"), "{}", divider[0]);
+    assert_eq!(divider.iter().filter(|line| line.contains("VCE2 up to")).count(), 5);
+    let scales = step_lines(&printed, 9);
+    assert_eq!(scales.iter().filter(|line| line.contains("IC1 scale") && line.contains("used")).count(), 5);
+}
+
+/// The lines of one printed step, its own line first.
+fn step_lines(text: &str, step: u32) -> Vec<&str> {
+    let start = format!("step {step}:");
+    let mut lines = text.lines().skip_while(|line| !line.starts_with(&start));
+    let mut found: Vec<&str> = lines.next().into_iter().collect();
+    found.extend(lines.take_while(|line| line.starts_with(' ')));
+    found
 }
 
 fn figures_after(text: &str, marker: &str) -> Vec<f64> {
@@ -218,5 +242,6 @@ fn candidates_over_the_budget_are_left_out() {
 fn vcas_that_overdrives_the_cascode_fails() {
     let scratch = Scratch::new();
     let output = scratch.size_shared("tests/cases/spec_low_vcas.toml", &[]);
-    refused(&scratch, &output, "change vcas_fraction");
+    refused(&scratch, &output, "at tt Q2 would see 1.632 V of VCE, over the limit of 1.5 V");
+    refused(&scratch, &output, "change cascode_upper or cascode_lower");
 }

@@ -9,7 +9,7 @@ nx = 4
 
 [load]                           # RL, rppd, each half
 w = "10u"
-l = "2.125u"
+l = "2.71u"
 
 [base_feed]                      # Rb, rppd segments in series, each half
 segments = 4
@@ -22,15 +22,14 @@ l = "45u"
 
 [network]
 pad_capacitance = "400fF"        # the Cp that these sizes were solved for
-base_inductor = "19.59nH"
-emitter_bondwire_length = "0.695mm"
+base_inductor = "19.95nH"
+emitter_bondwire_length = "0.871mm"
 balun_ratio = 1
 
 [bench_bias]                     # stands in for lna_bias in the sizing's operating points
-collector_current = "1.1mA"     # Q1, each half
+collector_current = "0.9mA"     # Q1, each half
 replica_nx = 2
 replica_feed_length = "1396.27u"   # rppd of the base feed's width, the feed's resistance times the emitter ratio
-vcas_fraction = 0.8
 divider_resistance = "50kohm"
 
 [bias]                           # lna_bias; size copies it from the spec and solves ptat_length
@@ -50,7 +49,7 @@ collector_cap = "20u"             # cap_cmim side, the follower's collector to V
 pair_small = 3                   # npn13G2 Nx = 1, diode side of the PTAT pair
 pair_large = 24                  # npn13G2 Nx = 1, over the PTAT resistor
 ptat_width = "1u"
-ptat_length = "22.565u"            # solved for the reference current
+ptat_length = "27.64u"            # solved for the reference current
 mirror = { w = "20u", l = "1u" }       # sg13_lv_pmos finger of the PTAT mirror
 mirror_reference = 2             # fingers of each branch of the PTAT core
 mirror_replica = 16              # fingers of the mirror into the replica

@@ -1,4 +1,4 @@
-# Written by tests/cases/derive.sh from specs/gnss_l1.toml: a VCAS so low that Q2 passes 1.5 V of VCE
+# Written by tests/cases/derive.sh from specs/gnss_l1.toml: a lower VCAS resistor so short that Q2 passes 1.5 V of VCE
 # Values carry their unit ("300fF", "1nH"); a bare number is in SI units.
 # Prefixes are SI: M is mega, m is milli.
 
@@ -54,6 +54,7 @@ emitter_counts = [6, 8, 10]
 instance_counts = [1, 2, 3]
 currents = ["0.9mA", "1.1mA", "1.3mA", "1.45mA", "1.55mA"]   # one half
 collector_voltage = "1.2V"       # VCE of Q1
+ptat_length = "27.5u"            # PTAT resistor at which the PTAT scale of the corners is taken
 
 [budget]
 bias_current = "0.5mA"           # the bias block, at the worst corner
@@ -91,12 +92,11 @@ l = "45u"
 
 [bench_bias]                     # stands in for lna_bias in the benches
 replica_nx = 2
-vcas_fraction = 0.6
 divider_resistance = "50kohm"
 
 [bias]                           # lna_bias, every size but the PTAT resistor's length
 cascode_upper = { w = "1u", l = "55u" }      # rppd, VDD to VCAS
-cascode_lower = { w = "1u", l = "40u" }      # rppd, VCAS to the two diodes
+cascode_lower = { w = "1u", l = "10u" }      # rppd, VCAS to the two diodes
 rail_feed = { w = "1u", l = "70u" }          # rppd, VDD to the VBE multiplier
 rail_segment = { w = "0.5u", l = "23u" }     # rppd segment of the multiplier's divider
 rail_upper = 6                   # segments from the follower's base to the multiplier's base

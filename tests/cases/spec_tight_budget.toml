@@ -54,6 +54,7 @@ emitter_counts = [6, 8, 10]
 instance_counts = [1, 2, 3]
 currents = ["0.9mA", "1.1mA", "1.3mA", "1.45mA", "1.55mA"]   # one half
 collector_voltage = "1.2V"       # VCE of Q1
+ptat_length = "27.5u"            # PTAT resistor at which the PTAT scale of the corners is taken
 
 [budget]
 bias_current = "0.77mA"
@@ -91,7 +92,6 @@ l = "45u"
 
 [bench_bias]                     # stands in for lna_bias in the benches
 replica_nx = 2
-vcas_fraction = 0.8
 divider_resistance = "50kohm"
 
 [bias]                           # lna_bias, every size but the PTAT resistor's length
