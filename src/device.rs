@@ -4,6 +4,7 @@ use std::path::{Path, PathBuf};
 
 use serde::{Deserialize, Serialize};
 
+use crate::design::Rppd;
 use crate::kit::{Corner, Fnv, Kit, KitError};
 use crate::ngspice::{self, NgspiceError, Outcome, Run};
 
@@ -105,7 +106,7 @@ impl From<NgspiceError> for DeviceError {
 const FIGURES: [&str; 10] = [
     "ic", "vbe", "gm", "gpi", "gx", "cbe", "cbc", "cbep", "cbcp", "beta",
 ];
-const TABLE_FORMAT: &str = "npn13G2 operating points 3";
+const TABLE_FORMAT: &str = "npn13G2 operating points 4";
 const Y_NAMES: [&str; 4] = ["y11", "y12", "y21", "y22"];
 
 fn figure(outcome: &Outcome, name: &str) -> Result<f64, DeviceError> {
@@ -252,6 +253,17 @@ fn number(value: f64) -> String {
     format!("{value:e}")
 }
 
+/// rppd segments in series from vbias to `end`, with the nets between them named `stem` and a number.
+fn feed_chain(name: &str, stem: &str, end: &str, segments: u32, device: &str) -> String {
+    let mut lines = String::new();
+    for segment in 1..=segments {
+        let from = if segment == 1 { "vbias".to_string() } else { format!("{stem}{}", segment - 1) };
+        let to = if segment == segments { end.to_string() } else { format!("{stem}{segment}") };
+        lines += &format!("{name}{segment} {from} {to} 0 {device}\n");
+    }
+    lines
+}
+
 fn point_deck(
     kit: &Kit,
     grid: &Grid,
@@ -280,19 +292,17 @@ fn point_deck(
     }
 
     deck += "\n* BASE FEED\n";
-    for segment in 1..=feed.segments {
-        let from = if segment == 1 {
-            "vbias".to_string()
-        } else {
-            format!("feed{}", segment - 1)
-        };
-        let to = if segment == feed.segments {
-            "base".to_string()
-        } else {
-            format!("feed{segment}")
-        };
-        deck += &format!("Xfeed{segment} {from} {to} 0 {}\n", rppd(feed.l));
+    deck += &feed_chain("Xfeed", "feed", "base", feed.segments, &rppd(feed.l));
+
+    // VBIAS feeds both halves in lna_bias, so the other half draws its base current from the
+    // replica here too. It has no AC drive, and its collector has a source of its own so that
+    // ic stays the current of one half.
+    deck += "\n* OTHER HALF\n";
+    deck += &format!("Vother other_collector 0 {}\n", number(grid.collector_voltage));
+    for instance in 1..=instances {
+        deck += &format!("Xother{instance} other_collector other_base 0 0 npn13G2 Nx={nx}\n");
     }
+    deck += &feed_chain("Xother_feed", "other_feed", "other_base", feed.segments, &rppd(feed.l));
 
     deck += "\n* REPLICA\n";
     let reference = current * f64::from(grid.replica_nx) / f64::from(instances * nx);
@@ -365,6 +375,73 @@ fn rppd_deck(kit: &Kit, corner: &Corner, w: f64, lengths: &[f64]) -> String {
     }
     deck += ".endc\n.end\n";
     deck
+}
+
+/// The cascode base of lna_bias at one corner: the rppd divider XRCASH over XRCASL on two
+/// diode-connected npn13G2, and the Q2 of both halves with their emitters sinking `current`.
+fn cascode_deck(kit: &Kit, corner: &Corner, divider: (Rppd, Rppd), cascode_nx: u32, current: f64) -> String {
+    let rppd = |size: Rppd| format!("rppd w={} l={}", number(size.w), number(size.l));
+    let mut deck = format!(
+        "cascode base at {}, Q2 Nx = {cascode_nx}, {} A each\n",
+        corner.name,
+        number(current)
+    );
+    deck += &kit.header(corner);
+
+    deck += "\n* DIVIDER\n";
+    deck += &format!("Vsupply vdd 0 {}\n", number(corner.vdd));
+    deck += &format!("XRCASH vdd vcas 0 {}\n", rppd(divider.0));
+    deck += &format!("XRCASL vcas stack2 0 {}\n", rppd(divider.1));
+    deck += "XQSTACK2 stack2 stack2 stack1 0 npn13G2 Nx=1\n";
+    deck += "XQSTACK1 stack1 stack1 0 0 npn13G2 Nx=1\n";
+
+    deck += "\n* CASCODES\n";
+    for half in ["p", "n"] {
+        deck += &format!("XQ2{half} vdd vcas mid{half} 0 npn13G2 Nx={cascode_nx}\n");
+        deck += &format!("Imid{half} mid{half} 0 {}\n", number(current));
+    }
+
+    deck += "\n.control\nop\n";
+    deck += "let vcas_v = v(vcas)\nlet mid_v = v(midp)\nprint vcas_v mid_v\n";
+    deck += ".endc\n.end\n";
+    deck
+}
+
+// CASCODE BASE
+
+/// VCAS and the emitter node MID of Q2 at one corner, in volts.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct CascodeBase {
+    pub vcas: f64,
+    pub mid: f64,
+}
+
+/// One operating point a corner of the divider and stack that make VCAS, as lna_bias builds
+/// them, loaded by the Q2 of both halves at that corner's collector current.
+pub fn cascode_base(
+    kit: &Kit,
+    corners: &[Corner],
+    currents: &[f64],
+    divider: (Rppd, Rppd),
+    cascode_nx: u32,
+    work: &Path,
+) -> Result<Vec<CascodeBase>, DeviceError> {
+    if corners.len() != currents.len() || !currents.iter().all(|current| current.is_finite() && *current > 0.0) {
+        return Err(DeviceError::Grid("the cascode base needs one positive current a corner".into()));
+    }
+    let runs = corners
+        .iter()
+        .zip(currents)
+        .map(|(corner, &current)| Run {
+            name: format!("cascode_{}", corner.name),
+            deck: cascode_deck(kit, corner, divider, cascode_nx, current),
+        })
+        .collect();
+    let outcomes = ngspice::run_all(runs, work, &kit.spiceinit(), &mut |_, _| {})?;
+    outcomes
+        .iter()
+        .map(|outcome| Ok(CascodeBase { vcas: figure(outcome, "vcas_v")?, mid: figure(outcome, "mid_v")? }))
+        .collect()
 }
 
 // RESISTANCE
@@ -605,13 +682,52 @@ mod tests {
     fn deck_repeats_instances_and_segments() {
         let kit = Kit::locate().unwrap();
         let deck = point_deck(&kit, &grid(), (10, 2, 1.55e-3), 930e-6);
-        assert_eq!(deck.matches("npn13G2 Nx=10\n").count(), 2);
-        assert_eq!(deck.matches("rppd w=5e-7 l=2.3e-5\n").count(), 4);
+        assert_eq!(deck.matches("npn13G2 Nx=10\n").count(), 4);
+        assert_eq!(deck.matches("rppd w=5e-7 l=2.3e-5\n").count(), 8);
         assert!(deck.contains("Xfeed1 vbias feed1 0 "));
         assert!(deck.contains("Xfeed4 feed3 base 0 "));
+        assert!(deck.contains("Xq2 device_c device_b 0 0 npn13G2 Nx=10\n"));
+
+        // the other half, from the same VBIAS and at the same VCE, without a drive
+        assert!(deck.contains("Vother other_collector 0 1.15e0\n"));
+        assert!(deck.contains("Xother2 other_collector other_base 0 0 npn13G2 Nx=10\n"));
+        assert!(deck.contains("Xother_feed1 vbias other_feed1 0 "));
+        assert!(deck.contains("Xother_feed4 other_feed3 other_base 0 "));
+        assert!(!deck.contains("other_collector dc 0 ac"));
+        assert!(deck.contains("let ic = -i(Vcollector)\n"));
         assert!(deck.contains("Ireference 0 vbias 1.55e-4\n"));
         assert!(deck.contains("Xreplica_feed vbias replica_base 0 rppd w=5e-7 l=9.3e-4\n"));
         assert!(!deck.contains(" m="));
+    }
+
+    #[test]
+    fn cascode_deck_is_the_divider_as_built() {
+        let kit = Kit::locate().unwrap();
+        let corner = Corner { vdd: 2.5, ..Corner::typical() };
+        let divider = (Rppd { w: 1e-6, l: 55e-6 }, Rppd { w: 1e-6, l: 40e-6 });
+        let deck = cascode_deck(&kit, &corner, divider, 4, 1.1e-3);
+        assert!(deck.contains("Vsupply vdd 0 2.5e0\n"));
+        assert!(deck.contains("XRCASH vdd vcas 0 rppd w=1e-6 l=5.5e-5\n"));
+        assert!(deck.contains("XRCASL vcas stack2 0 rppd w=1e-6 l=4e-5\n"));
+        assert!(deck.contains("XQSTACK2 stack2 stack2 stack1 0 npn13G2 Nx=1\n"));
+        assert!(deck.contains("XQSTACK1 stack1 stack1 0 0 npn13G2 Nx=1\n"));
+        for half in ["p", "n"] {
+            assert!(deck.contains(&format!("XQ2{half} vdd vcas mid{half} 0 npn13G2 Nx=4\n")));
+            assert!(deck.contains(&format!("Imid{half} mid{half} 0 1.1e-3\n")));
+        }
+        assert!(deck.contains(".temp 27\n"));
+        assert!(!deck.contains(" m="));
+    }
+
+    #[test]
+    fn cascode_base_needs_a_current_a_corner() {
+        let kit = Kit::locate().unwrap();
+        let divider = (Rppd { w: 1e-6, l: 55e-6 }, Rppd { w: 1e-6, l: 40e-6 });
+        let work = Path::new("unused");
+        let corners = [Corner::typical()];
+        assert!(cascode_base(&kit, &corners, &[], divider, 4, work).is_err());
+        assert!(cascode_base(&kit, &corners, &[f64::NAN], divider, 4, work).is_err());
+        assert!(cascode_base(&kit, &corners, &[-1e-3], divider, 4, work).is_err());
     }
 
     #[test]
