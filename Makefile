@@ -37,7 +37,7 @@ unit:
 	cargo test --release --locked
 
 # the ideal-circuit proof of the sizing equations, hybrid-pi and measured branch, a gate of its own
-ideal-check: $(YELMATCH)
+ideal-check: emit
 	$(YELMATCH) check $(SPEC)
 
 # a fresh solve, which signoff compares with the committed design file

@@ -60,6 +60,10 @@ let tap_v = v(xdut.xbias.tap)
 let trim_v = v(xdut.xbias.trim)
 let delta_vbe_mv = 1000 * v(xdut.xbias.emitter)
 
+* COLLECTOR VOLTAGES OF THE POSITIVE HALF
+let vce_q1_v = v(xdut.xcore.midp) - v(ep)
+let vce_q2_v = v(outp) - v(xdut.xcore.midp)
+
 echo "vce_max_v = $&vce_max_v"
 echo "idd_ma = $&idd_ma"
 echo "lv_vmax_v = $&lv_vmax_v"
@@ -78,6 +82,8 @@ echo "foot_v = $&foot_v"
 echo "tap_v = $&tap_v"
 echo "trim_v = $&trim_v"
 echo "delta_vbe_mv = $&delta_vbe_mv"
+echo "vce_q1_v = $&vce_q1_v"
+echo "vce_q2_v = $&vce_q2_v"
 .endc
 
 .end

@@ -7,7 +7,7 @@ use crate::device::{self, Grid, OpPoint};
 use crate::kit::{self, Corner, Kit};
 use crate::ngspice::{self, Outcome, Run};
 use crate::network::T0;
-use crate::size::{self, base_feed};
+use crate::size::{self, base_feed, held_current, Voltages};
 use crate::sizing::{self, decibels, Collector, Device, Match, Surround};
 use crate::spec::Spec;
 use crate::units::spice;
@@ -30,6 +30,8 @@ pub struct Options {
     pub limits: PathBuf,
     pub cache: PathBuf,
     pub work: PathBuf,
+    pub build: PathBuf,
+    pub benches: PathBuf,
 }
 
 /// One quantity of the sizing against ngspice, with the first-order form beside it.
@@ -297,6 +299,8 @@ struct Setup {
     ideal: Ideal,
     lossless: Surround,
     feed_ohms: f64,
+    collector_voltage: f64,
+    ideal_vbe: f64,
     work: PathBuf,
 }
 
@@ -314,12 +318,25 @@ pub fn ideal(options: &Options, print: &mut dyn FnMut(&str)) -> Result<Vec<Stage
     let kit = Kit::locate().map_err(|error| error.to_string())?;
 
     // DEVICE OF THE DESIGN
+    // Q1 sits at the VCE that step 2 of the sizing held every candidate at, at tt.
+    let divider = (spec.bias.cascode_upper, spec.bias.cascode_lower);
+    let held = device::cascode_base(
+        &kit,
+        std::slice::from_ref(&tt),
+        &[held_current(&spec)],
+        divider,
+        spec.carried.cascode_nx,
+        &options.work.join("cascode"),
+    )
+    .map_err(|error| error.to_string())?;
+    let held = Voltages::new(tt.vdd, held[0]);
+    print(&format!("Q1 at {:.3} V of VCE at tt, as the sizing holds it", held.first));
     let feed = base_feed(&spec);
     let grid = Grid {
         nx: vec![design.input_nx],
         instances: vec![design.input_instances],
         currents: vec![design.collector_current],
-        collector_voltage: spec.search.collector_voltage,
+        collector_voltage: held.first,
         base_feed: feed,
         replica_nx: design.replica_nx,
         frequency: spec.frequency,
@@ -365,7 +382,17 @@ pub fn ideal(options: &Options, print: &mut dyn FnMut(&str)) -> Result<Vec<Stage
         wiring: (0.0, 0.0),
     };
     let cjc = (point.cbc + point.cbep) * instances;
-    let setup = Setup { spec, design, tt, ideal, lossless, feed_ohms: base_feed_ohms, work: options.work.clone() };
+    let setup = Setup {
+        spec,
+        design,
+        tt,
+        ideal,
+        lossless,
+        feed_ohms: base_feed_ohms,
+        collector_voltage: held.first,
+        ideal_vbe: point.vbe,
+        work: options.work.clone(),
+    };
 
     print(&format!("stage 1, {HYBRID_PI}"));
     let hybrid = hybrid_pi(&setup, print).unwrap_or_else(|problem| Stage::failed(HYBRID_PI, problem));
@@ -402,7 +429,8 @@ fn measured(setup: &Setup, cjc: f64, print: &mut dyn FnMut(&str)) -> Result<Stag
     // Q2, which the hybrid-pi stage, with its collector on the supply, never exercises.
     let ideal = Ideal { cjc, ..setup.ideal };
     let supply = setup.tt.vdd;
-    let cascode_base = setup.design.vcas_fraction * supply;
+    // the ideal Q2 carries Q1's current with Q1's VBE, so this puts Q1 at the held VCE
+    let cascode_base = setup.collector_voltage + setup.ideal_vbe;
     let load = Load::Cascode { supply, base: cascode_base };
 
     // OPERATING POINT OF THE IDEAL CASCODE CIRCUIT
@@ -450,7 +478,7 @@ fn measured(setup: &Setup, cjc: f64, print: &mut dyn FnMut(&str)) -> Result<Stag
     // CONVERSION OF THE SIZING
     let device = size::pair(&input);
     let collector = size::cascode(&upper);
-    if let Collector::Measured { input: admittance, forward } = collector {
+    if let Collector::Measured { input: admittance, forward, .. } = collector {
         print(&format!(
             "  Q1 gm = {:.2} mS, rbb = {:.2} ohm, Cbe = {:.2} fF, Cbc = {:.2} fF; Q2 in common base: \
              input {:.2} {:+.2}j mS, forward {:.2} mS",
@@ -557,6 +585,88 @@ fn compare(
     Ok(Stage { title, rows, problems })
 }
 
+/// One figure of the design at tt: the sizing's prediction against the op bench.
+pub struct Against {
+    pub name: &'static str,
+    pub unit: &'static str,
+    pub predicted: f64,
+    pub bench: f64,
+}
+
+impl Against {
+    pub fn difference(&self) -> f64 {
+        self.predicted / self.bench - 1.0
+    }
+}
+
+/// IC1, VCE1 and VCE2 of the design at tt as the sizing predicts them, beside the op bench on
+/// the emitted schematic of lna. The differences are reported, not judged; a run that fails or
+/// a figure that is not printed is an error.
+pub fn design_at_tt(options: &Options, print: &mut dyn FnMut(&str)) -> Result<Vec<Against>, String> {
+    let spec = Spec::load(&options.spec).map_err(|error| error.to_string())?;
+    let design = Design::load(&options.design).map_err(|error| error.to_string())?;
+    let corners = kit::corners(&options.limits).map_err(|error| error.to_string())?;
+    let tt = corners.iter().find(|corner| corner.name == "tt").ok_or("the limits file has no corner tt")?.clone();
+    let kit = Kit::locate().map_err(|error| error.to_string())?;
+    let work = options.work.join("design_at_tt");
+
+    // PREDICTION
+    let divider = (spec.bias.cascode_upper, spec.bias.cascode_lower);
+    let held = device::cascode_base(&kit, std::slice::from_ref(&tt), &[held_current(&spec)], divider, spec.carried.cascode_nx, &work.join("held"))
+        .map_err(|error| error.to_string())?;
+    let grid = Grid {
+        nx: vec![design.input_nx],
+        instances: vec![design.input_instances],
+        currents: vec![design.collector_current],
+        collector_voltage: Voltages::new(tt.vdd, held[0]).first,
+        base_feed: base_feed(&spec),
+        replica_nx: design.replica_nx,
+        frequency: spec.frequency,
+        corner: tt.clone(),
+    };
+    let points = device::table(&grid, &kit, &options.cache, &work.join("device"), &mut |_| {}).map_err(|error| error.to_string())?;
+    let ic = points.first().ok_or("the device table is empty")?.ic;
+    let own = device::cascode_base(&kit, std::slice::from_ref(&tt), &[ic], divider, spec.carried.cascode_nx, &work.join("cascode"))
+        .map_err(|error| error.to_string())?;
+    let load = device::rppd(&kit, std::slice::from_ref(&tt), design.load.w, &[design.load.l], &work.join("load"))
+        .map_err(|error| error.to_string())?;
+    let first = own[0].mid;
+    // the lead's drop of about 0.5 mV is left out, and Q2 carries IC1
+    let second = tt.vdd - ic * load[0].2 - first;
+
+    // OP BENCH
+    let bench = crate::schematic::run("op", &options.benches.join("op.sp"), &kit, &tt, &options.build, &work)?;
+    let read = |name: &str| crate::schematic::figure(&bench, "op", name);
+    let rows = vec![
+        Against { name: "IC1", unit: "mA", predicted: ic * 1e3, bench: read("ic_q1_ma")? },
+        Against { name: "VCE of Q1", unit: "V", predicted: first, bench: read("vce_q1_v")? },
+        Against { name: "VCE of Q2", unit: "V", predicted: second, bench: read("vce_q2_v")? },
+    ];
+    print(&format!(
+        "design at tt: the sizing against the op bench on {} (RL {:.2} ohm, VCAS {:.3} V)",
+        options.build.join("netlist/lna.spice").display(),
+        load[0].2,
+        own[0].vcas
+    ));
+    Ok(rows)
+}
+
+pub fn against_table(rows: &[Against]) -> String {
+    let mut text = String::from("| quantity | unit | sizing | op bench | difference |\n|---|---|---|---|---|\n");
+    for row in rows {
+        let _ = writeln!(
+            text,
+            "| {} | {} | {:.4} | {:.4} | {:+.2} % |",
+            row.name,
+            row.unit,
+            row.predicted,
+            row.bench,
+            row.difference() * 100.0
+        );
+    }
+    text
+}
+
 /// The title and table of one stage, with what kept it from comparing.
 pub fn report(stage: &Stage) -> String {
     let mut text = format!("ideal circuit, {}\n\n", stage.title);
@@ -625,6 +735,17 @@ pub fn table(rows: &[Row]) -> String {
 mod tests {
     use super::*;
     use num_complex::Complex64 as C;
+
+    #[test]
+    fn design_at_tt_reports_each_sign() {
+        let high = Against { name: "IC1", unit: "mA", predicted: 0.9, bench: 0.88 };
+        let low = Against { name: "VCE of Q1", unit: "V", predicted: 1.09, bench: 1.10 };
+        assert!((high.difference() - 0.0227).abs() < 1e-4);
+        assert!((low.difference() + 0.0091).abs() < 1e-4);
+        let text = against_table(&[high, low]);
+        assert!(text.contains("| IC1 | mA | 0.9000 | 0.8800 | +2.27 % |"), "{text}");
+        assert!(text.contains("| VCE of Q1 | V | 1.0900 | 1.1000 | -0.91 % |"), "{text}");
+    }
 
     fn row(predicted: f64, simulated: f64) -> Row {
         Row { name: "x", unit: "", predicted, simulated, first_order: simulated }
@@ -711,7 +832,7 @@ mod tests {
     fn cascode_of_a_measured_point_is_its_common_base_form() {
         let known = HybridPi { rbb: 1e-6, ..q1() };
         let point = measured_point(&figures_of(&known), 4).unwrap();
-        let Collector::Measured { input, forward } = size::cascode(&point) else {
+        let Collector::Measured { input, forward, .. } = size::cascode(&point) else {
             panic!("the cascode is not measured");
         };
         assert!(close(input.re, known.gm + known.gpi), "{input}");

@@ -102,6 +102,8 @@ fn check(words: &[String]) -> Result<(), String> {
         limits: PathBuf::from(LIMITS),
         cache: arguments.path("cache", PathBuf::from(CACHE)),
         work: arguments.path("work", PathBuf::from(WORK).join("check")),
+        build: PathBuf::from("build"),
+        benches: PathBuf::from("benches"),
     };
     let stages = yelmatch::check::ideal(&options, &mut |line| println!("{line}"))?;
     let mut text = format!("Written by yelmatch check from {}; a new check replaces it.\n\n", arguments.spec.display());
@@ -111,9 +113,18 @@ fn check(words: &[String]) -> Result<(), String> {
         text += &part;
         text += "\n";
     }
+    let verdict = yelmatch::check::verdict(&stages);
+    let at_tt = yelmatch::check::design_at_tt(&options, &mut |line| println!("{line}"));
+    if let Ok(rows) = &at_tt {
+        let part = yelmatch::check::against_table(rows);
+        println!("{part}");
+        text += "design at tt, the sizing against the op bench\n\n";
+        text += &part;
+    }
     let report = arguments.path("report", PathBuf::from("build/check/ideal.md"));
     write_report(&report, &text)?;
-    let line = yelmatch::check::verdict(&stages)?;
+    let line = verdict?;
+    at_tt?;
     println!("{line}");
     Ok(())
 }

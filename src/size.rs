@@ -45,10 +45,16 @@ pub fn measured(point: &OpPoint) -> [[C; 2]; 2] {
     [[value(0), value(1)], [value(2), value(3)]]
 }
 
-/// The cascode in common base: its emitter admittance and its collector current per volt.
+/// The cascode in common base: its emitter admittance, its collector current per volt, and
+/// its currents.
 pub fn cascode(point: &OpPoint) -> Collector {
     let y = measured(point);
-    Collector::Measured { input: y[0][0] + y[0][1] + y[1][0] + y[1][1], forward: -(y[1][0] + y[1][1]) }
+    Collector::Measured {
+        input: y[0][0] + y[0][1] + y[1][0] + y[1][1],
+        forward: -(y[1][0] + y[1][1]),
+        current: point.ic,
+        base_current: point.ic / point.beta,
+    }
 }
 
 /// The elements around the device, with the base feed's admittance as the operating-point
@@ -407,6 +413,11 @@ fn step_ptat_scale(
 
 // STEP 2, COLLECTOR VOLTAGES
 
+/// The collector current at tt at which step 2 finds the collector voltages of every candidate.
+pub fn held_current(spec: &Spec) -> f64 {
+    spec.search.currents[spec.search.currents.len() / 2]
+}
+
 fn step_collector_voltages(
     kit: &Kit,
     spec: &Spec,
@@ -416,7 +427,7 @@ fn step_collector_voltages(
     work: &Path,
     print: &mut dyn FnMut(&str),
 ) -> Result<Vec<Voltages>, String> {
-    let middle = spec.search.currents[spec.search.currents.len() / 2];
+    let middle = held_current(spec);
     let currents: Vec<f64> = scales.iter().map(|scale| middle * scale).collect();
     let (upper, lower) = (spec.bias.cascode_upper, spec.bias.cascode_lower);
     print(&format!(

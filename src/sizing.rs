@@ -3,7 +3,7 @@ use std::fmt;
 
 use num_complex::Complex64 as C;
 
-use crate::network::{Network, Node, T0};
+use crate::network::{Network, Node, CHARGE, T0};
 
 /// The input pair of one half at its operating point, all instances together.
 #[derive(Clone, Copy, Debug, PartialEq)]
@@ -25,8 +25,9 @@ pub struct Device {
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub enum Collector {
     Short,
-    /// Common-base input admittance of the cascode and the collector current per volt at its emitter.
-    Measured { input: C, forward: C },
+    /// Common-base input admittance of the cascode, its collector current per volt at its
+    /// emitter, and its collector and base currents for its shot noise.
+    Measured { input: C, forward: C, current: f64, base_current: f64 },
 }
 
 /// Elements around the device of one half. A Q of None is a lossless element.
@@ -146,7 +147,7 @@ fn half(device: &Device, collector: &Collector, surround: &Surround, matched: &M
     // COLLECTOR LOAD
     let (termination, output_gain) = match *collector {
         Collector::Short => (C::new(1e6, 0.0), C::new(1e6, 0.0)),
-        Collector::Measured { input, forward } => (input, forward),
+        Collector::Measured { input, forward, .. } => (input, forward),
     };
     network.admittance(output, 0, termination);
     Half { network, port, collector: output, output: output_gain }
@@ -188,7 +189,15 @@ pub fn performance(device: &Device, collector: &Collector, surround: &Surround, 
     let output = move |voltages: &[C]| voltages[output_node] * gain;
     // a unit current into the port is an open-circuit source voltage of Rs
     let transconductance = output(&half.network.solve(half.port, 0)) / surround.source;
-    let noise = half.network.noise_at(&output);
+    let mut noise = half.network.noise_at(&output);
+    if let Collector::Measured { forward, current, base_current, .. } = *collector {
+        // The shot noise of the cascode's collector current reaches the output directly and
+        // again through its emitter node, where Q1's collector is no open circuit at 1.575 GHz,
+        // so it is not suppressed by beta. Its base resistance's noise is left out.
+        let emitter = half.network.solve(output_node, 0)[output_node] * forward;
+        noise.push(("cascode_shot", (1.0 + emitter).norm_sqr() * 2.0 * CHARGE * current));
+        noise.push(("cascode_base_shot", emitter.norm_sqr() * 2.0 * CHARGE * base_current));
+    }
     let total: f64 = noise.iter().map(|(_, power)| power).sum();
     let source = noise
         .iter()
@@ -425,9 +434,37 @@ mod tests {
         let omega = 2.0 * std::f64::consts::PI * 1.575e9;
         let collector = Collector::Measured {
             input: C::new(50.03e-3 + 73.1e-6, omega * 21.2e-15),
-            forward: C::new(50.03e-3, 0.0),
+            forward: C::new(-50.03e-3, 0.0),
+            current: 1.527e-3,
+            base_current: 1.527e-3 / 818.0,
         };
         (device, collector)
+    }
+
+    fn share(result: &Performance, label: &str) -> f64 {
+        result.noise.iter().find(|(name, _)| *name == label).map(|(_, share)| *share).unwrap()
+    }
+
+    #[test]
+    fn cascode_shot_noise_cancels_only_into_an_open_collector() {
+        // Q1 without Cbc or Ccs is a pure current source at its collector, so a cascode of gm
+        // alone returns all of its own collector noise to the output and none reaches it.
+        let around = surround(300e-15);
+        let gm = 40e-3;
+        let ideal = Collector::Measured { input: C::new(gm, 0.0), forward: C::new(-gm, 0.0), current: 1e-3, base_current: 1e-6 };
+        let matched = solve_match(&device(), &ideal, &around, 25.0).unwrap();
+        let result = performance(&device(), &ideal, &around, &matched);
+        assert!(share(&result, "cascode_shot") < 1e-12, "{}", share(&result, "cascode_shot"));
+
+        // with gpi at its emitter, gpi/(gm + gpi) of the noise current stays in the output
+        let gpi = 4e-3;
+        let lossy = Collector::Measured { input: C::new(gm + gpi, 0.0), forward: C::new(-gm, 0.0), current: 1e-3, base_current: 1e-6 };
+        let result = performance(&device(), &lossy, &around, &matched);
+        let expected = (gpi / (gm + gpi)).powi(2) * 2.0 * CHARGE * 1e-3;
+        let output_source = result.transconductance.norm_sqr() * 4.0 * crate::network::BOLTZMANN * T0 * around.source;
+        let found = share(&result, "cascode_shot") * output_source;
+        assert!((found / expected - 1.0).abs() < 1e-6, "{found} {expected}");
+        assert!(result.noise_factor > performance(&device(), &ideal, &around, &matched).noise_factor);
     }
 
     #[test]
