@@ -27,7 +27,6 @@ pub struct Design {
     pub collector_current: f64,
     pub replica_nx: u32,
     pub replica_feed_length: f64,
-    pub divider_resistance: f64,
     pub bias: Bias,
 }
 
@@ -96,7 +95,6 @@ impl Design {
             collector_current: doc.quantity("bench_bias.collector_current", Unit::Ampere)?,
             replica_nx: doc.count("bench_bias.replica_nx", 1, 10)?,
             replica_feed_length: doc.quantity("bench_bias.replica_feed_length", Unit::Meter)?,
-            divider_resistance: doc.quantity("bench_bias.divider_resistance", Unit::Ohm)?,
             bias: Bias::read(doc, true)?,
         })
     }
@@ -216,14 +214,13 @@ impl Design {
         line(format!("emitter_bondwire_length = {}", with_unit(self.emitter_bondwire_length, 1e-3, "mm", 3)));
         line(format!("balun_ratio = {}", trimmed(self.balun_ratio, 4)));
         line(String::new());
-        line("[bench_bias]                     # stands in for lna_bias in the sizing's operating points".into());
+        line("[bench_bias]                     # replica of the sizing's operating-point deck".into());
         line(format!("collector_current = {}     # Q1, each half", with_unit(self.collector_current, 1e-3, "mA", 3)));
         line(format!("replica_nx = {}", self.replica_nx));
         line(format!(
             "replica_feed_length = {}   # rppd of the base feed's width, the feed's resistance times the emitter ratio",
             um(self.replica_feed_length)
         ));
-        line(format!("divider_resistance = {}", with_unit(self.divider_resistance, 1e3, "kohm", 3)));
         line(String::new());
         text.push_str(&self.bias.to_toml());
         text

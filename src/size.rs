@@ -998,7 +998,6 @@ pub fn size(options: &Options, print: &mut dyn FnMut(&str)) -> Result<Solved, St
         collector_current: point.current,
         replica_nx: carried.replica_nx,
         replica_feed_length: round_to(package.replica_feed_length, 5e-9),
-        divider_resistance: carried.divider_resistance,
         bias,
     };
     Ok(Solved { design })

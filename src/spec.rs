@@ -51,7 +51,6 @@ pub struct Carried {
     pub decoupling_w: f64,
     pub decoupling_l: f64,
     pub replica_nx: u32,
-    pub divider_resistance: f64,
 }
 
 #[derive(Clone, Debug, PartialEq)]
@@ -148,7 +147,6 @@ impl Spec {
                 decoupling_w: design::cmim_side(doc, "decoupling.w")?,
                 decoupling_l: design::cmim_side(doc, "decoupling.l")?,
                 replica_nx: doc.count("bench_bias.replica_nx", 1, 10)?,
-                divider_resistance: doc.quantity("bench_bias.divider_resistance", Unit::Ohm)?,
             },
             bias: Bias::read(doc, false)?,
         })

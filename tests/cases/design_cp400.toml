@@ -26,11 +26,10 @@ base_inductor = "19.95nH"
 emitter_bondwire_length = "0.871mm"
 balun_ratio = 1
 
-[bench_bias]                     # stands in for lna_bias in the sizing's operating points
+[bench_bias]                     # replica of the sizing's operating-point deck
 collector_current = "0.9mA"     # Q1, each half
 replica_nx = 2
 replica_feed_length = "1396.27u"   # rppd of the base feed's width, the feed's resistance times the emitter ratio
-divider_resistance = "50kohm"
 
 [bias]                           # lna_bias; size copies it from the spec and solves ptat_length
 cascode_upper = { w = "1u", l = "55u" }     # rppd, VDD to VCAS

@@ -90,9 +90,8 @@ l = "23u"
 w = "45u"
 l = "45u"
 
-[bench_bias]                     # stands in for lna_bias in the benches
+[bench_bias]                     # replica of the sizing's operating-point deck
 replica_nx = 2
-divider_resistance = "50kohm"
 
 [bias]                           # lna_bias, every size but the PTAT resistor's length
 cascode_upper = { w = "1u", l = "55u" }      # rppd, VDD to VCAS
