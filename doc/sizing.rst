@@ -29,10 +29,12 @@ n = 1). From the source, the network of one half is:
 - the cascode, as its common-base input admittance at the collector of Q1.
 
 The Y parameters and the base feed come from ngspice. The operating-point deck
-of every candidate biases the repeated npn13G2 instances through the rppd base
-feed from a replica fed by an ideal reference, holds the collector at the VCE
-of its corner, and then runs two AC analyses at 1.575 GHz with a source in
-series with the base and with the collector in turn. The four terminal voltages
+of every candidate biases the repeated npn13G2 instances of both halves through
+their rppd base feeds from a replica fed by an ideal reference, as lna_bias
+feeds them, so that the replica also carries both halves' base current. It
+holds the collectors at the VCE of its corner, and then runs two AC analyses
+at 1.575 GHz on the first half with a source in series with the base and with
+the collector in turn. The four terminal voltages
 and currents give Y, which carries every capacitance and resistance of the
 model, overlap capacitances and emitter resistance included. The current of the
 base drive into the feed gives the feed's admittance, with the capacitance of
@@ -51,8 +53,12 @@ The exact values come from nodal analysis of this network in complex
 arithmetic. Noise is computed from the same network: every resistor carries
 4kT/R at its temperature (the source at 290 K), the pair carries shot noise
 2qIB from the internal base and 2qIC from the collector, and the output
-current of each generator is summed in power. The cascode's own noise is left
-out, as in the packaging analysis.
+current of each generator is summed in power. Unlike the packaging analysis,
+the sizing also counts the shot noise of the cascode's collector and base
+currents. The collector of Q1 is far from an open circuit at 1.575 GHz, so
+about a third of the cascode's collector noise current reaches the output
+(0.37 at the ideal check's point). The noise of the cascode's base resistance
+is still left out.
 
 First-order forms
 -----------------
@@ -81,7 +87,7 @@ Reduced base inductance. The series resonance at ω0 then needs
 
 Transconductance. At a match the input current is vs/(2 Rs) and a share
 Cbe/(Cbe + Cp) = 1/k of it flows in the device branch, so vbe = is/(jω0 Cbe k)
-and Gm = gm |vbe| / vs = ωT / (2 ω0 Rs k). With Rs = ωT Le / k^2 this is
+and Gm = gm \|vbe\| / vs = ωT / (2 ω0 Rs k). With Rs = ωT Le / k^2 this is
 
     Gm = k / (2 ω0 Le),
 
@@ -92,11 +98,11 @@ seen from the base node. If Zs' = Rs' + jXs' is the source impedance behind Cp,
 looking back from the pin, then
 
     F = 1 + Rloss/Rs + rb/Rs' + 1/(2 gm Rs') + (gm/2)(1/β + (ω/ωT)^2)(Rs' + rb)^2/Rs'
-          + (1/Rb + ωCp/Qp) |Zs'|^2 / Rs',
+          + (1/Rb + ωCp/Qp) \|Zs'\|^2 / Rs',
 
 all terms but the source scaled by T/290 K. The series losses Rloss (DC block,
 Lb, bondwire) stay untransformed. The loss of Cp and the noise of Rb are shunt
-currents at the base node, so they scale with |Zs'|^2 / Rs', about 2.3 kohm
+currents at the base node, so they scale with \|Zs'\|^2 / Rs', about 2.3 kohm
 here, and not with k^2 Rs.
 
 Balun ratio. Each half presents Rin, so the differential input is 2 Rin and
@@ -109,41 +115,53 @@ The steps of the solve
 The solve holds every corner of the limits file and the two crossings of the
 spec file, the passives against the transistors at the supply that hurts each
 most (fast_hot with hbt wcs at 2.375 V, slow_cold with hbt bcs at 2.625 V).
+The numbered steps below are the steps that ``yelmatch size`` prints, and each
+is one function of src/size.rs.
 
-#. PTAT scale. The reference of the bias block scales IC1 by (T/T_tt)(R_tt/R)
-   of rppd, 0.713 at slow_cold and 1.311 at fast_hot, with the rppd resistance
-   from ngspice at each corner.
-#. Collector voltages. VCAS is 0.8 VDD, the VCE of Q1 is VCAS - VBE2 and that
-   of Q2 at most VDD - VCAS + VBE2, with VBE2 from an operating point of the
-   cascode at each corner. A VCAS that would take either over the 1.5 V row
-   stops the solve.
+#. PTAT scale. The reference of lna_bias is VT ln 8 over the PTAT resistor, so
+   IC1 scales with (T/T_tt)(R_tt/R) of that resistor. The solve measures rppd
+   of the resistor's width (1 um) at two lengths at every corner and takes
+   the scale at 27.5 um: 0.713 at slow_cold and 1.311 at fast_hot.
+#. Collector voltages. One operating point at every corner of the divider
+   that makes VCAS, as lna_bias builds it (XRCASH and XRCASL over the two
+   diode-connected npn13G2), loaded by both Q2 each carrying the middle
+   current of the search times the PTAT scale. The emitter node MID is the
+   VCE of Q1, and VDD - MID bounds that of Q2 (no drop across RL). A divider
+   that takes either over the 1.5 V row stops the solve.
 #. Operating points of every candidate (emitter counts 6, 8 and 10, one to
    three instances, five references from 0.9 mA to 1.55 mA) at every corner,
    with the PTAT reference and the VCE of that corner.
 #. For each candidate, the supply current 2 IC1 + 0.5 mA, with IC1 as measured
-   at each corner, must stay under 94 % of the 5 mA row; the 6 % keeps room
+   at each corner, must stay under 94 % of the 5 mA row. The 6 % keeps room
    for mismatch, and 0.5 mA is the budget of the bias block. Le and Lb then
    give 25 + j0 ohm at tt. For a given Le, Lb follows in closed form from the
    reactance, because its loss at a fixed Q is proportional to it. The real
    part rises with Le to a maximum and falls again, so the first crossing of
    25 ohm is bracketed by a scan and then bisected. Both are then centred for
-   the smallest worst |S11| over the corners and crossings, with the emitter
-   bondwire no shorter than 0.3 mm. A candidate counts where its worst S11 is
-   3 dB under the limit, and the one with the lowest NF at tt is taken. Where
-   none has the margin, the one with the smallest worst S11 is taken and the
-   output says so.
-#. RL for the gain row plus 1.5 dB at the worst corner or crossing, from
-   |Gm ZL| with RL at that corner's rppd in parallel with the mixer load and
-   the output capacitance. The rppd length comes from two rppd runs at every
-   corner.
-#. The replica's base feed, one rppd of the feed's width whose resistance
-   from an rppd run is the emitter ratio times the feed's, for the stand-in
-   of the operating points, and the same feed as whole segments of the
-   core's geometry for lna_bias (60 at the committed design).
-#. The PTAT resistor of lna_bias, for the stand-in's reference iref: one
-   branch of the PTAT core carries iref over the mirror ratio, and
+   the smallest worst magnitude of S11 over the corners and crossings, with
+   the emitter bondwire no shorter than 0.3 mm. A candidate counts where its
+   worst S11 is 3 dB under the limit, and the one with the lowest NF at tt is
+   taken. Where none has the margin, the one with the smallest worst S11 is
+   taken and the output says so. Every pick refuses a value that is not a
+   number and names the corner and the candidate.
+#. The chosen candidate at every corner: IC1, the supply current with the
+   bias budget, Zin and S11.
+#. The match of 25 ohm at tt before the centring, exact against the
+   first-order forms, and the noise of each part of the centred match.
+#. RL for the gain row plus 1.5 dB at the worst corner or crossing, from the
+   magnitude of Gm ZL with RL at that corner's rppd in parallel with the
+   mixer load and the output capacitance. The rppd length comes from two
+   rppd runs at every corner and is rounded up to 5 nm.
+#. The package and the replica: Lb rounded to 10 pH, the emitter bondwire to
+   1 um, and the replica's base feed, one rppd of the feed's width whose
+   resistance from an rppd run is the emitter ratio (15) times the feed's.
+   The operating-point deck uses that rppd, and lna_bias the same resistance
+   as 60 segments of the core's feed geometry.
+#. The PTAT resistor of lna_bias: one branch of the PTAT core carries the
+   replica's reference over the mirror ratio (16 fingers to 2), and
    R = VT ln(8) over that current at tt, with the rppd length from two rppd
-   runs. Every other size of lna_bias is copied from the spec file.
+   runs. The step prints the scale of step 1 again at the solved length.
+   Every other size of lna_bias is copied from the spec file.
 
 The design file is written through a temporary file once the solve has
 finished, so a failed run leaves it untouched.
@@ -153,50 +171,62 @@ The committed design
 
 The figures below are printed by
 ``yelmatch size specs/gnss_l1.toml --cp 300f``, which wrote
-design/gnss_l1.toml.
+design/gnss_l1.toml at commit 5836264.
 
 ==========================  ===============================================
 quantity                    value
 ==========================  ===============================================
-input device                3 x npn13G2, Nx = 10, 1.1 mA reference (1.106 mA)
-gm, rbb of the pair         41.10 mS, 2.63 ohm
-Cbe, Cbc of the pair        84.6 fF, 35.7 fF
-beta, fT                    812, 77.3 GHz
-Le                          0.695 nH (0.695 mm of bondwire)
-Lb                          19.59 nH external, with 1 nH of bondwire
-RL                          rppd 10 um by 2.125 um, 62.2 ohm at tt
-predicted NF                1.79 dB at tt
+input device                3 x npn13G2, Nx = 10, 0.9 mA reference (0.875 mA)
+gm, rbb of the pair         32.63 mS, 2.64 ohm
+Cbe, Cbc of the pair        82.6 fF, 36.1 fF
+beta, fT                    792, 62.9 GHz
+Le                          0.871 nH (0.871 mm of bondwire)
+Lb                          19.95 nH external, with 1 nH of bondwire
+RL                          rppd 10 um by 2.71 um, 77.38 ohm at tt
+PTAT resistor               rppd 1 um by 27.64 um, 7.50 uA a branch
+predicted NF                1.84 dB at tt
 ==========================  ===============================================
 
-=================  ============  ==========  ===========  ==========  ===========
-corner             IC1, IDD      S11 sizing  S11 signoff  gain sizing gain signoff
-=================  ============  ==========  ===========  ==========  ===========
-tt                 1.106, 2.71   -24.1 dB    -22.3 dB     18.2 dB     17.9 dB
-slow_cold          0.772, 2.04   -14.7 dB    -13.9 dB     17.7 dB     17.4 dB
-fast_hot           1.761, 4.02   -15.7 dB    -15.4 dB     19.2 dB     18.4 dB
-fast_hot_hbt_wcs   1.382, 3.26   -13.1 dB    -12.2 dB     16.5 dB     16.1 dB
-slow_cold_hbt_bcs  0.827, 2.15   -13.0 dB    -14.6 dB     19.4 dB     19.1 dB
-=================  ============  ==========  ===========  ==========  ===========
+The solve holds Q1 at 0.96 V (fast_hot_hbt_wcs) to 1.19 V
+(slow_cold_hbt_bcs) and bounds Q2 at 1.491 V at fast_hot, 9 mV under the row.
+The chosen candidate is the only one of three instances of Nx = 10 that keeps
+the S11 margin, and it keeps it with nothing to spare (-13.00 dB predicted at
+fast_hot_hbt_wcs). Larger references give a lower NF (1.825 dB at 1.41 mA)
+but miss the margin.
+
+=================  ============  ==========  ===========  ===========  ============
+corner             IC1, IDD      S11 sizing  S11 signoff  gain sizing  gain signoff
+=================  ============  ==========  ===========  ===========  ============
+tt                 0.875, 2.25   -24.6 dB    -20.0 dB     18.2 dB      18.0 dB
+slow_cold          0.621, 1.74   -13.6 dB    -12.6 dB     17.7 dB      17.4 dB
+fast_hot           1.182, 2.86   -13.0 dB    -16.3 dB     18.7 dB      18.6 dB
+fast_hot_hbt_wcs   1.075, 2.65   -13.0 dB    -11.5 dB     16.5 dB      16.3 dB
+slow_cold_hbt_bcs  0.658, 1.82   -13.6 dB    -16.4 dB     19.5 dB      19.2 dB
+=================  ============  ==========  ===========  ===========  ============
 
 IC1 and IDD are in mA, as the sizing predicts them with the 0.5 mA of the bias
-block. The signoff columns come from ``signoff run signoff/lna.toml`` on the
-extracted netlist of lna with its bias block. That run measures IDD of
-1.67 mA to 3.29 mA, because the bias block draws 0.2 mA to 0.3 mA of the
-0.5 mA budgeted, and IC1 of 1.498 mA at fast_hot, because lna_bias holds Q1 at
-1.14 V of VCE there, where the stand-in of the operating points put it at
-about 1.3 V (finding T1). The sizing and the extraction agree within 1.8 dB in
-S11 and 0.8 dB in gain. Of the noise, the loss of the base
-inductor adds 0.27 of the source's contribution, the loss of Cp 0.09, the base
-feed 0.05, the base shot noise 0.04, the collector shot noise 0.02 and rbb
-0.02.
+block. The signoff columns come from ``signoff run signoff/lna.toml`` at commit
+5836264 on the extracted netlist of lna with its bias block. That run measures
+IDD of 1.39 mA to 2.73 mA, because the bias block draws 0.2 mA to 0.3 mA of
+the 0.5 mA budgeted, and IC1 of 0.891 mA at tt and 1.233 mA at fast_hot. The
+sizing and the extraction agree within 4.6 dB in S11 and 0.3 dB in gain. The
+S11 of the extraction is better than the prediction at three corners and
+worse at slow_cold and fast_hot_hbt_wcs, by 1.0 dB and 1.5 dB. We did not
+split that difference. The wiring at the pins is lumped to ground in the
+sizing (review table, S5), and the prediction at the edge of the margin moves
+with every part of the input network. Of the noise at tt, the loss of the
+base inductor adds 0.27 of the source's contribution, the loss of Cp 0.10,
+the base feed 0.05, the base shot noise 0.04, the collector shot noise 0.03,
+rbb 0.02 and the cascode's collector shot noise 0.01.
 
-With ``--cp 200f`` the solve chooses 2 x npn13G2 with Nx = 6 at 0.91 mA,
-Le = 0.306 nH and Lb = 33.62 nH. No candidate reaches -13 dB at every corner
-and crossing with the smaller Cp, so the solve takes the candidate with the
-smallest worst S11 (-10.7 dB predicted, at the crossings) and says so. This
-design passes the ideal-circuit check of its own. It was not laid out or
-signed off, and its wiring differs from the estimate (see the review table,
-S5).
+With ``--cp 200f`` the solve chooses 2 x npn13G2 with Nx = 6 at 0.9 mA,
+Le = 0.300 nH (the shortest bondwire) and Lb = 33.72 nH. No candidate reaches
+-13 dB at every corner and crossing with the smaller Cp, so the solve takes
+the candidate with the smallest worst S11 (-10.61 dB predicted, at the
+crossings) and says so. This design passes the ideal-circuit check of its own
+in the crate test second_cp_gives_a_different_consistent_design. It was not
+laid out or signed off, and its wiring differs from the estimate (review
+table, S5).
 
 The first-order forms at this point
 -----------------------------------
@@ -207,11 +237,11 @@ against the first-order forms.
 =====================  ==========  ===========  ===========
 quantity               exact       first order  difference
 =====================  ==========  ===========  ===========
-Le for 25 ohm          0.540 nH    1.580 nH     +193 %
-Lb with the bondwire   20.43 nH    20.20 nH     -1.1 %
-Rin at the exact Le    25.00 ohm   8.54 ohm     -66 %
-Gm                     149.1 mS    518.5 mS     +248 %
-NF                     1.774 dB    1.724 dB     -2.8 %
+Le for 25 ohm          0.692 nH    1.982 nH     +186 %
+Lb with the bondwire   20.75 nH    20.12 nH     -3.1 %
+Rin at the exact Le    25.00 ohm   8.73 ohm     -65 %
+Gm                     121.3 mS    408.7 mS     +237 %
+NF                     1.827 dB    1.788 dB     -2.1 %
 =====================  ==========  ===========  ===========
 
 The first-order Rin misses because most of the real part here does not come
@@ -223,10 +253,10 @@ the first-order form asks for, and Gm, which the first-order form ties to Le
 alone, comes out three times too high.
 
 We check the printed device figures at this point with a calculation from the
-printed gm and Cbe. fT = 41.10 mS / (2 pi x 84.6 fF) = 77.3 GHz, as printed.
-k = 1 + 384.2 fF / 84.6 fF = 5.54, wT = 41.10 mS / 84.6 fF = 4.86e11 rad/s,
-and wT Le / k^2 = 4.86e11 x 0.540 nH / 30.7 = 8.55 ohm, against the printed
-first-order Rin of 8.54 ohm.
+printed gm and Cbe. fT = 32.63 mS / (2 pi x 82.6 fF) = 62.9 GHz, as printed.
+k = 1 + 379.5 fF / 82.6 fF = 5.59, wT = 32.63 mS / 82.6 fF = 3.950e11 rad/s,
+and wT Le / k^2 = 3.950e11 x 0.692 nH / 31.3 = 8.74 ohm, against the printed
+first-order Rin of 8.73 ohm.
 
 Ideal-circuit check
 -------------------
@@ -266,13 +296,15 @@ use that branch.
 
 In the measured stage, qideal carries a constant CJC (MJC = 0) equal to the
 Cbc of the design's pair, so that the device has a y12 and Q1 has a Miller
-path through the cascode. Q2 is a second qideal with its base on VCAS = 0.8 VDD
-(2.0 V at tt) and its collector on the 2.5 V supply through the 0 V sense
-source, whose current is the output. The stage runs in this order:
+path through the cascode. Q2 is a second qideal with its collector on the
+2.5 V supply through the 0 V sense source, whose current is the output, and
+its base on the VCE that step 2 of the sizing holds Q1 at (1.092 V at tt) plus
+the VBE of the design's point, so that Q1 sits where the sizing measured
+npn13G2. The stage runs in this order:
 
 - An operating point of the full circuit gives VBE and VCE of each transistor
-  (Q1 at 0.7606 V and 1.2394 V, Q2 at 0.7606 V and 1.2606 V) and their
-  collector currents (1.1108 mA and 1.1094 mA).
+  (Q1 at 0.7544 V and 1.0921 V, Q2 at 0.7544 V and 1.4079 V) and their
+  collector currents (0.8747 mA and 0.8736 mA).
 - Each transistor runs alone in the measurement deck of the device table, its
   collector held at that VCE and its base fed through Rb from a source that
   puts it at that VBE, with the same two AC runs and the same lines that turn
@@ -281,94 +313,115 @@ source, whose current is the output. The stage runs in this order:
 - The printed figures become a point of the device table (one instance), and
   ``size::pair`` and ``size::cascode`` convert them as they convert the
   npn13G2 table. rbb = 1/gx is taken out of the measured Y again inside the
-  sizing, and Q2 enters in its common-base form.
+  sizing, and Q2 enters in its common-base form with its currents.
 - ``solve_match``, ``performance`` and ``resonance`` run with
   ``Collector::Measured``, and ngspice runs the full circuit with the cascode
   in place at the solved inductances.
+
+The device of the hybrid-pi stage, and the pair that the measured stage
+copies, are taken from the device table at the design's reference and at the
+VCE that step 2 holds, not at the search grid's 1.2 V.
 
 Results
 ~~~~~~~
 
 The tables below were printed by ``yelmatch check specs/gnss_l1.toml`` at
-commit eb6348d, for the committed design.
+commit 5836264, for the committed design.
 
-Hybrid-pi stage, sized at Le = 0.796 nH and Lb = 26.671 nH:
-
-===========  ==========  ==========  ===========  ===========  ===========
-quantity     sizing      ngspice     difference   first order  difference
-===========  ==========  ==========  ===========  ===========  ===========
-resonance    1.5750 GHz  1.5750 GHz  0.00 %       1.6517 GHz   +4.87 %
-Rin          25.000 ohm  25.000 ohm  0.00 %       21.067 ohm   -15.73 %
-Gm           223.46 mS   223.46 mS   0.00 %       272.54 mS    +21.96 %
-NF           0.6022 dB   0.6022 dB   0.00 %       0.4377 dB    -27.32 %
-balun ratio  1.0000      1.0000      0.00 %       1.0000       0.00 %
-===========  ==========  ==========  ===========  ===========  ===========
-
-Measured stage, sized at Le = 0.824 nH and Lb = 22.644 nH:
+Hybrid-pi stage, sized at Le = 1.064 nH and Lb = 26.877 nH:
 
 ===========  ==========  ==========  ===========  ===========  ===========
 quantity     sizing      ngspice     difference   first order  difference
 ===========  ==========  ==========  ===========  ===========  ===========
-resonance    1.5750 GHz  1.5750 GHz  0.00 %       1.6808 GHz   +6.72 %
-Rin          25.000 ohm  25.000 ohm  0.00 %       15.606 ohm   -37.58 %
-Gm           189.48 mS   189.49 mS   0.00 %       311.18 mS    +64.22 %
-NF           0.4914 dB   0.5069 dB   -3.05 %      0.4778 dB    -5.74 %
+resonance    1.5750 GHz  1.5750 GHz  0.00 %       1.6611 GHz   +5.47 %
+Rin          25.000 ohm  25.000 ohm  0.00 %       21.841 ohm   -12.64 %
+Gm           176.60 mS   176.60 mS   0.00 %       208.39 mS    +18.00 %
+NF           0.5593 dB   0.5593 dB   0.00 %       0.4565 dB    -18.37 %
 balun ratio  1.0000      1.0000      0.00 %       1.0000       0.00 %
 ===========  ==========  ==========  ===========  ===========  ===========
 
-The NF of the measured stage is the one row that is not exact. The whole
-difference is the noise of Q2, which the sizing leaves out, as the packaging
-analysis does. The sized deck, run again with its noise printed term by term,
-attributes 0.0040 of the source's noise power to Q2 (0.0033 from its collector
-shot noise, 0.0007 from its RB), and 1.1198 + 0.0040 gives the noise factor of
-1.1238 that ngspice reports. Two more AC runs of the sized circuit show why the
-collector shot noise of Q2 is not suppressed by the usual factor of beta. With
-Q2 replaced by a voltage source, the collector of Q1 presents 0.3 + j16.7 mS,
-no small load next to the 44.4 mS of Q2, and a test current from the
-collector to the emitter of Q2 reaches the output with a gain of 0.366.
+Measured stage, sized at Le = 1.073 nH and Lb = 22.735 nH:
+
+===========  ==========  ==========  ===========  ===========  ===========
+quantity     sizing      ngspice     difference   first order  difference
+===========  ==========  ==========  ===========  ===========  ===========
+resonance    1.5750 GHz  1.5750 GHz  0.00 %       1.6969 GHz   +7.74 %
+Rin          25.000 ohm  25.000 ohm  0.00 %       15.663 ohm   -37.35 %
+Gm           149.72 mS   149.72 mS   0.00 %       245.04 mS    +63.67 %
+NF           0.4780 dB   0.4807 dB   -0.56 %      0.5277 dB    +9.79 %
+balun ratio  1.0000      1.0000      0.00 %       1.0000       0.00 %
+===========  ==========  ==========  ===========  ===========  ===========
+
+The NF of the measured stage is the one row that is not exact. Before the
+sizing counted the cascode's shot noise, this row read -4.21 % at the same
+point. At the previous design, a term-by-term noise run of the sized deck,
+whose deck is not committed, put the whole difference on Q2: its collector
+shot noise and, for about a fifth of it, its RB. With the shot noise counted,
+the -0.56 % left is of the size of that RB term, which the sizing still
+leaves out.
 
 The first-order forms are printed beside the exact values and are not held to
 5 %. Rin and Gm miss in both stages, for the reason given with the first-order
 forms above, and because Rb and the gpi of the device supply part of the real
 part even without losses. The first-order resonance misses in the measured
-stage (+6.72 %), where the Miller term of Cbc enters it, and this miss was not
-analysed further. We expect the first-order NF to miss because it
-leaves out the correlation of the base and collector noise through the
-degenerated input, but the miss was not split term by term.
+stage (+7.74 %), where the Miller term of Cbc enters it, and this miss was not
+analysed further. The first-order NF leaves out the correlation of the base
+and collector noise through the degenerated input and the cascode, and its
+miss was not split term by term.
 
 The fault no_pad_cap
 ~~~~~~~~~~~~~~~~~~~~
 
 The fault no_pad_cap removes Cp from the network that the sizing solves. We
-applied it to a copy of commit eb6348d and ran
+applied it to a copy of commit 5836264 and ran
 ``yelmatch check specs/gnss_l1.toml`` there. Neither stage finds a match (with
-Le = 0 the losses alone give 94.8 ohm in the hybrid-pi stage and 36.4 ohm in
-the measured stage), so both compare at the design's Lb = 19.59 nH and
-Le = 0.695 nH, every row of both stages is off, and the check exits with an
-error.
+Le = 0 the losses alone give 87.3 ohm in the hybrid-pi stage and 34.5 ohm in
+the measured stage), so both compare at the design's Lb = 19.95 nH and
+Le = 0.871 nH, every row of both stages is off, and the check exits with an
+error. The sign-off run catches the fault the same way.
 
 ===========  ==============================  ==============================
 quantity     hybrid-pi: sizing, ngspice      measured: sizing, ngspice
 ===========  ==============================  ==============================
-resonance    none found, 1.8260 GHz          none found, 1.6842 GHz
-Rin          427.37, 22.76 ohm (+1777 %)     184.57, 22.11 ohm (+735 %)
-Gm           49.95, 134.30 mS (-62.8 %)      58.22, 173.09 mS (-66.4 %)
-NF           1.721, 0.525 dB (+228 %)        1.574, 0.488 dB (+222 %)
-balun ratio  4.135, 0.954 (+333 %)           2.717, 0.940 (+189 %)
+resonance    none found, 1.8146 GHz          none found, 1.6715 GHz
+Rin          425.54, 21.70 ohm (+1861 %)     181.32, 21.46 ohm (+745 %)
+Gm           39.44, 109.63 mS (-64.0 %)      46.23, 142.31 mS (-67.5 %)
+NF           1.941, 0.524 dB (+270 %)        1.771, 0.480 dB (+269 %)
+balun ratio  4.126, 0.932 (+343 %)           2.693, 0.927 (+191 %)
 ===========  ==============================  ==============================
+
+The design at tt against the op bench
+-------------------------------------
+
+``yelmatch check`` also runs the op bench of benches/ on the emitted schematic
+of lna at tt, with the kit's models and build/bench.param, and prints the
+sizing's IC1 and collector voltages beside it. The prediction takes IC1 from
+the device table at the design's reference and the VCE that step 2 holds, the
+VCE of Q1 from the divider deck of step 2 at that IC1, and that of Q2 as
+VDD - IC1 RL - VCE1 with RL from an rppd run at tt. The differences are
+printed and not judged, and a bench that does not run or a figure that it
+does not print fails the check. At commit 5836264:
+
+==========  ==========  ==========  ==========
+quantity    sizing      op bench    difference
+==========  ==========  ==========  ==========
+IC1         0.8747 mA   0.8907 mA   -1.79 %
+VCE of Q1   1.1121 V    1.1099 V    +0.19 %
+VCE of Q2   1.3203 V    1.3207 V    -0.03 %
+==========  ==========  ==========  ==========
+
+The op bench on the extracted netlist in the sign-off run gives the same IC1
+of 0.891 mA at tt.
 
 Not covered yet
 ---------------
 
-- ``yelmatch check`` does not yet run the real decks over the corners and
-  report the predictions against them. The pending row yelmatch:check stands
-  for it.
+- ``yelmatch check`` runs the real op bench at tt only. Its comparison of
+  every prediction with the real decks over the corners is not built, and the
+  pending row yelmatch:check stands for it.
 - The NF of the real circuit is simulated by the noise bench on lna (bias
-  notes), but `yelmatch check` does not compare it with the prediction yet.
+  notes), but ``yelmatch check`` does not compare it with the prediction yet.
 - The wiring at the pins is lumped to ground, while the extraction puts part
   of it between INP and EP and between EP and the collector of Q1 (S5 of the
   review table).
-- The operating-point deck feeds the replica with one half's base current and
-  holds VCAS at 0.8 VDD, while lna_bias feeds both halves' base current from
-  the replica's collector and puts VCAS at 0.77 VDD at tt. The op bench on lna
-  gives IC1 of 1.085 mA at tt against the design file's 1.1 mA.
+- The noise of the cascode's base resistance is left out of the sizing.
