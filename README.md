@@ -8,14 +8,17 @@ that shares its die with a microcontroller.
     yelmatch check specs/gnss_l1.toml
     yelmatch emit specs/gnss_l1.toml --out build/
 
-`size` runs ngspice over a grid of npn13G2 operating points at every corner, solves the emitter
-count, the bias current, Le, Lb and RL on the lumped network of one half, and the PTAT resistor
-and replica feed of the bias block, prints every step and writes design/gnss_l1.toml. `check` proves the sizing equations against ngspice on an ideal
-lumped circuit, each within 5 %; its comparison with the real decks over the corners is not built
-yet. `emit` writes the netlist of the block lna (the cascode lna_core and its bias block lna_bias), its
-routed layout (GDS, with gds21), its LEF (with lef21), the list of kit PCells that KLayout places,
-build/bench.param with every off-die element of the benches and build/probes.inc with the voltage
-probes of the operating-point benches, all from design/gnss_l1.toml. `yelmatch wiring SPEC --netlist FILE`
+`size` runs ngspice over a grid of npn13G2 operating points at every corner, with the cascode base
+and the PTAT reference of the bias block as built, solves the emitter count, the bias current, Le,
+Lb and RL on the lumped network of one half, and the PTAT resistor and replica feed of the bias
+block, prints every step and writes design/gnss_l1.toml. `check` proves the sizing equations against
+ngspice on an ideal lumped circuit, through both branches of the device model, each within 5 %,
+and prints the sizing's IC1 and collector voltages at tt beside the op bench on the emitted netlist;
+its comparison with the real decks over the corners is not built yet. `emit` writes the netlist of
+the block lna (the cascode lna_core and its bias block lna_bias), its routed layout (GDS, with
+gds21), its LEF (with lef21), the list of kit PCells that KLayout places, build/bench.param with
+every off-die element of the benches and build/probes.inc with the voltage probes of the
+operating-point benches, from the spec and design files given. `yelmatch wiring SPEC --netlist FILE`
 compares the wiring capacitance at the pins that the sizing assumes with an extracted netlist.
 
 ## Set-up
@@ -24,6 +27,7 @@ The machine must have Rust, KLayout, ngspice, Magic, netgen, the IHP SG13G2 kit 
 and the sign-off command `signoff`, which this project needs and does not contain. Then:
 
     make            # crate, netlist, PCells and the merged GDS in build/gds/lna.gds
+    export PATH=$PWD/target/release:$PATH   # puts yelmatch on the path for the commands above
     make test       # crate tests, the KLayout script tests, the ideal-circuit check, signoff run
                     # signoff/lna.toml and the wiring check
 
