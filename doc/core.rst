@@ -28,37 +28,106 @@ bench can probe them on the extracted netlist.
 Design point
 ------------
 
-``yelmatch size specs/gnss_l1.toml --cp 300f`` wrote the sizes below (see the
-sizing notes for the solve).
+``yelmatch size specs/gnss_l1.toml --cp 300f`` wrote the sizes below into the
+design file at commit 5836264 (see the sizing notes for the solve). The
+resistances at tt are those of ngspice at res_typ.
 
 ================================  ===============================================
 element                           value
 ================================  ===============================================
-Q1, each half                     3 x npn13G2, Nx = 10, 1.1 mA reference at tt
+Q1, each half                     3 x npn13G2, Nx = 10, 0.9 mA reference at tt
 Q2, each half                     npn13G2, Nx = 4
-RL, each half                     rppd w = 10 um, l = 2.125 um (62.2 ohm at tt)
+RL, each half                     rppd w = 10 um, l = 2.71 um (77.38 ohm at tt)
 Rb, each half                     4 x rppd w = 0.5 um, l = 23 um (47.3 kohm at tt)
 VCAS and VBIAS decoupling         cap_cmim 45 um x 45 um
-external base inductor            19.59 nH, Q = 30
+external base inductor            19.95 nH, Q = 30
 input bondwire                    1 mm, 1 nH, Q = 40
-emitter bondwire                  0.695 mm, 0.695 nH, Q = 40
+emitter bondwire                  0.871 mm, 0.871 nH, Q = 40
 pad and package capacitance Cp    300 fF, Q = 50
 DC block                          10 pF, Q = 100, in series with each input
 ================================  ===============================================
 
+Testbenches
+-----------
+
+The benches are in benches/ and read every off-die element from
+build/bench.param, which ``yelmatch emit`` writes from specs/gnss_l1.toml and
+the design file. Each loss is the resistance that the stated Q gives at
+1.575 GHz. The loss of Cp is a series resistor, because a resistor from the pin
+to ground would load the base bias through Rb. Every bench instantiates the top
+cell lna, so the core is biased by lna_bias.
+
+- op prints the VCE of every npn13G2, idd_ma and ic_q1_ma, and the VCE of Q1
+  and Q2 of the positive half. It is described with the other benches of lna
+  in the bias notes.
+- sp drives the core from a 50 ohm source through an ideal 1:1 balun built from
+  controlled sources, with its centre tap grounded. Each input has the DC
+  block, the base inductor, the input bondwire and Cp at the pin. Each output
+  has 100 fF at the pin and 4 pF into 1 kohm. s11_db is referred to the
+  50 ohm source, and gain_db is the differential output over the open-circuit
+  voltage of the balun secondary.
+
+Results after extraction
+------------------------
+
+The core is signed off as part of lna, with its bias block. In
+``signoff run signoff/lna.toml`` at commit 5836264, on the extracted netlist of
+lna (capacitance only), at the three corners of the limits file and the two
+crossings that the sign-off configuration adds (fast_hot with hbt wcs at
+2.375 V, slow_cold with hbt bcs at 2.625 V):
+
+- S11 lies between -20.02 dB (tt) and -11.55 dB (fast_hot_hbt_wcs).
+- The gain lies between 16.26 dB (fast_hot_hbt_wcs) and 19.24 dB
+  (slow_cold_hbt_bcs).
+- NF lies between 1.553 dB (slow_cold_hbt_bcs) and 2.633 dB
+  (fast_hot_hbt_wcs).
+- ic_q1_ma is 0.891 mA at tt and lies between 0.617 mA (slow_cold) and
+  1.233 mA (fast_hot).
+
+The table of every corner, with power-down, start-up, mismatch and the
+calculations at tt, is in the bias notes. Supply ripple is not run yet
+(pending row lna:spec:ripple_yield*). In the same run lna is clean in the kit's
+DRC deck, matches its schematic with 156 devices and 9 ports, and its LEF
+passes the abstract check. With the input device halved (the fault
+half_emitters), S11 rises to -4.95 dB to -2.29 dB and the row fails, as it
+must.
+
+An earlier solve sized RL at tt alone, and its extracted gain at fast_hot with
+hbt wcs fell under the 15 dB row at both supplies (review table, S1). The
+solve now sizes RL for the worst corner and crossing, and both crossings are
+corners of the sign-off.
+
+At fast_hot IC1 is 1.233 mA, 1.384 times the 0.891 mA of tt. The PTAT current
+gives 1.329 of that (iptat_ua of 10.22 uA against 7.69 uA), and the mirror
+error gives the rest, as it goes from -3.54 % at tt to +0.48 % at fast_hot.
+With beta of Q1 at 794 and 1103, the base-current term accounts for 1.1 % of
+that change. The other 3.1 % lies in the PMOS mirror and in Q1, which sits at
+1.147 V of VCE at fast_hot against the replica's 0.742 V, where the Early
+effect and weak avalanche (finding T1) raise the current of Q1 over that of the
+replica. The bench does not separate these shares. The sizing's operating
+points hold Q1 at the VCE of each corner, and
+``yelmatch size specs/gnss_l1.toml --cp 300f`` at commit 5836264 predicts
+1.182 mA at fast_hot (sizing notes, The committed design).
+
 First layout
 ------------
 
-Before the sizing was built, the core was laid out from the first budget of the
-design (2 x npn13G2 with Nx = 10 at 1.55 mA per half, RL near 40 ohm), with the
-base inductor and the emitter bondwire chosen by a sweep of the sp bench. On
-the schematic, a longer emitter wire cost gain and S11 at the corners. With the
-base inductor retuned for each length, a 0.6 mm wire left 17.6 dB of gain at
-fast_hot, and 1 mm left 16.0 dB with S11 of -10.1 dB at slow_cold. Q2 with
-Nx = 4 kept the input reactance closest over the corners (the worst S11 on the
-schematic was -11.4 dB with Nx = 2 and -12.9 dB with Nx = 3). The sweep on the
+This section and the calculation at tt below describe the first layout, which
+is not the current design. Its design file, written by hand at commit 4031c45,
+held 2 x npn13G2 with Nx = 10 at 1.55 mA per half, RL of 1.4 um (43.4 ohm),
+Lb = 22 nH and a 0.4 mm emitter bondwire, and the benches of that commit
+biased it from a stand-in, because lna_bias did not exist yet.
+
+The base inductor and the emitter bondwire were chosen by a sweep of the sp
+bench. On the schematic of commit 6c4fa19, a longer emitter wire cost gain and
+S11 at the corners. With the base inductor retuned for each length, a 0.6 mm
+wire left 17.6 dB of gain at fast_hot, and 1 mm left 16.0 dB with S11 of
+-10.1 dB at slow_cold. Q2 with Nx = 4 kept the input reactance closest over
+the corners (the worst S11 on the schematic was -11.4 dB with Nx = 2 and
+-12.9 dB with Nx = 3), and the current design keeps Nx = 4. The sweep on the
 extracted netlist of that layout
-(``signoff sim signoff/lna.toml sp --corner tt,slow_cold,fast_hot``) gave:
+(``signoff sim signoff/lna.toml sp --corner tt,slow_cold,fast_hot`` at commit
+4031c45, with Lb and the wire of each row) gave:
 
 ==========  ============  ============  ===============  ===============
 Lb          emitter wire  s11 at tt     worst s11        worst gain
@@ -70,85 +139,13 @@ Lb          emitter wire  s11 at tt     worst s11        worst gain
 22.5 nH     0.4 mm        -20.9 dB      -11.3 dB         18.41 dB
 ==========  ============  ============  ===============  ===============
 
-The sizing solved the same device point to Lb = 22.74 nH and Le = 0.404 nH
-without the wiring of the layout, 0.7 nH above the best of this sweep. That
-difference is the wiring capacitance at the pins, which the sizing now takes
-from specs/gnss_l1.toml. The calculation at tt below belongs to this first
-design point, with Lb = 22 nH and Le = 0.4 nH.
-
-Testbenches
------------
-
-The benches are in benches/ and read every off-die element from
-build/bench.param, which ``yelmatch emit`` writes from specs/gnss_l1.toml and
-the design file. Each loss is the resistance that the stated Q gives at
-1.575 GHz. The loss of Cp is a series resistor, because a resistor from the pin
-to ground would load the base bias through Rb.
-
-- op prints the VCE of every npn13G2, idd_ma and ic_q1_ma. It now runs on
-  the top cell lna and is described with the other benches of lna in the bias
-  notes.
-- sp drives the core from a 50 ohm source through an ideal 1:1 balun built from
-  controlled sources, with its centre tap grounded. Each input has the DC
-  block, the base inductor, the input bondwire and Cp at the pin. Each output
-  has 100 fF at the pin and 4 pF into 1 kohm. s11_db is referred to the
-  50 ohm source, and gain_db is the differential output over the open-circuit
-  voltage of the balun secondary.
-
-Until lna_bias was built, the benches took VCAS from a resistor divider at
-0.8 of VDD and VBIAS from a diode-connected npn13G2 replica with 2 of the 30
-emitters of a Q1 half, fed from VDD by a PTAT reference (73.3 uA at 27 °C,
-scaled by T/T_tt and by R_tt/R of a sense rppd). The replica's base rppd had
-15 times the resistance of Rb, so Q1 saw the replica's base drop. The sizing's
-operating points still use this stand-in. The benches now instantiate the top
-cell lna with lna_bias (bias notes).
-
-Results after extraction
-------------------------
-
-These figures come from ``signoff run signoff/lna.toml`` at commit d5b25d4,
-with the benches' PTAT stand-in for the bias block, on the extracted netlist
-of lna_core (capacitance only), with the design point above, at the three corners
-of the limits file and the two crossings that the sign-off configuration adds
-(fast_hot with hbt wcs at 2.375 V, slow_cold with hbt bcs at 2.625 V).
-
-=================  ========  ========  =========  ======  ========
-corner             s11_db    gain_db   vce_max_v  idd_ma  ic_q1_ma
-=================  ========  ========  =========  ======  ========
-tt                 -22.73    17.89     1.274      2.277   1.077
-slow_cold          -13.66    17.38     1.314      1.612   0.756
-fast_hot           -14.60    18.86     1.300      3.427   1.639
-fast_hot_hbt_wcs   -12.44    16.06     1.256      2.774   1.316
-slow_cold_hbt_bcs  -14.49    19.19     1.337      1.738   0.817
-=================  ========  ========  =========  ======  ========
-
-ic_q1_ma comes from ``signoff sim signoff/lna.toml op`` at the same corners on
-the same netlist. The layout is clean in the kit's DRC deck, matches its
-schematic with 20 devices and 10 ports, and its LEF passes the abstract check.
-With the input device halved (the fault half_emitters), S11 rises to -5.6 dB
-to -2.9 dB and the row fails, as it must.
-
-The gain at the first crossing was 14.4 dB to 14.6 dB with the sizes of the
-previous solve, which sized RL at tt alone and held the reference over the
-corners (review table, S1). The solve now sizes RL for the worst corner and
-crossing, and both crossings are corners of the sign-off.
-
-The collector current at fast_hot is 1.639 mA against 1.4 mA that a PTAT
-scale of 1.311 alone would give. In the first layout we traced the excess to
-Q1, which sits at about 1.3 V of VCE there, where weak avalanche takes part of
-its base current while the replica sits at VBE (finding T1). The sizing's
-operating points hold Q1 at the VCE of each corner, so its supply budget
-counts this rise.
-
-The sign-off figures of lna with its bias block, power-down, startup, noise
-and mismatch among them, are in the bias notes. Supply ripple is not run yet
-(pending row lna:spec:ripple_yield*).
-
 Calculation at tt
 -----------------
 
-We check the sp bench of the first design point on the schematic at tt against
-a calculation of one half circuit, evaluated in complex arithmetic at 1.575 GHz from the operating point
+This calculation belongs to the first layout above (the design file and
+benches of commit 4031c45), not to the current design. We checked the sp bench
+of that design point on the schematic at tt against a calculation of one half
+circuit, evaluated in complex arithmetic at 1.575 GHz from the operating point
 that ngspice prints with ``show`` in the sp bench. The 1:1 balun has its centre
 tap grounded, so each half is driven by half of the open-circuit source
 voltage behind 25 ohm. The differential input impedance is twice that of one
@@ -181,7 +178,7 @@ For the pair of Q1 instances this gives gm = 55.86 mS, rbb = 1/(2 gx) =
 3.87 ohm, re = 1.43 ohm, Cpi = 2 (cbe + cbeo) = 66.9 fF and
 Cmu = 2 (cbc + cbep + cbco) = 35.8 fF. RL is 43.36 ohm, from the drop across it
 and the collector current of Q2, and Rb is 47.28 kohm. The bench elements are
-those of the design point, with the losses of build/bench.param: Rwe
+those of the first layout, with the losses of build/bench.param: Rwe
 (emitter_bondwire_loss), Rcp (pad_capacitance_loss), Rdc (dc_block_loss), Rlb
 (base_inductor_loss) and Rwi (input_bondwire_loss), and n is balun_ratio.
 
@@ -207,8 +204,8 @@ The steps are as follows.
    load and the output capacitance of Q2, ZL = 41.47 - j1.92 ohm.
 
 The bench column comes from the same sp run on the schematic at tt
-(``signoff sim signoff/lna.toml sp --corner tt --schematic``), with Zin taken
-from the printed S11 and v(INP) read from the node.
+(``signoff sim signoff/lna.toml sp --corner tt --schematic`` at commit
+4031c45), with Zin taken from the printed S11 and v(INP) read from the node.
 
 =========================  ==================  ==================
 quantity                   calculation         sp bench
@@ -248,7 +245,8 @@ between them, and the base feed as a serpentine of rppd segments beside them.
 The two capacitors fill the upper part of the cell, with their bottom plates
 on Metal5 tied to the guard ring. A closed p+ ring on Metal1 surrounds the
 cell, and a substrate tie runs between the Q1 and Q2 rows. With three Q1
-instances a half, the cell is 194 um by 93 um.
+instances a half, the cell is 194 um by 93 um (the LEF of lna_core that
+``yelmatch emit`` writes at commit 5836264).
 
 The device cells are the kit's SG13_dev PCells, placed by klayout/pcells.py
 from the list that emit writes. pcells.py compares every terminal shape of a
@@ -272,11 +270,12 @@ must catch them (pending row yelmatch:guard_ring).
 Run time
 --------
 
-A whole ``.ci/run`` on a clean clone, with an empty HOME and a copy of the
-shared lock beside it, took 2 min 36 s held to two cores with taskset, and
-1 min 23 s (without the lock beside it) on the 8 cores of this machine. It is
+A whole ``.ci/run`` at commit 14aeb6e, before lna_bias and the present sizing
+were added, was timed on a clean clone. With an empty HOME and a copy of the
+shared lock beside it, it took 2 min 36 s held to two cores with taskset, and
+1 min 23 s (without the lock beside it) on the 8 cores of this machine. It was
 ``make test`` after the tool checks: the crate's build from an empty cargo
-cache, the crate's tests (the sizing cases simulate about 300 operating points
-once and share them), the KLayout script tests, the ideal-circuit check, a
+cache, the crate's tests (the sizing cases simulated about 300 operating points
+once and shared them), the KLayout script tests, the ideal-circuit check, a
 fresh solve of the design for the rebuilt check, and the sign-off with its two
-faults at five corners.
+faults at five corners. The run has not been timed again since.
