@@ -12,7 +12,7 @@ EMITTED := $(BUILD)/netlist/lna.spice $(BUILD)/bench.param $(BUILD)/probes.inc $
 # the placed PCells stay, so that tests/klayout.sh can merge them again
 .SECONDARY:
 
-.PHONY: all emit gds test unit klayout-test ideal-check signoff wiring-check clean
+.PHONY: all emit gds test unit script-test klayout-test ideal-check signoff wiring-check clean
 
 all: gds
 
@@ -36,6 +36,9 @@ gds: emit $(BUILD)/gds/lna.gds
 unit:
 	cargo test --release --locked
 
+script-test:
+	bash tests/ripple_spread.sh
+
 # the ideal-circuit proof of the sizing equations, hybrid-pi and measured branch, a gate of its own
 ideal-check: emit
 	$(YELMATCH) check $(SPEC)
@@ -54,7 +57,7 @@ signoff: gds $(BUILD)/size/gnss_l1.toml
 wiring-check: signoff
 	$(YELMATCH) wiring $(SPEC) --netlist $(BUILD)/signoff/lna/netlists/lna.spice
 
-test: unit klayout-test ideal-check signoff wiring-check
+test: unit script-test klayout-test ideal-check signoff wiring-check
 
 clean:
 	rm -rf $(BUILD)
