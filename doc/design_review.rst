@@ -370,12 +370,14 @@ in the first sign-off run of the laid-out block.
        to 94.0 dB on the schematic, and one RL 20 % longer still gave
        40.5 dB, so unbalanced_load does not fail the ripple row. These
        figures came from a ripple deck and a configuration that were never
-       committed, so they cannot be reproduced; the ripple bench redoes them.
+       committed, so they cannot be reproduced; the ripple bench redid them.
      - low
-     - None to the design. The fault is to be run and listed with its
-       figures.
-     - Still open: the ripple bench and the fault unbalanced_load are not
-       built (pending row lna:spec:ripple_yield*).
+     - None to the design. The fault is run and listed with its figures.
+     - The ripple bench on the extracted netlist gives 67.2 dB to 97.1 dB
+       over the 40 samples, and 38.3 dB to 38.9 dB under the fault
+       unbalanced_load, which is therefore not caught and stays in
+       signoff/pending (ripple notes). A 1 % imbalance of RL agrees with a
+       calculation to 0.01 dB.
    * - B3
      - On the extracted netlist the rail follower and the VBE multiplier
        oscillated, though the schematic was stable. The startup bench read
