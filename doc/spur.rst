@@ -78,9 +78,19 @@ The schematic is exactly symmetric, so its differential output is zero and
 spur_dbv without mismatch (-316 to -339 dBV) is rounding residue with no
 meaning. On the schematic the spur is set by device mismatch, which puts it
 between -161 and -139 dBV at every corner. On the extracted netlist the
-layout's own asymmetry sets it. That figure comes from the sign-off run, which
-was not made for these notes. Note that the extracted figure contains no
-device mismatch, which alone gives a spur near -149 dBV on the schematic.
+layout's own asymmetry sets it.
+
+Extracted figures
+-----------------
+
+The spur row of the specification runs on the extracted netlist without
+mismatch. ``signoff sim signoff/lna.toml spur -j 4`` on the extraction of the
+sign-off run gives spur_dbv of -198.1 dBV to -199.6 dBV at the five corners,
+with vss_dbv of -89.64 dBV and cm_dbv of -126.4 dBV to -126.7 dBV. That figure
+holds no device mismatch, which dominates: ``signoff sim signoff/lna.toml spur
+--corner tt --samples 40 -j 4`` on the same netlist gives -178.3 dBV to
+-140.0 dBV over 40 fixed-seed samples (sigma 10 dB). The datasheet must quote
+the spur with mismatch, -140 dBV at worst in 40 samples at tt.
 
 Transient cross-check
 ---------------------
