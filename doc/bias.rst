@@ -252,7 +252,8 @@ Results after extraction
 From ``signoff run signoff/lna.toml`` at commit 5836264 (the test command of
 the README) on the extracted netlist of lna, capacitance only, at the corners
 of the limits file and the two crossings of the sign-off configuration. The
-run's verdict is open, with ripple_yield the only open row.
+run's verdict was open, with ripple_yield the only open row, because the
+ripple bench came in a later commit (ripple notes).
 
 ==================  =======  ======  =======  =======  =======  =======  ======  ======  =======  =====  =====
 corner              vce_max  idd     lv_vmax  ic_q1    vce_max  lv_vmax  idd     settle  s11      gain   nf
@@ -265,7 +266,7 @@ fast_hot_hbt_wcs    1.293    2.420   1.089    1.093    1.209    1.200    158.5  
 slow_cold_hbt_bcs   1.368    1.503   1.255    0.662    1.340    1.211    155.9   4.43    -16.42   19.24  1.553
 ==================  =======  ======  =======  =======  =======  =======  ======  ======  =======  =====  =====
 
-Every binding row but ripple_yield holds (the ripple bench is not built yet).
+Every binding row of this run holds, and the ripple notes give ripple_yield.
 lv_vmax_pd of 1.200 V is PD itself against VSS. The worst S11, gain and NF all
 fall at fast_hot_hbt_wcs, where IC1 is 1.093 mA.
 ``yelmatch size specs/gnss_l1.toml --cp 300f``, which wrote the design file at

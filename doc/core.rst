@@ -85,8 +85,8 @@ crossings that the sign-off configuration adds (fast_hot with hbt wcs at
   1.233 mA (fast_hot).
 
 The table of every corner, with power-down, start-up, mismatch and the
-calculations at tt, is in the bias notes. Supply ripple is not run yet
-(pending row lna:spec:ripple_yield*). In the same run lna is clean in the kit's
+calculations at tt, is in the bias notes, and supply ripple is in the ripple
+notes. In the same run lna is clean in the kit's
 DRC deck, matches its schematic with 156 devices and 9 ports, and its LEF
 passes the abstract check. With the input device halved (the fault
 half_emitters), S11 rises to -4.95 dB to -2.29 dB and the row fails, as it

@@ -39,7 +39,8 @@ res_bcs_hbt_wcs    1.333    2.122   1.178    0.948    1.251    1.200    167.3   
 =================  =======  ======  =======  =======  =======  =======  ======  ======  =======  =====  =====
 
 Every binding row holds at every crossing, so none was added as a corner of
-the sign-off. The ripple row is not run, because its bench is not built yet.
+the sign-off. The ripple row runs at tt alone, as the specification sets it
+(ripple notes).
 
 - The highest VL in active mode is 1.269 V at slow_cold_2v625, 51 mV under the
   1.32 V row. ``signoff sim signoff/crossings.toml op --corner slow_cold_2v625
