@@ -28,7 +28,7 @@ and the sign-off command `signoff`, which this project needs and does not contai
 
     make            # crate, netlist, PCells and the merged GDS in build/gds/lna.gds
     export PATH=$PWD/target/release:$PATH   # puts yelmatch on the path for the commands above
-    make test       # crate tests, the KLayout script tests, the ideal-circuit check, signoff run
+    make test       # crate tests, the script tests, the ideal-circuit check, signoff run
                     # signoff/lna.toml and the wiring check
 
 `make test` is the test command that CI runs through `.ci/run`.
@@ -36,8 +36,9 @@ and the sign-off command `signoff`, which this project needs and does not contai
 ## Sign-off
 
 `signoff run signoff/lna.toml` runs the kit's DRC and LVS on lna, extracts the layout and runs the
-benches of benches/ (op, op_pd, startup, sp and noise) on the extracted netlist at every corner of
-signoff/lna.limits.toml and at two crossings, with the planted faults of tests/faults/. The other
+benches of benches/ (op, op_pd, startup, sp, noise, spur and iip3 at every corner of
+signoff/lna.limits.toml and at two crossings, and ripple with 40 mismatch samples at tt) on the
+extracted netlist, with the planted faults of tests/faults/. The other
 crossings of the specification's ranges were run once outside CI with signoff/crossings.toml. Only a last line of
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
 signoff/pending, with its measured figure and the reason.
@@ -49,10 +50,10 @@ signoff/pending, with its measured figure and the reason.
 | src/ | the crate: spec and design files, device table, sizing, check, netlist, layout, LEF, bench parameters |
 | specs/gnss_l1.toml | sizing input and the off-die elements of the benches |
 | design/gnss_l1.toml | the sizes of the block |
-| benches/ | ngspice testbenches |
+| benches/ | ngspice testbenches, and the script that spreads the ripple samples |
 | klayout/ | PCell placement and merge scripts |
 | lef/ | the committed abstract, rebuilt and compared by signoff |
 | signoff/ | sign-off configuration, the crossing runs, the locked limits and the pending list |
-| doc/ | core, bias, sizing and crossing notes, and the review table |
+| doc/ | core, bias, sizing, crossing, ripple, spur and IIP3 notes, and the review table |
 | tests/cases/ | test inputs written for this project |
 | tests/faults/ | the planted faults that signoff runs |
