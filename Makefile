@@ -36,8 +36,9 @@ gds: emit $(BUILD)/gds/lna.gds
 unit:
 	cargo test --release --locked
 
-script-test:
+script-test: emit
 	bash tests/ripple_spread.sh
+	bash tests/iip3_cases.sh
 
 # the ideal-circuit proof of the sizing equations, hybrid-pi and measured branch, a gate of its own
 ideal-check: emit

@@ -1,0 +1,43 @@
+#!/usr/bin/env bash
+set -uo pipefail
+cd "$(dirname "$0")/.."
+[ -f build/bench.param ] || { echo "iip3_cases: build/bench.param is missing: run make emit first"; exit 1; }
+passed=0
+failed=0
+
+figure() {
+  sed -n "s/^$2 = \([-+0-9.eE]*\)$/\1/p" <<<"$1" | tail -n 1
+}
+
+# IDEAL CUBIC AMPLIFIER, INTERCEPT +10 DBM
+expect_value() {
+  local log value
+  log=$(ngspice -b "tests/cases/iip3_$1.sp" 2>&1)
+  value=$(figure "$log" iip3_dbm)
+  if [ -n "$value" ] && python3 -c "import sys; sys.exit(abs($value - $2) > 0.05)"; then
+    passed=$((passed + 1))
+  else
+    failed=$((failed + 1)); echo "iip3_cases: FAILED: $1 gives '${value}' dBm, expected $2"
+  fi
+}
+
+# A CASE THAT MUST GIVE NO FIGURE
+expect_none() {
+  local log value
+  log=$(ngspice -b "tests/cases/iip3_$1.sp" 2>&1)
+  value=$(figure "$log" iip3_dbm)
+  if [ -z "$value" ]; then
+    passed=$((passed + 1))
+  else
+    failed=$((failed + 1)); echo "iip3_cases: FAILED: $1 gives $value dBm, expected no figure"
+  fi
+}
+
+expect_value ideal 10.0
+expect_value floor_pass 10.0
+for case in floor_low floor_high window samples off_grid dead; do
+  expect_none "$case"
+done
+
+echo "iip3_cases: $passed passed, $failed failed"
+[ "$failed" -eq 0 ]
