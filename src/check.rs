@@ -318,34 +318,10 @@ pub fn ideal(options: &Options, print: &mut dyn FnMut(&str)) -> Result<Vec<Stage
     let kit = Kit::locate().map_err(|error| error.to_string())?;
 
     // DEVICE OF THE DESIGN
-    // Q1 sits at the VCE that step 2 of the sizing held every candidate at, at tt.
-    let divider = (spec.bias.cascode_upper, spec.bias.cascode_lower);
-    let held = device::cascode_base(
-        &kit,
-        std::slice::from_ref(&tt),
-        &[held_current(&spec)],
-        divider,
-        spec.carried.cascode_nx,
-        &options.work.join("cascode"),
-    )
-    .map_err(|error| error.to_string())?;
-    let held = Voltages::new(tt.vdd, held[0]);
+    let (held, point) = design_point(&spec, &design, &tt, &kit, &options.cache, &options.work, print)?;
+    let point = &point;
     print(&format!("Q1 at {:.3} V of VCE at tt, as the sizing holds it", held.first));
     let feed = base_feed(&spec);
-    let grid = Grid {
-        nx: vec![design.input_nx],
-        instances: vec![design.input_instances],
-        currents: vec![design.collector_current],
-        collector_voltage: held.first,
-        base_feed: feed,
-        replica_nx: design.replica_nx,
-        frequency: spec.frequency,
-        corner: tt.clone(),
-    };
-    let mut log = |line: &str| print(&format!("  {line}"));
-    let points = device::table(&grid, &kit, &options.cache, &options.work.join("device"), &mut log)
-        .map_err(|error| error.to_string())?;
-    let point = points.first().ok_or("the device table is empty")?;
     let feed_runs = device::rppd(&kit, std::slice::from_ref(&tt), feed.w, &[feed.l], &options.work.join("rppd"))
         .map_err(|error| error.to_string())?;
     let base_feed_ohms = feed_runs[0].2 * feed.segments as f64;
@@ -585,6 +561,37 @@ fn compare(
     Ok(Stage { title, rows, problems })
 }
 
+/// The collector voltages that step 2 of the sizing holds at tt, and the device table's point of
+/// the design there.
+fn design_point(
+    spec: &Spec,
+    design: &Design,
+    tt: &Corner,
+    kit: &Kit,
+    cache: &Path,
+    work: &Path,
+    print: &mut dyn FnMut(&str),
+) -> Result<(Voltages, OpPoint), String> {
+    let divider = (spec.bias.cascode_upper, spec.bias.cascode_lower);
+    let held = device::cascode_base(kit, std::slice::from_ref(tt), &[held_current(spec)], divider, spec.carried.cascode_nx, &work.join("cascode"))
+        .map_err(|error| error.to_string())?;
+    let held = Voltages::new(tt.vdd, held[0]);
+    let grid = Grid {
+        nx: vec![design.input_nx],
+        instances: vec![design.input_instances],
+        currents: vec![design.collector_current],
+        collector_voltage: held.first,
+        base_feed: base_feed(spec),
+        replica_nx: design.replica_nx,
+        frequency: spec.frequency,
+        corner: tt.clone(),
+    };
+    let mut log = |line: &str| print(&format!("  {line}"));
+    let points = device::table(&grid, kit, cache, &work.join("device"), &mut log).map_err(|error| error.to_string())?;
+    let point = points.into_iter().next().ok_or("the device table is empty")?;
+    Ok((held, point))
+}
+
 /// One figure of the design at tt: the sizing's prediction against the op bench.
 pub struct Against {
     pub name: &'static str,
@@ -612,21 +619,9 @@ pub fn design_at_tt(options: &Options, print: &mut dyn FnMut(&str)) -> Result<Ve
 
     // PREDICTION
     let divider = (spec.bias.cascode_upper, spec.bias.cascode_lower);
-    let held = device::cascode_base(&kit, std::slice::from_ref(&tt), &[held_current(&spec)], divider, spec.carried.cascode_nx, &work.join("held"))
-        .map_err(|error| error.to_string())?;
-    let grid = Grid {
-        nx: vec![design.input_nx],
-        instances: vec![design.input_instances],
-        currents: vec![design.collector_current],
-        collector_voltage: Voltages::new(tt.vdd, held[0]).first,
-        base_feed: base_feed(&spec),
-        replica_nx: design.replica_nx,
-        frequency: spec.frequency,
-        corner: tt.clone(),
-    };
-    let points = device::table(&grid, &kit, &options.cache, &work.join("device"), &mut |_| {}).map_err(|error| error.to_string())?;
-    let ic = points.first().ok_or("the device table is empty")?.ic;
-    let own = device::cascode_base(&kit, std::slice::from_ref(&tt), &[ic], divider, spec.carried.cascode_nx, &work.join("cascode"))
+    let (_, point) = design_point(&spec, &design, &tt, &kit, &options.cache, &options.work, &mut |_| {})?;
+    let ic = point.ic;
+    let own = device::cascode_base(&kit, std::slice::from_ref(&tt), &[ic], divider, spec.carried.cascode_nx, &work.join("own"))
         .map_err(|error| error.to_string())?;
     let load = device::rppd(&kit, std::slice::from_ref(&tt), design.load.w, &[design.load.l], &work.join("load"))
         .map_err(|error| error.to_string())?;

@@ -281,7 +281,7 @@ fn bench_decks() -> Vec<(String, String)> {
         .map(|path| (path.file_name().unwrap().to_string_lossy().to_string(), std::fs::read_to_string(&path).unwrap()))
         .collect();
     decks.sort();
-    assert_eq!(decks.len(), 5, "{:?}", decks.iter().map(|(name, _)| name).collect::<Vec<_>>());
+    assert_eq!(decks.len(), 8, "{:?}", decks.iter().map(|(name, _)| name).collect::<Vec<_>>());
     decks
 }
 
@@ -308,8 +308,10 @@ fn every_bench_parameter_is_written_or_set_in_its_deck() {
         let own = param_names(&deck);
         for expression in deck.split('{').skip(1).map(|rest| rest.split('}').next().unwrap()) {
             for word in identifiers(expression) {
-                // vdd comes from the corner
-                let known = written.contains(&word) || own.contains(&word) || word == "vdd";
+                // vdd and ripple_min_db come from the corner
+                let corner = ["vdd", "ripple_min_db"].contains(&word.as_str());
+                let function = ["sqrt", "pow", "exp", "log", "log10", "abs"].contains(&word.as_str());
+                let known = written.contains(&word) || own.contains(&word) || corner || function;
                 assert!(known, "{name}: {{{expression}}} reads '{word}', which no .param sets");
             }
         }
