@@ -110,8 +110,24 @@ slow_cold_hbt_bcs   -37.71    -91.13    -114.37    23.2      -23.29
 The intercept is lowest at slow_cold_hbt_bcs, where the gain is highest, and
 its margin over the floor is the smallest there. The five runs took 3 min 9 s
 with two in parallel (5 min 15 s of processor time), and one run at tt alone
-took 1 min 17 s. One run at tt on the extracted netlist gave -19.28 dBm with a
-margin of 29.5 dB, and took 5 min 50 s with the extraction.
+took 1 min 17 s.
+
+The stretch row iip3 runs the bench on the extracted netlist at every corner.
+``signoff run signoff/lna.toml`` at commit 46b92ad gave:
+
+==================  ========  =========  ========  =========
+corner              IM3       floor      margin    iip3
+                    dBc       dBV        dB        dBm
+==================  ========  =========  ========  =========
+tt                  -61.44    -129.91    29.5      -19.28
+slow_cold           -57.56    -123.78    26.6      -21.22
+fast_hot            -64.46    -131.82    28.9      -17.77
+fast_hot_hbt_wcs    -68.20    -147.90    38.9      -15.90
+slow_cold_hbt_bcs   -53.79    -114.67    23.1      -23.11
+==================  ========  =========  ========  =========
+
+The extracted intercept lies 0.2 to 0.4 dB above the schematic one at every
+corner.
 
 Two-level study
 ---------------
@@ -171,7 +187,9 @@ source. The output is x - 4/3 x^3 of that input, so the intercept is 1 V peak
 at the input, 10 mW or +10 dBm available from the source. The cases run at
 -30 dBm, where IM3 is 1 uV peak. They need build/bench.param (``make emit``)
 and run with ngspice alone, for example ``ngspice -b
-tests/cases/iip3_ideal.sp``. No test target runs them.
+tests/cases/iip3_ideal.sp``. tests/iip3_cases.sh runs all of them in
+``make test``; it holds the ideal cases to 10.0 dBm within 0.05 dB and
+requires no figure from the others.
 
 ==================  ===========================================  ====================
 case                change                                       prints

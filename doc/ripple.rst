@@ -52,7 +52,8 @@ Results
 -------
 
 ``signoff run signoff/lna.toml`` runs the row on the extracted netlist of lna
-with 40 fixed-seed mismatch samples at tt. Every sample holds, so the yield is
+with 40 fixed-seed mismatch samples at tt. The figures below are from that run
+at commit 46b92ad. Every sample holds, so the yield is
 1. The spread is printed by ``benches/ripple_spread.py`` from the sample runs
 of that sign-off run.
 

@@ -84,8 +84,8 @@ Extracted figures
 -----------------
 
 The spur row of the specification runs on the extracted netlist without
-mismatch. ``signoff sim signoff/lna.toml spur -j 4`` on the extraction of the
-sign-off run gives spur_dbv of -198.1 dBV to -199.6 dBV at the five corners,
+mismatch. ``signoff run signoff/lna.toml`` at commit 46b92ad, and
+``signoff sim signoff/lna.toml spur -j 4`` on its extraction, give spur_dbv of -198.1 dBV to -199.6 dBV at the five corners,
 with vss_dbv of -89.64 dBV and cm_dbv of -126.4 dBV to -126.7 dBV. That figure
 holds no device mismatch, which dominates: ``signoff sim signoff/lna.toml spur
 --corner tt --samples 40 -j 4`` on the same netlist gives -178.3 dBV to
