@@ -113,10 +113,11 @@ First layout
 ------------
 
 This section and the calculation at tt below describe the first layout, which
-is not the current design. Its design file, written by hand at commit 4031c45,
-held 2 x npn13G2 with Nx = 10 at 1.55 mA per half, RL of 1.4 um (43.4 ohm),
-Lb = 22 nH and a 0.4 mm emitter bondwire, and the benches of that commit
-biased it from a stand-in, because lna_bias did not exist yet.
+is not the current design. Its design file at commit 4031c45, from before
+``yelmatch size`` existed, held 2 x npn13G2 with Nx = 10 at 1.55 mA per half,
+RL of 1.4 um (43.4 ohm), Lb = 22 nH and a 0.4 mm emitter bondwire, and the
+benches of that commit biased it from a stand-in, because lna_bias did not
+exist yet.
 
 The base inductor and the emitter bondwire were chosen by a sweep of the sp
 bench. On the schematic of commit 6c4fa19, a longer emitter wire cost gain and

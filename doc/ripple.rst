@@ -130,6 +130,5 @@ The calculation above scales to this case. 15.3 % of RL is 15.4 times the
 cross-check's imbalance, 23.8 dB less than its 63.8 dB, or 40.0 dB to first
 order, and the larger imbalance and its heads bring the bench to 38.6 dB. The
 row would fail at about 23 % of resistance imbalance. A 20 % longer RL is thus
-not caught, as the plan expected, and the design is not made weaker to catch
-it. The fault stays in the sign-off configuration and in signoff/pending
+not caught, and the design is not made weaker to catch it. The fault stays in the sign-off configuration and in signoff/pending
 (lna:faults:unbalanced_load) with these figures.
