@@ -393,9 +393,10 @@ balun ratio  4.126, 0.932 (+343 %)           2.693, 0.927 (+191 %)
 The design at tt against the op bench
 -------------------------------------
 
-``yelmatch check`` also runs the op bench of benches/ on the emitted schematic
-of lna at tt, with the kit's models and build/bench.param, and prints the
-sizing's IC1 and collector voltages beside it. The prediction takes IC1 from
+``yelmatch check`` also emits the views of the design under check into its
+work folder and runs the op bench of benches/ on that schematic of lna at tt,
+with the kit's models and the bench parameters of the same design, and prints
+the sizing's IC1 and collector voltages beside it. The prediction takes IC1 from
 the device table at the design's reference and the VCE that step 2 holds, the
 VCE of Q1 from the divider deck of step 2 at that IC1, and that of Q2 as
 VDD - IC1 RL - VCE1 with RL from an rppd run at tt. The differences are

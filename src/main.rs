@@ -96,13 +96,19 @@ fn size(words: &[String]) -> Result<(), String> {
 
 fn check(words: &[String]) -> Result<(), String> {
     let arguments = Arguments::parse(words, &["design", "cache", "report", "work"])?;
+    let design = arguments.path("design", yelmatch::emit::design_path(&arguments.spec));
+    let work = arguments.path("work", PathBuf::from(WORK).join("check"));
+
+    // the benches run on the views of the design under check, not on those in build/
+    let views = work.join("views");
+    yelmatch::emit::emit(&arguments.spec, &design, &views).map_err(|error| error.to_string())?;
     let options = yelmatch::check::Options {
         spec: arguments.spec.clone(),
-        design: arguments.path("design", yelmatch::emit::design_path(&arguments.spec)),
+        design,
         limits: PathBuf::from(LIMITS),
         cache: arguments.path("cache", PathBuf::from(CACHE)),
-        work: arguments.path("work", PathBuf::from(WORK).join("check")),
-        build: PathBuf::from("build"),
+        work,
+        build: views,
         benches: PathBuf::from("benches"),
     };
     let stages = yelmatch::check::ideal(&options, &mut |line| println!("{line}"))?;
