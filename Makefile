@@ -41,7 +41,7 @@ script-test: emit
 	bash tests/iip3_cases.sh
 
 # the ideal-circuit proof of the sizing equations, hybrid-pi and measured branch, a gate of its own
-ideal-check: emit
+ideal-check: $(YELMATCH)
 	$(YELMATCH) check $(SPEC)
 
 # a fresh solve, which signoff compares with the committed design file
