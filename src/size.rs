@@ -378,6 +378,16 @@ impl PtatScale {
 const PTAT_SHORT: f64 = 10e-6;
 const PTAT_LONG: f64 = 40e-6;
 
+/// The PTAT scale of every corner at the spec's length of the PTAT resistor, as step 1 takes it.
+pub fn ptat_scales(kit: &Kit, spec: &Spec, corners: &[Corner], typical: usize, work: &Path) -> Result<PtatScale, String> {
+    let length = spec.search.ptat_length;
+    let runs = device::rppd(kit, corners, spec.bias.ptat_width, &[PTAT_SHORT, PTAT_LONG], work).map_err(text)?;
+    let resistor = RppdRuns { runs };
+    let mut found = PtatScale { length, resistor, scales: Vec::new() };
+    found.scales = found.at(corners, typical, length)?;
+    Ok(found)
+}
+
 fn step_ptat_scale(
     kit: &Kit,
     spec: &Spec,
@@ -388,10 +398,7 @@ fn step_ptat_scale(
 ) -> Result<PtatScale, String> {
     let width = spec.bias.ptat_width;
     let length = spec.search.ptat_length;
-    let runs = device::rppd(kit, corners, width, &[PTAT_SHORT, PTAT_LONG], work).map_err(text)?;
-    let resistor = RppdRuns { runs };
-    let mut found = PtatScale { length, resistor, scales: Vec::new() };
-    found.scales = found.at(corners, typical, length)?;
+    let found = ptat_scales(kit, spec, corners, typical, work)?;
     print(&format!(
         "step 1: PTAT reference at every corner and crossing: IC1 scales with (T/T_tt) (R_tt/R) of the PTAT \
          resistor, rppd {:.2} um wide, taken {:.2} um long",
@@ -418,6 +425,16 @@ pub fn held_current(spec: &Spec) -> f64 {
     spec.search.currents[spec.search.currents.len() / 2]
 }
 
+/// The collector voltages that step 2 holds at every corner, at the middle current of the
+/// search times the corner's PTAT scale.
+pub fn held_voltages(kit: &Kit, spec: &Spec, corners: &[Corner], scales: &[f64], work: &Path) -> Result<Vec<Voltages>, String> {
+    let middle = held_current(spec);
+    let currents: Vec<f64> = scales.iter().map(|scale| middle * scale).collect();
+    let divider = (spec.bias.cascode_upper, spec.bias.cascode_lower);
+    let bases = device::cascode_base(kit, corners, &currents, divider, spec.carried.cascode_nx, work).map_err(text)?;
+    Ok(corners.iter().zip(bases).map(|(corner, base)| Voltages::new(corner.vdd, base)).collect())
+}
+
 fn step_collector_voltages(
     kit: &Kit,
     spec: &Spec,
@@ -441,10 +458,9 @@ fn step_collector_voltages(
         spec.carried.cascode_nx,
         middle * 1e3
     ));
-    let bases = device::cascode_base(kit, corners, &currents, (upper, lower), spec.carried.cascode_nx, work).map_err(text)?;
+    let held = held_voltages(kit, spec, corners, scales, work)?;
     let mut voltages = Vec::new();
-    for ((corner, current), base) in corners.iter().zip(&currents).zip(bases) {
-        let at = Voltages::new(corner.vdd, base);
+    for ((corner, current), at) in corners.iter().zip(&currents).zip(held) {
         print(&format!(
             "  {:<18} IC1 {:.3} mA, VCAS {:.3} V, VBE2 {:.3} V, VCE1 {:.3} V, VCE2 up to {:.3} V",
             corner.name,
@@ -806,6 +822,16 @@ pub struct Load {
     pub worst_gain: f64,
 }
 
+/// The gain in dB of `gm` into RL of `load` ohms in parallel with the mixer load and the
+/// output capacitance of the cascode `upper` and the pin.
+pub fn load_gain(spec: &Spec, gm: f64, load: f64, upper: &OpPoint) -> f64 {
+    let omega = spec.omega();
+    let shunt = C::new(0.0, omega * (spec.mixer_shunt + upper.cbc + upper.cbep + upper.cbcp));
+    let mixer = C::new(spec.mixer_resistance, -1.0 / (omega * spec.mixer_coupling));
+    let z = 1.0 / (1.0 / load + 1.0 / mixer + shunt);
+    20.0 * (gm * z.norm()).log10()
+}
+
 fn step_load(
     kit: &Kit,
     spec: &Spec,
@@ -819,7 +845,6 @@ fn step_load(
 ) -> Result<Load, String> {
     let target = gain_min + spec.budget.gain_margin_db;
     let width = spec.carried.load_w;
-    let omega = spec.omega();
     let load = RppdRuns { runs: device::rppd(kit, corners, width, &[1e-6, 3e-6], work).map_err(text)? };
     let gain_at = |corner: &Cornered, half: &Half, length: f64| -> Result<f64, String> {
         let gm = sizing::performance(&half.device, &half.collector, &half.around, &choice.matched).transconductance.norm();
@@ -827,10 +852,7 @@ fn step_load(
         let upper = corner
             .cascode_at(current)
             .ok_or_else(|| format!("no cascode operating point at {:.3} mA at {}", current * 1e3, corner.corner.name))?;
-        let shunt = C::new(0.0, omega * (spec.mixer_shunt + upper.cbc + upper.cbep + upper.cbcp));
-        let mixer = C::new(spec.mixer_resistance, -1.0 / (omega * spec.mixer_coupling));
-        let z = 1.0 / (1.0 / load.at(&corner.corner.name, length)? + 1.0 / mixer + shunt);
-        Ok(20.0 * (gm * z.norm()).log10())
+        Ok(load_gain(spec, gm, load.at(&corner.corner.name, length)?, upper))
     };
     let gains = |length: f64| -> Result<Vec<(&str, f64)>, String> {
         cornered
