@@ -40,9 +40,11 @@ script-test: emit
 	bash tests/ripple_spread.sh
 	bash tests/iip3_cases.sh
 
-# the ideal-circuit proof of the sizing equations, hybrid-pi and measured branch, a gate of its own
+# the ideal-circuit proof of the sizing equations, hybrid-pi and measured branch, a gate of its own,
+# then the prediction of every corner against the benches on the schematic, reported and not gated;
+# the corner tables go to the build folder, so that a test run leaves the committed doc/check.rst alone
 ideal-check: emit
-	$(YELMATCH) check $(SPEC)
+	$(YELMATCH) check $(SPEC) --doc $(BUILD)/check/corners.rst
 
 # a fresh solve, which signoff compares with the committed design file
 $(BUILD)/size/gnss_l1.toml: $(YELMATCH) $(SPEC) signoff/lna.limits.toml

@@ -2,11 +2,14 @@ use std::collections::BTreeMap;
 use std::fmt::Write;
 use std::path::{Path, PathBuf};
 
+use num_complex::Complex64 as C;
+
 use crate::design::Design;
 use crate::device::{self, Grid, OpPoint};
 use crate::kit::{self, Corner, Kit};
 use crate::ngspice::{self, Outcome, Run};
 use crate::network::T0;
+use crate::schematic;
 use crate::size::{self, base_feed, held_current, Voltages};
 use crate::sizing::{self, decibels, Collector, Device, Match, Surround};
 use crate::spec::Spec;
@@ -726,10 +729,749 @@ pub fn table(rows: &[Row]) -> String {
     text
 }
 
+// CORNERS
+
+const CORNER_BENCHES: [&str; 3] = ["op", "sp", "noise"];
+
+/// The sp bench keeps S11 as a complex vector and prints only its magnitude. print gives
+/// the digits of numdgt, where echo gives six.
+const REFLECTION_LINES: &str = "let s11_re = real(s11)\nlet s11_im = imag(s11)\nprint s11_re s11_im\n";
+
+/// The figures of the sign-off report that the corner check reads, with their units there.
+const HELD: [(&str, &str); 5] = [("idd", "mA"), ("vce_max", "V"), ("s11", "dB"), ("gain", "dB"), ("nf", "dB")];
+const VALUES_HEADER: &str = "row,where,value,unit,netlist";
+pub const SIGNOFF: &str = "build/signoff/lna";
+
+/// One corner of the design in the units of its table.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Figures {
+    pub ic: f64,         // mA
+    pub first: f64,      // V, VCE of Q1
+    pub second: f64,     // V, VCE of Q2
+    pub largest: f64,    // V, largest VCE
+    pub supply: f64,     // mA
+    pub input: C,        // ohm, each half
+    pub reflection: f64, // dB
+    pub gain: f64,       // dB
+    pub noise: f64,      // dB
+}
+
+/// The first-order forms at one corner. The gain is that of the first-order Gm into the load.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct FirstOrderForms {
+    pub resistance: f64, // ohm
+    pub gain: f64,       // dB
+    pub noise: f64,      // dB
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Predicted {
+    pub figures: Figures,
+    pub first_order: FirstOrderForms,
+    pub scale: f64,
+    pub held: Voltages,
+    pub load: f64, // ohm, RL
+}
+
+/// The figures of the sign-off run on the extracted netlist that it holds at every corner.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Held {
+    pub supply: f64,
+    pub largest: f64,
+    pub reflection: f64,
+    pub gain: f64,
+    pub noise: f64,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Extracted {
+    pub run: String,
+    pub corners: BTreeMap<String, Held>,
+}
+
+/// Impedance of one half from the reflection at the balun's primary.
+pub fn half_impedance(reflection: C, reference: f64, balun: f64) -> C {
+    reference * (1.0 + reflection) / (1.0 - reflection) * balun * balun / 2.0
+}
+
+/// S11 in dB of one half of impedance `input` behind the balun.
+pub fn reflection_db(input: C, reference: f64, balun: f64) -> f64 {
+    let half = reference * balun * balun / 2.0;
+    20.0 * ((input - half) / (input + half)).norm().log10()
+}
+
+fn printed(outcome: &Outcome, name: &str) -> Result<f64, String> {
+    outcome
+        .figures
+        .get(name)
+        .copied()
+        .ok_or_else(|| format!("ngspice run {} printed no {name} (log {})", outcome.name, outcome.log.display()))
+}
+
+/// The op, sp and noise benches of `benches` at every corner on the emitted schematic in
+/// `build`, each in a folder of its own under `work`, read back as the figures of each corner.
+pub fn simulate(
+    kit: &Kit,
+    corners: &[Corner],
+    benches: &Path,
+    build: &Path,
+    work: &Path,
+    reference: f64,
+    balun: f64,
+) -> Result<Vec<Figures>, String> {
+    let mut runs = Vec::new();
+    for bench in CORNER_BENCHES {
+        let file = benches.join(format!("{bench}.sp"));
+        let text = std::fs::read_to_string(&file).map_err(|error| format!("{}: {error}", file.display()))?;
+        for corner in corners {
+            let mut deck = schematic::deck(&text, kit, corner, build).map_err(|error| format!("{}: {error}", file.display()))?;
+            if bench == "sp" {
+                deck = schematic::with_control_lines(&deck, REFLECTION_LINES).map_err(|error| format!("{}: {error}", file.display()))?;
+            }
+            runs.push(Run { name: format!("{bench}_{}", corner.name), deck });
+        }
+    }
+    let count = runs.len();
+    let outcomes = ngspice::run_all(runs, work, &kit.spiceinit(), &mut |_, _| {}).map_err(|error| error.to_string())?;
+    if outcomes.len() != count {
+        return Err(format!("{} of the {count} bench runs gave an outcome", outcomes.len()));
+    }
+    let mut found = Vec::new();
+    for index in 0..corners.len() {
+        let run = |bench: usize| &outcomes[bench * corners.len() + index];
+        let (op, sp, noise) = (run(0), run(1), run(2));
+        let reflection = C::new(printed(sp, "s11_re")?, printed(sp, "s11_im")?);
+        found.push(Figures {
+            ic: printed(op, "ic_q1_ma")?,
+            first: printed(op, "vce_q1_v")?,
+            second: printed(op, "vce_q2_v")?,
+            largest: printed(op, "vce_max_v")?,
+            supply: printed(op, "idd_ma")?,
+            input: half_impedance(reflection, reference, balun),
+            reflection: printed(sp, "s11_db")?,
+            gain: printed(sp, "gain_db")?,
+            noise: printed(noise, "nf_db")?,
+        });
+    }
+    Ok(found)
+}
+
+/// The larger VCE of Q1 and Q2; a value that is not a number stops the pick.
+pub fn largest_collector_voltage(corner: &str, first: f64, second: f64) -> Result<f64, String> {
+    let place = |device: &&str| size::Place { corner: corner.to_string(), candidate: format!("VCE of {device}") };
+    size::greatest_by([(first, "Q1"), (second, "Q2")], "the largest VCE", place).map(|(value, _)| value)
+}
+
+/// The sizing's figures of the design at every corner: the device table at the design's
+/// reference times the corner's PTAT scale and at the VCE that step 2 holds there, solved on the
+/// lumped network with the design's Lb and Le.
+pub fn predict(
+    options: &Options,
+    spec: &Spec,
+    design: &Design,
+    kit: &Kit,
+    corners: &[Corner],
+    typical: usize,
+) -> Result<Vec<Predicted>, String> {
+    let work = options.work.join("corners");
+
+    // PTAT SCALE AND HELD COLLECTOR VOLTAGES
+    let scale = size::ptat_scales(kit, spec, corners, typical, &work.join("ptat_scale"))?;
+    let held = size::held_voltages(kit, spec, corners, &scale.scales, &work.join("cascode_base"))?;
+
+    // DEVICE TABLES, ONE CORNER A THREAD
+    let tables: Vec<Result<(OpPoint, OpPoint), String>> = std::thread::scope(|scope| {
+        let handles: Vec<_> = corners
+            .iter()
+            .zip(&scale.scales)
+            .zip(&held)
+            .map(|((corner, factor), voltages)| {
+                let folder = work.join("device").join(&corner.name);
+                scope.spawn(move || design_points(spec, design, kit, corner, *factor, voltages, &options.cache, &folder))
+            })
+            .collect();
+        handles
+            .into_iter()
+            .map(|handle| handle.join().unwrap_or_else(|_| Err("a device-table thread panicked".into())))
+            .collect()
+    });
+    let points = tables.into_iter().collect::<Result<Vec<_>, _>>()?;
+
+    // RL AND THE CASCODE BASE AT THE PREDICTED IC1
+    let loads = device::rppd(kit, corners, design.load.w, &[design.load.l], &work.join("load")).map_err(|error| error.to_string())?;
+    let currents: Vec<f64> = points.iter().map(|(input, _)| input.ic).collect();
+    let divider = (spec.bias.cascode_upper, spec.bias.cascode_lower);
+    let own = device::cascode_base(kit, corners, &currents, divider, spec.carried.cascode_nx, &work.join("own"))
+        .map_err(|error| error.to_string())?;
+
+    // LUMPED NETWORK
+    let matched = Match { base: design.base_inductor, emitter: design.emitter_bondwire_length * spec.bondwire_per_meter };
+    let reference = spec.source_resistance;
+    let mut predicted = Vec::new();
+    for (index, corner) in corners.iter().enumerate() {
+        let (input, upper) = &points[index];
+        let load = loads[index].2;
+        let device = size::pair(input);
+        let collector = size::cascode(upper);
+        let around = size::surround(spec, design.pad_capacitance, input, size::kelvin(corner));
+        let result = sizing::performance(&device, &collector, &around, &matched);
+        let first = sizing::first_order(&device, &collector, &around, spec.input_resistance, &matched, reference);
+        let vce1 = own[index].mid;
+        // Q2 carries IC1, as design_at_tt takes it
+        let vce2 = corner.vdd - input.ic * load - vce1;
+        predicted.push(Predicted {
+            figures: Figures {
+                ic: input.ic * 1e3,
+                first: vce1,
+                second: vce2,
+                largest: largest_collector_voltage(&corner.name, vce1, vce2)?,
+                supply: (2.0 * input.ic + spec.budget.bias_current) * 1e3,
+                input: result.input,
+                reflection: reflection_db(result.input, reference, design.balun_ratio),
+                gain: size::load_gain(spec, result.transconductance.norm(), load, upper),
+                noise: decibels(result.noise_factor),
+            },
+            first_order: FirstOrderForms {
+                resistance: first.input_resistance,
+                gain: size::load_gain(spec, first.transconductance, load, upper),
+                noise: decibels(first.noise_factor),
+            },
+            scale: scale.scales[index],
+            held: held[index],
+            load,
+        });
+    }
+    Ok(predicted)
+}
+
+/// Q1 and Q2 of the design at one corner, as step 3 of the sizing takes them.
+#[allow(clippy::too_many_arguments)]
+fn design_points(
+    spec: &Spec,
+    design: &Design,
+    kit: &Kit,
+    corner: &Corner,
+    scale: f64,
+    held: &Voltages,
+    cache: &Path,
+    work: &Path,
+) -> Result<(OpPoint, OpPoint), String> {
+    let input = Grid {
+        nx: vec![design.input_nx],
+        instances: vec![design.input_instances],
+        currents: vec![design.collector_current * scale],
+        collector_voltage: held.first,
+        base_feed: base_feed(spec),
+        replica_nx: design.replica_nx,
+        frequency: spec.frequency,
+        corner: corner.clone(),
+    };
+    let upper = Grid { nx: vec![design.cascode_nx], instances: vec![1], collector_voltage: held.second, ..input.clone() };
+    let mut quiet = |_: &str| {};
+    let first = |grid: &Grid, folder: &str, quiet: &mut dyn FnMut(&str)| -> Result<OpPoint, String> {
+        device::table(grid, kit, cache, &work.join(folder), quiet)
+            .map_err(|error| error.to_string())?
+            .into_iter()
+            .next()
+            .ok_or_else(|| format!("the device table at {} is empty", corner.name))
+    };
+    Ok((first(&input, "input", &mut quiet)?, first(&upper, "cascode", &mut quiet)?))
+}
+
+// SIGN-OFF REPORT
+
+/// The fields of one line of values.csv, quoted or not, or None where the quotes do not close.
+fn csv_fields(line: &str) -> Option<Vec<String>> {
+    let mut fields = Vec::new();
+    let mut field = String::new();
+    let mut characters = line.chars().peekable();
+    let mut quoted = false;
+    let mut started = true;
+    while let Some(character) = characters.next() {
+        match (quoted, character) {
+            (false, '"') if started && field.is_empty() => quoted = true,
+            (false, '"') => return None,
+            (true, '"') if characters.peek() == Some(&'"') => {
+                characters.next();
+                field.push('"');
+            }
+            (true, '"') => {
+                quoted = false;
+                if !matches!(characters.peek(), None | Some(',')) {
+                    return None;
+                }
+            }
+            (false, ',') => {
+                fields.push(std::mem::take(&mut field));
+                started = true;
+                continue;
+            }
+            (_, other) => field.push(other),
+        }
+        started = false;
+    }
+    if quoted {
+        return None;
+    }
+    fields.push(field);
+    Some(fields)
+}
+
+/// The sign-off run of `folder` (report.json and spec/values.csv): its name and version, and the
+/// figures that it holds at each of `corners`. A missing file, figure or corner is an error.
+pub fn read_extracted(folder: &Path, corners: &[&str]) -> Result<Extracted, String> {
+    let report = folder.join("report.json");
+    let text = std::fs::read_to_string(&report)
+        .map_err(|error| format!("{}: cannot read the sign-off report ({error}); run signoff run signoff/lna.toml first", report.display()))?;
+    let json: serde_json::Value =
+        serde_json::from_str(&text).map_err(|error| format!("{}: not a sign-off report: {error}", report.display()))?;
+    let field = |key: &str| {
+        json.get(key)
+            .and_then(serde_json::Value::as_str)
+            .map(str::to_string)
+            .ok_or_else(|| format!("{}: the report has no {key}", report.display()))
+    };
+    let run = format!("signoff {} of {}, verdict {}", field("version")?, field("name")?, field("verdict")?);
+
+    let values = folder.join("spec/values.csv");
+    let text = std::fs::read_to_string(&values).map_err(|error| format!("{}: cannot read: {error}", values.display()))?;
+    let mut lines = text.lines().enumerate();
+    match lines.next() {
+        Some((_, header)) if header.trim() == VALUES_HEADER => {}
+        _ => return Err(format!("{}: the first line is not {VALUES_HEADER}", values.display())),
+    }
+    let mut found: BTreeMap<(String, String), f64> = BTreeMap::new();
+    for (index, line) in lines {
+        if line.trim().is_empty() {
+            continue;
+        }
+        let garbled = |why: &str| format!("{}, line {}: {why}: {line}", values.display(), index + 1);
+        let fields = csv_fields(line).ok_or_else(|| garbled("unbalanced quotes"))?;
+        let [row, place, value, unit, netlist] = &fields[..] else {
+            return Err(garbled("not five fields"));
+        };
+        let Some((_, wanted)) = HELD.iter().find(|(name, _)| name == row) else {
+            continue;
+        };
+        if !corners.contains(&place.as_str()) {
+            continue;
+        }
+        let number = value.trim().parse::<f64>().ok().filter(|number| number.is_finite()).ok_or_else(|| garbled("the value is not a number"))?;
+        if unit != wanted {
+            return Err(garbled(&format!("the unit of {row} is not {wanted}")));
+        }
+        if netlist != "layout" {
+            return Err(garbled(&format!("{row} was measured on the {netlist} netlist, not the extracted one")));
+        }
+        if found.insert((row.clone(), place.clone()), number).is_some() {
+            return Err(garbled(&format!("{row} at {place} appears twice")));
+        }
+    }
+    let mut held = BTreeMap::new();
+    for corner in corners {
+        let value = |row: &str| {
+            found
+                .get(&(row.to_string(), corner.to_string()))
+                .copied()
+                .ok_or_else(|| format!("{}: the sign-off run holds no {row} at {corner}", values.display()))
+        };
+        held.insert(
+            corner.to_string(),
+            Held { supply: value("idd")?, largest: value("vce_max")?, reflection: value("s11")?, gain: value("gain")?, noise: value("nf")? },
+        );
+    }
+    Ok(Extracted { run, corners: held })
+}
+
+// CORNER TABLES
+
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub enum Scale {
+    Percent,
+    Decibel,
+    Ohm,
+}
+
+/// One figure at one corner: the sizing, its first-order form where one exists, ngspice on the
+/// schematic and the sign-off run on the extracted netlist where it holds the figure.
+#[derive(Clone, Debug, PartialEq)]
+pub struct CornerRow {
+    pub name: &'static str,
+    pub unit: &'static str,
+    pub scale: Scale,
+    pub decimals: usize,
+    pub predicted: f64,
+    pub first_order: Option<f64>,
+    pub simulated: f64,
+    pub extracted: Option<f64>,
+}
+
+impl CornerRow {
+    /// The sizing less `other`, in percent of `other` or in the unit of the row.
+    pub fn difference(&self, other: f64) -> f64 {
+        match self.scale {
+            Scale::Percent => (self.predicted / other - 1.0) * 100.0,
+            Scale::Decibel | Scale::Ohm => self.predicted - other,
+        }
+    }
+}
+
+fn show_difference(scale: Scale, value: f64) -> String {
+    match scale {
+        Scale::Percent => format!("{value:+.2} %"),
+        Scale::Decibel => format!("{value:+.2} dB"),
+        Scale::Ohm => format!("{value:+.2} ohm"),
+    }
+}
+
+pub fn corner_rows(predicted: &Predicted, simulated: &Figures, extracted: Option<&Held>) -> Vec<CornerRow> {
+    let sizing = &predicted.figures;
+    let first = &predicted.first_order;
+    let row = |name, unit, scale, decimals, (predicted, simulated): (f64, f64), first_order, extracted| CornerRow {
+        name,
+        unit,
+        scale,
+        decimals,
+        predicted,
+        first_order,
+        simulated,
+        extracted,
+    };
+    vec![
+        row("IC1", "mA", Scale::Percent, 4, (sizing.ic, simulated.ic), None, None),
+        row("VCE of Q1", "V", Scale::Percent, 4, (sizing.first, simulated.first), None, None),
+        row("VCE of Q2", "V", Scale::Percent, 4, (sizing.second, simulated.second), None, None),
+        row("largest VCE", "V", Scale::Percent, 4, (sizing.largest, simulated.largest), None, extracted.map(|held| held.largest)),
+        row("IDD", "mA", Scale::Percent, 4, (sizing.supply, simulated.supply), None, extracted.map(|held| held.supply)),
+        row("Zin, real", "ohm", Scale::Percent, 2, (sizing.input.re, simulated.input.re), Some(first.resistance), None),
+        row("Zin, imaginary", "ohm", Scale::Ohm, 2, (sizing.input.im, simulated.input.im), None, None),
+        row("S11", "dB", Scale::Decibel, 2, (sizing.reflection, simulated.reflection), None, extracted.map(|held| held.reflection)),
+        row("gain", "dB", Scale::Decibel, 2, (sizing.gain, simulated.gain), Some(first.gain), extracted.map(|held| held.gain)),
+        row("NF", "dB", Scale::Decibel, 3, (sizing.noise, simulated.noise), Some(first.noise), extracted.map(|held| held.noise)),
+    ]
+}
+
+/// A simple table of reStructuredText.
+fn rst_table(header: &[&str], rows: &[Vec<String>]) -> String {
+    let mut widths: Vec<usize> = header.iter().map(|cell| cell.chars().count()).collect();
+    for row in rows {
+        for (width, cell) in widths.iter_mut().zip(row) {
+            *width = (*width).max(cell.chars().count());
+        }
+    }
+    let rule = widths.iter().map(|width| "=".repeat(*width)).collect::<Vec<_>>().join("  ") + "\n";
+    let line = |cells: &[String]| {
+        let padded: Vec<String> = cells.iter().zip(&widths).map(|(cell, width)| format!("{cell:<width$}")).collect();
+        padded.join("  ").trim_end().to_string() + "\n"
+    };
+    let mut text = rule.clone();
+    text += &line(&header.iter().map(|cell| cell.to_string()).collect::<Vec<_>>());
+    text += &rule;
+    for row in rows {
+        text += &line(row);
+    }
+    text + &rule
+}
+
+pub const NOT_HELD: &str = "not held";
+
+/// The table of one corner. With `extracted`, it has the columns of the sign-off run.
+pub fn corner_table(rows: &[CornerRow], extracted: bool) -> String {
+    let mut header = vec!["quantity", "unit", "sizing", "first order", "ngspice", "difference"];
+    if extracted {
+        header.extend(["extracted (IDD, largest VCE, S11, gain, NF only)", "difference"]);
+    }
+    let cells: Vec<Vec<String>> = rows
+        .iter()
+        .map(|row| {
+            let value = |value: f64| format!("{value:.*}", row.decimals);
+            let mut cells = vec![
+                row.name.to_string(),
+                row.unit.to_string(),
+                value(row.predicted),
+                row.first_order.map(value).unwrap_or_default(),
+                value(row.simulated),
+                show_difference(row.scale, row.difference(row.simulated)),
+            ];
+            if extracted {
+                match row.extracted {
+                    Some(other) => cells.extend([value(other), show_difference(row.scale, row.difference(other))]),
+                    None => cells.extend([NOT_HELD.to_string(), NOT_HELD.to_string()]),
+                }
+            }
+            cells
+        })
+        .collect();
+    rst_table(&header, &cells)
+}
+
+/// The largest difference of one figure over the corners, with its corner.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Largest {
+    pub name: &'static str,
+    pub scale: Scale,
+    pub simulated: (f64, String),
+    pub extracted: Option<(f64, String)>,
+}
+
+/// For every figure, the corner where the sizing is farthest from ngspice and from the
+/// extraction. A difference that is not a number stops the pick with its corner and figure.
+pub fn largest_differences(tables: &[(String, Vec<CornerRow>)]) -> Result<Vec<Largest>, String> {
+    let Some((_, first)) = tables.first() else {
+        return Err("no corner to pick the largest differences from".into());
+    };
+    let mut found = Vec::new();
+    for (index, template) in first.iter().enumerate() {
+        let place = |(_, corner): &(f64, &str)| size::Place { corner: corner.to_string(), candidate: template.name.to_string() };
+        let pick = |against: &dyn Fn(&CornerRow) -> Option<f64>| -> Result<Option<(f64, String)>, String> {
+            let mut entries = Vec::new();
+            for (corner, rows) in tables {
+                let row = rows.get(index).filter(|row| row.name == template.name).ok_or_else(|| format!("the table of {corner} has no row {}", template.name))?;
+                if let Some(other) = against(row) {
+                    let difference = row.difference(other);
+                    entries.push((difference.abs(), (difference, corner.as_str())));
+                }
+            }
+            if entries.is_empty() {
+                return Ok(None);
+            }
+            let (_, (difference, corner)) = size::greatest_by(entries, &format!("the difference of {}", template.name), place)?;
+            Ok(Some((difference, corner.to_string())))
+        };
+        let simulated = pick(&|row| Some(row.simulated))?.ok_or_else(|| format!("no corner has a row {}", template.name))?;
+        let extracted = pick(&|row| row.extracted)?;
+        found.push(Largest { name: template.name, scale: template.scale, simulated, extracted });
+    }
+    Ok(found)
+}
+
+pub fn largest_table(largest: &[Largest], extracted: bool) -> String {
+    let mut header = vec!["quantity", "against ngspice", "at"];
+    if extracted {
+        header.extend(["against the extraction", "at"]);
+    }
+    let rows: Vec<Vec<String>> = largest
+        .iter()
+        .map(|entry| {
+            let mut cells = vec![entry.name.to_string(), show_difference(entry.scale, entry.simulated.0), entry.simulated.1.clone()];
+            if extracted {
+                match &entry.extracted {
+                    Some((difference, corner)) => cells.extend([show_difference(entry.scale, *difference), corner.clone()]),
+                    None => cells.extend([NOT_HELD.to_string(), NOT_HELD.to_string()]),
+                }
+            }
+            cells
+        })
+        .collect();
+    rst_table(&header, &rows)
+}
+
+/// One corner as the document shows it.
+pub struct CornerPart {
+    pub corner: Corner,
+    pub predicted: Predicted,
+    pub rows: Vec<CornerRow>,
+}
+
+/// doc/check.rst: the tables of every corner and the largest differences.
+pub fn document(command: &str, spec: &Spec, parts: &[CornerPart], extracted: Option<&Extracted>) -> Result<String, String> {
+    let tables: Vec<(String, Vec<CornerRow>)> = parts.iter().map(|part| (part.corner.name.clone(), part.rows.clone())).collect();
+    let largest = largest_differences(&tables)?;
+    let mut text = format!(".. Generated by {command}; a new check replaces it.\n\n");
+    text += "Corner check\n============\n\n";
+    text += "The sizing's figures of the design at every corner and crossing are set against the op, sp\n\
+             and noise benches on the emitted schematic of lna";
+    match extracted {
+        Some(run) => {
+            let _ = writeln!(text, ", and against the sign-off run on the\nextracted netlist ({}).\n", run.run);
+        }
+        None => text += ".\n\n",
+    }
+    let _ = writeln!(
+        text,
+        "The prediction takes the device table at the design's reference times the PTAT scale of the\n\
+         corner, at the VCE that step 2 of the sizing holds there, and solves the lumped network of\n\
+         one half with the design's Lb and Le. That network carries the wiring estimate of the spec\n\
+         ({:.0} fF at each input pin, {:.0} fF at each emitter pin), which the schematic does not have\n\
+         and the extraction does. IDD is 2 IC1 plus the bias budget of {:.2} mA, which is a budget\n\
+         and not a model of the bias block. VCE of Q1 comes from the cascode-base deck at the\n\
+         predicted IC1, and VCE of Q2 is VDD - IC1 RL - VCE1. The largest VCE of the sizing is the\n\
+         larger of the two, while the benches take it over every npn13G2. Zin is that of one half,\n\
+         from the complex S11 of the sp bench. The first-order gain is that of the first-order Gm\n\
+         into the same load.\n",
+        spec.input_wiring * 1e15,
+        spec.emitter_wiring * 1e15,
+        spec.budget.bias_current * 1e3
+    );
+    text += "Each difference is the sizing less the simulation, in percent, in dB for the figures in dB,\n\
+             and in ohms for the reactance, which passes through zero near the match. The differences\n\
+             are reported and not judged.\n\n";
+    for part in parts {
+        let corner = &part.corner;
+        let _ = writeln!(text, "{}\n{}\n", corner.name, "-".repeat(corner.name.chars().count()));
+        let _ = writeln!(
+            text,
+            "{:.3} V, {} C, {} MOS, res {}, hbt {}. PTAT scale {:.4}, Q1 held at {:.3} V and Q2 at\n{:.3} V for the device table, RL {:.2} ohm.\n",
+            corner.vdd,
+            corner.temp,
+            corner.process,
+            corner.res,
+            corner.hbt,
+            part.predicted.scale,
+            part.predicted.held.first,
+            part.predicted.held.second,
+            part.predicted.load
+        );
+        text += &corner_table(&part.rows, extracted.is_some());
+        text += "\n";
+    }
+    text += "Largest differences\n-------------------\n\n";
+    text += &largest_table(&largest, extracted.is_some());
+    Ok(text)
+}
+
+/// The corners of the limits file and the crossings of the spec.
+pub fn all_corners(options: &Options) -> Result<Vec<Corner>, String> {
+    let spec = Spec::load(&options.spec).map_err(|error| error.to_string())?;
+    let limits = kit::corners(&options.limits).map_err(|error| error.to_string())?;
+    size::all_corners(&spec, &limits)
+}
+
+/// The corner check: the prediction of every corner against the benches on the emitted
+/// schematic and, with `extracted`, against that sign-off run. Gives the text of doc/check.rst.
+pub fn corners(options: &Options, command: &str, extracted: Option<&Extracted>, print: &mut dyn FnMut(&str)) -> Result<String, String> {
+    let spec = Spec::load(&options.spec).map_err(|error| error.to_string())?;
+    let design = Design::load(&options.design).map_err(|error| error.to_string())?;
+    let corners = all_corners(options)?;
+    let typical = corners.iter().position(|corner| corner.name == "tt").ok_or("the limits file has no corner tt")?;
+    let kit = Kit::locate().map_err(|error| error.to_string())?;
+    let names: Vec<&str> = corners.iter().map(|corner| corner.name.as_str()).collect();
+    print(&format!("corner check at {}", names.join(", ")));
+
+    let work = options.work.join("corners");
+    let simulated = simulate(
+        &kit,
+        &corners,
+        &options.benches,
+        &options.build,
+        &work.join("benches"),
+        spec.source_resistance,
+        design.balun_ratio,
+    )?;
+    let predicted = predict(options, &spec, &design, &kit, &corners, typical)?;
+    let mut parts = Vec::new();
+    for ((corner, predicted), simulated) in corners.iter().zip(predicted).zip(&simulated) {
+        let held = match extracted {
+            Some(run) => Some(run.corners.get(&corner.name).ok_or_else(|| format!("the sign-off run holds no figures at {}", corner.name))?),
+            None => None,
+        };
+        let rows = corner_rows(&predicted, simulated, held);
+        parts.push(CornerPart { corner: corner.clone(), predicted, rows });
+    }
+    document(command, &spec, &parts, extracted)
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
     use num_complex::Complex64 as C;
+
+    // CORNERS
+
+    #[test]
+    fn csv_fields_keep_quoted_commas() {
+        assert_eq!(csv_fields("gain,tt,18.0364,dB,layout").unwrap(), ["gain", "tt", "18.0364", "dB", "layout"]);
+        assert_eq!(csv_fields("ripple_yield,\"tt, mean of 40 samples\",1.0,,layout").unwrap()[1], "tt, mean of 40 samples");
+        assert_eq!(csv_fields("a,\"say \"\"x\"\"\",b").unwrap(), ["a", "say \"x\"", "b"]);
+        assert_eq!(csv_fields("a,,b").unwrap(), ["a", "", "b"]);
+        for garbled in ["a,\"open,b", "a,b\"c,d", "a,\"x\"y,b"] {
+            assert_eq!(csv_fields(garbled), None, "{garbled}");
+        }
+    }
+
+    #[test]
+    fn impedance_of_a_half_from_the_reflection() {
+        assert_eq!(half_impedance(C::new(0.0, 0.0), 50.0, 1.0), C::new(25.0, 0.0));
+        let z = half_impedance(C::new(0.2, 0.0), 50.0, 1.0);
+        assert!((z - C::new(37.5, 0.0)).norm() < 1e-12, "{z}");
+        let z = half_impedance(C::new(0.2, 0.0), 50.0, 2.0);
+        assert!((z - C::new(150.0, 0.0)).norm() < 1e-9, "{z}");
+        assert!((reflection_db(C::new(37.5, 0.0), 50.0, 1.0) - 20.0 * 0.2f64.log10()).abs() < 1e-12);
+        assert!((reflection_db(C::new(150.0, 0.0), 50.0, 2.0) - 20.0 * 0.2f64.log10()).abs() < 1e-12);
+    }
+
+    #[test]
+    fn largest_vce_is_the_larger_either_way() {
+        assert_eq!(largest_collector_voltage("tt", 1.11, 1.32), Ok(1.32));
+        assert_eq!(largest_collector_voltage("tt", 1.32, 1.11), Ok(1.32));
+        let error = largest_collector_voltage("fast_hot", 1.11, f64::NAN).unwrap_err();
+        assert!(error.contains("VCE of Q2 at fast_hot"), "{error}");
+        assert!(largest_collector_voltage("tt", f64::NAN, 1.32).unwrap_err().contains("VCE of Q1"));
+    }
+
+    fn corner_row(name: &'static str, scale: Scale, predicted: f64, simulated: f64, extracted: Option<f64>) -> CornerRow {
+        CornerRow { name, unit: "", scale, decimals: 2, predicted, first_order: None, simulated, extracted }
+    }
+
+    fn corner(name: &str, current: (f64, f64), reflection: (f64, f64), extracted: Option<f64>) -> (String, Vec<CornerRow>) {
+        let rows = vec![
+            corner_row("IC1", Scale::Percent, current.0, current.1, None),
+            corner_row("S11", Scale::Decibel, reflection.0, reflection.1, extracted),
+        ];
+        (name.to_string(), rows)
+    }
+
+    #[test]
+    fn differences_in_each_sign() {
+        let high = corner_row("IC1", Scale::Percent, 0.918, 0.9, None);
+        let low = corner_row("S11", Scale::Decibel, -13.5, -12.0, None);
+        let reactance = corner_row("Zin, imaginary", Scale::Ohm, 2.0, -1.0, None);
+        assert!((high.difference(0.9) - 2.0).abs() < 1e-9);
+        assert!((low.difference(-12.0) + 1.5).abs() < 1e-12);
+        assert!((reactance.difference(-1.0) - 3.0).abs() < 1e-12);
+        let text = corner_table(&[high, low, reactance], false);
+        assert!(text.contains("+2.00 %") && text.contains("-1.50 dB") && text.contains("+3.00 ohm"), "{text}");
+    }
+
+    #[test]
+    fn figures_not_held_say_so() {
+        let rows = [corner_row("IC1", Scale::Percent, 0.9, 0.9, None), corner_row("S11", Scale::Decibel, -13.0, -12.0, Some(-11.0))];
+        let text = corner_table(&rows, true);
+        assert!(text.contains("extracted (IDD, largest VCE, S11, gain, NF only)"), "{text}");
+        let line = text.lines().find(|line| line.starts_with("IC1")).unwrap();
+        assert_eq!(line.matches(NOT_HELD).count(), 2, "{line}");
+        let line = text.lines().find(|line| line.starts_with("S11")).unwrap();
+        assert!(line.contains("-11.00") && line.contains("-2.00 dB") && !line.contains(NOT_HELD), "{line}");
+    }
+
+    #[test]
+    fn largest_difference_is_picked_either_way() {
+        let tt = corner("tt", (0.9, 0.88), (-24.6, -20.0), Some(-20.5));
+        let hot = corner("fast_hot", (1.18, 1.23), (-13.0, -16.3), Some(-13.5));
+        for tables in [vec![tt.clone(), hot.clone()], vec![hot.clone(), tt.clone()]] {
+            let largest = largest_differences(&tables).unwrap();
+            // -4.07 % at fast_hot against +2.27 % at tt, and +3.3 dB at fast_hot against -4.6 dB at tt
+            assert_eq!(largest[0].simulated.1, "fast_hot");
+            assert!((largest[0].simulated.0 - (1.18 / 1.23 - 1.0) * 100.0).abs() < 1e-9);
+            assert_eq!(largest[1].simulated.1, "tt");
+            assert!((largest[1].simulated.0 + 4.6).abs() < 1e-9);
+            let (difference, at) = largest[1].extracted.clone().unwrap();
+            assert_eq!(at, "tt");
+            assert!((difference + 4.1).abs() < 1e-9);
+            assert_eq!(largest[0].extracted, None);
+        }
+    }
+
+    #[test]
+    fn a_difference_that_is_not_a_number_stops_the_pick() {
+        let tt = corner("tt", (0.9, 0.88), (-24.6, -20.0), None);
+        let hot = corner("fast_hot", (1.18, f64::NAN), (-13.0, -16.3), None);
+        let error = largest_differences(&[tt.clone(), hot]).unwrap_err();
+        assert!(error.contains("IC1 at fast_hot"), "{error}");
+        let cold = corner("slow_cold", (0.62, 0.0), (-13.0, -16.3), None);
+        assert!(largest_differences(&[tt, cold]).unwrap_err().contains("IC1 at slow_cold"));
+        assert!(largest_differences(&[]).is_err());
+    }
 
     #[test]
     fn design_at_tt_reports_each_sign() {

@@ -4,7 +4,7 @@ use std::process::ExitCode;
 use yelmatch::units::{self, Unit};
 
 const USAGE: &str = "usage: yelmatch size SPEC [--cp VALUE] [--out FILE] [--cache DIR] [--work DIR]
-       yelmatch check SPEC [--design FILE] [--report FILE] [--cache DIR] [--work DIR]
+       yelmatch check SPEC [--extracted] [--signoff DIR] [--design FILE] [--report FILE] [--doc FILE] [--cache DIR] [--work DIR]
        yelmatch emit SPEC --out DIR [--design FILE]
        yelmatch wiring SPEC --netlist FILE";
 
@@ -95,7 +95,9 @@ fn size(words: &[String]) -> Result<(), String> {
 }
 
 fn check(words: &[String]) -> Result<(), String> {
-    let arguments = Arguments::parse(words, &["design", "cache", "report", "work"])?;
+    let extracted = words.iter().any(|word| word == "--extracted");
+    let rest: Vec<String> = words.iter().filter(|word| *word != "--extracted").cloned().collect();
+    let arguments = Arguments::parse(&rest, &["design", "cache", "report", "work", "doc", "signoff"])?;
     let options = yelmatch::check::Options {
         spec: arguments.spec.clone(),
         design: arguments.path("design", yelmatch::emit::design_path(&arguments.spec)),
@@ -105,6 +107,21 @@ fn check(words: &[String]) -> Result<(), String> {
         build: PathBuf::from("build"),
         benches: PathBuf::from("benches"),
     };
+    if arguments.get("signoff").is_some() && !extracted {
+        return Err(format!("--signoff names the run that --extracted reads\n{USAGE}"));
+    }
+
+    // A missing or garbled sign-off report stops the check before any run.
+    let signoff = if extracted {
+        let folder = arguments.path("signoff", PathBuf::from(yelmatch::check::SIGNOFF));
+        let corners = yelmatch::check::all_corners(&options)?;
+        let names: Vec<&str> = corners.iter().map(|corner| corner.name.as_str()).collect();
+        Some(yelmatch::check::read_extracted(&folder, &names)?)
+    } else {
+        None
+    };
+
+    // IDEAL CIRCUIT
     let stages = yelmatch::check::ideal(&options, &mut |line| println!("{line}"))?;
     let mut text = format!("Written by yelmatch check from {}; a new check replaces it.\n\n", arguments.spec.display());
     for stage in &stages {
@@ -123,9 +140,23 @@ fn check(words: &[String]) -> Result<(), String> {
     }
     let report = arguments.path("report", PathBuf::from("build/check/ideal.md"));
     write_report(&report, &text)?;
-    let line = verdict?;
-    at_tt?;
-    println!("{line}");
+
+    // CORNERS
+    let command = std::iter::once("yelmatch check").chain(words.iter().map(String::as_str)).collect::<Vec<_>>().join(" ");
+    let corners = yelmatch::check::corners(&options, &command, signoff.as_ref(), &mut |line| println!("{line}"));
+    if let Ok(document) = &corners {
+        println!("{document}");
+        let path = arguments.path("doc", PathBuf::from("doc/check.rst"));
+        write_report(&path, document)?;
+        println!("wrote {}", path.display());
+    }
+
+    // The ideal-circuit gate comes first, so that its line leads the message.
+    let failures: Vec<String> = [verdict.as_ref().err(), at_tt.as_ref().err(), corners.as_ref().err()].into_iter().flatten().cloned().collect();
+    if !failures.is_empty() {
+        return Err(failures.join("\n"));
+    }
+    println!("{}", verdict.unwrap_or_default());
     Ok(())
 }
 

@@ -35,6 +35,18 @@ pub fn deck(bench: &str, kit: &Kit, corner: &Corner, build: &Path) -> Result<Str
     Ok(deck)
 }
 
+/// The deck with `lines` at the end of its control block, for a figure that a bench computes
+/// and does not print.
+pub fn with_control_lines(deck: &str, lines: &str) -> Result<String, String> {
+    let mut rows: Vec<&str> = deck.lines().collect();
+    let end = rows
+        .iter()
+        .rposition(|line| line.trim().eq_ignore_ascii_case(".endc"))
+        .ok_or("the bench has no .endc line")?;
+    rows.insert(end, lines.trim_end_matches('\n'));
+    Ok(rows.join("\n") + "\n")
+}
+
 /// Runs the bench in its own folder of `work` and returns what it printed.
 pub fn run(name: &str, bench_file: &Path, kit: &Kit, corner: &Corner, build: &Path, work: &Path) -> Result<BTreeMap<String, f64>, String> {
     let bench = std::fs::read_to_string(bench_file).map_err(|error| format!("{}: {error}", bench_file.display()))?;
@@ -87,6 +99,14 @@ mod tests {
         assert!(deck("", &kit, &corner, folder.path()).unwrap_err().contains("title"));
         std::fs::remove_file(folder.path().join("bench.param")).unwrap();
         assert!(deck("lna op\n.end\n", &kit, &corner, folder.path()).unwrap_err().contains("bench.param is missing"));
+    }
+
+    #[test]
+    fn control_lines_go_before_the_last_endc() {
+        let deck = "lna sp\nR1 a 0 1\n.control\nrun\necho \"x = 1\"\n.endc\n.end\n";
+        let added = with_control_lines(deck, "let y = 2\necho \"y = $&y\"\n").unwrap();
+        assert_eq!(added, "lna sp\nR1 a 0 1\n.control\nrun\necho \"x = 1\"\nlet y = 2\necho \"y = $&y\"\n.endc\n.end\n");
+        assert!(with_control_lines("lna sp\n.end\n", "let y = 2\n").unwrap_err().contains(".endc"));
     }
 
     #[test]

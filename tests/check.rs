@@ -1,0 +1,286 @@
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+use num_complex::Complex64 as C;
+use yelmatch::check::{self, Extracted, Figures, FirstOrderForms, Predicted};
+use yelmatch::kit::{Corner, Kit};
+use yelmatch::size::Voltages;
+
+const CORNERS: [&str; 5] = ["tt", "slow_cold", "fast_hot", "fast_hot_hbt_wcs", "slow_cold_hbt_bcs"];
+
+fn root() -> PathBuf {
+    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
+}
+
+fn case(name: &str) -> PathBuf {
+    root().join("tests/cases").join(name)
+}
+
+fn close(found: f64, wanted: f64, tolerance: f64) -> bool {
+    (found - wanted).abs() <= tolerance
+}
+
+// SIGN-OFF REPORT
+
+fn read(folder: &Path) -> Result<Extracted, String> {
+    check::read_extracted(folder, &CORNERS)
+}
+
+/// A copy of the good report with one edit of values.csv.
+fn edited(from: &str, to: &str) -> tempfile::TempDir {
+    let folder = tempfile::tempdir().unwrap();
+    std::fs::create_dir_all(folder.path().join("spec")).unwrap();
+    std::fs::copy(case("check_signoff/report.json"), folder.path().join("report.json")).unwrap();
+    let values = std::fs::read_to_string(case("check_signoff/spec/values.csv")).unwrap();
+    assert!(values.contains(from), "{from}");
+    std::fs::write(folder.path().join("spec/values.csv"), values.replacen(from, to, 1)).unwrap();
+    folder
+}
+
+#[test]
+fn report_gives_every_corner_and_the_run() {
+    let run = read(&case("check_signoff")).unwrap();
+    assert_eq!(run.run, "signoff 1.6c of lna, verdict OPEN");
+    assert_eq!(run.corners.len(), 5);
+    let hot = run.corners["fast_hot_hbt_wcs"];
+    assert_eq!((hot.supply, hot.largest, hot.reflection, hot.gain, hot.noise), (2.42027, 1.29282, -11.5463, 16.2624, 2.63306));
+    let tt = run.corners["tt"];
+    assert_eq!((tt.supply, tt.reflection, tt.noise), (1.98814, -20.0162, 2.04545));
+}
+
+#[test]
+fn a_missing_report_is_an_error() {
+    let error = read(&case("check_no_such_run")).unwrap_err();
+    assert!(error.contains("cannot read the sign-off report") && error.contains("signoff run"), "{error}");
+    let folder = tempfile::tempdir().unwrap();
+    std::fs::copy(case("check_signoff/report.json"), folder.path().join("report.json")).unwrap();
+    let error = read(folder.path()).unwrap_err();
+    assert!(error.contains("values.csv: cannot read"), "{error}");
+}
+
+#[test]
+fn a_garbled_report_is_an_error() {
+    let error = read(&case("check_signoff_garbled_report")).unwrap_err();
+    assert!(error.contains("not a sign-off report"), "{error}");
+    let error = read(&case("check_signoff_garbled_values")).unwrap_err();
+    assert!(error.contains("line 39") && error.contains("not a number"), "{error}");
+}
+
+#[test]
+fn a_report_without_verdict_is_an_error() {
+    let folder = edited("gain,tt,", "gain,tt,");
+    let report = std::fs::read_to_string(case("check_signoff/report.json")).unwrap();
+    std::fs::write(folder.path().join("report.json"), report.replace("\"verdict\"", "\"outcome\"")).unwrap();
+    assert!(read(folder.path()).unwrap_err().contains("the report has no verdict"));
+}
+
+#[test]
+fn a_corner_without_a_figure_is_an_error() {
+    let error = read(&case("check_signoff_missing_corner")).unwrap_err();
+    assert!(error.contains("holds no nf at slow_cold_hbt_bcs"), "{error}");
+    // a corner that the sign-off run never had
+    let error = check::read_extracted(&case("check_signoff"), &["tt", "typical_hot"]).unwrap_err();
+    assert!(error.contains("holds no idd at typical_hot"), "{error}");
+}
+
+#[test]
+fn values_that_do_not_fit_are_errors() {
+    let cases = [
+        ("gain,tt,18.0364,dB,layout", "gain,tt,18.0364,dB", "not five fields"),
+        ("gain,tt,18.0364,dB,layout", "gain,tt,NaN,dB,layout", "not a number"),
+        ("gain,tt,18.0364,dB,layout", "gain,tt,,dB,layout", "not a number"),
+        ("gain,tt,18.0364,dB,layout", "gain,tt,18.0364,V,layout", "unit of gain is not dB"),
+        ("idd,tt,1.98814,mA,layout", "idd,tt,1988.14,uA,layout", "unit of idd is not mA"),
+        ("gain,tt,18.0364,dB,layout", "gain,tt,18.0364,dB,schematic", "schematic netlist"),
+        ("gain,tt,18.0364,dB,layout", "gain,tt,18.0364,dB,layout\ngain,tt,18.1,dB,layout", "gain at tt appears twice"),
+        ("\"tt, mean of 40 samples\"", "\"tt, mean of 40 samples", "unbalanced quotes"),
+        ("row,where,value,unit,netlist", "row,where,value,netlist", "first line"),
+    ];
+    for (from, to, says) in cases {
+        let folder = edited(from, to);
+        let error = read(folder.path()).unwrap_err();
+        assert!(error.contains(says), "{to}: {error}");
+    }
+}
+
+// STUB BENCHES
+
+/// An emitted build of nothing but the files that a bench deck includes.
+fn stub_build() -> tempfile::TempDir {
+    let folder = tempfile::tempdir().unwrap();
+    std::fs::create_dir_all(folder.path().join("netlist")).unwrap();
+    std::fs::write(folder.path().join("bench.param"), ".param unused = 1\n").unwrap();
+    std::fs::write(folder.path().join("netlist/lna.spice"), ".subckt lna a\nR1 a 0 1k\n.ends\n").unwrap();
+    folder
+}
+
+/// The stub benches, with `replaced` put in place of one of them.
+fn benches(replaced: Option<(&str, &str)>) -> tempfile::TempDir {
+    let folder = tempfile::tempdir().unwrap();
+    for bench in ["op", "sp", "noise"] {
+        let file = format!("{bench}.sp");
+        let from = match replaced {
+            Some((name, stub)) if name == bench => case(stub),
+            _ => case("check_benches").join(&file),
+        };
+        std::fs::copy(from, folder.path().join(&file)).unwrap();
+    }
+    folder
+}
+
+fn corners() -> Vec<Corner> {
+    let slow = Corner {
+        name: "slow_cold".into(),
+        process: "ss".into(),
+        res: "wcs".into(),
+        cap: "wcs".into(),
+        hbt: "wcs".into(),
+        vdd: 2.375,
+        temp: -40.0,
+    };
+    vec![Corner { vdd: 2.5, ..Corner::typical() }, slow]
+}
+
+fn simulate(benches: &Path, work: &Path) -> Result<Vec<Figures>, String> {
+    let kit = Kit::locate().unwrap();
+    let build = stub_build();
+    check::simulate(&kit, &corners(), benches, build.path(), work, 50.0, 1.0)
+}
+
+#[test]
+fn stub_benches_give_their_figures_at_every_corner() {
+    let folder = benches(None);
+    let work = tempfile::tempdir().unwrap();
+    let found = simulate(folder.path(), work.path()).unwrap();
+    assert_eq!(found.len(), 2);
+    for figures in &found {
+        assert_eq!((figures.ic, figures.first, figures.second, figures.largest, figures.supply), (0.9, 1.1, 1.3, 1.35, 2.0));
+        assert_eq!((figures.gain, figures.noise), (18.5, 2.1));
+        // 75 - j75 ohm at the primary is 37.5 - j37.5 ohm a half through a balun of ratio 1
+        assert!(close(figures.input.re, 37.5, 1e-6) && close(figures.input.im, -37.5, 1e-6), "{}", figures.input);
+        // the bench echoes S11 in dB with six digits
+        assert!(close(figures.reflection, -5.3147892, 1e-5), "{}", figures.reflection);
+    }
+    for run in ["op_tt", "sp_tt", "noise_tt", "op_slow_cold", "sp_slow_cold", "noise_slow_cold"] {
+        assert!(work.path().join(run).join("run.log").is_file(), "{run}");
+    }
+    let deck = std::fs::read_to_string(work.path().join("sp_slow_cold/deck.sp")).unwrap();
+    assert!(deck.contains("hbt_wcs") && deck.contains(".param vdd = 2.375\n") && deck.contains("print s11_re s11_im\n.endc"));
+}
+
+#[test]
+fn a_deck_that_ngspice_refuses_is_an_error() {
+    let folder = benches(Some(("op", "check_refused_op.sp")));
+    let work = tempfile::tempdir().unwrap();
+    let error = simulate(folder.path(), work.path()).unwrap_err();
+    assert!(error.contains("ngspice run op_tt failed") && error.contains("no_such_cell"), "{error}");
+}
+
+#[test]
+fn a_figure_that_a_bench_does_not_print_is_an_error() {
+    let folder = benches(Some(("noise", "check_silent_noise.sp")));
+    let work = tempfile::tempdir().unwrap();
+    let error = simulate(folder.path(), work.path()).unwrap_err();
+    assert!(error.contains("ngspice run noise_tt printed no nf_db"), "{error}");
+}
+
+#[test]
+fn a_missing_bench_is_an_error() {
+    let folder = benches(None);
+    std::fs::remove_file(folder.path().join("noise.sp")).unwrap();
+    let work = tempfile::tempdir().unwrap();
+    let error = simulate(folder.path(), work.path()).unwrap_err();
+    assert!(error.contains("noise.sp"), "{error}");
+}
+
+// DIFFERENCES
+
+fn prediction() -> Predicted {
+    Predicted {
+        figures: Figures {
+            ic: 0.918,
+            first: 1.089,
+            second: 1.313,
+            largest: 1.323,
+            supply: 2.5,
+            input: C::new(36.75, -36.5),
+            reflection: -5.8147892,
+            gain: 18.75,
+            noise: 2.0,
+        },
+        first_order: FirstOrderForms { resistance: 12.0, gain: 27.0, noise: 1.9 },
+        scale: 1.0,
+        held: Voltages { vcas: 1.918, vbe: 0.826, first: 1.092, second: 1.408 },
+        load: 77.38,
+    }
+}
+
+#[test]
+fn known_differences_in_each_sign() {
+    let folder = benches(None);
+    let work = tempfile::tempdir().unwrap();
+    let simulated = simulate(folder.path(), work.path()).unwrap();
+    let rows = check::corner_rows(&prediction(), &simulated[0], None);
+    let differences: Vec<(&str, f64)> = rows.iter().map(|row| (row.name, row.difference(row.simulated))).collect();
+    let wanted = [
+        ("IC1", 2.0),
+        ("VCE of Q1", -1.0),
+        ("VCE of Q2", 1.0),
+        ("largest VCE", -2.0),
+        ("IDD", 25.0),
+        ("Zin, real", -2.0),
+        ("Zin, imaginary", 1.0),
+        ("S11", -0.5),
+        ("gain", 0.25),
+        ("NF", -0.1),
+    ];
+    assert_eq!(differences.len(), wanted.len());
+    for ((name, found), (wanted_name, value)) in differences.iter().zip(wanted) {
+        assert_eq!(*name, wanted_name);
+        assert!(close(*found, value, 1e-5), "{name}: {found}");
+    }
+    let table = check::corner_table(&rows, false);
+    for cell in ["+2.00 %", "-1.00 %", "+1.00 %", "-2.00 %", "+25.00 %", "+1.00 ohm", "-0.50 dB", "+0.25 dB", "-0.10 dB"] {
+        assert!(table.contains(cell), "{cell}\n{table}");
+    }
+    assert!(!table.contains(check::NOT_HELD));
+}
+
+// COMMAND
+
+fn yelmatch(arguments: &[&str]) -> std::process::Output {
+    Command::new(env!("CARGO_BIN_EXE_yelmatch")).current_dir(root()).args(arguments).output().expect("yelmatch runs")
+}
+
+#[test]
+fn check_stops_on_a_bad_report_before_any_run() {
+    let scratch = tempfile::tempdir().unwrap();
+    let doc = scratch.path().join("check.rst");
+    let work = scratch.path().join("work");
+    for run in ["check_signoff_garbled_report", "check_signoff_missing_corner", "check_no_such_run"] {
+        let folder = case(run);
+        let arguments = [
+            "check",
+            "specs/gnss_l1.toml",
+            "--extracted",
+            "--signoff",
+            folder.to_str().unwrap(),
+            "--doc",
+            doc.to_str().unwrap(),
+            "--work",
+            work.to_str().unwrap(),
+        ];
+        let output = yelmatch(&arguments);
+        let text = String::from_utf8_lossy(&output.stderr);
+        assert!(!output.status.success(), "{run}");
+        assert!(text.contains(folder.to_str().unwrap()), "{run}: {text}");
+        assert!(!doc.exists() && !work.exists(), "{run}");
+    }
+}
+
+#[test]
+fn signoff_folder_needs_extracted() {
+    let output = yelmatch(&["check", "specs/gnss_l1.toml", "--signoff", "build/signoff/lna"]);
+    assert!(!output.status.success());
+    assert!(String::from_utf8_lossy(&output.stderr).contains("--signoff names the run that --extracted reads"));
+}
