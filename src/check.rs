@@ -1083,6 +1083,104 @@ pub fn read_extracted(folder: &Path, corners: &[&str]) -> Result<Extracted, Stri
     Ok(Extracted { run, corners: held })
 }
 
+/// The files of the sign-off run's inputs that must be those of the build, by their key in
+/// report.json and their path under the build folder.
+const SIGNED_VIEWS: [(&str, &str); 2] = [("build/netlist/lna.spice", "netlist/lna.spice"), ("build/bench.param", "bench.param")];
+
+/// The sign-off run of `folder` must have been made on the emitted netlist and bench parameters
+/// that `build` holds now, as report.json records them by their SHA-256.
+pub fn same_views(folder: &Path, build: &Path) -> Result<(), String> {
+    let report = folder.join("report.json");
+    let text = std::fs::read_to_string(&report).map_err(|error| format!("{}: cannot read the sign-off report ({error})", report.display()))?;
+    let json: serde_json::Value =
+        serde_json::from_str(&text).map_err(|error| format!("{}: not a sign-off report: {error}", report.display()))?;
+    for (key, view) in SIGNED_VIEWS {
+        let recorded = json
+            .get("inputs")
+            .and_then(|inputs| inputs.get(key))
+            .and_then(serde_json::Value::as_str)
+            .ok_or_else(|| format!("{}: the report records no input {key}", report.display()))?;
+        let file = build.join(view);
+        let bytes = std::fs::read(&file).map_err(|error| format!("{}: cannot read: {error}", file.display()))?;
+        if !recorded.eq_ignore_ascii_case(&sha256_hex(&bytes)) {
+            return Err(format!(
+                "the sign-off run of {} was made on another {key} than {}; run signoff run signoff/lna.toml again",
+                folder.display(),
+                file.display()
+            ));
+        }
+    }
+    Ok(())
+}
+
+const SHA256_ROUNDS: [u32; 64] = [
+    0x428a2f98, 0x71374491, 0xb5c0fbcf, 0xe9b5dba5, 0x3956c25b, 0x59f111f1, 0x923f82a4, 0xab1c5ed5, 0xd807aa98, 0x12835b01,
+    0x243185be, 0x550c7dc3, 0x72be5d74, 0x80deb1fe, 0x9bdc06a7, 0xc19bf174, 0xe49b69c1, 0xefbe4786, 0x0fc19dc6, 0x240ca1cc,
+    0x2de92c6f, 0x4a7484aa, 0x5cb0a9dc, 0x76f988da, 0x983e5152, 0xa831c66d, 0xb00327c8, 0xbf597fc7, 0xc6e00bf3, 0xd5a79147,
+    0x06ca6351, 0x14292967, 0x27b70a85, 0x2e1b2138, 0x4d2c6dfc, 0x53380d13, 0x650a7354, 0x766a0abb, 0x81c2c92e, 0x92722c85,
+    0xa2bfe8a1, 0xa81a664b, 0xc24b8b70, 0xc76c51a3, 0xd192e819, 0xd6990624, 0xf40e3585, 0x106aa070, 0x19a4c116, 0x1e376c08,
+    0x2748774c, 0x34b0bcb5, 0x391c0cb3, 0x4ed8aa4a, 0x5b9cca4f, 0x682e6ff3, 0x748f82ee, 0x78a5636f, 0x84c87814, 0x8cc70208,
+    0x90befffa, 0xa4506ceb, 0xbef9a3f7, 0xc67178f2,
+];
+
+/// SHA-256 of `bytes` in lower-case hex, as the sign-off report records its inputs.
+pub fn sha256_hex(bytes: &[u8]) -> String {
+    let mut state: [u32; 8] = [0x6a09e667, 0xbb67ae85, 0x3c6ef372, 0xa54ff53a, 0x510e527f, 0x9b05688c, 0x1f83d9ab, 0x5be0cd19];
+    let mut message = bytes.to_vec();
+    message.push(0x80);
+    while message.len() % 64 != 56 {
+        message.push(0);
+    }
+    message.extend_from_slice(&(bytes.len() as u64 * 8).to_be_bytes());
+    for block in message.chunks(64) {
+        let mut words = [0u32; 64];
+        for (index, word) in block.chunks(4).enumerate() {
+            words[index] = u32::from_be_bytes([word[0], word[1], word[2], word[3]]);
+        }
+        for index in 16..64 {
+            let low = words[index - 15].rotate_right(7) ^ words[index - 15].rotate_right(18) ^ (words[index - 15] >> 3);
+            let high = words[index - 2].rotate_right(17) ^ words[index - 2].rotate_right(19) ^ (words[index - 2] >> 10);
+            words[index] = words[index - 16].wrapping_add(low).wrapping_add(words[index - 7]).wrapping_add(high);
+        }
+        let [mut a, mut b, mut c, mut d, mut e, mut f, mut g, mut h] = state;
+        for (round, word) in SHA256_ROUNDS.iter().zip(words) {
+            let sum_e = e.rotate_right(6) ^ e.rotate_right(11) ^ e.rotate_right(25);
+            let choice = (e & f) ^ (!e & g);
+            let first = h.wrapping_add(sum_e).wrapping_add(choice).wrapping_add(*round).wrapping_add(word);
+            let sum_a = a.rotate_right(2) ^ a.rotate_right(13) ^ a.rotate_right(22);
+            let majority = (a & b) ^ (a & c) ^ (b & c);
+            let second = sum_a.wrapping_add(majority);
+            (h, g, f, e, d, c, b, a) = (g, f, e, d.wrapping_add(first), c, b, a, first.wrapping_add(second));
+        }
+        for (value, added) in state.iter_mut().zip([a, b, c, d, e, f, g, h]) {
+            *value = value.wrapping_add(added);
+        }
+    }
+    state.iter().map(|value| format!("{value:08x}")).collect()
+}
+
+// EMITTED VIEWS
+
+/// Whether the emitted netlist and bench parameters in `build` are those of `design`. Their
+/// first lines name the files that they were written from, as given, so they are left out.
+pub fn emitted_from(spec: &Spec, design: &Design, build: &Path) -> Result<bool, String> {
+    let body = |text: &str| text.split_once('\n').map(|(_, rest)| rest.to_string()).unwrap_or_default();
+    let read = |view: &str| {
+        let file = build.join(view);
+        std::fs::read_to_string(&file).map_err(|error| format!("{}: cannot read ({error}); run make emit first", file.display()))
+    };
+    let netlist = read("netlist/lna.spice")?;
+    let parameters = read("bench.param")?;
+    Ok(body(&netlist) == body(&crate::netlist::write(design, "")) && body(&parameters) == body(&crate::bench::write(spec, design, "")))
+}
+
+/// `emitted_from` for the spec and design of `options`.
+pub fn emitted(options: &Options) -> Result<bool, String> {
+    let spec = Spec::load(&options.spec).map_err(|error| error.to_string())?;
+    let design = Design::load(&options.design).map_err(|error| error.to_string())?;
+    emitted_from(&spec, &design, &options.build)
+}
+
 // CORNER TABLES
 
 #[derive(Clone, Copy, Debug, PartialEq)]
@@ -1377,6 +1475,31 @@ mod tests {
     use num_complex::Complex64 as C;
 
     // CORNERS
+
+    #[test]
+    fn sha256_of_known_messages() {
+        assert_eq!(sha256_hex(b""), "e3b0c44298fc1c149afbf4c8996fb92427ae41e4649b934ca495991b7852b855");
+        assert_eq!(sha256_hex(b"abc"), "ba7816bf8f01cfea414140de5dae2223b00361a396177a9cb410ff61f20015ad");
+        // two blocks, and a message that leaves no room for the length in its last block
+        let long = b"abcdbcdecdefdefgefghfghighijhijkijkljklmklmnlmnomnopnopq";
+        assert_eq!(sha256_hex(long), "248d6a61d20638b8e5c026930c3e6039a33ce45964ff2167f6ecedd419db06c1");
+        assert_eq!(sha256_hex(&[b'a'; 1000]), "41edece42d63e8d9bf515a9ba6932e1c20cbc9f5a5d134645adb5db1b9737ea3");
+    }
+
+    #[test]
+    fn emitted_views_belong_to_their_design() {
+        let (spec, design) = files();
+        let build = tempfile::tempdir().unwrap();
+        std::fs::create_dir_all(build.path().join("netlist")).unwrap();
+        assert!(emitted_from(&spec, &design, build.path()).unwrap_err().contains("run make emit first"));
+        std::fs::write(build.path().join("netlist/lna.spice"), crate::netlist::write(&design, "design/gnss_l1.toml")).unwrap();
+        std::fs::write(build.path().join("bench.param"), crate::bench::write(&spec, &design, "elsewhere")).unwrap();
+        assert_eq!(emitted_from(&spec, &design, build.path()), Ok(true));
+        let other = Design { base_inductor: design.base_inductor + 10e-12, ..design.clone() };
+        assert_eq!(emitted_from(&spec, &other, build.path()), Ok(false));
+        let other = Design { input_instances: 2, ..design.clone() };
+        assert_eq!(emitted_from(&spec, &other, build.path()), Ok(false));
+    }
 
     #[test]
     fn csv_fields_keep_quoted_commas() {

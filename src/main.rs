@@ -111,12 +111,25 @@ fn check(words: &[String]) -> Result<(), String> {
         return Err(format!("--signoff names the run that --extracted reads\n{USAGE}"));
     }
 
-    // A missing or garbled sign-off report stops the check before any run.
+    // INPUTS OF THE CORNER CHECK
+    // With --extracted, a stale build or a missing, garbled or stale sign-off report stops the
+    // check before any run.
+    let emitted = yelmatch::check::emitted(&options)?;
+    let stale = format!(
+        "{} holds the emitted views of another design than {}; run make emit, or emit --design, first",
+        options.build.display(),
+        options.design.display()
+    );
     let signoff = if extracted {
+        if !emitted {
+            return Err(stale);
+        }
         let folder = arguments.path("signoff", PathBuf::from(yelmatch::check::SIGNOFF));
         let corners = yelmatch::check::all_corners(&options)?;
         let names: Vec<&str> = corners.iter().map(|corner| corner.name.as_str()).collect();
-        Some(yelmatch::check::read_extracted(&folder, &names)?)
+        let run = yelmatch::check::read_extracted(&folder, &names)?;
+        yelmatch::check::same_views(&folder, &options.build)?;
+        Some(run)
     } else {
         None
     };
@@ -143,8 +156,17 @@ fn check(words: &[String]) -> Result<(), String> {
 
     // CORNERS
     let command = std::iter::once("yelmatch check").chain(words.iter().map(String::as_str)).collect::<Vec<_>>().join(" ");
-    let corners = yelmatch::check::corners(&options, &command, signoff.as_ref(), &mut |line| println!("{line}"));
-    if let Ok(document) = &corners {
+    let corners = match (emitted, arguments.get("design")) {
+        (true, _) => Some(yelmatch::check::corners(&options, &command, signoff.as_ref(), &mut |line| println!("{line}"))),
+        // The benches simulate the emitted views, so a design named apart from them has no
+        // corner check of its own. Its ideal-circuit check still runs above.
+        (false, Some(_)) => {
+            println!("corner check not run: {stale}");
+            None
+        }
+        (false, None) => Some(Err(stale)),
+    };
+    if let Some(Ok(document)) = &corners {
         println!("{document}");
         let path = arguments.path("doc", PathBuf::from("doc/check.rst"));
         write_report(&path, document)?;
@@ -152,7 +174,8 @@ fn check(words: &[String]) -> Result<(), String> {
     }
 
     // The ideal-circuit gate comes first, so that its line leads the message.
-    let failures: Vec<String> = [verdict.as_ref().err(), at_tt.as_ref().err(), corners.as_ref().err()].into_iter().flatten().cloned().collect();
+    let corners_failed = corners.as_ref().and_then(|result| result.as_ref().err());
+    let failures: Vec<String> = [verdict.as_ref().err(), at_tt.as_ref().err(), corners_failed].into_iter().flatten().cloned().collect();
     if !failures.is_empty() {
         return Err(failures.join("\n"));
     }

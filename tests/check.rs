@@ -257,7 +257,8 @@ fn check_stops_on_a_bad_report_before_any_run() {
     let scratch = tempfile::tempdir().unwrap();
     let doc = scratch.path().join("check.rst");
     let work = scratch.path().join("work");
-    for run in ["check_signoff_garbled_report", "check_signoff_missing_corner", "check_no_such_run"] {
+    // check_signoff holds every figure, and its report records no inputs to hold the build against
+    for run in ["check_signoff_garbled_report", "check_signoff_missing_corner", "check_no_such_run", "check_signoff"] {
         let folder = case(run);
         let arguments = [
             "check",
@@ -276,6 +277,41 @@ fn check_stops_on_a_bad_report_before_any_run() {
         assert!(text.contains(folder.to_str().unwrap()), "{run}: {text}");
         assert!(!doc.exists() && !work.exists(), "{run}");
     }
+}
+
+#[test]
+fn a_report_of_other_views_is_an_error() {
+    let build = stub_build();
+    let folder = tempfile::tempdir().unwrap();
+    let digest = |view: &str| check::sha256_hex(&std::fs::read(build.path().join(view)).unwrap());
+    let report = format!(
+        "{{\"version\": \"1.6c\", \"name\": \"lna\", \"verdict\": \"OPEN\", \"inputs\": \
+         {{\"build/netlist/lna.spice\": \"{}\", \"build/bench.param\": \"{}\"}}}}",
+        digest("netlist/lna.spice"),
+        digest("bench.param")
+    );
+    std::fs::write(folder.path().join("report.json"), &report).unwrap();
+    assert_eq!(check::same_views(folder.path(), build.path()), Ok(()));
+    std::fs::write(build.path().join("bench.param"), ".param unused = 2\n").unwrap();
+    let error = check::same_views(folder.path(), build.path()).unwrap_err();
+    assert!(error.contains("another build/bench.param") && error.contains("signoff run"), "{error}");
+    let error = check::same_views(&case("check_signoff"), build.path()).unwrap_err();
+    assert!(error.contains("records no input build/netlist/lna.spice"), "{error}");
+    assert!(check::same_views(&case("check_signoff_garbled_report"), build.path()).unwrap_err().contains("not a sign-off report"));
+}
+
+#[test]
+fn extracted_needs_the_emitted_design() {
+    let scratch = tempfile::tempdir().unwrap();
+    let design = scratch.path().join("design.toml");
+    let committed = std::fs::read_to_string(root().join("design/gnss_l1.toml")).unwrap();
+    assert!(committed.contains("base_inductor = \"19.95nH\""));
+    std::fs::write(&design, committed.replace("base_inductor = \"19.95nH\"", "base_inductor = \"20.95nH\"")).unwrap();
+    let work = scratch.path().join("work");
+    let output = yelmatch(&["check", "specs/gnss_l1.toml", "--extracted", "--design", design.to_str().unwrap(), "--work", work.to_str().unwrap()]);
+    assert!(!output.status.success());
+    assert!(String::from_utf8_lossy(&output.stderr).contains("holds the emitted views of another design"));
+    assert!(!work.exists());
 }
 
 #[test]
