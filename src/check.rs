@@ -1424,6 +1424,8 @@ pub fn document(command: &str, spec: &Spec, parts: &[CornerPart], extracted: Opt
         text += "\n";
     }
     text += "Largest differences\n-------------------\n\n";
+    text += "The difference of each figure that is largest in magnitude over the corners and crossings,\n\
+             with its sign and its corner.\n\n";
     text += &largest_table(&largest, extracted.is_some());
     Ok(text)
 }
