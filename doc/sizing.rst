@@ -413,6 +413,73 @@ VCE of Q2   1.3203 V    1.3207 V    -0.03 %
 The op bench on the extracted netlist in the sign-off run gives the same IC1
 of 0.891 mA at tt.
 
+Corner check
+------------
+
+``yelmatch check specs/gnss_l1.toml`` also runs the op, sp and noise benches
+on the emitted schematic of lna at every corner and crossing, one run a folder,
+and tables each figure of the sizing beside them. The prediction is that of
+the solve with the committed sizes: the device table at the design's reference
+times the PTAT scale of step 1, at the VCE that step 2 holds, the lumped
+network with the committed Lb and Le, and the gain of step 7 with RL at the
+corner's rppd. IDD is 2 IC1 plus the 0.5 mA budget of the bias block, which is
+a budget and not a model of that block. With ``--extracted`` the tables also
+carry the IDD, largest VCE, S11, gain and NF that the sign-off run measured on
+the extracted netlist, and the check refuses a run whose emitted netlist or
+bench parameters differ from those in the build folder. The differences are
+printed and not judged. A bench that does not run, a figure that is not
+printed, and a missing, garbled or stale report each fail the check.
+``make ideal-check`` runs this part too and writes its tables to the build
+folder, and ``yelmatch check specs/gnss_l1.toml --extracted`` writes the
+generated document Corner check.
+
+At commit d5775e0, against the sign-off run of the same emitted views
+(signoff 1.6c, verdict OPEN), the largest difference of each figure over the
+five corners, the sizing less the simulation, is:
+
+==============  ==========  =================  ==========  ================
+quantity        schematic   at                 extraction  at
+==============  ==========  =================  ==========  ================
+IC1             -4.11 %     fast_hot           not held
+VCE of Q1       +0.52 %     fast_hot           not held
+VCE of Q2       -0.12 %     fast_hot           not held
+largest VCE     -2.94 %     slow_cold          -2.94 %     slow_cold
+IDD             +25.55 %    slow_cold          +25.55 %    slow_cold
+Rin             -8.71 %     fast_hot           not held
+Xin             +3.75 ohm   slow_cold          not held
+S11             -4.13 dB    tt                 -4.60 dB    tt
+gain            +0.19 dB    slow_cold_hbt_bcs  +0.28 dB    slow_cold
+NF              -0.29 dB    fast_hot_hbt_wcs   -0.30 dB    fast_hot_hbt_wcs
+==============  ==========  =================  ==========  ================
+
+The sign-off report holds no IC1, VCE of Q1 or Q2, or Zin for a corner.
+
+The operating point is close. IC1 is within -4.1 % to +0.7 % of the bench,
+low at every corner but slow_cold, and the VCE of Q1 and Q2 within 0.6 %. At
+slow_cold the largest VCE of the bench (1.279 V) is on a device of the bias
+block, above the 1.241 V of Q2 that the sizing takes. IDD is 4.8 % to 25.6 %
+high, because the bench draws only 0.15 mA to 0.27 mA beyond 2 IC1.
+
+Rin is 3.8 % to 8.7 % under the schematic and Xin 0.9 ohm to 3.8 ohm over it.
+The sizing's network carries the wiring estimate at the pins (14 fF and
+18 fF), and the schematic has no wiring. We ran the check once more, with
+``--design design/gnss_l1.toml``, on an uncommitted copy of the spec with both
+estimates at 1e-6 fF (the spec refuses zero). Rin then came within 0.05 % to
+4.6 % and S11 within 2.4 dB of the schematic, and Xin fell 1.1 ohm to 5.3 ohm
+under it. The rest of the difference was not split. Against the extraction,
+the S11 differences are those of the table under The committed design: the
+sizing predicts an S11 4.6 dB, 0.9 dB and 1.5 dB lower than the extraction at
+tt, slow_cold and fast_hot_hbt_wcs, and 3.3 dB and 2.8 dB higher at fast_hot
+and slow_cold_hbt_bcs.
+
+The gain is within 0.2 dB of the schematic, and 0.12 dB to 0.28 dB over the
+extraction at every corner. The NF of the sizing is 0.15 dB to 0.29 dB under
+the schematic and 0.14 dB to 0.30 dB under the extraction, and those two agree
+within 0.01 dB. The sizing leaves out the noise of the bias block behind VBIAS
+and of the cascode's base resistance, and the difference was not split
+between them. The first-order forms miss as they do at tt, with Rin at 10 ohm
+to 12 ohm and a gain 8.8 dB to 9.6 dB high.
+
 Not covered yet
 ---------------
 
