@@ -967,15 +967,14 @@ fn design_points(
         corner: corner.clone(),
     };
     let upper = Grid { nx: vec![design.cascode_nx], instances: vec![1], collector_voltage: held.second, ..input.clone() };
-    let mut quiet = |_: &str| {};
-    let first = |grid: &Grid, folder: &str, quiet: &mut dyn FnMut(&str)| -> Result<OpPoint, String> {
-        device::table(grid, kit, cache, &work.join(folder), quiet)
+    let point = |grid: &Grid, folder: &str| -> Result<OpPoint, String> {
+        device::table(grid, kit, cache, &work.join(folder), &mut |_| {})
             .map_err(|error| error.to_string())?
             .into_iter()
             .next()
             .ok_or_else(|| format!("the device table at {} is empty", corner.name))
     };
-    Ok((first(&input, "input", &mut quiet)?, first(&upper, "cascode", &mut quiet)?))
+    Ok((point(&input, "input")?, point(&upper, "cascode")?))
 }
 
 // SIGN-OFF REPORT
