@@ -11,7 +11,7 @@ specification added the cases C1 to C4, the first tuning of the core added T1,
 a review of the sizing as built, given the statement of work, the
 architecture and the sizing notes, added S1 to S8, a review of the bias
 design and its first sign-off run added B1 to B3, and a reading of the project
-after the bias block added P1 to P9.
+after the bias block added P1 to P10.
 
 Findings of the first review
 ----------------------------
@@ -488,3 +488,14 @@ Repairs after the bias block
      - low
      - See S8.
      - Test every_step_is_printed.
+   * - P10
+     - ``yelmatch check --design`` on another design ran the op bench on the
+       netlist in build/, which belongs to the committed design, and on a
+       fresh clone, where build/ does not exist yet, the check failed.
+     - medium
+     - The check emits the views of the design under check into its work
+       folder and runs every bench on those; with ``--extracted`` it refuses
+       a sign-off run of other views.
+     - Tests second_cp_gives_a_different_consistent_design (a 200 fF design
+       on a clone without build/) and
+       extracted_needs_a_run_of_the_design_under_check.

@@ -4,7 +4,7 @@ use std::process::ExitCode;
 use yelmatch::units::{self, Unit};
 
 const USAGE: &str = "usage: yelmatch size SPEC [--cp VALUE] [--out FILE] [--cache DIR] [--work DIR]
-       yelmatch check SPEC [--design FILE] [--report FILE] [--cache DIR] [--work DIR]
+       yelmatch check SPEC [--extracted] [--signoff DIR] [--design FILE] [--report FILE] [--doc FILE] [--cache DIR] [--work DIR]
        yelmatch emit SPEC --out DIR [--design FILE]
        yelmatch wiring SPEC --netlist FILE";
 
@@ -95,13 +95,15 @@ fn size(words: &[String]) -> Result<(), String> {
 }
 
 fn check(words: &[String]) -> Result<(), String> {
-    let arguments = Arguments::parse(words, &["design", "cache", "report", "work"])?;
+    let extracted = words.iter().any(|word| word == "--extracted");
+    let rest: Vec<String> = words.iter().filter(|word| *word != "--extracted").cloned().collect();
+    let arguments = Arguments::parse(&rest, &["design", "cache", "report", "work", "doc", "signoff"])?;
     let design = arguments.path("design", yelmatch::emit::design_path(&arguments.spec));
     let work = arguments.path("work", PathBuf::from(WORK).join("check"));
-
-    // the benches run on the views of the design under check, not on those in build/
+    if arguments.get("signoff").is_some() && !extracted {
+        return Err(format!("--signoff names the run that --extracted reads\n{USAGE}"));
+    }
     let views = work.join("views");
-    yelmatch::emit::emit(&arguments.spec, &design, &views).map_err(|error| error.to_string())?;
     let options = yelmatch::check::Options {
         spec: arguments.spec.clone(),
         design,
@@ -111,6 +113,27 @@ fn check(words: &[String]) -> Result<(), String> {
         build: views,
         benches: PathBuf::from("benches"),
     };
+
+    // SIGN-OFF RUN
+    // With --extracted, a missing or garbled sign-off report stops the check before anything is
+    // written, and one of other views stops it before any run.
+    let signoff_folder = arguments.path("signoff", PathBuf::from(yelmatch::check::SIGNOFF));
+    let signoff = if extracted {
+        let corners = yelmatch::check::all_corners(&options)?;
+        let names: Vec<&str> = corners.iter().map(|corner| corner.name.as_str()).collect();
+        Some(yelmatch::check::read_extracted(&signoff_folder, &names)?)
+    } else {
+        None
+    };
+
+    // VIEWS
+    // The benches run on the views of the design under check, not on those in build/.
+    yelmatch::emit::emit(&options.spec, &options.design, &options.build).map_err(|error| error.to_string())?;
+    if extracted {
+        yelmatch::check::same_views(&signoff_folder, &options.build)?;
+    }
+
+    // IDEAL CIRCUIT
     let stages = yelmatch::check::ideal(&options, &mut |line| println!("{line}"))?;
     let mut text = format!("Written by yelmatch check from {}; a new check replaces it.\n\n", arguments.spec.display());
     for stage in &stages {
@@ -129,9 +152,24 @@ fn check(words: &[String]) -> Result<(), String> {
     }
     let report = arguments.path("report", PathBuf::from("build/check/ideal.md"));
     write_report(&report, &text)?;
-    let line = verdict?;
-    at_tt?;
-    println!("{line}");
+
+    // CORNERS
+    let command = std::iter::once("yelmatch check").chain(words.iter().map(String::as_str)).collect::<Vec<_>>().join(" ");
+    let corners = yelmatch::check::corners(&options, &command, signoff.as_ref(), &mut |line| println!("{line}"));
+    if let Ok(document) = &corners {
+        println!("{document}");
+        let path = arguments.path("doc", PathBuf::from("doc/check.rst"));
+        write_report(&path, document)?;
+        println!("wrote {}", path.display());
+    }
+
+    // The ideal-circuit gate comes first, so that its line leads the message.
+    let corners_failed = corners.as_ref().err();
+    let failures: Vec<String> = [verdict.as_ref().err(), at_tt.as_ref().err(), corners_failed].into_iter().flatten().cloned().collect();
+    if !failures.is_empty() {
+        return Err(failures.join("\n"));
+    }
+    println!("{}", verdict.unwrap_or_default());
     Ok(())
 }
 

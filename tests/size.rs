@@ -169,10 +169,11 @@ fn second_cp_gives_a_different_consistent_design() {
     let report = scratch.path("ideal.md");
     let work = scratch.path("check");
     let cache = scratch.path("cache");
-    let check = yelmatch(
-        &["check", "specs/gnss_l1.toml", "--design", &design, "--report", &report, "--cache", &cache, "--work", &work],
-        None,
-    );
+    let doc = scratch.path("check.rst");
+    let arguments = [
+        "check", "specs/gnss_l1.toml", "--design", &design, "--report", &report, "--cache", &cache, "--work", &work, "--doc", &doc,
+    ];
+    let check = yelmatch(&arguments, None);
     assert!(check.status.success(), "the 200 fF design fails its own ideal check:\n{}", text(&check));
 }
 
