@@ -75,7 +75,10 @@ run:
 - The collector currents of the two halves move by 4.7 % and 4.3 % (sigma)
   and apart by 2.7 %. The common part comes from the PTAT pair, the mirror and the
   replica, the difference from the area mismatch of the Q1 instances and of
-  the base feeds.
+  the base feeds. The bias devices move the reference itself: over the 40
+  samples of the op bench at fast_hot (row idd_mismatch, as printed by
+  ``signoff sim signoff/crossings.toml op``), the PTAT current spreads from
+  9.75 uA to 10.85 uA and mirror_error_pct from -7.2 % to +9.7 %.
 - RL of the two halves differs by 0.33 % (sigma), from the rppd mismatch of
   the kit.
 - The RL imbalance alone, through the divider below, gives 78 % to 106 % of
