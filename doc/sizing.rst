@@ -390,36 +390,16 @@ NF           1.941, 0.524 dB (+270 %)        1.771, 0.480 dB (+269 %)
 balun ratio  4.126, 0.932 (+343 %)           2.693, 0.927 (+191 %)
 ===========  ==============================  ==============================
 
-The design at tt against the op bench
--------------------------------------
-
-``yelmatch check`` also emits the views of the design under check into its
-work folder and runs the op bench of benches/ on that schematic of lna at tt,
-with the kit's models and the bench parameters of the same design, and prints
-the sizing's IC1 and collector voltages beside it. The prediction takes IC1 from
-the device table at the design's reference and the VCE that step 2 holds, the
-VCE of Q1 from the divider deck of step 2 at that IC1, and that of Q2 as
-VDD - IC1 RL - VCE1 with RL from an rppd run at tt. The differences are
-printed and not judged, and a bench that does not run or a figure that it
-does not print fails the check. At commit 5836264:
-
-==========  ==========  ==========  ==========
-quantity    sizing      op bench    difference
-==========  ==========  ==========  ==========
-IC1         0.8747 mA   0.8907 mA   -1.79 %
-VCE of Q1   1.1121 V    1.1099 V    +0.19 %
-VCE of Q2   1.3203 V    1.3207 V    -0.03 %
-==========  ==========  ==========  ==========
-
-The op bench on the extracted netlist in the sign-off run gives the same IC1
-of 0.891 mA at tt.
-
 Corner check
 ------------
 
 ``yelmatch check specs/gnss_l1.toml`` also runs the op, sp and noise benches
 on the emitted schematic of lna at every corner and crossing, one run a folder,
-and tables each figure of the sizing beside them. The prediction is that of
+and tables each figure of the sizing beside them. At tt, for example, it sets
+the sizing's IC1 of 0.8747 mA, VCE of Q1 of 1.1121 V and VCE of Q2 of 1.3203 V
+against 0.8907 mA, 1.1099 V and 1.3207 V from the op bench. The VCE of Q1 comes
+from the divider deck of step 2 at the predicted IC1, and that of Q2 is
+VDD - IC1 RL - VCE1 with RL from an rppd run at the corner. The prediction is that of
 the solve with the committed sizes: the device table at the design's reference
 times the PTAT scale of step 1, at the VCE that step 2 holds, the lumped
 network with the committed Lb and Le, and the gain of step 7 with RL at the

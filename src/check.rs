@@ -595,76 +595,6 @@ fn design_point(
     Ok((held, point))
 }
 
-/// One figure of the design at tt: the sizing's prediction against the op bench.
-pub struct Against {
-    pub name: &'static str,
-    pub unit: &'static str,
-    pub predicted: f64,
-    pub bench: f64,
-}
-
-impl Against {
-    pub fn difference(&self) -> f64 {
-        self.predicted / self.bench - 1.0
-    }
-}
-
-/// IC1, VCE1 and VCE2 of the design at tt as the sizing predicts them, beside the op bench on
-/// the emitted schematic of lna. The differences are reported, not judged; a run that fails or
-/// a figure that is not printed is an error.
-pub fn design_at_tt(options: &Options, print: &mut dyn FnMut(&str)) -> Result<Vec<Against>, String> {
-    let spec = Spec::load(&options.spec).map_err(|error| error.to_string())?;
-    let design = Design::load(&options.design).map_err(|error| error.to_string())?;
-    let corners = kit::corners(&options.limits).map_err(|error| error.to_string())?;
-    let tt = corners.iter().find(|corner| corner.name == "tt").ok_or("the limits file has no corner tt")?.clone();
-    let kit = Kit::locate().map_err(|error| error.to_string())?;
-    let work = options.work.join("design_at_tt");
-
-    // PREDICTION
-    let divider = (spec.bias.cascode_upper, spec.bias.cascode_lower);
-    let (_, point) = design_point(&spec, &design, &tt, &kit, &options.cache, &options.work, &mut |_| {})?;
-    let ic = point.ic;
-    let own = device::cascode_base(&kit, std::slice::from_ref(&tt), &[ic], divider, spec.carried.cascode_nx, &work.join("own"))
-        .map_err(|error| error.to_string())?;
-    let load = device::rppd(&kit, std::slice::from_ref(&tt), design.load.w, &[design.load.l], &work.join("load"))
-        .map_err(|error| error.to_string())?;
-    let first = own[0].mid;
-    // the lead's drop of about 0.5 mV is left out, and Q2 carries IC1
-    let second = tt.vdd - ic * load[0].2 - first;
-
-    // OP BENCH
-    let bench = crate::schematic::run("op", &options.benches.join("op.sp"), &kit, &tt, &options.build, &work)?;
-    let read = |name: &str| crate::schematic::figure(&bench, "op", name);
-    let rows = vec![
-        Against { name: "IC1", unit: "mA", predicted: ic * 1e3, bench: read("ic_q1_ma")? },
-        Against { name: "VCE of Q1", unit: "V", predicted: first, bench: read("vce_q1_v")? },
-        Against { name: "VCE of Q2", unit: "V", predicted: second, bench: read("vce_q2_v")? },
-    ];
-    print(&format!(
-        "design at tt: the sizing against the op bench on {} (RL {:.2} ohm, VCAS {:.3} V)",
-        options.build.join("netlist/lna.spice").display(),
-        load[0].2,
-        own[0].vcas
-    ));
-    Ok(rows)
-}
-
-pub fn against_table(rows: &[Against]) -> String {
-    let mut text = String::from("| quantity | unit | sizing | op bench | difference |\n|---|---|---|---|---|\n");
-    for row in rows {
-        let _ = writeln!(
-            text,
-            "| {} | {} | {:.4} | {:.4} | {:+.2} % |",
-            row.name,
-            row.unit,
-            row.predicted,
-            row.bench,
-            row.difference() * 100.0
-        );
-    }
-    text
-}
-
 /// The title and table of one stage, with what kept it from comparing.
 pub fn report(stage: &Stage) -> String {
     let mut text = format!("ideal circuit, {}\n\n", stage.title);
@@ -917,7 +847,7 @@ pub fn predict(
         let result = sizing::performance(&device, &collector, &around, &matched);
         let first = sizing::first_order(&device, &collector, &around, spec.input_resistance, &matched, reference);
         let vce1 = own[index].mid;
-        // Q2 carries IC1, as design_at_tt takes it
+        // Q2 carries IC1, and the supply at the die is taken as VDD
         let vce2 = corner.vdd - input.ic * load - vce1;
         predicted.push(Predicted {
             figures: Figures {
@@ -1560,17 +1490,6 @@ mod tests {
         let cold = corner("slow_cold", (0.62, 0.0), (-13.0, -16.3), None);
         assert!(largest_differences(&[tt, cold]).unwrap_err().contains("IC1 at slow_cold"));
         assert!(largest_differences(&[]).is_err());
-    }
-
-    #[test]
-    fn design_at_tt_reports_each_sign() {
-        let high = Against { name: "IC1", unit: "mA", predicted: 0.9, bench: 0.88 };
-        let low = Against { name: "VCE of Q1", unit: "V", predicted: 1.09, bench: 1.10 };
-        assert!((high.difference() - 0.0227).abs() < 1e-4);
-        assert!((low.difference() + 0.0091).abs() < 1e-4);
-        let text = against_table(&[high, low]);
-        assert!(text.contains("| IC1 | mA | 0.9000 | 0.8800 | +2.27 % |"), "{text}");
-        assert!(text.contains("| VCE of Q1 | V | 1.0900 | 1.1000 | -0.91 % |"), "{text}");
     }
 
     fn row(predicted: f64, simulated: f64) -> Row {

@@ -143,13 +143,6 @@ fn check(words: &[String]) -> Result<(), String> {
         text += "\n";
     }
     let verdict = yelmatch::check::verdict(&stages);
-    let at_tt = yelmatch::check::design_at_tt(&options, &mut |line| println!("{line}"));
-    if let Ok(rows) = &at_tt {
-        let part = yelmatch::check::against_table(rows);
-        println!("{part}");
-        text += "design at tt, the sizing against the op bench\n\n";
-        text += &part;
-    }
     let report = arguments.path("report", PathBuf::from("build/check/ideal.md"));
     write_report(&report, &text)?;
 
@@ -165,7 +158,7 @@ fn check(words: &[String]) -> Result<(), String> {
 
     // The ideal-circuit gate comes first, so that its line leads the message.
     let corners_failed = corners.as_ref().err();
-    let failures: Vec<String> = [verdict.as_ref().err(), at_tt.as_ref().err(), corners_failed].into_iter().flatten().cloned().collect();
+    let failures: Vec<String> = [verdict.as_ref().err(), corners_failed].into_iter().flatten().cloned().collect();
     if !failures.is_empty() {
         return Err(failures.join("\n"));
     }

@@ -1,8 +1,6 @@
-use std::collections::BTreeMap;
 use std::path::Path;
 
 use crate::kit::{Corner, Kit};
-use crate::ngspice::{self, Run};
 
 /// Folders of the emitted views that a bench of benches/ names by a path relative to its run.
 const RELATIVE_BUILD: &str = "../build/";
@@ -45,20 +43,6 @@ pub fn with_control_lines(deck: &str, lines: &str) -> Result<String, String> {
         .ok_or("the bench has no .endc line")?;
     rows.insert(end, lines.trim_end_matches('\n'));
     Ok(rows.join("\n") + "\n")
-}
-
-/// Runs the bench in its own folder of `work` and returns what it printed.
-pub fn run(name: &str, bench_file: &Path, kit: &Kit, corner: &Corner, build: &Path, work: &Path) -> Result<BTreeMap<String, f64>, String> {
-    let bench = std::fs::read_to_string(bench_file).map_err(|error| format!("{}: {error}", bench_file.display()))?;
-    let deck = deck(&bench, kit, corner, build)?;
-    let run = Run { name: format!("{name}_{}", corner.name), deck };
-    let outcomes = ngspice::run_all(vec![run], work, &kit.spiceinit(), &mut |_, _| {}).map_err(|error| error.to_string())?;
-    Ok(outcomes.into_iter().next().map(|outcome| outcome.figures).unwrap_or_default())
-}
-
-/// One printed figure of a run, or an error naming it.
-pub fn figure(figures: &BTreeMap<String, f64>, bench: &str, name: &str) -> Result<f64, String> {
-    figures.get(name).copied().ok_or_else(|| format!("the {bench} bench printed no {name}"))
 }
 
 #[cfg(test)]
@@ -107,12 +91,5 @@ mod tests {
         let added = with_control_lines(deck, "let y = 2\necho \"y = $&y\"\n").unwrap();
         assert_eq!(added, "lna sp\nR1 a 0 1\n.control\nrun\necho \"x = 1\"\nlet y = 2\necho \"y = $&y\"\n.endc\n.end\n");
         assert!(with_control_lines("lna sp\n.end\n", "let y = 2\n").unwrap_err().contains(".endc"));
-    }
-
-    #[test]
-    fn a_figure_not_printed_is_an_error() {
-        let figures = BTreeMap::from([("idd_ma".to_string(), 2.4)]);
-        assert_eq!(figure(&figures, "op", "idd_ma"), Ok(2.4));
-        assert!(figure(&figures, "op", "mid_v").unwrap_err().contains("printed no mid_v"));
     }
 }

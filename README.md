@@ -13,9 +13,8 @@ and the PTAT reference of the bias block as built, solves the emitter count, the
 Lb and RL on the lumped network of one half, and the PTAT resistor and replica feed of the bias
 block, prints every step and writes design/gnss_l1.toml. `check` proves the sizing equations against
 ngspice on an ideal lumped circuit, through both branches of the device model, each within 5 %,
-prints the sizing's IC1 and collector voltages at tt beside the op bench, and sets every prediction
-at every corner and crossing against the op, sp and noise benches on the emitted schematic (and,
-with `--extracted`, against the last sign-off run) in doc/check.rst. `emit` writes the netlist of
+and sets every prediction at every corner and crossing against the op, sp and noise benches on the
+emitted schematic (and, with `--extracted`, against the last sign-off run) in doc/check.rst. `emit` writes the netlist of
 the block lna (the cascode lna_core and its bias block lna_bias), its routed layout (GDS, with
 gds21), its LEF (with lef21), the list of kit PCells that KLayout places, build/bench.param with
 every off-die element of the benches and build/probes.inc with the voltage probes of the
