@@ -69,6 +69,11 @@ pub fn cmim_side(doc: &Document, key: &str) -> Result<f64, InputError> {
 }
 
 impl Design {
+    /// Rin of a half that the balun ratio gives from a source of `source` ohms.
+    pub fn input_resistance(&self, source: f64) -> f64 {
+        self.balun_ratio * self.balun_ratio * source / 2.0
+    }
+
     pub fn load(file: &Path) -> Result<Self, InputError> {
         let doc = Document::load(file)?;
         let design = Self::read_document(&doc)?;
@@ -80,7 +85,7 @@ impl Design {
         let cmim_side = |key: &str| cmim_side(doc, key);
         let rppd = |section: &str| rppd(doc, section);
         Ok(Self {
-            input_instances: doc.count("input_device.instances", 1, 8)?,
+            input_instances: doc.count("input_device.instances", 1, 16)?,
             input_nx: doc.count("input_device.nx", 2, 10)?,
             cascode_nx: doc.count("cascode.nx", 2, 10)?,
             load: rppd("load")?,
@@ -144,7 +149,10 @@ mod tests {
 
     #[test]
     fn counts() {
-        assert!(with("nx = 10", "nx = 11").is_err());
+        assert!(with("nx = 8", "nx = 10").is_ok());
+        assert!(with("nx = 8", "nx = 11").is_err());
+        assert!(with("instances = 14", "instances = 16").is_ok());
+        assert!(with("instances = 14", "instances = 17").is_err());
         assert!(with("replica_nx = 2", "replica_nx = 0").is_err());
     }
 

@@ -316,6 +316,9 @@ fn point_deck(
         rppd(replica_length)
     );
 
+    // The plain DC solve of many paralleled instances fed from a current source can end in
+    // NaN at the hot HBT corners, so the solve starts near a forward-biased junction.
+    deck += "\n.nodeset v(vbias)=0.75 v(base)=0.7 v(other_base)=0.7 v(replica_base)=0.7\n";
     deck += "\n.control\nop\n";
     deck += "let ic = -i(Vcollector)\n";
     for name in &FIGURES[1..] {

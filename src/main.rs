@@ -6,7 +6,7 @@ use yelmatch::units::{self, Unit};
 const USAGE: &str = "usage: yelmatch size SPEC [--cp VALUE] [--out FILE] [--cache DIR] [--work DIR]
        yelmatch check SPEC [--extracted] [--signoff DIR] [--design FILE] [--report FILE] [--doc FILE] [--cache DIR] [--work DIR]
        yelmatch emit SPEC --out DIR [--design FILE]
-       yelmatch wiring SPEC --netlist FILE";
+       yelmatch wiring SPEC --netlist FILE [--design FILE]";
 
 const LIMITS: &str = "signoff/lna.limits.toml";
 const CACHE: &str = "build/devices";
@@ -186,11 +186,14 @@ fn emit(words: &[String]) -> Result<(), String> {
 
 /// The wiring at the pins that the sizing assumes, against an extracted netlist of the core.
 fn wiring(words: &[String]) -> Result<(), String> {
-    let arguments = Arguments::parse(words, &["netlist"])?;
+    let arguments = Arguments::parse(words, &["netlist", "design"])?;
     let netlist = arguments.get("netlist").map(PathBuf::from).ok_or(USAGE)?;
     let spec = yelmatch::spec::Spec::load(&arguments.spec).map_err(|error| error.to_string())?;
+    let design_path = arguments.path("design", yelmatch::emit::design_path(&arguments.spec));
+    let design = yelmatch::design::Design::load(&design_path).map_err(|error| error.to_string())?;
+    let (input, emitter) = spec.wiring(design.input_nx, design.input_instances);
     let text = std::fs::read_to_string(&netlist).map_err(|error| format!("{}: cannot read: {error}", netlist.display()))?;
-    let pins = [("INP", spec.input_wiring), ("INN", spec.input_wiring), ("EP", spec.emitter_wiring), ("EN", spec.emitter_wiring)];
+    let pins = [("INP", input), ("INN", input), ("EP", emitter), ("EN", emitter)];
     let nets: Vec<&str> = pins.iter().map(|(net, _)| *net).collect();
     let extracted = yelmatch::wiring::capacitance(&text, &nets).map_err(|error| format!("{}: {error}", netlist.display()))?;
     let mut failed = Vec::new();

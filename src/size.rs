@@ -58,11 +58,11 @@ pub fn cascode(point: &OpPoint) -> Collector {
 }
 
 /// The elements around the device, with the base feed's admittance as the operating-point
-/// run measured it.
-pub fn surround(spec: &Spec, pad: f64, point: &OpPoint, kelvin: f64) -> Surround {
+/// run measured it, fed from a source of `source` ohms.
+pub fn surround(spec: &Spec, pad: f64, point: &OpPoint, kelvin: f64, source: f64) -> Surround {
     Surround {
         frequency: spec.frequency,
-        source: spec.input_resistance,
+        source,
         dc_block: Some((spec.dc_block.value, spec.dc_block.q)),
         base_inductor_q: Some(spec.base_inductor_q),
         bondwire: Some((spec.bondwire_per_meter * spec.input_bondwire_length, Some(spec.bondwire_q))),
@@ -71,7 +71,7 @@ pub fn surround(spec: &Spec, pad: f64, point: &OpPoint, kelvin: f64) -> Surround
         pad_q: Some(spec.pad_capacitance.q),
         base_feed: C::new(point.feed[0], point.feed[1]),
         kelvin,
-        wiring: (spec.input_wiring, spec.emitter_wiring),
+        wiring: spec.wiring(point.nx, point.instances),
     }
 }
 
@@ -174,30 +174,6 @@ pub fn worst_current<'a>(candidate: &str, figures: impl IntoIterator<Item = (&'a
 /// The lowest gain of one candidate over the corners, and its corner.
 pub fn worst_gain<'a>(candidate: &str, figures: impl IntoIterator<Item = (&'a str, f64)>) -> Result<(f64, &'a str), String> {
     least_by(by_corner(figures), "the gain", at_corner(candidate))
-}
-
-/// A candidate within the supply budget, matched at tt and centred over the corners.
-#[derive(Clone, Debug, PartialEq)]
-pub struct Centred {
-    pub index: usize,
-    pub label: String,
-    pub matched: Match,
-    pub worst: f64, // S11 in dB, at worst_corner
-    pub worst_corner: String,
-    pub noise: f64, // NF in dB at tt
-}
-
-/// The candidate with the lowest NF at tt.
-pub fn lowest_noise(candidates: &[Centred]) -> Result<&Centred, String> {
-    let place = |candidate: &&Centred| Place { corner: "tt".into(), candidate: candidate.label.clone() };
-    least_by(candidates.iter().map(|candidate| (candidate.noise, candidate)), "the NF", place).map(|(_, candidate)| candidate)
-}
-
-/// The candidate with the smallest worst S11.
-pub fn closest(candidates: &[Centred]) -> Result<&Centred, String> {
-    let place = |candidate: &&Centred| Place { corner: candidate.worst_corner.clone(), candidate: candidate.label.clone() };
-    least_by(candidates.iter().map(|candidate| (candidate.worst, candidate)), "the worst S11", place)
-        .map(|(_, candidate)| candidate)
 }
 
 // LIMITS
@@ -346,6 +322,19 @@ impl RppdRuns {
             return Err(format!("the rppd runs at {corner} give {ohms} ohm at {:.3} um", length * 1e6));
         }
         Ok(ohms)
+    }
+
+    /// The length that gives `ohms` at `corner`.
+    pub fn length_for(&self, corner: &str, ohms: f64) -> Result<f64, String> {
+        let runs: Vec<&(String, f64, f64)> = self.runs.iter().filter(|(name, _, _)| name == corner).collect();
+        let [short, long] = runs[..] else {
+            return Err(format!("no two rppd runs at {corner}"));
+        };
+        let length = short.1 + (ohms - short.2) * (long.1 - short.1) / (long.2 - short.2);
+        if !length.is_finite() {
+            return Err(format!("the rppd runs at {corner} give no length for {ohms} ohm"));
+        }
+        Ok(length)
     }
 }
 
@@ -496,8 +485,8 @@ struct Half<'a> {
 }
 
 impl Cornered {
-    /// The half of the candidate at `index` of the search.
-    fn at(&self, spec: &Spec, pad: f64, index: usize) -> Result<Half<'_>, String> {
+    /// The half of the candidate at `index` of the search, fed from `source` ohms.
+    fn at(&self, spec: &Spec, pad: f64, index: usize, source: f64) -> Result<Half<'_>, String> {
         let point = &self.inputs[index];
         let upper = self
             .cascode_at(point.current)
@@ -506,7 +495,7 @@ impl Cornered {
             corner: &self.corner.name,
             device: pair(point),
             collector: cascode(upper),
-            around: surround(spec, pad, point, kelvin(&self.corner)),
+            around: surround(spec, pad, point, kelvin(&self.corner), source),
         })
     }
 
@@ -609,74 +598,402 @@ fn centre(
     Ok((fine, 20.0 * value.log10(), corner.to_string()))
 }
 
-/// The candidate taken: its index in the search, its centred match and its NF at tt in dB.
+/// A bound of the search. A candidate that fails one is not taken, and the bounds that the
+/// candidates of lower NF around the chosen one fail are the bounds that end the search.
+#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
+pub enum Bound {
+    ModelRange,
+    Supply,
+    Match,
+    ShortestBondwire,
+    S11Margin,
+    GainTarget,
+}
+
+impl Bound {
+    pub fn name(self) -> &'static str {
+        match self {
+            Bound::ModelRange => "the model's range of npn13G2",
+            Bound::Supply => "the supply budget with mismatch",
+            Bound::Match => "the largest Rin that the input network reaches",
+            Bound::ShortestBondwire => "the shortest emitter bondwire",
+            Bound::S11Margin => "the S11 margin over the corners",
+            Bound::GainTarget => "the gain target",
+        }
+    }
+}
+
+// the valid range that the npn13G2 model card states
+pub const MODEL_NX: u32 = 10;
+pub const MODEL_CURRENT_PER_NX: f64 = 3e-3;
+pub const MODEL_VBE: (f64, f64) = (0.65, 0.96);
+pub const MODEL_VCE: (f64, f64) = (0.4, 2.0);
+
+/// One operating point of npn13G2 lies inside the model's range: `current` and `vbe` of a half
+/// with `emitters` emitters in all, each instance of `nx` emitters.
+pub fn in_model_range(nx: u32, emitters: u32, current: f64, vbe: f64) -> bool {
+    nx <= MODEL_NX
+        && current / f64::from(emitters) < MODEL_CURRENT_PER_NX
+        && (MODEL_VBE.0..=MODEL_VBE.1).contains(&vbe)
+}
+
+/// The VCE that step 2 holds for Q1 and Q2 lies inside the model's range.
+pub fn collectors_in_model_range(voltages: &Voltages) -> bool {
+    [voltages.first, voltages.second].iter().all(|vce| (MODEL_VCE.0..=MODEL_VCE.1).contains(vce))
+}
+
+/// The longest RL of a corner: its drop at IC1 takes Q2's collector down to its base, VCAS,
+/// and no further, so that Q2 stays out of saturation.
+pub fn longest_load(vdd: f64, vcas: f64, current: f64) -> f64 {
+    (vdd - vcas) / current
+}
+
+/// One candidate of the search: an operating point of the input device at tt and the input
+/// resistance of a half, with every bound that it fails.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Trial {
+    pub point: usize,
+    pub resistance: f64,
+    pub label: String,
+    pub matched: Option<Match>, // centred over the corners
+    pub worst: f64,             // S11 in dB at worst_corner, NaN without a match
+    pub worst_corner: String,
+    pub noise: f64, // NF in dB at tt, NaN without a match
+    pub gain: f64,  // worst gain in dB with the longest RL that the headroom allows
+    pub failed: Vec<Bound>,
+}
+
+impl Trial {
+    pub fn holds(&self) -> bool {
+        self.failed.is_empty()
+    }
+}
+
+/// The candidate with the lowest NF at tt among those that hold every bound.
+pub fn lowest_noise<'a>(trials: impl IntoIterator<Item = &'a Trial>) -> Result<&'a Trial, String> {
+    let place = |trial: &&Trial| Place { corner: "tt".into(), candidate: trial.label.clone() };
+    let held = trials.into_iter().filter(|trial| trial.holds()).map(|trial| (trial.noise, trial));
+    least_by(held, "the NF", place).map(|(_, trial)| trial)
+}
+
+/// The candidate with the smallest worst S11 among those that fail the S11 margin alone.
+pub fn closest<'a>(trials: impl IntoIterator<Item = &'a Trial>) -> Result<&'a Trial, String> {
+    let place = |trial: &&Trial| Place { corner: trial.worst_corner.clone(), candidate: trial.label.clone() };
+    let near = trials.into_iter().filter(|trial| trial.failed == [Bound::S11Margin]).map(|trial| (trial.worst, trial));
+    least_by(near, "the worst S11", place).map(|(_, trial)| trial)
+}
+
+/// Place of a candidate on the grid of the search: positions in the spec's lists of emitter
+/// counts, instance counts, currents and input resistances.
+pub type Position = [usize; 4];
+
+pub const AXES: [&str; 4] = ["Nx", "instances", "IC1", "Rin"];
+
+/// Sizes of the grid's axes, in the order of `Position`.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Shape(pub [usize; 4]);
+
+impl Shape {
+    pub fn index(&self, at: Position) -> usize {
+        let [nx, instances, currents, resistances] = self.0;
+        debug_assert!(at[0] < nx && at[1] < instances && at[2] < currents && at[3] < resistances);
+        ((at[0] * instances + at[1]) * currents + at[2]) * resistances + at[3]
+    }
+
+    pub fn position(&self, index: usize) -> Position {
+        let [_, instances, currents, resistances] = self.0;
+        [index / resistances / currents / instances, index / resistances / currents % instances, index / resistances % currents, index % resistances]
+    }
+
+    pub fn len(&self) -> usize {
+        self.0.iter().product()
+    }
+}
+
+/// What lies one step from the chosen candidate along one axis.
+#[derive(Clone, Debug, PartialEq)]
+pub enum Side {
+    /// a candidate of higher NF, so the NF rises that way
+    Rises(usize),
+    /// a candidate of lower or unknown NF that fails these bounds
+    Bounded(usize, Vec<Bound>),
+    /// past the largest emitter count of the model, or fewer than one instance
+    Closed(&'static str),
+    /// past the edge of the grid, where nothing is known
+    Open,
+}
+
+/// Each side of the chosen candidate along every axis: axis, step (-1 or +1) and what lies
+/// there. `values` gives the emitter and instance counts, to close the sides that no grid can
+/// widen.
+pub fn sides(trials: &[Trial], shape: Shape, chosen: usize, emitter_counts: &[u32], instance_counts: &[u32]) -> Vec<(usize, i64, Side)> {
+    let at = shape.position(chosen);
+    let mut found = Vec::new();
+    for axis in 0..4 {
+        for step in [-1i64, 1] {
+            let next = at[axis] as i64 + step;
+            let side = if next < 0 || next >= shape.0[axis] as i64 {
+                match (axis, step) {
+                    (0, 1) if emitter_counts[at[0]] >= MODEL_NX => Side::Closed(Bound::ModelRange.name()),
+                    (1, -1) if instance_counts[at[1]] <= 1 => Side::Closed("one instance, the fewest"),
+                    _ => Side::Open,
+                }
+            } else {
+                let mut there = at;
+                there[axis] = next as usize;
+                let index = shape.index(there);
+                let trial = &trials[index];
+                if trial.holds() || trial.noise > trials[chosen].noise {
+                    Side::Rises(index)
+                } else {
+                    Side::Bounded(index, trial.failed.clone())
+                }
+            };
+            found.push((axis, step, side));
+        }
+    }
+    found
+}
+
+/// The bounds that end the search, none for an interior optimum; a side open to the edge of
+/// the grid is an error that names the axis to widen.
+pub fn ending(found: &[(usize, i64, Side)]) -> Result<Vec<Bound>, String> {
+    let mut bounds = Vec::new();
+    for (axis, step, side) in found {
+        match side {
+            Side::Open => {
+                return Err(format!(
+                    "the search ends at the {} edge of the grid in {}, not at a bound: widen the list of the search",
+                    if *step < 0 { "lower" } else { "upper" },
+                    AXES[*axis]
+                ))
+            }
+            Side::Bounded(_, failed) => bounds.extend(failed),
+            Side::Closed(name) if *name == Bound::ModelRange.name() => bounds.push(Bound::ModelRange),
+            _ => {}
+        }
+    }
+    bounds.sort();
+    bounds.dedup();
+    Ok(bounds)
+}
+
+/// The candidate taken: its operating point, its input resistance, its centred match and its
+/// NF at tt in dB.
 pub struct Choice {
     pub index: usize,
+    pub resistance: f64,
     pub matched: Match,
     pub noise_db: f64,
 }
 
-fn step_candidates(
-    spec: &Spec,
+/// What every candidate is judged against.
+struct Judge<'a> {
+    spec: &'a Spec,
     pad: f64,
     budget: SupplyBudget,
-    s11_max: f64,
-    cornered: &[Cornered],
+    s11_goal: f64,
+    gain_target: f64,
+    shortest: f64,
+    cornered: &'a [Cornered],
+    voltages: &'a [Voltages],
+    load: &'a RppdRuns,
     typical: usize,
-    print: &mut dyn FnMut(&str),
-) -> Result<Choice, String> {
-    let s11_goal = s11_max - spec.budget.s11_margin_db;
-    let shortest = spec.emitter_min_length * spec.bondwire_per_meter;
+}
+
+impl Judge<'_> {
+    fn trial(&self, point: usize, resistance: f64) -> Result<Trial, String> {
+        let at = &self.cornered[self.typical].inputs[point];
+        let label = format!(
+            "Nx = {:2} x {}, IC1 = {:.3} mA, Rin = {:5.1} ohm",
+            at.nx,
+            at.instances,
+            at.ic * 1e3,
+            resistance
+        );
+        let mut failed = Vec::new();
+        let emitters = at.nx * at.instances;
+        let inside = self.cornered.iter().zip(self.voltages).all(|(corner, voltages)| {
+            let input = &corner.inputs[point];
+            in_model_range(at.nx, emitters, input.ic, input.vbe) && collectors_in_model_range(voltages)
+        });
+        if !inside {
+            failed.push(Bound::ModelRange);
+        }
+        let currents = self.cornered.iter().map(|corner| (corner.corner.name.as_str(), corner.inputs[point].ic));
+        if !self.budget.holds(worst_current(&label, currents)?.0) {
+            failed.push(Bound::Supply);
+        }
+        let halves = self
+            .cornered
+            .iter()
+            .map(|corner| corner.at(self.spec, self.pad, point, resistance))
+            .collect::<Result<Vec<_>, _>>()?;
+        let half = &halves[self.typical];
+        let mut trial = Trial {
+            point,
+            resistance,
+            label,
+            matched: None,
+            worst: f64::NAN,
+            worst_corner: String::new(),
+            noise: f64::NAN,
+            gain: f64::NAN,
+            failed,
+        };
+        let Ok(exact) = sizing::solve_match(&half.device, &half.collector, &half.around, resistance) else {
+            trial.failed.push(Bound::Match);
+            return Ok(trial);
+        };
+        if exact.emitter < self.shortest {
+            trial.failed.push(Bound::ShortestBondwire);
+        }
+        let (matched, worst, corner) = centre(&halves, &exact, resistance, self.shortest, &trial.label)?;
+        trial.worst = worst;
+        trial.worst_corner = corner;
+        trial.noise = decibels(sizing::performance(&half.device, &half.collector, &half.around, &matched).noise_factor);
+        if !counts(worst, self.s11_goal) {
+            trial.failed.push(Bound::S11Margin);
+        }
+        trial.gain = self.headroom_gain(point, &halves, &matched, &trial.label)?;
+        if !(trial.gain >= self.gain_target) {
+            trial.failed.push(Bound::GainTarget);
+        }
+        trial.matched = Some(matched);
+        Ok(trial)
+    }
+
+    /// The worst gain over the corners with RL as long as the headroom of Q2 allows at every
+    /// corner.
+    fn headroom_gain(&self, point: usize, halves: &[Half], matched: &Match, label: &str) -> Result<f64, String> {
+        let mut longest = f64::INFINITY;
+        for (corner, voltages) in self.cornered.iter().zip(self.voltages) {
+            let ohms = longest_load(corner.corner.vdd, voltages.vcas, corner.inputs[point].ic);
+            longest = longest.min(self.load.length_for(&corner.corner.name, ohms)?);
+        }
+        let mut gains = Vec::new();
+        for (corner, half) in self.cornered.iter().zip(halves) {
+            let current = corner.inputs[point].current;
+            let upper = corner
+                .cascode_at(current)
+                .ok_or_else(|| format!("no cascode operating point at {:.3} mA at {}", current * 1e3, corner.corner.name))?;
+            let gm = sizing::performance(&half.device, &half.collector, &half.around, matched).transconductance.norm();
+            gains.push((half.corner, load_gain(self.spec, gm, self.load.at(&corner.corner.name, longest)?, upper)));
+        }
+        Ok(worst_gain(label, gains)?.0)
+    }
+}
+
+/// Every candidate of the grid, judged on as many threads as the machine has, in the order of
+/// `Shape::index`.
+fn judge_all(judge: &Judge, resistances: &[f64]) -> Result<Vec<Trial>, String> {
+    let points = judge.cornered[judge.typical].inputs.len();
+    let total = points * resistances.len();
+    let threads = std::thread::available_parallelism().map_or(1, usize::from).min(total).max(1);
+    let chunk = total.div_ceil(threads);
+    let parts: Vec<Result<Vec<Trial>, String>> = std::thread::scope(|scope| {
+        let handles: Vec<_> = (0..threads)
+            .map(|thread| {
+                scope.spawn(move || {
+                    (thread * chunk..total.min((thread + 1) * chunk))
+                        .map(|index| judge.trial(index / resistances.len(), resistances[index % resistances.len()]))
+                        .collect()
+                })
+            })
+            .collect();
+        handles.into_iter().map(|handle| handle.join().unwrap_or_else(|_| Err("a thread of the search panicked".into()))).collect()
+    });
+    let mut trials = Vec::with_capacity(total);
+    for part in parts {
+        trials.extend(part?);
+    }
+    Ok(trials)
+}
+
+fn failures(failed: &[Bound]) -> String {
+    failed.iter().map(|bound| bound.name()).collect::<Vec<_>>().join(", ")
+}
+
+fn describe_trial(trial: &Trial) -> String {
+    match trial.matched {
+        Some(matched) => format!(
+            "{}: Le = {:.3} nH, Lb = {:5.2} nH, worst S11 {:6.2} dB, NF = {:.3} dB, gain up to {:5.2} dB",
+            trial.label,
+            matched.emitter * 1e9,
+            matched.base * 1e9,
+            trial.worst,
+            trial.noise,
+            trial.gain
+        ),
+        None => format!("{}: no Le gives the match", trial.label),
+    }
+}
+
+fn step_candidates(judge: &Judge, s11_max: f64, print: &mut dyn FnMut(&str)) -> Result<Choice, String> {
+    let spec = judge.spec;
+    let budget = judge.budget;
+    let resistances = &spec.search.input_resistances;
     print(&format!(
-        "step 4: for every candidate, the supply 2 IC1 + I_bias at every corner must stay under {:.2} mA x {:.2} = {:.3} mA; \
-         Le and Lb for Zin = {:.1} + j0 ohm per half at tt (exact on the lumped network), then both centred for the \
-         smallest worst |S11| over the corners with an emitter bondwire of {:.2} mm or more; a candidate counts where \
-         the worst S11 is {:.1} dB or lower (limit {:.1} dB less {:.1} dB), and the lowest NF at tt is taken",
+        "step 4: every operating point at every Rin of a half from {:.1} to {:.1} ohm. A candidate holds where IC per \
+         emitter stays under {:.0} mA, VBE of Q1 from {:.2} to {:.2} V and VCE of Q1 and Q2 from {:.1} to {:.1} V at \
+         every corner (the model's range), 2 IC1 + I_bias stays under {:.2} mA x {:.2} = \
+         {:.3} mA at every corner (the supply budget), some Le gives Zin = Rin + j0 at tt (exact on the lumped network), \
+         that Le is {:.2} nH or more (the shortest emitter bondwire), the worst S11 over the corners with Le and Lb centred \
+         is {:.1} dB or lower (the S11 margin, limit {:.1} dB less {:.1} dB), and RL up to the length that keeps Q2's \
+         collector over VCAS at every corner reaches {:.1} dB at the worst corner (the gain target). The lowest NF at tt \
+         is taken.",
+        resistances.iter().cloned().fold(f64::INFINITY, f64::min),
+        resistances.iter().cloned().fold(0.0, f64::max),
+        MODEL_CURRENT_PER_NX * 1e3,
+        MODEL_VBE.0,
+        MODEL_VBE.1,
+        MODEL_VCE.0,
+        MODEL_VCE.1,
         budget.idd_max * 1e3,
         1.0 - budget.margin,
         budget.limit() * 1e3,
-        spec.input_resistance,
-        shortest * 1e9,
-        s11_goal,
+        judge.shortest * 1e9,
+        judge.s11_goal,
         s11_max,
-        spec.budget.s11_margin_db
+        spec.budget.s11_margin_db,
+        judge.gain_target
     ));
-    let mut supplies = Vec::new();
-    let mut in_budget = 0;
-    let mut centred = Vec::new();
-    for index in 0..cornered[typical].inputs.len() {
-        let point = &cornered[typical].inputs[index];
-        let label = format!("Nx = {:2} x {}, IC1 = {:.3} mA", point.nx, point.instances, point.ic * 1e3);
-        let currents = cornered.iter().map(|corner| (corner.corner.name.as_str(), corner.inputs[index].ic));
-        let (current, corner) = worst_current(&label, currents)?;
-        supplies.push((budget.supply(current), (label.clone(), corner)));
-        if !budget.holds(current) {
-            print(&format!("  {label}: over the budget, {:.3} mA at {corner}", budget.supply(current) * 1e3));
-            continue;
-        }
-        in_budget += 1;
-        let halves = cornered.iter().map(|corner| corner.at(spec, pad, index)).collect::<Result<Vec<_>, _>>()?;
-        let half = &halves[typical];
-        let matched = match sizing::solve_match(&half.device, &half.collector, &half.around, spec.input_resistance) {
-            Ok(matched) => matched,
-            Err(error) => {
-                print(&format!("  {label}: {}", error.0));
-                continue;
-            }
-        };
-        let (matched, worst, worst_corner) = centre(&halves, &matched, spec.input_resistance, shortest, &label)?;
-        let noise = decibels(sizing::performance(&half.device, &half.collector, &half.around, &matched).noise_factor);
-        print(&format!(
-            "  {label}: Le = {:.3} nH, Lb = {:.2} nH, worst S11 {:6.2} dB, NF = {:.3} dB",
-            matched.emitter * 1e9,
-            matched.base * 1e9,
-            worst,
-            noise
-        ));
-        centred.push(Centred { index, label, matched, worst, worst_corner, noise });
+    let trials = judge_all(judge, resistances)?;
+    let shape = Shape([
+        spec.search.emitter_counts.len(),
+        spec.search.instance_counts.len(),
+        spec.search.currents.len(),
+        resistances.len(),
+    ]);
+    if shape.len() != trials.len() {
+        return Err(format!("the search judged {} candidates on a grid of {}", trials.len(), shape.len()));
     }
-    if in_budget == 0 {
-        let place = |(label, corner): &(String, &str)| Place { corner: corner.to_string(), candidate: label.clone() };
+
+    // BEST AT EVERY RIN
+    print("  the lowest NF at each Rin:");
+    for (position, resistance) in resistances.iter().enumerate() {
+        let at = trials.iter().skip(position).step_by(resistances.len());
+        match lowest_noise(at.clone()) {
+            Ok(best) => print(&format!("    {}", describe_trial(best))),
+            Err(_) => {
+                let mut tally = std::collections::BTreeMap::new();
+                for trial in at {
+                    for bound in &trial.failed {
+                        *tally.entry(*bound).or_insert(0) += 1;
+                    }
+                }
+                let counted: Vec<String> = tally.iter().map(|(bound, count)| format!("{} {count}", bound.name())).collect();
+                print(&format!("    Rin = {resistance:5.1} ohm: no candidate holds ({})", counted.join(", ")));
+            }
+        }
+    }
+
+    if trials.iter().all(|trial| trial.failed.contains(&Bound::Supply)) {
+        let place = |trial: &&Trial| Place { corner: "every corner".into(), candidate: trial.label.clone() };
+        let supplies = trials.iter().map(|trial| {
+            let current = judge.cornered.iter().map(|corner| corner.inputs[trial.point].ic).fold(0.0, f64::max);
+            (budget.supply(current), trial)
+        });
         let (lowest, _) = least_by(supplies, "the supply current", place)?;
         return Err(format!(
             "the supply budget leaves {:.3} mA for both halves at the worst corner, below every current of the search \
@@ -685,28 +1002,70 @@ fn step_candidates(
             lowest * 1e3
         ));
     }
-    let counted: Vec<Centred> = centred.iter().filter(|candidate| counts(candidate.worst, s11_goal)).cloned().collect();
-    let chosen = if counted.is_empty() {
-        if centred.is_empty() {
-            return Err(format!("no candidate of the search matches {:.1} ohm within the supply budget", spec.input_resistance));
-        }
-        let nearest = closest(&centred)?;
-        if nearest.worst > s11_max {
-            return Err(format!(
-                "no candidate of the search keeps S11 under the limit of {s11_max:.1} dB at every corner; the best reaches {:.2} dB at {}",
-                nearest.worst, nearest.worst_corner
+    let chosen = match lowest_noise(&trials) {
+        Ok(chosen) => chosen,
+        Err(_) => {
+            let nearest = closest(&trials).map_err(|_| {
+                "no candidate of the search holds the model's range, the supply budget, the match, the shortest emitter \
+                 bondwire and the gain target together"
+                    .to_string()
+            })?;
+            if nearest.worst > s11_max {
+                return Err(format!(
+                    "no candidate of the search keeps S11 under the limit of {s11_max:.1} dB at every corner; the best reaches {:.2} dB at {}",
+                    nearest.worst, nearest.worst_corner
+                ));
+            }
+            print(&format!(
+                "  no candidate keeps S11 at {:.1} dB or lower at every corner, so the margin is not met: the candidate with \
+                 the smallest worst S11 ({:.2} dB) is taken",
+                judge.s11_goal, nearest.worst
             ));
+            nearest
         }
-        print(&format!(
-            "  no candidate keeps S11 at {s11_goal:.1} dB or lower at every corner, so the margin is not met: \
-             the candidate with the smallest worst S11 ({:.2} dB) is taken",
-            nearest.worst
-        ));
-        nearest
-    } else {
-        lowest_noise(&counted)?
     };
-    Ok(Choice { index: chosen.index, matched: chosen.matched, noise_db: chosen.noise })
+    let chosen_index = trials.iter().position(|trial| std::ptr::eq(trial, chosen)).expect("the chosen trial is in the list");
+
+    // EVERY OPERATING POINT AT THE CHOSEN RIN
+    print(&format!("  every operating point at Rin = {:.1} ohm:", chosen.resistance));
+    for trial in trials.iter().filter(|trial| trial.resistance == chosen.resistance) {
+        let verdict = if trial.holds() { "holds".to_string() } else { format!("fails {}", failures(&trial.failed)) };
+        print(&format!("    {}; {verdict}", describe_trial(trial)));
+    }
+
+    // WHAT ENDS THE SEARCH
+    let found = sides(&trials, shape, chosen_index, &spec.search.emitter_counts, &spec.search.instance_counts);
+    print(&format!("  around the chosen {}:", chosen.label));
+    for (axis, step, side) in &found {
+        let direction = format!("{} {}", AXES[*axis], if *step < 0 { "down" } else { "up" });
+        let line = match side {
+            Side::Rises(index) => format!("NF rises to {:.3} dB at {}", trials[*index].noise, trials[*index].label),
+            Side::Bounded(index, failed) => {
+                let noise = if trials[*index].noise.is_finite() { format!("NF {:.3} dB", trials[*index].noise) } else { "no NF".into() };
+                format!("{} ({noise}) fails {}", trials[*index].label, failures(failed))
+            }
+            Side::Closed(name) => format!("closed by {name}"),
+            Side::Open => "the edge of the grid".to_string(),
+        };
+        print(&format!("    {direction:<14} {line}"));
+    }
+    let bounds = ending(&found).unwrap_or_default();
+    let balun = (2.0 * chosen.resistance / spec.source_resistance).sqrt();
+    if bounds.is_empty() {
+        print(&format!(
+            "  the search ends at an interior optimum: Rin = {:.1} ohm, balun ratio {:.3}, because the NF rises along every axis",
+            chosen.resistance, balun
+        ));
+    } else {
+        print(&format!(
+            "  the search ends at {}: Rin = {:.1} ohm, balun ratio {:.3}, because every neighbour of lower NF fails a bound",
+            failures(&bounds),
+            chosen.resistance,
+            balun
+        ));
+    }
+    let matched = chosen.matched.ok_or_else(|| format!("{} was taken without a match", chosen.label))?;
+    Ok(Choice { index: chosen.point, resistance: chosen.resistance, matched, noise_db: chosen.noise })
 }
 
 // STEP 5, THE CHOSEN CANDIDATE
@@ -725,7 +1084,10 @@ fn step_chosen<'a>(
     print: &mut dyn FnMut(&str),
 ) -> Result<Chosen<'a>, String> {
     let point = cornered[typical].inputs[choice.index].clone();
-    let halves = cornered.iter().map(|corner| corner.at(spec, pad, choice.index)).collect::<Result<Vec<_>, _>>()?;
+    let halves = cornered
+        .iter()
+        .map(|corner| corner.at(spec, pad, choice.index, choice.resistance))
+        .collect::<Result<Vec<_>, _>>()?;
     print(&format!(
         "step 5: Nx = {} x {} at IC1 = {:.3} mA at tt, at every corner",
         point.nx,
@@ -742,7 +1104,7 @@ fn step_chosen<'a>(
             (2.0 * half.device.ic + spec.budget.bias_current) * 1e3,
             z.re,
             z.im,
-            20.0 * reflection(z, spec.input_resistance).log10()
+            20.0 * reflection(z, choice.resistance).log10()
         ));
     }
     Ok(Chosen { point, halves })
@@ -764,13 +1126,13 @@ fn step_first_order(
     print: &mut dyn FnMut(&str),
 ) -> Result<Exact, String> {
     let Half { device, collector, around, .. } = chosen.halves[typical];
-    let exact = sizing::solve_match(&device, &collector, &around, spec.input_resistance).map_err(|error| error.0)?;
+    let exact = sizing::solve_match(&device, &collector, &around, choice.resistance).map_err(|error| error.0)?;
     let result = sizing::performance(&device, &collector, &around, &exact);
-    let first = sizing::first_order(&device, &collector, &around, spec.input_resistance, &exact, spec.source_resistance);
+    let first = sizing::first_order(&device, &collector, &around, choice.resistance, &exact, spec.source_resistance);
     let bondwire = spec.bondwire_per_meter * spec.input_bondwire_length;
     print(&format!(
         "step 6: the match of {:.1} ohm at tt, exact against first order (before the centring)",
-        spec.input_resistance
+        choice.resistance
     ));
     print(&format!(
         "  device: gm = {:.2} mS, rbb = {:.2} ohm, Cbe = {:.1} fF, Cbc = {:.1} fF, beta = {:.0}, fT = gm/(2 pi Cbe) = {:.1} GHz",
@@ -798,7 +1160,7 @@ fn step_first_order(
     print(&row("Rin", "wT Le / k^2", result.input.re, first.input_resistance, "ohm"));
     print(&row("Gm", "k / (2 w0 Le)", result.transconductance.norm() * 1e3, first.transconductance * 1e3, "mS"));
     print(&row("NF", "unpackaged at the base-node Rs", decibels(result.noise_factor), decibels(first.noise_factor), "dB"));
-    let balun = (2.0 * spec.input_resistance / spec.source_resistance).sqrt();
+    let balun = (2.0 * choice.resistance / spec.source_resistance).sqrt();
     print(&row("balun ratio n", "sqrt(2 Rin / R0)", balun, first.balun_ratio, ""));
     let centred = sizing::performance(&device, &collector, &around, &choice.matched);
     print(&format!(
@@ -833,19 +1195,16 @@ pub fn load_gain(spec: &Spec, gm: f64, load: f64, upper: &OpPoint) -> f64 {
 }
 
 fn step_load(
-    kit: &Kit,
     spec: &Spec,
     gain_min: f64,
-    corners: &[Corner],
+    load: &RppdRuns,
     cornered: &[Cornered],
     chosen: &Chosen,
     choice: &Choice,
-    work: &Path,
     print: &mut dyn FnMut(&str),
 ) -> Result<Load, String> {
     let target = gain_min + spec.budget.gain_margin_db;
     let width = spec.carried.load_w;
-    let load = RppdRuns { runs: device::rppd(kit, corners, width, &[1e-6, 3e-6], work).map_err(text)? };
     let gain_at = |corner: &Cornered, half: &Half, length: f64| -> Result<f64, String> {
         let gm = sizing::performance(&half.device, &half.collector, &half.around, &choice.matched).transconductance.norm();
         let current = corner.inputs[choice.index].current;
@@ -984,10 +1343,23 @@ pub fn size(options: &Options, print: &mut dyn FnMut(&str)) -> Result<Solved, St
     let folders = Folders { cache: &options.cache, work };
     let cornered = step_operating_points(&kit, &spec, &corners, &scale.scales, &voltages, &folders, print)?;
     let budget = SupplyBudget { idd_max: limits.idd_max, margin: spec.budget.current_margin, bias: spec.budget.bias_current };
-    let choice = step_candidates(&spec, pad, budget, limits.s11_max, &cornered, typical, print)?;
+    let load = RppdRuns { runs: device::rppd(&kit, &corners, carried.load_w, &[1e-6, 3e-6], &work.join("load")).map_err(text)? };
+    let judge = Judge {
+        spec: &spec,
+        pad,
+        budget,
+        s11_goal: limits.s11_max - spec.budget.s11_margin_db,
+        gain_target: limits.gain_min + spec.budget.gain_margin_db,
+        shortest: spec.emitter_min_length * spec.bondwire_per_meter,
+        cornered: &cornered,
+        voltages: &voltages,
+        load: &load,
+        typical,
+    };
+    let choice = step_candidates(&judge, limits.s11_max, print)?;
     let chosen = step_chosen(&spec, pad, &cornered, typical, &choice, print)?;
     let exact = step_first_order(&spec, &chosen, typical, &choice, print)?;
-    let load = step_load(&kit, &spec, limits.gain_min, &corners, &cornered, &chosen, &choice, &work.join("load"), print)?;
+    let load = step_load(&spec, limits.gain_min, &load, &cornered, &chosen, &choice, print)?;
     let package = step_package(&kit, &spec, &chosen.point, &choice.matched, &work.join("replica"), print)?;
     let ptat = step_ptat_resistor(
         &kit,
@@ -1112,35 +1484,159 @@ mod tests {
         refused_at(worst_gain(CANDIDATE, [("tt", 18.2), ("slow_cold", f64::NAN)]), "slow_cold");
     }
 
-    fn centred(index: usize, worst: f64, noise: f64) -> Centred {
-        Centred {
-            index,
-            label: format!("candidate {index}"),
-            matched: Match { base: 20e-9, emitter: 0.8e-9 },
+    fn trial(point: usize, worst: f64, noise: f64, failed: &[Bound]) -> Trial {
+        Trial {
+            point,
+            resistance: 50.0,
+            label: format!("candidate {point}"),
+            matched: Some(Match { base: 12e-9, emitter: 1.9e-9 }),
             worst,
-            worst_corner: format!("corner {index}"),
+            worst_corner: format!("corner {point}"),
             noise,
+            gain: 18.0,
+            failed: failed.to_vec(),
         }
     }
 
     #[test]
-    fn lowest_noise_is_the_least() {
-        let list = [centred(0, -13.5, 1.93), centred(1, -13.1, 1.80)];
-        assert_eq!(lowest_noise(&list).unwrap().index, 1);
-        let reversed = [centred(1, -13.1, 1.80), centred(0, -13.5, 1.93)];
-        assert_eq!(lowest_noise(&reversed).unwrap().index, 1);
-        let error = lowest_noise(&[centred(0, -13.5, 1.93), centred(2, -13.2, f64::NAN)]).unwrap_err();
-        assert!(error.contains("candidate 2") && error.contains("at tt"), "{error}");
+    fn lowest_noise_is_the_least_of_those_that_hold() {
+        let list = [trial(0, -16.5, 0.93, &[]), trial(1, -16.1, 0.80, &[])];
+        assert_eq!(lowest_noise(&list).unwrap().point, 1);
+        let reversed = [trial(1, -16.1, 0.80, &[]), trial(0, -16.5, 0.93, &[])];
+        assert_eq!(lowest_noise(&reversed).unwrap().point, 1);
+        // a lower NF that fails a bound is not taken
+        let bounded = [trial(0, -16.5, 0.93, &[]), trial(2, -16.5, 0.79, &[Bound::Supply])];
+        assert_eq!(lowest_noise(&bounded).unwrap().point, 0);
+        let error = lowest_noise(&[trial(0, -16.5, 0.93, &[]), trial(3, -16.2, f64::NAN, &[])]).unwrap_err();
+        assert!(error.contains("candidate 3") && error.contains("at tt"), "{error}");
+        assert!(lowest_noise(&[trial(2, -16.5, 0.79, &[Bound::Supply])]).is_err());
     }
 
     #[test]
-    fn closest_is_the_smallest_worst_s11() {
-        let list = [centred(0, -12.4, 1.80), centred(1, -12.9, 1.93)];
-        assert_eq!(closest(&list).unwrap().index, 1);
-        let reversed = [centred(1, -12.9, 1.93), centred(0, -12.4, 1.80)];
-        assert_eq!(closest(&reversed).unwrap().index, 1);
-        let error = closest(&[centred(0, -12.4, 1.80), centred(3, f64::NAN, 1.9)]).unwrap_err();
+    fn closest_is_the_smallest_worst_s11_of_those_that_fail_the_margin_alone() {
+        let margin = [Bound::S11Margin];
+        let list = [trial(0, -12.4, 0.80, &margin), trial(1, -12.9, 0.93, &margin)];
+        assert_eq!(closest(&list).unwrap().point, 1);
+        let reversed = [trial(1, -12.9, 0.93, &margin), trial(0, -12.4, 0.80, &margin)];
+        assert_eq!(closest(&reversed).unwrap().point, 1);
+        let other = [trial(0, -12.4, 0.80, &margin), trial(2, -12.95, 0.9, &[Bound::S11Margin, Bound::Supply])];
+        assert_eq!(closest(&other).unwrap().point, 0);
+        let error = closest(&[trial(0, -12.4, 0.80, &margin), trial(3, f64::NAN, 0.9, &margin)]).unwrap_err();
         assert!(error.contains("candidate 3") && error.contains("corner 3"), "{error}");
+    }
+
+    // BOUNDS
+
+    #[test]
+    fn model_range_ends_just_past_each_limit() {
+        assert!(in_model_range(10, 100, 0.2999, 0.75));
+        assert!(!in_model_range(11, 110, 0.1, 0.75));
+        assert!(in_model_range(10, 10, 29.99e-3, 0.75));
+        assert!(!in_model_range(10, 10, 30.01e-3, 0.75));
+        assert!(in_model_range(10, 100, 1.5e-3, 0.6501));
+        assert!(!in_model_range(10, 100, 1.5e-3, 0.6499));
+        assert!(in_model_range(10, 100, 1.5e-3, 0.9599));
+        assert!(!in_model_range(10, 100, 1.5e-3, 0.9601));
+        assert!(!in_model_range(10, 100, f64::NAN, 0.75));
+        assert!(!in_model_range(10, 100, 1.5e-3, f64::NAN));
+        let held = |first: f64, second: f64| Voltages { vcas: 1.9, vbe: 0.8, first, second };
+        assert!(collectors_in_model_range(&held(0.401, 1.999)));
+        assert!(!collectors_in_model_range(&held(0.399, 1.3)));
+        assert!(!collectors_in_model_range(&held(1.1, 2.001)));
+        assert!(!collectors_in_model_range(&held(f64::NAN, 1.3)));
+    }
+
+    #[test]
+    fn longest_load_brings_the_collector_to_the_base() {
+        // 2.375 V less a VCAS of 1.758 V over 1.633 mA
+        assert!((longest_load(2.375, 1.758, 1.633e-3) - 377.83).abs() < 0.01);
+        assert!(longest_load(2.5, 1.9, 2e-3) < longest_load(2.5, 1.9, 1e-3));
+    }
+
+    #[test]
+    fn grid_positions_round_trip() {
+        let shape = Shape([3, 12, 9, 11]);
+        assert_eq!(shape.len(), 3564);
+        for index in [0, 1, 10, 11, 99, 1000, 3563] {
+            assert_eq!(shape.index(shape.position(index)), index);
+        }
+        assert_eq!(shape.position(11), [0, 0, 1, 0]);
+        assert_eq!(shape.position(9 * 11), [0, 1, 0, 0]);
+    }
+
+    /// A 2 x 2 x 3 x 3 grid whose NF falls towards the middle current and resistance.
+    fn bowl(edge_noise: f64) -> (Vec<Trial>, Shape) {
+        let shape = Shape([2, 2, 3, 3]);
+        let trials = (0..shape.len())
+            .map(|index| {
+                let [nx, instances, current, resistance] = shape.position(index);
+                let noise = 1.0 + 0.1 * (current as f64 - 1.0).abs() + 0.1 * (resistance as f64 - 1.0).abs()
+                    + 0.05 * (1 - nx) as f64
+                    + if instances == 1 { edge_noise } else { 0.0 };
+                trial(index, -16.0, noise, &[])
+            })
+            .collect();
+        (trials, shape)
+    }
+
+    #[test]
+    fn interior_optimum_names_no_bound() {
+        // Nx 10 is the model's edge, one instance the fewest, and the second instance count is worse
+        let (trials, shape) = bowl(0.2);
+        let chosen = shape.index([1, 0, 1, 1]);
+        assert_eq!(lowest_noise(&trials).unwrap().point, chosen);
+        let found = sides(&trials, shape, chosen, &[8, 10], &[1, 2]);
+        assert_eq!(ending(&found), Ok(vec![Bound::ModelRange]));
+        let found = sides(&trials, shape, chosen, &[8, 9], &[1, 2]);
+        let error = ending(&found).unwrap_err();
+        assert!(error.contains("upper edge of the grid in Nx"), "{error}");
+    }
+
+    #[test]
+    fn a_lower_neighbour_that_fails_ends_the_search_at_its_bound() {
+        // the second instance count is better, but fails the supply budget
+        let at = Shape([2, 2, 3, 3]).index([1, 1, 1, 1]);
+        let (mut trials, shape) = bowl(-0.2);
+        for (index, trial) in trials.iter_mut().enumerate() {
+            if shape.position(index)[1] == 1 {
+                trial.failed = vec![Bound::Supply];
+            }
+        }
+        let chosen = lowest_noise(&trials).unwrap().point;
+        assert_eq!(shape.position(chosen), [1, 0, 1, 1]);
+        let found = sides(&trials, shape, chosen, &[8, 10], &[1, 2]);
+        assert!(found.contains(&(1, 1, Side::Bounded(at, vec![Bound::Supply]))), "{found:?}");
+        assert_eq!(ending(&found), Ok(vec![Bound::ModelRange, Bound::Supply]));
+        // a neighbour of higher NF that fails a bound does not end the search
+        let (mut trials, shape) = bowl(0.2);
+        let above = shape.index([1, 0, 2, 1]);
+        trials[above].failed = vec![Bound::GainTarget];
+        let found = sides(&trials, shape, shape.index([1, 0, 1, 1]), &[8, 10], &[1, 2]);
+        assert!(found.contains(&(2, 1, Side::Rises(above))), "{found:?}");
+        assert_eq!(ending(&found), Ok(vec![Bound::ModelRange]));
+    }
+
+    #[test]
+    fn a_neighbour_without_a_match_ends_the_search() {
+        let (mut trials, shape) = bowl(0.2);
+        let above = shape.index([1, 0, 1, 2]);
+        trials[above].noise = f64::NAN;
+        trials[above].failed = vec![Bound::Match];
+        let found = sides(&trials, shape, shape.index([1, 0, 1, 1]), &[8, 10], &[1, 2]);
+        assert_eq!(ending(&found), Ok(vec![Bound::ModelRange, Bound::Match]));
+    }
+
+    #[test]
+    fn the_edge_of_the_grid_is_no_bound() {
+        // NF falls to the highest current, which is the last of the grid
+        let (mut trials, shape) = bowl(0.2);
+        for (index, trial) in trials.iter_mut().enumerate() {
+            trial.noise -= 0.3 * shape.position(index)[2] as f64;
+        }
+        let chosen = lowest_noise(&trials).unwrap().point;
+        assert_eq!(shape.position(chosen), [1, 0, 2, 1]);
+        let error = ending(&sides(&trials, shape, chosen, &[8, 10], &[1, 2])).unwrap_err();
+        assert!(error.contains("upper edge of the grid in IC1"), "{error}");
     }
 
     // LIMITS
@@ -1239,6 +1735,9 @@ mod tests {
         assert!((runs.at("tt", 25e-6).unwrap() - 6550.0).abs() < 1e-9);
         assert!(runs.at("slow_cold", 25e-6).unwrap_err().contains("no two rppd runs at slow_cold"));
         assert!(runs.at("ff", 25e-6).is_err());
+        assert!((runs.length_for("tt", 6550.0).unwrap() - 25e-6).abs() < 1e-15);
+        assert!((runs.length_for("fast_hot", 2450.0).unwrap() - 10e-6).abs() < 1e-15);
+        assert!(runs.length_for("slow_cold", 3000.0).unwrap_err().contains("no two rppd runs at slow_cold"));
     }
 
     #[test]

@@ -18,6 +18,7 @@ pub struct Search {
     pub emitter_counts: Vec<u32>,
     pub instance_counts: Vec<u32>,
     pub currents: Vec<f64>,
+    pub input_resistances: Vec<f64>, // of a half, at the input port
     pub collector_voltage: f64,
     pub ptat_length: f64, // of the PTAT resistor, at which the reference's scale is taken
 }
@@ -57,7 +58,6 @@ pub struct Carried {
 pub struct Spec {
     pub frequency: f64,
     pub source_resistance: f64,
-    pub input_resistance: f64,
     pub pad_capacitance: Lossy,
     pub dc_block: Lossy,
     pub base_inductor_q: f64,
@@ -77,7 +77,9 @@ pub struct Spec {
     pub ground_inductance: f64,
     pub ground_resistance: f64,
     pub input_wiring: f64,
+    pub input_wiring_per_meter: f64, // of the Q1 row
     pub emitter_wiring: f64,
+    pub emitter_wiring_per_meter: f64,
     pub search: Search,
     pub budget: Budget,
     pub crossings: Vec<Crossing>,
@@ -98,7 +100,6 @@ impl Spec {
         Ok(Self {
             frequency: doc.quantity("band.center", Unit::Hertz)?,
             source_resistance: doc.quantity("source.resistance", Unit::Ohm)?,
-            input_resistance: doc.quantity("match.input_resistance", Unit::Ohm)?,
             pad_capacitance: Lossy {
                 value: doc.quantity("pad.capacitance", Unit::Farad)?,
                 q: doc.number("pad.q")?,
@@ -124,11 +125,14 @@ impl Spec {
             ground_inductance: doc.quantity("substrate.ground_inductance", Unit::Henry)?,
             ground_resistance: doc.quantity("substrate.ground_resistance", Unit::Ohm)?,
             input_wiring: doc.quantity("layout.input_wiring", Unit::Farad)?,
+            input_wiring_per_meter: doc.quantity("layout.input_wiring_per_um", Unit::Farad)? * 1e6,
             emitter_wiring: doc.quantity("layout.emitter_wiring", Unit::Farad)?,
+            emitter_wiring_per_meter: doc.quantity("layout.emitter_wiring_per_um", Unit::Farad)? * 1e6,
             search: Search {
                 emitter_counts: doc.counts("search.emitter_counts", 2, 10)?,
-                instance_counts: doc.counts("search.instance_counts", 1, 8)?,
+                instance_counts: doc.counts("search.instance_counts", 1, 16)?,
                 currents: doc.quantities("search.currents", Unit::Ampere)?,
+                input_resistances: doc.quantities("search.input_resistances", Unit::Ohm)?,
                 collector_voltage: doc.quantity("search.collector_voltage", Unit::Volt)?,
                 ptat_length: design::rppd_length(doc, "search.ptat_length")?,
             },
@@ -150,6 +154,16 @@ impl Spec {
             },
             bias: Bias::read(doc, false)?,
         })
+    }
+
+    /// Wiring capacitance of the core at an input pin and at an emitter pin, for a half of
+    /// `instances` Q1 instances of `nx` emitters, which the base and emitter bars run along.
+    pub fn wiring(&self, nx: u32, instances: u32) -> (f64, f64) {
+        let row = crate::layout::core::input_row(nx, instances);
+        (
+            self.input_wiring + self.input_wiring_per_meter * row,
+            self.emitter_wiring + self.emitter_wiring_per_meter * row,
+        )
     }
 
     pub fn omega(&self) -> f64 {

@@ -327,8 +327,9 @@ fn extracted_needs_a_run_of_the_design_under_check() {
     // another design against it
     let design = scratch.path().join("design.toml");
     let committed = std::fs::read_to_string(root().join("design/gnss_l1.toml")).unwrap();
-    assert!(committed.contains("base_inductor = \"19.95nH\""));
-    std::fs::write(&design, committed.replace("base_inductor = \"19.95nH\"", "base_inductor = \"20.95nH\"")).unwrap();
+    let line = committed.lines().find(|line| line.starts_with("base_inductor = ")).expect("the design has a base inductor");
+    assert_ne!(line, "base_inductor = \"30nH\"");
+    std::fs::write(&design, committed.replace(line, "base_inductor = \"30nH\"")).unwrap();
     let work = scratch.path().join("work");
     let arguments = [
         "check",

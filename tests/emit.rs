@@ -425,28 +425,44 @@ fn wiring(netlist: &Path) -> std::process::Output {
     yelmatch(&["wiring", "specs/gnss_l1.toml", "--netlist", netlist.to_str().unwrap()])
 }
 
-// the estimates of specs/gnss_l1.toml: 14 fF at each input and 18 fF at each emitter
-const EXTRACTED: &str = "* extracted\n.subckt lna INP INN EP EN OUTP OUTN VDD VSS PD\n\
-                         cw0 inp VSS 14e-15\nCw1 INN\n+ VSS 14e-15\nCw2 EP VSS 18e-15\nCw3 EN VSS 18e-15\n.ends lna\n";
+/// The wiring that specs/gnss_l1.toml estimates for the committed design, in fF at an input
+/// and at an emitter, rounded to 0.01 fF.
+fn estimates() -> (f64, f64) {
+    let spec = yelmatch::spec::Spec::load(&root().join("specs/gnss_l1.toml")).unwrap();
+    let design = yelmatch::design::Design::load(&root().join("design/gnss_l1.toml")).unwrap();
+    let (input, emitter) = spec.wiring(design.input_nx, design.input_instances);
+    ((input * 1e17).round() / 100.0, (emitter * 1e17).round() / 100.0)
+}
+
+/// An extracted netlist with the estimated wiring, in lower case and continued lines.
+fn extracted() -> String {
+    let (input, emitter) = estimates();
+    format!(
+        "* extracted\n.subckt lna INP INN EP EN OUTP OUTN VDD VSS PD\n\
+         cw0 inp VSS {input}e-15\nCw1 INN\n+ VSS {input}e-15\nCw2 EP VSS {emitter}e-15\nCw3 EN VSS {emitter}e-15\n.ends lna\n"
+    )
+}
 
 #[test]
 fn wiring_reads_lower_case_and_continued_capacitors() {
     let folder = tempfile::tempdir().unwrap();
     let netlist = folder.path().join("lna.spice");
-    std::fs::write(&netlist, EXTRACTED).unwrap();
+    std::fs::write(&netlist, extracted()).unwrap();
     let output = wiring(&netlist);
     let printed = String::from_utf8_lossy(&output.stdout);
     assert!(output.status.success(), "{printed}{}", String::from_utf8_lossy(&output.stderr));
-    assert!(printed.contains("INP: estimate 14.00 fF, extracted 14.00 fF (+0.0 %)"), "{printed}");
-    assert!(printed.contains("INN: estimate 14.00 fF, extracted 14.00 fF (+0.0 %)"), "{printed}");
-    assert!(printed.contains("EN: estimate 18.00 fF, extracted 18.00 fF (+0.0 %)"), "{printed}");
+    let (input, emitter) = estimates();
+    assert!(printed.contains(&format!("INP: estimate {input:.2} fF, extracted {input:.2} fF (")), "{printed}");
+    assert!(printed.contains(&format!("INN: estimate {input:.2} fF, extracted {input:.2} fF (")), "{printed}");
+    assert!(printed.contains(&format!("EN: estimate {emitter:.2} fF, extracted {emitter:.2} fF (")), "{printed}");
 }
 
 #[test]
 fn wiring_refuses_a_garbled_capacitor_by_file_and_line() {
     let folder = tempfile::tempdir().unwrap();
     let netlist = folder.path().join("lna.spice");
-    std::fs::write(&netlist, EXTRACTED.replace("+ VSS 14e-15", "+ VSS 14x-15")).unwrap();
+    let (input, _) = estimates();
+    std::fs::write(&netlist, extracted().replace(&format!("+ VSS {input}e-15"), &format!("+ VSS {input}x-15"))).unwrap();
     let output = wiring(&netlist);
     let message = String::from_utf8_lossy(&output.stderr);
     assert!(!output.status.success());

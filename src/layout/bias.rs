@@ -1016,6 +1016,9 @@ mod tests {
         assert_eq!((pd.layer, pd.rect.y0), (Layer::Metal3, 0));
         assert_eq!(pin("VSS").layer, Layer::Metal1);
         assert_eq!((cell.boundary.x0, cell.boundary.y0), (0, 0));
-        assert!(cell.boundary.width() <= nm(150.0) && cell.boundary.height() <= nm(150.0));
+        // the replica feed sets the width, one pitch a segment
+        let feed = f64::from(design().bias.replica_segments) * FEED_PITCH;
+        assert!(cell.boundary.width() <= nm(MAIN_X + feed + 30.0), "{}", cell.boundary.width());
+        assert!(cell.boundary.height() <= nm(150.0));
     }
 }

@@ -22,11 +22,22 @@ const OUT_RUN_Y: (f64, f64) = (28.6, 29.2); // Metal2 from the load to the outpu
 const OUT_RISER_X: (f64, f64) = (4.0, 5.0); // Metal3 up to the output pin
 const CENTRE_GAP: f64 = 5.0;
 const VDD_STRAP_TOP: f64 = 35.5; // Metal5
+const LOAD_HEAD: f64 = 1.79; // top of the load's body to the strap's top edge, at least
 const CAP_Y: f64 = 42.0;
 const CAP_GAP: f64 = 2.0;
 const TAP_SIZE: f64 = 1.7; // TopMetal1 to Metal5 landing of a capacitor's top plate
 const TAP_Y: f64 = 37.0;
 const TOP_MARGIN: f64 = 5.4;
+
+/// Pitch of the Q1 instances of a half, in um.
+fn input_pitch(nx: u32) -> f64 {
+    1.85 * (nx - 1) as f64 + 6.7 + INPUT_GAP
+}
+
+/// Length of the row of Q1 instances of a half, one pitch an instance, in meters.
+pub fn input_row(nx: u32, instances: u32) -> f64 {
+    f64::from(instances) * input_pitch(nx) * 1e-6
+}
 
 pub fn build(design: &Design) -> Cell {
     let instances = netlist::core(design);
@@ -40,14 +51,18 @@ pub fn build(design: &Design) -> Cell {
 
     // SIZES
     let input_span = 1.85 * (design.input_nx - 1) as f64;
-    let input_pitch = input_span + 6.7 + INPUT_GAP;
+    let input_pitch = input_pitch(design.input_nx);
     let last_input_right =
         INPUT_X + (design.input_instances - 1) as f64 * input_pitch + input_span + 3.35;
     let cap_w = design.decoupling_w * 1e6;
     let cap_l = design.decoupling_l * 1e6;
     let half_width = (last_input_right + CENTRE_GAP).max(cap_w + 0.6 + CAP_GAP / 2.0 + 2.0);
     let width = 2.0 * half_width;
-    let height = CAP_Y + cap_l + 0.6 + TOP_MARGIN;
+    // A load too long for the strap lifts the strap's top edge and everything above it, while
+    // the VDD pin stays where lna_bias meets it.
+    let lift = (LOAD_Y + design.load.l * 1e6 + LOAD_HEAD - VDD_STRAP_TOP).max(0.0);
+    let cap_y = CAP_Y + lift;
+    let height = cap_y + cap_l + 0.6 + TOP_MARGIN;
     let centre = nm(half_width);
     let mut cell = Cell::new(CELL, Rect::um(0.0, 0.0, width, height));
 
@@ -183,9 +198,9 @@ pub fn build(design: &Design) -> Cell {
     let vcas_bus = Rect::new(0, nm(24.46), 2 * centre - vcas_left, nm(25.26));
     cell.draw(Layer::Metal4, vcas_bus);
     cell.pin("VCAS", Layer::Metal4, Rect::new(0, vcas_bus.y0, nm(RING_OUTER), vcas_bus.y1));
-    let vdd_strap = Rect::new(0, nm(32.48), cell.boundary.x1, nm(VDD_STRAP_TOP));
+    let vdd_strap = Rect::new(0, nm(32.48), cell.boundary.x1, nm(VDD_STRAP_TOP + lift));
     cell.draw(Layer::Metal5, vdd_strap);
-    cell.pin("VDD", Layer::Metal5, Rect::new(0, vdd_strap.y0, nm(RING_OUTER), vdd_strap.y1));
+    cell.pin("VDD", Layer::Metal5, Rect::new(0, vdd_strap.y0, nm(RING_OUTER), nm(VDD_STRAP_TOP)));
     let ring_left = Rect::um(RING_OUTER, 10.0, RING_OUTER + RING_WIDTH, 12.0);
     cell.pin("VSS", Layer::Metal1, ring_left);
 
@@ -197,12 +212,12 @@ pub fn build(design: &Design) -> Cell {
         (netlist::VBIAS_CAP, vbias_cap_x, half_width + CAP_GAP / 2.0 + 0.45, vbias_bus.y0),
     ];
     for (name, x, tap_x, bus_y) in caps {
-        let device = cell.add_device(take(name), at(x, CAP_Y));
+        let device = cell.add_device(take(name), at(x, cap_y));
         let plate = cell.devices[device].pin("PLUS", Layer::TopMetal1);
         let bottom = cell.devices[device].pin("MINUS", Layer::Metal5);
 
         // top plate down to its bus: TopMetal1 tongue, then a stack to Metal3
-        let tap = Rect::um(tap_x, TAP_Y, tap_x + TAP_SIZE, TAP_Y + TAP_SIZE);
+        let tap = Rect::um(tap_x, TAP_Y + lift, tap_x + TAP_SIZE, TAP_Y + lift + TAP_SIZE);
         cell.draw(Layer::TopMetal1, Rect::new(tap.x0, tap.y0, tap.x1, plate.y0 + 1000));
         cell.cuts(Layer::Metal5, tap);
         cell.stack(Layer::Metal3, Layer::Metal5, tap);

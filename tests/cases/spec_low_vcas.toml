@@ -8,9 +8,6 @@ center = "1.575GHz"
 [source]
 resistance = "50ohm"             # single ended, ahead of the balun
 
-[match]
-input_resistance = "25ohm"       # each half, at the input port
-
 [pad]
 capacitance = "300fF"            # pad and package, each input, unless size --cp says otherwise
 q = 50
@@ -45,14 +42,17 @@ capacitance = "20fF"
 ground_inductance = "1nH"        # VSS bondwire to board ground
 ground_resistance = "0.2ohm"
 
-[layout]                         # wiring of the core at its pins, from the extracted netlist of its layout
-input_wiring = "14fF"
-emitter_wiring = "18fF"
+[layout]                         # wiring of the core at its pins against the length of the Q1 row of a half, a line through the extractions of 3 and 10 instances of Nx = 10
+input_wiring = "3.56fF"
+input_wiring_per_um = "0.1319fF"
+emitter_wiring = "1.15fF"
+emitter_wiring_per_um = "0.2216fF"
 
 [search]                         # operating points of the input device at tt
 emitter_counts = [6, 8, 10]
-instance_counts = [1, 2, 3]
-currents = ["0.9mA", "1.1mA", "1.3mA", "1.45mA", "1.55mA"]   # one half
+instance_counts = [1, 2, 3, 4, 5, 6, 7, 8, 10, 12, 14, 16]
+currents = ["0.7mA", "0.9mA", "1.1mA", "1.3mA", "1.45mA", "1.55mA", "1.65mA", "1.75mA", "1.85mA"]   # one half
+input_resistances = ["25ohm", "30ohm", "35ohm", "40ohm", "45ohm", "50ohm", "55ohm", "60ohm", "65ohm", "70ohm", "80ohm"]   # one half, at the input port
 collector_voltage = "1.2V"       # VCE of Q1
 ptat_length = "27.5u"            # PTAT resistor at which the PTAT scale of the corners is taken
 
@@ -112,7 +112,7 @@ pair_large = 24                  # npn13G2 Nx = 1, over the PTAT resistor
 ptat_width = "1u"
 mirror = { w = "20u", l = "1u" }             # sg13_lv_pmos finger of the PTAT mirror
 mirror_reference = 2             # fingers of each branch of the PTAT core
-mirror_replica = 16              # fingers of the mirror into the replica
+mirror_replica = 8               # fingers of the mirror into the replica
 start_sink = { w = "0.15u", l = "10u" }
 start = { w = "0.5u", l = "1u" }
 inverter_n = { w = "1u", l = "0.13u" }
