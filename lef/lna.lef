@@ -3,13 +3,13 @@ VERSION 5.8 ;
 MACRO lna
     CLASS BLOCK  ;
     ORIGIN 0.000 0.000 ;
-    SIZE 1000.800 BY 129.200 ;
+    SIZE 306.100 BY 129.200 ;
     PIN INP
         DIRECTION INPUT ;
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 375.525 0.000 376.525 1.000 ;
+                RECT 152.925 0.000 153.925 1.000 ;
         END
     END INP
     PIN INN
@@ -17,7 +17,7 @@ MACRO lna
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 962.675 0.000 963.675 1.000 ;
+                RECT 264.275 0.000 265.275 1.000 ;
         END
     END INN
     PIN EP
@@ -25,7 +25,7 @@ MACRO lna
         USE SIGNAL ;
         PORT
             LAYER Metal3 ;
-                RECT 363.875 0.000 365.875 1.000 ;
+                RECT 139.425 0.000 141.425 1.000 ;
         END
     END EP
     PIN EN
@@ -33,7 +33,7 @@ MACRO lna
         USE SIGNAL ;
         PORT
             LAYER Metal3 ;
-                RECT 973.325 0.000 975.325 1.000 ;
+                RECT 276.775 0.000 278.775 1.000 ;
         END
     END EN
     PIN OUTP
@@ -41,7 +41,7 @@ MACRO lna
         USE SIGNAL ;
         PORT
             LAYER Metal3 ;
-                RECT 342.400 97.425 343.400 98.425 ;
+                RECT 116.100 93.360 117.100 94.360 ;
         END
     END OUTP
     PIN OUTN
@@ -49,7 +49,7 @@ MACRO lna
         USE SIGNAL ;
         PORT
             LAYER Metal3 ;
-                RECT 995.800 97.425 996.800 98.425 ;
+                RECT 301.100 93.360 302.100 94.360 ;
         END
     END OUTN
     PIN VDD
@@ -57,7 +57,7 @@ MACRO lna
         USE POWER ;
         PORT
             LAYER Metal5 ;
-                RECT 999.800 32.480 1000.800 40.925 ;
+                RECT 305.100 32.480 306.100 36.860 ;
         END
     END VDD
     PIN VSS
@@ -65,7 +65,7 @@ MACRO lna
         USE GROUND ;
         PORT
             LAYER Metal1 ;
-                RECT 998.800 10.000 999.800 12.000 ;
+                RECT 304.100 10.000 305.100 12.000 ;
         END
     END VSS
     PIN PD
@@ -78,17 +78,17 @@ MACRO lna
     END PD
     OBS
         LAYER Metal1 ;
-            RECT 0.000 0.000 1000.800 129.200 ;
+            RECT 0.000 0.000 306.100 129.200 ;
         LAYER Metal2 ;
-            RECT 0.000 0.000 1000.800 129.200 ;
+            RECT 0.000 0.000 306.100 129.200 ;
         LAYER Metal3 ;
-            RECT 0.000 0.000 1000.800 129.200 ;
+            RECT 0.000 0.000 306.100 129.200 ;
         LAYER Metal4 ;
-            RECT 0.000 0.000 1000.800 129.200 ;
+            RECT 0.000 0.000 306.100 129.200 ;
         LAYER Metal5 ;
-            RECT 0.000 0.000 1000.800 129.200 ;
+            RECT 0.000 0.000 306.100 129.200 ;
         LAYER TopMetal1 ;
-            RECT 0.000 0.000 1000.800 129.200 ;
+            RECT 0.000 0.000 306.100 129.200 ;
     END
 END lna
 END LIBRARY

@@ -192,7 +192,7 @@ mod tests {
     fn committed_bias_reads() {
         let design = with("", "").unwrap();
         assert_eq!(design.bias.pair_ratio(), 8.0);
-        assert_eq!(design.bias.mirror_ratio(), 4.0);
+        assert_eq!(design.bias.mirror_ratio(), 8.0);
     }
 
     #[test]

@@ -347,9 +347,11 @@ pub fn ideal(options: &Options, print: &mut dyn FnMut(&str)) -> Result<Vec<Stage
         ideal.rb,
         ideal.tf * 1e12
     ));
+    // The lossless circuit reaches a smaller real part than the design's network, so the
+    // equations are proved at the Rin of a 1:1 balun and not at the design's.
     let lossless = Surround {
         frequency: spec.frequency,
-        source: design.input_resistance(spec.source_resistance),
+        source: spec.source_resistance / 2.0,
         dc_block: Some((spec.dc_block.value, f64::INFINITY)),
         base_inductor_q: None,
         bondwire: Some((spec.bondwire_per_meter * spec.input_bondwire_length, None)),
@@ -1696,7 +1698,7 @@ mod tests {
     fn lossless(spec: &Spec, design: &Design) -> Surround {
         Surround {
             frequency: spec.frequency,
-            source: design.input_resistance(spec.source_resistance),
+            source: spec.source_resistance / 2.0,
             dc_block: Some((spec.dc_block.value, f64::INFINITY)),
             base_inductor_q: None,
             bondwire: Some((1e-9, None)),

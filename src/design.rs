@@ -149,10 +149,9 @@ mod tests {
 
     #[test]
     fn counts() {
-        assert!(with("nx = 8", "nx = 10").is_ok());
-        assert!(with("nx = 8", "nx = 11").is_err());
-        assert!(with("instances = 14", "instances = 16").is_ok());
-        assert!(with("instances = 14", "instances = 17").is_err());
+        assert!(with("nx = 10", "nx = 11").is_err());
+        assert!(with("instances = 3", "instances = 16").is_ok());
+        assert!(with("instances = 3", "instances = 17").is_err());
         assert!(with("replica_nx = 2", "replica_nx = 0").is_err());
     }
 

@@ -603,6 +603,7 @@ fn centre(
 #[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
 pub enum Bound {
     ModelRange,
+    Row,
     Supply,
     Match,
     ShortestBondwire,
@@ -614,6 +615,7 @@ impl Bound {
     pub fn name(self) -> &'static str {
         match self {
             Bound::ModelRange => "the model's range of npn13G2",
+            Bound::Row => "the longest Q1 row of the floorplan",
             Bound::Supply => "the supply budget with mismatch",
             Bound::Match => "the largest Rin that the input network reaches",
             Bound::ShortestBondwire => "the shortest emitter bondwire",
@@ -640,6 +642,11 @@ pub fn in_model_range(nx: u32, emitters: u32, current: f64, vbe: f64) -> bool {
 /// The VCE that step 2 holds for Q1 and Q2 lies inside the model's range.
 pub fn collectors_in_model_range(voltages: &Voltages) -> bool {
     [voltages.first, voltages.second].iter().all(|vce| (MODEL_VCE.0..=MODEL_VCE.1).contains(vce))
+}
+
+/// The row of Q1 instances of a half fits the floorplan.
+pub fn row_fits(nx: u32, instances: u32, longest: f64) -> bool {
+    crate::layout::core::input_row(nx, instances) <= longest
 }
 
 /// The longest RL of a corner: its drop at IC1 takes Q2's collector down to its base, VCAS,
@@ -820,6 +827,9 @@ impl Judge<'_> {
         if !inside {
             failed.push(Bound::ModelRange);
         }
+        if !row_fits(at.nx, at.instances, self.spec.longest_row) {
+            failed.push(Bound::Row);
+        }
         let currents = self.cornered.iter().map(|corner| (corner.corner.name.as_str(), corner.inputs[point].ic));
         if !self.budget.holds(worst_current(&label, currents)?.0) {
             failed.push(Bound::Supply);
@@ -936,7 +946,8 @@ fn step_candidates(judge: &Judge, s11_max: f64, print: &mut dyn FnMut(&str)) -> 
     print(&format!(
         "step 4: every operating point at every Rin of a half from {:.1} to {:.1} ohm. A candidate holds where IC per \
          emitter stays under {:.0} mA, VBE of Q1 from {:.2} to {:.2} V and VCE of Q1 and Q2 from {:.1} to {:.1} V at \
-         every corner (the model's range), 2 IC1 + I_bias stays under {:.2} mA x {:.2} = \
+         every corner (the model's range), the row of Q1 instances of a half is {:.0} um or shorter (the floorplan), \
+         2 IC1 + I_bias stays under {:.2} mA x {:.2} = \
          {:.3} mA at every corner (the supply budget), some Le gives Zin = Rin + j0 at tt (exact on the lumped network), \
          that Le is {:.2} nH or more (the shortest emitter bondwire), the worst S11 over the corners with Le and Lb centred \
          is {:.1} dB or lower (the S11 margin, limit {:.1} dB less {:.1} dB), and RL up to the length that keeps Q2's \
@@ -949,6 +960,7 @@ fn step_candidates(judge: &Judge, s11_max: f64, print: &mut dyn FnMut(&str)) -> 
         MODEL_VBE.1,
         MODEL_VCE.0,
         MODEL_VCE.1,
+        spec.longest_row * 1e6,
         budget.idd_max * 1e3,
         1.0 - budget.margin,
         budget.limit() * 1e3,
@@ -1544,6 +1556,15 @@ mod tests {
         assert!(!collectors_in_model_range(&held(0.399, 1.3)));
         assert!(!collectors_in_model_range(&held(1.1, 2.001)));
         assert!(!collectors_in_model_range(&held(f64::NAN, 1.3)));
+    }
+
+    #[test]
+    fn row_ends_just_past_the_floorplan() {
+        // three instances of Nx = 10 at 26 um a pitch
+        assert!(row_fits(10, 3, 78.01e-6));
+        assert!(!row_fits(10, 3, 77.99e-6));
+        assert!(!row_fits(10, 4, 80e-6));
+        assert!(row_fits(6, 4, 80e-6));
     }
 
     #[test]

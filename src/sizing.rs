@@ -487,6 +487,34 @@ mod tests {
     }
 
     #[test]
+    fn match_takes_the_shorter_emitter_inductance() {
+        // the real part with Lb resonating, as solve_match forms it, peaks and falls again, so a
+        // target under the peak has two roots and one over it has none
+        let (device, collector) = pair();
+        let around = surround(300e-15);
+        let real = |emitter: f64| {
+            let z = input_impedance(&device, &collector, &around, &Match { base: 0.0, emitter });
+            z.re - z.im / 30.0
+        };
+        let (peak_emitter, peak) =
+            (1..=500).map(|step| step as f64 * 1e-11).map(|emitter| (emitter, real(emitter))).fold((0.0, 0.0), |best, next| {
+                if next.1 > best.1 {
+                    next
+                } else {
+                    best
+                }
+            });
+        assert!(peak_emitter > 0.5e-9 && peak_emitter < 4.5e-9, "{peak_emitter}");
+        let target = 0.95 * peak;
+        assert!(real(5e-9) < target, "no second root under 5 nH");
+        let matched = solve_match(&device, &collector, &around, target).unwrap();
+        assert!(matched.emitter < peak_emitter, "{} {peak_emitter}", matched.emitter);
+        assert!((input_impedance(&device, &collector, &around, &matched).re - target).abs() < 1e-6);
+        let error = solve_match(&device, &collector, &around, 1.01 * peak).unwrap_err();
+        assert!(error.0.contains("no emitter inductance up to 5 nH"), "{}", error.0);
+    }
+
+    #[test]
     fn unreachable_target_fails() {
         let error = solve_match(&device(), &Collector::Short, &surround(300e-15), 1.0).unwrap_err();
         assert!(error.0.contains("losses alone give"), "{}", error.0);

@@ -80,6 +80,7 @@ pub struct Spec {
     pub input_wiring_per_meter: f64, // of the Q1 row
     pub emitter_wiring: f64,
     pub emitter_wiring_per_meter: f64,
+    pub longest_row: f64, // of the Q1 instances of a half
     pub search: Search,
     pub budget: Budget,
     pub crossings: Vec<Crossing>,
@@ -128,6 +129,7 @@ impl Spec {
             input_wiring_per_meter: doc.quantity("layout.input_wiring_per_um", Unit::Farad)? * 1e6,
             emitter_wiring: doc.quantity("layout.emitter_wiring", Unit::Farad)?,
             emitter_wiring_per_meter: doc.quantity("layout.emitter_wiring_per_um", Unit::Farad)? * 1e6,
+            longest_row: doc.quantity("layout.longest_row", Unit::Meter)?,
             search: Search {
                 emitter_counts: doc.counts("search.emitter_counts", 2, 10)?,
                 instance_counts: doc.counts("search.instance_counts", 1, 16)?,

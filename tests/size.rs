@@ -231,7 +231,7 @@ fn figures_after(text: &str, marker: &str) -> Vec<f64> {
 
 #[test]
 fn candidates_over_the_budget_are_left_out() {
-    // 0.77 mA for the bias leaves 4.70 - 0.77 = 3.93 mA for both halves at the worst corner
+    // 0.77 mA for the bias leaves 4.40 - 0.77 = 3.63 mA for both halves at the worst corner
     let scratch = Scratch::new();
     let output = scratch.size_shared("tests/cases/spec_tight_budget.toml", &[]);
     assert!(output.status.success(), "{}", text(&output));
@@ -241,7 +241,7 @@ fn candidates_over_the_budget_are_left_out() {
     let corner_lines: Vec<&str> = printed.lines().filter(|line| line.contains("mA with the bias")).collect();
     let chosen = figures_after(&corner_lines.join("\n"), "IDD ");
     assert_eq!(chosen.len(), 5, "one line for each corner and crossing");
-    assert!(chosen.iter().all(|&supply| supply <= 4.700), "{chosen:?}");
+    assert!(chosen.iter().all(|&supply| supply <= 4.400), "{chosen:?}");
 }
 
 #[test]

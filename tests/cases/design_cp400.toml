@@ -1,15 +1,15 @@
 # Written by tests/cases/derive.sh from design/gnss_l1.toml: the sizes with the Cp of a 400 fF package
 
 [input_device]                   # Q1, each half
-instances = 14
-nx = 8
+instances = 3
+nx = 10
 
 [cascode]                        # Q2, each half
 nx = 4
 
 [load]                           # RL, rppd, each half
 w = "10u"
-l = "8.135u"
+l = "4.07u"
 
 [base_feed]                      # Rb, rppd segments in series, each half
 segments = 4
@@ -22,14 +22,14 @@ l = "45u"
 
 [network]
 pad_capacitance = "400fF"        # the Cp that these sizes were solved for
-base_inductor = "11.04nH"
-emitter_bondwire_length = "1.943mm"
+base_inductor = "21.51nH"
+emitter_bondwire_length = "1.796mm"
 balun_ratio = 1.4142
 
 [bench_bias]                     # replica of the sizing's operating-point deck
-collector_current = "1.65mA"     # Q1, each half
+collector_current = "1.45mA"     # Q1, each half
 replica_nx = 2
-replica_feed_length = "5213.49u"   # rppd of the base feed's width, the feed's resistance times the emitter ratio
+replica_feed_length = "1396.27u"   # rppd of the base feed's width, the feed's resistance times the emitter ratio
 
 [bias]                           # lna_bias; size copies it from the spec and solves ptat_length
 cascode_upper = { w = "1u", l = "55u" }     # rppd, VDD to VCAS
@@ -48,10 +48,10 @@ collector_cap = "20u"             # cap_cmim side, the follower's collector to V
 pair_small = 3                   # npn13G2 Nx = 1, diode side of the PTAT pair
 pair_large = 24                  # npn13G2 Nx = 1, over the PTAT resistor
 ptat_width = "1u"
-ptat_length = "28.15u"            # solved for the reference current
+ptat_length = "17.055u"            # solved for the reference current
 mirror = { w = "20u", l = "1u" }       # sg13_lv_pmos finger of the PTAT mirror
 mirror_reference = 2             # fingers of each branch of the PTAT core
-mirror_replica = 8              # fingers of the mirror into the replica
+mirror_replica = 16              # fingers of the mirror into the replica
 start_sink = { w = "0.15u", l = "10u" }
 start = { w = "0.5u", l = "1u" }
 inverter_n = { w = "1u", l = "0.13u" }
@@ -61,4 +61,4 @@ start_hold = { w = "1u", l = "0.13u" }
 pair_clamp = { w = "1u", l = "0.13u" }
 keep_alive = { w = "0.15u", l = "6u" }
 replica_bypass = "25u"            # cap_cmim side, across the replica's base feed
-replica_segments = 224            # base feed segments of the replica, the emitter ratio times a half's
+replica_segments = 60            # base feed segments of the replica, the emitter ratio times a half's

@@ -47,10 +47,11 @@ input_wiring = "3.56fF"
 input_wiring_per_um = "0.1319fF"
 emitter_wiring = "1.15fF"
 emitter_wiring_per_um = "0.2216fF"
+longest_row = "80u"              # Q1 row of a half, the floorplan of the first layout on a die shared with the microcontroller
 
 [search]                         # operating points of the input device at tt
 emitter_counts = [6, 8, 10]
-instance_counts = [1, 2, 3, 4, 5, 6, 7, 8, 10, 12, 14, 16]
+instance_counts = [1, 2, 3, 4, 5, 6]
 currents = ["0.7mA", "0.9mA", "1.1mA", "1.3mA", "1.45mA", "1.55mA", "1.65mA", "1.75mA", "1.85mA"]   # one half
 input_resistances = ["25ohm", "30ohm", "35ohm", "40ohm", "45ohm", "50ohm", "55ohm", "60ohm", "65ohm", "70ohm", "80ohm"]   # one half, at the input port
 collector_voltage = "1.2V"       # VCE of Q1
@@ -58,7 +59,7 @@ ptat_length = "27.5u"            # PTAT resistor at which the PTAT scale of the 
 
 [budget]
 bias_current = "0.5mA"           # the bias block, at the worst corner
-current_margin = 0.06            # share of the supply limit kept free for mismatch
+current_margin = 0.12           # share of the supply limit kept free for mismatch: 40 samples at fast_hot reach 10.5 % over the nominal IDD
 gain_margin_db = 1.5             # over the gain limit, at the worst corner or crossing
 s11_margin_db = 3                # under the S11 limit, at every corner of the lumped network
 
@@ -112,7 +113,7 @@ pair_large = 24                  # npn13G2 Nx = 1, over the PTAT resistor
 ptat_width = "1u"
 mirror = { w = "20u", l = "1u" }             # sg13_lv_pmos finger of the PTAT mirror
 mirror_reference = 2             # fingers of each branch of the PTAT core
-mirror_replica = 8               # fingers of the mirror into the replica
+mirror_replica = 16              # fingers of the mirror into the replica
 start_sink = { w = "0.15u", l = "10u" }
 start = { w = "0.5u", l = "1u" }
 inverter_n = { w = "1u", l = "0.13u" }
