@@ -2,8 +2,9 @@ Sizing
 ======
 
 ``yelmatch size specs/gnss_l1.toml --cp 300f`` chooses the input device of
-each half (emitter count, instance count and collector current), the emitter
-inductance Le, the external base inductor Lb and the load RL, and writes
+each half (emitter count, instance count and collector current), the input
+resistance of a half and with it the balun ratio, the emitter inductance Le,
+the external base inductor Lb and the load RL, and writes
 design/gnss_l1.toml. It solves the lumped network of one half exactly, prints
 each step with its equation, inputs and result, and prints the first-order
 forms of the packaging analysis beside the exact values. Its first-order forms
@@ -15,8 +16,8 @@ The network of one half
 -----------------------
 
 The balanced amplifier is treated as two halves, each driven from half of the
-balun secondary, so that each half sees a source of R0 n^2 / 2 (25 ohm with
-n = 1). From the source, the network of one half is:
+balun secondary, so that each half sees a source of R0 n^2 / 2 (50 ohm with
+the committed n = 1.414). From the source, the network of one half is:
 
 - the series DC block (10 pF, Q = 100), the external base inductor Lb (Q = 30)
   and the input bondwire (1 nH/mm, Q = 40), each with its series loss;
@@ -43,9 +44,14 @@ beta for the first-order forms. No device value is typed into the code. The
 table is cached in build/devices, keyed by the kit's model files, the corner
 and every grid value.
 
-The wiring capacitance at the pins (14 fF at each input pin, 18 fF at each
-emitter pin) is an estimate in specs/gnss_l1.toml from the extraction of the
-committed layout, lumped to ground. ``make test`` compares it with the
+The wiring capacitance at the pins is an estimate in specs/gnss_l1.toml,
+lumped to ground. It grows with the length of the row of Q1 instances of a
+half, along which the base and emitter bars run, as the line through two
+extractions: 13.85 fF and 18.43 fF at the input and emitter pins for
+3 x Nx = 10 (78 um of row, the layout of commit 0b1d829) and 37.86 fF and
+58.76 fF for 10 x Nx = 10 (260 um, a layout emitted at commit 490e6d5). The
+line gives 3.56 fF + 0.1319 fF/um and 1.15 fF + 0.2216 fF/um, and it gave the
+extraction of 14 x Nx = 8 (312 um) within 2 %. ``make test`` compares it with the
 extraction that signoff has just made (``yelmatch wiring``) and fails where a
 pin is more than 25 % off, so a stale estimate cannot pass.
 
@@ -129,24 +135,57 @@ is one function of src/size.rs.
    VCE of Q1, and VDD - MID bounds that of Q2 (no drop across RL). A divider
    that takes either over the 1.5 V row stops the solve.
 #. Operating points of every candidate (emitter counts 6, 8 and 10, one to
-   three instances, five references from 0.9 mA to 1.55 mA) at every corner,
+   six instances, nine references from 0.7 mA to 1.85 mA) at every corner,
    with the PTAT reference and the VCE of that corner.
-#. For each candidate, the supply current 2 IC1 + 0.5 mA, with IC1 as measured
-   at each corner, must stay under 94 % of the 5 mA row. The 6 % keeps room
-   for mismatch, and 0.5 mA is the budget of the bias block. Le and Lb then
-   give 25 + j0 ohm at tt. For a given Le, Lb follows in closed form from the
-   reactance, because its loss at a fixed Q is proportional to it. The real
-   part rises with Le to a maximum and falls again, so the first crossing of
-   25 ohm is bracketed by a scan and then bisected. Both are then centred for
-   the smallest worst magnitude of S11 over the corners and crossings, with
-   the emitter bondwire no shorter than 0.3 mm. A candidate counts where its
-   worst S11 is 3 dB under the limit, and the one with the lowest NF at tt is
-   taken. Where none has the margin, the one with the smallest worst S11 is
-   taken and the output says so. Every pick refuses a value that is not a
-   number and names the corner and the candidate.
+#. Every operating point is taken at every input resistance of a half in the
+   spec's list (25 ohm to 80 ohm), and each of these candidates is judged
+   against the bounds below. The one with the lowest NF at tt among those
+   that hold every bound is taken. Where none holds the S11 margin alone, the
+   one with the smallest worst S11 is taken and the output says so. Every
+   pick refuses a value that is not a number and names the corner and the
+   candidate.
+
+   ==============================  ==========================================
+   bound                           a candidate holds it where
+   ==============================  ==========================================
+   the model's range of npn13G2    IC per emitter stays under 3 mA, VBE of Q1
+                                   within 0.65 V to 0.96 V and the VCE of Q1
+                                   and Q2 within 0.4 V to 2.0 V at every
+                                   corner, with Nx up to 10 an instance
+   the longest Q1 row              the row of a half is 80 um or shorter
+   the supply budget               2 IC1 + 0.5 mA stays under 88 % of the
+                                   5 mA row at every corner
+   the largest Rin                 some Le gives Rin + j0 at tt
+   the shortest emitter bondwire   that Le is 0.3 mm of bondwire or more
+   the S11 margin                  the worst S11 over the corners, with Le
+                                   and Lb centred, is 3 dB under the limit
+   the gain target                 RL up to the length whose drop takes Q2's
+                                   collector to VCAS gives 16.5 dB at the
+                                   worst corner
+   ==============================  ==========================================
+
+   The 12 % of the supply budget keeps room for mismatch (40 samples at
+   fast_hot reached 10.5 % over the nominal IDD), and 0.5 mA is the budget
+   of the bias block. The 80 um row is the floorplan of the first layout on a
+   die that is shared with the microcontroller. For a given Le, Lb follows in
+   closed form from the reactance, because its loss at a fixed Q is
+   proportional to it. The real part rises with Le to a maximum and falls
+   again, so the first crossing of Rin, the shorter Le, is bracketed by a scan
+   and then bisected, and a Rin over the maximum has no match. Le and Lb are
+   then centred for the smallest worst magnitude of S11 over the corners and
+   crossings, with the emitter bondwire no shorter than 0.3 mm.
+
+   The step prints the lowest NF at every Rin, every operating point at the
+   chosen Rin with the bounds that it fails, and each neighbour of the chosen
+   candidate on the grid, one step along each axis (Nx, instances, IC1, Rin)
+   in each direction. A neighbour of lower NF, or of no NF, that fails a
+   bound ends the search at that bound, Nx = 10 closes the grid by the
+   model's range and one instance by itself, and where the NF rises along
+   every axis the search ends at an interior optimum. A choice at any other
+   edge of the grid is an error that names the axis to widen.
 #. The chosen candidate at every corner: IC1, the supply current with the
    bias budget, Zin and S11.
-#. The match of 25 ohm at tt before the centring, exact against the
+#. The match of the chosen Rin at tt before the centring, exact against the
    first-order forms, and the noise of each part of the centred match.
 #. RL for the gain row plus 1.5 dB at the worst corner or crossing, from the
    magnitude of Gm ZL with RL at that corner's rppd in parallel with the
@@ -171,92 +210,116 @@ The committed design
 
 The figures below are printed by
 ``yelmatch size specs/gnss_l1.toml --cp 300f``, which wrote
-design/gnss_l1.toml at commit 5836264.
+design/gnss_l1.toml at commit adcdf88.
 
 ==========================  ===============================================
 quantity                    value
 ==========================  ===============================================
-input device                3 x npn13G2, Nx = 10, 0.9 mA reference (0.875 mA)
-gm, rbb of the pair         32.63 mS, 2.64 ohm
-Cbe, Cbc of the pair        82.6 fF, 36.1 fF
-beta, fT                    792, 62.9 GHz
-Le                          0.871 nH (0.871 mm of bondwire)
-Lb                          19.95 nH external, with 1 nH of bondwire
-RL                          rppd 10 um by 2.71 um, 77.38 ohm at tt
-PTAT resistor               rppd 1 um by 27.64 um, 7.50 uA a branch
-predicted NF                1.84 dB at tt
+input device                3 x npn13G2, Nx = 10, 1.45 mA reference (1.407 mA)
+Rin of a half, balun ratio  50 ohm, n = 1.414
+gm, rbb of the pair         52.11 mS, 2.61 ohm
+Cbe, Cbc of the pair        87.2 fF, 36.2 fF
+beta, fT                    799, 95.1 GHz
+Le                          1.796 nH (1.796 mm of bondwire)
+Lb                          21.51 nH external, with 1 nH of bondwire
+RL                          rppd 10 um by 4.07 um, 112.70 ohm at tt
+PTAT resistor               rppd 1 um by 17.055 um, 12.08 uA a branch
+predicted NF                1.18 dB at tt
 ==========================  ===============================================
 
-The solve holds Q1 at 0.96 V (fast_hot_hbt_wcs) to 1.19 V
-(slow_cold_hbt_bcs) and bounds Q2 at 1.491 V at fast_hot, 9 mV under the row.
-The chosen candidate is the only one of three instances of Nx = 10 that keeps
-the S11 margin, and it keeps it with nothing to spare (-13.00 dB predicted at
-fast_hot_hbt_wcs). Larger references give a lower NF (1.825 dB at 1.41 mA)
-but miss the margin.
+The search ends at three bounds. The neighbour with four instances
+(NF 1.071 dB) fails the longest Q1 row, the neighbour at the next reference
+(1.504 mA, NF 1.180 dB) fails the supply budget, and Nx = 10 is the edge of
+the model's range. Along the other axes the NF rises: 1.203 dB at a 1.3 mA
+reference, 1.339 dB with Nx = 8, 1.452 dB with two instances, 1.230 dB at
+Rin = 45 ohm and 1.259 dB at 55 ohm. The lowest NF at each Rin, with this
+device, falls from 1.859 dB at 25 ohm to 1.183 dB at 50 ohm, because the loss
+of the base inductor weighs less against a larger source, and rises again at
+55 ohm, where Le (3.58 nH) nears the largest real part that the network
+reaches. No operating point reaches 65 ohm.
+
+The row bound is a choice of the floorplan. Without it, at commit 490e6d5,
+the search ended at 14 x Nx = 8 (a 312 um row) with a predicted NF of
+0.81 dB, where the NF was flat within 0.05 dB from 100 to 128 emitters. That
+design was laid out and passed DRC and LVS, but its sign-off run failed the
+startup row (16.6 us at slow_cold_hbt_bcs, with 224 segments in the replica's
+base feed against 60 here) and its two-tone runs did not finish within
+30 minutes. That run also set the 12 % supply budget: 40 mismatch samples of
+a 1.55 mA reference at fast_hot reached 4.966 mA on the schematic, 10.5 % over
+the nominal 4.494 mA.
+
+The margins at the worst corner, before and after the search took Rin, come
+from ``signoff run signoff/lna.toml`` on the extracted netlist, at commit
+0b1d829 (3 x Nx = 10 at 0.9 mA, Rin = 25 ohm) and at commit adcdf88. Each
+margin is taken from the limit (S11 -10 dB, gain 15 dB, NF 3 dB), and every
+worst figure lies at fast_hot_hbt_wcs.
+
+==========  ==================  ==================
+row         before              after
+==========  ==================  ==================
+S11         -11.55 dB, 1.55 dB  -16.77 dB, 6.77 dB
+gain        16.26 dB, 1.26 dB   16.21 dB, 1.21 dB
+NF          2.63 dB, 0.37 dB    1.855 dB, 1.15 dB
+==========  ==================  ==================
 
 =================  ============  ==========  ===========  ===========  ============
 corner             IC1, IDD      S11 sizing  S11 signoff  gain sizing  gain signoff
 =================  ============  ==========  ===========  ===========  ============
-tt                 0.875, 2.25   -24.6 dB    -20.0 dB     18.2 dB      18.0 dB
-slow_cold          0.621, 1.74   -13.6 dB    -12.6 dB     17.7 dB      17.4 dB
-fast_hot           1.182, 2.86   -13.0 dB    -16.3 dB     18.7 dB      18.6 dB
-fast_hot_hbt_wcs   1.075, 2.65   -13.0 dB    -11.5 dB     16.5 dB      16.3 dB
-slow_cold_hbt_bcs  0.658, 1.82   -13.6 dB    -16.4 dB     19.5 dB      19.2 dB
+tt                 1.407, 3.31   -35.3 dB    -27.0 dB     18.0 dB      17.8 dB
+slow_cold          1.001, 2.50   -17.9 dB    -17.0 dB     17.7 dB      17.5 dB
+fast_hot           1.896, 4.29   -17.8 dB    -19.4 dB     18.4 dB      18.2 dB
+fast_hot_hbt_wcs   1.731, 3.96   -18.4 dB    -16.8 dB     16.5 dB      16.2 dB
+slow_cold_hbt_bcs  1.065, 2.63   -19.0 dB    -21.9 dB     19.5 dB      19.1 dB
 =================  ============  ==========  ===========  ===========  ============
 
 IC1 and IDD are in mA, as the sizing predicts them with the 0.5 mA of the bias
-block. The signoff columns come from ``signoff run signoff/lna.toml`` at commit
-5836264 on the extracted netlist of lna with its bias block. That run measures
-IDD of 1.39 mA to 2.73 mA, because the bias block draws 0.2 mA to 0.3 mA of
-the 0.5 mA budgeted, and IC1 of 0.891 mA at tt and 1.233 mA at fast_hot. The
-sizing and the extraction agree within 4.6 dB in S11 and 0.3 dB in gain. The
-S11 of the extraction is better than the prediction at three corners and
-worse at slow_cold and fast_hot_hbt_wcs, by 1.0 dB and 1.5 dB. We did not
-split that difference. The wiring at the pins is lumped to ground in the
-sizing (review table, S5), and the prediction at the edge of the margin moves
-with every part of the input network. Of the noise at tt, the loss of the
-base inductor adds 0.27 of the source's contribution, the loss of Cp 0.10,
-the base feed 0.05, the base shot noise 0.04, the collector shot noise 0.03,
-rbb 0.02 and the cascode's collector shot noise 0.01.
+block. The sign-off run of commit adcdf88 measures IDD of 2.16 mA to 4.22 mA
+and, over 40 mismatch samples at fast_hot, 3.94 mA to 4.68 mA. The other rows
+of that run are vce_max 1.242 V to 1.329 V, lv_vmax 1.122 V to 1.284 V,
+startup 1.43 us to 4.16 us, NF 0.96 dB to 1.855 dB and ripple_db 65.9 dB to
+87.7 dB over 40 samples at tt. The stretch rows read a spur of -196.2 dBV to
+-194.7 dBV without mismatch and an IIP3 of -8.5 dBm to -14.0 dBm at four
+corners. At slow_cold_hbt_bcs the two-tone run gave no IIP3, because its IM3
+stood 19.7 dB over the floor of the run, under the 20 dB that the bench
+asks. The fault half_emitters still fails S11 at every corner, but only by
+0.09 dB at the corner nearest the limit (-9.91 dB to -6.14 dB), and
+no_pad_cap and no_startup are caught. Of the noise at tt, the loss of the base inductor adds 0.15 of the
+source's contribution (0.27 at 25 ohm), the loss of Cp 0.06, the base shot
+noise 0.04, the base feed 0.03 and the collector shot noise 0.02.
 
-With ``--cp 200f`` the solve chooses 2 x npn13G2 with Nx = 6 at 0.9 mA,
-Le = 0.300 nH (the shortest bondwire) and Lb = 33.72 nH. No candidate reaches
--13 dB at every corner and crossing with the smaller Cp, so the solve takes
-the candidate with the smallest worst S11 (-10.61 dB predicted, at the
-crossings) and says so. This design passes the ideal-circuit check of its own
-in the crate test second_cp_gives_a_different_consistent_design. It was not
-laid out or signed off, and its wiring differs from the estimate (review
-table, S5).
+With ``--cp 200f`` the solve chooses another design, which passes the
+ideal-circuit check of its own in the crate test
+second_cp_gives_a_different_consistent_design. It was not laid out or signed
+off.
 
 The first-order forms at this point
 -----------------------------------
 
-Step 6 of the solve prints the match of 25 ohm at tt before the centring,
+Step 6 of the solve prints the match of 50 ohm at tt before the centring,
 against the first-order forms.
 
 =====================  ==========  ===========  ===========
 quantity               exact       first order  difference
 =====================  ==========  ===========  ===========
-Le for 25 ohm          0.692 nH    1.982 nH     +186 %
-Lb with the bondwire   20.75 nH    20.12 nH     -3.1 %
-Rin at the exact Le    25.00 ohm   8.73 ohm     -65 %
-Gm                     121.3 mS    408.7 mS     +237 %
-NF                     1.827 dB    1.788 dB     -2.1 %
+Le for 50 ohm          1.678 nH    2.473 nH     +47.3 %
+Lb with the bondwire   22.17 nH    19.07 nH     -14.0 %
+Rin at the exact Le    50.00 ohm   33.94 ohm    -32.1 %
+Gm                     81.66 mS    163.62 mS    +100 %
+NF                     1.165 dB    1.065 dB     -8.6 %
 =====================  ==========  ===========  ===========
 
-The first-order Rin misses because most of the real part here does not come
-from wT Le. At the design point of the first layout, the calculation in the
-core notes puts 11.4 ohm of the 27 ohm of each half in the losses of the
-series elements, of Cp and of Rb, and the device branch has a Q of about 2,
-far from the high-Q limit of the transformation. Le is then much smaller than
-the first-order form asks for, and Gm, which the first-order form ties to Le
-alone, comes out three times too high.
+The first-order Rin misses because part of the real part here does not come
+from wT Le. The series losses of the input network, the loss of Cp and Rb
+supply some of it, and the device branch has a Q of about 2, far from the
+high-Q limit of the transformation. Le is then smaller than the first-order
+form asks for, and Gm, which the first-order form ties to Le alone, comes out
+twice too high.
 
 We check the printed device figures at this point with a calculation from the
-printed gm and Cbe. fT = 32.63 mS / (2 pi x 82.6 fF) = 62.9 GHz, as printed.
-k = 1 + 379.5 fF / 82.6 fF = 5.59, wT = 32.63 mS / 82.6 fF = 3.950e11 rad/s,
-and wT Le / k^2 = 3.950e11 x 0.692 nH / 31.3 = 8.74 ohm, against the printed
-first-order Rin of 8.73 ohm.
+printed gm and Cbe. fT = 52.11 mS / (2 pi x 87.2 fF) = 95.1 GHz, as printed.
+k = 1 + 386.9 fF / 87.2 fF = 5.44, wT = 52.11 mS / 87.2 fF = 5.976e11 rad/s,
+and wT Le / k^2 = 5.976e11 x 1.678 nH / 29.56 = 33.92 ohm, against the printed
+first-order Rin of 33.94 ohm.
 
 Ideal-circuit check
 -------------------
@@ -266,7 +329,9 @@ sizing equations against ngspice on an ideal lumped circuit of one half. The
 circuit holds a plain SPICE bipolar, qideal, at the design's operating point
 (BF, RB and TF = Cbe/gm from the device table's point of the design, IS from
 its VBE), the DC block, the bondwire and Lb as ideal elements, Cp without loss,
-Rb as an ideal resistor, and the 25 ohm source, all at 290 K. The sizing
+Rb as an ideal resistor, and a 25 ohm source, all at 290 K. The lossless
+circuit reaches a smaller real part than the design's network, so the
+equations are proved at the Rin of a 1:1 balun and not at the design's 50 ohm. The sizing
 solves Le and Lb on this circuit with the code of ``size``, and ngspice then
 runs AC and noise analyses on the circuit at the solved inductances. Every row
 (resonance, Rin, Gm, NF, balun ratio) must agree within 5 %, in both stages.
@@ -285,7 +350,7 @@ hybrid-pi  hybrid-pi from the           ``Collector::Short``       Q1 alone, its
            operating point of qideal,                              the supply, CJC = 0
            ``measured: None``, Cbc = 0
 measured   Y parameters measured in     ``Collector::Measured``    Q1 under the cascode Q2,
-           ngspice, converted by        from ``size::cascode``     both with CJC = 35.63 fF
+           ngspice, converted by        from ``size::cascode``     both with CJC = 36.19 fF
            ``size::pair``,
            ``measured: Some``
 =========  ===========================  =========================  ==========================
@@ -298,13 +363,13 @@ In the measured stage, qideal carries a constant CJC (MJC = 0) equal to the
 Cbc of the design's pair, so that the device has a y12 and Q1 has a Miller
 path through the cascode. Q2 is a second qideal with its collector on the
 2.5 V supply through the 0 V sense source, whose current is the output, and
-its base on the VCE that step 2 of the sizing holds Q1 at (1.092 V at tt) plus
+its base on the VCE that step 2 of the sizing holds Q1 at (1.086 V at tt) plus
 the VBE of the design's point, so that Q1 sits where the sizing measured
 npn13G2. The stage runs in this order:
 
 - An operating point of the full circuit gives VBE and VCE of each transistor
-  (Q1 at 0.7544 V and 1.0921 V, Q2 at 0.7544 V and 1.4079 V) and their
-  collector currents (0.8747 mA and 0.8736 mA).
+  (Q1 at 0.7669 V and 1.0857 V, Q2 at 0.7669 V and 1.4143 V) and their
+  collector currents (1.4072 mA and 1.4055 mA).
 - Each transistor runs alone in the measurement deck of the device table, its
   collector held at that VCE and its base fed through Rb from a source that
   puts it at that VBE, with the same two AC runs and the same lines that turn
@@ -326,29 +391,29 @@ Results
 ~~~~~~~
 
 The tables below were printed by ``yelmatch check specs/gnss_l1.toml`` at
-commit 5836264, for the committed design.
+commit adcdf88, for the committed design.
 
-Hybrid-pi stage, sized at Le = 1.064 nH and Lb = 26.877 nH:
+Hybrid-pi stage, sized at Le = 0.581 nH and Lb = 26.413 nH:
 
 ===========  ==========  ==========  ===========  ===========  ===========
 quantity     sizing      ngspice     difference   first order  difference
 ===========  ==========  ==========  ===========  ===========  ===========
-resonance    1.5750 GHz  1.5750 GHz  0.00 %       1.6611 GHz   +5.47 %
-Rin          25.000 ohm  25.000 ohm  0.00 %       21.841 ohm   -12.64 %
-Gm           176.60 mS   176.60 mS   0.00 %       208.39 mS    +18.00 %
-NF           0.5593 dB   0.5593 dB   0.00 %       0.4565 dB    -18.37 %
+resonance    1.5750 GHz  1.5750 GHz  0.00 %       1.6438 GHz   +4.37 %
+Rin          25.000 ohm  25.000 ohm  0.00 %       19.857 ohm   -20.57 %
+Gm           282.18 mS   282.18 mS   0.00 %       363.42 mS    +28.79 %
+NF           0.6734 dB   0.6734 dB   0.00 %       0.4273 dB    -36.56 %
 balun ratio  1.0000      1.0000      0.00 %       1.0000       0.00 %
 ===========  ==========  ==========  ===========  ===========  ===========
 
-Measured stage, sized at Le = 1.073 nH and Lb = 22.735 nH:
+Measured stage, sized at Le = 0.623 nH and Lb = 22.414 nH:
 
 ===========  ==========  ==========  ===========  ===========  ===========
 quantity     sizing      ngspice     difference   first order  difference
 ===========  ==========  ==========  ===========  ===========  ===========
-resonance    1.5750 GHz  1.5750 GHz  0.00 %       1.6969 GHz   +7.74 %
-Rin          25.000 ohm  25.000 ohm  0.00 %       15.663 ohm   -37.35 %
-Gm           149.72 mS   149.72 mS   0.00 %       245.04 mS    +63.67 %
-NF           0.4780 dB   0.4807 dB   -0.56 %      0.5277 dB    +9.79 %
+resonance    1.5750 GHz  1.5750 GHz  0.00 %       1.6689 GHz   +5.96 %
+Rin          25.000 ohm  25.000 ohm  0.00 %       15.175 ohm   -39.30 %
+Gm           238.34 mS   238.34 mS   0.00 %       401.73 mS    +68.55 %
+NF           0.5527 dB   0.5553 dB   -0.46 %      0.4430 dB    -20.22 %
 balun ratio  1.0000      1.0000      0.00 %       1.0000       0.00 %
 ===========  ==========  ==========  ===========  ===========  ===========
 
@@ -357,14 +422,14 @@ sizing counted the cascode's shot noise, this row read -4.21 % at the same
 point. At the previous design, a term-by-term noise run of the sized deck,
 whose deck is not committed, put the whole difference on Q2: its collector
 shot noise and, for about a fifth of it, its RB. With the shot noise counted,
-the -0.56 % left is of the size of that RB term, which the sizing still
+the -0.46 % left is of the size of that RB term, which the sizing still
 leaves out.
 
 The first-order forms are printed beside the exact values and are not held to
 5 %. Rin and Gm miss in both stages, for the reason given with the first-order
 forms above, and because Rb and the gpi of the device supply part of the real
 part even without losses. The first-order resonance misses in the measured
-stage (+7.74 %), where the Miller term of Cbc enters it, and this miss was not
+stage (+5.96 %), where the Miller term of Cbc enters it, and this miss was not
 analysed further. The first-order NF leaves out the correlation of the base
 and collector noise through the degenerated input and the cascode, and its
 miss was not split term by term.
@@ -396,8 +461,8 @@ Corner check
 ``yelmatch check specs/gnss_l1.toml`` also runs the op, sp and noise benches
 on the emitted schematic of lna at every corner and crossing, one run a folder,
 and tables each figure of the sizing beside them. At tt, for example, it sets
-the sizing's IC1 of 0.8747 mA, VCE of Q1 of 1.1121 V and VCE of Q2 of 1.3203 V
-against 0.8907 mA, 1.1099 V and 1.3207 V from the op bench. The VCE of Q1 comes
+the sizing's IC1 of 1.4072 mA, VCE of Q1 of 1.0875 V and VCE of Q2 of 1.2539 V
+against 1.4187 mA, 1.0836 V and 1.2555 V from the op bench. The VCE of Q1 comes
 from the divider deck of step 2 at the predicted IC1, and that of Q2 is
 VDD - IC1 RL - VCE1 with RL from an rppd run at the corner. The prediction is that of
 the solve with the committed sizes: the device table at the design's reference
@@ -415,63 +480,53 @@ printed, and a missing, garbled or stale report each fail the check.
 folder, and ``yelmatch check specs/gnss_l1.toml --extracted`` writes the
 generated document Corner check.
 
-At commit d5775e0, and again after the views moved into the check's work
-folder, against the sign-off run of the same emitted views
+At commit adcdf88, against the sign-off run of the same emitted views
 (signoff 1.6c, verdict OPEN), the largest difference of each figure over the
 five corners, the sizing less the simulation, is:
 
-==============  ==========  =================  ==========  ================
+==============  ==========  =================  ==========  =================
 quantity        schematic   at                 extraction  at
-==============  ==========  =================  ==========  ================
-IC1             -4.11 %     fast_hot           not held
-VCE of Q1       +0.52 %     fast_hot           not held
-VCE of Q2       -0.12 %     fast_hot           not held
-largest VCE     -2.94 %     slow_cold          -2.94 %     slow_cold
-IDD             +25.55 %    slow_cold          +25.55 %    slow_cold
-Rin             -8.71 %     fast_hot           not held
-Xin             +3.75 ohm   slow_cold          not held
-S11             -4.13 dB    tt                 -4.60 dB    tt
-gain            +0.19 dB    slow_cold_hbt_bcs  +0.28 dB    slow_cold
-NF              -0.29 dB    fast_hot_hbt_wcs   -0.30 dB    fast_hot_hbt_wcs
-==============  ==========  =================  ==========  ================
+==============  ==========  =================  ==========  =================
+IC1             -2.59 %     fast_hot           not held
+VCE of Q1       +1.02 %     fast_hot           not held
+VCE of Q2       -0.36 %     fast_hot           not held
+largest VCE     -9.34 %     slow_cold          -9.34 %     slow_cold
+IDD             +16.09 %    slow_cold          +16.09 %    slow_cold
+Rin             -8.72 %     fast_hot           not held
+Xin             +4.36 ohm   tt                 not held
+S11             -9.91 dB    tt                 -8.24 dB    tt
+gain            +0.19 dB    slow_cold_hbt_bcs  +0.34 dB    slow_cold_hbt_bcs
+NF              -0.22 dB    fast_hot_hbt_wcs   -0.23 dB    fast_hot_hbt_wcs
+==============  ==========  =================  ==========  =================
 
 The sign-off report holds no IC1, VCE of Q1 or Q2, or Zin for a corner.
 
-The operating point is close. IC1 is within -4.1 % to +0.7 % of the bench,
-low at every corner but slow_cold, and the VCE of Q1 and Q2 within 0.6 %. At
-slow_cold the largest VCE of the bench (1.279 V) is on a device of the bias
-block, above the 1.241 V of Q2 that the sizing takes. IDD is 4.8 % to 25.6 %
-high, because the bench draws only 0.15 mA to 0.27 mA beyond 2 IC1.
-
-Rin is 3.8 % to 8.7 % under the schematic and Xin 0.9 ohm to 3.8 ohm over it.
-The sizing's network carries the wiring estimate at the pins (14 fF and
-18 fF), and the schematic has no wiring. We ran the check once more, with
-``--design design/gnss_l1.toml``, on an uncommitted copy of the spec with both
-estimates at 1e-6 fF (the spec refuses zero). Rin then came within 0.05 % to
-4.6 % and S11 within 2.4 dB of the schematic, and Xin fell 1.1 ohm to 5.3 ohm
-under it. The rest of the difference was not split. Against the extraction,
-the S11 differences are those of the table under The committed design: the
-sizing predicts an S11 4.6 dB, 0.9 dB and 1.5 dB lower than the extraction at
-tt, slow_cold and fast_hot_hbt_wcs, and 3.3 dB and 2.8 dB higher at fast_hot
-and slow_cold_hbt_bcs.
-
-The gain is within 0.2 dB of the schematic, and 0.12 dB to 0.28 dB over the
-extraction at every corner. The NF of the sizing is 0.15 dB to 0.29 dB under
-the schematic and 0.14 dB to 0.30 dB under the extraction, and those two agree
-within 0.01 dB. The sizing leaves out the noise of the bias block behind VBIAS
-and of the cascode's base resistance, and the difference was not split
-between them. The first-order forms miss as they do at tt, with Rin at 10 ohm
-to 12 ohm and a gain 8.8 dB to 9.6 dB high.
+The operating point is close. IC1 is within -2.6 % to +1.7 % of the bench and
+the VCE of Q1 and Q2 within 1.1 %. At slow_cold the largest VCE of the bench
+is on a device of the bias block, above the VCE of Q2 that the sizing takes.
+IDD is 1.7 % to 16.1 % high, because the bench draws less than the 0.5 mA
+budget beyond 2 IC1. Rin is up to 8.7 % under the schematic. The sizing's
+network carries the wiring estimate at the pins, which the schematic does not
+have, and the difference was not split further at this design. The large S11
+differences lie at tt, where both are far under the limit (-35.2 dB and
+-25.3 dB) and a small error in Zin moves S11 by many dB. At the other corners
+the sizing and the extraction agree within 2.9 dB in S11. The gain is within
+0.2 dB of the schematic and 0.22 dB to 0.34 dB over the extraction, and the NF
+of the sizing 0.10 dB to 0.23 dB under both. The sizing leaves out the noise
+of the bias block behind VBIAS and of the cascode's base resistance, and the
+difference was not split between them.
 
 Not covered yet
 ---------------
 
-- The search of ``size`` ends where the S11 margin ends it, but it does not
-  print which bound ended it, and the input resistance of a half (the balun
-  ratio) is not yet a variable of the search.
 - ``make test`` runs the corner check before the sign-off run, so without
   ``--extracted``.
 - The wiring at the pins is lumped to ground, while the extraction puts part
   of it between INP and EP and between EP and the collector of Q1 (S5 of the
   review table).
 - The noise of the cascode's base resistance is left out of the sizing.
+- The sizing has no model of the startup row or of the two-tone run, so the
+  longest Q1 row stands in for both. No longest down-bond is given, so Le is
+  not bounded from above (review table, V1).
+- The search takes any Rin of its list, not only the ratios that board baluns
+  offer (review table, V4).

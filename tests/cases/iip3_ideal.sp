@@ -1,13 +1,14 @@
 * iip3 bench on an ideal cubic amplifier, intercept +10 dBm
 * The title is a comment, so that the other iip3 cases can include this deck.
 
-* The input network is shorted and each input is terminated in 25 ohm, so the balun is
+* The input network is shorted and each input is terminated in 25 ohm, so a 1:1 balun is
 * matched and the differential input is half the open-circuit voltage of the source. The
 * output is x - 4/3 x^3 of that input, whose intercept is 1 V peak at the input, which is
 * 2 V open-circuit and 10 mW available from 50 ohm.
 .param vdd = 2.5
 .include ../../build/bench.param
 .param dc_block = 1 dc_block_loss = 1u
+.param balun_ratio = 1
 .param base_inductor = 1f base_inductor_loss = 1u
 .param input_bondwire = 1f input_bondwire_loss = 1u
 .param pad_capacitance = 1a pad_capacitance_loss = 1u
