@@ -1,6 +1,13 @@
 Bias block
 ==========
 
+Note that the figures of these notes come from runs of the design of commit
+0b1d829 and earlier, with a 60 uA reference into the replica and 7.5 uA a
+PTAT branch. The design of commit adcdf88 takes 96.7 uA and 12.08 uA (a PTAT
+resistor of 17.055 um), with the same devices and layout otherwise, and the
+sizing and crossings notes give its sign-off and crossing figures. The other
+runs of these notes were not repeated for it.
+
 lna_bias sets the cascode base VCAS and the base feed VBIAS of lna_core. It is
 drawn from npn13G2, sg13_lv_nmos, sg13_lv_pmos, rppd and cap_cmim only. A PTAT
 core on a local rail VL of about 1.2 V makes the reference, a PMOS mirror

@@ -1,6 +1,12 @@
 LNA core
 ========
 
+Note that the figures of these notes come from runs of the design of commit
+0b1d829 and earlier (a 0.9 mA reference at Rin = 25 ohm, balun ratio 1). The
+search over Rin moved the design to a 1.45 mA reference at Rin = 50 ohm with
+the same devices and layout, and the sizing notes give the sign-off figures of
+that design. The runs of these notes were not repeated for it.
+
 lna_core is the balanced cascode of the LNA without its bias block. Each half
 has the input device Q1, the cascode Q2, the load RL from VDD and the base feed
 Rb from VBIAS. VCAS and VBIAS are ports of the core and are decoupled on the

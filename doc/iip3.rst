@@ -1,6 +1,13 @@
 Two-tone intercept
 ==================
 
+Note that the figures of these notes come from runs of the design of commit
+0b1d829 and earlier (a 0.9 mA reference at Rin = 25 ohm). The sign-off run of
+commit adcdf88 gives -8.5 dBm to -14.0 dBm at four corners and no figure at
+slow_cold_hbt_bcs, where IM3 stood 19.7 dB over the floor of the run, under
+the 20 dB that the bench asks. The other runs of these notes were not
+repeated for it.
+
 The bench benches/iip3.sp measures the input third-order intercept of lna
 near f0. It drives the block from the same 50 ohm source, ideal balun, input
 network, emitter bondwires and mixer load as the small-signal bench, and it

@@ -1,6 +1,12 @@
 Supply ripple
 =============
 
+Note that the figures of these notes come from runs of the design of commit
+0b1d829 and earlier (a 0.9 mA reference at Rin = 25 ohm). The sign-off run of
+commit adcdf88 gives ripple_db of 65.9 dB to 87.7 dB over the 40 samples at
+tt, and 35.4 dB to 35.8 dB with the fault unbalanced_load. The spread
+analysis of these notes was not repeated for it.
+
 The microcontroller beside lna leaves a ripple on the board supply, and the
 row ripple_yield asks that at least 95 % of 40 fixed-seed mismatch samples at
 tt reject a 100 MHz ripple by 35 dB or more, from the board supply to the

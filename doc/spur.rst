@@ -1,6 +1,11 @@
 Substrate spur
 ==============
 
+Note that the figures of these notes come from runs of the design of commit
+0b1d829 and earlier (a 0.9 mA reference at Rin = 25 ohm). The sign-off run of
+commit adcdf88 gives -196.2 dBV to -194.7 dBV without mismatch, and the runs
+with mismatch were not repeated for it.
+
 The die's VSS is not a clean ground. A 100 MHz tone on the substrate reaches
 VSS through the substrate network of the specification, and VSS returns to
 board ground through its own bondwire. The emitters of Q1 do not use VSS. Their
