@@ -312,11 +312,16 @@ pub struct RppdRuns {
 }
 
 impl RppdRuns {
-    pub fn at(&self, corner: &str, length: f64) -> Result<f64, String> {
+    fn ends(&self, corner: &str) -> Result<(&(String, f64, f64), &(String, f64, f64)), String> {
         let runs: Vec<&(String, f64, f64)> = self.runs.iter().filter(|(name, _, _)| name == corner).collect();
         let [short, long] = runs[..] else {
             return Err(format!("no two rppd runs at {corner}"));
         };
+        Ok((short, long))
+    }
+
+    pub fn at(&self, corner: &str, length: f64) -> Result<f64, String> {
+        let (short, long) = self.ends(corner)?;
         let ohms = short.2 + (length - short.1) * (long.2 - short.2) / (long.1 - short.1);
         if !(ohms.is_finite() && ohms > 0.0) {
             return Err(format!("the rppd runs at {corner} give {ohms} ohm at {:.3} um", length * 1e6));
@@ -326,10 +331,7 @@ impl RppdRuns {
 
     /// The length that gives `ohms` at `corner`.
     pub fn length_for(&self, corner: &str, ohms: f64) -> Result<f64, String> {
-        let runs: Vec<&(String, f64, f64)> = self.runs.iter().filter(|(name, _, _)| name == corner).collect();
-        let [short, long] = runs[..] else {
-            return Err(format!("no two rppd runs at {corner}"));
-        };
+        let (short, long) = self.ends(corner)?;
         let length = short.1 + (ohms - short.2) * (long.1 - short.1) / (long.2 - short.2);
         if !length.is_finite() {
             return Err(format!("the rppd runs at {corner} give no length for {ohms} ohm"));
@@ -881,15 +883,8 @@ impl Judge<'_> {
             let ohms = longest_load(corner.corner.vdd, voltages.vcas, corner.inputs[point].ic);
             longest = longest.min(self.load.length_for(&corner.corner.name, ohms)?);
         }
-        let mut gains = Vec::new();
-        for (corner, half) in self.cornered.iter().zip(halves) {
-            let current = corner.inputs[point].current;
-            let upper = corner
-                .cascode_at(current)
-                .ok_or_else(|| format!("no cascode operating point at {:.3} mA at {}", current * 1e3, corner.corner.name))?;
-            let gm = sizing::performance(&half.device, &half.collector, &half.around, matched).transconductance.norm();
-            gains.push((half.corner, load_gain(self.spec, gm, self.load.at(&corner.corner.name, longest)?, upper)));
-        }
+        let gms = transconductances(halves, matched);
+        let gains = corner_gains(self.spec, self.load, self.cornered, point, &gms, longest)?;
         Ok(worst_gain(label, gains)?.0)
     }
 }
@@ -1206,6 +1201,37 @@ pub fn load_gain(spec: &Spec, gm: f64, load: f64, upper: &OpPoint) -> f64 {
     20.0 * (gm * z.norm()).log10()
 }
 
+/// |Gm| of the half at every corner with the match `matched`.
+fn transconductances(halves: &[Half], matched: &Match) -> Vec<f64> {
+    halves
+        .iter()
+        .map(|half| sizing::performance(&half.device, &half.collector, &half.around, matched).transconductance.norm())
+        .collect()
+}
+
+/// The gain at every corner of the candidate at `point`, with transconductances `gms` into RL
+/// of `length` at that corner's rppd.
+fn corner_gains<'a>(
+    spec: &Spec,
+    load: &RppdRuns,
+    cornered: &'a [Cornered],
+    point: usize,
+    gms: &[f64],
+    length: f64,
+) -> Result<Vec<(&'a str, f64)>, String> {
+    cornered
+        .iter()
+        .zip(gms)
+        .map(|(corner, gm)| {
+            let current = corner.inputs[point].current;
+            let upper = corner
+                .cascode_at(current)
+                .ok_or_else(|| format!("no cascode operating point at {:.3} mA at {}", current * 1e3, corner.corner.name))?;
+            Ok((corner.corner.name.as_str(), load_gain(spec, *gm, load.at(&corner.corner.name, length)?, upper)))
+        })
+        .collect()
+}
+
 fn step_load(
     spec: &Spec,
     gain_min: f64,
@@ -1217,21 +1243,8 @@ fn step_load(
 ) -> Result<Load, String> {
     let target = gain_min + spec.budget.gain_margin_db;
     let width = spec.carried.load_w;
-    let gain_at = |corner: &Cornered, half: &Half, length: f64| -> Result<f64, String> {
-        let gm = sizing::performance(&half.device, &half.collector, &half.around, &choice.matched).transconductance.norm();
-        let current = corner.inputs[choice.index].current;
-        let upper = corner
-            .cascode_at(current)
-            .ok_or_else(|| format!("no cascode operating point at {:.3} mA at {}", current * 1e3, corner.corner.name))?;
-        Ok(load_gain(spec, gm, load.at(&corner.corner.name, length)?, upper))
-    };
-    let gains = |length: f64| -> Result<Vec<(&str, f64)>, String> {
-        cornered
-            .iter()
-            .zip(&chosen.halves)
-            .map(|(corner, half)| Ok((half.corner, gain_at(corner, half, length)?)))
-            .collect()
-    };
+    let gms = transconductances(&chosen.halves, &choice.matched);
+    let gains = |length: f64| corner_gains(spec, load, cornered, choice.index, &gms, length);
     let candidate = format!("RL of rppd {:.1} um wide", width * 1e6);
     let worst = |length: f64| -> Result<f64, String> {
         let label = format!("{candidate} and {:.3} um long", length * 1e6);
