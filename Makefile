@@ -12,7 +12,7 @@ EMITTED := $(BUILD)/netlist/lna.spice $(BUILD)/bench.param $(BUILD)/probes.inc $
 # the placed PCells stay, so that tests/klayout.sh can merge them again
 .SECONDARY:
 
-.PHONY: all emit gds test unit script-test klayout-test ideal-check signoff wiring-check clean
+.PHONY: all emit gds test unit script-test klayout-test ideal-check readme-test design check-doc signoff wiring-check clean
 
 all: gds
 
@@ -41,14 +41,29 @@ script-test: emit
 	bash tests/iip3_cases.sh
 
 # the ideal-circuit proof of the sizing equations, hybrid-pi and measured branch, a gate of its own,
-# then the prediction of every corner against the benches on the schematic, reported and not gated;
-# the corner tables go to the build folder, so that a test run leaves the committed doc/check.rst alone
+# then the prediction of every corner against the benches on the schematic, whose differences are
+# reported, and both against the rows of the limits file, which gate; the corner tables go to
+# build/check/corners.rst
 ideal-check: $(YELMATCH)
-	$(YELMATCH) check $(SPEC) --doc $(BUILD)/check/corners.rst
+	$(YELMATCH) check $(SPEC)
+
+# the README's commands in a clone of HEAD, which must leave every committed file alone; its check
+# is the ideal-check of make test, and the fresh solve below fills the device cache that it copies
+readme-test: $(YELMATCH) $(BUILD)/size/gnss_l1.toml
+	bash tests/readme.sh
 
 # a fresh solve, which signoff compares with the committed design file
 $(BUILD)/size/gnss_l1.toml: $(YELMATCH) $(SPEC) signoff/lna.limits.toml
 	$(YELMATCH) size $(SPEC) --cp 300f --out $@
+
+# the committed design file, from the same solve that signoff compares with it
+design: $(BUILD)/size/gnss_l1.toml
+	cp $< $(DESIGN)
+
+# the committed corner tables, against the last sign-off run, which must be of the views that
+# emit writes from the committed design (make signoff first)
+check-doc: $(YELMATCH)
+	$(YELMATCH) check $(SPEC) --extracted --doc doc/check.rst
 
 klayout-test: gds
 	bash tests/klayout.sh
@@ -60,7 +75,7 @@ signoff: gds $(BUILD)/size/gnss_l1.toml
 wiring-check: signoff
 	$(YELMATCH) wiring $(SPEC) --netlist $(BUILD)/signoff/lna/netlists/lna.spice
 
-test: unit script-test klayout-test ideal-check signoff wiring-check
+test: unit script-test klayout-test readme-test signoff wiring-check
 
 clean:
 	rm -rf $(BUILD)

@@ -11,7 +11,12 @@ Vpd pd 0 0
 
 * DEVICE UNDER TEST
 * The node names of this line are those of build/probes.inc.
-Xdut inp inn ep en outp outn vdd 0 pd lna
+Xdut inp inn ep en outp outn vdd vss pd lna
+
+* DIE GROUND
+* The middle node of the bondwire must not be called gnd, because ngspice takes that name for node 0.
+Lvss vss wvss {ground_inductance}
+Rvss wvss 0 {ground_resistance}
 
 * EMITTER BONDWIRES
 * Vemitp carries the emitter current of the positive Q1 half.
@@ -35,6 +40,7 @@ Xptat ptat 0 0 rppd w={ptat_width} l={ptat_length} b=0
 .control
 op
 
+let probe_window = 1
 .include ../build/probes.inc
 
 * CURRENTS
@@ -42,7 +48,7 @@ let rb = -base_feed_segments / i(Vfeed)
 let ib_q1 = (v(xdut.vbias) - v(inp)) / rb
 let idd_ma = -1000 * i(Vdd)
 let ic_q1_ma = 1000 * (i(Vemitp) - ib_q1)
-let iptat = v(xdut.xbias.emitter) * (-i(Vptat))
+let iptat = (v(xdut.xbias.emitter) - v(vss)) * (-i(Vptat))
 let mirror_error_pct = 100 * (ic_q1_ma / (1000 * mirror_ratio * iptat) - 1)
 let beta_q1 = ic_q1_ma / (1000 * ib_q1)
 let iptat_ua = 1e6 * iptat
@@ -58,7 +64,7 @@ let collector_v = v(xdut.xbias.collector)
 let foot_v = v(xdut.xbias.foot)
 let tap_v = v(xdut.xbias.tap)
 let trim_v = v(xdut.xbias.trim)
-let delta_vbe_mv = 1000 * v(xdut.xbias.emitter)
+let delta_vbe_mv = 1000 * (v(xdut.xbias.emitter) - v(vss))
 
 * COLLECTOR VOLTAGES OF THE POSITIVE HALF
 let vce_q1_v = v(xdut.xcore.midp) - v(ep)

@@ -11,7 +11,12 @@ Vpd pd 0 1.2
 
 * DEVICE UNDER TEST
 * The node names of this line are those of build/probes.inc.
-Xdut inp inn ep en outp outn vdd 0 pd lna
+Xdut inp inn ep en outp outn vdd vss pd lna
+
+* DIE GROUND
+* The middle node of the bondwire must not be called gnd, because ngspice takes that name for node 0.
+Lvss vss wvss {ground_inductance}
+Rvss wvss 0 {ground_resistance}
 
 * EMITTER BONDWIRES
 Lwep ep wep {emitter_bondwire}
@@ -22,6 +27,7 @@ Rwen wen 0 {emitter_bondwire_loss}
 .control
 op
 
+let probe_window = 1
 .include ../build/probes.inc
 
 let idd_ua = -1e6 * i(Vdd)

@@ -1,15 +1,17 @@
 lna start-up
 
 * TIMING
-* The supply ramps up over ramp_time, and PD is asserted at power_down_start for
-* power_down_length. Each settling window is twice the 10 us limit, and the time step is a
-* fixed count of the whole interval.
+* Two runs of one length. The first ramps the supply with PD low, asserts PD at power_down_start
+* and releases it power_down_length later. The second ramps the supply with PD held high and
+* releases it at the same time as the first. Each settling window is twice the 10 us limit, and
+* the time step is a fixed count of the whole interval.
 .param ramp_time = 1u
 .param power_down_start = 21u
 .param power_down_length = 10u
 .param stop_time = 51u
 .param step_count = 20400
 .param active_current_floor = 0.3m
+.param held = 0
 .csparam ramp_time = {ramp_time}
 .csparam power_down_start = {power_down_start}
 .csparam power_down_length = {power_down_length}
@@ -23,8 +25,10 @@ Cboard vboard 0 {board_decoupling}
 Rlead vboard lead {lead_resistance}
 Llead lead vdd {lead_inductance}
 
-* POWER-DOWN PULSE
-Vpd pd 0 dc 0 pwl(0 0 {power_down_start} 0 {power_down_start + 10n} 1.2
+* POWER-DOWN
+* held = 1 keeps PD high from the end of the ramp to the release. PD rises with the supply,
+* because a step at the first point would pull every node of the PD domain from its initial 0 V.
+Vpd pd 0 dc 0 pwl(0 0 {ramp_time} {1.2*held} {power_down_start} {1.2*held} {power_down_start + 10n} 1.2
 + {power_down_start + power_down_length} 1.2 {power_down_start + power_down_length + 10n} 0)
 
 * SOURCE AND BALUN
@@ -59,7 +63,13 @@ Cpn inn rcpn {pad_capacitance}
 Rcpn rcpn 0 {pad_capacitance_loss}
 
 * DEVICE UNDER TEST
-Xdut inp inn ep en outp outn vdd 0 pd lna
+* The node names of this line are those of build/probes.inc.
+Xdut inp inn ep en outp outn vdd vss pd lna
+
+* DIE GROUND
+* The middle node of the bondwire must not be called gnd, because ngspice takes that name for node 0.
+Lvss vss wvss {ground_inductance}
+Rvss wvss 0 {ground_resistance}
 
 * EMITTER BONDWIRES
 Lwep ep wep {emitter_bondwire}
@@ -80,6 +90,9 @@ Rmixn mixn 0 {mixer_resistance}
 * The operating point is found from the running state of the PTAT core, so that a core
 * without start-up still has a known active current to be held to.
 .nodeset v(xdut.xbias.mirror)=0.6 v(xdut.xbias.pair)=0.7 v(xdut.vbias)=0.85
+* Under uic the transient starts from the nodesets where they are given, so .ic puts these
+* nodes back at 0 V for the power-up.
+.ic v(xdut.xbias.mirror)=0 v(xdut.xbias.pair)=0 v(xdut.vbias)=0
 
 .control
 op
@@ -88,6 +101,7 @@ let ic_active = i(Vemitp)
 set idd_active = "$&idd_active"
 set ic_active = "$&ic_active"
 
+* POWER-UP WITH PD LOW, PD ASSERTED, PD RELEASED
 tran $&time_step $&stop_time 0 $&time_step uic
 
 let idd = -i(Vdd)
@@ -122,22 +136,125 @@ end
 if last_release >= end_release
   let settle_release_us = 1000
 end
+let idd_ma = 1000 * idd[length(idd) - 1]
+
+* PEAKS OF EACH EVENT
+let probe_window = time lt t_assert
+.include ../build/probes.inc
+let vce_peak_powerup_v = vce_max_v
+let lv_vpeak_powerup_v = lv_vmax_v
+let probe_window = (time ge t_assert) * (time lt t_release)
+.include ../build/probes.inc
+let vce_peak_assert_v = vce_max_v
+let lv_vpeak_assert_v = lv_vmax_v
+let probe_window = time ge t_release
+.include ../build/probes.inc
+let vce_peak_release_v = vce_max_v
+let lv_vpeak_release_v = lv_vmax_v
+
+* Vectors stay in the plot of their run, so the figures of the first run go into variables.
+set settle_ramp_us = "$&settle_ramp_us"
+set settle_release_us = "$&settle_release_us"
+set idd_ma = "$&idd_ma"
+set vce_peak_powerup_v = "$&vce_peak_powerup_v"
+set lv_vpeak_powerup_v = "$&lv_vpeak_powerup_v"
+set vce_peak_assert_v = "$&vce_peak_assert_v"
+set lv_vpeak_assert_v = "$&lv_vpeak_assert_v"
+set vce_peak_release_v = "$&vce_peak_release_v"
+set lv_vpeak_release_v = "$&lv_vpeak_release_v"
+
+* POWER-UP WITH PD HELD HIGH, PD RELEASED
+alterparam held = 1
+reset
+tran $&time_step $&stop_time 0 $&time_step uic
+
+let idd_active = $idd_active
+let ic_active = $ic_active
+let t_release = power_down_start + power_down_length + 10n
+let settle_ramp_us = $settle_ramp_us
+let settle_release_us = $settle_release_us
+let idd_ma = $idd_ma
+let idd_op_ma = 1000 * idd_active
+let vce_peak_powerup_v = $vce_peak_powerup_v
+let lv_vpeak_powerup_v = $lv_vpeak_powerup_v
+let vce_peak_assert_v = $vce_peak_assert_v
+let lv_vpeak_assert_v = $lv_vpeak_assert_v
+let vce_peak_release_v = $vce_peak_release_v
+let lv_vpeak_release_v = $lv_vpeak_release_v
+let idd = -i(Vdd)
+let out = abs(idd - idd_active) - 0.05 * idd_active
+let outside = out gt 0
+let last_held = vecmax(time * outside * (time ge t_release))
+let settle_held_us = 0
+if last_held > t_release
+  let settle_held_us = 1e6 * (last_held - t_release)
+end
+if last_held >= vecmax(time)
+  let settle_held_us = 1000
+end
+let probe_window = time lt t_release
+.include ../build/probes.inc
+let vce_peak_held_v = vce_max_v
+let lv_vpeak_held_v = lv_vmax_v
+let probe_window = time ge t_release
+.include ../build/probes.inc
+if vce_max_v > vce_peak_release_v
+  let vce_peak_release_v = vce_max_v
+end
+if lv_vmax_v > lv_vpeak_release_v
+  let lv_vpeak_release_v = lv_vmax_v
+end
+
+* WORST OF THE FOUR EVENTS
 if ic_active < active_current_floor
   let settle_ramp_us = 1000
   let settle_release_us = 1000
+  let settle_held_us = 1000
 end
 let settle_us = settle_release_us
 if settle_ramp_us > settle_us
   let settle_us = settle_ramp_us
 end
-let idd_ma = 1000 * idd[length(idd) - 1]
-let idd_op_ma = 1000 * idd_active
+if settle_held_us > settle_us
+  let settle_us = settle_held_us
+end
+let vce_peak_v = vce_peak_powerup_v
+if vce_peak_held_v > vce_peak_v
+  let vce_peak_v = vce_peak_held_v
+end
+if vce_peak_assert_v > vce_peak_v
+  let vce_peak_v = vce_peak_assert_v
+end
+if vce_peak_release_v > vce_peak_v
+  let vce_peak_v = vce_peak_release_v
+end
+let lv_vpeak_v = lv_vpeak_powerup_v
+if lv_vpeak_held_v > lv_vpeak_v
+  let lv_vpeak_v = lv_vpeak_held_v
+end
+if lv_vpeak_assert_v > lv_vpeak_v
+  let lv_vpeak_v = lv_vpeak_assert_v
+end
+if lv_vpeak_release_v > lv_vpeak_v
+  let lv_vpeak_v = lv_vpeak_release_v
+end
 
 echo "settle_ramp_us = $&settle_ramp_us"
 echo "settle_release_us = $&settle_release_us"
+echo "settle_held_us = $&settle_held_us"
 echo "settle_us = $&settle_us"
 echo "idd_ma = $&idd_ma"
 echo "idd_op_ma = $&idd_op_ma"
+echo "vce_peak_powerup_v = $&vce_peak_powerup_v"
+echo "vce_peak_held_v = $&vce_peak_held_v"
+echo "vce_peak_assert_v = $&vce_peak_assert_v"
+echo "vce_peak_release_v = $&vce_peak_release_v"
+echo "vce_peak_v = $&vce_peak_v"
+echo "lv_vpeak_powerup_v = $&lv_vpeak_powerup_v"
+echo "lv_vpeak_held_v = $&lv_vpeak_held_v"
+echo "lv_vpeak_assert_v = $&lv_vpeak_assert_v"
+echo "lv_vpeak_release_v = $&lv_vpeak_release_v"
+echo "lv_vpeak_v = $&lv_vpeak_v"
 .endc
 
 .end

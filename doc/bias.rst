@@ -1,12 +1,15 @@
 Bias block
 ==========
 
-Note that the figures of these notes come from runs of the design of commit
+Note that most figures of these notes come from runs of the design of commit
 0b1d829 and earlier, with a 60 uA reference into the replica and 7.5 uA a
 PTAT branch. The design of commit adcdf88 takes 96.7 uA and 12.08 uA (a PTAT
-resistor of 17.055 um), with the same devices and layout otherwise, and the
-sizing and crossings notes give its sign-off and crossing figures. The other
-runs of these notes were not repeated for it.
+resistor of 17.055 um), and the sizing and crossings notes give its sign-off
+and crossing figures. The repairs of the third review (section Repairs of the
+third review) changed the rail divider, the start-up device, the power-down
+load of VL and the bleed of MID, and their figures come from runs of the
+repaired block, each named where it is given. The other runs of these notes
+were not repeated for it.
 
 lna_bias sets the cascode base VCAS and the base feed VBIAS of lna_core. It is
 drawn from npn13G2, sg13_lv_nmos, sg13_lv_pmos, rppd and cap_cmim only. A PTAT
@@ -65,7 +68,10 @@ Local rail
 An npn13G2 follower (XQFOLLOW) makes VL from a VBE multiplier (XQMULT) that
 stands on a diode (XQFOOT), so that no transistor of the multiplier sees more
 than 1.2 V. The multiplier is fed from VDD through XRFEED. Its divider has 6
-segments above the multiplier's base and 12 below, so VL is about 1.5 VBE.
+segments above the multiplier's base and 13 below (10 to the trim tap and 3
+from it to the foot), so the multiplier stands at about 1.46 VBE. Until the
+repairs of the third review the divider had 12 segments below (9 and 3), and
+VL stood 34 mV higher at slow_cold_2v625 (Repairs of the third review).
 XRCOLL in the follower's collector keeps its VCE under 1.5 V when the load
 falls in power-down, and XRLOAD holds VL there (design review, R8).
 
@@ -97,6 +103,9 @@ The start-up senses the core with a one-finger copy of its current (XMSENSE)
 against the pull-down XMSINK, a long NMOS with its gate on VL. While the core
 is off, XMSENSE carries nothing, START stays low and XMSTART feeds current into
 PAIR. Once the core runs, XMSENSE pulls START up to VL and XMSTART turns off.
+XMSTART is 0.15 um wide, the least width of the kit, so that the current it
+feeds at each release of PD, which the trim sinks mirror into the trim tap,
+no longer lifts VL over 1.32 V (third review, A2).
 
 Replica
 ~~~~~~~
@@ -124,7 +133,9 @@ Power-down
 
 PD is inverted in the VL domain (XMINVN, XMINVP). Asserted, it pulls MIRROR to
 VL, PAIR to VSS and START to VL, so the core, the trim sinks and the start-up
-are off. The VCAS divider and the rail stay on.
+are off. The VCAS divider and the rail stay on. XMPDLOAD, an NMOS of 0.3 um by
+1 um with its gate on PD, then loads VL, so that the follower keeps enough
+current to hold its own VCE under 1.5 V once the core no longer draws from VL.
 
 PD does not pull VBIAS to VSS. With Q1 off, MID would be set by leakage and
 would float up to VCAS less a few hundred mV, over 1.5 V of VCE (design review,
@@ -132,6 +143,16 @@ R7). XMKEEP instead leaves about 0.7 uA in the replica, so each Q1 carries
 about 10.5 uA, VBE2 is defined and MID stays near VDD/2 (1.247 V at tt). The
 bench does not print these currents. They follow from the supply current in
 power-down (calculations at tt below).
+
+The keep-alive alone does not hold MID while VDD rises with PD already high.
+VCAS follows VDD through its divider at once, while VBIAS charges through the
+keep-alive into its decoupling and both DC blocks for some 20 us, so Q1 is off
+and MID floated up to VCAS less a VBE2 at almost no current: Q1 reached 1.67 V
+of VCE at tt (third review, A1). Each half of lna_core therefore has a bleed of
+16 rppd segments (0.5 um by 23 um, about 189 kohm) from MID to VSS. Whenever Q1
+is off, Q2 conducts the bleed's current, a few microamperes, so MID stays a
+VBE2 under VCAS and near VDD/2. In active mode the bleed adds about 6 uA to the
+current of Q2 and nothing to that of Q1.
 
 Devices
 -------
@@ -144,7 +165,7 @@ XRCASL              rppd w = 1 um, l = 40 um              10.35 kohm
 XQSTACK1, 2         npn13G2 Nx = 1, diodes in series      2 VBE = 1.526 V
 XRFEED              rppd w = 1 um, l = 70 um              18.05 kohm
 XRTOP_1 to 6        rppd w = 0.5 um, l = 23 um            70.92 kohm
-XRBOT_1 to 9        rppd w = 0.5 um, l = 23 um            106.38 kohm
+XRBOT_1 to 10       rppd w = 0.5 um, l = 23 um            118.20 kohm
 XRTRIM_1 to 3       rppd w = 0.5 um, l = 23 um            35.46 kohm
 XQMULT, XQFOOT      npn13G2 Nx = 1                        multiplier on a diode
 XQSINK_1 to 2       npn13G2 Nx = 1                        PTAT trim of VL, 5.14 uA
@@ -160,13 +181,14 @@ XMP1, XMP2          sg13_lv_pmos w = 40 um, l = 1 um,     PTAT mirror, 7.69 uA
                     2 fingers
 XMSENSE             sg13_lv_pmos w = 20 um, l = 1 um
 XMSINK              sg13_lv_nmos w = 0.15 um, l = 10 um   gate on VL
-XMSTART             sg13_lv_pmos w = 0.5 um, l = 1 um
+XMSTART             sg13_lv_pmos w = 0.15 um, l = 1 um
 XMINVN              sg13_lv_nmos w = 1 um, l = 0.13 um
 XMINVP              sg13_lv_pmos w = 2 um, l = 0.13 um
 XMOFF               sg13_lv_pmos w = 2 um, l = 0.13 um    MIRROR to VL
 XMHOLD              sg13_lv_pmos w = 1 um, l = 0.13 um    START to VL
 XMCLAMP             sg13_lv_nmos w = 1 um, l = 0.13 um    PAIR to VSS
 XMKEEP              sg13_lv_pmos w = 0.15 um, l = 6 um    keep-alive
+XMPDLOAD            sg13_lv_nmos w = 0.3 um, l = 1 um     VL to VSS in power-down
 XMP3                sg13_lv_pmos w = 320 um, l = 1 um,    61.7 uA to the replica
                     16 fingers                            and the Q1 bases
 XQREP_1 to 2        npn13G2 Nx = 1                        59.4 uA
@@ -174,8 +196,11 @@ XRREP_1 to 60       rppd w = 0.5 um, l = 23 um            709.2 kohm
 XCREP               cap_cmim 25 um x 25 um                0.94 pF
 ==================  ====================================  ==========================
 
-In all there are 36 npn13G2, 12 sg13_lv devices, 84 rppd and 4 cap_cmim. The
-resistances come from an ngspice op of each rppd geometry alone at res_typ and
+In all there are 36 npn13G2, 13 sg13_lv devices, 85 rppd and 4 cap_cmim. The
+bleeds of MID (XRBLP_1 to 16 and XRBLN_1 to 16, 189.1 kohm each chain) are
+part of lna_core. The values at tt of the table are those of the design before
+the repairs of the third review, except for the rows of XRBOT and the bleed,
+which follow from the segment's resistance. The resistances come from an ngspice op of each rppd geometry alone at res_typ and
 27 °C, with 1 V across it (a deck that is not committed). They fit 260 ohm a
 square on w + 12 nm and 35e-6 ohm m / w at each head within 0.1 ohm. XRPTAT
 also follows from the op bench, whose gauge copy of it gives 55.18 mV over
@@ -232,21 +257,41 @@ the benches probe inner nets as in the schematic (v(xdut.xbias.vl)).
   ic_q1_ma against 120 times the PTAT current, which a gauge copy of XRPTAT
   gives from the voltage on EMITTER.
 - op_pd is op with PD at 1.2 V and prints vce_max_v, lv_vmax_v and idd_ua.
-- startup ramps VDD from 0 V over 1 us with every node at 0 V (uic), holds PD
-  low for 20 us, asserts it for 10 us and releases it for 20 us. The reference
-  is the active supply current of an operating point found from the running
-  state of the core (.nodeset), so a core that does not start has a reference
-  it cannot reach (case C1). settle_ramp_us and settle_release_us are the last
-  exit from the 5 % band after the end of the ramp and after the release, or
-  1000 where the band is not held at the end of the window or where the
-  collector current of the operating point lies under 0.3 mA. settle_us is the
-  larger of the two. The step is 1/20400 of the interval. The bench carries
-  the DC blocks and the input network, so the base feeds charge as on the
-  board (case C2). The crate test tests/startup_bench.rs runs the bench's own
-  measurement on a stand-in for lna with a known supply current: a release
-  that settles after 3 us, each window the larger in turn, 4.9 % and 5.1 %
-  off the band, a core that never starts or hangs until PD is toggled, and an
-  operating point just under and just over the current floor.
+- startup makes two runs of 51 us from 0 V on every node (uic), with the
+  package lead on VDD and the VSS bondwire of the spur bench (1 nH, 0.2 ohm)
+  in the supply return. The first ramps VDD from 0 V over 1 us with PD low,
+  asserts PD at 21 us and releases it at 31 us. The second ramps VDD with PD
+  rising beside it and held high, and releases it at the same 31 us. The
+  reference is the active supply current of an operating point found from the
+  running state of the core (.nodeset), so a core that does not start has a
+  reference it cannot reach (case C1). Under uic ngspice takes the nodesets
+  into the start of the transient, so .ic sets the three nodes
+  of the nodeset, MIRROR, PAIR and VBIAS, back to 0 V for the power-up
+  (Second simulation of one peak). settle_ramp_us, settle_release_us and
+  settle_held_us are the last exit from the 5 % band after the end of the
+  ramp, after the release of the first run and after the release of the
+  second, or 1000 where the band is not held at the end of the window or where
+  the collector current of the operating point lies under 0.3 mA. settle_us is
+  the largest of the three. The bench also prints, for each of the four events
+  (power-up with PD low, power-up with PD held, PD asserted, PD released), the
+  largest VCE of any npn13G2 and the largest voltage between two terminals of
+  any sg13_lv device within that event's window, from the same probe lists as
+  op, and vce_peak_v and lv_vpeak_v, the largest of the four. The release
+  window of both runs counts as the one event PD released. The step is
+  1/20400 of the interval. With half as many steps the run misses 5.7 mV of a
+  spike of the sg13_lv voltage at an edge of PD. The bench carries the DC
+  blocks and the input network, so the base feeds charge as on the board
+  (case C2). The crate test tests/startup_bench.rs runs the bench's own
+  measurement on a stand-in for lna with a known supply current and known node
+  voltages: a release that settles after 3 us, each window the larger in turn,
+  4.9 % and 5.1 % off the band, a core that never starts or hangs until PD is
+  toggled, an operating point just under and just over the current floor, a
+  VCE of 1.49 V and 1.51 V, an sg13_lv voltage of 1.31 V and 1.33 V, two
+  devices with unequal peaks in both orders, a peak in each of the four
+  events, and a probed node that is missing or a waveform that ngspice cannot
+  compute, which must fail. The test
+  every_node_of_the_nodeset_starts_the_power_up_at_0_v reads the bench and
+  fails where a node of the nodeset has no .ic of 0 V.
 - sp is the core's sp bench on lna, with PD low.
 - noise gives the source resistor no noise (noisy=0) and adds its share at
   T0 = 290 K to the input-referred noise, F = 1 + vn^2/(4 k T0 Rs), because the
@@ -274,10 +319,13 @@ slow_cold_hbt_bcs   1.368    1.503   1.255    0.662    1.340    1.211    155.9  
 ==================  =======  ======  =======  =======  =======  =======  ======  ======  =======  =====  =====
 
 Every binding row of this run holds, and the ripple notes give ripple_yield.
-lv_vmax_pd of 1.200 V is PD itself against VSS. The worst S11, gain and NF all
-fall at fast_hot_hbt_wcs, where IC1 is 1.093 mA.
-``yelmatch size specs/gnss_l1.toml --cp 300f``, which wrote the design file at
-commit 5836264, predicts 1.075 mA there (sizing notes, The committed design).
+The start-up bench of commit 5836264 started its power-up from the nodeset of
+its reference, not from 0 V (Second simulation of one peak), so the settle
+column is not a power-up from 0 V. lv_vmax_pd of 1.200 V is PD itself against
+VSS. The worst S11, gain and NF all fall at fast_hot_hbt_wcs, where IC1 is
+1.093 mA. ``yelmatch size specs/gnss_l1.toml --cp 300f``, which wrote the
+design file at commit 5836264, predicts 1.075 mA there (sizing notes, The
+committed design).
 
 The crossings run outside CI are in the crossings notes.
 
@@ -297,16 +345,140 @@ Faults
 
 The fault no_startup (tests/faults/no_startup.patch) removes XMSTART from the
 netlist and from the layout. signoff rebuilds the block from the patched copy,
-and in the sign-off run the startup row fails with settle_us of 1000 at all
-five corners. The supply current never returns to its band after the release
-of PD. At the end of the window it is 0.10 mA to 0.17 mA, against 1.39 mA to
-2.73 mA at the operating point. After the supply ramp the core starts without
-the branch (settle_ramp_us of 1.05 us to 4.43 us), because uic leaves the
-mirror gates at 0 V while VL rises, so it is the window after the release that
-catches the fault.
+and in the sign-off run of ``.ci/run`` at commit 370cc2c the startup row fails
+with settle_us of 1000 at all six corners. With PD held through power-up and
+after each release of PD the supply current never reaches its band. At the end
+of the window it is 0.11 mA to 0.18 mA, against 2.15 mA to 4.21 mA at the
+operating point. After the power-up with PD low the core without the branch
+never starts at slow_cold, slow_cold_hbt_bcs and slow_cold_2v625, and starts
+late at the others (settle_ramp_us of 5.04 us at tt and 1.33 us to 1.34 us at
+the two fast corners). We did not trace what starts it there. The sign-off run
+of commit 5836264, whose bench took the nodeset into the start of the
+transient (Second simulation of one peak), caught the fault only after the
+release.
 
-The same run catches half_emitters, with S11 of -4.95 dB to -2.29 dB over the
-five corners.
+The same run catches half_emitters, with S11 of -9.93 dB to -6.12 dB over the
+six corners.
+
+Repairs of the third review
+---------------------------
+
+The third review of the block (design review notes, rows A1 to A4) found that
+Q1 was overstressed while PD held through power-up, that VL overshot at each
+release of PD, and that VL at the cold crossing stood too near its row over
+mismatch. The figures below compare two runs on the extracted netlist of lna:
+
+- before: ``signoff sim signoff/lna.toml BENCH`` for the benches op, sp and
+  noise at commit 0e672d4, which holds the design of commit 6a4d45d and the
+  start-up bench of four events; for startup the same command on that design
+  with the start-up bench of commit e79f579, which starts the power-up from
+  0 V at the nodes of the nodeset, and ``signoff sim signoff/crossings.toml
+  startup --corner slow_cold_2v625`` there, because that corner was not yet a
+  corner of the sign-off;
+- after: ``signoff sim signoff/lna.toml startup`` at commit e79f579 for the
+  start-up figures, and ``.ci/run`` on a clean clone of commit 7d55ba6, whose
+  ``signoff run signoff/lna.toml`` ended with SIGNOFF PASS, for the rest.
+  Commit e79f579 changes only the start-up bench.
+
+Start-up peaks
+~~~~~~~~~~~~~~
+
+==================  ==============  ==============  ===========  ==============  ==============  ===========
+corner              VCE, PD held    VCE, PD held    vce_peak     VL, PD release  VL, PD release  lv_vpeak
+                    before, V       after, V        after, V     before, V       after, V        after, V
+==================  ==============  ==============  ===========  ==============  ==============  ===========
+tt                  1.6708          1.2628          1.3143       1.2410          1.1661          1.2076
+slow_cold           1.6369          1.2073          1.2822       1.2919          1.2179          1.2844
+fast_hot            1.7042          1.3656          1.4031       1.1472          1.1127          1.2112
+fast_hot_hbt_wcs    1.6001          1.2158          1.2675       1.1224          1.0922          1.2143
+slow_cold_hbt_bcs   1.7422          1.3495          1.3714       1.4188          1.2495          1.2621
+slow_cold_2v625     1.7467          1.3480          1.3728       1.4235          1.2606          1.2826
+==================  ==============  ==============  ===========  ==============  ==============  ===========
+
+The columns "PD held" are vce_peak_held_v, the window from the start of the
+second run to the release. The columns "PD release" are lv_vpeak_release_v,
+the window after the release in both runs. vce_peak and lv_vpeak are the
+largest of the four events of the run after the repairs. Before them, the
+sg13_lv voltage with PD held was also over 1.32 V at slow_cold (1.3463 V) and
+slow_cold_2v625 (1.3536 V). After them, the largest VCE of any event is 1.4031
+V at fast_hot, just after the release, and the largest sg13_lv voltage is
+1.2844 V at slow_cold, with PD held.
+
+- A1. The bleed of each MID (section Power-down) lets Q2 conduct while Q1 is
+  off, so MID stays a VBE2 under VCAS. With PD held, the peak VCE was 1.60 V
+  to 1.75 V over the corners and is now at most 1.366 V, and at tt it is the
+  settled VCE of Q2 in power-down.
+- A2. XMSTART was 0.5 um wide. At 0.15 um its current at the release no
+  longer lifts VL: at every corner the largest sg13_lv voltage after the
+  release is the settled value of op (1.2606 V at slow_cold_2v625 in both).
+- A3. The rail divider gained a segment under the multiplier's base (10 in
+  place of 9), which lowers VL by 34 mV at slow_cold_2v625 (1.2946 V to
+  1.2606 V in op). The headroom of XMP3 at fast_hot_hbt_wcs, VL less VBIAS,
+  falls from 0.168 V to 0.143 V, and IC1 there from 1.7095 mA to 1.6777 mA
+  (-1.9 %, op at that crossing). Three other changes were tried on the
+  schematic and set aside: a divider of 5, 7 and 6 segments, which spread VL
+  more over mismatch; a feed of two and four times the current, which did not
+  lower the supply sensitivity; and a resistor from VDD to the tap that
+  cancels it, which needs 30 to 40 segments. Those runs changed the design
+  file of a copy and are not committed, so their figures are not given here.
+  For a multiplier fed from a resistor, the supply sensitivity has a floor of
+  about 2.5 VT over VDD less V(RAIL_BASE), whatever the feed current. The
+  crossing notes give VL over 200 samples at every crossing, and
+  slow_cold_2v625 is a corner of the sign-off with the 40-sample row
+  lv_vmax_mismatch (worst 1.2822 V, sample 26).
+- With PD asserted, the lower VL left the follower with less current, and its
+  VCE rose toward 1.5 V at fast_hot in those schematic runs. XMPDLOAD keeps
+  that current in power-down. In the run after the repairs op_pd gives a VCE
+  of at most 1.3447 V (slow_cold_hbt_bcs) and idd_pd of 177.6 uA to 239.1 uA
+  over the six corners.
+- A4. The fault unbalanced_load is still caught: in the run after the
+  repairs ripple_yield falls to 0.525 at slow_cold, and the sound design has
+  a yield of 1 at tt, slow_cold and fast_hot, with ripple_db of 61.4 dB to
+  96.0 dB over the 120 samples.
+
+Figures of the sign-off
+~~~~~~~~~~~~~~~~~~~~~~~
+
+========================  ===========================  ===========================
+row                       before                       after
+========================  ===========================  ===========================
+worst S11                 -16.77 dB, fast_hot_hbt_wcs  -16.72 dB, fast_hot_hbt_wcs
+least gain                16.21 dB, fast_hot_hbt_wcs   16.13 dB, fast_hot_hbt_wcs
+worst NF                  1.855 dB, fast_hot_hbt_wcs   1.855 dB, fast_hot_hbt_wcs
+largest IDD               4.223 mA, fast_hot           4.214 mA, fast_hot
+largest IDD, 40 samples   4.680 mA, fast_hot           4.575 mA, fast_hot
+========================  ===========================  ===========================
+
+The run before the repairs covers the five corners of that sign-off, and the
+run after them six, with slow_cold_2v625. The gain at fast_hot_hbt_wcs falls
+by 0.08 dB with the lower IC1 there.
+
+Second simulation of one peak
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+benches/startup_peak.sp runs the second run of the start-up bench up to the
+release, with PD held, but with the time step that ngspice chooses (at most
+5 ns) and with meas on the named collector and emitter nets of Q1 and Q2 of
+both halves instead of the probe lists. ``signoff sim signoff/peak.toml
+startup_peak --corner tt`` on the extraction of commit 7d55ba6 gives 1.2627 V
+for Q2 of each half, at the end of the window, and 1.2587 V for Q1, at
+2.86 us. At that end OUTP is 2.4982 V and MIDP 1.2354 V, 1.2628 V apart. The
+start-up bench gives vce_peak_held_v of 1.26278 V at tt in the run after the
+repairs.
+
+The same deck at commit 0e672d4 gives 1.6708 V for Q1 at 12.75 us, against
+vce_peak_held_v of 1.6564 V from the start-up bench as it then stood. The 14
+mV between them came from the start of the bench, not from its step. The deck
+of the second simulation has no .nodeset, and the start-up bench had one for
+its reference: under uic ngspice took the nodesets into the start of the
+transient, and at the first point of the run at tt MIRROR stood at -0.590 V,
+PAIR at 0.116 V and VBIAS at 0.143 V, where every other node was at 0 V. With
+the .ic of commit e79f579 all three start within 10 uV of 0 V, and the start-
+up bench gives vce_peak_held_v of 1.6708 V on the design of commit 0e672d4,
+the figure of the second simulation. On the design after the repairs the .ic
+moves vce_peak_held_v by less than 0.1 mV at every corner and settle_ramp_us
+at tt from 2.27 us to 1.40 us. The operating point, and so idd_op_ma, is the
+same with and without it (3.0838 mA at tt).
 
 Calculations at tt
 ------------------

@@ -45,6 +45,8 @@ Q1, each half                     3 x npn13G2, Nx = 10, 0.9 mA reference at tt
 Q2, each half                     npn13G2, Nx = 4
 RL, each half                     rppd w = 10 um, l = 2.71 um (77.38 ohm at tt)
 Rb, each half                     4 x rppd w = 0.5 um, l = 23 um (47.3 kohm at tt)
+bleed of MID, each half           16 x rppd w = 0.5 um, l = 23 um (189.1 kohm at
+                                  tt), added after the third review (bias notes)
 VCAS and VBIAS decoupling         cap_cmim 45 um x 45 um
 external base inductor            19.95 nH, Q = 30
 input bondwire                    1 mm, 1 nH, Q = 40
@@ -249,8 +251,10 @@ The two halves are mirror images about the vertical centre line, with the
 inputs at the bottom edge, the outputs at the top and the bias pins on the
 left. The Q1 instances of a half sit side by side, with Q2 and RL above the gap
 between them, and the base feed as a serpentine of rppd segments beside them.
-The two capacitors fill the upper part of the cell, with their bottom plates
-on Metal5 tied to the guard ring. A closed p+ ring on Metal1 surrounds the
+The bleeds of MID run as one row of rppd segments above the VDD strap, each
+reached from its MID column by a Metal3 jog, and the two capacitors fill the
+upper part of the cell above that row, with their bottom plates on Metal5 tied
+to the guard ring. A closed p+ ring on Metal1 surrounds the
 cell, and a substrate tie runs between the Q1 and Q2 rows. With three Q1
 instances a half, the cell is 194 um by 93 um (the LEF of lna_core that
 ``yelmatch emit`` writes at commit 5836264).
@@ -285,4 +289,13 @@ shared lock beside it, it took 2 min 36 s held to two cores with taskset, and
 cache, the crate's tests (the sizing cases simulated about 300 operating points
 once and shared them), the KLayout script tests, the ideal-circuit check, a
 fresh solve of the design for the rebuilt check, and the sign-off with its two
-faults at five corners. The run has not been timed again since.
+faults at five corners.
+
+The whole ``.ci/run`` at commit 7d55ba6 (lna with its bias block, six
+corners, 120 ripple samples, 80 op samples and four faults) took 2929 s, or
+48 min 49 s, on a clean clone with an empty HOME and a copy of the shared
+folder beside it, held to two cores of this machine with taskset. It ended
+with SIGNOFF PASS and exit status 0. The spec stage of the sign-off took
+2349 s of it and the faults 300 s. In the spec stage the six runs of the iip3
+bench took 3671 s of the 4325 s that the runs of all benches took together,
+two at a time.

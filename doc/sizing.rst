@@ -5,7 +5,8 @@ Sizing
 each half (emitter count, instance count and collector current), the input
 resistance of a half and with it the balun ratio, the emitter inductance Le,
 the external base inductor Lb and the load RL, and writes
-design/gnss_l1.toml. It solves the lumped network of one half exactly, prints
+build/design/gnss_l1.toml (``make design`` copies that solve into the committed
+design/gnss_l1.toml). It solves the lumped network of one half exactly, prints
 each step with its equation, inputs and result, and prints the first-order
 forms of the packaging analysis beside the exact values. Its first-order forms
 follow Section III of "Analysis of Packaging Effects and Optimization in
@@ -30,19 +31,26 @@ the committed n = 1.414). From the source, the network of one half is:
 - the cascode, as its common-base input admittance at the collector of Q1.
 
 The Y parameters and the base feed come from ngspice. The operating-point deck
-of every candidate biases the repeated npn13G2 instances of both halves through
-their rppd base feeds from a replica fed by an ideal reference, as lna_bias
-feeds them, so that the replica also carries both halves' base current. It
-holds the collectors at the VCE of its corner, and then runs two AC analyses
-at 1.575 GHz on the first half with a source in series with the base and with
-the collector in turn. The four terminal voltages
-and currents give Y, which carries every capacitance and resistance of the
-model, overlap capacitances and emitter resistance included. The current of the
-base drive into the feed gives the feed's admittance, with the capacitance of
-its rppd segments. The same deck prints gm, gpi, gx, cbe, cbc, cbep, cbcp and
-beta for the first-order forms. No device value is typed into the code. The
-table is cached in build/devices, keyed by the kit's model files, the corner
-and every grid value.
+of every candidate biases the repeated npn13G2 instances of both halves
+through their rppd base feeds from a replica fed by an ideal reference, as
+lna_bias feeds them, so that the replica also carries both halves' base
+current. It holds the collectors at the VCE of its corner, and then runs two
+AC analyses at 1.575 GHz on the first half with a source in series with the
+base and with the collector in turn. The four terminal voltages and currents
+give Y, which carries every capacitance and resistance of the model, overlap
+capacitances and emitter resistance included. The current of the base drive
+into the feed gives the feed's admittance, with the capacitance of its rppd
+segments. The same deck prints gm, gpi, gx, cbe, cbc, cbep, cbcp and beta for
+the first-order forms. Every point of a corner, input pair and cascode
+together, runs in one deck: a .control loop sets each point with alterparam
+and reset, and .if blocks hold the instances past the first and the source
+values of each point, so each point sees the netlist that a deck of its own
+would. On 8 points at slow_cold the crate test
+corner_deck_and_point_decks_agree finds every figure equal to that of a deck a
+point. A cold ``yelmatch size specs/gnss_l1.toml --cp 300f`` at commit e29d86e
+made 23 ngspice runs, and size prints that count at its end. No device value
+is typed into the code. The table is cached in build/devices, keyed by the
+kit's model files, the corner and every grid value.
 
 The wiring capacitance at the pins is an estimate in specs/gnss_l1.toml,
 lumped to ground. It grows with the length of the row of Q1 instances of a
@@ -122,7 +130,7 @@ The solve holds every corner of the limits file and the two crossings of the
 spec file, the passives against the transistors at the supply that hurts each
 most (fast_hot with hbt wcs at 2.375 V, slow_cold with hbt bcs at 2.625 V).
 The numbered steps below are the steps that ``yelmatch size`` prints, and each
-is one function of src/size.rs.
+is one function in a file of its own under src/size/.
 
 #. PTAT scale. The reference of lna_bias is VT ln 8 over the PTAT resistor, so
    IC1 scales with (T/T_tt)(R_tt/R) of that resistor. The solve measures rppd
@@ -201,6 +209,11 @@ is one function of src/size.rs.
    R = VT ln(8) over that current at tt, with the rppd length from two rppd
    runs. The step prints the scale of step 1 again at the solved length.
    Every other size of lna_bias is copied from the spec file.
+#. The judge: S11, gain and NF of the chosen design on the lumped network at
+   every corner, the supply current 2 IC1 + I_bias at the PTAT scale of step
+   9, and the VCE of Q1 and Q2 of step 2, each row at its worst corner
+   against signoff/lna.limits.toml. A row past its limit fails the solve and
+   names the row, corner and figure.
 
 The design file is written through a temporary file once the solve has
 finished, so a failed run leaves it untouched.
@@ -476,9 +489,29 @@ into its work folder, runs the benches on those, and refuses a sign-off run
 whose emitted netlist or bench parameters differ from them. The differences are
 printed and not judged. A bench that does not run, a figure that is not
 printed, and a missing, garbled or stale report each fail the check.
-``make ideal-check`` runs this part too and writes its tables to the build
-folder, and ``yelmatch check specs/gnss_l1.toml --extracted`` writes the
-generated document Corner check.
+``make ideal-check`` runs this part too and writes its tables to
+build/check/corners.rst, and ``make check-doc`` (``yelmatch check
+specs/gnss_l1.toml --extracted --doc doc/check.rst``) writes the generated
+document Corner check.
+
+The prediction and the benches are also judged against the S11, gain, NF, IDD
+and vce_max rows of signoff/lna.limits.toml with the judge of step 10, each row
+at its worst corner and crossing. The sizing's VCE is that of Q1 and Q2, and
+the bench's is the largest over every npn13G2. The op bench prints IDD in mA,
+as the limits file gives it, and the sp and noise benches print S11 and NF in
+dB. A row past its limit, or a figure that is not a number, fails the check
+after the tables are written. ``yelmatch check specs/gnss_l1.toml`` at
+commit 1421744 gives every row of the committed design inside its limit:
+
+=======  ==========  =================================  ============================
+row      limit       prediction                         bench
+=======  ==========  =================================  ============================
+s11      max -10 dB  -17.83 dB at fast_hot              -15.68 dB at fast_hot
+gain     min 15 dB   16.51 dB at fast_hot_hbt_wcs       16.32 dB at fast_hot_hbt_wcs
+nf       max 3 dB    1.624 dB at fast_hot_hbt_wcs       1.841 dB at fast_hot_hbt_wcs
+idd      max 5 mA    4.291 mA at fast_hot               4.214 mA at fast_hot
+vce_max  max 1.5 V   1.305 V at slow_cold_hbt_bcs (Q2)  1.307 V at slow_cold_hbt_bcs
+=======  ==========  =================================  ============================
 
 At commit adcdf88, against the sign-off run of the same emitted views
 (signoff 1.6c, verdict OPEN), the largest difference of each figure over the

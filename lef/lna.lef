@@ -3,13 +3,13 @@ VERSION 5.8 ;
 MACRO lna
     CLASS BLOCK  ;
     ORIGIN 0.000 0.000 ;
-    SIZE 306.100 BY 129.200 ;
+    SIZE 308.200 BY 129.200 ;
     PIN INP
         DIRECTION INPUT ;
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 152.925 0.000 153.925 1.000 ;
+                RECT 155.025 0.000 156.025 1.000 ;
         END
     END INP
     PIN INN
@@ -17,7 +17,7 @@ MACRO lna
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 264.275 0.000 265.275 1.000 ;
+                RECT 266.375 0.000 267.375 1.000 ;
         END
     END INN
     PIN EP
@@ -25,7 +25,7 @@ MACRO lna
         USE SIGNAL ;
         PORT
             LAYER Metal3 ;
-                RECT 139.425 0.000 141.425 1.000 ;
+                RECT 141.525 0.000 143.525 1.000 ;
         END
     END EP
     PIN EN
@@ -33,7 +33,7 @@ MACRO lna
         USE SIGNAL ;
         PORT
             LAYER Metal3 ;
-                RECT 276.775 0.000 278.775 1.000 ;
+                RECT 278.875 0.000 280.875 1.000 ;
         END
     END EN
     PIN OUTP
@@ -41,7 +41,7 @@ MACRO lna
         USE SIGNAL ;
         PORT
             LAYER Metal3 ;
-                RECT 116.100 93.360 117.100 94.360 ;
+                RECT 118.200 116.680 119.200 117.680 ;
         END
     END OUTP
     PIN OUTN
@@ -49,7 +49,7 @@ MACRO lna
         USE SIGNAL ;
         PORT
             LAYER Metal3 ;
-                RECT 301.100 93.360 302.100 94.360 ;
+                RECT 303.200 116.680 304.200 117.680 ;
         END
     END OUTN
     PIN VDD
@@ -57,7 +57,7 @@ MACRO lna
         USE POWER ;
         PORT
             LAYER Metal5 ;
-                RECT 305.100 32.480 306.100 36.860 ;
+                RECT 307.200 32.480 308.200 36.860 ;
         END
     END VDD
     PIN VSS
@@ -65,7 +65,7 @@ MACRO lna
         USE GROUND ;
         PORT
             LAYER Metal1 ;
-                RECT 304.100 10.000 305.100 12.000 ;
+                RECT 306.200 10.000 307.200 12.000 ;
         END
     END VSS
     PIN PD
@@ -78,17 +78,17 @@ MACRO lna
     END PD
     OBS
         LAYER Metal1 ;
-            RECT 0.000 0.000 306.100 129.200 ;
+            RECT 0.000 0.000 308.200 129.200 ;
         LAYER Metal2 ;
-            RECT 0.000 0.000 306.100 129.200 ;
+            RECT 0.000 0.000 308.200 129.200 ;
         LAYER Metal3 ;
-            RECT 0.000 0.000 306.100 129.200 ;
+            RECT 0.000 0.000 308.200 129.200 ;
         LAYER Metal4 ;
-            RECT 0.000 0.000 306.100 129.200 ;
+            RECT 0.000 0.000 308.200 129.200 ;
         LAYER Metal5 ;
-            RECT 0.000 0.000 306.100 129.200 ;
+            RECT 0.000 0.000 308.200 129.200 ;
         LAYER TopMetal1 ;
-            RECT 0.000 0.000 306.100 129.200 ;
+            RECT 0.000 0.000 308.200 129.200 ;
     END
 END lna
 END LIBRARY

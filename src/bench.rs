@@ -79,7 +79,7 @@ pub fn write(spec: &Spec, design: &Design, source: &str) -> String {
     text
 }
 
-/// The lna ports as the benches connect them: Xdut inp inn ep en outp outn vdd 0 pd lna.
+/// The lna ports as the benches connect them: Xdut inp inn ep en outp outn vdd vss pd lna.
 fn bench_node(port: &str) -> Option<&'static str> {
     Some(match port {
         "INP" => "v(inp)",
@@ -89,7 +89,7 @@ fn bench_node(port: &str) -> Option<&'static str> {
         "OUTP" => "v(outp)",
         "OUTN" => "v(outn)",
         "VDD" => "v(vdd)",
-        "VSS" => "0",
+        "VSS" => "v(vss)",
         "PD" => "v(pd)",
         _ => return None,
     })
@@ -104,16 +104,9 @@ fn probe(instance: &str, ports: &[&str], net: &str) -> String {
     bench_node(net).map(str::to_string).unwrap_or_else(|| format!("v(xdut.{})", net.to_lowercase()))
 }
 
-fn difference(a: &str, b: &str) -> String {
-    match (a, b) {
-        (_, "0") => a.to_string(),
-        ("0", _) => format!("-{b}"),
-        _ => format!("{a} - {b}"),
-    }
-}
-
-/// Control lines that the op and op_pd benches include: vce_max_v over every npn13G2 of lna
-/// and lv_vmax_v over every pair of terminals of every sg13_lv device, bulk included.
+/// Control lines that the op, op_pd and startup benches include: vce_max_v over every npn13G2 of
+/// lna and lv_vmax_v over every pair of terminals of every sg13_lv device, bulk included, each the
+/// largest over the points where the bench's vector probe_window is 1.
 pub fn probes(design: &Design, source: &str) -> Result<String, String> {
     let cells = [
         (netlist::CORE_INSTANCE, &netlist::PORTS[..], netlist::core(design)),
@@ -158,15 +151,15 @@ pub fn probes(design: &Design, source: &str) -> Result<String, String> {
         return Err("lna has no npn13G2 or no sg13_lv device to probe".into());
     }
     let mut text = String::new();
-    let _ = writeln!(text, "* probes of the op benches, written by yelmatch emit from {source}");
+    let _ = writeln!(text, "* probes of the op and startup benches, written by yelmatch emit from {source}");
     let _ = writeln!(text, "let vce = vector({})", collector_emitter.len());
     for (index, (collector, emitter)) in collector_emitter.iter().enumerate() {
-        let _ = writeln!(text, "let vce[{index}] = {}", difference(collector, emitter));
+        let _ = writeln!(text, "let vce[{index}] = vecmax(({collector} - {emitter}) * probe_window)");
     }
     let _ = writeln!(text, "let vce_max_v = vecmax(vce)");
     let _ = writeln!(text, "let lv = vector({})", terminals.len());
     for (index, (a, b)) in terminals.iter().enumerate() {
-        let _ = writeln!(text, "let lv[{index}] = abs({})", difference(a, b));
+        let _ = writeln!(text, "let lv[{index}] = vecmax(abs({a} - {b}) * probe_window)");
     }
     let _ = writeln!(text, "let lv_vmax_v = vecmax(lv)");
     Ok(text)
@@ -190,12 +183,12 @@ mod tests {
         let text = probes(&design("", ""), "case.toml").unwrap();
         // core: Q1 and Q2 of each half; bias: the stack, multiplier, foot, sinks, follower, pair and replica
         assert!(text.contains("let vce = vector(13)\n"), "{text}");
-        assert!(text.contains("= v(xdut.xcore.midp) - v(ep)\n"));
-        assert!(text.contains("= v(outn) - v(xdut.xcore.midn)\n"));
-        assert!(text.contains("= v(xdut.xbias.trim)\n"));
-        assert!(text.contains("= v(xdut.vbias)\n"));
-        assert!(text.contains("= abs(-v(pd))\n"));
-        assert!(text.contains("= abs(v(xdut.vbias) - v(xdut.xbias.vl))\n"));
+        assert!(text.contains("= vecmax((v(xdut.xcore.midp) - v(ep)) * probe_window)\n"));
+        assert!(text.contains("= vecmax((v(outn) - v(xdut.xcore.midn)) * probe_window)\n"));
+        assert!(text.contains("= vecmax((v(xdut.xbias.trim) - v(vss)) * probe_window)\n"));
+        assert!(text.contains("= vecmax((v(xdut.vbias) - v(vss)) * probe_window)\n"));
+        assert!(text.contains("= vecmax(abs(v(pd) - v(vss)) * probe_window)\n"));
+        assert!(text.contains("= vecmax(abs(v(xdut.vbias) - v(xdut.xbias.vl)) * probe_window)\n"));
         assert!(text.contains("let lv_vmax_v = vecmax(lv)\n"));
     }
 

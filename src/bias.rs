@@ -1,4 +1,4 @@
-use crate::design::{cmim_side, rppd, with_unit, Rppd};
+use crate::quantity::{cmim_side, rppd, with_unit, Rppd};
 use crate::doc::{Document, InputError};
 use crate::units::Unit;
 
@@ -41,6 +41,7 @@ pub struct Bias {
     pub start_hold: Finger,
     pub pair_clamp: Finger,
     pub keep_alive: Finger,
+    pub pd_load: Finger,
     pub replica_bypass: f64,
     pub replica_segments: u32,
 }
@@ -106,6 +107,7 @@ impl Bias {
             start_hold: finger(doc, &key("start_hold"))?,
             pair_clamp: finger(doc, &key("pair_clamp"))?,
             keep_alive: finger(doc, &key("keep_alive"))?,
+            pd_load: finger(doc, &key("pd_load"))?,
             replica_bypass: cmim_side(doc, &key("replica_bypass"))?,
             replica_segments,
         };
@@ -161,6 +163,7 @@ impl Bias {
             format!("start_hold = {}", mos(&self.start_hold)),
             format!("pair_clamp = {}", mos(&self.pair_clamp)),
             format!("keep_alive = {}", mos(&self.keep_alive)),
+            format!("pd_load = {}         # load of VL in power-down", mos(&self.pd_load)),
             format!("replica_bypass = {}            # cap_cmim side, across the replica's base feed", um(self.replica_bypass)),
             format!(
                 "replica_segments = {}            # base feed segments of the replica, the emitter ratio times a half's",
@@ -211,8 +214,8 @@ mod tests {
 
     #[test]
     fn misspelt_or_missing_key_fails() {
-        let start = "start = { w = \"0.5u\", l = \"1u\" }";
-        let error = with(start, "start = { w = \"0.5u\", l = \"1u\", ng = 2 }").unwrap_err();
+        let start = "start = { w = \"0.15u\", l = \"1u\" }";
+        let error = with(start, "start = { w = \"0.15u\", l = \"1u\", ng = 2 }").unwrap_err();
         assert!(error.contains("unknown key bias.start.ng"), "{error}");
         let error = with(start, "").unwrap_err();
         assert!(error.contains("key bias.start.w: missing"), "{error}");

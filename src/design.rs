@@ -2,13 +2,9 @@ use std::path::Path;
 
 use crate::bias::Bias;
 use crate::doc::{Document, InputError};
+use crate::quantity::trimmed;
+pub use crate::quantity::{cmim_side, rppd, rppd_length, rppd_width, with_unit, Rppd};
 use crate::units::Unit;
-
-#[derive(Clone, Copy, Debug, PartialEq)]
-pub struct Rppd {
-    pub w: f64,
-    pub l: f64,
-}
 
 #[derive(Clone, Debug, PartialEq)]
 pub struct Design {
@@ -18,6 +14,8 @@ pub struct Design {
     pub load: Rppd,
     pub base_feed_segments: u32,
     pub base_feed: Rppd,
+    pub bleed_segments: u32,
+    pub bleed: Rppd,
     pub decoupling_w: f64,
     pub decoupling_l: f64,
     pub pad_capacitance: f64,
@@ -28,44 +26,6 @@ pub struct Design {
     pub replica_nx: u32,
     pub replica_feed_length: f64,
     pub bias: Bias,
-}
-
-// PCell and model limits
-const RPPD_MIN_W: f64 = 0.5e-6;
-const RPPD_MIN_L: f64 = 0.5e-6;
-// cap_cmim that the kit's DRC deck accepts as the PCell draws it: below 2.4 um the top plate
-// is narrower than TopMetal1 allows (TM1.a), and 75 um by 75 um is the largest area (MIM.g)
-const CMIM_MIN_SIDE: f64 = 2.4e-6;
-const CMIM_MAX_SIDE: f64 = 75e-6;
-
-pub fn rppd_width(doc: &Document, key: &str) -> Result<f64, InputError> {
-    let w = doc.quantity(key, Unit::Meter)?;
-    if w < RPPD_MIN_W * 0.999 {
-        return Err(doc.error(key, "rppd needs w of at least 0.5 um"));
-    }
-    Ok(w)
-}
-
-pub fn rppd_length(doc: &Document, key: &str) -> Result<f64, InputError> {
-    let l = doc.quantity(key, Unit::Meter)?;
-    if l < RPPD_MIN_L * 0.999 {
-        return Err(doc.error(key, "rppd needs l of at least 0.5 um"));
-    }
-    Ok(l)
-}
-
-pub fn rppd(doc: &Document, section: &str) -> Result<Rppd, InputError> {
-    let w = rppd_width(doc, &format!("{section}.w"))?;
-    let l = rppd_length(doc, &format!("{section}.l"))?;
-    Ok(Rppd { w, l })
-}
-
-pub fn cmim_side(doc: &Document, key: &str) -> Result<f64, InputError> {
-    let side = doc.quantity(key, Unit::Meter)?;
-    if !(CMIM_MIN_SIDE * 0.999..=CMIM_MAX_SIDE * 1.001).contains(&side) {
-        return Err(doc.error(key, "cap_cmim sides lie between 2.4 um and 75 um"));
-    }
-    Ok(side)
 }
 
 impl Design {
@@ -91,9 +51,11 @@ impl Design {
             load: rppd("load")?,
             base_feed_segments: doc.count("base_feed.segments", 1, 16)?,
             base_feed: rppd("base_feed")?,
+            bleed_segments: doc.count("bleed.segments", 1, 32)?,
+            bleed: rppd("bleed")?,
             decoupling_w: cmim_side("decoupling.w")?,
             decoupling_l: cmim_side("decoupling.l")?,
-            pad_capacitance: doc.quantity("network.pad_capacitance", Unit::Farad)?,
+            pad_capacitance: crate::spec::pad_capacitance(doc, "network.pad_capacitance")?,
             base_inductor: doc.quantity("network.base_inductor", Unit::Henry)?,
             emitter_bondwire_length: doc.quantity("network.emitter_bondwire_length", Unit::Meter)?,
             balun_ratio: doc.number("network.balun_ratio")?,
@@ -168,19 +130,6 @@ mod tests {
     }
 }
 
-fn trimmed(value: f64, decimals: usize) -> String {
-    let text = format!("{value:.decimals$}");
-    if text.contains('.') {
-        text.trim_end_matches('0').trim_end_matches('.').to_string()
-    } else {
-        text
-    }
-}
-
-pub fn with_unit(value: f64, scale: f64, unit: &str, decimals: usize) -> String {
-    format!("\"{}{unit}\"", trimmed(value / scale, decimals))
-}
-
 impl Design {
     /// The design file as `yelmatch size` writes it, below the given first line.
     pub fn to_toml(&self, first_line: &str) -> String {
@@ -207,6 +156,11 @@ impl Design {
         line(format!("segments = {}", self.base_feed_segments));
         line(format!("w = {}", um(self.base_feed.w)));
         line(format!("l = {}", um(self.base_feed.l)));
+        line(String::new());
+        line("[bleed]                          # rppd segments in series from MID to VSS, each half".into());
+        line(format!("segments = {}", self.bleed_segments));
+        line(format!("w = {}", um(self.bleed.w)));
+        line(format!("l = {}", um(self.bleed.l)));
         line(String::new());
         line("[decoupling]                     # cap_cmim on VCAS and on VBIAS".into());
         line(format!("w = {}", um(self.decoupling_w)));

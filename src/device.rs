@@ -264,6 +264,141 @@ fn feed_chain(name: &str, stem: &str, end: &str, segments: u32, device: &str) ->
     lines
 }
 
+/// Reference current of the replica for a half of `instances` x `nx` emitters at `current`.
+fn reference(grid: &Grid, (nx, instances, current): (u32, u32, f64)) -> f64 {
+    current * f64::from(grid.replica_nx) / f64::from(instances * nx)
+}
+
+/// Grids that share this key are measured in one deck: the corner, the base feed, the replica
+/// and the frequency are fixed in its netlist.
+fn deck_key(kit: &Kit, grid: &Grid) -> String {
+    format!(
+        "{}{:?} {} {:?}",
+        kit.header(&grid.corner),
+        grid.base_feed,
+        grid.replica_nx,
+        grid.frequency
+    )
+}
+
+/// Lines that .if keeps one of by the value of a parameter.
+fn choice(parameter: &str, lines: &[String]) -> String {
+    let mut text = String::new();
+    for (value, line) in lines.iter().enumerate() {
+        let keyword = if value == 0 { ".if" } else { ".elseif" };
+        text += &format!("{keyword} ({parameter} == {value})\n{line}\n");
+    }
+    text + ".endif\n"
+}
+
+/// One ngspice deck for every point of `grids`, numbered in grid order and then in table
+/// order. Each point sets the parameters, resets the circuit and prints its figures with the
+/// point's number appended (ic_0, vbe_0, ..).
+fn corner_deck(kit: &Kit, grids: &[(&Grid, &Replica)]) -> String {
+    let (first, first_replica) = grids[0];
+    let feed = first.base_feed;
+    let rppd = |length: &str| format!("rppd w={} l={length}", number(feed.w));
+    let points: Vec<(usize, (u32, u32, f64))> = grids
+        .iter()
+        .enumerate()
+        .flat_map(|(index, (grid, _))| grid.points().into_iter().map(move |point| (index, point)))
+        .collect();
+    let most = grids
+        .iter()
+        .flat_map(|(grid, _)| grid.instances.iter().copied())
+        .max()
+        .unwrap_or(1);
+    let (nx, instances, _) = points[0].1;
+
+    let mut deck = format!("npn13G2 operating points at {}, {} points\n", first.corner.name, points.len());
+    deck += &kit.header(&first.corner);
+    deck += &format!(
+        ".param point_grid = 0 point_index = 0 point_nx = {nx} point_instances = {instances} point_replica_length = {}\n",
+        number(first_replica[&(nx, instances)])
+    );
+
+    // The sources keep their values as literals, one of which .if keeps, because a value
+    // that numparam writes into the netlist has 16 digits, and the op moves by up to a few
+    // 1e-7 with the last bit of VCE. Instances past the first are kept the same way, so that
+    // every point has exactly the netlist of its own deck once reset has read it again.
+    let collector = |name: &str, net: &str| {
+        let lines: Vec<String> = grids
+            .iter()
+            .map(|(grid, _)| format!("{name} {net} 0 {}", number(grid.collector_voltage)))
+            .collect();
+        choice("point_grid", &lines)
+    };
+    let repeated = |line: &dyn Fn(u32) -> String| {
+        let mut lines = String::new();
+        for instance in 1..=most {
+            if instance == 1 {
+                lines += &line(instance);
+            } else {
+                lines += &format!(".if (point_instances >= {instance})\n{}.endif\n", line(instance));
+            }
+        }
+        lines
+    };
+
+    // Two AC sources in series with the terminals excite the device in turn, so that the
+    // terminal voltages and currents of both runs give its Y parameters whatever feeds it.
+    deck += "\n* DEVICE UNDER TEST\n";
+    deck += &collector("Vcollector", "collector");
+    deck += "Vdrive_c device_c collector dc 0 ac 0\n";
+    deck += "Vdrive_b device_b base dc 0 ac 1\n";
+    deck += &repeated(&|instance| format!("Xq{instance} device_c device_b 0 0 npn13G2 Nx={{point_nx}}\n"));
+
+    deck += "\n* BASE FEED\n";
+    deck += &feed_chain("Xfeed", "feed", "base", feed.segments, &rppd(&number(feed.l)));
+
+    // VBIAS feeds both halves in lna_bias, so the other half draws its base current from the
+    // replica here too. It has no AC drive, and its collector has a source of its own so that
+    // ic stays the current of one half.
+    deck += "\n* OTHER HALF\n";
+    deck += &collector("Vother", "other_collector");
+    deck += &repeated(&|instance| {
+        format!("Xother{instance} other_collector other_base 0 0 npn13G2 Nx={{point_nx}}\n")
+    });
+    deck += &feed_chain("Xother_feed", "other_feed", "other_base", feed.segments, &rppd(&number(feed.l)));
+
+    deck += "\n* REPLICA\n";
+    let references: Vec<String> = points
+        .iter()
+        .map(|&(index, point)| format!("Ireference 0 vbias {}", number(reference(grids[index].0, point))))
+        .collect();
+    deck += &choice("point_index", &references);
+    deck += &format!("Xreplica vbias replica_base 0 0 npn13G2 Nx={}\n", first.replica_nx);
+    deck += &format!("Xreplica_feed vbias replica_base 0 {}\n", rppd("{point_replica_length}"));
+    // The plain DC solve of many paralleled instances fed from a current source can end in
+    // NaN at the hot HBT corners, so the solve starts near a forward-biased junction.
+    deck += "\n.nodeset v(vbias)=0.75 v(base)=0.7 v(other_base)=0.7 v(replica_base)=0.7\n";
+
+    // The plots are destroyed after each point, so that the next point's AC runs are ac1 and
+    // ac2 again.
+    deck += "\n.control\n";
+    let mut next = 0;
+    for (index, (grid, replica)) in grids.iter().enumerate() {
+        for &nx in &grid.nx {
+            for &instances in &grid.instances {
+                deck += &format!("\n* Nx = {nx}, {instances} instances, VCE {} V\n", number(grid.collector_voltage));
+                deck += &format!("alterparam point_grid = {index}\n");
+                deck += &format!("alterparam point_nx = {nx}\nalterparam point_instances = {instances}\n");
+                deck += &format!("alterparam point_replica_length = {}\n", number(replica[&(nx, instances)]));
+                let numbers: Vec<String> = (next..next + grid.currents.len()).map(|point| point.to_string()).collect();
+                next += grid.currents.len();
+                deck += &format!("foreach point {}\n", numbers.join(" "));
+                deck += "alterparam point_index = $point\nreset\nop\n";
+                deck += &measurement(grid.frequency, "_$point");
+                deck += "destroy all\nend\n";
+            }
+        }
+    }
+    deck += ".endc\n.end\n";
+    deck
+}
+
+/// The deck of one grid point alone, as the table was measured before the corner deck.
+#[cfg(test)]
 fn point_deck(
     kit: &Kit,
     grid: &Grid,
@@ -278,8 +413,6 @@ fn point_deck(
     );
     deck += &kit.header(&grid.corner);
 
-    // Two AC sources in series with the terminals excite the device in turn, so that the
-    // terminal voltages and currents of both runs give its Y parameters whatever feeds it.
     deck += "\n* DEVICE UNDER TEST\n";
     deck += &format!(
         "Vcollector collector 0 {}\n",
@@ -294,9 +427,6 @@ fn point_deck(
     deck += "\n* BASE FEED\n";
     deck += &feed_chain("Xfeed", "feed", "base", feed.segments, &rppd(feed.l));
 
-    // VBIAS feeds both halves in lna_bias, so the other half draws its base current from the
-    // replica here too. It has no AC drive, and its collector has a source of its own so that
-    // ic stays the current of one half.
     deck += "\n* OTHER HALF\n";
     deck += &format!("Vother other_collector 0 {}\n", number(grid.collector_voltage));
     for instance in 1..=instances {
@@ -305,8 +435,7 @@ fn point_deck(
     deck += &feed_chain("Xother_feed", "other_feed", "other_base", feed.segments, &rppd(feed.l));
 
     deck += "\n* REPLICA\n";
-    let reference = current * f64::from(grid.replica_nx) / f64::from(instances * nx);
-    deck += &format!("Ireference 0 vbias {}\n", number(reference));
+    deck += &format!("Ireference 0 vbias {}\n", number(reference(grid, (nx, instances, current))));
     deck += &format!(
         "Xreplica vbias replica_base 0 0 npn13G2 Nx={}\n",
         grid.replica_nx
@@ -316,23 +445,33 @@ fn point_deck(
         rppd(replica_length)
     );
 
-    // The plain DC solve of many paralleled instances fed from a current source can end in
-    // NaN at the hot HBT corners, so the solve starts near a forward-biased junction.
     deck += "\n.nodeset v(vbias)=0.75 v(base)=0.7 v(other_base)=0.7 v(replica_base)=0.7\n";
     deck += "\n.control\nop\n";
-    deck += "let ic = -i(Vcollector)\n";
-    for name in &FIGURES[1..] {
-        deck += &format!("let {name} = @q.xq1.qnpn13g2[{name}]\n");
-    }
-    deck += &format!("print {}\n", FIGURES.join(" "));
-    deck += &small_signal(grid.frequency);
+    deck += &measurement(grid.frequency, "");
     deck += ".endc\n.end\n";
     deck
+}
+
+/// ngspice control lines that print the figures of one point after its op, each name with
+/// `suffix` appended.
+fn measurement(frequency: f64, suffix: &str) -> String {
+    let mut lines = format!("let ic{suffix} = -i(Vcollector)\n");
+    for name in &FIGURES[1..] {
+        lines += &format!("let {name}{suffix} = @q.xq1.qnpn13g2[{name}]\n");
+    }
+    let names: Vec<String> = FIGURES.iter().map(|name| format!("{name}{suffix}")).collect();
+    lines += &format!("print {}\n", names.join(" "));
+    lines += &small_signal_as(frequency, suffix);
+    lines
 }
 
 /// ngspice control lines that measure the Y parameters of the device between device_b,
 /// device_c and ground from two AC runs.
 pub fn small_signal(frequency: f64) -> String {
+    small_signal_as(frequency, "")
+}
+
+fn small_signal_as(frequency: f64, suffix: &str) -> String {
     let mut lines = String::new();
     let f = number(frequency);
     for (base, collector) in [(1, 0), (0, 1)] {
@@ -351,12 +490,13 @@ pub fn small_signal(frequency: f64) -> String {
     lines += "let y21 = (ic1 * vc2 - ic2 * vc1) / det\n";
     lines += "let y22 = (ic2 * vb1 - ic1 * vb2) / det\n";
     for name in Y_NAMES {
-        lines += &format!("let {name}_re = real({name})\nlet {name}_im = imag({name})\n");
-        lines += &format!("print {name}_re {name}_im\n");
+        lines += &format!("let {name}_re{suffix} = real({name})\nlet {name}_im{suffix} = imag({name})\n");
+        lines += &format!("print {name}_re{suffix} {name}_im{suffix}\n");
     }
     // the base drive's current leaves the node base into the feed, whose far end is VBIAS
     lines += "let feed = ac1.i(vdrive_b) / ac1.v(base)\n";
-    lines += "let feed_re = real(feed)\nlet feed_im = imag(feed)\nprint feed_re feed_im\n";
+    lines += &format!("let feed_re{suffix} = real(feed)\nlet feed_im{suffix} = imag(feed)\n");
+    lines += &format!("print feed_re{suffix} feed_im{suffix}\n");
     lines
 }
 
@@ -380,10 +520,20 @@ fn rppd_deck(kit: &Kit, corner: &Corner, w: f64, lengths: &[f64]) -> String {
     deck
 }
 
+/// Q2 of a half with the bleed from its emitter to VSS.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Cascode {
+    pub nx: u32,
+    pub bleed: Rppd,
+    pub bleed_segments: u32,
+}
+
 /// The cascode base of lna_bias at one corner: the rppd divider XRCASH over XRCASL on two
-/// diode-connected npn13G2, and the Q2 of both halves with their emitters sinking `current`.
-fn cascode_deck(kit: &Kit, corner: &Corner, divider: (Rppd, Rppd), cascode_nx: u32, current: f64) -> String {
+/// diode-connected npn13G2, and the Q2 of both halves with their emitters sinking `current`
+/// and their bleeds.
+fn cascode_deck(kit: &Kit, corner: &Corner, divider: (Rppd, Rppd), cascode: Cascode, current: f64) -> String {
     let rppd = |size: Rppd| format!("rppd w={} l={}", number(size.w), number(size.l));
+    let cascode_nx = cascode.nx;
     let mut deck = format!(
         "cascode base at {}, Q2 Nx = {cascode_nx}, {} A each\n",
         corner.name,
@@ -402,6 +552,11 @@ fn cascode_deck(kit: &Kit, corner: &Corner, divider: (Rppd, Rppd), cascode_nx: u
     for half in ["p", "n"] {
         deck += &format!("XQ2{half} vdd vcas mid{half} 0 npn13G2 Nx={cascode_nx}\n");
         deck += &format!("Imid{half} mid{half} 0 {}\n", number(current));
+        for index in 1..=cascode.bleed_segments {
+            let from = if index == 1 { format!("mid{half}") } else { format!("bl{half}_{}", index - 1) };
+            let to = if index == cascode.bleed_segments { "0".to_string() } else { format!("bl{half}_{index}") };
+            deck += &format!("XRBL{half}_{index} {from} {to} 0 {}\n", rppd(cascode.bleed));
+        }
     }
 
     deck += "\n.control\nop\n";
@@ -426,7 +581,7 @@ pub fn cascode_base(
     corners: &[Corner],
     currents: &[f64],
     divider: (Rppd, Rppd),
-    cascode_nx: u32,
+    cascode: Cascode,
     work: &Path,
 ) -> Result<Vec<CascodeBase>, DeviceError> {
     if corners.len() != currents.len() || !currents.iter().all(|current| current.is_finite() && *current > 0.0) {
@@ -437,7 +592,7 @@ pub fn cascode_base(
         .zip(currents)
         .map(|(corner, &current)| Run {
             name: format!("cascode_{}", corner.name),
-            deck: cascode_deck(kit, corner, divider, cascode_nx, current),
+            deck: cascode_deck(kit, corner, divider, cascode, current),
         })
         .collect();
     let outcomes = ngspice::run_all(runs, work, &kit.spiceinit(), &mut |_, _| {})?;
@@ -517,43 +672,84 @@ pub fn rppd_length_for(kit: &Kit, w: f64, resistance: f64, work: &Path) -> Resul
     Ok(length)
 }
 
-/// Replica base resistor lengths by (nx, instances), from one rppd run at tt.
-fn replica_lengths(
-    kit: &Kit,
-    grid: &Grid,
-    work: &Path,
-) -> Result<BTreeMap<(u32, u32), f64>, DeviceError> {
-    let feed = grid.base_feed;
-    let multiple =
-        |(nx, instances): (u32, u32)| grid.ratio(nx, instances) * f64::from(feed.segments);
-    let mut pairs: Vec<(u32, u32)> = grid
-        .points()
-        .iter()
-        .map(|&(nx, instances, _)| (nx, instances))
-        .collect();
-    pairs.sort();
-    pairs.dedup();
-    let mut multiples: Vec<f64> = pairs.iter().map(|&pair| multiple(pair)).collect();
-    multiples.sort_by(f64::total_cmp);
-    multiples.dedup();
+/// Replica base resistor lengths by (nx, instances).
+type Replica = BTreeMap<(u32, u32), f64>;
 
-    let mut lengths = vec![feed.l];
-    lengths.extend(multiples.iter().map(|multiple| multiple * feed.l));
-    let measured = rppd(kit, &[Corner::typical()], feed.w, &lengths, work)?;
-    let short = measured[0].2;
-    let solved: Vec<f64> = multiples
+/// The replica lengths of every grid, from one rppd run at tt for each base feed among them.
+fn replica_lengths(kit: &Kit, grids: &[&Grid], work: &Path) -> Result<Vec<Replica>, DeviceError> {
+    let multiple = |grid: &Grid, (nx, instances): (u32, u32)| {
+        grid.ratio(nx, instances) * f64::from(grid.base_feed.segments)
+    };
+    let pairs = |grid: &Grid| {
+        let mut pairs: Vec<(u32, u32)> = grid
+            .points()
+            .iter()
+            .map(|&(nx, instances, _)| (nx, instances))
+            .collect();
+        pairs.sort();
+        pairs.dedup();
+        pairs
+    };
+
+    // multiples of each feed
+    let mut feeds: Vec<(BaseFeed, Vec<f64>)> = Vec::new();
+    for grid in grids {
+        let index = match feeds.iter().position(|(feed, _)| *feed == grid.base_feed) {
+            Some(index) => index,
+            None => {
+                feeds.push((grid.base_feed, Vec::new()));
+                feeds.len() - 1
+            }
+        };
+        feeds[index].1.extend(pairs(grid).into_iter().map(|pair| multiple(grid, pair)));
+    }
+    for (_, multiples) in &mut feeds {
+        multiples.sort_by(f64::total_cmp);
+        multiples.dedup();
+    }
+
+    let runs = feeds
         .iter()
-        .zip(&measured[1..])
-        .map(|(&multiple, &(_, _, long))| replica_length(feed.l, multiple, short, long))
+        .enumerate()
+        .map(|(index, (feed, multiples))| {
+            let mut lengths = vec![feed.l];
+            lengths.extend(multiples.iter().map(|multiple| multiple * feed.l));
+            Run {
+                name: format!("rppd_tt_{index}"),
+                deck: rppd_deck(kit, &Corner::typical(), feed.w, &lengths),
+            }
+        })
         .collect();
-    Ok(pairs
-        .into_iter()
-        .map(|pair| {
-            let index = multiples
+    let outcomes = ngspice::run_all(runs, work, &kit.spiceinit(), &mut |_, _| {})?;
+
+    let mut solved = Vec::new();
+    for ((feed, multiples), outcome) in feeds.iter().zip(&outcomes) {
+        let short = figure(outcome, "r0")?;
+        let mut lengths = Vec::new();
+        for (index, &multiple) in multiples.iter().enumerate() {
+            let long = figure(outcome, &format!("r{}", index + 1))?;
+            lengths.push(replica_length(feed.l, multiple, short, long));
+        }
+        solved.push(lengths);
+    }
+    Ok(grids
+        .iter()
+        .map(|grid| {
+            let feed = feeds
                 .iter()
-                .position(|&found| found == multiple(pair))
+                .position(|(feed, _)| *feed == grid.base_feed)
                 .unwrap_or_default();
-            (pair, solved[index])
+            pairs(grid)
+                .into_iter()
+                .map(|pair| {
+                    let index = feeds[feed]
+                        .1
+                        .iter()
+                        .position(|&found| found == multiple(grid, pair))
+                        .unwrap_or_default();
+                    (pair, solved[feed][index])
+                })
+                .collect()
         })
         .collect())
 }
@@ -576,6 +772,33 @@ impl Tenths {
     }
 }
 
+/// The figures of one point, printed with `suffix` after each name.
+fn op_point(outcome: &Outcome, (nx, instances, current): (u32, u32, f64), suffix: &str) -> Result<OpPoint, DeviceError> {
+    let value = |name: &str| figure(outcome, &format!("{name}{suffix}"));
+    Ok(OpPoint {
+        nx,
+        instances,
+        current,
+        ic: value("ic")?,
+        vbe: value("vbe")?,
+        gm: value("gm")?,
+        gpi: value("gpi")?,
+        gx: value("gx")?,
+        cbe: value("cbe")?,
+        cbc: value("cbc")?,
+        cbep: value("cbep")?,
+        cbcp: value("cbcp")?,
+        beta: value("beta")?,
+        y: [
+            [value("y11_re")?, value("y11_im")?],
+            [value("y12_re")?, value("y12_im")?],
+            [value("y21_re")?, value("y21_im")?],
+            [value("y22_re")?, value("y22_im")?],
+        ],
+        feed: [value("feed_re")?, value("feed_im")?],
+    })
+}
+
 pub fn table(
     grid: &Grid,
     kit: &Kit,
@@ -583,81 +806,97 @@ pub fn table(
     work: &Path,
     log: &mut dyn FnMut(&str),
 ) -> Result<Vec<OpPoint>, DeviceError> {
-    grid.check()?;
-    let file = cache_file(grid, kit, cache);
-    let points = grid.points();
-    if file.exists() {
-        let table = read_cache(&file, grid)?;
-        log(&format!(
-            "device table: {} operating points from {}",
-            table.len(),
-            file.display()
-        ));
-        return Ok(table);
+    let mut tables = tables(std::slice::from_ref(grid), kit, cache, work, log)?;
+    Ok(tables.remove(0))
+}
+
+/// The table of every grid. Those that the cache does not hold are measured by one ngspice
+/// deck a corner, all decks at once, after one rppd run at tt for the replica feeds of all.
+pub fn tables(
+    grids: &[Grid],
+    kit: &Kit,
+    cache: &Path,
+    work: &Path,
+    log: &mut dyn FnMut(&str),
+) -> Result<Vec<Vec<OpPoint>>, DeviceError> {
+    for grid in grids {
+        grid.check()?;
     }
+    let files: Vec<PathBuf> = grids.iter().map(|grid| cache_file(grid, kit, cache)).collect();
 
-    let total = points.len();
-    let at_once = std::thread::available_parallelism()
-        .map_or(1, usize::from)
-        .min(total);
-    log(&format!(
-        "device table: {total} operating points at {}, {at_once} at once",
-        grid.corner.name
-    ));
-
-    let replica = replica_lengths(kit, grid, &work.join("replica_feed"))?;
-    let runs = points
-        .iter()
-        .enumerate()
-        .map(|(index, &point)| {
-            let (nx, instances, _) = point;
-            Run {
-                name: format!(
-                    "nx{nx}_instances{instances}_current{}",
-                    index % grid.currents.len()
-                ),
-                deck: point_deck(kit, grid, point, replica[&(nx, instances)]),
-            }
-        })
-        .collect();
-    let mut tenths = Tenths { reported: 0 };
-    let outcomes = ngspice::run_all(runs, work, &kit.spiceinit(), &mut |done, total| {
-        if tenths.passed(done, total) {
-            log(&format!("device table: {done} of {total}"));
+    // cached tables
+    let mut missing: Vec<usize> = Vec::new();
+    for (index, (grid, file)) in grids.iter().zip(&files).enumerate() {
+        if file.exists() {
+            let table = read_cache(file, grid)?;
+            log(&format!(
+                "device table: {} operating points from {}",
+                table.len(),
+                file.display()
+            ));
+        } else if !missing.iter().any(|&other| files[other] == *file) {
+            missing.push(index);
         }
-    })?;
-
-    let mut table = Vec::with_capacity(total);
-    for (&(nx, instances, current), outcome) in points.iter().zip(&outcomes) {
-        let value = |name: &str| figure(outcome, name);
-        table.push(OpPoint {
-            nx,
-            instances,
-            current,
-            ic: value("ic")?,
-            vbe: value("vbe")?,
-            gm: value("gm")?,
-            gpi: value("gpi")?,
-            gx: value("gx")?,
-            cbe: value("cbe")?,
-            cbc: value("cbc")?,
-            cbep: value("cbep")?,
-            cbcp: value("cbcp")?,
-            beta: value("beta")?,
-            y: [
-                [value("y11_re")?, value("y11_im")?],
-                [value("y12_re")?, value("y12_im")?],
-                [value("y21_re")?, value("y21_im")?],
-                [value("y22_re")?, value("y22_im")?],
-            ],
-            feed: [value("feed_re")?, value("feed_im")?],
-        });
     }
 
-    // The table is returned as read back from its file, because serde_json can round the last
-    // digit of a float, and a later call that reads the cache must give the same numbers.
-    write_cache(&file, grid, &table)?;
-    read_cache(&file, grid)
+    if !missing.is_empty() {
+        let measured: Vec<&Grid> = missing.iter().map(|&index| &grids[index]).collect();
+        let replicas = replica_lengths(kit, &measured, &work.join("replica_feed"))?;
+
+        // decks by corner
+        let mut decks: Vec<(String, Vec<usize>)> = Vec::new();
+        for (position, grid) in measured.iter().enumerate() {
+            let key = deck_key(kit, grid);
+            match decks.iter_mut().find(|(found, _)| *found == key) {
+                Some((_, members)) => members.push(position),
+                None => decks.push((key, vec![position])),
+            }
+        }
+        let mut runs = Vec::new();
+        for (deck, (_, members)) in decks.iter().enumerate() {
+            let corner = &measured[members[0]].corner.name;
+            let earlier = decks[..deck]
+                .iter()
+                .filter(|(_, other)| measured[other[0]].corner.name == *corner)
+                .count();
+            let name = if earlier == 0 { corner.clone() } else { format!("{corner}_{earlier}") };
+            let points: usize = members.iter().map(|&member| measured[member].points().len()).sum();
+            log(&format!("device table: {points} operating points at {corner} in one ngspice run"));
+            let grids: Vec<(&Grid, &Replica)> = members
+                .iter()
+                .map(|&member| (measured[member], &replicas[member]))
+                .collect();
+            runs.push(Run { name, deck: corner_deck(kit, &grids) });
+        }
+        let mut tenths = Tenths { reported: 0 };
+        let outcomes = ngspice::run_all(runs, work, &kit.spiceinit(), &mut |done, total| {
+            if tenths.passed(done, total) {
+                log(&format!("device table: {done} of {total} runs"));
+            }
+        })?;
+
+        // Points are numbered through the deck in grid order, as corner_deck prints them.
+        for ((_, members), outcome) in decks.iter().zip(&outcomes) {
+            let mut number = 0;
+            for &member in members {
+                let grid = measured[member];
+                let mut table = Vec::new();
+                for point in grid.points() {
+                    table.push(op_point(outcome, point, &format!("_{number}"))?);
+                    number += 1;
+                }
+                write_cache(&files[missing[member]], grid, &table)?;
+            }
+        }
+    }
+
+    // The tables are returned as read back from their files, because serde_json can round the
+    // last digit of a float, and a later call that reads the cache must give the same numbers.
+    grids
+        .iter()
+        .zip(&files)
+        .map(|(grid, file)| read_cache(file, grid))
+        .collect()
 }
 
 #[cfg(test)]
@@ -704,11 +943,53 @@ mod tests {
     }
 
     #[test]
+    fn corner_deck_keeps_the_netlist_of_each_point() {
+        let kit = Kit::locate().unwrap();
+        let wide = Grid { nx: vec![6, 10], instances: vec![1, 3], ..grid() };
+        let upper = Grid { nx: vec![4], instances: vec![1], collector_voltage: 1.4, ..grid() };
+        let replica = |grid: &Grid| -> Replica { grid.points().iter().map(|&(nx, instances, _)| ((nx, instances), 1e-4)).collect() };
+        let (wide_replica, upper_replica) = (replica(&wide), replica(&upper));
+        let deck = corner_deck(&kit, &[(&wide, &wide_replica), (&upper, &upper_replica)]);
+        assert!(deck.starts_with("npn13G2 operating points at tt, 10 points\n"));
+        assert!(deck.contains(".if (point_grid == 0)\nVcollector collector 0 1.15e0\n.elseif (point_grid == 1)\nVcollector collector 0 1.4e0\n.endif\n"));
+        assert!(deck.contains(".if (point_instances >= 3)\nXq3 device_c device_b 0 0 npn13G2 Nx={point_nx}\n.endif\n"));
+        assert!(deck.contains(".elseif (point_index == 9)\nIreference 0 vbias 7.75e-4\n.endif\n"));
+        assert!(deck.contains("foreach point 8 9\nalterparam point_index = $point\nreset\nop\nlet ic_$point = -i(Vcollector)\n"));
+        assert_eq!(deck.matches("\nreset\n").count(), 5);
+        assert_eq!(deck.matches(".control").count(), 1);
+        assert!(!deck.contains(" m="));
+    }
+
+    #[test]
+    fn corner_deck_and_point_decks_agree() {
+        let _lock = ngspice::PATH_LOCK.lock().unwrap_or_else(|poisoned| poisoned.into_inner());
+        let kit = Kit::locate().unwrap();
+        let limits = Path::new(env!("CARGO_MANIFEST_DIR")).join("signoff/lna.limits.toml");
+        let corner = crate::kit::corners(&limits).unwrap().into_iter().find(|corner| corner.name == "slow_cold").unwrap();
+        let grid = Grid { nx: vec![6, 10], instances: vec![1, 3], currents: vec![0.7e-3, 1.3e-3], corner, ..grid() };
+        let folder = tempfile::tempdir().unwrap();
+        let table = table(&grid, &kit, &folder.path().join("cache"), &folder.path().join("table"), &mut |_| {}).unwrap();
+
+        let work = folder.path().join("points");
+        let replica = replica_lengths(&kit, &[&grid], &work).unwrap().remove(0);
+        let runs = grid
+            .points()
+            .iter()
+            .enumerate()
+            .map(|(index, &point)| Run { name: format!("point{index}"), deck: point_deck(&kit, &grid, point, replica[&(point.0, point.1)]) })
+            .collect();
+        let outcomes = ngspice::run_all(runs, &work, &kit.spiceinit(), &mut |_, _| {}).unwrap();
+        let alone: Vec<OpPoint> = grid.points().into_iter().zip(&outcomes).map(|(point, outcome)| op_point(outcome, point, "").unwrap()).collect();
+        assert_eq!(table, alone);
+    }
+
+    #[test]
     fn cascode_deck_is_the_divider_as_built() {
         let kit = Kit::locate().unwrap();
         let corner = Corner { vdd: 2.5, ..Corner::typical() };
         let divider = (Rppd { w: 1e-6, l: 55e-6 }, Rppd { w: 1e-6, l: 40e-6 });
-        let deck = cascode_deck(&kit, &corner, divider, 4, 1.1e-3);
+        let bleed = Rppd { w: 0.5e-6, l: 23e-6 };
+        let deck = cascode_deck(&kit, &corner, divider, Cascode { nx: 4, bleed, bleed_segments: 3 }, 1.1e-3);
         assert!(deck.contains("Vsupply vdd 0 2.5e0\n"));
         assert!(deck.contains("XRCASH vdd vcas 0 rppd w=1e-6 l=5.5e-5\n"));
         assert!(deck.contains("XRCASL vcas stack2 0 rppd w=1e-6 l=4e-5\n"));
@@ -717,6 +998,8 @@ mod tests {
         for half in ["p", "n"] {
             assert!(deck.contains(&format!("XQ2{half} vdd vcas mid{half} 0 npn13G2 Nx=4\n")));
             assert!(deck.contains(&format!("Imid{half} mid{half} 0 1.1e-3\n")));
+            assert!(deck.contains(&format!("XRBL{half}_1 mid{half} bl{half}_1 0 rppd w=5e-7 l=2.3e-5\n")));
+            assert!(deck.contains(&format!("XRBL{half}_3 bl{half}_2 0 0 rppd w=5e-7 l=2.3e-5\n")));
         }
         assert!(deck.contains(".temp 27\n"));
         assert!(!deck.contains(" m="));
@@ -728,9 +1011,10 @@ mod tests {
         let divider = (Rppd { w: 1e-6, l: 55e-6 }, Rppd { w: 1e-6, l: 40e-6 });
         let work = Path::new("unused");
         let corners = [Corner::typical()];
-        assert!(cascode_base(&kit, &corners, &[], divider, 4, work).is_err());
-        assert!(cascode_base(&kit, &corners, &[f64::NAN], divider, 4, work).is_err());
-        assert!(cascode_base(&kit, &corners, &[-1e-3], divider, 4, work).is_err());
+        let cascode = Cascode { nx: 4, bleed: Rppd { w: 0.5e-6, l: 23e-6 }, bleed_segments: 16 };
+        assert!(cascode_base(&kit, &corners, &[], divider, cascode, work).is_err());
+        assert!(cascode_base(&kit, &corners, &[f64::NAN], divider, cascode, work).is_err());
+        assert!(cascode_base(&kit, &corners, &[-1e-3], divider, cascode, work).is_err());
     }
 
     #[test]

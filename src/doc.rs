@@ -19,6 +19,17 @@ impl fmt::Display for InputError {
 
 impl std::error::Error for InputError {}
 
+/// The message of a TOML error with the line and column at which its span starts, both from 1.
+pub fn toml_error(text: &str, error: &toml::de::Error) -> String {
+    let Some(span) = error.span() else {
+        return format!("not valid TOML: {}", error.message());
+    };
+    let before = &text[..span.start.min(text.len())];
+    let line = before.matches('\n').count() + 1;
+    let column = before.rsplit('\n').next().unwrap_or_default().chars().count() + 1;
+    format!("{line}:{column}: not valid TOML: {}", error.message())
+}
+
 /// A parsed TOML file that remembers the keys read, so that `finish` can refuse a misspelt key.
 pub struct Document {
     file: PathBuf,
@@ -38,7 +49,7 @@ impl Document {
     pub fn parse(file: &Path, text: &str) -> Result<Self, InputError> {
         let root: toml::Table = text.parse().map_err(|error: toml::de::Error| InputError {
             file: file.to_path_buf(),
-            message: format!("not valid TOML: {}", error.message()),
+            message: toml_error(text, &error),
         })?;
         Ok(Self {
             file: file.to_path_buf(),
@@ -71,25 +82,23 @@ impl Document {
         Ok(value)
     }
 
-    /// A physical quantity, written as a string with its unit ("300fF") or as a bare number in SI units.
+    /// A physical quantity, written as a string with its unit or prefix ("300fF", "300f").
     pub fn quantity(&self, key: &str, unit: Unit) -> Result<f64, InputError> {
-        let value = match self.value(key)? {
-            toml::Value::String(text) => {
-                units::parse(text, unit).map_err(|error| self.error(key, error))?
-            }
-            toml::Value::Float(number) => *number,
-            toml::Value::Integer(number) => *number as f64,
-            other => {
-                return Err(self.error(
-                    key,
-                    format!("expected a value in {unit}, found {}", other.type_str()),
-                ))
-            }
-        };
+        let value = self.quantity_of(key, self.value(key)?, unit)?;
         if !(value.is_finite() && value > 0.0) {
             return Err(self.error(key, format!("must be a positive value in {unit}")));
         }
         Ok(value)
+    }
+
+    fn quantity_of(&self, key: &str, value: &toml::Value, unit: Unit) -> Result<f64, InputError> {
+        match value {
+            toml::Value::String(text) => units::parse(text, unit).map_err(|error| self.error(key, error)),
+            toml::Value::Float(_) | toml::Value::Integer(_) => {
+                Err(self.error(key, format!("{value}: {}", units::missing_unit(unit))))
+            }
+            other => Err(self.error(key, format!("expected a value in {unit}, found {}", other.type_str()))),
+        }
     }
 
     pub fn number(&self, key: &str) -> Result<f64, InputError> {
@@ -144,12 +153,7 @@ impl Document {
         self.list(key)?
             .iter()
             .map(|item| {
-                let value = match item {
-                    toml::Value::String(text) => units::parse(text, unit).map_err(|error| self.error(key, error))?,
-                    toml::Value::Float(number) => *number,
-                    toml::Value::Integer(number) => *number as f64,
-                    other => return Err(self.error(key, format!("expected values in {unit}, found {}", other.type_str()))),
-                };
+                let value = self.quantity_of(key, item, unit)?;
                 if value.is_finite() && value > 0.0 {
                     Ok(value)
                 } else {
@@ -303,7 +307,7 @@ mod tests {
 
     #[test]
     fn lists() {
-        let doc = document("[grid]\nnx = [4, 10]\nbad = [4, 11]\nempty = []\ni = [\"1mA\", 2e-3]\nj = [\"1mA\", \"-1mA\"]\nf = 0.99\ng = 1.0\n");
+        let doc = document("[grid]\nnx = [4, 10]\nbad = [4, 11]\nempty = []\ni = [\"1mA\", \"2mA\"]\nj = [\"1mA\", \"-1mA\"]\nf = 0.99\ng = 1.0\n");
         assert_eq!(doc.counts("grid.nx", 1, 10).unwrap(), vec![4, 10]);
         assert!(doc.counts("grid.bad", 1, 10).is_err());
         assert!(doc.counts("grid.empty", 1, 10).is_err());
@@ -330,8 +334,26 @@ mod tests {
     }
 
     #[test]
-    fn broken_toml_fails() {
-        assert!(Document::parse(Path::new("case.toml"), "[pad\nq = 1").is_err());
+    fn broken_toml_gives_line_and_column() {
+        let error = Document::parse(Path::new("case.toml"), "[pad\nq = 1").err().unwrap().to_string();
+        assert!(error.starts_with("case.toml: 1:5: not valid TOML"), "{error}");
+        let error = Document::parse(Path::new("case.toml"), "[pad]\nq = 1\nc = \"300f\" x\n").err().unwrap().to_string();
+        assert!(error.starts_with("case.toml: 3:12: not valid TOML"), "{error}");
+    }
+
+    #[test]
+    fn bare_numbers_are_refused_for_quantities() {
+        let doc = document("[network]\na = \"21.51\"\nb = 21.51e-9\nc = 300\nd = [\"1mA\", 2e-3]\ne = \"300pF\"\n");
+        let says = |error: InputError, text: &str| {
+            let error = error.to_string();
+            assert!(error.contains(text) && error.contains("no unit"), "{error}");
+        };
+        says(doc.quantity("network.a", Unit::Henry).unwrap_err(), "case.toml: key network.a: '21.51'");
+        says(doc.quantity("network.b", Unit::Henry).unwrap_err(), "case.toml: key network.b: 0.00000002151");
+        says(doc.quantity("network.c", Unit::Henry).unwrap_err(), "case.toml: key network.c: 300");
+        says(doc.quantities("network.d", Unit::Ampere).unwrap_err(), "case.toml: key network.d: 0.002");
+        let error = doc.quantity("network.e", Unit::Henry).unwrap_err().to_string();
+        assert!(error.contains("case.toml: key network.e: '300pF': unknown unit 'pF'"), "{error}");
     }
 
     #[test]

@@ -49,7 +49,7 @@ pub fn render(spec: &Spec, design: &Design, spec_file: &Path, design_file: &Path
     let mut files = vec![(PathBuf::from("netlist/lna.spice"), netlist::write(design, &from_design).into_bytes())];
     // the cells apart too, to check either alone while drawing it
     let top = layout::top::build(design).map_err(EmitError::Design)?;
-    let core = layout::core::build(design);
+    let core = layout::core::build(design).map_err(EmitError::Design)?;
     let bias = layout::bias::build(design).map_err(EmitError::Design)?;
     for cell in [&top, &core, &bias] {
         files.extend(views(cell)?);
@@ -76,23 +76,70 @@ fn views(cell: &layout::Cell) -> Result<Vec<(PathBuf, Vec<u8>)>, EmitError> {
     ])
 }
 
-/// Reads both inputs and renders everything before the first file is written,
-/// so that a bad input leaves the output folder as it was.
+/// Reads both inputs and renders everything before the first file is written, then writes the
+/// whole set or nothing, so that a bad input or a failed write leaves the output folder as it was.
 pub fn emit(spec_path: &Path, design_file: &Path, out: &Path) -> Result<Vec<PathBuf>, EmitError> {
     let spec = Spec::load(spec_path)?;
     let design = Design::load(design_file)?;
     let files = render(&spec, &design, spec_path, design_file)?;
-    let mut written = Vec::new();
-    for (relative, contents) in files {
-        let path = out.join(&relative);
+    let targets: Vec<PathBuf> = files.iter().map(|(relative, _)| out.join(relative)).collect();
+
+    // a folder in the place of a file would stop a rename halfway through the set
+    if let Some(folder) = targets.iter().find(|path| path.is_dir()) {
+        return Err(EmitError::Write(folder.clone(), "is a folder".into()));
+    }
+
+    // every file beside its place first
+    let mut made = Vec::new();
+    let mut partials = Vec::new();
+    let staged = stage(&files, &targets, &mut made, &mut partials);
+    if let Err(error) = staged {
+        undo(&partials, &made);
+        return Err(error);
+    }
+
+    // then every file into its place
+    for (partial, path) in partials.iter().zip(&targets) {
+        if let Err(error) = fs::rename(partial, path) {
+            undo(&partials, &[]);
+            return Err(EmitError::Write(path.clone(), error.to_string()));
+        }
+    }
+    Ok(targets)
+}
+
+fn partial_of(path: &Path) -> PathBuf {
+    let mut name = path.file_name().unwrap_or_default().to_os_string();
+    name.push(".partial");
+    path.with_file_name(name)
+}
+
+fn stage(
+    files: &[(PathBuf, Vec<u8>)],
+    targets: &[PathBuf],
+    made: &mut Vec<PathBuf>,
+    partials: &mut Vec<PathBuf>,
+) -> Result<(), EmitError> {
+    for ((_, contents), path) in files.iter().zip(targets) {
         let fail = |error: std::io::Error| EmitError::Write(path.clone(), error.to_string());
         if let Some(parent) = path.parent() {
+            let missing: Vec<PathBuf> = parent.ancestors().take_while(|folder| !folder.exists()).map(Path::to_path_buf).collect();
             fs::create_dir_all(parent).map_err(fail)?;
+            made.extend(missing.into_iter().rev());
         }
-        let partial = path.with_extension("partial");
+        let partial = partial_of(path);
+        partials.push(partial.clone());
         fs::write(&partial, contents).map_err(fail)?;
-        fs::rename(&partial, &path).map_err(fail)?;
-        written.push(path);
     }
-    Ok(written)
+    Ok(())
+}
+
+/// Removes the staged files and the folders made for them, deepest first.
+fn undo(partials: &[PathBuf], made: &[PathBuf]) {
+    for partial in partials {
+        let _ = fs::remove_file(partial);
+    }
+    for folder in made.iter().rev() {
+        let _ = fs::remove_dir(folder);
+    }
 }

@@ -271,7 +271,7 @@ fn read_toml(path: &Path) -> Result<toml::Table, KitError> {
     let text = std::fs::read_to_string(path)
         .map_err(|cause| error(path, format!("cannot read: {cause}")))?;
     text.parse::<toml::Table>()
-        .map_err(|cause| error(path, format!("not valid TOML: {}", cause.message())))
+        .map_err(|cause| error(path, crate::doc::toml_error(&text, &cause)))
 }
 
 fn number(value: &toml::Value) -> Option<f64> {

@@ -11,6 +11,7 @@ pub mod lef;
 pub mod netlist;
 pub mod network;
 pub mod ngspice;
+pub mod quantity;
 pub mod schematic;
 pub mod size;
 pub mod sizing;

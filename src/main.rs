@@ -9,6 +9,7 @@ const USAGE: &str = "usage: yelmatch size SPEC [--cp VALUE] [--out FILE] [--cach
        yelmatch wiring SPEC --netlist FILE [--design FILE]";
 
 const LIMITS: &str = "signoff/lna.limits.toml";
+const BUILD: &str = "build";
 const CACHE: &str = "build/devices";
 const WORK: &str = "build/runs";
 
@@ -60,6 +61,10 @@ impl Arguments {
 
 fn run(arguments: &[String]) -> Result<(), String> {
     let (command, rest) = arguments.split_first().ok_or(USAGE)?;
+    if rest.iter().any(|word| word == "--help" || word == "-h") {
+        println!("{USAGE}");
+        return Ok(());
+    }
     match command.as_str() {
         "size" => size(rest),
         "check" => check(rest),
@@ -77,9 +82,14 @@ fn size(words: &[String]) -> Result<(), String> {
     let arguments = Arguments::parse(words, &["cp", "out", "cache", "work"])?;
     let pad = arguments
         .get("cp")
-        .map(|text| units::parse(text, Unit::Farad).map_err(|error| format!("--cp {error}")))
+        .map(|text| {
+            let value = units::parse(text, Unit::Farad).map_err(|error| format!("--cp {error}"))?;
+            yelmatch::spec::pad_range(value).map_err(|error| format!("--cp '{text}': {error}"))
+        })
         .transpose()?;
-    let out = arguments.path("out", yelmatch::emit::design_path(&arguments.spec));
+    let name = arguments.spec.file_name().unwrap_or_default();
+    let out = arguments.path("out", Path::new(BUILD).join("design").join(name));
+    writable(&out)?;
     let options = yelmatch::size::Options {
         spec: arguments.spec.clone(),
         limits: PathBuf::from(LIMITS),
@@ -91,7 +101,30 @@ fn size(words: &[String]) -> Result<(), String> {
     let solved = yelmatch::size::size(&options, &mut |line| println!("{line}"))?;
     yelmatch::size::write(&solved.design, &out, &arguments.spec, solved.design.pad_capacitance)?;
     println!("wrote {}", out.display());
+    println!("ngspice runs: {}", yelmatch::ngspice::started());
+    let spec = yelmatch::spec::Spec::load(&arguments.spec).map_err(|error| error.to_string())?;
+    print!("{}", summary(&solved.design, spec.bondwire_per_meter));
     Ok(())
+}
+
+/// The chosen sizes of one half, in the units of the sizing notes.
+fn summary(design: &yelmatch::design::Design, bondwire_per_meter: f64) -> String {
+    let bias = &design.bias;
+    let rows = [
+        ("Q1", format!("npn13G2 Nx = {}, {} instances", design.input_nx, design.input_instances)),
+        ("IC1", format!("{:.3} mA", design.collector_current * 1e3)),
+        ("Le", format!("{:.3} nH, emitter bondwire {:.3} mm", design.emitter_bondwire_length * bondwire_per_meter * 1e9, design.emitter_bondwire_length * 1e3)),
+        ("Lb", format!("{:.2} nH", design.base_inductor * 1e9)),
+        ("RL", format!("rppd {:.2} x {:.3} um", design.load.w * 1e6, design.load.l * 1e6)),
+        ("PTAT resistor", format!("rppd {:.2} x {:.3} um", bias.ptat_width * 1e6, bias.ptat_length * 1e6)),
+        ("replica feed", format!("rppd {:.2} x {:.2} um, {} segments in the bias block", design.base_feed.w * 1e6, design.replica_feed_length * 1e6, bias.replica_segments)),
+        ("Cp", format!("{:.1} fF", design.pad_capacitance * 1e15)),
+    ];
+    let mut text = "chosen sizes, each half:\n".to_string();
+    for (name, value) in rows {
+        text += &format!("  {name:<14} {value}\n");
+    }
+    text
 }
 
 fn check(words: &[String]) -> Result<(), String> {
@@ -149,20 +182,41 @@ fn check(words: &[String]) -> Result<(), String> {
     // CORNERS
     let command = std::iter::once("yelmatch check").chain(words.iter().map(String::as_str)).collect::<Vec<_>>().join(" ");
     let corners = yelmatch::check::corners(&options, &command, signoff.as_ref(), &mut |line| println!("{line}"));
-    if let Ok(document) = &corners {
-        println!("{document}");
-        let path = arguments.path("doc", PathBuf::from("doc/check.rst"));
-        write_report(&path, document)?;
+    if let Ok(checked) = &corners {
+        println!("{}", checked.document);
+        let path = arguments.path("doc", Path::new(BUILD).join("check/corners.rst"));
+        write_report(&path, &checked.document)?;
         println!("wrote {}", path.display());
     }
 
     // The ideal-circuit gate comes first, so that its line leads the message.
-    let corners_failed = corners.as_ref().err();
+    let corners_failed = match &corners {
+        Ok(checked) => checked.limits.as_ref().err(),
+        Err(error) => Some(error),
+    };
     let failures: Vec<String> = [verdict.as_ref().err(), corners_failed].into_iter().flatten().cloned().collect();
     if !failures.is_empty() {
         return Err(failures.join("\n"));
     }
     println!("{}", verdict.unwrap_or_default());
+    Ok(())
+}
+
+/// Refuses an output file that cannot be written, before the solve spends its minutes. The folder
+/// is made and an existing file is opened without truncation, so that its contents stay.
+fn writable(path: &Path) -> Result<(), String> {
+    let fail = |error: std::io::Error| format!("{}: cannot write: {error}", path.display());
+    if let Some(parent) = path.parent().filter(|parent| !parent.as_os_str().is_empty()) {
+        std::fs::create_dir_all(parent).map_err(fail)?;
+    }
+    if path.is_dir() {
+        return Err(format!("{}: cannot write: is a folder", path.display()));
+    }
+    let existed = path.exists();
+    std::fs::OpenOptions::new().write(true).create(true).truncate(false).open(path).map_err(fail)?;
+    if !existed {
+        std::fs::remove_file(path).map_err(fail)?;
+    }
     Ok(())
 }
 

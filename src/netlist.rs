@@ -74,8 +74,23 @@ pub fn base_feed(half: Half, index: u32) -> String {
     format!("XRB{}_{index}", half.suffix())
 }
 
+pub fn bleed(half: Half, index: u32) -> String {
+    format!("XRBL{}_{index}", half.suffix())
+}
+
 pub const VCAS_CAP: &str = "XCCAS";
 pub const VBIAS_CAP: &str = "XCBIAS";
+
+/// Net between bleed segments, from MID of the half to VSS.
+pub fn bleed_net(half: Half, index: u32, segments: u32) -> String {
+    if index == 0 {
+        half.net("MID")
+    } else if index == segments {
+        "VSS".into()
+    } else {
+        format!("BL{}_{index}", half.suffix())
+    }
+}
 
 /// Net between base-feed segments; the last segment ends on the input pin.
 pub fn base_feed_net(half: Half, index: u32, segments: u32) -> String {
@@ -120,6 +135,18 @@ pub fn core(design: &Design) -> Vec<Instance> {
                 name: base_feed(half, index),
                 kind: Kind::Rppd(design.base_feed),
                 nets: nets(&[&from, &to, "VSS"]),
+            });
+        }
+        // Q2 conducts through the bleed whenever Q1 is off, so MID cannot float up to VCAS
+        for index in 1..=design.bleed_segments {
+            instances.push(Instance {
+                name: bleed(half, index),
+                kind: Kind::Rppd(design.bleed),
+                nets: nets(&[
+                    &bleed_net(half, index - 1, design.bleed_segments),
+                    &bleed_net(half, index, design.bleed_segments),
+                    "VSS",
+                ]),
             });
         }
     }
@@ -242,6 +269,8 @@ pub fn bias(design: &Design) -> Vec<Instance> {
     add(&mut instances, "XMHOLD", pmos(sizes.start_hold), &["START", "PDB", "VL", "VL"]);
     add(&mut instances, "XMCLAMP", nmos(sizes.pair_clamp), &["PAIR", "PD", "VSS", "VSS"]);
     add(&mut instances, "XMKEEP", pmos(sizes.keep_alive), &["VBIAS", "PDB", "VL", "VL"]);
+    // The sinks are off in power-down, so VL falls; this load keeps the follower's VCE down.
+    add(&mut instances, "XMPDLOAD", nmos(sizes.pd_load), &["VL", "PD", "VSS", "VSS"]);
 
     // REPLICA
     add(&mut instances, "XMP3", mos(Channel::P, sizes.mirror, sizes.mirror_replica), &["VBIAS", "MIRROR", "VL", "VL"]);

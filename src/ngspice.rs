@@ -145,6 +145,13 @@ fn error_line(text: &str) -> Option<String> {
 
 // RUNS
 
+static STARTED: AtomicUsize = AtomicUsize::new(0);
+
+/// ngspice runs started by this process.
+pub fn started() -> usize {
+    STARTED.load(Ordering::SeqCst)
+}
+
 fn find_ngspice() -> Option<PathBuf> {
     let path = std::env::var_os("PATH").unwrap_or_default();
     std::env::split_paths(&path)
@@ -181,6 +188,8 @@ fn run_one(
         .map_err(|cause| io(format!("cannot write the deck: {cause}")))?;
     std::fs::write(folder.join(".spiceinit"), spiceinit)
         .map_err(|cause| io(format!("cannot write .spiceinit: {cause}")))?;
+
+    STARTED.fetch_add(1, Ordering::SeqCst);
 
     // SPICE_USERINIT_DIR is set so that ngspice reads this folder's .spiceinit and
     // no other one that a caller's environment may point at.
@@ -297,14 +306,14 @@ pub fn run_all(
     Ok(outcomes)
 }
 
+// PATH is process-wide, so the tests that change it or run ngspice take turns.
+#[cfg(test)]
+pub(crate) static PATH_LOCK: std::sync::Mutex<()> = std::sync::Mutex::new(());
+
 #[cfg(test)]
 mod tests {
     use super::*;
     use std::ffi::OsString;
-    use std::sync::Mutex;
-
-    // PATH is process-wide, so the tests that change it take turns.
-    static PATH_LOCK: Mutex<()> = Mutex::new(());
 
     struct PathSwap {
         saved: Option<OsString>,

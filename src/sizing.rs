@@ -54,6 +54,65 @@ impl Surround {
     }
 }
 
+/// Refuses an element that the lumped network cannot take: a value that is not a finite number,
+/// or a frequency, source, capacitance, Q, temperature or base resistance that is not positive.
+/// The elimination would otherwise meet an undefined admittance and stop on a singular pivot.
+pub fn check_elements(device: &Device, collector: &Collector, surround: &Surround) -> Result<(), String> {
+    let mut positive = vec![
+        ("the frequency", surround.frequency),
+        ("the source resistance", surround.source),
+        ("the pad capacitance", surround.pad),
+        ("the temperature", surround.kelvin),
+        ("rbb of the input pair", device.rbb),
+    ];
+    if let Some((capacitance, q)) = surround.dc_block {
+        positive.extend([("the DC block", capacitance), ("the Q of the DC block", q)]);
+    }
+    let qs = [
+        ("the Q of the base inductor", surround.base_inductor_q),
+        ("the Q of the bondwire", surround.bondwire.and_then(|(_, q)| q)),
+        ("the Q of the emitter inductance", surround.emitter_q),
+        ("the Q of the pad", surround.pad_q),
+    ];
+    positive.extend(qs.into_iter().filter_map(|(name, q)| q.map(|q| (name, q))));
+    if let Some((name, value)) = positive.iter().find(|(_, value)| !(value.is_finite() && *value > 0.0)) {
+        return Err(format!("{name} is {value}, which the lumped network cannot take"));
+    }
+
+    let mut finite = vec![
+        ("gm of the input pair", device.gm),
+        ("gpi of the input pair", device.gpi),
+        ("Cbe of the input pair", device.cpi),
+        ("Cbc of the input pair", device.cmu),
+        ("Ccs of the input pair", device.ccs),
+        ("IC of the input pair", device.ic),
+        ("IB of the input pair", device.ib),
+        ("the bondwire", surround.bondwire.map_or(0.0, |(inductance, _)| inductance)),
+        ("the wiring at the input pin", surround.wiring.0),
+        ("the wiring at the emitter pin", surround.wiring.1),
+    ];
+    if let Some(y) = device.measured {
+        finite.extend(y.iter().flatten().flat_map(|entry| [("the measured Y of the input pair", entry.re), ("the measured Y of the input pair", entry.im)]));
+    }
+    if let Collector::Measured { input, forward, current, base_current } = *collector {
+        finite.extend([
+            ("the cascode's input admittance", input.re),
+            ("the cascode's input admittance", input.im),
+            ("the cascode's forward admittance", forward.re),
+            ("the cascode's forward admittance", forward.im),
+            ("IC of the cascode", current),
+            ("IB of the cascode", base_current),
+        ]);
+    }
+    if let Some((name, value)) = finite.iter().find(|(_, value)| !value.is_finite()) {
+        return Err(format!("{name} is {value}, which the lumped network cannot take"));
+    }
+    if !(surround.base_feed.is_finite() && surround.base_feed.norm() > 0.0) {
+        return Err(format!("the base feed's admittance is {}, which the lumped network cannot take", surround.base_feed));
+    }
+    Ok(())
+}
+
 /// Base inductance outside the package and the emitter inductance.
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct Match {
@@ -386,14 +445,14 @@ pub fn decibels(factor: f64) -> f64 {
 }
 
 #[cfg(test)]
-mod tests {
+pub(crate) mod tests {
     use super::*;
 
-    fn device() -> Device {
+    pub(crate) fn device() -> Device {
         Device { gm: 0.06, gpi: 0.06 / 1000.0, rbb: 4.0, cpi: 67e-15, cmu: 0.0, ccs: 0.0, ic: 1.55e-3, ib: 1.55e-6, measured: None }
     }
 
-    fn surround(pad: f64) -> Surround {
+    pub(crate) fn surround(pad: f64) -> Surround {
         Surround {
             frequency: 1.575e9,
             source: 25.0,

@@ -49,9 +49,17 @@ pub struct Carried {
     pub load_w: f64,
     pub base_feed: Rppd,
     pub base_feed_segments: u32,
+    pub bleed: Rppd,
+    pub bleed_segments: u32,
     pub decoupling_w: f64,
     pub decoupling_l: f64,
     pub replica_nx: u32,
+}
+
+impl Carried {
+    pub fn cascode(&self) -> crate::device::Cascode {
+        crate::device::Cascode { nx: self.cascode_nx, bleed: self.bleed, bleed_segments: self.bleed_segments }
+    }
 }
 
 #[derive(Clone, Debug, PartialEq)]
@@ -68,7 +76,6 @@ pub struct Spec {
     pub mixer_coupling: f64,
     pub mixer_resistance: f64,
     pub mixer_shunt: f64,
-    pub vdd: f64,
     pub lead_inductance: f64,
     pub lead_resistance: f64,
     pub board_capacitance: f64,
@@ -102,7 +109,7 @@ impl Spec {
             frequency: doc.quantity("band.center", Unit::Hertz)?,
             source_resistance: doc.quantity("source.resistance", Unit::Ohm)?,
             pad_capacitance: Lossy {
-                value: doc.quantity("pad.capacitance", Unit::Farad)?,
+                value: pad_capacitance(doc, "pad.capacitance")?,
                 q: doc.number("pad.q")?,
             },
             dc_block: Lossy {
@@ -117,7 +124,6 @@ impl Spec {
             mixer_coupling: doc.quantity("mixer_load.coupling", Unit::Farad)?,
             mixer_resistance: doc.quantity("mixer_load.resistance", Unit::Ohm)?,
             mixer_shunt: doc.quantity("mixer_load.shunt", Unit::Farad)?,
-            vdd: doc.quantity("supply.voltage", Unit::Volt)?,
             lead_inductance: doc.quantity("supply.lead_inductance", Unit::Henry)?,
             lead_resistance: doc.quantity("supply.lead_resistance", Unit::Ohm)?,
             board_capacitance: doc.quantity("supply.board_capacitance", Unit::Farad)?,
@@ -150,6 +156,8 @@ impl Spec {
                 load_w: design::rppd_width(doc, "load.w")?,
                 base_feed: design::rppd(doc, "base_feed")?,
                 base_feed_segments: doc.count("base_feed.segments", 1, 16)?,
+                bleed: design::rppd(doc, "bleed")?,
+                bleed_segments: doc.count("bleed.segments", 1, 32)?,
                 decoupling_w: design::cmim_side(doc, "decoupling.w")?,
                 decoupling_l: design::cmim_side(doc, "decoupling.l")?,
                 replica_nx: doc.count("bench_bias.replica_nx", 1, 10)?,
@@ -171,6 +179,30 @@ impl Spec {
     pub fn omega(&self) -> f64 {
         2.0 * std::f64::consts::PI * self.frequency
     }
+}
+
+// PAD AND PACKAGE
+// Cp stands for a bond pad with its package lead, from a bare pad to a large leaded package.
+pub const PAD_CAPACITANCE_MIN: f64 = 10e-15;
+pub const PAD_CAPACITANCE_MAX: f64 = 2e-12;
+
+/// Refuses a Cp outside the range that the sizing takes for a pad with its package.
+pub fn pad_range(value: f64) -> Result<f64, String> {
+    let inside = value >= PAD_CAPACITANCE_MIN * (1.0 - 1e-9) && value <= PAD_CAPACITANCE_MAX * (1.0 + 1e-9);
+    if inside {
+        Ok(value)
+    } else {
+        Err(format!(
+            "{} fF is outside the {} fF to {} pF of a pad with its package",
+            crate::quantity::trimmed(value * 1e15, 3),
+            PAD_CAPACITANCE_MIN * 1e15,
+            PAD_CAPACITANCE_MAX * 1e12
+        ))
+    }
+}
+
+pub fn pad_capacitance(doc: &Document, key: &str) -> Result<f64, InputError> {
+    pad_range(doc.quantity(key, Unit::Farad)?).map_err(|message| doc.error(key, message))
 }
 
 const LIBRARIES: [&str; 3] = ["typ", "wcs", "bcs"];

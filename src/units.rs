@@ -24,6 +24,23 @@ impl Unit {
             Unit::Meter => &["m"],
         }
     }
+
+    fn example(self) -> &'static str {
+        match self {
+            Unit::Farad => "300fF",
+            Unit::Henry => "1nH",
+            Unit::Ohm => "50ohm",
+            Unit::Hertz => "1.575GHz",
+            Unit::Volt => "1.2V",
+            Unit::Ampere => "1.45mA",
+            Unit::Meter => "10u",
+        }
+    }
+}
+
+/// The reason given for a bare number where a quantity is expected.
+pub fn missing_unit(unit: Unit) -> String {
+    format!("no unit (a value in {unit} carries its unit or prefix, as in \"{}\")", unit.example())
 }
 
 impl fmt::Display for Unit {
@@ -58,9 +75,19 @@ const PREFIXES: &[(&str, f64)] = &[
     ("a", 1e-18),
 ];
 
-/// Reads a number with an optional SI prefix and unit symbol ("300fF", "50k", "1.575GHz").
-/// M is mega as in SI, not milli as in SPICE.
+/// Reads a number with an SI prefix, its unit symbol or both ("300fF", "50k", "1.575GHz", "2.5V").
+/// M is mega as in SI, not milli as in SPICE. A bare number is refused, because a value written
+/// for nH or fF would otherwise be read in henries or farads.
 pub fn parse(text: &str, unit: Unit) -> Result<f64, UnitError> {
+    read(text, unit, false)
+}
+
+/// Reads a value of a netlist, where a bare number is in SI units as SPICE has it.
+pub fn parse_netlist(text: &str, unit: Unit) -> Result<f64, UnitError> {
+    read(text, unit, true)
+}
+
+fn read(text: &str, unit: Unit, bare: bool) -> Result<f64, UnitError> {
     let fail = |reason: String| UnitError {
         text: text.to_string(),
         reason,
@@ -88,6 +115,9 @@ pub fn parse(text: &str, unit: Unit) -> Result<f64, UnitError> {
     if !value.is_finite() {
         return Err(fail("not a finite number".into()));
     }
+    if suffix.trim().is_empty() {
+        return if bare { Ok(value) } else { Err(fail(missing_unit(unit))) };
+    }
     let scale = scale_of(suffix, unit).ok_or_else(|| {
         fail(format!(
             "unknown unit '{suffix}' for a value in {unit} (a prefix T G M k m u n p f a, then {unit} or nothing)"
@@ -108,9 +138,6 @@ fn exponent_follows(text: &str, index: usize) -> bool {
 
 fn scale_of(suffix: &str, unit: Unit) -> Option<f64> {
     let suffix = suffix.trim();
-    if suffix.is_empty() {
-        return Some(1.0);
-    }
     // "2m" of a length could be metres or milli, so it is refused
     if unit == Unit::Meter && suffix == "m" {
         return None;
@@ -180,8 +207,8 @@ mod tests {
         assert!(close(parse("50k", Unit::Ohm).unwrap(), 50e3));
         assert!(close(parse("40ohm", Unit::Ohm).unwrap(), 40.0));
         assert!(close(parse("1.575GHz", Unit::Hertz).unwrap(), 1.575e9));
-        assert!(close(parse("2.5", Unit::Volt).unwrap(), 2.5));
-        assert!(close(parse("1e-12", Unit::Farad).unwrap(), 1e-12));
+        assert!(close(parse("2.5V", Unit::Volt).unwrap(), 2.5));
+        assert!(close(parse("1e-12F", Unit::Farad).unwrap(), 1e-12));
         assert!(close(parse("1.5e-3A", Unit::Ampere).unwrap(), 1.5e-3));
         assert!(close(parse("1M", Unit::Ohm).unwrap(), 1e6));
         assert!(close(parse("1m", Unit::Ohm).unwrap(), 1e-3));
@@ -203,6 +230,18 @@ mod tests {
         assert!(parse("--1p", Unit::Farad).is_err());
         assert!(parse("2m", Unit::Meter).is_err());
         assert!(close(parse("2mm", Unit::Meter).unwrap(), 2e-3));
+    }
+
+    #[test]
+    fn bare_number_is_refused() {
+        for text in ["21.51", "2.5", "1e-12", "300", " 300 ", "-3", "0"] {
+            let error = parse(text, Unit::Henry).unwrap_err();
+            assert_eq!(error.text, text);
+            assert!(error.to_string().contains("no unit"), "{error}");
+        }
+        assert!(parse("300pF", Unit::Henry).unwrap_err().to_string().contains("unknown unit 'pF'"));
+        assert!(close(parse_netlist("5e-15", Unit::Farad).unwrap(), 5e-15));
+        assert!(close(parse_netlist("5f", Unit::Farad).unwrap(), 5e-15));
     }
 
     #[test]

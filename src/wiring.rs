@@ -57,7 +57,7 @@ pub fn capacitance(netlist: &str, nets: &[&str]) -> Result<Vec<f64>, String> {
         let [_, first, second, value] = words[..] else {
             return Err(format!("{}: a capacitor needs two nets and a value: {}", card.place(), card.text));
         };
-        let farads = units::parse(&value.to_lowercase().replace("meg", "M"), Unit::Farad)
+        let farads = units::parse_netlist(&value.to_lowercase().replace("meg", "M"), Unit::Farad)
             .map_err(|error| format!("{}: {error}", card.place()))?;
         for (index, net) in nets.iter().enumerate() {
             if first.eq_ignore_ascii_case(net) || second.eq_ignore_ascii_case(net) {

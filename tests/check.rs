@@ -4,7 +4,7 @@ use std::process::Command;
 use num_complex::Complex64 as C;
 use yelmatch::check::{self, Extracted, Figures, FirstOrderForms, Predicted};
 use yelmatch::kit::{Corner, Kit};
-use yelmatch::size::Voltages;
+use yelmatch::size::{Limits, Voltages};
 
 const CORNERS: [&str; 5] = ["tt", "slow_cold", "fast_hot", "fast_hot_hbt_wcs", "slow_cold_hbt_bcs"];
 
@@ -244,6 +244,142 @@ fn known_differences_in_each_sign() {
         assert!(table.contains(cell), "{cell}\n{table}");
     }
     assert!(!table.contains(check::NOT_HELD));
+}
+
+// LIMITS
+
+const LIMITS: &str = "signoff/lna.limits.toml";
+
+fn limits() -> Limits {
+    Limits::read(&root().join(LIMITS)).unwrap()
+}
+
+fn sized() -> Figures {
+    Figures {
+        ic: 1.407,
+        first: 1.087,
+        second: 1.254,
+        largest: 1.254,
+        supply: 3.314,
+        input: C::new(51.3, 1.2),
+        reflection: -35.2,
+        gain: 18.04,
+        noise: 1.18,
+    }
+}
+
+fn bench() -> Figures {
+    Figures {
+        ic: 1.411,
+        first: 1.084,
+        second: 1.256,
+        largest: 1.256,
+        supply: 3.080,
+        input: C::new(54.6, -3.2),
+        reflection: -25.5,
+        gain: 17.97,
+        noise: 1.34,
+    }
+}
+
+/// The limits of the sign-off file at tt, which holds, and at slow_cold with the figures given.
+fn judged(sizing: Figures, simulated: Figures) -> (Vec<String>, Result<(), String>) {
+    let (typical_sizing, typical_bench) = (sized(), bench());
+    let predicted = [("tt", &typical_sizing), ("slow_cold", &sizing)];
+    let benches = [("tt", &typical_bench), ("slow_cold", &simulated)];
+    check::judge_limits(&limits(), Path::new(LIMITS), &predicted, &benches)
+}
+
+fn failure(sizing: Figures, simulated: Figures) -> String {
+    let (lines, verdict) = judged(sizing, simulated);
+    let error = verdict.unwrap_err();
+    assert!(lines.iter().any(|line| line.ends_with(": FAILS")), "{lines:?}");
+    error
+}
+
+#[test]
+fn figures_inside_every_limit_hold() {
+    let (lines, verdict) = judged(sized(), bench());
+    assert_eq!(verdict, Ok(()));
+    assert_eq!(lines.len(), 12, "{lines:?}");
+    assert!(lines[0].starts_with("the prediction against signoff/lna.limits.toml") && lines[6].starts_with("the bench against"), "{lines:?}");
+    assert!(lines.iter().filter(|line| line.starts_with("  ")).all(|line| line.ends_with(": holds")), "{lines:?}");
+    // IDD in mA from the op bench against the 5 mA of the limits file
+    assert!(lines[10].starts_with("  idd ") && lines[10].contains("3.080 mA  at tt"), "{}", lines[10]);
+    assert!(lines[11].contains("1.256 V   at tt (npn13G2)") && lines[5].contains("1.254 V   at tt (Q2)"), "{lines:?}");
+}
+
+#[test]
+fn prediction_just_inside_and_just_past() {
+    assert_eq!(judged(Figures { gain: 15.01, second: 1.499, ..sized() }, bench()).1, Ok(()));
+    let error = failure(Figures { gain: 14.99, ..sized() }, bench());
+    assert_eq!(error, "the prediction fails signoff/lna.limits.toml: gain is 14.99 dB at slow_cold, under the limit of 15 dB");
+    let error = failure(Figures { second: 1.501, ..sized() }, bench());
+    assert!(error.contains("vce_max is 1.501 V at slow_cold (Q2), over the limit of 1.5 V"), "{error}");
+}
+
+#[test]
+fn bench_just_inside_and_just_past() {
+    let (lines, verdict) = judged(sized(), Figures { supply: 4.999, noise: 2.999, ..bench() });
+    assert_eq!(verdict, Ok(()));
+    assert!(lines[10].contains("4.999 mA  at slow_cold"), "{}", lines[10]);
+    let error = failure(sized(), Figures { supply: 5.001, ..bench() });
+    assert_eq!(error, "the bench fails signoff/lna.limits.toml: idd is 5.001 mA at slow_cold, over the limit of 5 mA");
+    let error = failure(sized(), Figures { noise: 3.001, ..bench() });
+    assert!(error.contains("nf is 3.001 dB at slow_cold, over the limit of 3 dB"), "{error}");
+    // the op bench takes the largest VCE over every npn13G2, not only Q1 and Q2
+    let error = failure(sized(), Figures { largest: 1.501, ..bench() });
+    assert!(error.contains("the bench fails") && error.contains("vce_max is 1.501 V at slow_cold (npn13G2)"), "{error}");
+}
+
+#[test]
+fn either_source_past_a_limit_fails_alone() {
+    let error = failure(sized(), Figures { reflection: -9.5, ..bench() });
+    assert!(error.starts_with("the bench fails") && error.contains("s11 is -9.50 dB at slow_cold, over the limit of -10 dB"), "{error}");
+    assert!(!error.contains("the prediction"), "{error}");
+    let error = failure(Figures { reflection: -9.5, ..sized() }, bench());
+    assert!(error.starts_with("the prediction fails") && error.contains("s11 is -9.50 dB at slow_cold"), "{error}");
+    assert!(!error.contains("the bench"), "{error}");
+}
+
+#[test]
+fn a_missing_figure_fails() {
+    let error = failure(sized(), Figures { noise: f64::NAN, ..bench() });
+    assert!(error.starts_with("the bench fails") && error.contains("NF of the bench at slow_cold is NaN"), "{error}");
+    let error = failure(Figures { second: f64::NAN, ..sized() }, bench());
+    assert!(error.starts_with("the prediction fails") && error.contains("Q2 of the prediction at slow_cold is NaN"), "{error}");
+    let (lines, verdict) = check::judge_limits(&limits(), Path::new(LIMITS), &[], &[]);
+    let error = verdict.unwrap_err();
+    assert!(error.contains("the prediction fails") && error.contains("the bench fails") && error.contains("no |S11| to pick from"), "{error}");
+    assert_eq!(lines.iter().filter(|line| line.ends_with(": FAILS")).count(), 2, "{lines:?}");
+}
+
+#[test]
+fn gain_past_the_design_fails_the_check_and_names_gain() {
+    let scratch = tempfile::tempdir().unwrap();
+    let views = scratch.path().join("views");
+    let spec = root().join("specs/gnss_l1.toml");
+    let design = root().join("design/gnss_l1.toml");
+    yelmatch::emit::emit(&spec, &design, &views).unwrap();
+    let options = check::Options {
+        spec,
+        design,
+        limits: case("limits_gain_20db.toml"),
+        cache: scratch.path().join("cache"),
+        work: scratch.path().join("work"),
+        build: views,
+        benches: root().join("benches"),
+    };
+    let mut printed = Vec::new();
+    let checked = check::corners(&options, "yelmatch check", None, &mut |line| printed.push(line.to_string())).unwrap();
+    assert!(checked.document.contains("Corner check"), "the tables are written when a limit fails");
+    let error = checked.limits.unwrap_err();
+    for source in ["the prediction", "the bench"] {
+        assert!(error.contains(&format!("{source} fails {}: gain is ", options.limits.display())), "{error}");
+    }
+    assert_eq!(error.matches("under the limit of 20 dB").count(), 2, "{error}");
+    let failing: Vec<&str> = printed.iter().filter(|line| line.ends_with(": FAILS")).map(|line| line.split_whitespace().next().unwrap()).collect();
+    assert_eq!(failing, ["gain", "gain"], "{printed:?}");
 }
 
 // COMMAND

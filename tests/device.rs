@@ -1,8 +1,9 @@
-use std::path::PathBuf;
+use std::path::{Path, PathBuf};
 use std::sync::{Mutex, MutexGuard};
 
 use yelmatch::device::{self, BaseFeed, Grid};
 use yelmatch::kit::{self, Corner, Kit};
+use yelmatch::ngspice;
 
 // PATH is process-wide, so every test that runs ngspice or changes PATH takes this lock.
 static PATH_LOCK: Mutex<()> = Mutex::new(());
@@ -98,11 +99,8 @@ fn tiny_table_is_physical() {
         &mut |line| lines.push(line.to_string()),
     )
     .unwrap();
-    assert!(
-        lines[0].starts_with("device table: 2 operating points at tt, "),
-        "{lines:?}"
-    );
-    assert_eq!(lines.last().unwrap(), "device table: 2 of 2");
+    assert_eq!(lines[0], "device table: 2 operating points at tt in one ngspice run");
+    assert_eq!(lines.last().unwrap(), "device table: 1 of 1 runs");
 
     // thermal voltage at 27 °C
     let thermal_voltage = 8.617333262e-5 * (27.0 + 273.15);
@@ -124,6 +122,66 @@ fn tiny_table_is_physical() {
         );
         assert!(point.cbe > 0.0 && point.gx > 0.0 && point.beta > 1.0);
     }
+}
+
+#[test]
+fn a_corner_is_one_ngspice_run() {
+    let _lock = lock();
+    let kit = Kit::locate().unwrap();
+    let folder = tempfile::tempdir().unwrap();
+    let grid = Grid { nx: vec![6, 10], instances: vec![1, 2, 3], ..tiny_grid() };
+    let upper = Grid { nx: vec![4], instances: vec![1], collector_voltage: 1.4, ..tiny_grid() };
+    let before = ngspice::started();
+    let tables = device::tables(&[grid, upper], &kit, &folder.path().join("devices"), &folder.path().join("work"), &mut |_| {}).unwrap();
+
+    // the rppd run at tt for the replica feeds, and the deck of the corner
+    assert_eq!(ngspice::started() - before, 2);
+    assert_eq!((tables[0].len(), tables[1].len()), (12, 2));
+    assert!(folder.path().join("work/tt/deck.sp").is_file());
+    assert!(folder.path().join("work/replica_feed/rppd_tt_0/run.log").is_file());
+}
+
+/// A stub ngspice on PATH that answers the rppd run with two resistances and a table deck
+/// with the log `case` of tests/cases. PATH holds only the stub, so the script uses shell
+/// builtins alone.
+fn stub(bin: &Path, case: &str) {
+    use std::os::unix::fs::PermissionsExt;
+    let script = format!(
+        "#!/bin/sh\nread -r title < deck.sp\ncase \"$title\" in\n  rppd*) printf 'r0 = 1.18e4\\nr1 = 4.9e5\\n' ;;\n  \
+         *) while IFS= read -r line; do printf '%s\\n' \"$line\"; done < '{}' ;;\nesac\n",
+        root().join("tests/cases").join(case).display()
+    );
+    let file = bin.join("ngspice");
+    std::fs::write(&file, script).unwrap();
+    std::fs::set_permissions(&file, std::fs::Permissions::from_mode(0o755)).unwrap();
+}
+
+fn table_with_stub(case: &str) -> String {
+    let _lock = lock();
+    let kit = Kit::locate().unwrap();
+    let folder = tempfile::tempdir().unwrap();
+    stub(folder.path(), case);
+    let saved = std::env::var_os("PATH");
+    std::env::set_var("PATH", folder.path());
+    let result = device::table(&tiny_grid(), &kit, &folder.path().join("devices"), &folder.path().join("work"), &mut |_| {});
+    match saved {
+        Some(value) => std::env::set_var("PATH", value),
+        None => std::env::remove_var("PATH"),
+    }
+    assert!(!device::cache_file(&tiny_grid(), &kit, &folder.path().join("devices")).exists());
+    result.unwrap_err().to_string()
+}
+
+#[test]
+fn a_figure_missing_from_the_deck_fails() {
+    let message = table_with_stub("device_deck_missing.out");
+    assert!(message.contains("ngspice run tt did not print gm_1"), "{message}");
+}
+
+#[test]
+fn a_garbled_figure_of_the_deck_fails() {
+    let message = table_with_stub("device_deck_garbled.out");
+    assert!(message.contains("\"beta_1 = nan\""), "{message}");
 }
 
 #[test]

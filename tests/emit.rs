@@ -212,7 +212,7 @@ fn headers_name_the_spec_and_design_given() {
     assert_eq!(first_line(folder, "netlist/lna.spice"), format!("* lna, written by yelmatch emit from {design}"));
     assert_eq!(first_line(folder, "lef/lna.lef"), format!("# lna, written by yelmatch emit from {design}"));
     assert_eq!(first_line(folder, "bench.param"), format!("* bench parameters, written by yelmatch emit from {spec} and {design}"));
-    assert_eq!(first_line(folder, "probes.inc"), format!("* probes of the op benches, written by yelmatch emit from {design}"));
+    assert_eq!(first_line(folder, "probes.inc"), format!("* probes of the op and startup benches, written by yelmatch emit from {design}"));
     for path in files_in(folder) {
         let text = String::from_utf8_lossy(&std::fs::read(&path).unwrap()).to_string();
         assert!(!text.contains("gnss_l1"), "{} names gnss_l1", path.display());
@@ -281,7 +281,7 @@ fn bench_decks() -> Vec<(String, String)> {
         .map(|path| (path.file_name().unwrap().to_string_lossy().to_string(), std::fs::read_to_string(&path).unwrap()))
         .collect();
     decks.sort();
-    assert_eq!(decks.len(), 8, "{:?}", decks.iter().map(|(name, _)| name).collect::<Vec<_>>());
+    assert_eq!(decks.len(), 9, "{:?}", decks.iter().map(|(name, _)| name).collect::<Vec<_>>());
     decks
 }
 
@@ -389,6 +389,33 @@ fn odd_base_feed_fails() {
     let design = folder.path().join("design.toml");
     std::fs::write(&design, text).unwrap();
     refused("specs/gnss_l1.toml", design.to_str().unwrap(), "base_feed.segments must be even");
+}
+
+/// Emit into a folder that holds one obstacle, which must stay the only thing in it.
+fn writes_nothing_past(obstacle: &str, folder: bool, expected: &str) {
+    let out = tempfile::tempdir().unwrap();
+    let blocked = out.path().join(obstacle);
+    if folder {
+        std::fs::create_dir_all(blocked.join("kept")).unwrap();
+    } else {
+        std::fs::write(&blocked, "kept\n").unwrap();
+    }
+    let output = yelmatch(&["emit", "specs/gnss_l1.toml", "--out", out.path().to_str().unwrap()]);
+    let message = String::from_utf8_lossy(&output.stderr);
+    assert!(!output.status.success(), "emit wrote through {obstacle}");
+    assert!(message.contains(expected), "message: {message}");
+    let left: Vec<PathBuf> = std::fs::read_dir(out.path()).unwrap().map(|entry| entry.unwrap().path()).collect();
+    assert_eq!(left, [blocked], "emit left part of the set");
+}
+
+#[test]
+fn failed_write_of_the_last_file_leaves_nothing() {
+    writes_nothing_past("probes.inc", true, "probes.inc: cannot write: is a folder");
+}
+
+#[test]
+fn failed_folder_midway_leaves_nothing() {
+    writes_nothing_past("lef", false, "lef/lna.lef: cannot write");
 }
 
 #[test]

@@ -116,6 +116,57 @@ fn garbled_cp_fails() {
     refused(&scratch, &output, "--cp '300q'");
 }
 
+/// A size run without ngspice on the path, so that a value that passes the checks of the
+/// arguments ends at the kit lookup, ahead of the first step of the solve.
+fn size_without_ngspice(scratch: &Scratch, extra: &[&str]) -> Output {
+    let bare = path_without_ngspice();
+    scratch.size("specs/gnss_l1.toml", extra, Some(bare.path().to_str().unwrap()))
+}
+
+#[test]
+fn cp_outside_the_pad_range_fails_before_the_solve() {
+    for cp in ["0f", "-3f", "1e9f", "300pF", "9.99f", "2.01p"] {
+        let scratch = Scratch::new();
+        let output = size_without_ngspice(&scratch, &["--cp", cp]);
+        refused(&scratch, &output, &format!("--cp '{cp}': "));
+        assert!(text(&output).contains("outside the 10 fF to 2 pF"), "{cp}:\n{}", text(&output));
+        assert!(!text(&output).contains("ngspice"), "{cp} reached the solve:\n{}", text(&output));
+    }
+}
+
+#[test]
+fn cp_without_unit_fails() {
+    let scratch = Scratch::new();
+    let output = size_without_ngspice(&scratch, &["--cp", "300"]);
+    refused(&scratch, &output, "--cp '300': no unit");
+}
+
+#[test]
+fn cp_at_the_ends_of_the_pad_range_passes() {
+    for cp in ["10f", "10.01f", "1.99p", "2p"] {
+        let scratch = Scratch::new();
+        let output = size_without_ngspice(&scratch, &["--cp", cp]);
+        refused(&scratch, &output, "ngspice was not found on PATH");
+        assert!(!text(&output).contains("--cp"), "{cp}:\n{}", text(&output));
+    }
+}
+
+#[test]
+fn unwritable_out_fails_before_the_solve() {
+    let scratch = Scratch::new();
+    let below_a_file = scratch.path("design.toml/design.toml");
+    let output = size_without_ngspice(&scratch, &["--out", &below_a_file]);
+    refused(&scratch, &output, &format!("{below_a_file}: cannot write"));
+    let folder = scratch.path("work");
+    std::fs::create_dir_all(&folder).unwrap();
+    let output = size_without_ngspice(&scratch, &["--out", &folder]);
+    refused(&scratch, &output, &format!("{folder}: cannot write: is a folder"));
+    let fresh = scratch.path("new/design.toml");
+    let output = size_without_ngspice(&scratch, &["--out", &fresh]);
+    refused(&scratch, &output, "ngspice was not found on PATH");
+    assert!(!Path::new(&fresh).exists(), "the trial left {fresh} behind");
+}
+
 #[test]
 fn budget_below_every_current_fails() {
     let scratch = Scratch::new();
@@ -152,6 +203,30 @@ fn value(design: &str, key: &str) -> String {
 }
 
 #[test]
+fn default_out_is_in_the_build_folder() {
+    let tree = tempfile::tempdir().unwrap();
+    for file in ["specs/gnss_l1.toml", "signoff/lna.limits.toml", "design/gnss_l1.toml"] {
+        std::fs::create_dir_all(tree.path().join(file).parent().unwrap()).unwrap();
+        std::fs::copy(root().join(file), tree.path().join(file)).unwrap();
+    }
+    let committed = tree.path().join("design/gnss_l1.toml");
+    let before = std::fs::metadata(&committed).unwrap().modified().unwrap();
+    let output = {
+        let _turn = SHARED_TURN.lock().unwrap_or_else(|poisoned| poisoned.into_inner());
+        let cache = shared_cache();
+        Command::new(env!("CARGO_BIN_EXE_yelmatch"))
+            .current_dir(tree.path())
+            .args(["size", "specs/gnss_l1.toml", "--cp", "300f", "--cache", &cache])
+            .output()
+            .expect("yelmatch runs")
+    };
+    assert!(output.status.success(), "{}", text(&output));
+    assert!(text(&output).contains("wrote build/design/gnss_l1.toml"), "{}", text(&output));
+    assert!(tree.path().join("build/design/gnss_l1.toml").is_file());
+    assert_eq!(std::fs::metadata(&committed).unwrap().modified().unwrap(), before, "size wrote the committed design file");
+}
+
+#[test]
 fn second_cp_gives_a_different_consistent_design() {
     let scratch = Scratch::new();
     let output = scratch.size_shared("specs/gnss_l1.toml", &["--cp", "200f"]);
@@ -183,7 +258,7 @@ fn every_step_is_printed() {
     let output = scratch.size_shared("specs/gnss_l1.toml", &[]);
     assert!(output.status.success(), "{}", text(&output));
     let printed = text(&output);
-    for step in 1..=9 {
+    for step in 1..=10 {
         assert!(printed.contains(&format!("\nstep {step}:")), "no step {step}");
     }
     for form in ["Rin k^2 / wT", "1/(w0^2 (Cbe + Cp)) - Le", "wT Le / k^2", "k / (2 w0 Le)", "sqrt(2 Rin / R0)"] {
@@ -211,6 +286,53 @@ fn every_step_is_printed() {
     assert_eq!(divider.iter().filter(|line| line.contains("VCE2 up to")).count(), 5);
     let scales = step_lines(&printed, 9);
     assert_eq!(scales.iter().filter(|line| line.contains("IC1 scale") && line.contains("used")).count(), 5);
+
+    // The committed design holds every limit that the sizing predicts.
+    let judged = step_lines(&printed, 10);
+    let rows: Vec<&str> = judged[1..].iter().map(|line| line.split_whitespace().next().unwrap_or_default()).collect();
+    assert_eq!(rows, ["s11", "gain", "nf", "idd", "vce_max"], "{judged:?}");
+    assert!(judged[1..].iter().all(|line| line.ends_with(": holds")), "{judged:?}");
+    assert!(scratch.design_is_untouched(), "the solve no longer gives the committed design");
+}
+
+/// A solve in this process on the shared cache, with its own limits file and Cp.
+fn solve(scratch: &Scratch, limits: &str, pad: Option<f64>) -> (Result<yelmatch::size::Solved, String>, String) {
+    let _turn = SHARED_TURN.lock().unwrap_or_else(|poisoned| poisoned.into_inner());
+    let options = yelmatch::size::Options {
+        spec: PathBuf::from("specs/gnss_l1.toml"),
+        limits: root().join(limits),
+        pad,
+        out: PathBuf::from(scratch.path("design.toml")),
+        cache: PathBuf::from(shared_cache()),
+        work: PathBuf::from(scratch.path("work")),
+    };
+    let mut printed = String::new();
+    let solved = yelmatch::size::size(&options, &mut |line| {
+        printed += line;
+        printed += "\n";
+    });
+    (solved, printed)
+}
+
+#[test]
+fn nf_over_a_limit_of_0p1_db_fails_and_names_nf() {
+    let scratch = Scratch::new();
+    let (solved, printed) = solve(&scratch, "tests/cases/limits_nf_0p1.toml", None);
+    let error = solved.err().unwrap_or_else(|| panic!("the solve held an NF limit of 0.1 dB:\n{printed}"));
+    assert!(printed.contains("\nstep 10:"), "{printed}");
+    assert!(error.contains("the design fails its limits: nf is "), "{error}");
+    assert!(error.contains("over the limit of 0.1 dB"), "{error}");
+    let rows: Vec<&str> = error.lines().filter(|line| line.ends_with(": holds")).map(|line| line.split_whitespace().next().unwrap()).collect();
+    assert_eq!(rows, ["s11", "gain", "idd", "vce_max"], "{error}");
+}
+
+#[test]
+fn cp_of_zero_fails_and_names_the_candidate() {
+    let scratch = Scratch::new();
+    let (solved, printed) = solve(&scratch, "signoff/lna.limits.toml", Some(0.0));
+    let error = solved.err().unwrap_or_else(|| panic!("the solve took Cp = 0:\n{printed}"));
+    assert!(error.starts_with("Nx = ") && error.contains("Rin = "), "{error}");
+    assert!(error.contains("the pad capacitance is 0"), "{error}");
 }
 
 /// The lines of one printed step, its own line first.

@@ -134,7 +134,7 @@ pub fn build(design: &Design) -> Result<Cell, String> {
     // MOS band, left to right: small PMOS, mirror row, replica, NMOS
     let small_names = ["XMINVP", "XMOFF", "XMHOLD", "XMKEEP"];
     let mirror_names = ["XMSENSE", "XMP1", "XMP2", "XMP3"];
-    let nmos_names = ["XMSINK", "XMINVN", "XMCLAMP"];
+    let nmos_names = ["XMPDLOAD", "XMSINK", "XMINVN", "XMCLAMP"];
     let small_x = MAIN_X + 3.0;
     let mut cursor = small_x;
     let mut small_slots = Vec::new();
@@ -451,11 +451,6 @@ pub fn build(design: &Design) -> Result<Cell, String> {
         sources_to(&mut cell, device, vss_bus.y0 + 100);
         let gate_poly = cell.devices[device].pin("G", Layer::GatPoly);
         let pad = gate_head(&mut cell, gate_poly);
-        let drain = match *name {
-            "XMSINK" => start_line,
-            "XMINVN" => pdb_line,
-            _ => pair_line,
-        };
         if *name == "XMSINK" {
             cell.draw(Layer::Metal1, Rect::new(pad.x0, nm(vl_y), pad.x1, pad.y1));
             vl_right = um(pad.x1);
@@ -464,6 +459,19 @@ pub fn build(design: &Design) -> Result<Cell, String> {
             nmos_gates.push(um(pad.centre().0));
         }
         let strip = cell.devices[device].pin("D", Layer::Metal1);
+        if *name == "XMPDLOAD" {
+            // drain down to the VL line, which passes below on its way to the gate of XMSINK
+            let metal = drain_vias(&mut cell, strip);
+            let x = um(metal.x0) + um(STRIP) / 2.0;
+            cell.draw(Layer::Metal2, Rect::new(metal.x0, nm(vl_y) - 250, metal.x1, metal.y1));
+            via_pad(&mut cell, Layer::Metal1, Layer::Metal2, x, vl_y);
+            continue;
+        }
+        let drain = match *name {
+            "XMSINK" => start_line,
+            "XMINVN" => pdb_line,
+            _ => pair_line,
+        };
         drain_riser(&mut cell, strip, drain);
         nmos_drains.push((drain, um(strip.x0) + 0.08));
     }

@@ -28,6 +28,11 @@ const CAP_GAP: f64 = 2.0;
 const TAP_SIZE: f64 = 1.7; // TopMetal1 to Metal5 landing of a capacitor's top plate
 const TAP_Y: f64 = 37.0;
 const TOP_MARGIN: f64 = 5.4;
+const BLEED_X: f64 = 16.0; // first bleed segment, left of the cascode's column
+const BLEED_PITCH: f64 = 2.0;
+const BLEED_GAP: f64 = 2.5; // top of the VDD strap to the bleed row
+const BLEED_RISER: f64 = 15.0; // centre of the Metal3 riser from MID
+const BLEED_JOG: (f64, f64) = (21.5, 22.3); // Metal3 from MID to the riser, below Q2
 
 /// Pitch of the Q1 instances of a half, in um.
 fn input_pitch(nx: u32) -> f64 {
@@ -39,7 +44,7 @@ pub fn input_row(nx: u32, instances: u32) -> f64 {
     f64::from(instances) * input_pitch(nx) * 1e-6
 }
 
-pub fn build(design: &Design) -> Cell {
+pub fn build(design: &Design) -> Result<Cell, String> {
     let instances = netlist::core(design);
     let take = |name: &str| -> Instance {
         instances
@@ -61,8 +66,22 @@ pub fn build(design: &Design) -> Cell {
     // A load too long for the strap lifts the strap's top edge and everything above it, while
     // the VDD pin stays where lna_bias meets it.
     let lift = (LOAD_Y + design.load.l * 1e6 + LOAD_HEAD - VDD_STRAP_TOP).max(0.0);
-    let cap_y = CAP_Y + lift;
+    // the bleed row sits between the VDD strap and the decoupling, which it lifts
+    let bleed_y = VDD_STRAP_TOP + lift + BLEED_GAP + 0.61;
+    let bleed_top = bleed_y + design.bleed.l * 1e6 + 0.61;
+    let bleed_right = BLEED_X + (design.bleed_segments - 1) as f64 * BLEED_PITCH + design.bleed.w * 1e6 + 0.2;
+    let bleed_drop = bleed_right + 1.0; // centre of the Metal1 from the last segment to the tie strip
+    let cap_y = (CAP_Y + lift).max(bleed_top + BLEED_GAP + 0.6);
     let height = cap_y + cap_l + 0.6 + TOP_MARGIN;
+    let vcas_tap_left = half_width - CAP_GAP / 2.0 - 0.45 - TAP_SIZE;
+    if bleed_drop + 0.25 + 1.0 > vcas_tap_left {
+        return Err(format!(
+            "the bleed of {} segments reaches {:.1} um, past the tap of the VCAS decoupling at {:.1} um",
+            design.bleed_segments,
+            bleed_drop + 0.25,
+            vcas_tap_left
+        ));
+    }
     let centre = nm(half_width);
     let mut cell = Cell::new(CELL, Rect::um(0.0, 0.0, width, height));
 
@@ -188,6 +207,34 @@ pub fn build(design: &Design) -> Cell {
         half_cell.cuts(Layer::Metal1, Rect::new(vdd_landing.x0, load_top.y0, vdd_landing.x1, load_top.y1));
         half_cell.stack(Layer::Metal2, Layer::Metal5, vdd_landing);
 
+        // BLEED
+        // One serpentine row above the VDD strap, from MID at its left end to the tie strip at
+        // its right end. MID climbs to it on Metal3, across the output run and the VCAS bus.
+        let mut bleeds = Vec::new();
+        for index in 1..=design.bleed_segments {
+            let x = BLEED_X + (index - 1) as f64 * BLEED_PITCH;
+            bleeds.push(half_cell.add_device(take(&netlist::bleed(half, index)), at(x, bleed_y)));
+        }
+        for index in 0..bleeds.len() - 1 {
+            let terminal = if index % 2 == 0 { "2" } else { "1" };
+            let from = half_cell.devices[bleeds[index]].pin(terminal, Layer::Metal1);
+            let to = half_cell.devices[bleeds[index + 1]].pin(terminal, Layer::Metal1);
+            half_cell.draw(Layer::Metal1, from.union(&to));
+        }
+        let bleed_start = half_cell.devices[bleeds[0]].pin("1", Layer::Metal1);
+        let jog = Rect::um(BLEED_RISER - 0.4, BLEED_JOG.0, column_x + 0.5, BLEED_JOG.1);
+        half_cell.cuts(Layer::Metal2, Rect::new(mid_cut.x0, jog.y0, mid_cut.x1, jog.y1));
+        half_cell.draw(Layer::Metal3, jog);
+        let landing = Rect::new(nm(BLEED_RISER - 0.4), bleed_start.y0 - 250, nm(BLEED_RISER + 0.4), bleed_start.y1 + 250);
+        half_cell.draw(Layer::Metal3, Rect::new(landing.x0, jog.y0, landing.x1, landing.y1));
+        half_cell.stack(Layer::Metal1, Layer::Metal3, landing);
+        half_cell.draw(Layer::Metal1, Rect::new(landing.x1 - 10, bleed_start.y0, bleed_start.x1, bleed_start.y1));
+        let last = if bleeds.len() % 2 == 1 { "2" } else { "1" };
+        let bleed_end = half_cell.devices[*bleeds.last().unwrap()].pin(last, Layer::Metal1);
+        let drop = Rect::new(nm(bleed_drop - 0.25), nm(TIE_Y.0), nm(bleed_drop + 0.25), bleed_end.y1);
+        half_cell.draw(Layer::Metal1, drop);
+        half_cell.draw(Layer::Metal1, Rect::new(bleed_end.x0, bleed_end.y0, drop.x1, bleed_end.y1));
+
         merge_half(&mut cell, half_cell, half, centre);
     }
 
@@ -231,7 +278,7 @@ pub fn build(design: &Design) -> Cell {
         cell.stack(Layer::Metal1, Layer::Metal5, Rect::new(bottom.x0 + 500, top_ring, bottom.x1 - 500, top_ring + nm(RING_WIDTH)));
     }
 
-    cell
+    Ok(cell)
 }
 
 /// Copies one half into the cell; the negative half is the mirror image about the centre line.

@@ -7,7 +7,7 @@ use crate::netlist::{BIAS_INSTANCE, CORE_INSTANCE, TOP_CELL};
 
 /// lna: lna_bias on the left, abutting lna_core, whose VBIAS, VCAS and VDD pins meet those of lna_bias at the shared edge.
 pub fn build(design: &Design) -> Result<Cell, String> {
-    let core = super::core::build(design);
+    let core = super::core::build(design)?;
     let bias = super::bias::build(design)?;
     let core_x = bias.boundary.x1;
     let core_box = core.boundary.shift(core_x, 0);

@@ -1,5 +1,5 @@
 # Written by tests/cases/derive.sh from specs/gnss_l1.toml: a bias budget that leaves 3.63 mA for both halves at the worst corner
-# Values carry their unit ("300fF", "1nH"); a bare number is in SI units.
+# Values carry their unit, their prefix or both ("300fF", "300f", "1nH"); a bare number is refused.
 # Prefixes are SI: M is mega, m is milli.
 
 [band]
@@ -30,8 +30,7 @@ coupling = "4pF"
 resistance = "1kohm"
 shunt = "100fF"
 
-[supply]
-voltage = "2.5V"
+[supply]                         # the supply voltage of each corner comes from the limits file
 lead_inductance = "1nH"
 lead_resistance = "0.2ohm"
 board_capacitance = "1nF"
@@ -87,6 +86,11 @@ segments = 4
 w = "0.5u"
 l = "23u"
 
+[bleed]                          # rppd segments in series from MID to VSS, each half
+segments = 16
+w = "0.5u"
+l = "23u"
+
 [decoupling]                     # cap_cmim on VCAS and on VBIAS
 w = "45u"
 l = "45u"
@@ -100,7 +104,7 @@ cascode_lower = { w = "1u", l = "40u" }      # rppd, VCAS to the two diodes
 rail_feed = { w = "1u", l = "70u" }          # rppd, VDD to the VBE multiplier
 rail_segment = { w = "0.5u", l = "23u" }     # rppd segment of the multiplier's divider
 rail_upper = 6                   # segments from the follower's base to the multiplier's base
-rail_lower = 9                   # segments from the multiplier's base to the trim tap
+rail_lower = 10                  # segments from the multiplier's base to the trim tap
 rail_trim = 3                    # segments from the trim tap to the foot
 trim_sinks = 2                   # npn13G2 from the trim tap, each a copy of a small-pair device
 rail_collector = { w = "1u", l = "14u" }     # rppd in the follower's collector
@@ -115,11 +119,12 @@ mirror = { w = "20u", l = "1u" }             # sg13_lv_pmos finger of the PTAT m
 mirror_reference = 2             # fingers of each branch of the PTAT core
 mirror_replica = 16              # fingers of the mirror into the replica
 start_sink = { w = "0.15u", l = "10u" }
-start = { w = "0.5u", l = "1u" }
+start = { w = "0.15u", l = "1u" }
 inverter_n = { w = "1u", l = "0.13u" }
 inverter_p = { w = "2u", l = "0.13u" }
 mirror_off = { w = "2u", l = "0.13u" }
 start_hold = { w = "1u", l = "0.13u" }
 pair_clamp = { w = "1u", l = "0.13u" }
 keep_alive = { w = "0.15u", l = "6u" }
+pd_load = { w = "0.3u", l = "1u" }         # load of VL in power-down
 replica_bypass = "25u"           # cap_cmim side, across the replica's base feed

@@ -11,35 +11,64 @@ that shares its die with a microcontroller.
 `size` runs ngspice over a grid of npn13G2 operating points at every corner, with the cascode base
 and the PTAT reference of the bias block as built, solves the emitter count, the bias current, Le,
 Lb and RL on the lumped network of one half, and the PTAT resistor and replica feed of the bias
-block, prints every step and writes design/gnss_l1.toml. `check` proves the sizing equations against
-ngspice on an ideal lumped circuit, through both branches of the device model, each within 5 %,
-and sets every prediction at every corner and crossing against the op, sp and noise benches on the
-emitted schematic (and, with `--extracted`, against the last sign-off run) in doc/check.rst. `emit` writes the netlist of
-the block lna (the cascode lna_core and its bias block lna_bias), its routed layout (GDS, with
-gds21), its LEF (with lef21), the list of kit PCells that KLayout places, build/bench.param with
-every off-die element of the benches and build/probes.inc with the voltage probes of the
-operating-point benches, from the spec and design files given. `yelmatch wiring SPEC --netlist FILE`
-compares the wiring capacitance at the pins that the sizing assumes with an extracted netlist.
+block, prints every step and writes build/design/gnss_l1.toml. `check` proves the sizing equations
+of the committed design/gnss_l1.toml against ngspice on an ideal lumped circuit, through both
+branches of the device model, each within 5 %, and sets every prediction at every corner and
+crossing against the op, sp and noise benches on the emitted schematic (and, with `--extracted`,
+against the last sign-off run) in build/check/corners.rst. It fails where the prediction or a bench
+leaves the S11, gain, NF, IDD or VCE row of signoff/lna.limits.toml at any of them. `emit` writes the netlist of the block
+lna (the cascode lna_core and its bias block lna_bias), its routed layout (GDS, with gds21), its LEF
+(with lef21), the list of kit PCells that KLayout places, build/bench.param with every off-die
+element of the benches and build/probes.inc with the voltage probes of the operating-point benches,
+from the spec file and the committed design file, and writes either every file or none.
+`yelmatch wiring SPEC --netlist FILE` compares the wiring capacitance at the pins that the sizing
+assumes with an extracted netlist. `yelmatch help` prints the options of every command.
+
+Every quantity of the spec and design files carries its unit, its SI prefix or both ("300fF",
+"300f", "1nH"), and a bare number is refused. `--cp` takes the same form and, like
+`[pad] capacitance`, must lie between 10 fF and 2 pF. A key that nothing reads is refused.
+
+## Committed views
+
+The commands above write under build/ and leave the committed files alone. Two make targets write
+the committed views:
+
+| target | writes | from |
+|---|---|---|
+| `make design` | design/gnss_l1.toml | `yelmatch size specs/gnss_l1.toml --cp 300f`, the solve that signoff compares with the committed file |
+| `make check-doc` | doc/check.rst | `yelmatch check specs/gnss_l1.toml --extracted`, after a sign-off run of the same emitted views |
 
 ## Set-up
 
-The machine must have Rust, KLayout, ngspice, Magic, netgen, the IHP SG13G2 kit under `$PDK_ROOT`
-and the sign-off command `signoff`, which this project needs and does not contain. Then:
+The machine must have Rust, KLayout, ngspice, Magic, netgen, git, the IHP SG13G2 kit under
+`$PDK_ROOT` and the sign-off command `signoff`, which this project needs and does not contain.
+Then the whole job is one command:
 
-    make            # crate, netlist, PCells and the merged GDS in build/gds/lna.gds
     export PATH=$PWD/target/release:$PATH   # puts yelmatch on the path for the commands above
-    make test       # crate tests, the script tests, the ideal-circuit check, signoff run
-                    # signoff/lna.toml and the wiring check
+    make all test   # crate, netlist, PCells and the merged GDS in build/gds/lna.gds, then the tests
 
-`make test` is the test command that CI runs through `.ci/run`.
+`make test` runs the crate tests, the script tests, the README test, signoff run signoff/lna.toml
+and the wiring check, and is the test command that CI runs through `.ci/run`. The README test
+(tests/readme.sh) clones HEAD, copies the device cache of build/devices into the clone, runs the
+yelmatch commands of this file in their order and fails if any committed file changed. Its check is
+the ideal-circuit check of the run (`make ideal-check` runs it alone).
+
+`.ci/run` on a fresh clone with an empty HOME, which builds the crate and runs `make test`, took
+21.2 minutes on 8 cores at commit 29eec4a and 45.5 minutes on 2 cores (pinned with taskset) at
+commit 370cc2c, before the device table of a corner went into one deck. The sign-off run is most of
+it (15.5 and 36.3 minutes of spec benches).
 
 ## Sign-off
 
 `signoff run signoff/lna.toml` runs the kit's DRC and LVS on lna, extracts the layout and runs the
 benches of benches/ (op, op_pd, startup, sp, noise, spur and iip3 at every corner of
-signoff/lna.limits.toml and at two crossings, and ripple with 40 mismatch samples at tt) on the
-extracted netlist, with the planted faults of tests/faults/. The other
-crossings of the specification's ranges were run once outside CI with signoff/crossings.toml. Only a last line of
+signoff/lna.limits.toml and at three crossings, ripple with 40 mismatch samples at tt, slow_cold and
+fast_hot, and op with 40 samples at fast_hot and at slow_cold_2v625) on the extracted netlist, with
+the planted faults of tests/faults/. The start-up bench covers power-up with PD low and with PD
+held high, the assertion and the release of PD, and prints the largest VCE of any npn13G2 and the
+largest voltage on any sg13_lv device in each. The other crossings of the specification's ranges
+were run once outside CI with signoff/crossings.toml, and signoff/peak.toml runs the second
+simulation of one start-up peak (bias notes). Only a last line of
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
 signoff/pending, with its measured figure and the reason.
 
