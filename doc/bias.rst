@@ -345,7 +345,7 @@ Faults
 
 The fault no_startup (tests/faults/no_startup.patch) removes XMSTART from the
 netlist and from the layout. signoff rebuilds the block from the patched copy,
-and in the sign-off run of ``.ci/run`` at commit 370cc2c the startup row fails
+and in the sign-off run of ``.ci/run`` at commit 6cdfaf7 the startup row fails
 with settle_us of 1000 at all six corners. With PD held through power-up and
 after each release of PD the supply current never reaches its band. At the end
 of the window it is 0.11 mA to 0.18 mA, against 2.15 mA to 4.21 mA at the
@@ -354,8 +354,8 @@ never starts at slow_cold, slow_cold_hbt_bcs and slow_cold_2v625, and starts
 late at the others (settle_ramp_us of 5.04 us at tt and 1.33 us to 1.34 us at
 the two fast corners). We did not trace what starts it there. The sign-off run
 of commit 5836264, whose bench took the nodeset into the start of the
-transient (Second simulation of one peak), caught the fault only after the
-release.
+transient (design review notes, A fault of the start-up bench), caught the
+fault only after the release.
 
 The same run catches half_emitters, with S11 of -9.93 dB to -6.12 dB over the
 six corners.
@@ -366,19 +366,21 @@ Repairs of the third review
 The third review of the block (design review notes, rows A1 to A4) found that
 Q1 was overstressed while PD held through power-up, that VL overshot at each
 release of PD, and that VL at the cold crossing stood too near its row over
-mismatch. The figures below compare two runs on the extracted netlist of lna:
+mismatch. The figures below compare runs on the extracted netlist of lna
+before the repairs (commit 8ce30c2) and after them (commit 6cdfaf7):
 
-- before: ``signoff sim signoff/lna.toml BENCH`` for the benches op, sp and
-  noise at commit 0e672d4, which holds the design of commit 6a4d45d and the
-  start-up bench of four events; for startup the same command on that design
-  with the start-up bench of commit e79f579, which starts the power-up from
-  0 V at the nodes of the nodeset, and ``signoff sim signoff/crossings.toml
-  startup --corner slow_cold_2v625`` there, because that corner was not yet a
-  corner of the sign-off;
-- after: ``signoff sim signoff/lna.toml startup`` at commit e79f579 for the
-  start-up figures, and ``.ci/run`` on a clean clone of commit 7d55ba6, whose
-  ``signoff run signoff/lna.toml`` ended with SIGNOFF PASS, for the rest.
-  Commit e79f579 changes only the start-up bench.
+- before, start-up: ``signoff sim signoff/lna.toml startup`` and ``signoff
+  sim signoff/crossings.toml startup --corner slow_cold_2v625`` on a tree of
+  commit 8ce30c2 whose benches/startup.sp and src/bench.rs are those of
+  commit 6cdfaf7. The bench of commit 8ce30c2 has no event with PD held and
+  prints no peak, and src/bench.rs writes the probe lines that the bench of
+  four events reads. Neither file changes the netlist or the layout;
+- before, the rest: ``signoff sim signoff/lna.toml BENCH`` for op, sp and
+  noise at commit 8ce30c2, and op at fast_hot with 40 samples. That op bench
+  ties VSS to ground, where the bench of commit 6cdfaf7 goes through the VSS
+  bondwire;
+- after: ``.ci/run`` on a clean clone of commit 6cdfaf7, whose ``signoff run
+  signoff/lna.toml`` ended with SIGNOFF PASS.
 
 Start-up peaks
 ~~~~~~~~~~~~~~
@@ -445,8 +447,8 @@ row                       before                       after
 worst S11                 -16.77 dB, fast_hot_hbt_wcs  -16.72 dB, fast_hot_hbt_wcs
 least gain                16.21 dB, fast_hot_hbt_wcs   16.13 dB, fast_hot_hbt_wcs
 worst NF                  1.855 dB, fast_hot_hbt_wcs   1.855 dB, fast_hot_hbt_wcs
-largest IDD               4.223 mA, fast_hot           4.214 mA, fast_hot
-largest IDD, 40 samples   4.680 mA, fast_hot           4.575 mA, fast_hot
+largest IDD               4.220 mA, fast_hot           4.214 mA, fast_hot
+largest IDD, 40 samples   4.677 mA, fast_hot           4.575 mA, fast_hot
 ========================  ===========================  ===========================
 
 The run before the repairs covers the five corners of that sign-off, and the
@@ -460,25 +462,18 @@ benches/startup_peak.sp runs the second run of the start-up bench up to the
 release, with PD held, but with the time step that ngspice chooses (at most
 5 ns) and with meas on the named collector and emitter nets of Q1 and Q2 of
 both halves instead of the probe lists. ``signoff sim signoff/peak.toml
-startup_peak --corner tt`` on the extraction of commit 7d55ba6 gives 1.2627 V
+startup_peak --corner tt`` on the extraction of commit 6cdfaf7 gives 1.2627 V
 for Q2 of each half, at the end of the window, and 1.2587 V for Q1, at
 2.86 us. At that end OUTP is 2.4982 V and MIDP 1.2354 V, 1.2628 V apart. The
-start-up bench gives vce_peak_held_v of 1.26278 V at tt in the run after the
+start-up bench gives vce_peak_held_v of 1.26277 V at tt in the run after the
 repairs.
 
-The same deck at commit 0e672d4 gives 1.6708 V for Q1 at 12.75 us, against
-vce_peak_held_v of 1.6564 V from the start-up bench as it then stood. The 14
-mV between them came from the start of the bench, not from its step. The deck
-of the second simulation has no .nodeset, and the start-up bench had one for
-its reference: under uic ngspice took the nodesets into the start of the
-transient, and at the first point of the run at tt MIRROR stood at -0.590 V,
-PAIR at 0.116 V and VBIAS at 0.143 V, where every other node was at 0 V. With
-the .ic of commit e79f579 all three start within 10 uV of 0 V, and the start-
-up bench gives vce_peak_held_v of 1.6708 V on the design of commit 0e672d4,
-the figure of the second simulation. On the design after the repairs the .ic
-moves vce_peak_held_v by less than 0.1 mV at every corner and settle_ramp_us
-at tt from 2.27 us to 1.40 us. The operating point, and so idd_op_ma, is the
-same with and without it (3.0838 mA at tt).
+The same deck, copied into a tree of commit 8ce30c2 with signoff/peak.toml,
+gives 1.6708 V for Q1 at 12.75 us, and the start-up bench of the runs before
+the repairs gives vce_peak_held_v of 1.6708 V there too. That bench starts
+the power-up from 0 V at the nodes of its nodeset with an .ic (design review
+notes, A fault of the start-up bench). The deck of the second simulation has
+neither, and the two give the same figure to four places.
 
 Calculations at tt
 ------------------

@@ -62,7 +62,7 @@ lv_vmax at slow_cold_2v625 (design review notes, A3). After the repairs of the
 rail (bias notes, Repairs of the third review) we ran the op bench over 200
 fixed-seed mismatch samples at every crossing, on the extracted netlist, with
 ``signoff sim signoff/crossings.toml op --corner CROSSING --samples 200``,
-before the repairs at commit 6a4d45d and after them at commit 7d55ba6. The
+before the repairs at commit 8ce30c2 and after them at commit 6cdfaf7. The
 crossings are the four of this configuration and the two others that are
 corners of the sign-off. The figure is lv_vmax_v, the largest voltage between
 two terminals of any sg13_lv device, which is VL against VSS in active mode.

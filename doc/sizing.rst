@@ -47,7 +47,7 @@ and reset, and .if blocks hold the instances past the first and the source
 values of each point, so each point sees the netlist that a deck of its own
 would. On 8 points at slow_cold the crate test
 corner_deck_and_point_decks_agree finds every figure equal to that of a deck a
-point. A cold ``yelmatch size specs/gnss_l1.toml --cp 300f`` at commit e29d86e
+point. A cold ``yelmatch size specs/gnss_l1.toml --cp 300f`` at commit 6cdfaf7
 made 23 ngspice runs, and size prints that count at its end. No device value
 is typed into the code. The table is cached in build/devices, keyed by the
 kit's model files, the corner and every grid value.
@@ -501,7 +501,7 @@ the bench's is the largest over every npn13G2. The op bench prints IDD in mA,
 as the limits file gives it, and the sp and noise benches print S11 and NF in
 dB. A row past its limit, or a figure that is not a number, fails the check
 after the tables are written. ``yelmatch check specs/gnss_l1.toml`` at
-commit 1421744 gives every row of the committed design inside its limit:
+commit 6cdfaf7 gives every row of the committed design inside its limit:
 
 =======  ==========  =================================  ============================
 row      limit       prediction                         bench
