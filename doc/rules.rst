@@ -48,8 +48,8 @@ spans all of them and missing if none does.
 
 pSD and Metal1 are cut when the ring's Activ under the layer no longer goes
 round the hole. The contacts are taken side by side, between the corners of the
-hole, because the project's rows stop short of the ring's corners. A side's row
-gives its own space s (the smallest) and contact size c, and a gap fails when
+hole, because the project's rows stop short of the ring's corners. Contacts side
+by side across the ring count as one place along it. A side's row gives its own space s (the smallest) and contact size c, and a gap fails when
 one more contact would fit in it, at 2 s + c (0.52 um for our rows). The gaps
 from the hole's corners to the ends of the row count the same way. A ring that
 is not a rectangle fails, because its sides are not defined.
@@ -121,12 +121,12 @@ side of a space limit (0.219 and 0.221 um, for example) lie off the kit's 5 nm
 grid. Our script measures to 1 nm and ignores the grid. The kit runs below leave
 out its off-grid table.
 
-tests/rules.sh runs 49 cases, each with its expected exit code and the words of
+tests/rules.sh runs 50 cases, each with its expected exit code and the words of
 the expected line:
 
 - the ring closed, missing, cut by 1 um on Activ, pSD, Cont and Metal1, a
   contact gap of 0.515 um (pass) and 0.520 um (fail), two unequal gaps in both
-  orders, no VSS label, a VSS label apart from the ring, and a device just
+  orders, two rows of contacts side by side across the ring, no VSS label, a VSS label apart from the ring, and a device just
   outside the ring, on the hole's edge and 5 nm over it;
 - LU.b at 19.9 um, 20.1 um, an island wholly beyond 20.1 um, two islands at
   15.0 and 19.9 um in both orders, a tie without contact and an island in NWell;

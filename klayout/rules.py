@@ -153,9 +153,19 @@ def contact_gaps(ring, contacts, dbu):
         if len(spans) < 2:
             return None, "%s side of the ring at %s has %d contacts" % (name, at(outer, dbu), len(spans))
         start, end = (strip.left, strip.right) if horizontal else (strip.bottom, strip.top)
-        spaces = [b[0] - a[1] for a, b in zip(spans, spans[1:])]
-        space = min(spaces)
         size = min(b - a for a, b in spans)
+
+        # contacts side by side across the ring count as one place along it
+        merged = [spans[0]]
+        for low, high in spans[1:]:
+            if low <= merged[-1][1]:
+                merged[-1] = (merged[-1][0], max(merged[-1][1], high))
+            else:
+                merged.append((low, high))
+        spans = merged
+        if len(spans) < 2:
+            return None, "%s side of the ring at %s has its contacts in one place" % (name, at(outer, dbu))
+        space = min(b[0] - a[1] for a, b in zip(spans, spans[1:]))
         # one more contact fits where a gap takes the contact and a space on either side
         allowed = 2 * space + size
         gaps = [(spans[0][0] - start, start)] + [(b[0] - a[1], a[1]) for a, b in zip(spans, spans[1:])] \

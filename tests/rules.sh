@@ -61,6 +61,7 @@ expect ring_cont_gap_0p515 pass ring.Cont "largest gap 0.515 um on the bottom si
 expect ring_cont_gap_0p520 fail ring.Cont "largest gap 0.520 um on the bottom side"
 expect ring_gaps_bottom pass ring.Cont "largest gap 0.500 um on the bottom side"
 expect ring_gaps_left pass ring.Cont "largest gap 0.500 um on the left side"
+expect ring_two_rows pass ring.Cont "largest gap 0.180 um"
 expect ring_no_vss fail ring.VSS "no VSS label"
 expect ring_vss_apart fail ring.VSS "does not reach the VSS label"
 expect device_outside fail ring.Activ "1 of 2 devices outside every ring"

@@ -167,6 +167,10 @@ contacts["bottom"] = gaps(contacts["bottom"], [0.47], True, [20])
 contacts["left"] = gaps(contacts["left"], [0.5, 0.45], False, [15, 40])
 base("ring_gaps_left", contacts).write()
 
+contacts = ring_contacts()
+contacts["bottom"] = [(x, y + offset) for x, y in contacts["bottom"] for offset in (-0.25, 0.25)]
+base("ring_two_rows", contacts).write()
+
 case = base("ring_no_vss")
 case.labels = []
 case.write()
