@@ -47,12 +47,13 @@ holds the devices, the check reports the ring open if some p+ Activ polygon
 spans all of them and missing if none does.
 
 pSD and Metal1 are cut when the ring's Activ under the layer no longer goes
-round the hole. The contacts are taken side by side, between the corners of the
-hole, because the project's rows stop short of the ring's corners. Contacts side
-by side across the ring count as one place along it. A side's row gives its own space s (the smallest) and contact size c, and a gap fails when
-one more contact would fit in it, at 2 s + c (0.52 um for our rows). The gaps
-from the hole's corners to the ends of the row count the same way. A ring that
-is not a rectangle fails, because its sides are not defined.
+round the hole. The contacts are taken one side at a time, between the corners
+of the hole, because the project's rows stop short of the ring's corners.
+Contacts that stand next to each other across the ring count as one place along
+it. A side's row gives its own space s (the smallest) and contact size c, and a
+gap fails when one more contact would fit in it, at 2 s + c (0.52 um for our
+rows). The gaps from the hole's corners to the ends of the row count the same
+way. A ring that is not a rectangle fails, because its sides are not defined.
 
 The tie to VSS is made on Metal1 alone: the merged Metal1 over the ring must
 touch a VSS text of the cell itself (8/0, 8/2 or 8/25), not one of a subcell.
