@@ -51,6 +51,7 @@ const EMITTER_TAP: f64 = 0.45;
 const LEFT_LINE: f64 = 1.9; // collector line right of the left half of a PTAT row
 const RIGHT_LINE: f64 = 3.1; // emitter line
 const TRACK_Y: f64 = 2.5; // first Metal2 track above the rail row
+const RAIL_TIE: (f64, f64) = (4.3, 4.9); // over the rail row, clear of the PCell's p+ ring
 const TOP_MARGIN: f64 = 9.3;
 const CAP_TAP: f64 = 1.7; // Metal4 to TopMetal1 landing of a top plate
 const CAP_TAP_GAP: f64 = 1.0; // last track to the landings
@@ -542,9 +543,12 @@ pub fn build(design: &Design) -> Result<Cell, String> {
     cell.label("VL", Layer::Metal1, &Rect::um(MAIN_X - 1.0, um(vl_line.y0), MAIN_X - 0.5, um(vl_line.y1)));
 
     // NPN ARRAY
-    let array_tie = Rect::um(MAIN_X, top + ARRAY_TIE.0, ring_right + 0.5, top + ARRAY_TIE.1);
-    substrate_tie(&mut cell, Rect::um(MAIN_X, top + ARRAY_TIE.0 + 0.05, ring_right - 0.5, top + ARRAY_TIE.1 - 0.05));
-    cell.draw(Layer::Metal1, array_tie);
+    // The p+ ring that the npn13G2 PCell draws around each device holds no contact, so the array
+    // gets contacted ties below and above it, both joined to the right side of the guard ring.
+    for (low, high) in [(top + ARRAY_TIE.0, top + ARRAY_TIE.1), (rail_y + RAIL_TIE.0, rail_y + RAIL_TIE.1)] {
+        substrate_tie(&mut cell, Rect::um(MAIN_X, low + 0.05, ring_right - 0.5, high - 0.05));
+        cell.draw(Layer::Metal1, Rect::um(MAIN_X, low, ring_right + 0.5, high));
+    }
 
     // PTAT rows, small device in the middle
     let mut large = pair_large.into_iter();
@@ -1028,5 +1032,29 @@ mod tests {
         let feed = f64::from(design().bias.replica_segments) * FEED_PITCH;
         assert!(cell.boundary.width() <= nm(MAIN_X + feed + 30.0), "{}", cell.boundary.width());
         assert!(cell.boundary.height() <= nm(150.0));
+    }
+
+    #[test]
+    fn every_npn_near_a_contacted_tie() {
+        let cell = cell();
+        let on = |layer: Layer| cell.shapes.iter().filter(move |shape| shape.layer == layer).map(|shape| shape.rect);
+        let ties: Vec<Rect> = on(Layer::Activ)
+            .filter(|activ| on(Layer::PSd).any(|psd| psd.contains(activ)))
+            .filter(|activ| on(Layer::Cont).any(|cont| activ.contains(&cont)))
+            .filter(|activ| !on(Layer::NWell).any(|well| well.overlaps(activ)))
+            .collect();
+        // 15 um from the centre leaves room for the collector Activ under the 20 um of LU.b
+        for device in cell.devices.iter().filter(|device| matches!(device.instance.kind, Kind::Npn { .. })) {
+            let (x, y) = device.pin("E", Layer::Metal2).centre();
+            let distance = ties
+                .iter()
+                .map(|tie| {
+                    let dx = (tie.x0 - x).max(x - tie.x1).max(0) as f64;
+                    let dy = (tie.y0 - y).max(y - tie.y1).max(0) as f64;
+                    dx.hypot(dy) / 1000.0
+                })
+                .fold(f64::INFINITY, f64::min);
+            assert!(distance <= 15.0, "{} is {distance:.2} um from a contacted tie", device.instance.name);
+        }
     }
 }
