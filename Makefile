@@ -12,7 +12,7 @@ EMITTED := $(BUILD)/netlist/lna.spice $(BUILD)/bench.param $(BUILD)/probes.inc $
 # the placed PCells stay, so that tests/klayout.sh can merge them again
 .SECONDARY:
 
-.PHONY: all emit gds test unit script-test klayout-test rules ideal-check readme-test design check-doc signoff wiring-check clean
+.PHONY: all emit gds test unit script-test klayout-test rules rules-test ideal-check readme-test design check-doc signoff wiring-check clean
 
 all: gds
 
@@ -69,14 +69,17 @@ klayout-test: gds
 	bash tests/klayout.sh
 
 # the own layout rules (guard ring, LU.b, space beside wide metal) on the merged GDS of every cell of
-# the sign-off, each cell run to its end, then the cases of tests/rules.sh
+# the sign-off, each cell run to its end; the guard-ring faults of the sign-off run this target
 rules: $(foreach cell,$(CELLS),$(BUILD)/gds/$(cell).gds)
 	@status=0; for cell in $(CELLS); do \
 		echo "$(KLAYOUT) -r klayout/rules.py -rd gds=$(BUILD)/gds/$$cell.gds -rd cell=$$cell"; \
 		$(KLAYOUT) -r klayout/rules.py -rd gds=$(BUILD)/gds/$$cell.gds -rd cell=$$cell || status=1; \
 	done; \
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout bash tests/rules.sh || status=1; \
 	exit $$status
+
+# the cases of the rule script, each with its expected verdict
+rules-test:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout bash tests/rules.sh
 
 signoff: gds $(BUILD)/size/gnss_l1.toml
 	signoff run signoff/lna.toml
@@ -85,7 +88,7 @@ signoff: gds $(BUILD)/size/gnss_l1.toml
 wiring-check: signoff
 	$(YELMATCH) wiring $(SPEC) --netlist $(BUILD)/signoff/lna/netlists/lna.spice
 
-test: unit script-test klayout-test rules readme-test signoff wiring-check
+test: unit script-test klayout-test rules rules-test readme-test signoff wiring-check
 
 clean:
 	rm -rf $(BUILD)

@@ -211,11 +211,11 @@ beta_q1, as the calculations at tt below show.
 Layout
 ------
 
-lna_bias is 112.1 um by 129.2 um inside its own closed p+ guard ring, and it
+lna_bias is 114.2 um wide inside its own closed p+ guard ring, and it
 abuts lna_core on the left, so that its VBIAS and VCAS pins (Metal4) and its
 VDD strap (Metal5) meet the core's at the shared edge. The two rings are joined
 by Metal1 bars. PD is a Metal3 pin at the bottom edge. The top cell lna is
-306.1 um by 129.2 um.
+308.2 um by 129.2 um (lef/lna.lef).
 
 - The single resistors stand as columns on the left, under a Metal5 VDD spine.
   The 60 segments of the replica's feed run along the bottom, with XCREP over
@@ -227,16 +227,18 @@ by Metal1 bars. PD is a Metal3 pin at the bottom edge. The top cell lna is
   of each row. The rail row above it holds the sinks, the foot, the
   multiplier and the follower, and XCRAIL and XCCOLL lie over the Metal2
   tracks of that row.
-- Every N+ area outside the NWell lay within 20 um of a contacted substrate
-  tie in the layout of commit b63b7ff. This was measured once there by a script
-  that is not committed, and not again on the present layout. The project's
-  own check of the rule (pending row yelmatch:kit_rules) is not built yet.
+- The p+ ring that the npn13G2 PCell draws around each device holds no
+  contact, so the array has a contacted substrate tie below it and another
+  over the rail row, both joined to the guard ring on Metal1. Every N+ area
+  outside the NWell then lies within 13.64 um of a contacted tie (LU.b of
+  ``make rules``, layout rules notes).
 
 The layout refuses sizes that it cannot arrange, among them a PTAT array
 without an odd number of columns and a replica of other than two devices, and
-any instance of the netlist that it does not place. In the sign-off run it
-passes the kit's DRC deck and matches the schematic with 156 devices and
-9 ports. Extraction adds 847.9 fF of wiring capacitance.
+any instance of the netlist that it does not place. In the sign-off run of
+``.ci/run`` at commit 6cdfaf7 it passes the kit's DRC deck and matches the
+schematic with 190 devices and 9 ports, and extraction adds 974.3 fF of wiring
+capacitance.
 
 Testbenches
 -----------

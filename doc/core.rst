@@ -276,7 +276,8 @@ from 2.4 um to 75 um. Only cmim fails, at sizes the core does not use.
 The design file is refused where a cap_cmim side lies outside 2.4 um to 75 um.
 The deck does not check that a guard ring is closed or contacted. A ring with a
 1 um gap and a ring without contacts both pass, so the project's own ring check
-must catch them (pending row yelmatch:guard_ring).
+of ``make rules`` catches them (layout rules notes, with the faults
+missing_guard_ring and broken_guard_ring of the sign-off).
 
 Run time
 --------
@@ -291,11 +292,12 @@ once and shared them), the KLayout script tests, the ideal-circuit check, a
 fresh solve of the design for the rebuilt check, and the sign-off with its two
 faults at five corners.
 
-The whole ``.ci/run`` at commit 7d55ba6 (lna with its bias block, six
-corners, 120 ripple samples, 80 op samples and four faults) took 2929 s, or
-48 min 49 s, on a clean clone with an empty HOME and a copy of the shared
-folder beside it, held to two cores of this machine with taskset. It ended
-with SIGNOFF PASS and exit status 0. The spec stage of the sign-off took
-2349 s of it and the faults 300 s. In the spec stage the six runs of the iip3
-bench took 3671 s of the 4325 s that the runs of all benches took together,
-two at a time.
+The whole ``.ci/run`` at commit 6cdfaf7 (lna with its bias block, six
+corners, 120 ripple samples, 80 op samples and four faults) took 1593 s, or
+26 min 33 s, on a clean clone with an empty HOME on the 8 cores of this
+machine, with nothing else running. It ended with SIGNOFF PASS and exit status
+0. The spec stage of the sign-off took 1230 s of it and the faults 224 s. In
+the spec stage the six runs of the iip3 bench took 4626 s of the 5587 s that
+the runs of all benches took together, from the times of their run folders.
+The same run held to two cores with taskset, while six other cores of the
+machine ran ngspice, took 4169 s.

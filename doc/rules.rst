@@ -89,8 +89,7 @@ which our cells do not draw.
 Results on the cells
 --------------------
 
-``make rules`` on the layout that commit 6cdfaf7 builds (this branch leaves the
-layout generator alone) gives:
+``make rules`` on the layout of commit f0842a5 gives:
 
 =============  =========  =========  =========
 check          lna_core   lna_bias   lna
@@ -98,19 +97,26 @@ check          lna_core   lna_bias   lna
 rings          1          1          2
 devices        52         138        190
 contact gap    0.320 um   0.300 um   0.320 um
-LU.b           6.580 um   27.860 um  27.860 um
+LU.b           6.580 um   13.640 um  13.640 um
 M1.e           2.040 um   0.250 um   0.250 um
 M2.e           none       1.920 um   1.920 um
 M5.f           none       1.880 um   1.880 um
 =============  =========  =========  =========
 
-Every other class prints none found, and every ring check passes. LU.b fails in
-lna_bias, and in lna through it. The farthest N+ Activ lies at (43.817, 96.409)
-in the array of npn13G2_Nx1 of lna_bias, 27.86 um from the nearest contacted
-tie. It is the collector Activ of the devices, which sit in their own p+ rings,
-and those rings hold no contact. The kit's LU.b passes the same layout (last row
-of the comparison below), because it counts those rings as ties. The failure is reported here and
-the layout is left as it is.
+Every other class prints none found, and every check passes. The farthest N+
+Activ of lna_bias lies at (50.150, 82.189), the collector of a device in the
+middle row of the PTAT array, 13.64 um from the contacted tie below the array.
+
+The layout of commit 6cdfaf7 failed LU.b at 27.86 um in lna_bias, and in lna
+through it. The farthest N+ Activ was the collector of XQMULT at (43.817,
+96.409), in the top row of the npn13G2 array. Every npn13G2 sits in the p+ ring
+that its PCell draws, and those rings hold no contact, so the top row was far
+from every contacted tie. Commit f0842a5 adds a second contacted tie over the
+top row, joined like the first to the Metal1 of the guard ring. The kit's LU.b
+passes both layouts, because it counts the rings of the PCells as ties. The
+crate test every_npn_near_a_contacted_tie fails where the centre of any npn13G2
+of lna_bias lies more than 15 um from a contacted tie outside NWell (XQB_17 at
+19.46 um without the new tie).
 
 Test cases
 ----------
@@ -176,7 +182,7 @@ lu_whole_20p1         LU.b 20.400 um, fail      LU.b, polygon (71.1,28;71.4,30)
 lu_20p1               LU.b 20.100 um, fail      no marker
 lu_19p9               LU.b 19.900 um, pass      no marker
 lu_tie_without_cont   LU.b 27.290 um, fail      no marker
-lna_bias              LU.b 27.860 um, fail      no marker (latchup table alone)
+lna_bias of 6cdfaf7   LU.b 27.860 um, fail      no marker (latchup table alone)
 ====================  ========================  ====================================================
 
 The space rules agree at every point, on the same edges, and the kit's width and

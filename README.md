@@ -47,16 +47,17 @@ Then the whole job is one command:
     export PATH=$PWD/target/release:$PATH   # puts yelmatch on the path for the commands above
     make all test   # crate, netlist, PCells and the merged GDS in build/gds/lna.gds, then the tests
 
-`make test` runs the crate tests, the script tests, the README test, signoff run signoff/lna.toml
-and the wiring check, and is the test command that CI runs through `.ci/run`. The README test
+`make test` runs the crate tests, the script tests, the own layout rules on every cell with their
+cases (`make rules` and `make rules-test`, layout rules notes), the README test, signoff run
+signoff/lna.toml and the wiring check, and is the test command that CI runs through `.ci/run`. The README test
 (tests/readme.sh) clones HEAD, copies the device cache of build/devices into the clone, runs the
 yelmatch commands of this file in their order and fails if any committed file changed. Its check is
 the ideal-circuit check of the run (`make ideal-check` runs it alone).
 
 `.ci/run` on a fresh clone with an empty HOME, which builds the crate and runs `make test`, took
-21.2 minutes on 8 cores at commit 29eec4a and 45.5 minutes on 2 cores (pinned with taskset) at
-commit 370cc2c, before the device table of a corner went into one deck. The sign-off run is most of
-it (15.5 and 36.3 minutes of spec benches).
+26.6 minutes on the 8 cores of this machine at commit 6cdfaf7, with nothing else running. The
+sign-off run is most of it (20.5 minutes of spec benches, whose six iip3 runs take about 13 minutes
+each, and 3.7 minutes of faults).
 
 ## Sign-off
 
