@@ -301,3 +301,12 @@ the spec stage the six runs of the iip3 bench took 4626 s of the 5587 s that
 the runs of all benches took together, from the times of their run folders.
 The same run held to two cores with taskset, while six other cores of the
 machine ran ngspice, took 4169 s.
+
+At commit 03404a6, with the own layout rules and six faults, ``.ci/run`` held
+to two cores with nothing else running took 3822 s, over the 60 minutes of CI.
+The spec stage took 2905 s and the faults 611 s. The runs start in the order of
+the configuration, so the iip3 runs began 6 minutes into the spec stage, after
+the short benches, and the last of them ran alone on one core for its final
+7 minutes. In the faults stage no_startup took 9.2 minutes of the 10.2. The
+configuration now lists the iip3 bench first and no_startup and unbalanced_load
+first among the faults.

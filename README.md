@@ -55,9 +55,11 @@ yelmatch commands of this file in their order and fails if any committed file ch
 the ideal-circuit check of the run (`make ideal-check` runs it alone).
 
 `.ci/run` on a fresh clone with an empty HOME, which builds the crate and runs `make test`, took
-26.6 minutes on the 8 cores of this machine at commit 6cdfaf7, with nothing else running. The
-sign-off run is most of it (20.5 minutes of spec benches, whose six iip3 runs take about 13 minutes
-each, and 3.7 minutes of faults).
+26.6 minutes on the 8 cores of this machine at commit 6cdfaf7 and 63.7 minutes on 2 cores (pinned
+with taskset) at commit 03404a6, each with nothing else running. The 2-core run is over the 60
+minutes that CI allows. The sign-off run is most of it (48.4 minutes of spec benches, whose six iip3
+runs take 10 to 20 minutes each, and 10.2 minutes of faults), so signoff/lna.toml now lists the
+iip3 bench and the two longest faults first, to keep both cores busy to the end.
 
 ## Sign-off
 
