@@ -304,9 +304,12 @@ machine ran ngspice, took 4169 s.
 
 At commit 03404a6, with the own layout rules and six faults, ``.ci/run`` held
 to two cores with nothing else running took 3822 s, over the 60 minutes of CI.
-The spec stage took 2905 s and the faults 611 s. The runs start in the order of
-the configuration, so the iip3 runs began 6 minutes into the spec stage, after
-the short benches, and the last of them ran alone on one core for its final
-7 minutes. In the faults stage no_startup took 9.2 minutes of the 10.2. The
-configuration now lists the iip3 bench first and no_startup and unbalanced_load
-first among the faults.
+The spec stage took 2905 s and the faults 611 s. The six iip3 runs took 10 to
+20 minutes each, 75 minutes of one core together. They began 6 minutes into the
+spec stage, after op, op_pd, startup, sp, noise, ripple and spur, and the last
+of them ran alone on one core for its final 7 minutes. A second run with the
+iip3 bench first in signoff/lna.toml, stopped 11 minutes in, had started op,
+op_pd, startup, sp, noise and ripple and no iip3 run, so the order of the benches does not
+follow that list. In the faults stage
+no_startup took 9.2 minutes of the 10.2, and the faults started in the order
+of the list, so no_startup and unbalanced_load now stand first.

@@ -58,8 +58,7 @@ the ideal-circuit check of the run (`make ideal-check` runs it alone).
 26.6 minutes on the 8 cores of this machine at commit 6cdfaf7 and 63.7 minutes on 2 cores (pinned
 with taskset) at commit 03404a6, each with nothing else running. The 2-core run is over the 60
 minutes that CI allows. The sign-off run is most of it (48.4 minutes of spec benches, whose six iip3
-runs take 10 to 20 minutes each, and 10.2 minutes of faults), so signoff/lna.toml now lists the
-iip3 bench and the two longest faults first, to keep both cores busy to the end.
+runs take 10 to 20 minutes each, and 10.2 minutes of faults).
 
 ## Sign-off
 
