@@ -77,9 +77,11 @@ rules: $(foreach cell,$(CELLS),$(BUILD)/gds/$(cell).gds)
 	done; \
 	exit $$status
 
-# the cases of the rule script, each with its expected verdict
+# the cases of the rule script, each with its expected verdict, on GDS that make_cases.py writes
 rules-test:
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout bash tests/rules.sh
+	rm -rf $(BUILD)/test/rules/cases && mkdir -p $(BUILD)/test/rules/cases
+	$(KLAYOUT) -r tests/cases/rules/make_cases.py -rd out=$(BUILD)/test/rules/cases
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout CASES=$(BUILD)/test/rules/cases bash tests/rules.sh
 
 signoff: gds $(BUILD)/size/gnss_l1.toml
 	signoff run signoff/lna.toml

@@ -121,7 +121,8 @@ of lna_bias lies more than 15 um from a contacted tie outside NWell (XQB_17 at
 Test cases
 ----------
 
-tests/cases/rules/make_cases.py writes every case GDS of the folder. A case is
+tests/cases/rules/make_cases.py writes the GDS of every case into
+build/test/rules/cases, each time ``make rules-test`` runs. A case is
 drawn around a closed ring with one device and a VSS label, and adds the shape
 under test. The GDS files use a database unit of 1 nm, so the cases 1 nm either
 side of a space limit (0.219 and 0.221 um, for example) lie off the kit's 5 nm
@@ -155,7 +156,7 @@ We ran the kit's DRC on the case GDS with KLayout 0.30.8, for example::
 
   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout $PYTHON_EXE \
     $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py \
-    --path=tests/cases/rules/m1e_0p219.gds --topcell=m1e_0p219 \
+    --path=build/test/rules/cases/m1e_0p219.gds --topcell=m1e_0p219 \
     --table=latchup --table=metal1 --table=metaln --table=topmetal2 \
     --run_dir=build/kitdrc/m1e_0p219 --no_density
 

@@ -1,8 +1,8 @@
 #!/usr/bin/env bash
 set -u
 out=${OUT:-build/test/rules}
-cases=tests/cases/rules
-misses=$cases/known_misses
+cases=${CASES:-build/test/rules/cases}
+misses=tests/cases/rules/known_misses
 mkdir -p "$out"
 passed=0
 failed=0
