@@ -2,7 +2,10 @@ SPEC := specs/gnss_l1.toml
 DESIGN := design/gnss_l1.toml
 BUILD := build
 YELMATCH := target/release/yelmatch
-KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+# The kit's PCell library writes its modules into the temporary folder under fixed names,
+# so two runs in one folder remove each other's files. Each target gets a folder of its own.
+KLAYOUT = mkdir -p $(BUILD)/tmp/$(@F) && TMPDIR=$(abspath $(BUILD))/tmp/$(@F) \
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 SOURCES := $(wildcard src/*.rs src/*/*.rs) Cargo.toml
 CELLS := lna lna_core lna_bias
 
@@ -81,7 +84,8 @@ rules: $(foreach cell,$(CELLS),$(BUILD)/gds/$(cell).gds)
 rules-test:
 	rm -rf $(BUILD)/test/rules/cases && mkdir -p $(BUILD)/test/rules/cases
 	$(KLAYOUT) -r tests/cases/rules/make_cases.py -rd out=$(BUILD)/test/rules/cases
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout CASES=$(BUILD)/test/rules/cases bash tests/rules.sh
+	mkdir -p $(BUILD)/tmp/rules-test && TMPDIR=$(abspath $(BUILD))/tmp/rules-test \
+		KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout CASES=$(BUILD)/test/rules/cases bash tests/rules.sh
 
 signoff: gds $(BUILD)/size/gnss_l1.toml
 	signoff run signoff/lna.toml

@@ -2,7 +2,9 @@
 set -u
 out=${OUT:-build/test}
 export KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout
-mkdir -p "$out"
+mkdir -p "$out/tmp"
+# the kit's PCell library writes its modules into the temporary folder under fixed names
+export TMPDIR=$(cd "$out/tmp" && pwd)
 passed=0
 failed=0
 
