@@ -95,6 +95,11 @@ Rmixn mixn 0 {mixer_resistance}
 * puts a product of its own into the IM3 bins (0.6 dB of intercept at -50 dBm).
 .options reltol = 1e-5 vntol = 1e-7 abstol = 1e-13 trtol = 1e4
 
+* SOLVER
+* The kit's spiceinit leaves ngspice on Sparse 1.3, which takes about eight times as long as KLU
+* on the extracted netlist. The two agree on every printed figure of this bench to 0.02 dB.
+.options klu
+
 .control
 tran $&time_step $&stop_time $&settle_time $&time_step
 linearize v(outp) v(outn)

@@ -71,6 +71,35 @@ fixed step T/40, reltol 1e-6, vntol 1e-8      -19.55
 fixed step T/80, reltol 1e-5                  -19.56
 ============================================  ============
 
+Solver
+------
+
+The kit's spiceinit leaves ngspice on its Sparse 1.3 solver, and the bench
+turns KLU on with ``.options klu``. On the extracted netlist a run with Sparse
+took 608 s to 1118 s of one core in the sign-off of ``.ci/run`` at commit
+20eb80c (two runs at a time on two cores), and the six runs 4480 s in all.
+``signoff sim -j 2 signoff/lna.toml iip3`` on a tree of commit be49032 with
+the KLU option added took 602 s of processor time for all six corners, on two
+cores while four other ngspice runs shared the machine. The figures of the
+two runs:
+
+==================  ==========  ==========  ==========  ==========  ==========
+corner              floor       floor       margin      iip3        iip3
+                    Sparse      KLU         KLU         Sparse      KLU
+                    dBV         dBV         dB          dBm         dBm
+==================  ==========  ==========  ==========  ==========  ==========
+tt                  -143.458    -143.444    28.99       -10.8924    -10.8924
+slow_cold           -137.537    -137.532    28.93       -14.0060    -14.0060
+fast_hot            -143.544    -143.546    24.77       -8.5526     -8.5528
+fast_hot_hbt_wcs    -147.472    -147.492    30.00       -10.2021    -10.2019
+slow_cold_hbt_bcs   -123.439    -123.440    19.65       none        none
+slow_cold_2v625     -137.917    -137.918    29.04       -13.8125    -13.8125
+==================  ==========  ==========  ==========  ==========  ==========
+
+The tones and products agree to 0.001 dB and the floors to 0.02 dB. At
+slow_cold_hbt_bcs both runs give IM3 19.65 dB over the floor, so neither
+prints an intercept there.
+
 Measurement
 -----------
 
