@@ -80,8 +80,11 @@ took 608 s to 1118 s of one core in the sign-off of ``.ci/run`` at commit
 20eb80c (two runs at a time on two cores), and the six runs 4480 s in all.
 ``signoff sim -j 2 signoff/lna.toml iip3`` on a tree of commit be49032 with
 the KLU option added took 602 s of processor time for all six corners, on two
-cores while four other ngspice runs shared the machine. The figures of the
-two runs:
+cores while four other ngspice runs shared the machine. At tt, with the two
+solvers run side by side on a tree of be49032 (``signoff sim signoff/lna.toml
+iip3 --corner tt``, each on a core of its own, six runs on the machine),
+Sparse took 709 s and KLU 96 s of processor time. The figures of the six-corner
+runs:
 
 ==================  ==========  ==========  ==========  ==========  ==========
 corner              floor       floor       margin      iip3        iip3
