@@ -313,3 +313,8 @@ op_pd, startup, sp, noise and ripple and no iip3 run, so the order of the benche
 follow that list. In the faults stage
 no_startup took 9.2 minutes of the 10.2, and the faults started in the order
 of the list, so no_startup and unbalanced_load now stand first.
+
+The two-tone bench now runs on KLU (IIP3 notes). At commit 994ab44,
+``.ci/run`` held to two cores, with a copy of the lock beside the clone and
+with other work on four of the other six cores, took 1281 s and ended with
+SIGNOFF PASS. The spec stage took 635 s and the faults 389 s.

@@ -55,10 +55,10 @@ yelmatch commands of this file in their order and fails if any committed file ch
 the ideal-circuit check of the run (`make ideal-check` runs it alone).
 
 `.ci/run` on a fresh clone with an empty HOME, which builds the crate and runs `make test`, took
-26.6 minutes on the 8 cores of this machine at commit 6cdfaf7 and 63.7 minutes on 2 cores (pinned
-with taskset) at commit 03404a6, each with nothing else running. The 2-core run is over the 60
-minutes that CI allows. The sign-off run is most of it (48.4 minutes of spec benches, whose six iip3
-runs take 10 to 20 minutes each, and 10.2 minutes of faults).
+21.4 minutes on 2 cores (pinned with taskset) at commit 994ab44, while other work ran on four of
+the other six cores of this machine. The sign-off run is most of it (10.6 minutes of spec benches
+and 6.5 minutes of faults). The two-tone bench runs on KLU, which takes an eighth of the time of
+the kit's default solver (IIP3 notes).
 
 ## Sign-off
 
