@@ -1,0 +1,198 @@
+lna datasheet
+=============
+
+lna is a balanced low-noise amplifier for the GNSS L1 band at 1.575 GHz on
+IHP SG13G2. Each half is an inductively degenerated common-emitter stage of
+npn13G2 (three instances of Nx = 10) under an npn13G2 cascode (Nx = 4), with
+an rppd load to VDD. The degeneration and the input match come from off-die
+inductors and bondwires. The bias block lna_bias sets the cascode base and
+the base feed from a PTAT reference, runs its CMOS devices from a local rail
+of about 1.2 V, and powers the block down when PD is asserted. The block runs
+from 2.5 V and draws 3.1 mA at tt.
+
+Pins
+----
+
+==========  =========  =======================================================
+pin         direction  function
+==========  =========  =======================================================
+INP, INN    in         bases of the input devices, through the base inductors
+EP, EN      inout      emitters of the input devices, to the degeneration bondwires
+OUTP, OUTN  out        differential output, collectors of the cascodes
+PD          in         power-down, 1.2 V logic, asserted high
+VDD         supply     2.5 V
+VSS         supply     ground, substrate and guard ring
+==========  =========  =======================================================
+
+The inputs sit at the base bias of the input devices, so every input needs its
+own series DC block. EP and EN must land on the package ground, which is the
+board ground. VSS has its own bondwire. The figures below hold only with the
+parts of the next section.
+
+Board and package parts
+-----------------------
+
+These are the parts with which every figure was simulated. Each lossy part is
+a series resistance that gives the stated Q at 1.575 GHz. The values are
+written into build/bench.param by ``yelmatch emit`` from specs/gnss_l1.toml
+and design/gnss_l1.toml.
+
+=============================  =========================  ======  ==============================
+part                           value                      Q       connection
+=============================  =========================  ======  ==============================
+balun                          ratio 1.414, whole         ideal   50 ohm source to the two inputs
+                               secondary to primary
+series DC block                10 pF                      100     board, in each input
+base inductor                  21.51 nH                   30      board, in each input
+input bondwire                 1 nH (1 mm)                40      to INP and INN
+pad and package capacitance    300 fF                     50      INP and INN to ground
+emitter bondwire               1.796 nH (1.796 mm)        40      EP and EN to package ground
+supply lead                    1 nH, 0.2 ohm                      board supply to VDD
+board decoupling               1 nF                               board supply to ground
+VSS bondwire                   1 nH, 0.2 ohm                      VSS to board ground
+mixer load, each output        100 fF shunt, then 4 pF            OUTP and OUTN
+                               into 1 kohm
+=============================  =========================  ======  ==============================
+
+The balun of the benches is an ideal transformer. The loss of a real balun is
+not in any figure of this datasheet, and it adds to the noise figure and
+subtracts from the gain dB for dB.
+
+Operating conditions
+--------------------
+
+The sign-off runs at the three corners of the specification and at three
+crossings of its ranges.
+
+==================  =======  =======  ========  ======  ======
+corner              process  supply   temp      res,    hbt
+                             V        °C        cap
+==================  =======  =======  ========  ======  ======
+tt                  tt       2.5      27        typ     typ
+slow_cold           ss       2.375    -40       wcs     wcs
+fast_hot            ff       2.625    85        bcs     bcs
+fast_hot_hbt_wcs    ff       2.375    85        bcs     wcs
+slow_cold_hbt_bcs   ss       2.625    -40       wcs     bcs
+slow_cold_2v625     ss       2.625    -40       wcs     wcs
+==================  =======  =======  ========  ======  ======
+
+Performance
+-----------
+
+Every figure of the table comes from the sign-off of ``.ci/run`` at commit
+994ab44 (``signoff run signoff/lna.toml``), on the netlist that signoff
+extracted from the layout of lna. The extraction holds the capacitance of the
+wiring and the devices, and no wire resistance (the default of signoff, whose
+report notes it). No row of this table was measured on the schematic alone.
+Worst is the value nearest its limit over the six corners, or over the
+samples where the row has them.
+
+=========================================  ===========  ==========  ========================  ==========
+row                                        limit        worst       where                     netlist
+=========================================  ===========  ==========  ========================  ==========
+S11 at 1.575 GHz                           ≤ -10 dB     -16.72 dB   fast_hot_hbt_wcs          extracted
+voltage gain at 1.575 GHz                  ≥ 15 dB      16.13 dB    fast_hot_hbt_wcs          extracted
+noise figure at 1.575 GHz                  ≤ 3 dB       1.855 dB    fast_hot_hbt_wcs          extracted
+supply current, active                     ≤ 5 mA       4.214 mA    fast_hot                  extracted
+supply current, active, 40 samples         ≤ 5 mA       4.575 mA    fast_hot, sample 21       extracted
+share of 40 samples with ripple            ≥ 0.95       1.00        tt, slow_cold, fast_hot   extracted
+rejection of 35 dB or more at 100 MHz
+VCE of any npn13G2, active                 ≤ 1.5 V      1.327 V     slow_cold_2v625           extracted
+VCE of any npn13G2, power-down             ≤ 1.5 V      1.345 V     slow_cold_hbt_bcs         extracted
+VCE of any npn13G2, start-up bench         ≤ 1.5 V      1.403 V     fast_hot                  extracted
+sg13_lv terminal voltage, active           ≤ 1.32 V     1.261 V     slow_cold_2v625           extracted
+sg13_lv terminal voltage, active,          ≤ 1.32 V     1.282 V     slow_cold_2v625,          extracted
+40 samples                                                          sample 26
+sg13_lv terminal voltage, power-down       ≤ 1.32 V     1.200 V     slow_cold                 extracted
+sg13_lv terminal voltage, start-up bench   ≤ 1.32 V     1.284 V     slow_cold                 extracted
+settling after the release of PD           ≤ 10 us      2.23 us     slow_cold                 extracted
+supply current, power-down (stretch)       none         239 uA      fast_hot                  extracted
+output spur (stretch)                      none         see below                             extracted
+IIP3 (stretch)                             none         see below                             extracted
+=========================================  ===========  ==========  ========================  ==========
+
+The start-up bench runs four events: power-up with PD low, power-up with PD
+held high, the assertion of PD and its release. The ripple rejection of the
+120 samples was 61.4 dB at worst (slow_cold, sample 23), from the same run.
+
+At tt the block gives -27.1 dB of S11, 17.79 dB of gain, 1.35 dB of NF and
+3.08 mA. The other corners of the same run:
+
+==================  ========  ========  ========  ========  ==========
+corner              S11       gain      NF        IDD       IDD, PD
+                    dB        dB        dB        mA        uA
+==================  ========  ========  ========  ========  ==========
+tt                  -27.09    17.79     1.347     3.084     204.0
+slow_cold           -16.99    17.42     1.116     2.153     177.6
+fast_hot            -19.41    18.13     1.496     4.214     239.1
+fast_hot_hbt_wcs    -16.72    16.13     1.855     3.653     207.1
+slow_cold_hbt_bcs   -21.92    19.08     0.963     2.328     204.3
+slow_cold_2v625     -17.46    17.52     1.113     2.215     202.8
+==================  ========  ========  ========  ========  ==========
+
+Output spur
+-----------
+
+The spur is the differential output at 100 MHz for a 50 mV peak tone that
+reaches VSS through the substrate network below. VSS returns to board ground
+through its bondwire, and the emitter bondwires land on the package ground.
+The input network, the mixer load and the supply network are those of the
+parts table, with the source switched off and PD low.
+
+==========================  ==========  ====================================
+element                     value       connection
+==========================  ==========  ====================================
+tone                        50 mV peak, tone source to board ground
+                            100 MHz
+substrate resistance        1 kohm      tone to VSS
+substrate capacitance       20 fF       tone to VSS, parallel
+VSS bondwire                1 nH        VSS to board ground, in series
+                            and 0.2 ohm
+==========================  ==========  ====================================
+
+Device mismatch sets the spur. Without mismatch the extracted netlist gives
+-195.7 dBV to -194.3 dBV at the six corners (sign-off of ``.ci/run`` at commit
+994ab44), which only shows the asymmetry of the layout.
+``signoff sim signoff/lna.toml spur --corner tt --samples 40`` at commit
+583b346, on the extracted netlist with 40 fixed-seed mismatch samples, gives
+-159.4 dBV to -134.2 dBV (sigma 6.2 dB). The spur to quote is therefore
+-134 dBV, the worst of the 40 samples at tt. The tone at VSS is -89.6 dBV in
+every run.
+
+Two-tone intercept
+------------------
+
+The intercept is measured with two tones at 1572.5 MHz and 1577.5 MHz, each
+of -50 dBm available power from the 50 ohm source, through the ideal balun
+and the input network, into the mixer load of the parts table. The figure is
+the input intercept from the mean of the lower and upper products
+(2f1 - f2 and 2f2 - f1). The sign-off of ``.ci/run`` at commit 994ab44 gives:
+
+==================  ==========  ===========
+corner              IIP3        IM3 over
+                    dBm         floor, dB
+==================  ==========  ===========
+tt                  -10.89      29.0
+slow_cold           -14.01      28.9
+fast_hot            -8.55       24.8
+fast_hot_hbt_wcs    -10.20      30.0
+slow_cold_hbt_bcs   none        19.7
+slow_cold_2v625     -13.81      29.0
+==================  ==========  ===========
+
+At slow_cold_hbt_bcs the products stand 19.7 dB over the floor of the run,
+under the 20 dB that the bench asks, so the bench prints no intercept there.
+That corner is still open in the pending row yelmatch:iip3_every_corner.
+
+Wire resistance
+---------------
+
+``signoff sim signoff/lna.toml BENCH -j 4`` for sp, noise, op and op_pd, on a
+tree of commit d80b087 with ``parasitics = "rc"`` added to the library
+section of signoff/lna.toml, extracts the wire resistance as well. Every row of
+those benches still holds there: S11 -16.68 dB, gain 17.77 dB and NF 1.82 dB
+at fast_hot_hbt_wcs, 4.12 mA at fast_hot and 4.47 mA over 40 samples, and VCE
+1.305 V at slow_cold_2v625. The gain is 1.36 to 1.64 dB higher than with the
+capacitance alone at every corner. We have not found the cause, so the
+sign-off keeps the capacitance-only extraction, and the figures of this
+datasheet are those of it.

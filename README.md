@@ -85,6 +85,6 @@ signoff/pending, with its measured figure and the reason.
 | klayout/ | PCell placement and merge scripts |
 | lef/ | the committed abstract, rebuilt and compared by signoff |
 | signoff/ | sign-off configuration, the crossing runs, the locked limits and the pending list |
-| doc/ | core, bias, sizing, crossing, ripple, spur and IIP3 notes, and the review table |
+| doc/ | the datasheet, the core, bias, sizing, crossing, ripple, spur and IIP3 notes, and the review table |
 | tests/cases/ | test inputs written for this project |
 | tests/faults/ | the planted faults that signoff runs |
