@@ -187,12 +187,38 @@ That corner is still open in the pending row yelmatch:iip3_every_corner.
 Wire resistance
 ---------------
 
-``signoff sim signoff/lna.toml BENCH -j 4`` for sp, noise, op and op_pd, on a
-tree of commit d80b087 with ``parasitics = "rc"`` added to the library
-section of signoff/lna.toml, extracts the wire resistance as well. Every row of
-those benches still holds there: S11 -16.68 dB, gain 17.77 dB and NF 1.82 dB
-at fast_hot_hbt_wcs, 4.12 mA at fast_hot and 4.47 mA over 40 samples, and VCE
-1.305 V at slow_cold_2v625. The gain is 1.36 to 1.64 dB higher than with the
-capacitance alone at every corner. We have not found the cause, so the
-sign-off keeps the capacitance-only extraction, and the figures of this
-datasheet are those of it.
+The specification asks for the block to be re-simulated after R and C
+extraction, and the sign-off extracts capacitance only. We ran
+``signoff sim -j 4 signoff/lna.toml BENCH`` for sp, noise, op, op_pd, startup
+and spur on a tree of commit d80b087 with ``parasitics = "rc"`` added to the
+library section of signoff/lna.toml, so that the wire resistance is extracted
+as well. Every row of those benches still holds there:
+
+=================================  ===========  ==================  ==================
+row                                limit        C only (994ab44)    R and C (d80b087)
+=================================  ===========  ==================  ==================
+S11, worst                         ≤ -10 dB     -16.72 dB           -16.68 dB
+gain, least                        ≥ 15 dB      16.13 dB            17.77 dB
+NF, worst                          ≤ 3 dB       1.855 dB            1.820 dB
+supply current, active             ≤ 5 mA       4.214 mA            4.119 mA
+supply current, 40 samples         ≤ 5 mA       4.575 mA            4.472 mA
+VCE, active                        ≤ 1.5 V      1.327 V             1.305 V
+VCE, start-up bench                ≤ 1.5 V      1.403 V             1.401 V
+sg13_lv voltage, start-up bench    ≤ 1.32 V     1.284 V             1.277 V
+settling after the release of PD   ≤ 10 us      2.23 us             2.25 us
+spur without mismatch, worst       none         -194.3 dBV          -154.1 dBV
+=================================  ===========  ==================  ==================
+
+The gain is 1.36 to 1.64 dB higher at every corner, because the extraction
+puts 22.8 ohm of wire in series between the collector of each cascode and
+its load resistor. A gain ratio of 1.21 (1.64 dB) from 22.8 ohm corresponds to
+a load resistor of about 110 ohm, which the wire raises by a fifth. The spur
+without mismatch rises by 40 dB, since the wiring of the two halves differs,
+and it stays 20 dB under the worst of the mismatch samples above.
+
+The sign-off keeps the extraction of capacitance only, because the start-up
+runs take four times as long on the R and C netlist (about 205 s a corner on
+one core against 54 s), and the fault no_startup, which runs that bench to its
+time-out at six corners, would no longer fit the 60 minutes of CI with the
+other benches. The other benches of the sign-off (ripple with its samples,
+iip3 and the op samples) were not run on the R and C netlist.
