@@ -99,7 +99,10 @@ slow_cold_hbt_bcs   -123.439    -123.440    19.65       none        none
 slow_cold_2v625     -137.917    -137.918    29.04       -13.8125    -13.8125
 ==================  ==========  ==========  ==========  ==========  ==========
 
-The tones and products agree to 0.001 dB and the floors to 0.02 dB. At
+The tones and products agree to 0.001 dB and the floors to 0.02 dB. In the
+sign-off of ``.ci/run`` at commit 994ab44, the first with KLU, the six runs
+took 553 s of processor time together, from the times of their run folders,
+and gave the same figures as the KLU column. At
 slow_cold_hbt_bcs both runs give IM3 19.65 dB over the floor, so neither
 prints an intercept there.
 
