@@ -9,13 +9,13 @@ KLAYOUT = mkdir -p $(BUILD)/tmp/$(@F) && TMPDIR=$(abspath $(BUILD))/tmp/$(@F) \
 SOURCES := $(wildcard src/*.rs src/*/*.rs) Cargo.toml
 CELLS := lna lna_core lna_bias
 
-EMITTED := $(BUILD)/netlist/lna.spice $(BUILD)/bench.param $(BUILD)/probes.inc $(BUILD)/lef/lna.lef \
+EMITTED := $(BUILD)/netlist/lna.spice $(BUILD)/xschem/lna.sym $(BUILD)/bench.param $(BUILD)/probes.inc $(BUILD)/lef/lna.lef \
 	$(foreach cell,$(CELLS),$(BUILD)/gds/$(cell)_route.gds $(BUILD)/layout/$(cell)_devices.json)
 
 # the placed PCells stay, so that tests/klayout.sh can merge them again
 .SECONDARY:
 
-.PHONY: all emit gds test unit script-test klayout-test rules rules-test ideal-check readme-test design check-doc signoff wiring-check clean
+.PHONY: all emit gds test unit script-test klayout-test rules rules-test ideal-check readme-test symbol-test design check-doc signoff wiring-check clean
 
 all: gds
 
@@ -68,6 +68,22 @@ design: $(BUILD)/size/gnss_l1.toml
 check-doc: $(YELMATCH)
 	$(YELMATCH) check $(SPEC) --extracted --doc doc/check.rst
 
+# the schematic testbench of the symbol, netlisted by xschem with no display and run by ngspice at
+# tt with the kit's .spiceinit; xschem starts in xschem/ because it looks for lna.sym there
+XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+TESTBENCH := $(abspath $(BUILD))/xschem/lna_tb
+symbol-test: emit
+	rm -rf $(TESTBENCH) && mkdir -p $(TESTBENCH)
+	python3 xschem/testbench.py $(TESTBENCH)/lna_tb.sch && cmp $(TESTBENCH)/lna_tb.sch xschem/lna_tb.sch
+	cd xschem && PDK=ihp-sg13g2 xschem -n -q -x -r --rcfile $(XSCHEMRC) -o $(TESTBENCH) \
+		--netlist_filename lna_tb.spice lna_tb.sch > $(TESTBENCH)/xschem.log 2>&1 || { cat $(TESTBENCH)/xschem.log; exit 1; }
+	python3 xschem/check_tb.py xschem $(TESTBENCH)/xschem.log
+	python3 xschem/check_tb.py netlist $(TESTBENCH)/lna_tb.spice benches/sp.sp
+	cd $(TESTBENCH) && PDK=ihp-sg13g2 SPICE_USERINIT_DIR=$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice OMP_NUM_THREADS=1 \
+		ngspice -b lna_tb.spice > ngspice.log 2>&1 || { cat ngspice.log; exit 1; }
+	python3 xschem/check_tb.py figures $(TESTBENCH)/ngspice.log
+	TESTBENCH=$(TESTBENCH) bash tests/symbol_tb.sh
+
 klayout-test: gds
 	bash tests/klayout.sh
 
@@ -94,7 +110,7 @@ signoff: gds $(BUILD)/size/gnss_l1.toml
 wiring-check: signoff
 	$(YELMATCH) wiring $(SPEC) --netlist $(BUILD)/signoff/lna/netlists/lna.spice
 
-test: unit script-test klayout-test rules rules-test readme-test signoff wiring-check
+test: unit script-test symbol-test klayout-test rules rules-test readme-test signoff wiring-check
 
 clean:
 	rm -rf $(BUILD)

@@ -4,7 +4,7 @@ use std::path::{Path, PathBuf};
 use crate::design::Design;
 use crate::doc::InputError;
 use crate::spec::Spec;
-use crate::{bench, layout, lef, netlist};
+use crate::{bench, layout, lef, netlist, symbol};
 
 #[derive(Debug)]
 pub enum EmitError {
@@ -46,7 +46,13 @@ pub fn render(spec: &Spec, design: &Design, spec_file: &Path, design_file: &Path
     }
     let from_design = design_file.display().to_string();
     let from_both = format!("{} and {from_design}", spec_file.display());
-    let mut files = vec![(PathBuf::from("netlist/lna.spice"), netlist::write(design, &from_design).into_bytes())];
+    let netlist_text = netlist::write(design, &from_design);
+    let symbol = symbol::text(netlist::TOP_CELL, &netlist::TOP_PORTS, &netlist_text, &from_design)
+        .map_err(|error| EmitError::Design(format!("symbol of {}: {error}", netlist::TOP_CELL)))?;
+    let mut files = vec![
+        (PathBuf::from("netlist/lna.spice"), netlist_text.into_bytes()),
+        (PathBuf::from("xschem/lna.sym"), symbol.into_bytes()),
+    ];
     // the cells apart too, to check either alone while drawing it
     let top = layout::top::build(design).map_err(EmitError::Design)?;
     let core = layout::core::build(design).map_err(EmitError::Design)?;

@@ -6,6 +6,7 @@ use lef21::{
 use crate::layout::geom::Rect;
 use crate::layout::tech::{Layer, METALS};
 use crate::layout::Cell;
+use crate::netlist::{self, Direction};
 
 fn decimal(value: i64) -> LefDecimal {
     LefDecimal::new(value, 3)
@@ -19,13 +20,17 @@ fn shape(rect: &Rect) -> LefGeometry {
 }
 
 fn direction(pin: &str) -> (LefPinDirection, Option<LefPinUse>) {
-    match pin {
-        "VDD" => (LefPinDirection::Inout, Some(LefPinUse::Power)),
-        "VSS" => (LefPinDirection::Inout, Some(LefPinUse::Ground)),
-        "OUTP" | "OUTN" => (LefPinDirection::Output { tristate: false }, Some(LefPinUse::Signal)),
-        "EP" | "EN" => (LefPinDirection::Inout, Some(LefPinUse::Signal)),
-        _ => (LefPinDirection::Input, Some(LefPinUse::Signal)),
-    }
+    let pin_use = match pin {
+        "VDD" => LefPinUse::Power,
+        "VSS" => LefPinUse::Ground,
+        _ => LefPinUse::Signal,
+    };
+    let pin_direction = match netlist::direction(pin) {
+        Some(Direction::Output) => LefPinDirection::Output { tristate: false },
+        Some(Direction::Inout) => LefPinDirection::Inout,
+        Some(Direction::Input) | None => LefPinDirection::Input,
+    };
+    (pin_direction, Some(pin_use))
 }
 
 /// Abstract of the block: its size, a pin for every port on the metal of its label,

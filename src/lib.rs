@@ -16,5 +16,6 @@ pub mod schematic;
 pub mod size;
 pub mod sizing;
 pub mod spec;
+pub mod symbol;
 pub mod units;
 pub mod wiring;

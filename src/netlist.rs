@@ -15,6 +15,23 @@ pub const CORE_INSTANCE: &str = "Xcore";
 pub const BIAS_INSTANCE: &str = "Xbias";
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Direction {
+    Input,
+    Output,
+    Inout,
+}
+
+/// The direction of a port of lna, shared by the LEF and the symbol.
+pub fn direction(port: &str) -> Option<Direction> {
+    match port {
+        "INP" | "INN" | "PD" => Some(Direction::Input),
+        "OUTP" | "OUTN" => Some(Direction::Output),
+        "EP" | "EN" | "VDD" | "VSS" => Some(Direction::Inout),
+        _ => None,
+    }
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum Channel {
     N,
     P,

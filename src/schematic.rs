@@ -3,7 +3,7 @@ use std::path::Path;
 use crate::kit::{Corner, Kit};
 
 /// Folders of the emitted views that a bench of benches/ names by a path relative to its run.
-const RELATIVE_BUILD: &str = "../build/";
+pub const RELATIVE_BUILD: &str = "../build/";
 
 /// A deck of benches/ made runnable outside signoff: the kit's models at `corner`, the supply
 /// parameter, build/bench.param and the emitted netlist of lna, which signoff supplies itself.

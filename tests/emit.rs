@@ -137,6 +137,25 @@ fn every_port_has_a_label_and_pin_shape_on_metal() {
 }
 
 #[test]
+fn symbol_has_a_pin_for_every_port_of_the_subckt_in_its_order() {
+    let out = emitted();
+    let netlist = std::fs::read_to_string(out.path().join("netlist/lna.spice")).unwrap();
+    let symbol = std::fs::read_to_string(out.path().join("xschem/lna.sym")).unwrap();
+    let subckt: Vec<&str> = netlist.lines().find(|line| line.starts_with(".subckt lna ")).unwrap().split_whitespace().skip(2).collect();
+    assert_eq!(subckt, TOP_PORTS);
+    let pins: Vec<String> = symbol
+        .lines()
+        .filter(|line| line.starts_with("B 5 "))
+        .map(|line| line.split('{').nth(1).unwrap().trim_end_matches('}').to_string())
+        .collect();
+    let directions = ["in", "in", "inout", "inout", "out", "out", "inout", "inout", "in"];
+    let wanted: Vec<String> = subckt.iter().zip(directions).map(|(port, direction)| format!("name={port} dir={direction}")).collect();
+    assert_eq!(pins, wanted);
+    let format: Vec<String> = subckt.iter().map(|port| format!("@@{port}")).collect();
+    assert!(symbol.contains(&format!("format=\"@name {} @symname\"", format.join(" "))), "{symbol}");
+}
+
+#[test]
 fn lef_has_every_port_once() {
     let out = emitted();
     let lef = lef21::LefLibrary::open(out.path().join("lef/lna.lef")).unwrap();
@@ -183,7 +202,7 @@ fn device_list_names_every_instance() {
 fn emit_is_repeatable() {
     let first = emitted();
     let second = emitted();
-    for relative in ["gds/lna_route.gds", "layout/lna_devices.json", "bench.param", "probes.inc", "netlist/lna.spice"] {
+    for relative in ["gds/lna_route.gds", "layout/lna_devices.json", "bench.param", "probes.inc", "netlist/lna.spice", "xschem/lna.sym"] {
         let a = std::fs::read(first.path().join(relative)).unwrap();
         let b = std::fs::read(second.path().join(relative)).unwrap();
         assert!(a == b, "{relative} differs between two runs");
@@ -211,6 +230,10 @@ fn headers_name_the_spec_and_design_given() {
     let folder = out.path();
     assert_eq!(first_line(folder, "netlist/lna.spice"), format!("* lna, written by yelmatch emit from {design}"));
     assert_eq!(first_line(folder, "lef/lna.lef"), format!("# lna, written by yelmatch emit from {design}"));
+    assert_eq!(
+        first_line(folder, "xschem/lna.sym"),
+        format!("v {{xschem version=3.4.7 file_version=1.2 lna, written by yelmatch emit from {design}}}")
+    );
     assert_eq!(first_line(folder, "bench.param"), format!("* bench parameters, written by yelmatch emit from {spec} and {design}"));
     assert_eq!(first_line(folder, "probes.inc"), format!("* probes of the op and startup benches, written by yelmatch emit from {design}"));
     for path in files_in(folder) {

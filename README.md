@@ -18,7 +18,7 @@ crossing against the op, sp and noise benches on the emitted schematic (and, wit
 against the last sign-off run) in build/check/corners.rst. It fails where the prediction or a bench
 leaves the S11, gain, NF, IDD or VCE row of signoff/lna.limits.toml at any of them. `emit` writes the netlist of the block
 lna (the cascode lna_core and its bias block lna_bias), its routed layout (GDS, with gds21), its LEF
-(with lef21), the list of kit PCells that KLayout places, build/bench.param with every off-die
+(with lef21), the xschem symbol of lna, the list of kit PCells that KLayout places, build/bench.param with every off-die
 element of the benches and build/probes.inc with the voltage probes of the operating-point benches,
 from the spec file and the committed design file, and writes either every file or none.
 `yelmatch wiring SPEC --netlist FILE` compares the wiring capacitance at the pins that the sizing
@@ -38,16 +38,21 @@ the committed views:
 | `make design` | design/gnss_l1.toml | `yelmatch size specs/gnss_l1.toml --cp 300f`, the solve that signoff compares with the committed file |
 | `make check-doc` | doc/check.rst | `yelmatch check specs/gnss_l1.toml --extracted`, after a sign-off run of the same emitted views |
 
+The committed symbol xschem/lna.sym is the copy of build/xschem/lna.sym that `yelmatch emit` writes,
+and signoff compares the two, like lef/lna.lef. The testbench xschem/lna_tb.sch is written by
+`python3 xschem/testbench.py`.
+
 ## Set-up
 
-The machine must have Rust, KLayout, ngspice, Magic, netgen, git, the IHP SG13G2 kit under
+The machine must have Rust, KLayout, ngspice, xschem, Magic, netgen, git, the IHP SG13G2 kit under
 `$PDK_ROOT` and the sign-off command `signoff`, which this project needs and does not contain.
 Then the whole job is one command:
 
     export PATH=$PWD/target/release:$PATH   # puts yelmatch on the path for the commands above
     make all test   # crate, netlist, PCells and the merged GDS in build/gds/lna.gds, then the tests
 
-`make test` runs the crate tests, the script tests, the own layout rules on every cell with their
+`make test` runs the crate tests, the script tests, the schematic testbench of the symbol (`make
+symbol-test`, symbol notes), the own layout rules on every cell with their
 cases (`make rules` and `make rules-test`, layout rules notes), the README test, signoff run
 signoff/lna.toml and the wiring check, and is the test command that CI runs through `.ci/run`. The README test
 (tests/readme.sh) clones HEAD, copies the device cache of build/devices into the clone, runs the
@@ -84,7 +89,8 @@ signoff/pending, with its measured figure and the reason.
 | benches/ | ngspice testbenches, and the script that spreads the ripple samples |
 | klayout/ | PCell placement and merge scripts |
 | lef/ | the committed abstract, rebuilt and compared by signoff |
+| xschem/ | the committed symbol, rebuilt and compared by signoff, its testbench, the generator of the testbench and its check |
 | signoff/ | sign-off configuration, the crossing runs, the locked limits and the pending list |
-| doc/ | core, bias, sizing, crossing, ripple, spur and IIP3 notes, and the review table |
+| doc/ | core, bias, sizing, crossing, ripple, spur, IIP3 and symbol notes, and the review table |
 | tests/cases/ | test inputs written for this project |
 | tests/faults/ | the planted faults that signoff runs |
