@@ -21,34 +21,26 @@ expect() {
 }
 
 # NETLISTS
-variant() {
+netlist_fails() {
   sed "$2" "$netlist" > "$work/$1.spice"
+  expect fail "netlist_$1" netlist "$work/$1.spice" benches/sp.sp
+  grep -q -- "$3" "$work/out" || { failed=$((failed + 1)); echo "symbol_tb: FAILED: netlist_$1 fails for another reason"; cat "$work/out"; }
 }
 
 expect pass netlist_as_built netlist "$netlist" benches/sp.sp
 : > "$work/empty.spice"
 expect fail netlist_empty netlist "$work/empty.spice" benches/sp.sp
 expect fail netlist_missing netlist "$work/none.spice" benches/sp.sp
-head -n 20 "$netlist" > "$work/cut.spice"
-expect fail netlist_cut_short netlist "$work/cut.spice" benches/sp.sp
-variant garbled 's/^Rlead .*/Rlead vboard/'
-expect fail netlist_garbled_line netlist "$work/garbled.spice" benches/sp.sp
-variant swapped_inputs 's/^Xdut inp inn /Xdut inn inp /'
-expect fail netlist_swapped_inputs netlist "$work/swapped_inputs.spice" benches/sp.sp
-variant swapped_pd 's/^\(Xdut .*\) GND pd lna$/\1 pd GND lna/'
-expect fail netlist_swapped_pd_vss netlist "$work/swapped_pd.spice" benches/sp.sp
-variant no_emitter_loss '/^Rwep /d'
-expect fail netlist_missing_element netlist "$work/no_emitter_loss.spice" benches/sp.sp
-variant extra '$i Rextra inp GND 1k'
-expect fail netlist_extra_element netlist "$work/extra.spice" benches/sp.sp
-variant doubled_inductor 's/^Llbp lbp rlbp {base_inductor}/Llbp lbp rlbp {2*base_inductor}/'
-expect fail netlist_other_value netlist "$work/doubled_inductor.spice" benches/sp.sp
-variant other_corner 's/cornerHBT.lib hbt_typ/cornerHBT.lib hbt_wcs/'
-expect fail netlist_other_corner netlist "$work/other_corner.spice" benches/sp.sp
-variant lost_include 's|/bench.param|/nothing.param|'
-expect fail netlist_missing_include netlist "$work/lost_include.spice" benches/sp.sp
-variant lost_symbol 's/^Xdut .*/*  Xdut -  lna  IS MISSING !!!!/'
-expect fail netlist_missing_symbol netlist "$work/lost_symbol.spice" benches/sp.sp
+netlist_fails cut_short '21,$d' 'does not end with .end'
+netlist_fails garbled_line 's/^Rlead .*/Rlead vboard/' 'unparsed element line'
+netlist_fails swapped_inputs 's/^Xdut inp inn /Xdut inn inp /' 'xdut is inn inp'
+netlist_fails swapped_pd_vss 's/^\(Xdut .*\) GND pd lna$/\1 pd GND lna/' 'xdut is .* pd 0 lna'
+netlist_fails missing_element '/^Rwep /d' 'has no rwep'
+netlist_fails extra_element '$i Rextra inp GND 1k' 'has not: rextra'
+netlist_fails other_value 's/^Llbp lbp rlbp {base_inductor}/Llbp lbp rlbp {2*base_inductor}/' 'llbp is'
+netlist_fails other_corner 's/cornerHBT.lib hbt_typ/cornerHBT.lib hbt_wcs/' 'does not take hbt_typ'
+netlist_fails missing_include 's|/bench.param|/nothing.param|' 'nothing.param, which is missing'
+netlist_fails missing_symbol 's/^Xdut .*/*  Xdut -  lna  IS MISSING !!!!/' 'lacks a symbol'
 
 # XSCHEM LOGS
 printf 'Using run time directory XSCHEM_SHAREDIR = /usr/local/share/xschem\nSourcing /x/xschemrc init file\n\n' > "$work/clean.log"
