@@ -119,8 +119,8 @@ gain_phase_deg  53.6924    53.6924
 frequency_ghz   1.575      1.575
 ==============  =========  ==========
 
-With INP and INN swapped in the format line of the symbol (a run by hand on
-af04469, outside make), the netlist check failed on the lna instance and the
+With INP and INN swapped in the format line of the symbol (a scratch copy of
+af04469, netlisted and run outside make), the netlist check failed on the lna instance and the
 figures gave a gain phase of -126.308 deg with the magnitudes unchanged.
 
 Only tt is run. The testbench has no noise, ripple or transient analysis, and
