@@ -15,7 +15,7 @@ EMITTED := $(BUILD)/netlist/lna.spice $(BUILD)/bench.param $(BUILD)/probes.inc $
 # the placed PCells stay, so that tests/klayout.sh can merge them again
 .SECONDARY:
 
-.PHONY: all emit gds test unit script-test klayout-test rules rules-test ideal-check readme-test design check-doc signoff wiring-check clean
+.PHONY: all emit gds test unit script-test klayout-test rules rules-test ideal-check readme-test design check-doc signoff wiring-check model model-params model-test clean
 
 all: gds
 
@@ -42,6 +42,8 @@ unit:
 script-test: emit
 	bash tests/ripple_spread.sh
 	bash tests/iip3_cases.sh
+	bash tests/model_compare.sh
+	bash tests/osdi_noise.sh
 
 # the ideal-circuit proof of the sizing equations, hybrid-pi and measured branch, a gate of its own,
 # then the prediction of every corner against the benches on the schematic, whose differences are
@@ -94,7 +96,29 @@ signoff: gds $(BUILD)/size/gnss_l1.toml
 wiring-check: signoff
 	$(YELMATCH) wiring $(SPEC) --netlist $(BUILD)/signoff/lna/netlists/lna.spice
 
-test: unit script-test klayout-test rules rules-test readme-test signoff wiring-check
+# BEHAVIOURAL MODEL
+model: $(BUILD)/model/lna.osdi
+
+$(BUILD)/model/lna.osdi: models/lna.va models/lna_params.va
+	mkdir -p $(@D)
+	openvaf models/lna.va -o $@
+
+# the committed parameters of the model, from the design and the last sign-off run at tt
+model-params: $(YELMATCH)
+	$(YELMATCH) model $(SPEC) --signoff $(BUILD)/signoff/lna --out models/lna_params.va
+
+# the model on the sp and noise benches and on its own supply deck at tt, against the extracted
+# figures of the last sign-off run (make signoff first)
+MODEL_BENCHES := sp noise supply
+model-test: model gds
+	rm -rf $(foreach bench,$(MODEL_BENCHES),$(BUILD)/model/$(bench))
+	for bench in $(MODEL_BENCHES); do \
+		signoff sim signoff/model.toml $$bench --schematic --corner tt --out $(BUILD)/model/$$bench || exit 1; \
+	done
+	python3 models/compare.py --extracted $(BUILD)/signoff/lna/spec/values.csv \
+		--model $(foreach bench,$(MODEL_BENCHES),$(BUILD)/model/$(bench)/spec/values.csv)
+
+test: unit script-test klayout-test rules rules-test readme-test signoff model-test wiring-check
 
 clean:
 	rm -rf $(BUILD)

@@ -8,6 +8,7 @@ pub mod emit;
 pub mod kit;
 pub mod layout;
 pub mod lef;
+pub mod model;
 pub mod netlist;
 pub mod network;
 pub mod ngspice;

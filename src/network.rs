@@ -48,7 +48,11 @@ impl Network {
 
     /// Current g (v(plus) - v(minus)) flowing from `from` through the source into `to`.
     pub fn transconductance(&mut self, from: Node, to: Node, plus: Node, minus: Node, g: f64) {
-        let g = C::new(g, 0.0);
+        self.transadmittance(from, to, plus, minus, C::new(g, 0.0));
+    }
+
+    /// As transconductance, with a complex g.
+    pub fn transadmittance(&mut self, from: Node, to: Node, plus: Node, minus: Node, g: C) {
         self.matrix[from][plus] += g;
         self.matrix[from][minus] -= g;
         self.matrix[to][plus] -= g;
@@ -71,6 +75,11 @@ impl Network {
     /// Shot noise 2 q I between two nodes.
     pub fn shot(&mut self, a: Node, b: Node, current: f64, label: &'static str) {
         self.noise.push((a, b, 2.0 * CHARGE * current.abs(), label));
+    }
+
+    /// A white noise current of `density` A^2/Hz between two nodes.
+    pub fn current_noise(&mut self, a: Node, b: Node, density: f64, label: &'static str) {
+        self.noise.push((a, b, density, label));
     }
 
     /// Node voltages for a unit current injected into `into` and taken out of `out_of`.

@@ -135,6 +135,19 @@ pub fn predict(
     corners: &[Corner],
     typical: usize,
 ) -> Result<Vec<Predicted>, String> {
+    let found = predict_with_points(options, spec, design, kit, corners, typical)?;
+    Ok(found.into_iter().map(|(predicted, _, _)| predicted).collect())
+}
+
+/// As predict, with the operating points of Q1 and Q2 at each corner.
+pub fn predict_with_points(
+    options: &Options,
+    spec: &Spec,
+    design: &Design,
+    kit: &Kit,
+    corners: &[Corner],
+    typical: usize,
+) -> Result<Vec<(Predicted, OpPoint, OpPoint)>, String> {
     let work = options.work.join("corners");
 
     // PTAT SCALE AND HELD COLLECTOR VOLTAGES
@@ -181,7 +194,7 @@ pub fn predict(
         let vce1 = own[index].mid;
         // Q2 carries IC1, and the supply at the die is taken as VDD
         let vce2 = corner.vdd - input.ic * load - vce1;
-        predicted.push(Predicted {
+        let part = Predicted {
             figures: Figures {
                 ic: input.ic * 1e3,
                 first: vce1,
@@ -201,7 +214,8 @@ pub fn predict(
             scale: scale.scales[index],
             held: held[index],
             load,
-        });
+        };
+        predicted.push((part, input.clone(), upper.clone()));
     }
     Ok(predicted)
 }

@@ -11,7 +11,7 @@ const VALUES_HEADER: &str = "row,where,value,unit,netlist";
 pub const SIGNOFF: &str = "build/signoff/lna";
 
 /// The fields of one line of values.csv, quoted or not, or None where the quotes do not close.
-pub(super) fn csv_fields(line: &str) -> Option<Vec<String>> {
+pub fn csv_fields(line: &str) -> Option<Vec<String>> {
     let mut fields = Vec::new();
     let mut field = String::new();
     let mut characters = line.chars().peekable();

@@ -22,7 +22,9 @@ lna (the cascode lna_core and its bias block lna_bias), its routed layout (GDS, 
 element of the benches and build/probes.inc with the voltage probes of the operating-point benches,
 from the spec file and the committed design file, and writes either every file or none.
 `yelmatch wiring SPEC --netlist FILE` compares the wiring capacitance at the pins that the sizing
-assumes with an extracted netlist. `yelmatch help` prints the options of every command.
+assumes with an extracted netlist. `yelmatch model SPEC --signoff DIR --out FILE` writes the
+parameters of the behavioural model (models/lna.va, model notes) from the design and the
+figures at tt of a sign-off run. `yelmatch help` prints the options of every command.
 
 Every quantity of the spec and design files carries its unit, its SI prefix or both ("300fF",
 "300f", "1nH"), and a bare number is refused. `--cp` takes the same form and, like
@@ -30,18 +32,20 @@ Every quantity of the spec and design files carries its unit, its SI prefix or b
 
 ## Committed views
 
-The commands above write under build/ and leave the committed files alone. Two make targets write
-the committed views:
+The commands above write under build/ and leave the committed files alone. Three make targets
+write the committed views:
 
 | target | writes | from |
 |---|---|---|
 | `make design` | design/gnss_l1.toml | `yelmatch size specs/gnss_l1.toml --cp 300f`, the solve that signoff compares with the committed file |
 | `make check-doc` | doc/check.rst | `yelmatch check specs/gnss_l1.toml --extracted`, after a sign-off run of the same emitted views |
+| `make model-params` | models/lna_params.va | `yelmatch model specs/gnss_l1.toml --signoff build/signoff/lna`, after a sign-off run |
 
 ## Set-up
 
-The machine must have Rust, KLayout, ngspice, Magic, netgen, git, the IHP SG13G2 kit under
-`$PDK_ROOT` and the sign-off command `signoff`, which this project needs and does not contain.
+The machine must have Rust, KLayout, ngspice, Magic, netgen, OpenVAF (`openvaf`, which compiles
+the behavioural model for ngspice), git, the IHP SG13G2 kit under `$PDK_ROOT` and the sign-off
+command `signoff`, which this project needs and does not contain.
 Then the whole job is one command:
 
     export PATH=$PWD/target/release:$PATH   # puts yelmatch on the path for the commands above
@@ -49,10 +53,14 @@ Then the whole job is one command:
 
 `make test` runs the crate tests, the script tests, the own layout rules on every cell with their
 cases (`make rules` and `make rules-test`, layout rules notes), the README test, signoff run
-signoff/lna.toml and the wiring check, and is the test command that CI runs through `.ci/run`. The README test
+signoff/lna.toml, the model test and the wiring check, and is the test command that CI runs through `.ci/run`. The README test
 (tests/readme.sh) clones HEAD, copies the device cache of build/devices into the clone, runs the
 yelmatch commands of this file in their order and fails if any committed file changed. Its check is
-the ideal-circuit check of the run (`make ideal-check` runs it alone).
+the ideal-circuit check of the run (`make ideal-check` runs it alone). `make model` compiles
+models/lna.va with OpenVAF into build/model/lna.osdi, and `make model-test` runs the model on the
+sp, noise and supply benches at tt with signoff/model.toml and fails where S11, gain or NF is more
+than 1 dB, or IDD or IDD in power-down more than 5 %, off the extracted figures of the last
+sign-off run (model notes).
 
 `.ci/run` on a fresh clone with an empty HOME, which builds the crate and runs `make test`, took
 26.6 minutes on the 8 cores of this machine at commit 6cdfaf7 and 63.7 minutes on 2 cores (pinned
@@ -84,7 +92,8 @@ signoff/pending, with its measured figure and the reason.
 | benches/ | ngspice testbenches, and the script that spreads the ripple samples |
 | klayout/ | PCell placement and merge scripts |
 | lef/ | the committed abstract, rebuilt and compared by signoff |
-| signoff/ | sign-off configuration, the crossing runs, the locked limits and the pending list |
-| doc/ | core, bias, sizing, crossing, ripple, spur and IIP3 notes, and the review table |
+| signoff/ | sign-off configuration, the crossing runs, the model runs, the locked limits and the pending list |
+| models/ | the behavioural model, its generated parameters, its wrapper and supply deck for signoff, and the comparison script |
+| doc/ | core, bias, sizing, crossing, ripple, spur, IIP3 and model notes, and the review table |
 | tests/cases/ | test inputs written for this project |
 | tests/faults/ | the planted faults that signoff runs |
