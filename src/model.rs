@@ -1,9 +1,8 @@
-use std::collections::BTreeMap;
 use std::path::Path;
 
 use num_complex::Complex64 as C;
 
-use crate::check::{self, csv_fields, Predicted};
+use crate::check::{self, Predicted};
 use crate::design::Design;
 use crate::device::OpPoint;
 use crate::kit::{self, Kit};
@@ -15,7 +14,6 @@ use crate::spec::Spec;
 
 /// The rows of the sign-off run at tt that the model takes, each with its unit in values.csv.
 const ROWS: [(&str, &str); 5] = [("idd", "mA"), ("idd_pd", "uA"), ("s11", "dB"), ("gain", "dB"), ("nf", "dB")];
-const VALUES_HEADER: &str = "row,where,value,unit,netlist";
 const CORNER: &str = "tt";
 
 /// The extracted figures of the block at tt, in SI units and dB.
@@ -30,40 +28,8 @@ pub struct Extracted {
 
 /// The figures at tt of the file `values` (spec/values.csv of a sign-off run).
 pub fn read_values(values: &Path) -> Result<Extracted, String> {
-    let text = std::fs::read_to_string(values).map_err(|error| format!("{}: cannot read: {error}", values.display()))?;
-    let mut lines = text.lines().enumerate();
-    match lines.next() {
-        Some((_, header)) if header.trim() == VALUES_HEADER => {}
-        _ => return Err(format!("{}: the first line is not {VALUES_HEADER}", values.display())),
-    }
-    let mut found: BTreeMap<&str, f64> = BTreeMap::new();
-    for (index, line) in lines {
-        if line.trim().is_empty() {
-            continue;
-        }
-        let garbled = |why: &str| format!("{}, line {}: {why}: {line}", values.display(), index + 1);
-        let fields = csv_fields(line).ok_or_else(|| garbled("unbalanced quotes"))?;
-        let [row, place, value, unit, netlist] = &fields[..] else {
-            return Err(garbled("not five fields"));
-        };
-        let Some(&(name, wanted)) = ROWS.iter().find(|(name, _)| name == row) else {
-            continue;
-        };
-        if place != CORNER {
-            continue;
-        }
-        let number = value.trim().parse::<f64>().ok().filter(|number| number.is_finite()).ok_or_else(|| garbled(&format!("the value of {row} is not a number")))?;
-        if unit != wanted {
-            return Err(garbled(&format!("the unit of {row} is not {wanted}")));
-        }
-        if netlist != "layout" {
-            return Err(garbled(&format!("{row} was measured on the {netlist} netlist, not the extracted one")));
-        }
-        if found.insert(name, number).is_some() {
-            return Err(garbled(&format!("{row} at {CORNER} appears twice")));
-        }
-    }
-    let value = |row: &str| found.get(row).copied().ok_or_else(|| format!("{}: the sign-off run holds no {row} at {CORNER}", values.display()));
+    let found = check::read_values(values, &ROWS, &[CORNER])?;
+    let value = |row: &str| found.get(&(row.to_string(), CORNER.to_string())).copied().ok_or_else(|| format!("{}: the sign-off run holds no {row} at {CORNER}", values.display()));
     let extracted = Extracted {
         supply: value("idd")? * 1e-3,
         shutdown: value("idd_pd")? * 1e-6,
@@ -477,7 +443,7 @@ pub fn build(options: &Options, first_line: &str) -> Result<Written, String> {
         build: options.work.join("views"),
         benches: "benches".into(),
     };
-    let predicted = check::predict_with_points(&check_options, &spec, &design, &kit, std::slice::from_ref(&corner), 0)?;
+    let predicted = check::predict(&check_options, &spec, &design, &kit, std::slice::from_ref(&corner), 0)?;
     let (predicted, input, upper) = predicted.into_iter().next().ok_or("the prediction at tt is empty")?;
     let bench = Bench::new(&spec, &design, crate::size::kelvin(&corner));
     let model = physical(&spec, &predicted, &input, &upper, &extracted);

@@ -126,21 +126,8 @@ pub fn largest_collector_voltage(corner: &str, first: f64, second: f64) -> Resul
 
 /// The sizing's figures of the design at every corner: the device table at the design's
 /// reference times the corner's PTAT scale and at the VCE that step 2 holds there, solved on the
-/// lumped network with the design's Lb and Le.
+/// lumped network with the design's Lb and Le. Each comes with the operating points of Q1 and Q2.
 pub fn predict(
-    options: &Options,
-    spec: &Spec,
-    design: &Design,
-    kit: &Kit,
-    corners: &[Corner],
-    typical: usize,
-) -> Result<Vec<Predicted>, String> {
-    let found = predict_with_points(options, spec, design, kit, corners, typical)?;
-    Ok(found.into_iter().map(|(predicted, _, _)| predicted).collect())
-}
-
-/// As predict, with the operating points of Q1 and Q2 at each corner.
-pub fn predict_with_points(
     options: &Options,
     spec: &Spec,
     design: &Design,
@@ -606,7 +593,7 @@ pub fn corners(options: &Options, command: &str, extracted: Option<&Extracted>, 
         spec.source_resistance,
         design.balun_ratio,
     )?;
-    let predicted = predict(options, &spec, &design, &kit, &corners, typical)?;
+    let predicted: Vec<Predicted> = predict(options, &spec, &design, &kit, &corners, typical)?.into_iter().map(|(part, _, _)| part).collect();
 
     // LIMITS
     let sizing: Vec<(&str, &Figures)> = names.iter().copied().zip(predicted.iter().map(|part| &part.figures)).collect();

@@ -11,7 +11,7 @@ const VALUES_HEADER: &str = "row,where,value,unit,netlist";
 pub const SIGNOFF: &str = "build/signoff/lna";
 
 /// The fields of one line of values.csv, quoted or not, or None where the quotes do not close.
-pub fn csv_fields(line: &str) -> Option<Vec<String>> {
+pub(super) fn csv_fields(line: &str) -> Option<Vec<String>> {
     let mut fields = Vec::new();
     let mut field = String::new();
     let mut characters = line.chars().peekable();
@@ -64,7 +64,28 @@ pub fn read_extracted(folder: &Path, corners: &[&str]) -> Result<Extracted, Stri
     let run = format!("signoff {} of {}, verdict {}", field("version")?, field("name")?, field("verdict")?);
 
     let values = folder.join("spec/values.csv");
-    let text = std::fs::read_to_string(&values).map_err(|error| format!("{}: cannot read: {error}", values.display()))?;
+    let found = read_values(&values, &HELD, corners)?;
+    let mut held = BTreeMap::new();
+    for corner in corners {
+        let value = |row: &str| {
+            found
+                .get(&(row.to_string(), corner.to_string()))
+                .copied()
+                .ok_or_else(|| format!("{}: the sign-off run holds no {row} at {corner}", values.display()))
+        };
+        held.insert(
+            corner.to_string(),
+            Held { supply: value("idd")?, largest: value("vce_max")?, reflection: value("s11")?, gain: value("gain")?, noise: value("nf")? },
+        );
+    }
+    Ok(Extracted { run, corners: held })
+}
+
+/// The figures of `rows` (name and unit) at `corners` in a values.csv of signoff, each measured on
+/// the extracted netlist and given once, by row and corner. A row or corner that is not asked for
+/// is passed over, and a missing one is for the caller to refuse.
+pub fn read_values(values: &Path, rows: &[(&str, &str)], corners: &[&str]) -> Result<BTreeMap<(String, String), f64>, String> {
+    let text = std::fs::read_to_string(values).map_err(|error| format!("{}: cannot read: {error}", values.display()))?;
     let mut lines = text.lines().enumerate();
     match lines.next() {
         Some((_, header)) if header.trim() == VALUES_HEADER => {}
@@ -80,13 +101,13 @@ pub fn read_extracted(folder: &Path, corners: &[&str]) -> Result<Extracted, Stri
         let [row, place, value, unit, netlist] = &fields[..] else {
             return Err(garbled("not five fields"));
         };
-        let Some((_, wanted)) = HELD.iter().find(|(name, _)| name == row) else {
+        let Some((_, wanted)) = rows.iter().find(|(name, _)| name == row) else {
             continue;
         };
         if !corners.contains(&place.as_str()) {
             continue;
         }
-        let number = value.trim().parse::<f64>().ok().filter(|number| number.is_finite()).ok_or_else(|| garbled("the value is not a number"))?;
+        let number = value.trim().parse::<f64>().ok().filter(|number| number.is_finite()).ok_or_else(|| garbled(&format!("the value of {row} is not a number")))?;
         if unit != wanted {
             return Err(garbled(&format!("the unit of {row} is not {wanted}")));
         }
@@ -97,20 +118,7 @@ pub fn read_extracted(folder: &Path, corners: &[&str]) -> Result<Extracted, Stri
             return Err(garbled(&format!("{row} at {place} appears twice")));
         }
     }
-    let mut held = BTreeMap::new();
-    for corner in corners {
-        let value = |row: &str| {
-            found
-                .get(&(row.to_string(), corner.to_string()))
-                .copied()
-                .ok_or_else(|| format!("{}: the sign-off run holds no {row} at {corner}", values.display()))
-        };
-        held.insert(
-            corner.to_string(),
-            Held { supply: value("idd")?, largest: value("vce_max")?, reflection: value("s11")?, gain: value("gain")?, noise: value("nf")? },
-        );
-    }
-    Ok(Extracted { run, corners: held })
+    Ok(found)
 }
 
 /// The files of the sign-off run's inputs that must be those of the build, by their key in
