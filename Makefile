@@ -17,7 +17,7 @@ EMITTED := $(BUILD)/netlist/lna.spice $(BUILD)/bench.param $(BUILD)/probes.inc $
 
 .PHONY: all emit gds test unit script-test klayout-test rules rules-test ideal-check readme-test design check-doc signoff wiring-check model model-params model-test clean
 
-all: gds
+all: gds model
 
 $(YELMATCH): $(SOURCES)
 	cargo build --release --locked

@@ -49,7 +49,7 @@ command `signoff`, which this project needs and does not contain.
 Then the whole job is one command:
 
     export PATH=$PWD/target/release:$PATH   # puts yelmatch on the path for the commands above
-    make all test   # crate, netlist, PCells and the merged GDS in build/gds/lna.gds, then the tests
+    make all test   # crate, netlist, PCells, the merged GDS in build/gds/lna.gds and the OSDI model, then the tests
 
 `make test` runs the crate tests, the script tests, the own layout rules on every cell with their
 cases (`make rules` and `make rules-test`, layout rules notes), the README test, signoff run
