@@ -32,8 +32,10 @@ Both halves are the same lumped network. For the positive half:
   which holds INP at VBE above EP.
 - rbb runs from INP to the inner base. Behind it the pair is a pi network
   taken from its measured Y parameters: base to emitter (gpi, cpi), base to
-  collector (gmu, cmu), collector to VSS (gcs, ccs) and the transadmittance
-  gm + jw cm from the collector of Q1 into EP. The emitter bondwire of the
+  collector (cmu), collector to VSS (gcs, ccs) and the transadmittance
+  gm + jw cm from the collector of Q1 into EP. The conductance from base to
+  collector (-0.67 uS at tt) is left out, because it would draw DC from the
+  base. The emitter bondwire of the
   bench then gives the real part of the input, as it does on silicon.
 - The collector of Q1 sees the common-base input admittance of Q2 to VSS.
   Q2 draws its forward admittance times the collector voltage of Q1 from
@@ -76,7 +78,7 @@ base_voltage                           VBE of Q1, operating-point run of the dev
 feed_resistance, feed_capacitance      admittance of the base feed at 1.575 GHz, same run
 pin_wiring, emitter_wiring             wiring estimate of the spec for the Q1 row of a half
 base_resistance                        1/gx of the pair
-gpi, cpi, gmu, cmu, gcs, ccs, gm, cm   measured Y of the pair with rbb taken out
+gpi, cpi, cmu, gcs, ccs, gm, cm        measured Y of the pair with rbb taken out
 collector_current, base_current        IC and IC/beta of Q1
 cascode_conductance, _capacitance      Y of Q2 in common base, input side
 forward_conductance, _capacitance      Y of Q2 in common base, collector current per volt

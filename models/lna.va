@@ -37,7 +37,7 @@ module lna(INP, INN, EP, EN, OUTP, OUTN, VDD, VSS, PD);
         I(INP, base_p) <+ V(INP, base_p) / base_resistance;
         I(INP, base_p) <+ white_noise(thermal_base, "rbb_p");
         I(base_p, EP) <+ gpi * (V(base_p, EP) - base_voltage) + cpi * ddt(V(base_p, EP));
-        I(base_p, middle_p) <+ gmu * (V(base_p, middle_p) - base_voltage) + cmu * ddt(V(base_p, middle_p));
+        I(base_p, middle_p) <+ cmu * ddt(V(base_p, middle_p));
         I(middle_p, EP) <+ on * (gm * (V(base_p, EP) - base_voltage) + cm * ddt(V(base_p, EP)));
         I(middle_p, VSS) <+ (gcs + cascode_conductance) * V(middle_p, VSS) + (ccs + cascode_capacitance) * ddt(V(middle_p, VSS));
         I(EP, VSS) <+ emitter_wiring * ddt(V(EP, VSS));
@@ -58,7 +58,7 @@ module lna(INP, INN, EP, EN, OUTP, OUTN, VDD, VSS, PD);
         I(INN, base_n) <+ V(INN, base_n) / base_resistance;
         I(INN, base_n) <+ white_noise(thermal_base, "rbb_n");
         I(base_n, EN) <+ gpi * (V(base_n, EN) - base_voltage) + cpi * ddt(V(base_n, EN));
-        I(base_n, middle_n) <+ gmu * (V(base_n, middle_n) - base_voltage) + cmu * ddt(V(base_n, middle_n));
+        I(base_n, middle_n) <+ cmu * ddt(V(base_n, middle_n));
         I(middle_n, EN) <+ on * (gm * (V(base_n, EN) - base_voltage) + cm * ddt(V(base_n, EN)));
         I(middle_n, VSS) <+ (gcs + cascode_conductance) * V(middle_n, VSS) + (ccs + cascode_capacitance) * ddt(V(middle_n, VSS));
         I(EN, VSS) <+ emitter_wiring * ddt(V(EN, VSS));

@@ -61,7 +61,9 @@ pub struct Model {
     pub pin_trim: f64,         // added at INP and INN for the extracted S11
     pub base_resistance: f64,
     /// The pair behind rbb as a pi network, each element G + jwC at the centre frequency:
-    /// base to emitter, base to collector, collector to VSS, and the transadmittance.
+    /// base to emitter, base to collector, collector to VSS, and the transadmittance. The
+    /// conductance from base to collector, under 1 uS and of either sign, is left out, because
+    /// it would draw DC from the base.
     pub base_emitter: C,
     pub base_collector: C,
     pub collector: C,
@@ -146,7 +148,7 @@ pub fn physical(spec: &Spec, predicted: &Predicted, input: &OpPoint, upper: &OpP
         pin_trim: 0.0,
         base_resistance: device.rbb,
         base_emitter: y[0][0] + y[0][1],
-        base_collector: -y[0][1],
+        base_collector: C::new(0.0, -y[0][1].im),
         collector: y[1][1] + y[0][1],
         transadmittance: y[1][0] - y[0][1],
         collector_current: device.ic,
@@ -359,7 +361,7 @@ pub fn trim(model: &Model, bench: &Bench, extracted: &Extracted) -> Result<Model
 /// The parameter include of models/lna.va.
 pub fn parameters(model: &Model, first_line: &str, values: &Path, hash: &str, frequency: f64) -> String {
     let omega = 2.0 * std::f64::consts::PI * frequency;
-    let rows: [(&str, f64, &str); 29] = [
+    let rows: [(&str, f64, &str); 28] = [
         ("base_voltage", model.base_voltage, "V, DC at INP and INN, VBE of Q1 at tt"),
         ("feed_resistance", model.feed_resistance, "ohm, base feed Rb"),
         ("feed_capacitance", model.feed_capacitance, "F, of the base feed's rppd"),
@@ -368,7 +370,6 @@ pub fn parameters(model: &Model, first_line: &str, values: &Path, hash: &str, fr
         ("base_resistance", model.base_resistance, "ohm, rbb of the pair"),
         ("gpi", model.base_emitter.re, "S, base to emitter"),
         ("cpi", model.base_emitter.im / omega, "F, base to emitter"),
-        ("gmu", model.base_collector.re, "S, base to collector"),
         ("cmu", model.base_collector.im / omega, "F, base to collector"),
         ("gcs", model.collector.re, "S, collector to VSS"),
         ("ccs", model.collector.im / omega, "F, collector to VSS"),

@@ -34,7 +34,7 @@ fn model() -> Model {
         pin_trim: 0.0,
         base_resistance: 2.61,
         base_emitter: admittance(60.7e-6, 93.0e-15),
-        base_collector: admittance(-0.67e-6, 53.9e-15),
+        base_collector: admittance(0.0, 53.9e-15),
         collector: admittance(25.6e-6, 17.4e-15),
         transadmittance: admittance(49.63e-3, -6.59e-15),
         collector_current: 1.407e-3,
