@@ -109,26 +109,26 @@ number, a wrong unit, a row that was not measured on the extracted netlist,
 and idd_pd not under idd stop the command with a message that names them,
 before any ngspice run.
 
-``make model-params`` at commit 598b451, with the sign-off run named below,
+``make model-params`` at commit b56191e, with the sign-off run named below,
 printed these figures at tt, where each half sees R0 n^2 / 2 = 50 ohm from
 the balun:
 
 =============  =================  =================  ==========
 quantity       untrimmed          trimmed            extracted
 =============  =================  =================  ==========
-Zin of a half  51.14 + j0.42 ohm  52.86 - j3.54 ohm
-S11            -38.40 dB          -27.09 dB          -27.09 dB
+Zin of a half  51.20 + j0.42 ohm  52.91 - j3.50 ohm
+S11            -38.03 dB          -27.09 dB          -27.09 dB
 gain           18.08 dB           17.79 dB           17.79 dB
-NF             1.291 dB           1.347 dB           1.347 dB
+NF             1.292 dB           1.347 dB           1.347 dB
 =============  =================  =================  ==========
 
-The trims are pin_trim = -9.11 fF, output_scale = 0.965 (-0.31 dB) and
+The trims are pin_trim = -9.04 fF, output_scale = 0.965 (-0.31 dB) and
 output_noise = 6.17e-23 A^2/Hz (7.9 pA/sqrt(Hz)).
 
 Without trims, the model is within 0.3 dB of the extracted gain and
-0.06 dB of the extracted NF, but 11.3 dB off in S11, which at this depth of
+0.06 dB of the extracted NF, but 10.9 dB off in S11, which at this depth of
 the match is 4.3 ohm of the input impedance. The pin capacitance in all is
-7.62 fF after its trim.
+7.69 fF after its trim, under the wiring estimate of 13.85 fF alone.
 
 Comparison at tt
 ----------------
@@ -146,7 +146,7 @@ than 5 %. tests/model_compare.sh, part of ``make script-test``, holds a case
 just past each limit in both signs, a missing row, a garbled value, a wrong
 unit and netlist, and a missing file.
 
-``make model-params model model-test`` at commit 598b451, with the sign-off
+``make model-params model model-test`` at commit b56191e, with the sign-off
 run of commit 20eb80c (signoff 1.6c, verdict PASS), left the parameter file
 as committed and gave:
 
@@ -156,7 +156,7 @@ quantity   extracted   model       difference  limit
 S11        -27.089 dB  -27.089 dB  0.000 dB    1 dB
 gain       17.787 dB   17.787 dB   0.000 dB    1 dB
 NF         1.347 dB    1.347 dB    0.000 dB    1 dB
-IDD        3.0838 mA   3.0833 mA   -0.015 %    5 %
+IDD        3.0838 mA   3.0838 mA   0.000 %     5 %
 IDD, PD    204.00 uA   204.00 uA   0.000 %     5 %
 =========  ==========  ==========  ==========  ========
 
@@ -165,5 +165,5 @@ It shows that the Verilog-A network is the one that the command solves, and
 the test fails where a later sign-off run moves the block away from the
 committed parameters. With output_scale set to 0.85 by hand in the parameter
 file (once, at commit 86e49e6, and not committed), the same target failed on
-the gain at -1.10 dB. The model was not compared at any other corner, in a transient or
-at any other frequency.
+the gain at -1.10 dB. The model was not compared at any other corner, in a
+transient or at any other frequency.
