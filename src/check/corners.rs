@@ -126,7 +126,7 @@ pub fn largest_collector_voltage(corner: &str, first: f64, second: f64) -> Resul
 
 /// The sizing's figures of the design at every corner: the device table at the design's
 /// reference times the corner's PTAT scale and at the VCE that step 2 holds there, solved on the
-/// lumped network with the design's Lb and Le.
+/// lumped network with the design's Lb and Le. Each comes with the operating points of Q1 and Q2.
 pub fn predict(
     options: &Options,
     spec: &Spec,
@@ -134,7 +134,7 @@ pub fn predict(
     kit: &Kit,
     corners: &[Corner],
     typical: usize,
-) -> Result<Vec<Predicted>, String> {
+) -> Result<Vec<(Predicted, OpPoint, OpPoint)>, String> {
     let work = options.work.join("corners");
 
     // PTAT SCALE AND HELD COLLECTOR VOLTAGES
@@ -181,7 +181,7 @@ pub fn predict(
         let vce1 = own[index].mid;
         // Q2 carries IC1, and the supply at the die is taken as VDD
         let vce2 = corner.vdd - input.ic * load - vce1;
-        predicted.push(Predicted {
+        let part = Predicted {
             figures: Figures {
                 ic: input.ic * 1e3,
                 first: vce1,
@@ -201,7 +201,8 @@ pub fn predict(
             scale: scale.scales[index],
             held: held[index],
             load,
-        });
+        };
+        predicted.push((part, input.clone(), upper.clone()));
     }
     Ok(predicted)
 }
@@ -592,7 +593,7 @@ pub fn corners(options: &Options, command: &str, extracted: Option<&Extracted>, 
         spec.source_resistance,
         design.balun_ratio,
     )?;
-    let predicted = predict(options, &spec, &design, &kit, &corners, typical)?;
+    let predicted: Vec<Predicted> = predict(options, &spec, &design, &kit, &corners, typical)?.into_iter().map(|(part, _, _)| part).collect();
 
     // LIMITS
     let sizing: Vec<(&str, &Figures)> = names.iter().copied().zip(predicted.iter().map(|part| &part.figures)).collect();
