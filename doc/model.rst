@@ -163,7 +163,7 @@ IDD, PD    204.00 uA   204.00 uA   0.000 %     5 %
 The trims come from the same run, so the agreement at tt is by construction.
 It shows that the Verilog-A network is the one that the command solves, and
 the test fails where a later sign-off run moves the block away from the
-committed parameters. With output_scale set to 0.85 by hand in the parameter
-file (once, at commit 86e49e6, and not committed), the same target failed on
+committed parameters. With output_scale set to 0.85 in a scratch copy of the
+parameter file (once, at commit 86e49e6), the same target failed on
 the gain at -1.10 dB. The model was not compared at any other corner, in a
 transient or at any other frequency.
