@@ -212,7 +212,9 @@ spur without mismatch, worst       none         -194.3 dBV          -154.1 dBV
 The gain is 1.36 to 1.64 dB higher at every corner, because the extraction
 puts 22.8 ohm of wire in series between the collector of each cascode and
 its load resistor. A gain ratio of 1.21 (1.64 dB) from 22.8 ohm corresponds to
-a load resistor of about 110 ohm, which the wire raises by a fifth. The spur
+a load resistor of about 110 ohm, which the wire raises by a fifth. The
+ripple bench reads 113.0 ohm at tt from the DC drop of the load (ripple
+notes). The spur
 without mismatch rises by 40 dB, since the wiring of the two halves differs,
 and it stays 20 dB under the worst of the mismatch samples above.
 

@@ -1,22 +1,21 @@
 Supply ripple
 =============
 
-Note that the figures of these notes come from runs of the design of commit
-0b1d829 and earlier (a 0.9 mA reference at Rin = 25 ohm). The sign-off run of
-commit adcdf88 gives ripple_db of 65.9 dB to 87.7 dB over the 40 samples at
-tt, and 35.4 dB to 35.8 dB with the fault unbalanced_load. The spread
-analysis of these notes was not repeated for it.
+The figures of the sections Results and The fault unbalanced_load come from
+runs of the current design (commit 994ab44). The cross-check with 1 % of RL
+is a run of the design of commit 0b1d829, with RL of 77.3 ohm, and was not
+repeated.
 
 The microcontroller beside lna leaves a ripple on the board supply, and the
-row ripple_yield asks that at least 95 % of 40 fixed-seed mismatch samples at
-tt reject a 100 MHz ripple by 35 dB or more, from the board supply to the
-differential output.
+row ripple_yield asks that at least 95 % of 40 fixed-seed mismatch samples
+reject a 100 MHz ripple by 35 dB or more, from the board supply to the
+differential output. The sign-off runs it at tt, slow_cold and fast_hot.
 
 The ripple reaches the outputs in two ways:
 
 - Through RL. The cascode is a current source, so each output follows the
   supply through the divider of RL and the mixer load Zl,
-  Zl/(RL + Zl) = 0.94 at 100 MHz. The two halves cancel, and only the
+  Zl/(RL + Zl) = 0.91 at 100 MHz with RL of 113 ohm. The two halves cancel, and only the
   imbalance of RL is left.
 - Through the bias. The ripple on VL, VCAS and VBIAS moves the collector
   currents, and RL turns that into a voltage. The base feed and Cp filter
@@ -58,42 +57,46 @@ Results
 -------
 
 ``signoff run signoff/lna.toml`` runs the row on the extracted netlist of lna
-with 40 fixed-seed mismatch samples at tt. The figures below are from that run
-at commit 46b92ad. Every sample holds, so the yield is
-1. The spread is printed by ``benches/ripple_spread.py`` from the sample runs
-of that sign-off run.
+with 40 fixed-seed mismatch samples at each of tt, slow_cold and fast_hot. The
+figures below are from the sign-off of ``.ci/run`` at commit 994ab44. Every
+one of the 120 samples holds, so the yield is 1 at each corner. The table
+gives the range, mean and sigma over the 40 samples of each corner, read from
+the run logs of that sign-off. ``benches/ripple_spread.py`` prints the same
+figures, sample by sample, with the shares below.
 
-==================  =================  ======  ======
-figure              range              mean    sigma
-==================  =================  ======  ======
-ripple_db           67.2 to 97.1 dB    76.9    7.93
-ic_p_ma             0.824 to 1.009     0.892   0.042
-ic_n_ma             0.810 to 0.984     0.889   0.039
-ic_imbalance_pct    -5.25 to +6.18     +0.40   2.67
-rl_imbalance_pct    -0.58 to +0.63     +0.02   0.33
-==================  =================  ======  ======
+===================  ===============  ===============  ===============
+figure               tt               slow_cold        fast_hot
+===================  ===============  ===============  ===============
+ripple_db, range     62.0 to 96.0     61.4 to 91.5     62.7 to 90.7
+ripple_db, mean      73.7             73.1             73.9
+ripple_db, sigma     6.8              6.5              6.1
+ic_p_ma, mean        1.414            0.981            1.940
+ic_imbalance_pct     -4.52 to +3.29   -4.55 to +3.31   -5.53 to +3.94
+ic imbalance, sigma  1.81 %           1.82 %           2.25 %
+rl_imbalance_pct     -0.83 to +0.68   -0.83 to +0.68   -0.83 to +0.68
+RL imbalance, sigma  0.33 %           0.33 %           0.33 %
+common_db            -0.82            -0.89            -0.75
+vl_db                -17.5            -19.1            -16.0
+===================  ===============  ===============  ===============
 
 Without mismatch (``signoff sim signoff/lna.toml ripple --corner tt
---samples 0``) the extracted block rejects the ripple by 110.1 dB. The layout
-itself is almost balanced, and the samples show that the mismatch reaches the
-run:
+--samples 0`` at commit 583b346, the same design) the extracted block rejects
+the ripple by 107.1 dB, with RL of 113.0 ohm and 1.410 mA in each half. The
+layout itself is almost balanced, and the samples show that the mismatch sets
+the ripple:
 
-- The collector currents of the two halves move by 4.7 % and 4.3 % (sigma)
-  and apart by 2.7 %. The common part comes from the PTAT pair, the mirror and the
-  replica, the difference from the area mismatch of the Q1 instances and of
-  the base feeds. The bias devices move the reference itself: over the 40
-  samples of the op bench at fast_hot (row idd_mismatch, as printed by
-  ``signoff sim signoff/crossings.toml op``), the PTAT current spreads from
-  9.75 uA to 10.85 uA and mirror_error_pct from -7.2 % to +9.7 %.
+- The collector currents of the two halves move apart by 1.8 % to 2.2 %
+  (sigma). The common part comes from the PTAT pair, the mirror and the
+  replica, and the difference from the area mismatch of the Q1 instances and
+  of the base feeds.
 - RL of the two halves differs by 0.33 % (sigma), from the rppd mismatch of
-  the kit.
-- The RL imbalance alone, through the divider below, gives 78 % to 106 % of
-  the differential ripple of each of the twelve worst samples (67.2 dB to
-  71.3 dB). In the samples with less RL imbalance the ripple is lower, and
-  the rest of it is not explained by the current imbalance alone (the model
-  share of ripple_spread.py); the rejection there is 75 dB or more.
-- The common output ripple is -0.57 dB and VL carries -17.6 dB of the board
-  ripple, VCAS -28.6 dB and VBIAS -44.3 dB.
+  the kit, the same at every corner.
+- The worst sample at each corner is 61.4 dB to 62.7 dB, 26 dB over the row.
+  Sample 23 is the worst at all three corners, because each seed draws the
+  same mismatch at every corner.
+- The common output ripple is -0.82 dB of the board ripple at tt, and VL
+  carries -17.5 dB, VCAS -28.7 dB and VBIAS -44.8 dB (the run without
+  mismatch).
 
 A cross-check with 1 % of RL
 ----------------------------
@@ -130,14 +133,15 @@ tests/faults/unbalanced_load.patch makes RL of the negative half 20 % longer
 than that of the positive half. The design file holds one load for both
 halves, so the patch changes the netlist writer, and the layout places the
 instance that it writes. signoff rebuilds the block from the patched copy and
-runs ripple_yield on its extracted netlist. In the sign-off run above the row
-still passes: rl_imbalance_pct is -14.8 % to -15.8 % (the fixed heads of the
-rppd take part of the 20 %), ripple_db is 38.3 dB to 38.9 dB over the 40
-samples, and every sample is over 35 dB.
+runs ripple_yield on its extracted netlist at the three corners.
 
-The calculation above scales to this case. 15.3 % of RL is 15.4 times the
-cross-check's imbalance, 23.8 dB less than its 63.8 dB, or 40.0 dB to first
-order, and the larger imbalance and its heads bring the bench to 38.6 dB. The
-row would fail at about 23 % of resistance imbalance. A 20 % longer RL is thus
-not caught, and the design is not made weaker to catch it. The fault stays in the sign-off configuration and in signoff/pending
-(lna:faults:unbalanced_load) with these figures.
+In the sign-off of ``.ci/run`` at commit 994ab44, rl_imbalance_pct is -15.2 %
+to -16.5 % under the fault (the fixed heads of the rppd take part of the
+20 %). ripple_db is 35.19 dB to 35.94 dB at tt and 35.88 dB to 36.63 dB at
+fast_hot, where every sample holds, and 34.59 dB to 35.34 dB at slow_cold,
+where 21 of the 40 samples hold. The yield of 0.525 at slow_cold fails the row,
+so the fault is caught there.
+
+Every sample of the fault lies within 1.7 dB of the row's 35 dB, so the catch
+is narrow. A smaller imbalance of the load would not be caught, and the
+design is not made weaker to catch it.
