@@ -1,10 +1,11 @@
 Substrate spur
 ==============
 
-Note that the figures of these notes come from runs of the design of commit
-0b1d829 and earlier (a 0.9 mA reference at Rin = 25 ohm). The sign-off run of
-commit adcdf88 gives -196.2 dBV to -194.7 dBV without mismatch, and the runs
-with mismatch were not repeated for it.
+The section Extracted figures holds runs of the current design (commit
+994ab44 and the same design at 583b346). The schematic figures, the transient
+cross-check and the path below are runs of the design of commit 0b1d829 and
+earlier (a 0.9 mA reference at Rin = 25 ohm, RL of 77 ohm), and were not
+repeated.
 
 The die's VSS is not a clean ground. A 100 MHz tone on the substrate reaches
 VSS through the substrate network of the specification, and VSS returns to
@@ -89,13 +90,27 @@ Extracted figures
 -----------------
 
 The spur row of the specification runs on the extracted netlist without
-mismatch. ``signoff run signoff/lna.toml`` at commit 46b92ad, and
-``signoff sim signoff/lna.toml spur -j 4`` on its extraction, give spur_dbv of -198.1 dBV to -199.6 dBV at the five corners,
-with vss_dbv of -89.64 dBV and cm_dbv of -126.4 dBV to -126.7 dBV. That figure
-holds no device mismatch, which dominates: ``signoff sim signoff/lna.toml spur
---corner tt --samples 40 -j 4`` on the same netlist gives -178.3 dBV to
--140.0 dBV over 40 fixed-seed samples (sigma 10 dB). The datasheet must quote
-the spur with mismatch, -140 dBV at worst in 40 samples at tt.
+mismatch. The sign-off of ``.ci/run`` at commit 994ab44 gives:
+
+==================  ========  ========  ========
+corner              spur_dbv  vss_dbv   cm_dbv
+==================  ========  ========  ========
+tt                  -194.95   -89.64    -119.92
+slow_cold           -194.28   -89.64    -119.83
+fast_hot            -195.69   -89.64    -119.85
+fast_hot_hbt_wcs    -195.69   -89.64    -120.19
+slow_cold_hbt_bcs   -194.30   -89.64    -120.04
+slow_cold_2v625     -194.27   -89.64    -119.73
+==================  ========  ========  ========
+
+That figure holds no device mismatch, which dominates.
+``signoff sim signoff/lna.toml spur --corner tt --samples 40`` at commit
+583b346, on the extracted netlist of the same design, gives -159.4 dBV to
+-134.2 dBV over 40 fixed-seed samples (median -145.8 dBV, sigma 6.2 dB), with
+cm_dbv of -120.7 dBV to -118.7 dBV. The datasheet quotes the spur with
+mismatch, -134.2 dBV at worst in 40 samples at tt. The common-mode output is
+about 7 dB higher than in the design of the sections below, as the larger RL
+and collector current of the current design raise the gain from the base.
 
 Transient cross-check
 ---------------------
