@@ -108,9 +108,13 @@ That figure holds no device mismatch, which dominates.
 583b346, on the extracted netlist of the same design, gives -159.4 dBV to
 -134.2 dBV over 40 fixed-seed samples (median -145.8 dBV, sigma 6.2 dB), with
 cm_dbv of -120.7 dBV to -118.7 dBV. The datasheet quotes the spur with
-mismatch, -134.2 dBV at worst in 40 samples at tt. The common-mode output is
-about 7 dB higher than in the design of the sections below, as the larger RL
-and collector current of the current design raise the gain from the base.
+mismatch, -134.2 dBV at worst in 40 samples at tt.
+
+The common-mode output at tt is 7.8 dB higher than the -127.7 dBV of the
+design of the sections below. By the estimate of the section Path, the
+collector current (1.410 mA against 0.891 mA, +4.0 dB of gm) and RL (113 ohm
+against 77 ohm, with the mixer input about 103 ohm against 72 ohm, +3.1 dB)
+account for 7.1 dB of it.
 
 Transient cross-check
 ---------------------
