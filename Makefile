@@ -15,7 +15,7 @@ EMITTED := $(BUILD)/netlist/lna.spice $(BUILD)/xschem/lna.sym $(BUILD)/bench.par
 # the placed PCells stay, so that tests/klayout.sh can merge them again
 .SECONDARY:
 
-.PHONY: all emit gds test unit script-test klayout-test rules rules-test ideal-check readme-test symbol-test design check-doc signoff wiring-check model model-params model-test clean
+.PHONY: all emit gds test unit script-test klayout-test rules rules-test ideal-check readme-test symbol-test design check-doc signoff wiring-check model model-params model-test plots clean
 
 all: gds model
 
@@ -44,6 +44,8 @@ script-test: emit
 	bash tests/iip3_cases.sh
 	bash tests/model_compare.sh
 	bash tests/osdi_noise.sh
+	bash tests/stability_cases.sh
+	PLOT_PYTHON=$(PLOT_PYTHON) bash tests/plots.sh
 
 # the ideal-circuit proof of the sizing equations, hybrid-pi and measured branch, a gate of its own,
 # then the prediction of every corner against the benches on the schematic, whose differences are
@@ -133,6 +135,23 @@ model-test: model gds
 	done
 	python3 models/compare.py --extracted $(BUILD)/signoff/lna/spec/values.csv \
 		--model $(foreach bench,$(MODEL_BENCHES),$(BUILD)/model/$(bench)/spec/values.csv)
+
+# PLOTS
+# The Debian package of matplotlib goes to the system's python3, which a python3 of a version
+# manager earlier on the path does not see, so the first python3 that imports it draws.
+PLOT_PYTHON := $(firstword $(foreach python,python3 /usr/bin/python3,$(shell $(python) -c 'import matplotlib' 2>/dev/null && echo $(python))))
+PLOT_BENCHES := stability noise_sweep ripple_sweep
+
+# the sweeps of signoff/plots.toml on the extracted netlist at every corner of the sign-off, their
+# data in build/plots/ and the PNG files drawn from them; not part of make test
+plots: gds
+	@test -n "$(PLOT_PYTHON)" || { echo "make plots: no python3 that imports matplotlib"; exit 1; }
+	rm -rf $(BUILD)/plots
+	for bench in $(PLOT_BENCHES); do \
+		OMP_NUM_THREADS=1 signoff sim -j 2 signoff/plots.toml $$bench --out $(BUILD)/plots/sim/$$bench || exit 1; \
+	done
+	python3 benches/plots.py collect $(BUILD)/plots/sim $(BUILD)/plots
+	$(PLOT_PYTHON) benches/plots.py draw $(BUILD)/plots
 
 test: unit script-test symbol-test klayout-test rules rules-test readme-test signoff model-test wiring-check
 
