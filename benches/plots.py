@@ -29,44 +29,12 @@ CENTRE_GHZ = 1.575
 
 # READING
 def read_csv(path, columns):
-    try:
-        with open(path, newline="") as handle:
-            rows = list(csv.reader(handle))
-    except OSError as error:
-        raise Refused(f"{path}: cannot read: {error.strerror}")
-    if not rows or rows[0] != columns:
-        raise Refused(f"{path}: the first line is not {','.join(columns)}")
-    data = []
-    for count, fields in enumerate(rows[1:], start=2):
-        if len(fields) != len(columns):
-            raise Refused(f"{path}, line {count}: {len(fields)} fields, not {len(columns)}")
-        data.append([stability.number(field, f"{path}, line {count}") for field in fields])
-    if len(data) < 2:
-        raise Refused(f"{path}: fewer than two points")
-    stability.check_frequencies([row[0] for row in data], path, 2)
-    return data
+    return stability.read_table(path, columns, ",", 2)
 
 
 def read_wrdata(path, names):
     """Rows of an ngspice wrdata file with one scale column and real vectors."""
-    try:
-        lines = pathlib.Path(path).read_text().splitlines()
-    except OSError as error:
-        raise Refused(f"{path}: cannot read: {error.strerror}")
-    if not lines or lines[0].split() != ["frequency"] + names:
-        raise Refused(f"{path}: the header is not frequency {' '.join(names)}")
-    data = []
-    for count, line in enumerate(lines[1:], start=2):
-        if not line.strip():
-            continue
-        fields = line.split()
-        if len(fields) != len(names) + 1:
-            raise Refused(f"{path}, line {count}: {len(fields)} columns, not {len(names) + 1}")
-        data.append([stability.number(field, f"{path}, line {count}") for field in fields])
-    if len(data) < 2:
-        raise Refused(f"{path}: fewer than two points")
-    stability.check_frequencies([row[0] for row in data], path, 2)
-    return data
+    return stability.read_table(path, ["frequency"] + names, None, 2)
 
 
 # COLLECTING

@@ -47,27 +47,32 @@ def bench_params(path):
     return found["source_resistance"], found["balun_ratio"]
 
 
-# PORT DATA OF THE DECK
-def read_runs(path, least=1):
-    """Rows of frequency and the complex port voltages and currents of the two runs."""
+# TABLES
+def read_table(path, header, separator=None, least=1):
+    """Rows of numbers under an exact header line, with the frequency first and rising."""
     try:
         lines = pathlib.Path(path).read_text().splitlines()
     except OSError as error:
         raise Refused(f"{path}: cannot read: {error.strerror}")
-    if not lines or lines[0].split() != COLUMNS:
-        raise Refused(f"{path}: the header is not {' '.join(COLUMNS)}")
+    if not lines or [field.strip() for field in lines[0].split(separator)] != header:
+        raise Refused(f"{path}: the header is not {(separator or ' ').join(header)}")
     rows = []
     for count, line in enumerate(lines[1:], start=2):
         if not line.strip():
             continue
-        fields = line.split()
-        if len(fields) != len(COLUMNS):
-            raise Refused(f"{path}, line {count}: {len(fields)} columns, not {len(COLUMNS)}")
-        values = [number(field, f"{path}, line {count}") for field in fields]
-        pairs = [complex(values[index], values[index + 1]) for index in range(1, len(values), 2)]
-        rows.append((values[0], pairs))
+        fields = line.split(separator)
+        if len(fields) != len(header):
+            raise Refused(f"{path}, line {count}: {len(fields)} fields, not {len(header)}")
+        rows.append([number(field.strip(), f"{path}, line {count}") for field in fields])
     check_frequencies([row[0] for row in rows], path, least)
     return rows
+
+
+# PORT DATA OF THE DECK
+def read_runs(path, least=1):
+    """Rows of frequency and the complex port voltages and currents of the two runs."""
+    rows = read_table(path, COLUMNS, least=least)
+    return [(values[0], [complex(values[index], values[index + 1]) for index in range(1, len(values), 2)]) for values in rows]
 
 
 def check_frequencies(frequencies, where, least):
