@@ -67,6 +67,11 @@ sp, noise and supply benches at tt with signoff/model.toml and fails where S11, 
 than 1 dB, or IDD or IDD in power-down more than 5 %, off the extracted figures of the last
 sign-off run (model notes).
 
+`make plots`, which is not part of `make test`, runs the stability bench and the NF and ripple
+sweeps of signoff/plots.toml on the extracted netlist at every corner of the sign-off, and writes
+their data (Touchstone and CSV) and PNG plots into build/plots/ (stability notes). It needs
+matplotlib, which `.ci/run` installs from Debian where it is missing.
+
 `.ci/run` on a fresh clone with an empty HOME, which builds the crate and runs `make test`, took
 21.4 minutes on 2 cores (pinned with taskset) at commit 994ab44, while other work ran on four of
 the other six cores of this machine. The sign-off run is most of it (10.6 minutes of spec benches
@@ -76,7 +81,7 @@ the kit's default solver (IIP3 notes).
 ## Sign-off
 
 `signoff run signoff/lna.toml` runs the kit's DRC and LVS on lna, extracts the layout and runs the
-benches of benches/ (op, op_pd, startup, sp, noise, spur and iip3 at every corner of
+benches of benches/ (op, op_pd, startup, sp, noise, stability, spur and iip3 at every corner of
 signoff/lna.limits.toml and at three crossings, ripple with 40 mismatch samples at tt, slow_cold and
 fast_hot, and op with 40 samples at fast_hot and at slow_cold_2v625) on the extracted netlist, with
 the planted faults of tests/faults/. The start-up bench covers power-up with PD low and with PD
@@ -94,12 +99,12 @@ signoff/pending, with its measured figure and the reason.
 | src/ | the crate: spec and design files, device table, sizing, check, netlist, layout, LEF, bench parameters |
 | specs/gnss_l1.toml | sizing input and the off-die elements of the benches |
 | design/gnss_l1.toml | the sizes of the block |
-| benches/ | ngspice testbenches, and the script that spreads the ripple samples |
+| benches/ | ngspice testbenches, the script that spreads the ripple samples, the stability script and the plot script |
 | klayout/ | PCell placement and merge scripts |
 | lef/ | the committed abstract, rebuilt and compared by signoff |
 | xschem/ | the committed symbol, rebuilt and compared by signoff, its testbench, the generator of the testbench and its check |
-| signoff/ | sign-off configuration, the crossing runs, the model runs, the locked limits and the pending list |
+| signoff/ | sign-off configuration, the crossing runs, the model runs, the plot sweeps, the locked limits and the pending list |
 | models/ | the behavioural model, its generated parameters, its wrapper and supply deck for signoff, and the comparison script |
-| doc/ | the datasheet, the core, bias, sizing, crossing, ripple, spur, IIP3, symbol and model notes, and the review table |
+| doc/ | the datasheet, the core, bias, sizing, crossing, ripple, spur, IIP3, stability, symbol and model notes, and the review table |
 | tests/cases/ | test inputs written for this project |
 | tests/faults/ | the planted faults that signoff runs |
