@@ -139,7 +139,7 @@ model-test: model gds
 # PLOTS
 # The Debian package of matplotlib goes to the system's python3, which a python3 of a version
 # manager earlier on the path does not see, so the first python3 that imports it draws.
-PLOT_PYTHON := $(firstword $(foreach python,python3 /usr/bin/python3,$(shell $(python) -c 'import matplotlib' 2>/dev/null && echo $(python))))
+PLOT_PYTHON = $(firstword $(foreach python,python3 /usr/bin/python3,$(shell $(python) -c 'import matplotlib' 2>/dev/null && echo $(python))))
 PLOT_BENCHES := stability noise_sweep ripple_sweep
 
 # the sweeps of signoff/plots.toml on the extracted netlist at every corner of the sign-off, their
