@@ -15,7 +15,7 @@ EMITTED := $(BUILD)/netlist/lna.spice $(BUILD)/xschem/lna.sym $(BUILD)/bench.par
 # the placed PCells stay, so that tests/klayout.sh can merge them again
 .SECONDARY:
 
-.PHONY: all emit gds test unit script-test klayout-test rules rules-test ideal-check readme-test symbol-test design check-doc signoff wiring-check model model-params model-test clean
+.PHONY: all emit gds test unit script-test klayout-test rules rules-test ideal-check loop-test readme-test symbol-test design check-doc signoff wiring-check model model-params model-test clean
 
 all: gds model
 
@@ -44,6 +44,11 @@ script-test: emit
 	bash tests/iip3_cases.sh
 	bash tests/model_compare.sh
 	bash tests/osdi_noise.sh
+	bash tests/loop_gain.sh
+
+# the loop-gain bench on its toy loop and its measurement on made-up loop gains
+loop-test:
+	bash tests/loop_gain.sh
 
 # the ideal-circuit proof of the sizing equations, hybrid-pi and measured branch, a gate of its own,
 # then the prediction of every corner against the benches on the schematic, whose differences are

@@ -8,7 +8,8 @@ import re
 import subprocess
 import sys
 
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+FAILED = re.compile(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such command|"
+                    r"undefined parameter|unable to open|cannot compute substitute")
 
 
 class BenchError(Exception):
@@ -88,11 +89,12 @@ def split_net(lines, cell, loop):
 
 
 def expose_net(lines, cell, loop):
-    """Make the loop's net a port without splitting it."""
+    """Make the loop's net, and the net that its step is watched on, ports without splitting them."""
     start, end = cell_body(lines, cell)
-    if not any(loop["net"].lower() in map(str.lower, nets_of(lines[index])) for index in range(start + 1, end)):
-        raise BenchError(f"{loop['name']}: the cell {cell} has no net {loop['net']}")
-    lines[start] += f" {loop['net']}"
+    for net in dict.fromkeys([loop["net"], loop["watch"]]):
+        if not any(net.lower() in map(str.lower, nets_of(lines[index])) for index in range(start + 1, end)):
+            raise BenchError(f"{loop['name']}: the cell {cell} has no net {net}")
+        lines[start] += f" {net}"
 
 
 def harness(path, cell, extra):
@@ -237,7 +239,11 @@ def write_deck(arguments, loops, folder):
             split_net(lines, arguments.cell, loop)
     (folder / "loop_cells.spice").write_text("\n".join(lines) + "\n")
 
-    extra = [f"{loop['name']}_return" + ("" if arguments.step else f" {loop['name']}_forward") for loop in loops]
+    if arguments.step:
+        extra = [f"{loop['name']}_return" + (f" {loop['name']}_watch" if loop["watch"] != loop["net"] else "")
+                 for loop in loops]
+    else:
+        extra = [f"{loop['name']}_return {loop['name']}_forward" for loop in loops]
     title, body = harness(pathlib.Path(arguments.harness), arguments.cell, " ".join(extra).split())
     deck = [title]
     if arguments.header:
@@ -281,7 +287,8 @@ def step_control(arguments, loops):
                     f"pwl(0 0 {start:.6g} 0 {start + arguments.rise:.6g} {loop['amplitude']})")
     stop = len(loops) * arguments.window
     deck += [".control", f"tran {arguments.time_step} {stop:.6g} 0 {arguments.time_step}"]
-    deck += [f"wrdata {loop['name']}_step.dat v({loop['name']}_return)" for loop in loops]
+    deck += [f"wrdata {loop['name']}_step.dat v({loop['name']}_{'return' if loop['watch'] == loop['net'] else 'watch'})"
+             for loop in loops]
     deck.append(".endc")
     return deck
 
@@ -293,14 +300,19 @@ def run_ngspice(deck, folder):
         done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=output, stderr=subprocess.STDOUT,
                               env=environment)
     text = log.read_text(errors="replace")
-    if done.returncode != 0 or re.search(r"(?im)^\s*error\b|simulation\(s\) aborted|singular matrix", text):
+    # A singular matrix that gmin stepping then resolves is only a warning, as in the op bench.
+    if done.returncode != 0 or FAILED.search(text):
         raise BenchError(f"ngspice failed (exit {done.returncode}); see {log}")
 
 
 def parse_loop(words, step):
     if step:
-        name, net, amplitude = words
-        return {"name": name, "net": net, "amplitude": amplitude}
+        if len(words) not in (3, 4):
+            raise BenchError(f"a step takes NAME NET AMPS [WATCHED NET], not {' '.join(words)}")
+        name, net, amplitude = words[:3]
+        return {"name": name, "net": net, "amplitude": amplitude, "watch": words[3] if len(words) == 4 else net}
+    if len(words) != 5:
+        raise BenchError(f"a loop takes NAME NET MODEL PIN COUNT, not {' '.join(words)}")
     name, net, model, pin, count = words
     try:
         return {"name": name, "net": net, "model": model, "pin": int(pin), "count": int(count)}
