@@ -208,7 +208,8 @@ def read_tran(path):
 
 
 def overshoot(time, voltage, start, stop):
-    """Overshoot (% of the settled change) of the response to a step at start, settled at stop."""
+    """Overshoot of the response to a step at start, settled at stop, and the swing back under the
+    settled value after the peak, both in % of the settled change."""
     before = [v for t, v in zip(time, voltage) if t < start]
     window = [v for t, v in zip(time, voltage) if start <= t <= stop]
     if len(before) < 2 or len(window) < 10:
@@ -216,8 +217,9 @@ def overshoot(time, voltage, start, stop):
     settled = window[-1] - before[-1]
     if settled == 0:
         raise BenchError("the step moves nothing")
-    peak = max((v - before[-1]) / settled for v in window)
-    return 100.0 * (peak - 1.0)
+    response = [(v - before[-1]) / settled for v in window]
+    top = max(range(len(response)), key=response.__getitem__)
+    return 100.0 * (response[top] - 1.0), 100.0 * (1.0 - min(response[top:]))
 
 
 def margin_of_overshoot(percent):
@@ -363,8 +365,9 @@ def main():
             if arguments.step:
                 time, voltage = read_tran(folder / f"{name}_step.dat")
                 number = loops.index(loop)
-                percent = overshoot(time, voltage, (number + 0.1) * arguments.window, (number + 1) * arguments.window)
+                percent, ring = overshoot(time, voltage, (number + 0.1) * arguments.window, (number + 1) * arguments.window)
                 print(f"{name}_overshoot_pct = {percent:.4g}")
+                print(f"{name}_ring_pct = {ring:.4g}")
                 margin = margin_of_overshoot(percent)
                 if margin is not None:
                     print(f"{name}_step_pm_deg = {margin:.4g}")

@@ -45,11 +45,13 @@ check [ "$(diff tests/cases/loop_toy.spice "$work/toy/loop_cells.spice" | grep -
 check grep -q "^Xforward toy_forward first forward_stage$" "$work/toy/loop_cells.spice"
 
 # The closed loop of the toy is second order with zeta = 0.5025, so its step overshoots by
-# 16.11 %, which gives 52.03 degrees by the second-order relation.
+# 16.11 %, which gives 52.03 degrees by the second-order relation, and swings back under the
+# settled value by the square of that, 2.59 %.
 out=$(python3 $script "${toy[@]}" --step --work "$work/step" --loop toy break 1u output_drive \
   --window 200e-9 --time-step 0.01n --rise 1e-11)
 check near "$(figure "$out" toy_overshoot_pct)" 16.11 0.1
 check near "$(figure "$out" toy_step_pm_deg)" 52.03 0.1
+check near "$(figure "$out" toy_ring_pct)" 2.59 0.05
 
 # BREAK POINTS THAT ARE NOT THERE
 check refused "${toy[@]}" --work "$work/a" --loop toy brake forward_stage 1 1

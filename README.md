@@ -76,14 +76,14 @@ the kit's default solver (IIP3 notes).
 ## Sign-off
 
 `signoff run signoff/lna.toml` runs the kit's DRC and LVS on lna, extracts the layout and runs the
-benches of benches/ (op, op_pd, startup, sp, noise, spur and iip3 at every corner of
-signoff/lna.limits.toml and at three crossings, ripple with 40 mismatch samples at tt, slow_cold and
+benches of benches/ (op, op_pd, startup, sp, noise, spur, iip3 and the loop gain of the two bias
+loops at every corner of signoff/lna.limits.toml and at three crossings, ripple with 40 mismatch samples at tt, slow_cold and
 fast_hot, and op with 40 samples at fast_hot and at slow_cold_2v625) on the extracted netlist, with
 the planted faults of tests/faults/. The start-up bench covers power-up with PD low and with PD
 held high, the assertion and the release of PD, and prints the largest VCE of any npn13G2 and the
 largest voltage on any sg13_lv device in each. The other crossings of the specification's ranges
 were run once outside CI with signoff/crossings.toml, and signoff/peak.toml runs the second
-simulation of one start-up peak (bias notes). Only a last line of
+simulation of one start-up peak and signoff/loop_step.toml the step response of the bias loops (bias notes). Only a last line of
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
 signoff/pending, with its measured figure and the reason.
 
@@ -94,7 +94,7 @@ signoff/pending, with its measured figure and the reason.
 | src/ | the crate: spec and design files, device table, sizing, check, netlist, layout, LEF, bench parameters |
 | specs/gnss_l1.toml | sizing input and the off-die elements of the benches |
 | design/gnss_l1.toml | the sizes of the block |
-| benches/ | ngspice testbenches, and the script that spreads the ripple samples |
+| benches/ | ngspice testbenches, the script that spreads the ripple samples and the loop-gain bench |
 | klayout/ | PCell placement and merge scripts |
 | lef/ | the committed abstract, rebuilt and compared by signoff |
 | xschem/ | the committed symbol, rebuilt and compared by signoff, its testbench, the generator of the testbench and its check |
