@@ -163,17 +163,21 @@ def tian(voltage_run, current_run):
     return gain
 
 
-def read_ac(path, columns):
+def rows_of(path):
+    """(line number, numbers) of each line of an ngspice wrdata file."""
     if not path.is_file():
         raise BenchError(f"{path} is missing")
-    frequency, points = [], []
     for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip():
-            continue
-        try:
-            values = [float(word) for word in line.split()]
-        except ValueError:
-            raise BenchError(f"{path}:{number}: garbled line: {line.strip()}") from None
+        if line.strip():
+            try:
+                yield number, [float(word) for word in line.split()]
+            except ValueError:
+                raise BenchError(f"{path}:{number}: garbled line: {line.strip()}") from None
+
+
+def read_ac(path, columns):
+    frequency, points = [], []
+    for number, values in rows_of(path):
         if len(values) != 3 * columns or any(values[3 * column] != values[0] for column in range(columns)):
             raise BenchError(f"{path}:{number}: expected {columns} columns of frequency, real and imaginary part")
         frequency.append(values[0])
@@ -190,16 +194,8 @@ def measure_runs(folder, name):
 
 
 def read_tran(path):
-    if not path.is_file():
-        raise BenchError(f"{path} is missing")
     time, voltage = [], []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip():
-            continue
-        try:
-            values = [float(word) for word in line.split()]
-        except ValueError:
-            raise BenchError(f"{path}:{number}: garbled line: {line.strip()}") from None
+    for number, values in rows_of(path):
         if len(values) != 2 or not all(map(math.isfinite, values)):
             raise BenchError(f"{path}:{number}: expected time and voltage")
         time.append(values[0])
@@ -359,6 +355,8 @@ def main():
                 raise BenchError(f"{arguments.netlist} is missing")
             folder = pathlib.Path(arguments.work).resolve()
             folder.mkdir(parents=True, exist_ok=True)
+            for stale in [folder / f"{loop['name']}_{kind}.dat" for loop in loops for kind in ("voltage", "current", "step")]:
+                stale.unlink(missing_ok=True)
             run_ngspice(write_deck(arguments, loops, folder), folder)
         for loop in loops:
             name = loop["name"]
