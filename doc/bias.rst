@@ -295,6 +295,8 @@ the benches probe inner nets as in the schematic (v(xdut.xbias.vl)).
   every_node_of_the_nodeset_starts_the_power_up_at_0_v reads the bench and
   fails where a node of the nodeset has no .ic of 0 V.
 - sp is the core's sp bench on lna, with PD low.
+- loop and loop_step measure the replica loop and the multiplier loop of VL
+  (section Loop stability).
 - noise gives the source resistor no noise (noisy=0) and adds its share at
   T0 = 290 K to the input-referred noise, F = 1 + vn^2/(4 k T0 Rs), because the
   resistor's own temp parameter is offset by 27 K in ngspice 45. It also
@@ -599,6 +601,188 @@ the sp bench a gain of 18.0364 dB (7.9766) from the source. With
 4 k T0 Rs = 8.0078e-19 V^2/Hz, F = 1 + (5.53625/7.9766)^2 x 1e-18 / 8.0078e-19 =
 1.6016, or 2.0454 dB, against nf_db of 2.04545 dB.
 
+Loop stability
+--------------
+
+Two local loops set the bias of the block, and the bench loop measures the
+loop gain of each on the extracted netlist at every corner of the sign-off.
+
+- The replica loop. A rise of VBIAS reaches the replica's base through
+  XRREP and XCREP, and the replica's collector current pulls VBIAS back down.
+- The multiplier loop of VL. A rise of RAIL_BASE reaches TAP through XRTOP,
+  and XQMULT sinks more of the current of XRFEED. The follower, the PTAT core
+  and the trim sinks close a second path from RAIL_BASE back into the divider
+  that does not pass through the base of XQMULT.
+
+Method
+~~~~~~
+
+We use Tian's double injection, which gives the loop gain T without
+assuming that either side of the break is of high impedance. The net at the
+break is split in two, the side that holds the gain element (forward) and the
+rest (return). A voltage source from forward to return and a current source
+into the return side are added, and two AC runs are made:
+
+- voltage run, 1 V across the break: Tv = -V(return)/V(forward)
+- current run, 1 A into the return side: Ti = I(return)/I(forward), the
+  currents that flow from the break into each side
+
+Then T = (Tv Ti - 1)/(Tv + Ti + 2), with T positive at low frequency for
+negative feedback. The crossover is the frequency where the magnitude of T
+falls through 0 dB, and the phase margin is 180 degrees plus the phase of T
+there, both interpolated linearly over log f.
+
+The sweep runs from 10 Hz to 20 GHz with 50 points a decade, and the loop gain
+printed is that at 10 Hz. The measurement refuses a loop gain that is at or
+under 0 dB at 10 Hz, a phase beyond 90 degrees either way at 10 Hz (no
+negative feedback), a sweep that ends above 0 dB, more than one crossing of
+0 dB, a step of more than 90 degrees of phase between two points, and any
+missing, short or non-numeric line, so that none of these gives a figure.
+
+Break points
+~~~~~~~~~~~~
+
+=========  ======================  ==============================================
+loop       net and terminals       forward side and return side
+=========  ======================  ==============================================
+replica    REPLICA_BASE, the       the two bases of XQREP, against XRREP, XCREP
+           bases of XQREP_1 and 2  and the wiring of the net
+rail       TAP, the base of        the base of XQMULT, against XRTOP, XRBOT and
+           XQMULT                  the wiring of the net
+=========  ======================  ==============================================
+
+The break lies at the input of the gain element of each loop. Near the
+crossover the base is the high-impedance side of both breaks, because XCREP
+shorts the 709.2 kohm of the replica's feed and the divider seen from TAP is
+about 48 kohm. At low frequency this does not hold for the replica. With the
+replica's current and beta of section Calculations at tt, its two bases
+present about 350 kohm, less than the feed, so a voltage injection alone
+would overstate the loop gain there. Tian's method takes both directions, so
+the figures hold over the whole sweep. The break at the
+base of XQMULT measures the multiplier loop with the second path through the
+follower closed.
+
+The extracted netlist renumbers most devices, while the labelled nets keep
+their names. ``benches/loop_gain.py`` therefore finds the break by net,
+model, pin and count (the base is pin 2 of npn13G2), moves those terminals to
+a net of their own and makes both pieces ports of lna. It fails when the count
+of matching terminals differs from the one given (2 for the replica and 1 for
+the multiplier), when nothing else is left on the net or when the cell is not
+found, and it changes no other line of the netlist. The harness
+``benches/loop_gain.sp`` is that of the start-up bench with PD low: the
+package lead and the board decoupling on VDD, the bondwire of VSS, the input
+network with its source and balun, the emitter bondwires and the mixer load.
+The run folder keeps the split netlist (loop_cells.spice), the deck and the
+data of both injections.
+
+Rows
+~~~~
+
+==================  =================================  ===========
+row                 figure                             limit
+==================  =================================  ===========
+replica_pm          loop.replica_pm_deg                45 deg min
+rail_pm             loop.rail_pm_deg                   45 deg min
+replica_loop_gain   loop.replica_gain_db               stretch
+replica_crossover   loop.replica_crossover_mhz         stretch
+rail_loop_gain      loop.rail_gain_db                  stretch
+rail_crossover      loop.rail_crossover_mhz            stretch
+==================  =================================  ===========
+
+The rows stand in signoff/lna.toml, so they cover the corners of the limits
+file and the three crossings.
+
+Results
+~~~~~~~
+
+From ``signoff sim -j 2 signoff/lna.toml loop`` at commit 575f01d, on the
+extracted netlist of lna:
+
+==================  ========  ==========  =======  ========  ==========  =======
+corner              replica   replica     replica  rail      rail        rail
+                    gain, dB  crossover,  PM, deg  gain, dB  crossover,  PM, deg
+                              MHz                            MHz
+==================  ========  ==========  =======  ========  ==========  =======
+tt                  25.07     152.98      93.93    12.31     36.62       77.66
+slow_cold           25.78     126.14      93.93    7.35      16.18       101.94
+fast_hot            27.13     190.33      93.83    14.57     55.43       67.91
+fast_hot_hbt_wcs    8.82      160.61      97.26    9.39      28.16       94.55
+slow_cold_hbt_bcs   35.62     135.49      93.46    15.18     42.22       67.70
+slow_cold_2v625     26.08     127.32      93.84    14.24     37.52       71.66
+==================  ========  ==========  =======  ========  ==========  =======
+
+Both rows hold at every corner. The least margin of the replica loop is
+93.46 degrees and that of the multiplier loop 67.70 degrees, both at
+slow_cold_hbt_bcs. The replica loop's gain falls to 8.8 dB at
+fast_hot_hbt_wcs, where XMP3 has the least headroom (section Replica). We
+take the fall to come from the output resistance of XMP3 there, and did not
+split it further. In the data of the same run at tt, the replica loop rises
+from 25.07 dB at 10 Hz to 29.9 dB near 1 MHz, because XCREP bypasses the
+feed there.
+
+Step response
+~~~~~~~~~~~~~
+
+The bench loop_step of signoff/loop_step.toml runs the same script with
+``--step``. It leaves the netlist whole, injects a current step with a rise
+of 1 ns into the loop's net and prints the overshoot of a watched net over
+its settled change, and the swing back under the settled value after the
+peak. Each loop has a window of 2 us with a time step of 0.1 ns, and the
+response is taken as settled at the end of the window.
+
+- replica: 10 nA into REPLICA_BASE, watched on REPLICA_BASE.
+- rail: 100 nA into TAP, watched on RAIL_BASE. For a loop that consists of
+  the divider and the multiplier alone, V(RAIL_BASE) is -I RTOP T/(1+T),
+  the closed-loop response that the second-order relation describes.
+
+For a closed loop of second order, an overshoot Mp gives the damping
+zeta = -ln Mp / sqrt(pi^2 + ln^2 Mp), and the phase margin
+atan(2 zeta / sqrt(sqrt(1 + 4 zeta^4) - 2 zeta^2)). The swing back after the
+peak is Mp^2 of the settled change. A margin above 76.3 degrees (zeta of 1
+or more) gives no overshoot.
+
+From ``signoff sim -j 2 signoff/loop_step.toml loop_step --corner tt`` at
+commit 575f01d:
+
+=======  ===============  =============  ==================  ===================
+loop     overshoot, %     swing back, %  PM from overshoot   PM from loop gain
+=======  ===============  =============  ==================  ===================
+replica  0                0              over 76.3 deg       93.93 deg
+rail     28.95            0.0067         39.98 deg           77.66 deg
+=======  ===============  =============  ==================  ===================
+
+The replica's base settles without overshoot, as its margin of 93.9 degrees
+predicts. The multiplier's collector overshoots by 29 %, which would mean
+40 degrees for a pair of poles, but it never swings back under its settled
+value, where such a pair would swing back by 8.4 %. The excursion therefore
+does not come from a lightly damped pair. We take it to come from a zero of
+the transfer from TAP to RAIL_BASE, added by a path that does not pass
+through the base of XQMULT (the follower, the PTAT core and the trim sinks,
+or the coupling of the wiring), and we did not split it further. The step
+response agrees with the loop-gain figure of the replica and does not test
+that of the multiplier.
+
+Loop-gain bench test
+~~~~~~~~~~~~~~~~~~~~
+
+``make loop-test`` (also part of ``make script-test``) runs
+tests/loop_gain.sh. Its toy loop (tests/cases/loop_toy.spice and
+loop_toy.sp) has 40 dB at DC and poles at 1 MHz and 100 MHz, with 10 kohm on
+each side of the break, so that a voltage injection alone would read 46 dB.
+The closed form gives a crossover of 78.611 MHz and a margin of
+52.558 degrees, and the bench must come within 0.05 MHz and 0.05 degrees.
+Its closed loop has a damping of 0.5025, so the step must overshoot by
+16.11 % and swing back by 2.59 %, within 0.1 and 0.05 points. At commit
+65dab2d the bench gives 78.606 MHz and 52.558 degrees, and 16.11 % and
+2.595 %, with the toy loop's lines of tests/loop_gain.sh. The test also
+gives the measurement made-up loop gains: two-pole loops of
+44.9 and 45.1 degrees of margin, which must read on their own side of 45
+within 0.02 degrees, three crossings, no crossing, a loop gain under 0 dB
+at the low end and positive feedback, each of which must fail, and garbled,
+non-finite, short, unsorted, empty and missing data. A net, model, pin or
+count that does not match, a missing cell, netlist or Xdut line, a net with
+nothing left on it and a deck that ngspice refuses must fail too.
+
 Open points
 -----------
 
@@ -607,9 +791,9 @@ Open points
   the sg13_lv limit does not leave room for.
 - IC1 carries the base-current term 1 + 31/beta, -3.76 % at tt and -8.91 % at
   fast_hot_hbt_wcs. The operating-point deck of the sizing has the same term.
-- The stability of the replica loop and of the rail is seen only in the
-  startup transients at the five corners of the sign-off. No loop-gain
-  analysis was run.
+- The step response of the multiplier's collector overshoots by 29 % at tt
+  without swinging back (section Step response), so it does not confirm the
+  margin of the multiplier loop. The bench prints no gain margin.
 
 ``yelmatch check specs/gnss_l1.toml`` at commit 5836264 prints the sizing at tt
 beside the op bench on the schematic netlist of lna. The sizing's IC1 of
