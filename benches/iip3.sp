@@ -3,7 +3,7 @@
 
 * TONES
 * Available power of each tone from the 50 ohm source. At -50 dBm the products stand about
-* 60 dB under the tones and 30 dB over the floor of the run, and the tones are some 30 dB
+* 70 dB under the tones and 25 dB to 30 dB over the floor of the run, and the tones are some 40 dB
 * under the intercept, where IM3 still rises 3 dB for each dB of input. At -60 dBm the
 * products come within 25 dB of the floor and move by 0.6 dB with the tolerances, and at
 * -30 dBm the collector current of each tone reaches the bias current.
@@ -13,11 +13,14 @@
 
 * TIME
 * The tones and their products lie on a grid of tone_spacing/2, so the window is whole
-* periods of all of them. The bias of the base settles with a time constant of about 200 ns
-* after the tones start, and its drift would leak from the tones into the empty bins.
-.param settle_time = 600n
+* periods of all of them. The bias of the base settles with a time constant of 130 ns to
+* 310 ns after the tones start, and its drift leaks from the tones into the empty bins.
+* At slow_cold_hbt_bcs the floor falls under IM3 by 20 dB only after some 650 ns, so the
+* window opens at 800 ns. The spacing stays at 5 MHz because the intercept depends on it
+* through the bias network (0.9 dB lower at 10 MHz).
+.param settle_time = 800n
 .param window = 400n
-.param steps_per_period = 40
+.param steps_per_period = 20
 
 .csparam tone_peak = {tone_peak}
 .csparam tone_spacing = {tone_spacing}
@@ -92,7 +95,8 @@ Rmixn mixn 0 {mixer_resistance}
 * STEP CONTROL
 * The large trtol keeps every step at the maximum, one grid step. A step that follows the
 * local truncation error changes with the beat, and the interpolation onto the grid then
-* puts a product of its own into the IM3 bins (0.6 dB of intercept at -50 dBm).
+* puts a product of its own into the IM3 bins (0.6 dB of intercept at -50 dBm). A step of
+* T/20 gives an intercept 0.18 dB above that of T/40 at tt for half the run time.
 .options reltol = 1e-5 vntol = 1e-7 abstol = 1e-13 trtol = 1e4
 
 * SOLVER
