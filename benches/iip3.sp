@@ -12,13 +12,12 @@
 .param tone_spacing = 5meg
 
 * TIME
-* The tones and their products lie on a grid of tone_spacing/2, so the window is whole
-* periods of all of them. The bias of the base settles with a time constant of 130 ns to
-* 310 ns after the tones start, and its drift leaks from the tones into the empty bins.
-* At slow_cold_hbt_bcs the floor falls under IM3 by 20 dB only after some 650 ns, so the
-* window opens at 800 ns. The spacing stays at 5 MHz because the intercept depends on it
-* through the bias network (0.9 dB lower at 10 MHz).
-.param settle_time = 800n
+* The tones and their products lie on a grid of tone_spacing/2, so a window of 400 ns is whole
+* periods of all of them. Two such windows are analysed, the second one beat (1/tone_spacing)
+* after the first, and the run ends with the second. The settle only lets the input network
+* ring out after the tones start, because the drift of the base bias is taken out of the bins
+* (see DRIFT below).
+.param settle_time = 100n
 .param window = 400n
 .param steps_per_period = 20
 
@@ -28,7 +27,8 @@
 .csparam f0 = {f0}
 .csparam window = {window}
 .csparam settle_time = {settle_time}
-.csparam stop_time = {settle_time + window}
+.csparam beat = {1 / tone_spacing}
+.csparam stop_time = {settle_time + 1 / tone_spacing + window}
 .csparam time_step = {1 / (steps_per_period * f0)}
 
 * SUPPLY
@@ -106,34 +106,70 @@ Rmixn mixn 0 {mixer_resistance}
 
 .control
 tran $&time_step $&stop_time $&settle_time $&time_step
-linearize v(outp) v(outn)
+linearize v(outp) v(outn) v(inp) v(inn)
 
-* WINDOW
-* The grid holds both ends of the window, and the last point is dropped.
+* WINDOWS
+* The grid holds both ends of the run, and the last point is dropped. Window A starts with
+* the run and window B one beat later, and B ends with the run.
 let grid = tone_spacing / 2
 let tones_on_grid = f0 / grid
 let beats = window * grid
 let samples = window / time_step
+let shift = beat / time_step
 let whole = 1
-if abs(tones_on_grid - floor(tones_on_grid + 0.5)) > 1e-6
+if abs(tones_on_grid - floor(tones_on_grid + 0.5)) <= 1e-6
+else
   let whole = 0
 end
-if abs(beats - floor(beats + 0.5)) > 1e-6
+if abs(beats - floor(beats + 0.5)) <= 1e-6 and beats >= 0.5
+else
   let whole = 0
 end
-if abs(samples - floor(samples + 0.5)) > 1e-6
+if abs(samples - floor(samples + 0.5)) <= 1e-6
+else
   let whole = 0
 end
-if length(time) <> floor(samples + 0.5) + 1
+if abs(shift - floor(shift + 0.5)) <= 1e-6
+else
+  let whole = 0
+end
+let samples = floor(samples + 0.5)
+let shift = floor(shift + 0.5)
+if length(time) <> samples + shift + 1
   let whole = 0
 end
 let last = length(time) - 2
 let t = time[0,last]
 let out = v(outp)[0,last] - v(outn)[0,last]
+let common = (v(inp)[0,last] + v(inn)[0,last]) / 2
+
+* DRIFT
+* The bias of the base settles with one time constant (130 ns at tt, 290 ns at
+* slow_cold_hbt_bcs) after the tones start, and the gain follows it. Its leakage from the
+* tones into bin k of window B is r times that of window A, with the sign (-1)^(k+1), where
+* r is the decay over one beat. r is taken from the mean common-mode voltage of the inputs
+* over three beats, and each bin of A is scaled and subtracted from B. A change of less
+* than 10 nV in the first beat is no drift (r = 0), and r outside 0 to 0.8 gives no figure.
+let first = mean(common[0,shift - 1])
+let second = mean(common[shift,2 * shift - 1])
+let third = mean(common[2 * shift,3 * shift - 1])
+let drift_ratio = 0
+if abs(second - first) >= 1e-8
+  let drift_ratio = (third - second) / (second - first)
+end
+let drift_valid = 0
+if drift_ratio >= 0 and drift_ratio <= 0.8
+  let drift_valid = 1
+end
+let out_a = out[0,samples - 1]
+let out_b = out[shift,shift + samples - 1]
+let t_a = t[0,samples - 1]
+let t_b = t[shift,shift + samples - 1]
 
 * SINGLE-BIN DFT
-* Levels in dBV rms of the differential output. The bins at f0 and f0 -/+ 2 grid steps
-* hold no product of any order, so what they hold is the floor of the run.
+* Levels in dBV rms of the differential output, with the phase taken from the absolute
+* time. The bins at f0 and f0 -/+ 2 grid steps hold no product of any order, so what they
+* hold is the floor of the run, scaled like the products by 1/(1 - r).
 let offsets = vector(7)
 let offsets[0] = -1
 let offsets[1] = 1
@@ -146,9 +182,14 @@ let levels = vector(7)
 let power = vector(7)
 let bin = 0
 while bin < 7
-  let phase = 2 * pi * (f0 + offsets[bin] * grid) * t
-  let in_phase = 2 * mean(out * cos(phase))
-  let quadrature = 2 * mean(out * sin(phase))
+  let sign = 1
+  if bin >= 4
+    let sign = -1
+  end
+  let phase_a = 2 * pi * (f0 + offsets[bin] * grid) * t_a
+  let phase_b = 2 * pi * (f0 + offsets[bin] * grid) * t_b
+  let in_phase = 2 * (mean(out_b * cos(phase_b)) - sign * drift_ratio * mean(out_a * cos(phase_a))) / (1 - drift_ratio)
+  let quadrature = 2 * (mean(out_b * sin(phase_b)) - sign * drift_ratio * mean(out_a * sin(phase_a))) / (1 - drift_ratio)
   let power[bin] = (in_phase * in_phase + quadrature * quadrature) / 2
   let levels[bin] = 10 * log10(power[bin])
   let bin = bin + 1
@@ -169,6 +210,7 @@ let im3_margin_db = im3_dbv - floor_dbv
 let iip3_dbm = pin_dbm - im3_dbc / 2
 
 echo "pin_dbm = $&pin_dbm"
+echo "drift_ratio = $&drift_ratio"
 echo "fund_lower_dbv = $&fund_lower_dbv"
 echo "fund_upper_dbv = $&fund_upper_dbv"
 echo "im3_lower_dbv = $&im3_lower_dbv"
@@ -177,15 +219,19 @@ echo "floor_dbv = $&floor_dbv"
 echo "im3_dbc = $&im3_dbc"
 echo "im3_margin_db = $&im3_margin_db"
 
-* An intercept from a window of broken periods, or from products less than 20 dB over the
-* floor, is not printed, so the row has no value.
+* An intercept from a window of broken periods, from a drift that is not one decay, or
+* from products less than 20 dB over the floor, is not printed, so the row has no value.
 if whole = 0
-  echo "iip3: the window is not a whole number of periods of the tones and the grid"
+  echo "iip3: the windows are not a whole number of periods of the tones and the grid"
 else
-  if im3_margin_db >= 20
-    echo "iip3_dbm = $&iip3_dbm"
+  if drift_valid = 0
+    echo "iip3: the drift of the inputs is not one decay, r = $&drift_ratio"
   else
-    echo "iip3: IM3 is less than 20 dB over the floor"
+    if im3_margin_db >= 20
+      echo "iip3_dbm = $&iip3_dbm"
+    else
+      echo "iip3: IM3 is less than 20 dB over the floor"
+    end
   end
 end
 .endc
