@@ -33,11 +33,26 @@ expect_none() {
   fi
 }
 
-expect_value ideal 10.0
-expect_value floor_pass 10.0
-for case in floor_low floor_high window samples off_grid dead; do
+# DRIFT RATIO AS PRINTED
+expect_ratio() {
+  local log value
+  log=$(ngspice -b "tests/cases/iip3_$1.sp" 2>&1)
+  value=$(figure "$log" drift_ratio)
+  if [ -n "$value" ] && python3 -c "import sys; sys.exit(abs($value - $2) > 0.001)"; then
+    passed=$((passed + 1))
+  else
+    failed=$((failed + 1)); echo "iip3_cases: FAILED: $1 gives r = '${value}', expected $2"
+  fi
+}
+
+for case in ideal floor_pass drift drift_slow_pass drift_small drift_above; do
+  expect_value "$case" 10.0
+done
+for case in floor_low floor_high window samples off_grid dead no_spacing garbled drift_slow drift_swing drift_unseen; do
   expect_none "$case"
 done
+expect_ratio drift_small 0
+expect_ratio drift_above 0.368
 
 echo "iip3_cases: $passed passed, $failed failed"
 [ "$failed" -eq 0 ]
