@@ -2,11 +2,10 @@
 * The title is a comment, so that the test decks of tests/cases can include this deck.
 
 * TONES
-* Available power of each tone from the 50 ohm source. At -50 dBm the products stand about
-* 70 dB under the tones and 25 dB to 30 dB over the floor of the run, and the tones are some 40 dB
-* under the intercept, where IM3 still rises 3 dB for each dB of input. At -60 dBm the
-* products come within 25 dB of the floor and move by 0.6 dB with the tolerances, and at
-* -30 dBm the collector current of each tone reaches the bias current.
+* Available power of each tone from the 50 ohm source. At -50 dBm the products lie 69 dB to
+* 83 dB under the tones and more than 40 dB over the floor of the run, and the tones lie at
+* least 34 dB under the intercept. From -56 dBm to -44 dBm the lower IM3 rises 2.98 dB to
+* 3.00 dB for each dB of input at tt and at slow_cold_hbt_bcs.
 .param tone_dbm = -50
 .param tone_peak = {sqrt(8*source_resistance*1m)*pow(10,tone_dbm/20)}
 .param tone_spacing = 5meg
@@ -96,7 +95,7 @@ Rmixn mixn 0 {mixer_resistance}
 * The large trtol keeps every step at the maximum, one grid step. A step that follows the
 * local truncation error changes with the beat, and the interpolation onto the grid then
 * puts a product of its own into the IM3 bins (0.6 dB of intercept at -50 dBm). A step of
-* T/20 gives an intercept 0.18 dB above that of T/40 at tt for half the run time.
+* T/20 gives an intercept 0.15 dB above that of T/40 at tt in half the run time.
 .options reltol = 1e-5 vntol = 1e-7 abstol = 1e-13 trtol = 1e4
 
 * SOLVER

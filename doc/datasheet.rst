@@ -166,23 +166,22 @@ The intercept is measured with two tones at 1572.5 MHz and 1577.5 MHz, each
 of -50 dBm available power from the 50 ohm source, through the ideal balun
 and the input network, into the mixer load of the parts table. The figure is
 the input intercept from the mean of the lower and upper products
-(2f1 - f2 and 2f2 - f1). The sign-off of ``.ci/run`` at commit 994ab44 gives:
+(2f1 - f2 and 2f2 - f1). ``signoff sim -j 2 signoff/lna.toml iip3`` on the
+extracted netlist at commit e4c99bc gives:
 
 ==================  ==========  ===========
 corner              IIP3        IM3 over
                     dBm         floor, dB
 ==================  ==========  ===========
-tt                  -10.89      29.0
-slow_cold           -14.01      28.9
-fast_hot            -8.55       24.8
-fast_hot_hbt_wcs    -10.20      30.0
-slow_cold_hbt_bcs   none        19.7
-slow_cold_2v625     -13.81      29.0
+tt                  -10.70      50.1
+slow_cold           -13.86      53.9
+fast_hot            -8.37       47.2
+fast_hot_hbt_wcs    -10.23      50.1
+slow_cold_hbt_bcs   -15.46      57.4
+slow_cold_2v625     -13.65      53.7
 ==================  ==========  ===========
 
-At slow_cold_hbt_bcs the products stand 19.7 dB over the floor of the run,
-under the 20 dB that the bench asks, so the bench prints no intercept there.
-That corner is still open in the pending row yelmatch:iip3_every_corner.
+The bench and its floor are described in the IIP3 notes.
 
 Wire resistance
 ---------------

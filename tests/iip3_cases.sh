@@ -9,15 +9,15 @@ figure() {
   sed -n "s/^$2 = \([-+0-9.eE]*\)$/\1/p" <<<"$1" | tail -n 1
 }
 
-# IDEAL CUBIC AMPLIFIER, INTERCEPT +10 DBM
-expect_value() {
+# A FIGURE WITHIN A TOLERANCE
+expect_figure() {
   local log value
   log=$(ngspice -b "tests/cases/iip3_$1.sp" 2>&1)
-  value=$(figure "$log" iip3_dbm)
-  if [ -n "$value" ] && python3 -c "import sys; sys.exit(abs($value - $2) > 0.05)"; then
+  value=$(figure "$log" "$2")
+  if [ -n "$value" ] && python3 -c "import sys; sys.exit(abs($value - $3) > $4)"; then
     passed=$((passed + 1))
   else
-    failed=$((failed + 1)); echo "iip3_cases: FAILED: $1 gives '${value}' dBm, expected $2"
+    failed=$((failed + 1)); echo "iip3_cases: FAILED: $1 gives $2 = '${value}', expected $3"
   fi
 }
 
@@ -33,26 +33,17 @@ expect_none() {
   fi
 }
 
-# DRIFT RATIO AS PRINTED
-expect_ratio() {
-  local log value
-  log=$(ngspice -b "tests/cases/iip3_$1.sp" 2>&1)
-  value=$(figure "$log" drift_ratio)
-  if [ -n "$value" ] && python3 -c "import sys; sys.exit(abs($value - $2) > 0.001)"; then
-    passed=$((passed + 1))
-  else
-    failed=$((failed + 1)); echo "iip3_cases: FAILED: $1 gives r = '${value}', expected $2"
-  fi
-}
-
+# IDEAL CUBIC AMPLIFIER, INTERCEPT +10 DBM
 for case in ideal floor_pass drift drift_slow_pass drift_small drift_above; do
-  expect_value "$case" 10.0
+  expect_figure "$case" iip3_dbm 10.0 0.05
 done
 for case in floor_low floor_high window samples off_grid dead no_spacing garbled drift_slow drift_swing drift_unseen; do
   expect_none "$case"
 done
-expect_ratio drift_small 0
-expect_ratio drift_above 0.368
+
+# DRIFT RATIO AT THE 10 NV RULE
+expect_figure drift_small drift_ratio 0 0.001
+expect_figure drift_above drift_ratio 0.368 0.001
 
 echo "iip3_cases: $passed passed, $failed failed"
 [ "$failed" -eq 0 ]
