@@ -167,7 +167,7 @@ of -50 dBm available power from the 50 ohm source, through the ideal balun
 and the input network, into the mixer load of the parts table. The figure is
 the input intercept from the mean of the lower and upper products
 (2f1 - f2 and 2f2 - f1). ``signoff sim -j 2 signoff/lna.toml iip3`` on the
-extracted netlist at commit e4c99bc gives:
+extracted netlist at commit cdb0aaf gives:
 
 ==================  ==========  ===========
 corner              IIP3        IM3 over

@@ -64,7 +64,7 @@ decay stays in the floor. When the common mode moves by less than 10 nV in the
 first beat, r is taken as zero, and the bench prints no intercept when r is not
 between 0 and 0.8 (a time constant of 900 ns, where 1/(1 - r) reaches 14 dB).
 
-We ran the decks that signoff wrote for today's bench at tt and at
+We ran the decks that signoff wrote for the previous bench at tt and at
 slow_cold_hbt_bcs at commit 2b4aeb2 (``signoff sim -j 1 signoff/lna.toml iip3
 --corner tt``, and the same with ``--corner slow_cold_hbt_bcs``) again with
 ngspice alone, from time zero, with ``python3 benches/iip3_settle.py deck
@@ -90,10 +90,11 @@ ns         margin    iip3      margin    margin    iip3      margin
 
 From 25 ns to 400 ns the pair gives an intercept within 0.06 dB at tt, and
 from 25 ns to 800 ns within 0.01 dB at slow_cold_hbt_bcs, with a margin of
-24.7 dB or more. A single window that opens after 600 ns and 1000 ns gives
--10.710 dBm and -15.465 dBm. r is 0.21 to 0.25 at tt and 0.50 to 0.51 at slow_cold_hbt_bcs over
-the same starts. The margin of the pair swings with the start over a period of
-100 ns, between about 25 dB and 55 dB.
+24.7 dB or more. A single window that opens after 600 ns (tt) and 1000 ns
+(slow_cold_hbt_bcs) gives -10.710 dBm and -15.465 dBm. Over the same starts r
+is 0.21 to 0.25 at tt and 0.50 to 0.51 at slow_cold_hbt_bcs. The margin of
+the pair swings with the start over a period of 100 ns, between about 25 dB
+and 55 dB.
 
 Tone spacing
 ------------
@@ -132,7 +133,7 @@ the tones and the products alike. reltol is 1e-5, vntol 1e-7 and abstol
 1e-13.
 
 We ran the decks that the six-corner run of the bench at commit e4c99bc
-(Figures below) wrote for tt and slow_cold_hbt_bcs again with ngspice alone,
+(see Figures) wrote for tt and slow_cold_hbt_bcs again with ngspice alone,
 each on a core of its own, with steps_per_period changed:
 
 =====  ==========  ======  ===================  ======
@@ -174,17 +175,17 @@ The kit's spiceinit leaves ngspice on its Sparse 1.3 solver, and the bench
 turns KLU on with ``.options klu``. At tt on the extracted netlist, with the
 two solvers run side by side on a tree of commit be49032 (``signoff sim
 signoff/lna.toml iip3 --corner tt``, each on a core of its own), Sparse took
-709 s and KLU 96 s of processor time for today's bench, and the two agreed on
-the tones and products to 0.001 dB and on the floors to 0.02 dB at all six
-corners.
+709 s and KLU 96 s of processor time for the previous bench, and the two
+agreed on the tones and products to 0.001 dB and on the floors to 0.02 dB at
+all six corners.
 
 Measurement
 -----------
 
 The last point of the grid is dropped, so the remaining 18900 points span
-exactly window A and window B (12600 points each). For each frequency f the control
-block takes a single-bin DFT of the differential output v(outp) - v(outn) in
-each window:
+exactly window A and window B (12600 points each). For each frequency f the
+control block takes a single-bin DFT of the differential output
+v(outp) - v(outn) in each window:
 
   a = 2 mean(v cos 2 pi f t),  b = 2 mean(v sin 2 pi f t)
 
@@ -211,34 +212,38 @@ Figures
 -------
 
 ``signoff sim -j 2 signoff/lna.toml iip3 --out build/iip3_runs/NAME`` on the
-extracted netlist, after ``make gds``, with today's bench (the bench of commit
-2b4aeb2) and with the new one (commit e4c99bc), each pinned to two cores while
-other work ran on the machine. The times are of one core for each run, from the
-times of the run folders.
+extracted netlist, after ``make gds``, with the previous bench (the bench of
+commit 2b4aeb2) and with the new one (commit cdb0aaf), each pinned to two cores
+while other work ran on the machine. The times are of one core for each run,
+from the times of the run folders.
 
 ==================  ========  ========  ========  ========  ======  ========  ======  ======
 corner              margin    margin    iip3      iip3      r       IM3       time    time
-                    today     new       today     new       new     new       today   new
+                    previous  new       previous  new       new     new       prev.   new
                     dB        dB        dBm       dBm               dBc       s       s
 ==================  ========  ========  ========  ========  ======  ========  ======  ======
-tt                  29.0      50.1      -10.892   -10.698   0.216   -78.60    127     66
-slow_cold           28.9      53.9      -14.006   -13.858   0.265   -72.29    118     54
-fast_hot            24.8      47.2      -8.553    -8.374    0.236   -83.25    123     56
-fast_hot_hbt_wcs    30.0      50.1      -10.202   -10.229   0.063   -79.54    114     61
-slow_cold_hbt_bcs   19.7      57.4      none      -15.458   0.503   -69.08    116     48
-slow_cold_2v625     29.0      53.7      -13.812   -13.646   0.261   -72.71    115     48
+tt                  29.0      50.1      -10.892   -10.698   0.216   -78.60    127     48
+slow_cold           28.9      53.9      -14.006   -13.858   0.265   -72.29    118     44
+fast_hot            24.8      47.2      -8.553    -8.374    0.236   -83.25    123     48
+fast_hot_hbt_wcs    30.0      50.1      -10.202   -10.229   0.063   -79.54    114     51
+slow_cold_hbt_bcs   19.7      57.4      none      -15.458   0.503   -69.08    116     53
+slow_cold_2v625     29.0      53.7      -13.812   -13.646   0.261   -72.71    115     54
 ==================  ========  ========  ========  ========  ======  ========  ======  ======
 
 The new bench prints an intercept at every corner, with IM3 47 dB or more over
-the floor. At tt it lies 0.19 dB above today's, of which 0.15 dB is the step.
-The six runs took 333 s of processor time against 713 s for today's bench.
+the floor. At tt it lies 0.19 dB above the previous one, of which 0.15 dB is
+the step. The six runs took 298 s of processor time against 713 s for the
+previous bench, and no run took a minute. The same bench at commit e4c99bc
+gave the same figures in 48 s to 66 s a run (333 s in all), the 66 s at tt
+with the test cases running on the same core.
 
 Level check
 -----------
 
 ``signoff sim -j 1 signoff/lna.toml iip3 --corner tt --at
-tone_dbm=-56,-50,-44`` and the same with ``--corner slow_cold_hbt_bcs``, on the
-bench of commit e4c99bc, each pinned to a core of its own. The fundamental is
+tone_dbm=-56,-50,-44`` and the same with ``--corner slow_cold_hbt_bcs``, on a
+tree of commit 81b1fb9 (the bench of e4c99bc), each pinned to a core of its
+own. The fundamental is
 the mean of the two sides.
 
 ==================  ======  ========  ========  ========  ========  ======  ========
