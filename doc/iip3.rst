@@ -295,28 +295,33 @@ tests/cases/iip3_ideal.sp``. tests/iip3_cases.sh runs all of them in
 0.05 dB and the two cases at the 10 nV rule to their printed r within 0.001,
 and requires no intercept from the others.
 
-====================  ================================================  ====================
-case                  change                                            prints
-====================  ================================================  ====================
-iip3_ideal            none                                              iip3_dbm = 9.999
-iip3_floor_pass       spur at f0, 20.1 dB under IM3                     iip3_dbm = 9.999
-iip3_floor_low        spur at f0 - 5 MHz, 19.9 dB under IM3             no iip3_dbm
-iip3_floor_high       spur at f0 + 5 MHz, 19.9 dB under IM3             no iip3_dbm
-iip3_window           window of 300 ns                                  no iip3_dbm
-iip3_samples          40.001 steps a period                             no iip3_dbm
-iip3_off_grid         f0 = 1.576 GHz                                    no iip3_dbm
-iip3_dead             no output                                         no iip3_dbm
-iip3_no_spacing       tone spacing of zero                              no iip3_dbm
-iip3_garbled          tone_dbm = sqrt(-1), refused by ngspice           no iip3_dbm
-iip3_drift            gain drifts 1 % with a 200 ns decay, r = 0.368    iip3_dbm = 10.001
-iip3_drift_unseen     the same drift, inputs held by a 1 F DC block     no iip3_dbm
-iip3_drift_slow_pass  decay of 849 ns, r = 0.790                        iip3_dbm = 10.001
-iip3_drift_slow       decay of 949 ns, r = 0.810                        no iip3_dbm
-iip3_drift_swing      common mode swings, r = -1                        no iip3_dbm
-iip3_drift_small      9.9 nV in the first beat, r = 0                   iip3_dbm = 10.001
-iip3_drift_above      10.1 nV in the first beat, r = 0.368              iip3_dbm = 10.001
-====================  ================================================  ====================
+=====================  ================================================  ====================
+case                   change                                            prints
+=====================  ================================================  ====================
+iip3_ideal             none                                              iip3_dbm = 9.999
+iip3_floor_pass        spur at f0, 20.1 dB under IM3                     iip3_dbm = 9.999
+iip3_floor_low         spur at f0 - 5 MHz, 19.9 dB under IM3             no iip3_dbm
+iip3_floor_high        spur at f0 + 5 MHz, 19.9 dB under IM3             no iip3_dbm
+iip3_window            window of 300 ns                                  no iip3_dbm
+iip3_samples           40.001 steps a period                             no iip3_dbm
+iip3_off_grid          f0 = 1.576 GHz                                    no iip3_dbm
+iip3_dead              no output                                         no iip3_dbm
+iip3_no_spacing        tone spacing of zero                              no iip3_dbm
+iip3_garbled           tone_dbm = sqrt(-1), refused by ngspice           no iip3_dbm
+iip3_drift             gain drifts 1 % with a 200 ns decay, r = 0.368    iip3_dbm = 10.001
+iip3_drift_unseen      the same drift, inputs held by a 1 F DC block     no iip3_dbm
+iip3_drift_slow_pass   decay of 849 ns, r = 0.790                        iip3_dbm = 10.001
+iip3_drift_slow        decay of 949 ns, r = 0.810                        no iip3_dbm
+iip3_drift_swing       common mode swings, r = -1                        no iip3_dbm
+iip3_drift_small       9.9 nV in the first beat, r = 0                   iip3_dbm = 10.001
+iip3_drift_above       10.1 nV in the first beat, r = 0.368              iip3_dbm = 10.001
+iip3_drift_floor_pass  iip3_drift, spur at f0 26.805 dB under IM3        iip3_dbm = 10.001
+iip3_drift_floor_low   the same at f0 - 5 MHz, 26.605 dB under IM3       no iip3_dbm
+=====================  ================================================  ====================
 
 The drift cases use a DC block of 100 pF, so that the inputs follow the common
-mode within 2.5 ns. iip3_drift_unseen shows that a drift which the inputs do
+mode within 2.5 ns. The pair of windows raises a steady spur in a floor bin by
+(1 + r)/(1 - r) against IM3 (6.705 dB at r = 0.368), so the two floor cases
+with drift (iip3_drift_floor_pass and iip3_drift_floor_low) stand 20.1 dB and
+19.9 dB over the floor after the pair. iip3_drift_unseen shows that a drift which the inputs do
 not show stays in the floor (a margin of -11.4 dB).

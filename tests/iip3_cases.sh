@@ -34,10 +34,10 @@ expect_none() {
 }
 
 # IDEAL CUBIC AMPLIFIER, INTERCEPT +10 DBM
-for case in ideal floor_pass drift drift_slow_pass drift_small drift_above; do
+for case in ideal floor_pass drift drift_slow_pass drift_small drift_above drift_floor_pass; do
   expect_figure "$case" iip3_dbm 10.0 0.05
 done
-for case in floor_low floor_high window samples off_grid dead no_spacing garbled drift_slow drift_swing drift_unseen; do
+for case in floor_low floor_high window samples off_grid dead no_spacing garbled drift_slow drift_swing drift_unseen drift_floor_low; do
   expect_none "$case"
 done
 
