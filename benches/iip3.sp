@@ -100,7 +100,8 @@ Rmixn mixn 0 {mixer_resistance}
 
 * SOLVER
 * The kit's spiceinit leaves ngspice on Sparse 1.3, which takes about eight times as long as KLU
-* on the extracted netlist. The two agree on every printed figure of this bench to 0.02 dB.
+* on the extracted netlist. On the earlier bench with one window the two agreed on every
+* printed figure to 0.02 dB.
 .options klu
 
 .control
@@ -224,7 +225,7 @@ if whole = 0
   echo "iip3: the windows are not a whole number of periods of the tones and the grid"
 else
   if drift_valid = 0
-    echo "iip3: the drift of the inputs is not one decay, r = $&drift_ratio"
+    echo "iip3: the drift of the inputs is not one decay (see drift_ratio)"
   else
     if im3_margin_db >= 20
       echo "iip3_dbm = $&iip3_dbm"
