@@ -233,9 +233,10 @@ slow_cold_2v625     29.0      53.7      -13.812   -13.646   0.261   -72.71    11
 The new bench prints an intercept at every corner, with IM3 47 dB or more over
 the floor. At tt it lies 0.19 dB above the previous one, of which 0.15 dB is
 the step. The six runs took 298 s of processor time against 713 s for the
-previous bench, and no run took a minute. The same bench at commit e4c99bc
+previous bench, and no run took a minute. The same analysis at commit e4c99bc
 gave the same figures in 48 s to 66 s a run (333 s in all), the 66 s at tt
-with the test cases running on the same core.
+with the test cases running on the same core, and at commit ac1dd7e, whose
+bench differs only in a comment and a message, in 44 s to 52 s (287 s).
 
 Level check
 -----------
