@@ -120,10 +120,11 @@ notch fills in as the spacing grows. Already at 7.5 MHz the intercept lies
 the spacing stays at 5 MHz. The notch is the subject of the Taylor-series study
 of the IM3 notch, which is not built yet.
 
-A window of one beat (200 ns) is not used either. The frequencies near f0 that
-are whole periods of it are f0 -/+ 2.5 MHz, f0 -/+ 7.5 MHz and so on, and each
-of them holds a product (the tones, IM3, IM5), so no bin is left empty for the
-floor.
+A window of one beat (200 ns) is not used either. The tones and every
+odd-order product (f0 -/+ 2.5 MHz, f0 -/+ 7.5 MHz and so on) run a whole
+number of periods and a half in it, so they spread into every bin. Only a
+period of 2.5 MHz (400 ns) holds whole periods of all of them and leaves the
+bins between them empty for the floor.
 
 Step control
 ------------
