@@ -139,16 +139,16 @@ through its bondwire, and the emitter bondwires land on the package ground.
 The input network, the mixer load and the supply network are those of the
 parts table, with the source switched off and PD low.
 
-==========================  ==========  ====================================
-element                     value       connection
-==========================  ==========  ====================================
-tone                        50 mV peak, tone source to board ground
-                            100 MHz
-substrate resistance        1 kohm      tone to VSS
-substrate capacitance       20 fF       tone to VSS, parallel
-VSS bondwire                1 nH        VSS to board ground, in series
-                            and 0.2 ohm
-==========================  ==========  ====================================
+===========================  ============  ====================================
+element                      value         connection
+===========================  ============  ====================================
+tone                         50 mV peak,   tone source to board ground
+                             100 MHz
+substrate resistance         1 kohm        tone to VSS
+substrate capacitance        20 fF         tone to VSS, parallel
+VSS bondwire                 1 nH and      VSS to board ground, in series
+                             0.2 ohm
+===========================  ============  ====================================
 
 Device mismatch sets the spur. Without mismatch the extracted netlist gives
 -195.7 dBV to -194.3 dBV at the six corners (sign-off of ``.ci/run`` at commit

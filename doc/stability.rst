@@ -31,8 +31,8 @@ mode. Port 2 is floating, so the output common mode is loaded by the mixer load
 alone, as on the die. Note that the input balun holds its centre tap at ground,
 so a common-mode oscillation at the inputs is outside this two-port.
 
-Rollett K does not depend on the port references. |delta| and mu do, but the
-verdict K > 1 with |delta| < 1, and mu > 1, does not.
+Rollett K does not depend on the port references. abs(delta) and mu do, but the
+verdict K > 1 with abs(delta) < 1, and mu > 1, does not.
 
 Method
 ------
@@ -49,21 +49,21 @@ bench. The deck writes the voltage and current of each port in both runs, and
 benches/stability.py, run by signoff after the deck, solves Z = V I^-1 at every
 point, converts Z to S with the references above, and prints:
 
-====================  ========================================================
-figure                meaning
-====================  ========================================================
-k_min                 least Rollett K of the sweep
-k_min_ghz             frequency of k_min
-delta_at_k_min        abs(S11 S22 - S12 S21) at k_min_ghz
-delta_max             largest abs(delta) of the sweep
-mu_min                least mu = (1 - abs(S11)^2) / (abs(S22 - delta S11*) + abs(S12 S21))
-mu_min_ghz            frequency of mu_min
-unconditional         1 where K > 1 and abs(delta) < 1 at every point
-s11_f0_db, gain_f0_db the sp figures at 1.575 GHz, from Z of the two-port
-s11_matched_f0_db,    S11, S21 and S12 at 1.575 GHz with both ports
-s21_matched_f0_db,    terminated in their references
+======================  ========================================================
+figure                  meaning
+======================  ========================================================
+k_min                   least Rollett K of the sweep
+k_min_ghz               frequency of k_min
+delta_at_k_min          abs(S11 S22 - S12 S21) at k_min_ghz
+delta_max               largest abs(delta) of the sweep
+mu_min                  least mu = (1 - abs(S11)^2) / (abs(S22 - delta S11*) + abs(S12 S21))
+mu_min_ghz              frequency of mu_min
+unconditional           1 where K > 1 and abs(delta) < 1 at every point
+s11_f0_db, gain_f0_db   the sp figures at 1.575 GHz, from Z of the two-port
+s11_matched_f0_db,      S11, S21 and S12 at 1.575 GHz with both ports
+s21_matched_f0_db,      terminated in their references
 s12_matched_f0_db
-====================  ========================================================
+======================  ========================================================
 
 A least value that occurs at several points is reported at the lowest of
 their frequencies. The script also writes stability.s2p (Touchstone, GHz, RI,
@@ -73,7 +73,7 @@ deck's, fewer than 10 points, frequencies that do not rise, two runs that do
 not drive the ports independently, and S12 S21 of zero, where K is not
 defined. tests/stability_cases.sh runs it on a matched 6 dB pad (K = 2.125,
 mu = 4), a DB-form two-port with K = 0.749, the cases K = 1.001 and 0.999,
-K > 1 with |delta| = 1.01, unequal minima in both orders, and a resistive T pad
+K > 1 with abs(delta) = 1.01, unequal minima in both orders, and a resistive T pad
 in the port arrangement of the deck, run by ngspice (K = 1.662 from the Z
 form, which holds for any reference), with garbled and missing inputs.
 
