@@ -183,6 +183,45 @@ slow_cold_2v625     -13.65      53.7
 
 The bench and its floor are described in the IIP3 notes.
 
+Stability
+---------
+
+The block is unconditionally stable from 10 MHz to 10 GHz at every corner,
+as a two-port from the balun's primary (50 ohm) to the differential output
+with the mixer load, referred to 100 ohm differential (stability notes). Both
+loops of the bias block have more than 45 degrees of phase margin, with the
+package lead on VDD and the bondwire on VSS (bias notes, section Loop
+stability). The figures come from ``signoff sim -j 2 signoff/lna.toml
+stability`` at commit fc9d1dd and ``signoff sim -j 2 signoff/lna.toml loop``
+at commit 575f01d, on the extracted netlist of the same design as the table
+above. The sign-off holds each of them to its row.
+
+==================  ========  ============  ==============  ===========
+corner              least mu  replica loop  multiplier      multiplier
+                              PM, deg       loop PM, deg    crossover,
+                                                            MHz
+==================  ========  ============  ==============  ===========
+tt                  2.402     93.93         77.66           36.6
+slow_cold           2.243     93.93         101.94          16.2
+fast_hot            2.608     93.83         67.91           55.4
+fast_hot_hbt_wcs    2.590     97.26         94.55           28.2
+slow_cold_hbt_bcs   2.255     93.46         67.70           42.2
+slow_cold_2v625     2.244     93.84         71.66           37.5
+==================  ========  ============  ==============  ===========
+
+The least mu lies at 10 GHz, the end of the sweep, at every corner. Rows:
+mu of at least 1 (stability), and a phase margin of at least 45 degrees for
+each loop (replica_pm and rail_pm). These are rows of the project's sign-off
+configuration, not of the specification.
+
+Plots
+-----
+
+``make plots``, after ``make test``, writes S11 and gain from 1.2 GHz to
+2.0 GHz, NF over the same band and the ripple rejection from 1 MHz to 1 GHz
+at every sign-off corner, from the extracted netlist, into build/plots/, with
+the data behind each plot as Touchstone or CSV (stability notes).
+
 Wire resistance
 ---------------
 
