@@ -304,7 +304,7 @@ fn bench_decks() -> Vec<(String, String)> {
         .map(|path| (path.file_name().unwrap().to_string_lossy().to_string(), std::fs::read_to_string(&path).unwrap()))
         .collect();
     decks.sort();
-    assert_eq!(decks.len(), 9, "{:?}", decks.iter().map(|(name, _)| name).collect::<Vec<_>>());
+    assert_eq!(decks.len(), 13, "{:?}", decks.iter().map(|(name, _)| name).collect::<Vec<_>>());
     decks
 }
 
