@@ -1,17 +1,12 @@
 LNA core
 ========
 
-Note that the figures of these notes come from runs of the design of commit
-0b1d829 and earlier (a 0.9 mA reference at Rin = 25 ohm, balun ratio 1). The
-search over Rin moved the design to a 1.45 mA reference at Rin = 50 ohm with
-the same devices and layout, and the sizing notes give the sign-off figures of
-that design. The runs of these notes were not repeated for it.
-
 lna_core is the balanced cascode of the LNA without its bias block. Each half
-has the input device Q1, the cascode Q2, the load RL from VDD and the base feed
-Rb from VBIAS. VCAS and VBIAS are ports of the core and are decoupled on the
-die by cap_cmim. Every inductance stays off the die. The cell is written by
-``yelmatch emit`` from design/gnss_l1.toml, which holds the sizes below.
+has three input devices Q1 in parallel, the cascode Q2, the load RL from VDD,
+the base feed Rb from VBIAS and a bleed from the collector of Q1 to VSS. VCAS
+and VBIAS are ports of the core and are decoupled on the die by cap_cmim.
+Every inductance stays off the die. The cell is written by ``yelmatch emit``
+from design/gnss_l1.toml, which holds the sizes below.
 
 Ports
 -----
@@ -34,88 +29,173 @@ bench can probe them on the extracted netlist.
 Design point
 ------------
 
-``yelmatch size specs/gnss_l1.toml --cp 300f`` wrote the sizes below into the
-design file at commit 5836264 (see the sizing notes for the solve). The
-resistances at tt are those of ngspice at res_typ.
+The sizes are those of design/gnss_l1.toml, which
+``yelmatch size specs/gnss_l1.toml --cp 300f`` writes (sizing notes, The
+committed design). In the sign-off of ``.ci/run`` at commit 2b4aeb2 the
+committed file equals the file of a fresh solve (the rebuilt check of
+design/gnss_l1.toml). The off-die values are those of build/bench.param as
+``make emit`` writes it at commit a86ad3f, whose spec and design files are
+those of commit 2b4aeb2. Each loss is the series resistance that the stated Q
+gives at 1.575 GHz.
 
 ================================  ===============================================
 element                           value
 ================================  ===============================================
-Q1, each half                     3 x npn13G2, Nx = 10, 0.9 mA reference at tt
-Q2, each half                     npn13G2, Nx = 4
-RL, each half                     rppd w = 10 um, l = 2.71 um (77.38 ohm at tt)
-Rb, each half                     4 x rppd w = 0.5 um, l = 23 um (47.3 kohm at tt)
-bleed of MID, each half           16 x rppd w = 0.5 um, l = 23 um (189.1 kohm at
-                                  tt), added after the third review (bias notes)
+Q1, each half                     3 x npn13G2, Nx = 10
+bias of Q1, each half             1.45 mA collector current in the sizing's
+                                  replica deck (replica Nx = 2)
+Q2, each half                     npn13G2, Nx = 4, carried from the spec file
+RL, each half                     rppd w = 10 um, l = 4.07 um (112.70 ohm at tt)
+Rb, each half                     4 x rppd w = 0.5 um, l = 23 um
+bleed of MID, each half           16 x rppd w = 0.5 um, l = 23 um (bias notes)
 VCAS and VBIAS decoupling         cap_cmim 45 um x 45 um
-external base inductor            19.95 nH, Q = 30
+balun                             ideal, ratio 1.4142, whole secondary to
+                                  primary, from a 50 ohm source
+series DC block                   10 pF, Q = 100, in each input
+external base inductor            21.51 nH, Q = 30
 input bondwire                    1 mm, 1 nH, Q = 40
-emitter bondwire                  0.871 mm, 0.871 nH, Q = 40
+emitter bondwire                  1.796 mm, 1.796 nH, Q = 40
 pad and package capacitance Cp    300 fF, Q = 50
-DC block                          10 pF, Q = 100, in series with each input
+mixer load, each output           100 fF at the pin, then 4 pF into 1 kohm
 ================================  ===============================================
+
+The resistance of RL at tt is the one that
+``yelmatch size specs/gnss_l1.toml --cp 300f`` printed at commit adcdf88, which
+wrote the present sizes of the core (sizing notes). The resistances of Rb and
+of the bleed were not rerun for the current design and are not given here.
 
 Testbenches
 -----------
 
 The benches are in benches/ and read every off-die element from
-build/bench.param, which ``yelmatch emit`` writes from specs/gnss_l1.toml and
-the design file. Each loss is the resistance that the stated Q gives at
-1.575 GHz. The loss of Cp is a series resistor, because a resistor from the pin
-to ground would load the base bias through Rb. Every bench instantiates the top
-cell lna, so the core is biased by lna_bias.
+build/bench.param. Every bench instantiates the top cell lna, so the core is
+biased by lna_bias, and VDD comes from the board supply through the package
+lead (1 nH, 0.2 ohm) with 1 nF of board decoupling. The loss of Cp is a series
+resistor, because a resistor from the pin to ground would load the base bias
+through Rb.
 
-- op prints the VCE of every npn13G2, idd_ma and ic_q1_ma, and the VCE of Q1
-  and Q2 of the positive half. It is described with the other benches of lna
-  in the bias notes.
-- sp drives the core from a 50 ohm source through an ideal 1:1 balun built from
+- op prints vce_max_v over every npn13G2, idd_ma, and for the positive half
+  ic_q1_ma, beta_q1, vce_q1_v and vce_q2_v. ic_q1_ma is the emitter current
+  less the base current, which the bench takes from the drop across Rb at the
+  sheet resistance of the corner. It also prints the PTAT current iptat_ua and
+  mirror_error_pct, the amount by which IC1 differs from mirror_ratio (120)
+  times the PTAT current. The other benches of lna are described in the bias
+  notes.
+- sp drives lna from a 50 ohm source through an ideal balun built from
   controlled sources, with its centre tap grounded. Each input has the DC
-  block, the base inductor, the input bondwire and Cp at the pin. Each output
-  has 100 fF at the pin and 4 pF into 1 kohm. s11_db is referred to the
-  50 ohm source, and gain_db is the differential output over the open-circuit
-  voltage of the balun secondary.
+  block, the base inductor, the input bondwire and Cp at the pin, and each
+  output has the mixer load. s11_db is referred to the 50 ohm source, and
+  gain_db is the differential output over the open-circuit voltage of the
+  whole balun secondary.
+- noise uses the network of sp and gives nf_db at 1.575 GHz. The source
+  resistor is noiseless, and its share at 290 K is added in the control block,
+  because ngspice gives every resistor the temperature of the circuit.
 
 Results after extraction
 ------------------------
 
-The core is signed off as part of lna, with its bias block. In
-``signoff run signoff/lna.toml`` at commit 5836264, on the extracted netlist of
-lna (capacitance only), at the three corners of the limits file and the two
-crossings that the sign-off configuration adds (fast_hot with hbt wcs at
-2.375 V, slow_cold with hbt bcs at 2.625 V):
+The core is signed off as part of lna, with its bias block. The figures of this
+section come from the sign-off of ``.ci/run`` at commit 2b4aeb2
+(``signoff run signoff/lna.toml``, verdict PASS), on the netlist that signoff
+extracted from the layout of lna. The extraction holds 977.6 fF of wiring
+capacitance and no wire resistance. The run covers tt, slow_cold, fast_hot and
+the crossings fast_hot_hbt_wcs, slow_cold_hbt_bcs and slow_cold_2v625
+(datasheet, Operating conditions). The commits after 2b4aeb2 up to a86ad3f
+change neither the crate, the KLayout scripts, the design and spec files nor
+the op, sp and noise benches.
 
-- S11 lies between -20.02 dB (tt) and -11.55 dB (fast_hot_hbt_wcs).
-- The gain lies between 16.26 dB (fast_hot_hbt_wcs) and 19.24 dB
+- S11 lies between -27.09 dB (tt) and -16.72 dB (fast_hot_hbt_wcs).
+- The gain lies between 16.13 dB (fast_hot_hbt_wcs) and 19.08 dB
   (slow_cold_hbt_bcs).
-- NF lies between 1.553 dB (slow_cold_hbt_bcs) and 2.633 dB
+- NF lies between 0.963 dB (slow_cold_hbt_bcs) and 1.855 dB
   (fast_hot_hbt_wcs).
-- ic_q1_ma is 0.891 mA at tt and lies between 0.617 mA (slow_cold) and
-  1.233 mA (fast_hot).
+- IDD lies between 2.153 mA (slow_cold) and 4.214 mA (fast_hot).
 
-The table of every corner, with power-down, start-up, mismatch and the
-calculations at tt, is in the bias notes, and supply ripple is in the ripple
-notes. In the same run lna is clean in the kit's
-DRC deck, matches its schematic with 156 devices and 9 ports, and its LEF
-passes the abstract check. With the input device halved (the fault
-half_emitters), S11 rises to -4.95 dB to -2.29 dB and the row fails, as it
-must.
+The datasheet gives the worst figure of every row with its limit, and S11,
+gain, NF and IDD at every corner. Its table cites
+the sign-off at commit 994ab44, whose design is the same, and each of its
+figures that this run also gives agrees to the digits printed there.
 
-An earlier solve sized RL at tt alone, and its extracted gain at fast_hot with
-hbt wcs fell under the 15 dB row at both supplies (review table, S1). The
-solve now sizes RL for the worst corner and crossing, and both crossings are
-corners of the sign-off.
+The operating point of the positive half, from the op bench of the same run:
 
-At fast_hot IC1 is 1.233 mA, 1.384 times the 0.891 mA of tt. The PTAT current
-gives 1.329 of that (iptat_ua of 10.22 uA against 7.69 uA), and the mirror
-error gives the rest, as it goes from -3.54 % at tt to +0.48 % at fast_hot.
-With beta of Q1 at 794 and 1103, the base-current term accounts for 1.1 % of
-that change. The other 3.1 % lies in the PMOS mirror and in Q1, which sits at
-1.147 V of VCE at fast_hot against the replica's 0.742 V, where the Early
-effect and weak avalanche (finding T1) raise the current of Q1 over that of the
-replica. The bench does not separate these shares. The sizing's operating
-points hold Q1 at the VCE of each corner, and
-``yelmatch size specs/gnss_l1.toml --cp 300f`` at commit 5836264 predicts
-1.182 mA at fast_hot (sizing notes, The committed design).
+==================  =======  ======  ========  ========  ========  ============
+corner              IC1      beta    VCE of    VCE of    PTAT      mirror
+                    mA       of Q1   Q1, V     Q2, V     uA        error, %
+==================  =======  ======  ========  ========  ========  ============
+tt                  1.411    799     1.084     1.256     12.38     -5.06
+slow_cold           0.979    826     1.062     1.192     8.69      -6.14
+fast_hot            1.937    1084    1.117     1.307     16.45     -1.87
+fast_hot_hbt_wcs    1.678    318     0.958     1.243     16.39     -14.70
+slow_cold_hbt_bcs   1.053    2889    1.187     1.307     8.72      +0.66
+slow_cold_2v625     0.998    836     1.174     1.327     8.71      -4.55
+==================  =======  ======  ========  ========  ========  ============
+
+Q2 sets vce_max_v at every corner but slow_cold, where the largest VCE of the
+block (1.281 V) lies on another npn13G2. At tt the two halves draw 2.821 mA of
+the 3.084 mA of IDD, so everything else in lna draws 0.262 mA.
+
+At fast_hot IC1 is 1.373 times its value at tt. The PTAT current gives 1.328
+of that (16.45 uA against 12.38 uA), and the mirror error gives the rest, as it
+goes from -5.06 % to -1.87 % (a factor of 1.034). The bench does not split the
+mirror error between the PMOS mirror, the base current of Q1 and the VCE of Q1
+against that of the replica. The mirror error is largest in magnitude at
+fast_hot_hbt_wcs, where beta of Q1 is lowest, and it is positive only at
+slow_cold_hbt_bcs, where beta is highest. The worst S11, gain and NF of the
+run all lie at fast_hot_hbt_wcs, where IC1 is 1.678 mA against 1.937 mA at
+fast_hot. The corner check notes set these figures against the prediction of
+the sizing.
+
+The solve sizes RL for the worst corner and crossing, not for tt alone,
+because an RL sized at tt left the extracted gain at fast_hot with hbt wcs
+under the 15 dB row (review table, S1).
+
+In the same run lna is clean in the kit's DRC deck (its antenna rules are not
+run), matches its schematic with 190 devices and 9 ports, and its LEF
+(308.2 um by 129.2 um, 9 pins) passes the abstract check. With the emitter
+count of Q1 halved (the fault half_emitters, Nx = 5), S11 lies between
+-9.93 dB (fast_hot_hbt_wcs) and -6.12 dB (slow_cold_hbt_bcs), and the S11 row
+fails at all six corners, as it must. Note that at fast_hot_hbt_wcs the fault
+misses the limit by only 0.07 dB.
+
+The following were not part of that run or were not rerun:
+
+- The iip3 stretch row gave no figure in that run, because the two-tone bench
+  of commit 2b4aeb2 printed no intercept at slow_cold_hbt_bcs. The intercept of
+  the present bench is in the IIP3 notes and the datasheet.
+- The stability and loop-gain benches came after commit 2b4aeb2. Their figures
+  are in the stability notes, the bias notes and the datasheet.
+- No bench was run for these notes. The calculation at tt below belongs to the
+  first layout and was not repeated for the current design.
+
+Layout
+------
+
+The two halves are mirror images about the vertical centre line, with the
+inputs at the bottom edge, the outputs at the top and the bias pins on the
+left. The Q1 instances of a half sit side by side in one row, with Q2 and RL
+above the gap between the first two of them, and the base feed as a serpentine
+of rppd segments beside them. A load too long for the VDD strap on Metal5
+raises the strap and everything above it, and the 4.07 um load of the current
+design does so. The bleeds of MID run as one row of rppd segments above the VDD
+strap, each reached from its MID column by a Metal3 jog, and the two
+capacitors fill the upper part of the cell above that row, with their bottom
+plates on Metal5 tied to the guard ring. A closed p+ ring on Metal1 surrounds
+the cell, and a substrate tie runs between the Q1 and Q2 rows. lna_core is
+194 um by 117.68 um, the bounding box of build/gds/lna_core.gds that
+``make gds`` wrote in the ``.ci/run`` at commit 2b4aeb2.
+
+The device cells are the kit's SG13_dev PCells, placed by klayout/pcells.py
+from the list that emit writes. pcells.py compares every terminal shape of a
+placed PCell with the one that the crate routed to, and stops the build where
+they differ.
+
+The design file is refused where a cap_cmim side lies outside 2.4 um to 75 um.
+Under 2.4 um the PCell draws a top plate narrower than TopMetal1 may be
+(TM1.a), and 75 um by 75 um is the largest area that MIM.g allows. The kit's
+deck does not check that a guard ring is closed or contacted, so the own ring
+check of ``make rules`` does (layout rules notes). In the sign-off of
+``.ci/run`` at commit 2b4aeb2 it catches the faults missing_guard_ring and
+broken_guard_ring.
 
 First layout
 ------------
@@ -123,30 +203,12 @@ First layout
 This section and the calculation at tt below describe the first layout, which
 is not the current design. Its design file at commit 4031c45, from before
 ``yelmatch size`` existed, held 2 x npn13G2 with Nx = 10 at 1.55 mA per half,
-RL of 1.4 um (43.4 ohm), Lb = 22 nH and a 0.4 mm emitter bondwire, and the
-benches of that commit biased it from a stand-in, because lna_bias did not
-exist yet.
-
-The base inductor and the emitter bondwire were chosen by a sweep of the sp
-bench. On the schematic of commit 6c4fa19, a longer emitter wire cost gain and
-S11 at the corners. With the base inductor retuned for each length, a 0.6 mm
-wire left 17.6 dB of gain at fast_hot, and 1 mm left 16.0 dB with S11 of
--10.1 dB at slow_cold. Q2 with Nx = 4 kept the input reactance closest over
-the corners (the worst S11 on the schematic was -11.4 dB with Nx = 2 and
--12.9 dB with Nx = 3), and the current design keeps Nx = 4. The sweep on the
-extracted netlist of that layout
-(``signoff sim signoff/lna.toml sp --corner tt,slow_cold,fast_hot`` at commit
-4031c45, with Lb and the wire of each row) gave:
-
-==========  ============  ============  ===============  ===============
-Lb          emitter wire  s11 at tt     worst s11        worst gain
-==========  ============  ============  ===============  ===============
-21.5 nH     0.4 mm        -18.8 dB      -10.8 dB         18.13 dB
-22.0 nH     0.3 mm        -36.0 dB      -13.6 dB         18.79 dB
-22.0 nH     0.4 mm        -28.0 dB      -14.0 dB         18.31 dB
-22.0 nH     0.5 mm        -21.0 dB      -13.5 dB         17.84 dB
-22.5 nH     0.4 mm        -20.9 dB      -11.3 dB         18.41 dB
-==========  ============  ============  ===============  ===============
+RL of 1.4 um (43.4 ohm), Lb = 22 nH, a 0.4 mm emitter bondwire and a 1:1
+balun, and the benches of that commit biased it from a stand-in, because
+lna_bias did not exist yet. Its base inductor and emitter bondwire were chosen
+by sweeps of the sp bench, which the solve of ``yelmatch size`` has since
+replaced, so those sweeps are not kept here. Q2 with Nx = 4 dates from the
+same sweeps.
 
 Calculation at tt
 -----------------
@@ -244,40 +306,6 @@ k = 1 + (Cp + Cmu Re(1 - A))/Cpi = 6.9, wT Le / k^2 is 7.1 ohm, and
 k/(2 w0 Le) gives 870 mS against the 215 mS of the calculation, because the
 first-order Gm assumes that the whole Rin comes from wT Le.
 
-Layout
-------
-
-The two halves are mirror images about the vertical centre line, with the
-inputs at the bottom edge, the outputs at the top and the bias pins on the
-left. The Q1 instances of a half sit side by side, with Q2 and RL above the gap
-between them, and the base feed as a serpentine of rppd segments beside them.
-The bleeds of MID run as one row of rppd segments above the VDD strap, each
-reached from its MID column by a Metal3 jog, and the two capacitors fill the
-upper part of the cell above that row, with their bottom plates on Metal5 tied
-to the guard ring. A closed p+ ring on Metal1 surrounds the
-cell, and a substrate tie runs between the Q1 and Q2 rows. With three Q1
-instances a half, the cell is 194 um by 93 um (the LEF of lna_core that
-``yelmatch emit`` writes at commit 5836264).
-
-The device cells are the kit's SG13_dev PCells, placed by klayout/pcells.py
-from the list that emit writes. pcells.py compares every terminal shape of a
-placed PCell with the one that the crate routed to, and stops the build where
-they differ. Every PCell variant of the core passes the kit's DRC deck as
-drawn. We also ran the deck on each device alone, with and without a guard ring,
-over npn13G2 with Nx of 1 to 10, a grid of rppd widths and lengths, and cmim
-from 2.4 um to 75 um. Only cmim fails, at sizes the core does not use.
-
-- A cmim side under 2.4 um fails TM1.a, because the PCell then draws a top plate
-  of one Vmim, 1.26 um wide, under the 1.64 um width of TopMetal1.
-- A cmim of 1.14 um, the PCell's smallest, also fails MIM.f (1.30 um2 at least).
-- A cmim over 5625 um2 fails MIM.g, so 75 um by 75 um (about 8.4 pF) is the
-  largest.
-
-The design file is refused where a cap_cmim side lies outside 2.4 um to 75 um.
-The deck does not check that a guard ring is closed or contacted. A ring with a
-1 um gap and a ring without contacts both pass, so the project's own ring check
-of ``make rules`` catches them (layout rules notes, with the faults
-missing_guard_ring and broken_guard_ring of the sign-off).
 
 Run time
 --------
