@@ -1,16 +1,6 @@
 Bias block
 ==========
 
-Note that most figures of these notes come from runs of the design of commit
-0b1d829 and earlier, with a 60 uA reference into the replica and 7.5 uA a
-PTAT branch. The design of commit adcdf88 takes 96.7 uA and 12.08 uA (a PTAT
-resistor of 17.055 um), and the sizing and crossings notes give its sign-off
-and crossing figures. The repairs of the third review (section Repairs of the
-third review) changed the rail divider, the start-up device, the power-down
-load of VL and the bleed of MID, and their figures come from runs of the
-repaired block, each named where it is given. The other runs of these notes
-were not repeated for it.
-
 lna_bias sets the cascode base VCAS and the base feed VBIAS of lna_core. It is
 drawn from npn13G2, sg13_lv_nmos, sg13_lv_pmos, rppd and cap_cmim only. A PTAT
 core on a local rail VL of about 1.2 V makes the reference, a PMOS mirror
@@ -21,14 +11,23 @@ side by side, and it is the cell that is signed off.
 
 The netlist and the layout are written by ``yelmatch emit`` from the section
 [bias] of design/gnss_l1.toml. ``yelmatch size`` copies that section from
-specs/gnss_l1.toml and solves two entries of it: the length of the PTAT
-resistor for the reference of the sizing (step 9, VT ln 8 over one branch
-current of 7.50 uA, 27.64 um of rppd), and the 60 segments of the replica's
-base feed. These are the sizes of the design file at commit 5836264.
+specs/gnss_l1.toml and solves two entries of it. The first is the length of
+the PTAT resistor, which must drop VT ln 8 at the reference of one branch.
+``yelmatch size specs/gnss_l1.toml --cp 300f`` at commit adcdf88 took a Q1
+reference of 1.45 mA, so one branch carries 1.45 mA over 120 (12.08 uA), the
+replica 1.45 mA over 15 (96.7 uA), and the resistor is 17.055 um of rppd
+(sizing notes, The committed design). The second is the 60 segments of the
+replica's base feed. The repairs of the third review (commit 6cdfaf7) then
+changed the rail divider, the start-up device and the power-down load of VL
+in the spec and the design file, outside the solve. The netlist of lna has
+not changed since, and the layout of lna_bias only gained the substrate tie
+over the rail row (Layout below).
 
-Where a figure below names no other run, it comes from
-``signoff run signoff/lna.toml`` at commit 5836264, on the extracted netlist of
-lna.
+Where a figure below names no other run, it comes from the sign-off of
+``.ci/run`` at commit 2b4aeb2 (``signoff run signoff/lna.toml``, verdict
+PASS), on the netlist that signoff extracted from the layout of lna. That run
+covers six corners: the three of the limits file and the three crossings of
+the sign-off configuration.
 
 Ports
 -----
@@ -52,15 +51,17 @@ Cascode base
 ~~~~~~~~~~~~
 
 VCAS comes from an rppd divider of VDD with two diode-connected npn13G2 under
-its lower resistor. With k = RCASL/(RCASH + RCASL) = 0.42 the divider gives
+its lower resistor. With k = RCASL/(RCASH + RCASL) the divider gives
 
   VCAS = k VDD + (1 - k) 2 VBE
 
-so the collector of Q1 (MID = VCAS - VBE2) sits near 0.42 VDD and moves little
-with temperature, because 1.16 VBE of the stack nearly cancels VBE2. This keeps
-Q1 between 1.004 V and 1.201 V and Q2 at or under 1.390 V at the five corners
-of the sign-off run, and it keeps Q1 low enough at fast_hot that weak
-avalanche adds little to IC1 (design review, T1).
+and k is close to 40/95 = 0.42, the ratio of the two lengths at equal width.
+The collector of Q1 (MID = VCAS - VBE2) therefore sits near 0.42 VDD and moves
+little with temperature, because 1.16 VBE of the stack nearly cancels VBE2.
+Over the six corners Q1 sees 0.958 V (fast_hot_hbt_wcs) to 1.187 V
+(slow_cold_hbt_bcs) of VCE and Q2 at most 1.327 V (slow_cold_2v625), and Q1
+stays low enough at fast_hot (1.117 V) that weak avalanche adds little to IC1
+(design review, T1).
 
 Local rail
 ~~~~~~~~~~
@@ -69,35 +70,38 @@ An npn13G2 follower (XQFOLLOW) makes VL from a VBE multiplier (XQMULT) that
 stands on a diode (XQFOOT), so that no transistor of the multiplier sees more
 than 1.2 V. The multiplier is fed from VDD through XRFEED. Its divider has 6
 segments above the multiplier's base and 13 below (10 to the trim tap and 3
-from it to the foot), so the multiplier stands at about 1.46 VBE. Until the
-repairs of the third review the divider had 12 segments below (9 and 3), and
-VL stood 34 mV higher at slow_cold_2v625 (Repairs of the third review).
-XRCOLL in the follower's collector keeps its VCE under 1.5 V when the load
-falls in power-down, and XRLOAD holds VL there (design review, R8).
+from it to the foot), so the divider alone would set the multiplier at
+19/13 = 1.46 VBE. XRCOLL in the follower's collector keeps its VCE under
+1.5 V when the load falls in power-down, and XRLOAD holds VL there (design
+review, R8).
 
 A plain multiplier makes VL fall with temperature as fast as 1.5 VBE, and at
 fast_hot with hbt wcs that left the mirror into the replica in triode (design
 review, B1). Two npn13G2 (XQSINK) therefore copy the diode side of the PTAT
-pair and sink about two thirds of the PTAT current from a tap three segments
-above the foot. That current flows through the upper part of the divider, so
-it adds a PTAT share to VL, about 0.09 V at tt. In power-down the sinks carry
-nothing, so VL falls back to 1.5 VBE there. At -40 °C and 2.625 V
-(slow_cold_hbt_bcs) the sg13_lv devices see at most 1.255 V in active mode and
-1.211 V in power-down, under the 1.32 V row.
+pair and sink two thirds of the PTAT current from the trim tap. That current
+flows through the upper part of the divider, so it adds a PTAT share to VL,
+about 0.14 V at tt (Calculations at tt). In power-down the sinks carry
+nothing, so VL falls back toward 1.5 VBE there. VL is highest at -40 °C and
+2.625 V, where the sg13_lv devices see at most 1.261 V in active mode
+(slow_cold_2v625) against the 1.32 V row. In power-down the largest sg13_lv
+voltage is PD itself, 1.200 V at every corner.
 
 XCRAIL and XCCOLL hold the follower's base and collector at high frequency.
 Without them, the follower and the multiplier of the first laid-out block
-oscillated near 380 MHz on the extracted netlist, with VL swinging by 0.13 V,
-while the schematic was stable (design review, B3).
+oscillated near 380 MHz on the extracted netlist while the schematic was
+stable (design review, B3). The loops of the current block are in section
+Loop stability.
 
 PTAT core and start-up
 ~~~~~~~~~~~~~~~~~~~~~~
 
 The delta-VBE pair has 3 and 24 instances of npn13G2 with Nx = 1 over XRPTAT,
 three times as many as the minimal pair, so that the area mismatch of the kit
-(10 % a device) spreads the reference by about 3 % and not 5 % (case C3).
-XMP1 and XMP2, each two fingers of 20 um by 1 um, carry 7.69 uA at tt, and XMP3
-(16 fingers) sends eight times that to the replica.
+spreads the reference less (case C3). XMP1 and XMP2, each two fingers of
+20 um by 1 um, carry 12.38 uA at tt (iptat_ua), 2.5 % over the 12.08 uA that
+the sizing solved for. XMP3 (16 fingers) sends eight times that to the
+replica. Over the six corners iptat_ua runs from 8.69 uA (slow_cold) to
+16.45 uA (fast_hot).
 
 The start-up senses the core with a one-finger copy of its current (XMSENSE)
 against the pull-down XMSINK, a long NMOS with its gate on VL. While the core
@@ -105,28 +109,29 @@ is off, XMSENSE carries nothing, START stays low and XMSTART feeds current into
 PAIR. Once the core runs, XMSENSE pulls START up to VL and XMSTART turns off.
 XMSTART is 0.15 um wide, the least width of the kit, so that the current it
 feeds at each release of PD, which the trim sinks mirror into the trim tap,
-no longer lifts VL over 1.32 V (third review, A2).
+does not lift VL over 1.32 V (third review, A2).
 
 Replica
 ~~~~~~~
 
-The replica is two npn13G2 with Nx = 1, one emitter for every 15 of a Q1 half,
-with its base fed through 60 rppd segments of the core's Rb geometry
-(709.2 kohm at tt). The replica's collector is VBIAS itself, at 0.742 V to
-0.864 V over the five corners, below Q1's 1.004 V to 1.201 V, because the PMOS
-mirror in the VL domain has no headroom for a level shift. The headroom of
-XMP3, VL less VBIAS, is 0.36 V at tt and 0.23 V at fast_hot_hbt_wcs. XCREP
-bypasses the replica's base feed, so that the pole of its 709.2 kohm with the
-replica's base capacitance does not fall below the unity-gain frequency of the
-replica loop.
+The replica is two npn13G2 with Nx = 1, one emitter for every 15 of a Q1 half
+(3 x Nx = 10), with its base fed through 60 rppd segments of the core's Rb
+geometry. The replica's collector is VBIAS itself, at 0.786 V (fast_hot) to
+0.949 V (fast_hot_hbt_wcs) over the six corners, below the VCE of Q1, because
+the PMOS mirror in the VL domain has no headroom for a level shift. The
+headroom of XMP3, VL less VBIAS, is 0.314 V at tt and 0.143 V at
+fast_hot_hbt_wcs. XCREP bypasses the replica's base feed, so that the pole of
+the feed with the replica's base capacitance does not fall below the
+unity-gain frequency of the replica loop.
 
 The replica's collector also supplies the base currents of both Q1 halves, so
 IC1 is 1 + 31/beta below the mirror ratio. The op bench prints that error as
-mirror_error_pct. It is -3.54 % at tt, of which the base-current term takes
--3.76 %, and -10.57 % at fast_hot_hbt_wcs, where beta is 317 and the
-base-current term takes -8.91 %, so the mirror itself loses 1.83 % there. The
-operating-point deck of the sizing feeds both halves from its replica in the
-same way, so the sizing counts this term.
+mirror_error_pct. It is -5.06 % at tt, of which the base-current term takes
+-3.74 %. At fast_hot_hbt_wcs, where beta is 318, it is -14.70 %, of which the
+base-current term takes -8.88 % and the rest -6.39 %. That rest holds the
+mirror and the unequal VCE of the replica and of Q1, and the bench does not
+split it. The operating-point deck of the sizing feeds both halves from its
+replica in the same way, so the sizing counts the base-current term.
 
 Power-down
 ~~~~~~~~~~
@@ -136,48 +141,48 @@ VL, PAIR to VSS and START to VL, so the core, the trim sinks and the start-up
 are off. The VCAS divider and the rail stay on. XMPDLOAD, an NMOS of 0.3 um by
 1 um with its gate on PD, then loads VL, so that the follower keeps enough
 current to hold its own VCE under 1.5 V once the core no longer draws from VL.
+In op_pd the follower's VCE (COLLECTOR less VL) is at most 1.294 V
+(fast_hot).
 
 PD does not pull VBIAS to VSS. With Q1 off, MID would be set by leakage and
 would float up to VCAS less a few hundred mV, over 1.5 V of VCE (design review,
-R7). XMKEEP instead leaves about 0.7 uA in the replica, so each Q1 carries
-about 10.5 uA, VBE2 is defined and MID stays near VDD/2 (1.247 V at tt). The
-bench does not print these currents. They follow from the supply current in
-power-down (calculations at tt below).
+R7). XMKEEP instead leaves a small current in the replica, which both Q1
+halves copy, so VBE2 is defined and MID stays near VDD/2 (1.235 V at tt in
+op_pd). No bench prints these currents.
 
 The keep-alive alone does not hold MID while VDD rises with PD already high.
 VCAS follows VDD through its divider at once, while VBIAS charges through the
 keep-alive into its decoupling and both DC blocks for some 20 us, so Q1 is off
-and MID floated up to VCAS less a VBE2 at almost no current: Q1 reached 1.67 V
-of VCE at tt (third review, A1). Each half of lna_core therefore has a bleed of
-16 rppd segments (0.5 um by 23 um, about 189 kohm) from MID to VSS. Whenever Q1
-is off, Q2 conducts the bleed's current, a few microamperes, so MID stays a
-VBE2 under VCAS and near VDD/2. In active mode the bleed adds about 6 uA to the
-current of Q2 and nothing to that of Q1.
+and MID floated up to VCAS less a VBE2 at almost no current (third review,
+A1). Each half of lna_core therefore has a bleed of 16 rppd segments (0.5 um
+by 23 um) from MID to VSS. Whenever Q1 is off, Q2 conducts the bleed's
+current, so MID stays a VBE2 under VCAS and near VDD/2. In active mode the
+bleed adds to the current of Q2 and nothing to that of Q1.
 
 Devices
 -------
 
 ==================  ====================================  ==========================
-instance            device and size                       value or role at tt
+instance            device and size                       role, figure at tt
 ==================  ====================================  ==========================
-XRCASH              rppd w = 1 um, l = 55 um              14.20 kohm
-XRCASL              rppd w = 1 um, l = 40 um              10.35 kohm
-XQSTACK1, 2         npn13G2 Nx = 1, diodes in series      2 VBE = 1.526 V
-XRFEED              rppd w = 1 um, l = 70 um              18.05 kohm
-XRTOP_1 to 6        rppd w = 0.5 um, l = 23 um            70.92 kohm
-XRBOT_1 to 10       rppd w = 0.5 um, l = 23 um            118.20 kohm
-XRTRIM_1 to 3       rppd w = 0.5 um, l = 23 um            35.46 kohm
+XRCASH              rppd w = 1 um, l = 55 um              VDD to VCAS
+XRCASL              rppd w = 1 um, l = 40 um              VCAS to the stack
+XQSTACK1, 2         npn13G2 Nx = 1, diodes in series      2 VBE = 1.525 V
+XRFEED              rppd w = 1 um, l = 70 um              feed of the multiplier
+XRTOP_1 to 6        rppd w = 0.5 um, l = 23 um            RAIL_BASE to TAP
+XRBOT_1 to 10       rppd w = 0.5 um, l = 23 um            TAP to TRIM
+XRTRIM_1 to 3       rppd w = 0.5 um, l = 23 um            TRIM to FOOT
 XQMULT, XQFOOT      npn13G2 Nx = 1                        multiplier on a diode
-XQSINK_1 to 2       npn13G2 Nx = 1                        PTAT trim of VL, 5.14 uA
-XQFOLLOW            npn13G2 Nx = 1                        rail follower, 138.8 uA
-XRCOLL              rppd w = 1 um, l = 14 um              3.67 kohm
-XRLOAD              rppd w = 1 um, l = 75 um              19.34 kohm
+XQSINK_1 to 2       npn13G2 Nx = 1                        PTAT trim of VL, 8.25 uA
+XQFOLLOW            npn13G2 Nx = 1                        rail follower
+XRCOLL              rppd w = 1 um, l = 14 um              follower's collector
+XRLOAD              rppd w = 1 um, l = 75 um              standing load of VL
 XCVL                cap_cmim 20 um x 20 um                VL to VSS
 XCRAIL, XCCOLL      cap_cmim 20 um x 20 um                follower's base, collector
 XQA_1 to 3          npn13G2 Nx = 1, diode-connected       PAIR
 XQB_1 to 24         npn13G2 Nx = 1
-XRPTAT              rppd w = 1 um, l = 27.64 um           7.17 kohm
-XMP1, XMP2          sg13_lv_pmos w = 40 um, l = 1 um,     PTAT mirror, 7.69 uA
+XRPTAT              rppd w = 1 um, l = 17.055 um          4.452 kohm
+XMP1, XMP2          sg13_lv_pmos w = 40 um, l = 1 um,     PTAT mirror, 12.38 uA
                     2 fingers
 XMSENSE             sg13_lv_pmos w = 20 um, l = 1 um
 XMSINK              sg13_lv_nmos w = 0.15 um, l = 10 um   gate on VL
@@ -189,33 +194,30 @@ XMHOLD              sg13_lv_pmos w = 1 um, l = 0.13 um    START to VL
 XMCLAMP             sg13_lv_nmos w = 1 um, l = 0.13 um    PAIR to VSS
 XMKEEP              sg13_lv_pmos w = 0.15 um, l = 6 um    keep-alive
 XMPDLOAD            sg13_lv_nmos w = 0.3 um, l = 1 um     VL to VSS in power-down
-XMP3                sg13_lv_pmos w = 320 um, l = 1 um,    61.7 uA to the replica
+XMP3                sg13_lv_pmos w = 320 um, l = 1 um,    97.7 uA to the replica
                     16 fingers                            and the Q1 bases
-XQREP_1 to 2        npn13G2 Nx = 1                        59.4 uA
-XRREP_1 to 60       rppd w = 0.5 um, l = 23 um            709.2 kohm
-XCREP               cap_cmim 25 um x 25 um                0.94 pF
+XQREP_1 to 2        npn13G2 Nx = 1                        94.0 uA
+XRREP_1 to 60       rppd w = 0.5 um, l = 23 um            replica's base feed
+XCREP               cap_cmim 25 um x 25 um                across the feed
 ==================  ====================================  ==========================
 
 In all there are 36 npn13G2, 13 sg13_lv devices, 85 rppd and 4 cap_cmim. The
-bleeds of MID (XRBLP_1 to 16 and XRBLN_1 to 16, 189.1 kohm each chain) are
-part of lna_core. The values at tt of the table are those of the design before
-the repairs of the third review, except for the rows of XRBOT and the bleed,
-which follow from the segment's resistance. The resistances come from an ngspice op of each rppd geometry alone at res_typ and
-27 °C, with 1 V across it (a deck that is not committed). They fit 260 ohm a
-square on w + 12 nm and 35e-6 ohm m / w at each head within 0.1 ohm. XRPTAT
-also follows from the op bench, whose gauge copy of it gives 55.18 mV over
-7.6945 uA, 7.171 kohm. The bench prints no branch current of the block. The
-currents of the table follow from its node voltages and from ic_q1_ma and
-beta_q1, as the calculations at tt below show.
+bleeds of MID (XRBLP_1 to 16 and XRBLN_1 to 16) are part of lna_core. The
+figures of the table follow from the op bench at tt as section Calculations
+at tt shows. XRPTAT is the bench's gauge copy of it, 55.12 mV over 12.38 uA.
+The bench prints no branch current of the block, and no run of the current
+block gives the resistance of the other rppd devices, so the table gives
+none.
 
 Layout
 ------
 
-lna_bias is 114.2 um wide inside its own closed p+ guard ring, and it
-abuts lna_core on the left, so that its VBIAS and VCAS pins (Metal4) and its
+lna_bias stands inside its own closed p+ guard ring, and it abuts lna_core
+on the left, so that its VBIAS and VCAS pins (Metal4) and its
 VDD strap (Metal5) meet the core's at the shared edge. The two rings are joined
 by Metal1 bars. PD is a Metal3 pin at the bottom edge. The top cell lna is
-308.2 um by 129.2 um (lef/lna.lef).
+308.2 um by 129.2 um, as the LEF check of the sign-off at commit 2b4aeb2
+reports.
 
 - The single resistors stand as columns on the left, under a Metal5 VDD spine.
   The 60 segments of the replica's feed run along the bottom, with XCREP over
@@ -235,9 +237,9 @@ by Metal1 bars. PD is a Metal3 pin at the bottom edge. The top cell lna is
 
 The layout refuses sizes that it cannot arrange, among them a PTAT array
 without an odd number of columns and a replica of other than two devices, and
-any instance of the netlist that it does not place. In the sign-off run of
-``.ci/run`` at commit 6cdfaf7 it passes the kit's DRC deck and matches the
-schematic with 190 devices and 9 ports, and extraction adds 974.3 fF of wiring
+any instance of the netlist that it does not place. In the sign-off of
+``.ci/run`` at commit 2b4aeb2 lna passes the kit's DRC deck and matches the
+schematic with 190 devices and 9 ports, and extraction adds 977.6 fF of wiring
 capacitance.
 
 Testbenches
@@ -280,8 +282,7 @@ the benches probe inner nets as in the schematic (v(xdut.xbias.vl)).
   any sg13_lv device within that event's window, from the same probe lists as
   op, and vce_peak_v and lv_vpeak_v, the largest of the four. The release
   window of both runs counts as the one event PD released. The step is
-  1/20400 of the interval. With half as many steps the run misses 5.7 mV of a
-  spike of the sg13_lv voltage at an edge of PD. The bench carries the DC
+  1/20400 of the interval. The bench carries the DC
   blocks and the input network, so the base feeds charge as on the board
   (case C2). The crate test tests/startup_bench.rs runs the bench's own
   measurement on a stand-in for lna with a known supply current and known node
@@ -305,64 +306,101 @@ the benches probe inner nets as in the schematic (v(xdut.xbias.vl)).
 Results after extraction
 ------------------------
 
-From ``signoff run signoff/lna.toml`` at commit 5836264 (the test command of
-the README) on the extracted netlist of lna, capacitance only, at the corners
-of the limits file and the two crossings of the sign-off configuration. The
-run's verdict was open, with ripple_yield the only open row, because the
-ripple bench came in a later commit (ripple notes).
+From the sign-off of ``.ci/run`` at commit 2b4aeb2 (``signoff run
+signoff/lna.toml``, verdict PASS) on the extracted netlist of lna, at the
+three corners of the limits file and the three crossings of the sign-off
+configuration. Every row of the tables below holds its limit at every corner.
 
-==================  =======  ======  =======  =======  =======  =======  ======  ======  =======  =====  =====
-corner              vce_max  idd     lv_vmax  ic_q1    vce_max  lv_vmax  idd     settle  s11      gain   nf
-                    V        mA      V        mA       pd, V    pd, V    pd, uA  us      dB       dB     dB
-==================  =======  ======  =======  =======  =======  =======  ======  ======  =======  =====  =====
-tt                  1.321    1.988   1.166    0.891    1.253    1.200    154.6   2.63    -20.02   18.04  2.045
-slow_cold           1.279    1.388   1.227    0.617    1.221    1.200    130.0   3.62    -12.64   17.43  1.719
-fast_hot            1.390    2.733   1.105    1.233    1.373    1.200    189.2   2.04    -16.31   18.58  2.274
-fast_hot_hbt_wcs    1.293    2.420   1.089    1.093    1.209    1.200    158.5   1.51    -11.55   16.26  2.633
-slow_cold_hbt_bcs   1.368    1.503   1.255    0.662    1.340    1.211    155.9   4.43    -16.42   19.24  1.553
-==================  =======  ======  =======  =======  =======  =======  ======  ======  =======  =====  =====
+Operating point, active (op) and power-down (op_pd):
 
-Every binding row of this run holds, and the ripple notes give ripple_yield.
-The start-up bench of commit 5836264 started its power-up from the nodeset of
-its reference, not from 0 V (Second simulation of one peak), so the settle
-column is not a power-up from 0 V. lv_vmax_pd of 1.200 V is PD itself against
-VSS. The worst S11, gain and NF all fall at fast_hot_hbt_wcs, where IC1 is
-1.093 mA. ``yelmatch size specs/gnss_l1.toml --cp 300f``, which wrote the
-design file at commit 5836264, predicts 1.075 mA there (sizing notes, The
-committed design).
+==================  =======  =======  =======  ========  ========  =======
+corner              vce_max  idd      lv_vmax  vce_max   lv_vmax   idd_pd
+                    V        mA       V        pd, V     pd, V     uA
+==================  =======  =======  =======  ========  ========  =======
+tt                  1.25562  3.08379  1.16605  1.26274   1.19996   204.003
+slow_cold           1.28094  2.15314  1.21785  1.20402   1.19997   177.564
+fast_hot            1.30683  4.21383  1.11271  1.32286   1.19996   239.052
+fast_hot_hbt_wcs    1.24283  3.65286  1.09222  1.19163   1.19996   207.14
+slow_cold_hbt_bcs   1.30729  2.32767  1.24947  1.34471   1.19996   204.33
+slow_cold_2v625     1.32692  2.21514  1.26062  1.34315   1.19996   202.769
+==================  =======  =======  =======  ========  ========  =======
 
+The limits are 1.5 V for vce_max, 5 mA for idd and 1.32 V for lv_vmax, in
+either mode. idd_pd has no limit. lv_vmax in power-down is PD itself against
+VSS. At every corner vce_max in active mode is the VCE of Q2 (vce_q2_v).
+The figures are given as the benches print them.
+
+Start-up (startup), in us and V:
+
+==================  =======  ========  =======  ==========  ========  ========
+corner              settle   settle    settle   settle_us   vce_peak  lv_vpeak
+                    ramp     release   held
+==================  =======  ========  =======  ==========  ========  ========
+tt                  1.39625  1.87313   1.87313  1.87313     1.31435   1.20757
+slow_cold           1.78375  2.22652   2.22652  2.22652     1.2822    1.28434
+fast_hot            1.08125  1.52816   1.52816  1.52816     1.4031    1.21127
+fast_hot_hbt_wcs    1.01375  1.42973   1.42974  1.42974     1.26749   1.21435
+slow_cold_hbt_bcs   1.95625  2.04754   2.04754  2.04754     1.37144   1.26205
+slow_cold_2v625     1.70625  2.20882   2.20883  2.20883     1.37276   1.28259
+==================  =======  ========  =======  ==========  ========  ========
+
+The row startup takes settle_us against 10 us. vce_peak is held to 1.5 V and
+lv_vpeak to 1.32 V. The largest VCE of any event falls at fast_hot just after
+the release of PD. The largest sg13_lv voltage falls at slow_cold with PD
+asserted (1.28434 V), where the window with PD held gives 1.28432 V.
+
+Bias figures that the op bench prints:
+
+==================  ========  ========  =======  ========  =======  =======  =======  =======
+corner              iptat     ic_q1     beta_q1  mirror    VL       VBIAS    VCAS     MID
+                    uA        mA                 error, %  V        V        V        V
+==================  ========  ========  =======  ========  =======  =======  =======  =======
+tt                  12.382    1.4107    798.8    -5.06     1.1661   0.8524   1.9134   1.0844
+slow_cold           8.691     0.9788    826.1    -6.14     1.2179   0.8964   1.9454   1.0621
+fast_hot            16.449    1.9368    1083.9   -1.87     1.1127   0.7861   1.8970   1.1177
+fast_hot_hbt_wcs    16.390    1.6777    318.3    -14.70    1.0922   0.9492   1.7563   0.9590
+slow_cold_hbt_bcs   8.716     1.0528    2889.2   +0.66     1.2495   0.8442   2.0571   1.1875
+slow_cold_2v625     8.714     0.9981    836.3    -4.55     1.2606   0.8972   2.0583   1.1747
+==================  ========  ========  =======  ========  =======  =======  =======  =======
+
+IC1 at tt (1.4107 mA) lies within 0.3 % of the 1.407 mA that
+``yelmatch size specs/gnss_l1.toml --cp 300f`` predicts at commit adcdf88
+(sizing notes, The committed design). The worst S11, gain and NF of
+the same run fall at fast_hot_hbt_wcs, where IC1 is 1.678 mA and beta 318.
 The crossings run outside CI are in the crossings notes.
 
 Mismatch
 ~~~~~~~~
 
-The row idd_mismatch of the sign-off configuration runs op at fast_hot with 40
-fixed-seed mismatch samples. idd_ma spreads from 2.546 mA (sample 2) to
-3.059 mA (sample 27), under the 5 mA row in every sample (case C3). In the same
-samples ic_q1_ma spreads from 1.133 mA to 1.416 mA, iptat_ua from 9.75 uA to
-10.85 uA and mirror_error_pct from -7.2 % to +9.7 %, against +0.48 % without
-mismatch. lv_vmax_v stays at or under 1.126 V. We did not split the spread by
-device.
+The row idd_mismatch runs op at fast_hot with 40 fixed-seed mismatch samples.
+idd_ma spreads from 3.951 mA (sample 16) to 4.575 mA (sample 21), against
+4.214 mA without mismatch and under the 5 mA row in every sample (case C3).
+In the same samples ic_q1_ma spreads from 1.797 mA to 2.122 mA, iptat_ua from
+15.21 uA to 17.59 uA and mirror_error_pct from -5.41 % to +1.92 %, against
+-1.87 % without mismatch. lv_vmax_v stays at or under 1.147 V there.
+
+The row lv_vmax_mismatch runs op at slow_cold_2v625 with 40 samples, because
+VL is highest there. lv_vmax_v spreads from 1.2452 V (sample 13) to 1.2822 V
+(sample 26), against 1.2606 V without mismatch and the 1.32 V row. In those
+samples iptat_ua runs from 8.02 uA to 9.33 uA and vce_max_v stays at or under
+1.336 V. We did not split either spread by device.
 
 Faults
 ~~~~~~
 
 The fault no_startup (tests/faults/no_startup.patch) removes XMSTART from the
 netlist and from the layout. signoff rebuilds the block from the patched copy,
-and in the sign-off run of ``.ci/run`` at commit 6cdfaf7 the startup row fails
+and in the sign-off of ``.ci/run`` at commit 2b4aeb2 the startup row fails
 with settle_us of 1000 at all six corners. With PD held through power-up and
 after each release of PD the supply current never reaches its band. At the end
-of the window it is 0.11 mA to 0.18 mA, against 2.15 mA to 4.21 mA at the
+of the window it is 0.112 mA to 0.185 mA, against 2.153 mA to 4.214 mA at the
 operating point. After the power-up with PD low the core without the branch
 never starts at slow_cold, slow_cold_hbt_bcs and slow_cold_2v625, and starts
-late at the others (settle_ramp_us of 5.04 us at tt and 1.33 us to 1.34 us at
-the two fast corners). We did not trace what starts it there. The sign-off run
-of commit 5836264, whose bench took the nodeset into the start of the
-transient (design review notes, A fault of the start-up bench), caught the
-fault only after the release.
+late at the others (settle_ramp_us of 5.04 us at tt, 1.34 us at fast_hot and
+1.33 us at fast_hot_hbt_wcs). We did not trace what starts it there.
 
 The same run catches half_emitters, with S11 of -9.93 dB to -6.12 dB over the
-six corners.
+six corners, and unbalanced_load, with ripple_yield of 0.525 at slow_cold.
 
 Repairs of the third review
 ---------------------------
@@ -371,7 +409,8 @@ The third review of the block (design review notes, rows A1 to A4) found that
 Q1 was overstressed while PD held through power-up, that VL overshot at each
 release of PD, and that VL at the cold crossing stood too near its row over
 mismatch. The figures below compare runs on the extracted netlist of lna
-before the repairs (commit 8ce30c2) and after them (commit 6cdfaf7):
+before the repairs (commit 8ce30c2) and after them (commit 6cdfaf7), whose
+netlist is that of the current block:
 
 - before, start-up: ``signoff sim signoff/lna.toml startup`` and ``signoff
   sim signoff/crossings.toml startup --corner slow_cold_2v625`` on a tree of
@@ -482,130 +521,65 @@ neither, and the two give the same figure to four places.
 Calculations at tt
 ------------------
 
-Each figure below comes from the op, op_pd, startup, sp and noise benches of
-``signoff run signoff/lna.toml`` at commit 5836264 at tt, on the extracted
-netlist, and from the resistances of the devices table. VT is 25.865 mV, and
-the supply at the die is 2.49960 V (1.988 mA through the 0.2 ohm lead).
+Each figure below comes from the op bench at tt in the sign-off of ``.ci/run``
+at commit 2b4aeb2, on the extracted netlist, and from the sizes of the design
+file. VT is 25.865 mV at 27 °C.
 
 Reference and IC1
 ~~~~~~~~~~~~~~~~~
 
 #. With equal branch currents over eight times the area,
-   delta VBE = VT ln 8 = 53.78 mV, against 55.18 mV on EMITTER. The 1.39 mV
-   above it is VT ln 1.055. A small side that carries 5.5 % more than the
-   large side would explain it, but the trim sinks, which copy the small
-   side, carry two thirds of 7.71 uA (Rail below), within 0.2 % of I_PTAT.
-   The bench does not print the VCE of either side, and we did not split
-   that residue further. The sizing solved XRPTAT for VT ln 8 over 7.50 uA,
-   so the branch carries 2.6 % more than the solve.
-#. I_PTAT = 55.18 mV / 7171 ohm = 7.695 uA, against iptat_ua of 7.6945 uA
-   from the bench's gauge.
+   delta VBE = VT ln 8 = 53.78 mV, against 55.12 mV on EMITTER
+   (delta_vbe_mv). The 1.34 mV above it is VT ln 1.053. The bench does not
+   print the VCE or the current of either side, and we did not split that
+   residue further.
+#. The gauge copy of XRPTAT gives iptat_ua of 12.3816 uA, so XRPTAT is
+   55.12 mV / 12.38 uA = 4.452 kohm. The sizing solved the resistor for
+   VT ln 8 over 12.08 uA, and the branch carries 2.5 % more.
 #. XMP3 has eight times the fingers of XMP1, and the replica has one emitter
-   for 15 of a Q1 half, so IC1 = 120 I_PTAT / (1 + 31/beta). With beta of Q1 at
-   794.5 (beta_q1) this gives 923.3 uA / 1.0390 = 888.7 uA, against ic_q1_ma
-   of 0.8907 mA. The mirror itself adds 0.23 % at tt, so mirror_error_pct of
-   -3.54 % is the base-current term of -3.76 % with 0.23 % on top.
-#. The replica then carries IC1/15 = 59.38 uA and its base 0.075 uA, and XMP3
-   adds the base currents of both Q1 halves, 2 x 1.121 uA, so XMP3 delivers
-   61.70 uA against 8 I_PTAT = 61.56 uA. The bench does not print these
-   currents.
-
-Cascode voltages
-~~~~~~~~~~~~~~~~
-
-VCAS = 1.52605 + (2.49960 - 1.52605) x 0.42150 = 1.93641 V without load. The
-bench gives 1.92351 V, 12.9 mV less. That is the base current of both Q2
-through RCASH || RCASL (5.986 kohm), 2.154 uA in all. The bench prints neither
-the base current nor the beta of Q2, so both are taken from this difference,
-1.077 uA a device and a beta of 826.
-
-Q2 then carries IC1 less its base current, 889.6 uA, which drops 68.83 mV on
-RL (77.38 ohm). VCE of Q2 = 2.49960 - 0.06883 - 1.11011 = 1.32066 V, against
-vce_q2_v of 1.32066 V, which is also vce_max_v. VCE of Q1 is MID less the
-0.19 mV that its emitter current drops on the loss of the emitter bondwire
-(0.215 ohm), 1.10992 V against vce_q1_v of 1.10992 V.
-
-In power-down MID is 1.24659 V, so Q2 has at most
-2.49997 - 1.24659 = 1.25338 V, against vce_max_v of 1.25257 V in op_pd. The
-0.81 mV between them is the drop of the keep-alive current of each half, about
-10.5 uA (Supply current below), on RL.
-
-Supply current
-~~~~~~~~~~~~~~
-
-=====================================  ===========
-branch                                 current
-=====================================  ===========
-core, 2 x IC of Q2                     1779.2 uA
-VCAS divider, (VDD - VCAS)/RCASH       40.6 uA
-multiplier feed, (VDD - RAIL_BASE)/    29.5 uA
-RFEED
-follower, (VDD - COLLECTOR)/RCOLL      138.8 uA
-sum                                    1988.1 uA
-=====================================  ===========
-
-The op bench gives 1.98814 mA, within 0.01 uA of the sum. The follower carries
-the standing load, the PTAT core, the reference into the replica, the trim
-sinks and the start-up sink. The bias block takes 0.21 mA at tt, of the
-0.5 mA that the sizing budgets for it.
-
-In power-down the divider takes 39.6 uA, the feed 33.6 uA and the follower
-60.5 uA, 133.7 uA in all against idd_ua of 154.6 uA. The 20.9 uA left over are
-the two Q1 halves at about 10.5 uA each from the keep-alive, and the replica
-then carries about 0.7 uA. No bench measures these currents apart.
+   for 15 of a Q1 half, so IC1 = 120 I_PTAT / (1 + 31/beta). With beta_q1 of
+   798.8 this gives 1485.8 uA / 1.0388 = 1430.3 uA, against ic_q1_ma of
+   1.4107 mA. The base-current term is -3.74 % and the rest -1.37 %, together
+   the mirror_error_pct of -5.06 %.
+#. The replica then carries IC1/15 = 94.04 uA, and XMP3 adds the base
+   currents of the replica and of both Q1 halves, so it delivers
+   94.04 uA x 1.0388 = 97.69 uA against 8 I_PTAT = 99.05 uA. The headroom of
+   XMP3 is VL less VBIAS, 1.16605 V - 0.85241 V = 0.314 V. The bench does not
+   print these currents.
 
 Rail
 ~~~~
 
-The nine segments of XRBOT carry (V(TAP) - V(TRIM))/106.38 kohm = 6.562 uA,
-and the three of XRTRIM carry (V(TRIM) - V(FOOT))/35.46 kohm = 1.423 uA, so the
-sinks take 5.139 uA from the trim tap, against two thirds of I_PTAT,
-5.130 uA.
+The segments of the divider are all of one geometry, so their drops compare
+the currents they carry. Each segment of XRTOP drops
+(1.97533 - 1.49362)/6 = 80.29 mV and each of XRBOT (1.49362 - 0.69393)/10 =
+79.97 mV. The 0.4 % between them is the multiplier's base current. The trim
+tap stands 52.1 mV under the foot (0.69393 V against 0.74600 V), so at tt the
+three segments of XRTRIM carry current up from the foot into the sinks, and
+the sinks take 1.22 times the current of XRBOT. At slow_cold, slow_cold_hbt_bcs
+and slow_cold_2v625 the trim tap stands 16 mV to 19 mV over the foot and the
+current of XRTRIM flows down.
 
-If XRTOP carried the current of XRBOT alone, V(RAIL_BASE) would be
-V(TAP) + 6/9 (V(TAP) - V(TRIM)) = 1.49896 + 0.46539 = 1.96435 V, against
-1.96632 V. The 1.97 mV left is the multiplier's base current of 27.7 nA through
-the 70.92 kohm of XRTOP. VL is 1.16628 V, 0.800 V (the follower's VBE) under
-V(RAIL_BASE), and it is lv_vmax_v (VL against VSS).
+Without the sinks, every segment would carry (V(TAP) - V(FOOT))/13, 57.51 mV,
+and the six upper segments would drop 0.345 V in place of 0.482 V. With the
+multiplier's VBE held, the PTAT trim therefore raises VL by about 0.14 V at tt.
+VL is 1.16605 V, 0.809 V (the follower's VBE) under V(RAIL_BASE), and it is
+lv_vmax_v (VL against VSS).
 
-Without the sinks, the divider would carry (V(TAP) - V(FOOT))/12 segments in
-every segment, and the six upper segments would drop 0.374 V instead of
-0.465 V, so the PTAT trim raises VL by about 0.09 V at tt.
+Supply current
+~~~~~~~~~~~~~~
 
-Start-up time
-~~~~~~~~~~~~~
-
-After the release of PD the replica's base still lacks the drop
-IB_rep x R_rep, because XCREP held it to VBIAS. The replica and Q1 carry the
-same current an emitter (29.7 uA), so we take the replica's beta equal to that
-of Q1. The drop is then 0.0747 uA x 709.2 kohm = 53.0 mV, the same as Rb IB1,
-and it decays with R_rep C_rep = 709.2 kohm x 0.9415 pF = 0.668 us (the kit's
-1.5 fF/um2 and 40 aF/um of cap_cmim). IC1 follows VBIAS as
-dI/I = dV/(VT + Rb IB1) = dV/(25.9 mV + 53.0 mV). The band is 5 % of
-1.988 mA, 5.59 % of the 1.779 mA of the core, so VBIAS must come within
-4.41 mV:
-
-  t = 0.668 us x ln(53.0/4.41) = 1.66 us
-
-The bench gives 1.80 us after the release (settle_release_us). The calculation
-leaves out the settling of the core and the mirror after the release, which
-the bench does not print, so the 0.14 us between them is not split further. At
-tt settle_us is the 2.63 us after the supply ramp, which this calculation does
-not cover.
-
-Noise figure
-~~~~~~~~~~~~
-
-The noise bench gives a differential output noise of 5.53625 nV/sqrt(Hz), and
-the sp bench a gain of 18.0364 dB (7.9766) from the source. With
-4 k T0 Rs = 8.0078e-19 V^2/Hz, F = 1 + (5.53625/7.9766)^2 x 1e-18 / 8.0078e-19 =
-1.6016, or 2.0454 dB, against nf_db of 2.04545 dB.
+idd_ma less twice ic_q1_ma is 3.08379 mA - 2.82132 mA = 0.262 mA at tt. That
+share holds the bias block, the bleeds of MID and the base currents of Q2, and
+it stays under the 0.5 mA that the sizing budgets for the bias block. The
+bench does not split it further.
 
 Loop stability
 --------------
 
 Two local loops set the bias of the block, and the bench loop measures the
-loop gain of each on the extracted netlist at every corner of the sign-off.
+loop gain of each on the extracted netlist of the current block at every
+corner of the sign-off.
 
 - The replica loop. A rise of VBIAS reaches the replica's base through
   XRREP and XCREP, and the replica's collector current pulls VBIAS back down.
@@ -786,16 +760,32 @@ nothing left on it and a deck that ngspice refuses must fail too.
 Open points
 -----------
 
-- The replica sees 0.742 V to 0.864 V of VCE against Q1's 1.004 V to 1.201 V
-  over the five corners. Closing that gap needs a level shift above VL, which
+- The replica sees 0.786 V to 0.949 V of VCE against Q1's 0.958 V to 1.187 V
+  over the six corners. Closing that gap needs a level shift above VL, which
   the sg13_lv limit does not leave room for.
-- IC1 carries the base-current term 1 + 31/beta, -3.76 % at tt and -8.91 % at
+- IC1 carries the base-current term 1 + 31/beta, -3.74 % at tt and -8.88 % at
   fast_hot_hbt_wcs. The operating-point deck of the sizing has the same term.
+  The rest of mirror_error_pct is -6.39 % at fast_hot_hbt_wcs, where XMP3 has
+  0.143 V of headroom, and no bench splits it.
 - The step response of the multiplier's collector overshoots by 29 % at tt
   without swinging back (section Step response), so it does not confirm the
   margin of the multiplier loop. The bench prints no gain margin.
 
-``yelmatch check specs/gnss_l1.toml`` at commit 5836264 prints the sizing at tt
-beside the op bench on the schematic netlist of lna. The sizing's IC1 of
-0.8747 mA is 1.79 % under the bench's 0.8907 mA, and its VCE of Q1 (1.1121 V)
-and of Q2 (1.3203 V) are within 0.2 % of the bench's 1.1099 V and 1.3207 V.
+Not rerun for the current block
+-------------------------------
+
+The notes once gave these figures for the block of commit 5836264 (a 60 uA
+reference into the replica, 7.5 uA a PTAT branch and a PTAT resistor of
+27.64 um). They were not redone for the current block, so no figure is given
+for them:
+
+- the resistance of each rppd geometry at tt, which came from a deck that was
+  never committed, and with it the currents of the VCAS divider, the
+  multiplier's feed and the follower
+- the cascode voltages from the divider, and the split of the supply current
+  in power-down into the rail and the keep-alive
+- the start-up time after the release of PD from the replica's feed and
+  XCREP
+- the noise figure worked from the noise and sp benches
+- ``yelmatch check specs/gnss_l1.toml`` beside the op bench on the schematic
+  netlist
