@@ -627,11 +627,13 @@ rail       TAP, the base of        the base of XQMULT, against XRTOP, XRBOT and
 
 The break lies at the input of the gain element of each loop. Near the
 crossover the base is the high-impedance side of both breaks, because XCREP
-shorts the 709.2 kohm of the replica's feed and the divider seen from TAP is
-about 48 kohm. At low frequency this does not hold for the replica. With the
-replica's current and beta of section Calculations at tt, its two bases
-present about 350 kohm, less than the feed, so a voltage injection alone
-would overstate the loop gain there. Tian's method takes both directions, so
+shorts the replica's feed (rppd 0.5 um x 1396.27 um) and the divider seen
+from TAP is a few tens of kohm (about 48 kohm in the block of commit 5836264,
+before the repairs changed the divider). At low frequency this does not hold
+for the replica. With 94.0 uA in the replica and a beta of 799 at tt (op
+bench in the sign-off of ``.ci/run`` at commit 2b4aeb2), its two bases
+present beta VT / IC of about 220 kohm together, less than the feed, so a
+voltage injection alone would overstate the loop gain there. Tian's method takes both directions, so
 the figures hold over the whole sweep. The break at the
 base of XQMULT measures the multiplier loop with the second path through the
 follower closed.
