@@ -346,3 +346,9 @@ The two-tone bench now runs on KLU (IIP3 notes). At commit 994ab44,
 ``.ci/run`` held to two cores, with a copy of the lock beside the clone and
 with other work on four of the other six cores, took 1281 s and ended with
 SIGNOFF PASS. The spec stage took 635 s and the faults 389 s.
+
+At commit e878ce0, with the model and symbol tests, the stability and
+loop-gain benches and the two-window IIP3 bench, ``.ci/run`` held to two
+cores with nothing else running took 1746 s and ended with SIGNOFF PASS. The
+spec stage took 770 s and the faults 607 s. The six iip3 runs took 317 s of
+processor time together, from the times of their run folders.
