@@ -1,10 +1,13 @@
 lna start-up
 
 * TIMING
-* Two runs of one length. The first ramps the supply with PD low, asserts PD at power_down_start
-* and releases it power_down_length later. The second ramps the supply with PD held high and
-* releases it at the same time as the first. Each settling window is twice the 10 us limit, and
-* the time step is a fixed count of the whole interval.
+* Two long runs of one length. The first ramps the supply with PD low, asserts PD at
+* power_down_start and releases it power_down_length later. The second ramps the supply with PD
+* held high and releases it at the same time as the first. Each settling window is twice the
+* 10 us limit, and the time step is a fixed count of the whole interval. That step of 2.5 ns
+* steps over the kick that an edge of PD gives in a few ns, so two short runs follow (edge = 1
+* and 2): each starts from the settled state, with the supply on, and takes one edge of PD at a
+* largest step of edge_step.
 .param ramp_time = 1u
 .param power_down_start = 21u
 .param power_down_length = 10u
@@ -12,24 +15,41 @@ lna start-up
 .param step_count = 20400
 .param active_current_floor = 0.3m
 .param held = 0
+.param edge = 0
+.param edge_start = 20n
+.param edge_stop = 200n
+.param edge_step = 0.1n
 .csparam ramp_time = {ramp_time}
 .csparam power_down_start = {power_down_start}
 .csparam power_down_length = {power_down_length}
 .csparam time_step = {stop_time/step_count}
 .csparam stop_time = {stop_time}
 .csparam active_current_floor = {active_current_floor}
+.csparam edge_stop = {edge_stop}
+.csparam edge_step = {edge_step}
 
 * SUPPLY
+.if (edge == 0)
 Vdd vboard 0 dc {vdd} pwl(0 0 {ramp_time} {vdd})
+.else
+Vdd vboard 0 dc {vdd}
+.endif
 Cboard vboard 0 {board_decoupling}
 Rlead vboard lead {lead_resistance}
 Llead lead vdd {lead_inductance}
 
 * POWER-DOWN
+* Every edge of PD takes 10 ns.
 * held = 1 keeps PD high from the end of the ramp to the release. PD rises with the supply,
 * because a step at the first point would pull every node of the PD domain from its initial 0 V.
+.if (edge == 0)
 Vpd pd 0 dc 0 pwl(0 0 {ramp_time} {1.2*held} {power_down_start} {1.2*held} {power_down_start + 10n} 1.2
 + {power_down_start + power_down_length} 1.2 {power_down_start + power_down_length + 10n} 0)
+.elseif (edge == 1)
+Vpd pd 0 dc 0 pwl(0 0 {edge_start} 0 {edge_start + 10n} 1.2)
+.else
+Vpd pd 0 dc 1.2 pwl(0 1.2 {edge_start} 1.2 {edge_start + 10n} 0)
+.endif
 
 * SOURCE AND BALUN
 Vsrc src 0 0
@@ -91,8 +111,11 @@ Rmixn mixn 0 {mixer_resistance}
 * without start-up still has a known active current to be held to.
 .nodeset v(xdut.xbias.mirror)=0.6 v(xdut.xbias.pair)=0.7 v(xdut.vbias)=0.85
 * Under uic the transient starts from the nodesets where they are given, so .ic puts these
-* nodes back at 0 V for the power-up.
+* nodes back at 0 V for the power-up. The short runs start from their operating point, which an
+* .ic would hold.
+.if (edge == 0)
 .ic v(xdut.xbias.mirror)=0 v(xdut.xbias.pair)=0 v(xdut.vbias)=0
+.endif
 
 .control
 op
@@ -205,7 +228,7 @@ if lv_vmax_v > lv_vpeak_release_v
   let lv_vpeak_release_v = lv_vmax_v
 end
 
-* WORST OF THE FOUR EVENTS
+* SETTLING, THE WORST OF THE THREE WINDOWS
 if ic_active < active_current_floor
   let settle_ramp_us = 1000
   let settle_release_us = 1000
@@ -218,6 +241,62 @@ end
 if settle_held_us > settle_us
   let settle_us = settle_held_us
 end
+
+* The figures of the long runs go into variables, as those of the first run did.
+set settle_ramp_us = "$&settle_ramp_us"
+set settle_release_us = "$&settle_release_us"
+set settle_held_us = "$&settle_held_us"
+set settle_us = "$&settle_us"
+set idd_ma = "$&idd_ma"
+set idd_op_ma = "$&idd_op_ma"
+set vce_peak_powerup_v = "$&vce_peak_powerup_v"
+set vce_peak_held_v = "$&vce_peak_held_v"
+set vce_peak_assert_v = "$&vce_peak_assert_v"
+set vce_peak_release_v = "$&vce_peak_release_v"
+set lv_vpeak_powerup_v = "$&lv_vpeak_powerup_v"
+set lv_vpeak_held_v = "$&lv_vpeak_held_v"
+set lv_vpeak_assert_v = "$&lv_vpeak_assert_v"
+set lv_vpeak_release_v = "$&lv_vpeak_release_v"
+
+* PD ASSERTED FROM THE ACTIVE OPERATING POINT
+* reset puts the method back to that of the deck, so each short run sets Gear order 2 again.
+alterparam edge = 1
+reset
+option method=gear maxord=2
+tran $&edge_step $&edge_stop 0 $&edge_step
+let probe_window = time ge 0
+.include ../build/probes.inc
+set vce_peak_assert_edge_v = "$&vce_max_v"
+set lv_vpeak_assert_edge_v = "$&lv_vmax_v"
+
+* PD RELEASED FROM THE POWER-DOWN OPERATING POINT
+alterparam edge = 2
+reset
+option method=gear maxord=2
+tran $&edge_step $&edge_stop 0 $&edge_step
+let probe_window = time ge 0
+.include ../build/probes.inc
+let vce_peak_release_edge_v = vce_max_v
+let lv_vpeak_release_edge_v = lv_vmax_v
+let vce_peak_assert_edge_v = $vce_peak_assert_edge_v
+let lv_vpeak_assert_edge_v = $lv_vpeak_assert_edge_v
+let settle_ramp_us = $settle_ramp_us
+let settle_release_us = $settle_release_us
+let settle_held_us = $settle_held_us
+let settle_us = $settle_us
+let idd_ma = $idd_ma
+let idd_op_ma = $idd_op_ma
+let vce_peak_powerup_v = $vce_peak_powerup_v
+let vce_peak_held_v = $vce_peak_held_v
+let vce_peak_assert_v = $vce_peak_assert_v
+let vce_peak_release_v = $vce_peak_release_v
+let lv_vpeak_powerup_v = $lv_vpeak_powerup_v
+let lv_vpeak_held_v = $lv_vpeak_held_v
+let lv_vpeak_assert_v = $lv_vpeak_assert_v
+let lv_vpeak_release_v = $lv_vpeak_release_v
+
+* WORST OF THE SIX WINDOWS
+* The four events, with the assertion and the release again at the fine step of the short runs.
 let vce_peak_v = vce_peak_powerup_v
 if vce_peak_held_v > vce_peak_v
   let vce_peak_v = vce_peak_held_v
@@ -228,6 +307,12 @@ end
 if vce_peak_release_v > vce_peak_v
   let vce_peak_v = vce_peak_release_v
 end
+if vce_peak_assert_edge_v > vce_peak_v
+  let vce_peak_v = vce_peak_assert_edge_v
+end
+if vce_peak_release_edge_v > vce_peak_v
+  let vce_peak_v = vce_peak_release_edge_v
+end
 let lv_vpeak_v = lv_vpeak_powerup_v
 if lv_vpeak_held_v > lv_vpeak_v
   let lv_vpeak_v = lv_vpeak_held_v
@@ -237,6 +322,12 @@ if lv_vpeak_assert_v > lv_vpeak_v
 end
 if lv_vpeak_release_v > lv_vpeak_v
   let lv_vpeak_v = lv_vpeak_release_v
+end
+if lv_vpeak_assert_edge_v > lv_vpeak_v
+  let lv_vpeak_v = lv_vpeak_assert_edge_v
+end
+if lv_vpeak_release_edge_v > lv_vpeak_v
+  let lv_vpeak_v = lv_vpeak_release_edge_v
 end
 
 echo "settle_ramp_us = $&settle_ramp_us"
@@ -249,11 +340,15 @@ echo "vce_peak_powerup_v = $&vce_peak_powerup_v"
 echo "vce_peak_held_v = $&vce_peak_held_v"
 echo "vce_peak_assert_v = $&vce_peak_assert_v"
 echo "vce_peak_release_v = $&vce_peak_release_v"
+echo "vce_peak_assert_edge_v = $&vce_peak_assert_edge_v"
+echo "vce_peak_release_edge_v = $&vce_peak_release_edge_v"
 echo "vce_peak_v = $&vce_peak_v"
 echo "lv_vpeak_powerup_v = $&lv_vpeak_powerup_v"
 echo "lv_vpeak_held_v = $&lv_vpeak_held_v"
 echo "lv_vpeak_assert_v = $&lv_vpeak_assert_v"
 echo "lv_vpeak_release_v = $&lv_vpeak_release_v"
+echo "lv_vpeak_assert_edge_v = $&lv_vpeak_assert_edge_v"
+echo "lv_vpeak_release_edge_v = $&lv_vpeak_release_edge_v"
 echo "lv_vpeak_v = $&lv_vpeak_v"
 .endc
 

@@ -280,19 +280,30 @@ the benches probe inner nets as in the schematic (v(xdut.xbias.vl)).
   (power-up with PD low, power-up with PD held, PD asserted, PD released), the
   largest VCE of any npn13G2 and the largest voltage between two terminals of
   any sg13_lv device within that event's window, from the same probe lists as
-  op, and vce_peak_v and lv_vpeak_v, the largest of the four. The release
-  window of both runs counts as the one event PD released. The step is
-  1/20400 of the interval. The bench carries the DC
-  blocks and the input network, so the base feeds charge as on the board
+  op. The release window of both runs counts as the one event PD released.
+  The step of these two runs is 1/20400 of the interval, 2.5 ns, which steps
+  over a kick of a few ns at an edge of PD. Two short runs of 200 ns follow,
+  each from its operating point with the supply on and at a largest step of
+  0.1 ns with Gear order 2: PD asserted from the active state (edge = 1) and
+  PD released from the power-down state (edge = 2), each with its 10 ns edge
+  at 20 ns. They print the same two peaks as vce_peak_assert_edge_v,
+  lv_vpeak_assert_edge_v, vce_peak_release_edge_v and
+  lv_vpeak_release_edge_v, and vce_peak_v and lv_vpeak_v are the largest of
+  all six windows. In the runs at slow_cold_2v625 and tt the kick at each
+  edge had passed 35 ns after the edge began, and after that no sg13_lv
+  voltage rose over its value at the operating point. The bench carries the
+  DC blocks and the input network, so the base feeds charge as on the board
   (case C2). The crate test tests/startup_bench.rs runs the bench's own
   measurement on a stand-in for lna with a known supply current and known node
   voltages: a release that settles after 3 us, each window the larger in turn,
   4.9 % and 5.1 % off the band, a core that never starts or hangs until PD is
   toggled, an operating point just under and just over the current floor, a
   VCE of 1.49 V and 1.51 V, an sg13_lv voltage of 1.31 V and 1.33 V, two
-  devices with unequal peaks in both orders, a peak in each of the four
-  events, and a probed node that is missing or a waveform that ngspice cannot
-  compute, which must fail. The test
+  devices with unequal peaks in both orders, a peak in each of the six
+  windows, a kick 1 ns wide inside an edge of a short run of 1.31 V and
+  1.33 V, a larger kick at either edge in turn, and a probed node that is
+  missing or a waveform that ngspice cannot compute, which must fail. With
+  the short runs at the step of the long ones (2.5 ns) the kick cases fail. The test
   every_node_of_the_nodeset_starts_the_power_up_at_0_v reads the bench and
   fails where a node of the nodeset has no .ic of 0 V.
 - sp is the core's sp bench on lna, with PD low.

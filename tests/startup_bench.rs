@@ -9,6 +9,7 @@ fn root() -> PathBuf {
 }
 
 const RELEASE: f64 = 31.01; // PD released, us
+const EDGE_START: f64 = 0.02; // start of the edge of PD in each short run, us
 const STEP: f64 = 51.0 / 20400.0; // bench time step of 2.5 ns, in us
 
 // BENCH ELEMENTS
@@ -83,8 +84,8 @@ Rpd pd vss 1meg
         }
         let mut cells = String::new();
         for (instance, nodes) in inner.iter().filter(|(instance, _)| !instance.is_empty()) {
-            text += &format!("{instance} vss {instance}_stand_in\n");
-            cells += &format!(".subckt {instance}_stand_in vss\n");
+            text += &format!("{instance} vss pd {instance}_stand_in\n");
+            cells += &format!(".subckt {instance}_stand_in vss pd\n");
             for node in nodes {
                 cells += &source(&format!("xdut.{instance}.{node}"), node);
             }
@@ -188,15 +189,33 @@ fn missing_bench_parameters_print_no_figure() {
 
 // PEAKS
 
-/// A pulse of `peak` volts, 100 ns flat, starting at `start` us, in the runs where `held` matches.
-fn pulse(peak: f64, start: f64, held: Option<bool>) -> String {
+/// The runs of the bench that a pulse of the stand-in shows in.
+#[derive(Clone, Copy, Debug)]
+enum Runs {
+    All,
+    /// the long run with PD held high through power-up (true) or low (false)
+    Held(bool),
+    /// the short run of one edge of PD: 1 asserts PD, 2 releases it
+    Edge(u8),
+}
+
+/// A pulse of `peak` volts, `flat` ns flat with edges of `flat` / 10, starting at `start` us, in
+/// the runs that `runs` names.
+fn pulse(peak: f64, start: f64, flat: f64, runs: Runs) -> String {
     let t0 = start * 1e-6;
+    let (edge, top) = (flat * 1e-10, flat * 1e-9);
     // the last point at 1 s, because a B-source pwl carries its last slope on past its last point
-    let shape = format!("{peak} * pwl(time, 0, 0, {t0:e}, 0, {:e}, 1, {:e}, 1, {:e}, 0, 1, 0)", t0 + 10e-9, t0 + 110e-9, t0 + 120e-9);
-    match held {
-        None => shape,
-        Some(true) => format!("{{held}} > 0.5 ? {shape} : 0"),
-        Some(false) => format!("{{held}} < 0.5 ? {shape} : 0"),
+    let shape = format!(
+        "{peak} * pwl(time, 0, 0, {t0:e}, 0, {:e}, 1, {:e}, 1, {:e}, 0, 1, 0)",
+        t0 + edge,
+        t0 + edge + top,
+        t0 + 2.0 * edge + top
+    );
+    match runs {
+        Runs::All => shape,
+        Runs::Held(true) => format!("{{edge}} == 0 && {{held}} > 0.5 ? {shape} : 0"),
+        Runs::Held(false) => format!("{{edge}} == 0 && {{held}} < 0.5 ? {shape} : 0"),
+        Runs::Edge(edge) => format!("{{edge}} == {edge} ? {shape} : 0"),
     }
 }
 
@@ -218,50 +237,82 @@ fn close(figures: &BTreeMap<String, f64>, name: &str, wanted: f64) {
 
 #[test]
 fn vce_peak_just_under_and_over_the_limit() {
-    let under = peaks(&[(MIDP, pulse(1.49, 10.0, None))]);
+    let under = peaks(&[(MIDP, pulse(1.49, 10.0, 100.0, Runs::All))]);
     close(&under, "vce_peak_v", 1.49);
     assert!(under["vce_peak_v"] < 1.5);
-    let over = peaks(&[(MIDP, pulse(1.51, 10.0, None))]);
+    let over = peaks(&[(MIDP, pulse(1.51, 10.0, 100.0, Runs::All))]);
     close(&over, "vce_peak_v", 1.51);
     assert!(over["vce_peak_v"] > 1.5);
 }
 
 #[test]
 fn lv_peak_just_under_and_over_the_limit() {
-    let under = peaks(&[(VL, pulse(1.31, 40.0, None))]);
+    let under = peaks(&[(VL, pulse(1.31, 40.0, 100.0, Runs::All))]);
     close(&under, "lv_vpeak_v", 1.31);
     assert!(under["lv_vpeak_v"] < 1.32);
-    let over = peaks(&[(VL, pulse(1.33, 40.0, None))]);
+    let over = peaks(&[(VL, pulse(1.33, 40.0, 100.0, Runs::All))]);
     close(&over, "lv_vpeak_v", 1.33);
     assert!(over["lv_vpeak_v"] > 1.32);
 }
 
 #[test]
 fn larger_peak_wins_whichever_device_has_it() {
-    let first = peaks(&[(MIDP, pulse(1.48, 10.0, None)), (RAIL_BASE, pulse(1.45, 12.0, None))]);
+    let first = peaks(&[(MIDP, pulse(1.48, 10.0, 100.0, Runs::All)), (RAIL_BASE, pulse(1.45, 12.0, 100.0, Runs::All))]);
     close(&first, "vce_peak_v", 1.48);
-    let second = peaks(&[(MIDP, pulse(1.45, 10.0, None)), (RAIL_BASE, pulse(1.48, 12.0, None))]);
+    let second = peaks(&[(MIDP, pulse(1.45, 10.0, 100.0, Runs::All)), (RAIL_BASE, pulse(1.48, 12.0, 100.0, Runs::All))]);
     close(&second, "vce_peak_v", 1.48);
 
     // PD at 1.2 V against VSS is the floor of every sg13_lv peak
-    let first = peaks(&[(VL, pulse(1.30, 40.0, None)), (START, pulse(1.26, 42.0, None))]);
+    let first = peaks(&[(VL, pulse(1.30, 40.0, 100.0, Runs::All)), (START, pulse(1.26, 42.0, 100.0, Runs::All))]);
     close(&first, "lv_vpeak_v", 1.30);
-    let second = peaks(&[(VL, pulse(1.26, 40.0, None)), (START, pulse(1.30, 42.0, None))]);
+    let second = peaks(&[(VL, pulse(1.26, 40.0, 100.0, Runs::All)), (START, pulse(1.30, 42.0, 100.0, Runs::All))]);
     close(&second, "lv_vpeak_v", 1.30);
+}
+
+#[test]
+fn kick_of_1_ns_at_an_edge_just_under_and_over_the_limit() {
+    // 1 ns flat with 0.1 ns edges, 5 ns into the 10 ns edge of PD, as START is kicked at the release
+    let kick = EDGE_START + 0.005;
+    let under = peaks(&[(START, pulse(1.31, kick, 1.0, Runs::Edge(2)))]);
+    close(&under, "lv_vpeak_release_edge_v", 1.31);
+    close(&under, "lv_vpeak_v", 1.31);
+    assert!(under["lv_vpeak_v"] < 1.32);
+    let over = peaks(&[(START, pulse(1.33, kick, 1.0, Runs::Edge(2)))]);
+    close(&over, "lv_vpeak_release_edge_v", 1.33);
+    close(&over, "lv_vpeak_v", 1.33);
+    assert!(over["lv_vpeak_v"] > 1.32);
+    let over = peaks(&[(MIDP, pulse(1.51, kick, 1.0, Runs::Edge(1)))]);
+    close(&over, "vce_peak_assert_edge_v", 1.51);
+    close(&over, "vce_peak_v", 1.51);
+}
+
+#[test]
+fn larger_edge_kick_wins_in_either_order() {
+    let kick = EDGE_START + 0.005;
+    let first = peaks(&[(START, pulse(1.33, kick, 1.0, Runs::Edge(1))), (VL, pulse(1.31, kick, 1.0, Runs::Edge(2)))]);
+    close(&first, "lv_vpeak_assert_edge_v", 1.33);
+    close(&first, "lv_vpeak_release_edge_v", 1.31);
+    close(&first, "lv_vpeak_v", 1.33);
+    let second = peaks(&[(START, pulse(1.31, kick, 1.0, Runs::Edge(1))), (VL, pulse(1.33, kick, 1.0, Runs::Edge(2)))]);
+    close(&second, "lv_vpeak_assert_edge_v", 1.31);
+    close(&second, "lv_vpeak_release_edge_v", 1.33);
+    close(&second, "lv_vpeak_v", 1.33);
 }
 
 #[test]
 fn a_peak_in_each_event_is_found_and_named() {
     // event figure, pulse start in us, and the run that the pulse belongs to
     let events = [
-        ("vce_peak_powerup_v", 10.0, Some(false)),
-        ("vce_peak_held_v", 10.0, Some(true)),
-        ("vce_peak_assert_v", 25.0, Some(false)),
-        ("vce_peak_release_v", 40.0, Some(false)),
-        ("vce_peak_release_v", 40.0, Some(true)),
+        ("vce_peak_powerup_v", 10.0, Runs::Held(false)),
+        ("vce_peak_held_v", 10.0, Runs::Held(true)),
+        ("vce_peak_assert_v", 25.0, Runs::Held(false)),
+        ("vce_peak_release_v", 40.0, Runs::Held(false)),
+        ("vce_peak_release_v", 40.0, Runs::Held(true)),
+        ("vce_peak_assert_edge_v", EDGE_START, Runs::Edge(1)),
+        ("vce_peak_release_edge_v", EDGE_START, Runs::Edge(2)),
     ];
-    for (event, start, held) in events {
-        let figures = peaks(&[(MIDP, pulse(1.51, start, held))]);
+    for (event, start, runs) in events {
+        let figures = peaks(&[(MIDP, pulse(1.51, start, 100.0, runs))]);
         close(&figures, "vce_peak_v", 1.51);
         close(&figures, event, 1.51);
         for (other, _, _) in events.iter().filter(|(other, _, _)| *other != event) {
