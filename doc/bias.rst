@@ -320,7 +320,8 @@ Results after extraction
 From the sign-off of ``.ci/run`` at commit 2b4aeb2 (``signoff run
 signoff/lna.toml``, verdict PASS) on the extracted netlist of lna, at the
 three corners of the limits file and the three crossings of the sign-off
-configuration. Every row of the tables below holds its limit at every corner.
+configuration. Every row of the tables below holds its limit at every
+corner, except lv_vpeak of the start-up table.
 
 Operating point, active (op) and power-down (op_pd):
 
@@ -341,24 +342,34 @@ either mode. idd_pd has no limit. lv_vmax in power-down is PD itself against
 VSS. At every corner vce_max in active mode is the VCE of Q2 (vce_q2_v).
 The figures are given as the benches print them.
 
-Start-up (startup), in us and V:
+Start-up (startup), in us and V, from the sign-off of ``.ci/run`` at commit
+364d9f2, whose bench resolves the edges of PD (the settling figures and
+vce_peak are those of commit 2b4aeb2 to the digits printed):
 
-==================  =======  ========  =======  ==========  ========  ========
-corner              settle   settle    settle   settle_us   vce_peak  lv_vpeak
-                    ramp     release   held
-==================  =======  ========  =======  ==========  ========  ========
-tt                  1.39625  1.87313   1.87313  1.87313     1.31435   1.20757
-slow_cold           1.78375  2.22652   2.22652  2.22652     1.2822    1.28434
-fast_hot            1.08125  1.52816   1.52816  1.52816     1.4031    1.21127
-fast_hot_hbt_wcs    1.01375  1.42973   1.42974  1.42974     1.26749   1.21435
-slow_cold_hbt_bcs   1.95625  2.04754   2.04754  2.04754     1.37144   1.26205
-slow_cold_2v625     1.70625  2.20882   2.20883  2.20883     1.37276   1.28259
-==================  =======  ========  =======  ==========  ========  ========
+==================  =======  ========  =======  ==========  ========  ========  =========
+corner              settle   settle    settle   settle_us   vce_peak  lv_vpeak  lv,
+                    ramp     release   held                                     release
+                                                                                edge
+==================  =======  ========  =======  ==========  ========  ========  =========
+tt                  1.39625  1.87313   1.87313  1.87313     1.31435   1.22615   1.22615
+slow_cold           1.78375  2.22652   2.22652  2.22652     1.2822    1.31639   1.31639
+fast_hot            1.08125  1.52816   1.52816  1.52816     1.4031    1.21127   1.19996
+fast_hot_hbt_wcs    1.01375  1.42973   1.42974  1.42974     1.26749   1.21435   1.19996
+slow_cold_hbt_bcs   1.95625  2.04754   2.04754  2.04754     1.37144   1.33092   1.33092
+slow_cold_2v625     1.70625  2.20882   2.20883  2.20883     1.37276   1.34555   1.34555
+==================  =======  ========  =======  ==========  ========  ========  =========
 
 The row startup takes settle_us against 10 us. vce_peak is held to 1.5 V and
-lv_vpeak to 1.32 V. The largest VCE of any event falls at fast_hot just after
-the release of PD. The largest sg13_lv voltage falls at slow_cold with PD
-asserted (1.28434 V), where the window with PD held gives 1.28432 V.
+lv_vpeak to 1.32 V. The largest VCE of any window falls at fast_hot just
+after the release of PD. lv_vpeak misses its row at slow_cold_2v625 and
+slow_cold_hbt_bcs, at the release of PD (lv, release edge, the short run of
+the release): when PDB rises, XMHOLD turns off and its gate charge lifts
+START over VL, and the only pull-down of START is XMSINK (0.15 um by 10 um),
+so for a few ns inside the 10 ns edge of PD the drain of XMSINK stands over
+1.32 V against VSS. The row is on the pending list of the sign-off. A step of
+0.05 ns in place of 0.1 ns moves that peak at slow_cold_2v625 from 1.34555 V
+to 1.34598 V (the deck of ``signoff sim signoff/lna.toml startup`` at
+commit 364d9f2 with edge_step halved, run by ngspice in its run folder). The block starts and settles at every corner.
 
 Bias figures that the op bench prints:
 
@@ -439,34 +450,37 @@ netlist is that of the current block:
 Start-up peaks
 ~~~~~~~~~~~~~~
 
-==================  ==============  ==============  ===========  ==============  ==============  ===========
-corner              VCE, PD held    VCE, PD held    vce_peak     VL, PD release  VL, PD release  lv_vpeak
-                    before, V       after, V        after, V     before, V       after, V        after, V
-==================  ==============  ==============  ===========  ==============  ==============  ===========
-tt                  1.6708          1.2628          1.3143       1.2410          1.1661          1.2076
-slow_cold           1.6369          1.2073          1.2822       1.2919          1.2179          1.2844
-fast_hot            1.7042          1.3656          1.4031       1.1472          1.1127          1.2112
-fast_hot_hbt_wcs    1.6001          1.2158          1.2675       1.1224          1.0922          1.2143
-slow_cold_hbt_bcs   1.7422          1.3495          1.3714       1.4188          1.2495          1.2621
-slow_cold_2v625     1.7467          1.3480          1.3728       1.4235          1.2606          1.2826
-==================  ==============  ==============  ===========  ==============  ==============  ===========
+==================  ==============  ==============  ===========  ==============  ==============
+corner              VCE, PD held    VCE, PD held    vce_peak     VL, PD release  VL, PD release
+                    before, V       after, V        after, V     before, V       after, V
+==================  ==============  ==============  ===========  ==============  ==============
+tt                  1.6708          1.2628          1.3143       1.2410          1.1661
+slow_cold           1.6369          1.2073          1.2822       1.2919          1.2179
+fast_hot            1.7042          1.3656          1.4031       1.1472          1.1127
+fast_hot_hbt_wcs    1.6001          1.2158          1.2675       1.1224          1.0922
+slow_cold_hbt_bcs   1.7422          1.3495          1.3714       1.4188          1.2495
+slow_cold_2v625     1.7467          1.3480          1.3728       1.4235          1.2606
+==================  ==============  ==============  ===========  ==============  ==============
 
 The columns "PD held" are vce_peak_held_v, the window from the start of the
 second run to the release. The columns "PD release" are lv_vpeak_release_v,
-the window after the release in both runs. vce_peak and lv_vpeak are the
-largest of the four events of the run after the repairs. Before them, the
-sg13_lv voltage with PD held was also over 1.32 V at slow_cold (1.3463 V) and
-slow_cold_2v625 (1.3536 V). After them, the largest VCE of any event is 1.4031
-V at fast_hot, just after the release, and the largest sg13_lv voltage is
-1.2844 V at slow_cold, with PD held.
+the window after the release in both long runs, at their step of 2.5 ns:
+that step resolves the overshoot of VL, which lasted about 70 ns, and steps
+over the kick of a few ns on START at the release (Results after
+extraction). vce_peak is the largest of the four events of the run after the
+repairs. Before them, the sg13_lv voltage with PD held was also over 1.32 V
+at slow_cold (1.3463 V) and slow_cold_2v625 (1.3536 V). After them, the
+largest VCE of any event is 1.4031 V at fast_hot, just after the release.
 
 - A1. The bleed of each MID (section Power-down) lets Q2 conduct while Q1 is
   off, so MID stays a VBE2 under VCAS. With PD held, the peak VCE was 1.60 V
   to 1.75 V over the corners and is now at most 1.366 V, and at tt it is the
   settled VCE of Q2 in power-down.
 - A2. XMSTART was 0.5 um wide. At 0.15 um its current at the release no
-  longer lifts VL: at every corner the largest sg13_lv voltage after the
-  release is the settled value of op (1.2606 V at slow_cold_2v625 in both).
+  longer lifts VL: at every corner VL after the release in the long runs
+  stays at its settled value of op (1.2606 V at slow_cold_2v625 in both).
+  The kick on START at the release still takes the drain of XMSINK over
+  1.32 V at two corners (Results after extraction).
 - A3. The rail divider gained a segment under the multiplier's base (10 in
   place of 9), which lowers VL by 34 mV at slow_cold_2v625 (1.2946 V to
   1.2606 V in op). The headroom of XMP3 at fast_hot_hbt_wcs, VL less VBIAS,

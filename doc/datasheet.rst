@@ -104,7 +104,8 @@ sg13_lv terminal voltage, active           ≤ 1.32 V     1.261 V     slow_cold_
 sg13_lv terminal voltage, active,          ≤ 1.32 V     1.282 V     slow_cold_2v625,          extracted
 40 samples                                                          sample 26
 sg13_lv terminal voltage, power-down       ≤ 1.32 V     1.200 V     slow_cold                 extracted
-sg13_lv terminal voltage, start-up bench   ≤ 1.32 V     1.284 V     slow_cold                 extracted
+sg13_lv terminal voltage, start-up bench   ≤ 1.32 V     1.346 V,    slow_cold_2v625,          extracted
+                                                        missed      release of PD
 settling after the release of PD           ≤ 10 us      2.23 us     slow_cold                 extracted
 supply current, power-down (stretch)       none         239 uA      fast_hot                  extracted
 output spur (stretch)                      none         see below                             extracted
@@ -112,8 +113,21 @@ IIP3 (stretch)                             none         see below               
 =========================================  ===========  ==========  ========================  ==========
 
 The start-up bench runs four events: power-up with PD low, power-up with PD
-held high, the assertion of PD and its release. The ripple rejection of the
-120 samples was 61.4 dB at worst (slow_cold, sample 23), from the same run.
+held high, the assertion of PD and its release. It ramps the supply from 0 V
+in 1 us and drives PD from an ideal source with 10 ns edges. A supply that
+rises much faster than that takes the VCE of the cascodes over 1.5 V while it
+rises, and PD edges faster than 10 ns raise the peak on the drain of XMSINK
+further.
+
+The sg13_lv row of the start-up bench fails at the release of PD. When PDB
+rises, XMHOLD turns off and its gate charge lifts START, the drain of
+XMSINK, over VL for a few ns inside the 10 ns edge of PD; against VSS it
+reaches 1.346 V at slow_cold_2v625 and 1.331 V at slow_cold_hbt_bcs. The row
+stays on the pending list of the sign-off. That figure, and the bench that
+resolves the edges of PD, come from the sign-off of ``.ci/run`` at commit
+364d9f2; the other rows of the start-up bench give there the figures of the
+table to the digits printed. The ripple rejection of the 120 samples was
+61.4 dB at worst (slow_cold, sample 23), from the sign-off at commit 994ab44.
 
 At tt the block gives -27.1 dB of S11, 17.79 dB of gain, 1.35 dB of NF and
 3.08 mA. The other corners of the same run:
@@ -230,7 +244,7 @@ extraction, and the sign-off extracts capacitance only. We ran
 ``signoff sim -j 4 signoff/lna.toml BENCH`` for sp, noise, op, op_pd, startup
 and spur on a tree of commit d80b087 with ``parasitics = "rc"`` added to the
 library section of signoff/lna.toml, so that the wire resistance is extracted
-as well. Every row of those benches still holds there:
+as well. Every row of those benches that has a figure there holds:
 
 =================================  ===========  ==================  ==================
 row                                limit        C only (994ab44)    R and C (d80b087)
@@ -242,10 +256,16 @@ supply current, active             ≤ 5 mA       4.214 mA            4.119 mA
 supply current, 40 samples         ≤ 5 mA       4.575 mA            4.472 mA
 VCE, active                        ≤ 1.5 V      1.327 V             1.305 V
 VCE, start-up bench                ≤ 1.5 V      1.403 V             1.401 V
-sg13_lv voltage, start-up bench    ≤ 1.32 V     1.284 V             1.277 V
+sg13_lv voltage, start-up bench    ≤ 1.32 V     1.346 V, missed     no figure
+                                                (364d9f2)
 settling after the release of PD   ≤ 10 us      2.23 us             2.25 us
 spur without mismatch, worst       none         -194.3 dBV          -154.1 dBV
 =================================  ===========  ==================  ==================
+
+The start-up bench of commit d80b087 stepped over the kick on START at the
+release of PD, so the row of sg13_lv voltage has no figure from the R and C
+run; its C-only figure is that of the bench that resolves the edge, at the
+release of PD (Performance above).
 
 The gain is 1.36 to 1.64 dB higher at every corner, because the extraction
 puts 22.8 ohm of wire in series between the collector of each cascode and

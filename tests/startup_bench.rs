@@ -84,8 +84,8 @@ Rpd pd vss 1meg
         }
         let mut cells = String::new();
         for (instance, nodes) in inner.iter().filter(|(instance, _)| !instance.is_empty()) {
-            text += &format!("{instance} vss pd {instance}_stand_in\n");
-            cells += &format!(".subckt {instance}_stand_in vss pd\n");
+            text += &format!("{instance} vss {instance}_stand_in\n");
+            cells += &format!(".subckt {instance}_stand_in vss\n");
             for node in nodes {
                 cells += &source(&format!("xdut.{instance}.{node}"), node);
             }

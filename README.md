@@ -73,8 +73,8 @@ their data (Touchstone and CSV) and PNG plots into build/plots/ (stability notes
 matplotlib, which `.ci/run` installs from Debian where it is missing.
 
 `.ci/run` on a fresh clone with an empty HOME, which builds the crate and runs `make test`, took
-29.1 minutes on 2 cores (pinned with taskset, with nothing else running) at commit e878ce0. The
-sign-off run is most of it (12.8 minutes of spec benches and 10.1 minutes of faults). The two-tone
+34.4 minutes on 2 cores (pinned with taskset, the other six nearly idle) at commit 364d9f2. The
+sign-off run is most of it (13.9 minutes of spec benches and 12.0 minutes of faults). The two-tone
 bench runs on KLU, which takes an eighth of the time of the kit's default solver (IIP3 notes).
 
 ## Sign-off
