@@ -289,23 +289,25 @@ the benches probe inner nets as in the schematic (v(xdut.xbias.vl)).
   at 20 ns. They print the same two peaks as vce_peak_assert_edge_v,
   lv_vpeak_assert_edge_v, vce_peak_release_edge_v and
   lv_vpeak_release_edge_v, and vce_peak_v and lv_vpeak_v are the largest of
-  all six windows. In the runs at slow_cold_2v625 and tt the kick at each
-  edge had passed 35 ns after the edge began, and after that no sg13_lv
-  voltage rose over its value at the operating point. The bench carries the
-  DC blocks and the input network, so the base feeds charge as on the board
-  (case C2). The crate test tests/startup_bench.rs runs the bench's own
+  all six windows. In copies of the run decks of ``signoff sim
+  signoff/lna.toml startup`` at slow_cold_2v625 and tt with the short runs
+  lengthened to 1 us, the kick at each edge had passed 15 ns after the edge
+  began, and from then to 1 us no sg13_lv voltage rose over the larger of
+  its values in the settled active and power-down states. The bench carries
+  the DC blocks and the input network, so the base feeds charge as on the
+  board (case C2). The crate test tests/startup_bench.rs runs the bench's own
   measurement on a stand-in for lna with a known supply current and known node
   voltages: a release that settles after 3 us, each window the larger in turn,
   4.9 % and 5.1 % off the band, a core that never starts or hangs until PD is
   toggled, an operating point just under and just over the current floor, a
   VCE of 1.49 V and 1.51 V, an sg13_lv voltage of 1.31 V and 1.33 V, two
   devices with unequal peaks in both orders, a peak in each of the six
-  windows, a kick 1 ns wide inside an edge of a short run of 1.31 V and
-  1.33 V, a larger kick at either edge in turn, and a probed node that is
-  missing or a waveform that ngspice cannot compute, which must fail. With
-  the short runs at the step of the long ones (2.5 ns) the kick cases fail. The test
-  every_node_of_the_nodeset_starts_the_power_up_at_0_v reads the bench and
-  fails where a node of the nodeset has no .ic of 0 V.
+  windows, a kick of 1.31 V and one of 1.33 V, 1 ns wide, inside the edge of
+  a short run, a larger kick at either edge in turn, and a probed node that
+  is missing or a waveform that ngspice cannot compute, which must fail.
+  With the short runs at the step of the long ones (2.5 ns) the kick cases
+  fail. The test every_node_of_the_nodeset_starts_the_power_up_at_0_v reads
+  the bench and fails where a node of the nodeset has no .ic of 0 V.
 - sp is the core's sp bench on lna, with PD low.
 - loop and loop_step measure the replica loop and the multiplier loop of VL
   (section Loop stability).
@@ -369,7 +371,8 @@ so for a few ns inside the 10 ns edge of PD the drain of XMSINK stands over
 1.32 V against VSS. The row is on the pending list of the sign-off. A step of
 0.05 ns in place of 0.1 ns moves that peak at slow_cold_2v625 from 1.34555 V
 to 1.34598 V (the deck of ``signoff sim signoff/lna.toml startup`` at
-commit 364d9f2 with edge_step halved, run by ngspice in its run folder). The block starts and settles at every corner.
+commit 364d9f2 with edge_step halved, run by ngspice in its run folder). The
+block starts and settles at every corner.
 
 Bias figures that the op bench prints:
 
